@@ -1,0 +1,162 @@
+use clap::{Parser, Subcommand};
+use grip_rail::check;
+use grip_rail::error::{Error, Result};
+use grip_rail::files::write_atomic;
+use grip_rail::layout::{DeviceCell, library, write_library};
+use grip_rail::netlist;
+use grip_rail::npn;
+use grip_rail::place::{ArrayRequest, Pattern, Placement, centroid_placement, default_device_names, parse_ratio};
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+#[derive(Parser)]
+#[command(name = "grip-rail", about = "Sizing tool and array compiler for microwatt regulators on IHP SG13G2")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Tile a device array and write its placement record
+    Tile {
+        #[command(subcommand)]
+        kind: TileKind,
+    },
+    /// Write the raw GDS cell of a placement record (device cells come from the merge)
+    Gds {
+        cell: String,
+        #[arg(long, default_value = "build/place")]
+        place: PathBuf,
+        #[arg(long, default_value = "build/devices")]
+        devices: PathBuf,
+        #[arg(long, default_value = "build/cells")]
+        out: PathBuf,
+    },
+    /// Write the SPICE subcircuit of a placement record
+    Netlist {
+        cell: String,
+        #[arg(long, default_value = "build/place")]
+        place: PathBuf,
+        #[arg(long, default_value = "build/netlist")]
+        out: PathBuf,
+    },
+    /// Own checks on built views
+    Check {
+        #[command(subcommand)]
+        kind: CheckKind,
+    },
+}
+
+#[derive(Subcommand)]
+enum TileKind {
+    /// Common-centroid npn13G2 array, one instance a unit
+    Npn {
+        #[arg(long)]
+        ratio: String,
+        #[arg(long, default_value = "centroid")]
+        pattern: String,
+        #[arg(long, default_value_t = 1, allow_negative_numbers = true)]
+        dummies: i64,
+        /// Instances per ratio unit
+        #[arg(long, default_value_t = 1, allow_negative_numbers = true)]
+        units: i64,
+        #[arg(long, default_value = "npn_ptat")]
+        name: String,
+        /// Device names in ratio order (default Q3,Q4 or Q3,Q4,Q1,Q2)
+        #[arg(long, value_delimiter = ',')]
+        devices: Option<Vec<String>>,
+        #[arg(long, default_value = "build/place")]
+        out: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
+enum CheckKind {
+    /// The tiler's own rule: centroid, neighbours and guard ring of a built cell
+    Tile {
+        gds: PathBuf,
+        /// Placement record (default build/place/TOP.json)
+        #[arg(long)]
+        place: Option<PathBuf>,
+    },
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    match run(cli.command) {
+        Ok(code) => code,
+        Err(error) => {
+            eprintln!("grip-rail: {error}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn run(command: Command) -> Result<ExitCode> {
+    match command {
+        Command::Tile { kind: TileKind::Npn { ratio, pattern, dummies, units, name, devices, out } } => {
+            let ratio = parse_ratio(&ratio)?;
+            if Pattern::parse(&pattern)? != Pattern::Centroid {
+                return Err(Error::option("--pattern", format!("npn arrays are tiled as centroid, not {pattern}")));
+            }
+            if dummies < 0 {
+                return Err(Error::option("--dummies", format!("{dummies} is below 0")));
+            }
+            if units < 1 {
+                return Err(Error::option("--units", format!("{units} is below 1")));
+            }
+            let names = devices.unwrap_or_else(|| default_device_names(ratio.len()));
+            let text: Vec<String> = ratio.iter().map(u32::to_string).collect();
+            let command = format!(
+                "grip-rail tile npn --ratio {} --pattern centroid --dummies {dummies} --units {units} --name {name}",
+                text.join(":")
+            );
+            let placement = centroid_placement(&ArrayRequest {
+                cell: &name,
+                command: &command,
+                ratio: &ratio,
+                units: units as u32,
+                dummies: dummies as u32,
+                names: &names,
+                variant: npn::unit_variant(),
+                pitch_x_nm: npn::PITCH_X,
+                pitch_y_nm: npn::PITCH_Y,
+                pins: &npn::PINS,
+                ground: "GND",
+            })?;
+            placement.write(&out.join(format!("{name}.json")))?;
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Gds { cell, place, devices, out } => {
+            let placement = Placement::read(&place.join(format!("{cell}.json")))?;
+            let [variant] = placement.variants.as_slice() else {
+                return Err(Error::new(format!("{cell}: the npn array takes exactly one device variant")));
+            };
+            let device_path = devices.join(format!("{}.json", variant.name));
+            let device = DeviceCell::read(&device_path)?;
+            let drawn = npn::draw(&placement, &device, &device_path)?;
+            write_library(&library(vec![drawn.cell]), &out.join(format!("{cell}.gds")))?;
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Netlist { cell, place, out } => {
+            let record = place.join(format!("{cell}.json"));
+            let placement = Placement::read(&record)?;
+            let text = netlist::subcircuit(&placement, &npn::PINS, &relative(&record))?;
+            write_atomic(&out.join(format!("{cell}.spice")), text.as_bytes())?;
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Check { kind: CheckKind::Tile { gds, place } } => {
+            let report = check::check_tile(&gds, place.as_deref())?;
+            for line in &report.lines {
+                println!("{line}");
+            }
+            println!("{} {}", report.cell, if report.passed() { "meets the tiler's rule" } else { "misses the tiler's rule" });
+            Ok(if report.passed() { ExitCode::SUCCESS } else { ExitCode::FAILURE })
+        }
+    }
+}
+
+fn relative(path: &Path) -> String {
+    path.to_string_lossy().replace('\\', "/")
+}

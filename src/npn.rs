@@ -1,0 +1,216 @@
+use crate::error::{Error, Result};
+use crate::layout::*;
+use crate::place::{DUMMY, Placement, Variant};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+// NPN13G2 UNIT
+
+/// Outline of the default npn13G2 PCell (le = 0.9u); units abut at this pitch, which the kit's DRC accepts.
+pub const PITCH_X: i64 = 6700;
+pub const PITCH_Y: i64 = 7110;
+pub const PINS: [&str; 3] = ["C", "B", "E"];
+
+pub fn unit_variant() -> Variant {
+    let mut params = BTreeMap::new();
+    params.insert("Nx".to_string(), serde_json::json!(1));
+    params.insert("le".to_string(), serde_json::json!("0.9u"));
+    params.insert("we".to_string(), serde_json::json!("0.07u"));
+    Variant { name: "npn13g2_le0p9u_we0p07u".into(), pcell: "npn13G2".into(), params }
+}
+
+// WIRING RULES
+
+const VIA: i64 = 190;
+const ENCLOSURE: i64 = 50;
+const STRAP: i64 = VIA + 2 * ENCLOSURE; // Metal3 strap and Metal2 pads
+const PAD_LENGTH: i64 = 530; // Metal2 pad, long enough for the 0.144 um2 minimum area
+const LINE: i64 = 300; // Metal4 row lines and Metal3 trunks
+const LINE_PITCH: i64 = 800;
+const FIRST_LINE: i64 = -2800; // below the unit origin
+const TRUNK_GAP: i64 = 1200;
+const RING_GAP: i64 = 1000;
+const RING: i64 = 600;
+const RING_IMPLANT: i64 = 200;
+const CONTACT: i64 = 160;
+const CONTACT_PITCH: i64 = 400;
+
+/// Strap column of each pin inside the unit, so the three Metal3 straps never meet.
+fn strap_x(pin: &str) -> i64 {
+    match pin {
+        "C" => -600,
+        "E" => 0,
+        _ => 600,
+    }
+}
+
+/// Draws the tiled array from its placement record alone: units, straps, row lines, trunks, ring and ports.
+pub fn draw(placement: &Placement, device: &DeviceCell, device_path: &Path) -> Result<CellBuilder> {
+    let unit = device.bbox();
+    if unit.x1 - unit.x0 > placement.pitch_x_nm || unit.y1 - unit.y0 > placement.pitch_y_nm {
+        return Err(Error::in_file(
+            device_path,
+            format!(
+                "device {} ({} x {} nm) does not fit the record's pitch ({} x {} nm)",
+                device.name,
+                unit.x1 - unit.x0,
+                unit.y1 - unit.y0,
+                placement.pitch_x_nm,
+                placement.pitch_y_nm
+            ),
+        ));
+    }
+    let nets = placement.ports(&PINS);
+    let line_y = |net: &str| FIRST_LINE + LINE_PITCH * nets.iter().position(|n| n == net).unwrap() as i64;
+    if line_y(&nets[nets.len() - 1]) + LINE > unit.y1 {
+        return Err(Error::new(format!("{} row lines do not fit in one unit row", nets.len())));
+    }
+
+    let mut cell = CellBuilder::new(&placement.cell);
+    let mut row_nets: BTreeMap<u32, Vec<String>> = BTreeMap::new();
+    let mut array = None::<Rect>;
+
+    // UNITS AND STRAPS
+    for site in &placement.sites {
+        cell.instance(&site.variant, site.x_nm, site.y_nm);
+        let outline = unit.shifted(site.x_nm, site.y_nm);
+        array = Some(array.map_or(outline, |a| a.union(&outline)));
+        let terminals = if site.device == DUMMY {
+            None
+        } else {
+            Some(
+                placement
+                    .devices
+                    .iter()
+                    .find(|d| d.name == site.device)
+                    .ok_or_else(|| Error::new(format!("site device {} is not in the record", site.device)))?,
+            )
+        };
+        for pin in PINS {
+            let net = match terminals {
+                Some(device) => device.terminals[pin].clone(),
+                None => placement.ground.clone(),
+            };
+            let (shape, pin_box) = device.pin(pin, device_path)?;
+            strap(&mut cell, shape.layer, pin_box, strap_x(pin), line_y(&net), (site.x_nm, site.y_nm))?;
+            let list = row_nets.entry(site.row).or_default();
+            if !list.contains(&net) {
+                list.push(net);
+            }
+        }
+    }
+    let array = array.ok_or_else(|| Error::new("placement record has no sites"))?;
+
+    // ROW LINES AND TRUNKS
+    let trunk_x = |net: &str| array.x1 + TRUNK_GAP + LINE_PITCH * nets.iter().position(|n| n == net).unwrap() as i64;
+    let row_y = |row: u32| placement.sites.iter().find(|s| s.row == row).map(|s| s.y_nm).unwrap_or(0);
+    let mut trunk_span: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+    for (row, list) in &row_nets {
+        for net in list {
+            let y = row_y(*row) + line_y(net);
+            let end = trunk_x(net) + LINE / 2;
+            cell.rect(METAL4, Rect::new(array.x0, y - LINE / 2, end, y + LINE / 2));
+            cell.rect(VIA3, Rect::centred(trunk_x(net), y, VIA, VIA));
+            let span = trunk_span.entry(net.clone()).or_insert((y, y));
+            span.0 = span.0.min(y);
+            span.1 = span.1.max(y);
+        }
+    }
+
+    // GUARD RING
+    let inner = Rect::new(
+        array.x0 - RING_GAP,
+        array.y0 - RING_GAP,
+        trunk_x(&nets[nets.len() - 1]) + LINE / 2 + RING_GAP,
+        array.y1 + RING_GAP,
+    );
+    let ring_centre_y = inner.y0 - RING / 2;
+    guard_ring(&mut cell, inner);
+
+    // PORTS
+    let top = inner.y1 - 400;
+    for net in &nets {
+        let x = trunk_x(net);
+        let (low, _) = trunk_span[net];
+        let bottom = if *net == placement.ground { ring_centre_y - VIA / 2 - ENCLOSURE } else { low - VIA / 2 - ENCLOSURE };
+        cell.rect(METAL3, Rect::new(x - LINE / 2, bottom, x + LINE / 2, top));
+        cell.port(METAL3, Rect::new(x - LINE / 2, top - 1000, x + LINE / 2, top), net);
+    }
+
+    // Ground trunk down onto the ring's Metal1
+    let x = trunk_x(&placement.ground);
+    cell.rect(VIA2, Rect::centred(x, ring_centre_y, VIA, VIA));
+    cell.rect(METAL2, Rect::centred(x, ring_centre_y, STRAP, PAD_LENGTH));
+    cell.rect(VIA1, Rect::centred(x, ring_centre_y, VIA, VIA));
+    Ok(cell)
+}
+
+/// Via stack from a unit pin up to Metal3, and a Metal3 strap to the row line, all in unit coordinates.
+fn strap(cell: &mut CellBuilder, pin_layer: i16, pin: Rect, x: i64, line_y: i64, site: (i64, i64)) -> Result<()> {
+    let pin_y = snap(pin.centre().1);
+    if x - STRAP / 2 < pin.x0 || x + STRAP / 2 > pin.x1 {
+        return Err(Error::new(format!("strap at x = {x} nm leaves its pin")));
+    }
+    let mut shapes = Vec::new();
+    let via2_y = match pin_layer {
+        8 => {
+            // Metal2 pad runs away from the unit's middle, clear of the emitter plate
+            let outward = if pin_y >= 0 { 1 } else { -1 };
+            shapes.push((VIA1, Rect::centred(x, pin_y, VIA, VIA)));
+            let near = pin_y - outward * (VIA / 2 + 5);
+            let far = near + outward * PAD_LENGTH;
+            shapes.push((METAL2, Rect::new(x - STRAP / 2, near, x + STRAP / 2, far)));
+            far - outward * (ENCLOSURE + VIA / 2)
+        }
+        10 => pin_y,
+        other => return Err(Error::new(format!("no via stack from layer {other}"))),
+    };
+    let reach = VIA / 2 + ENCLOSURE;
+    shapes.push((VIA2, Rect::centred(x, via2_y, VIA, VIA)));
+    shapes.push((VIA3, Rect::centred(x, line_y, VIA, VIA)));
+    shapes.push((METAL3, Rect::new(x - STRAP / 2, via2_y.min(line_y) - reach, x + STRAP / 2, via2_y.max(line_y) + reach)));
+    for (layer, shape) in shapes {
+        cell.rect(layer, shape.shifted(site.0, site.1));
+    }
+    Ok(())
+}
+
+/// Nearest point of the kit's 5 nm drawing grid.
+fn snap(value: i64) -> i64 {
+    (value as f64 / 5.0).round() as i64 * 5
+}
+
+/// Closed p+ substrate ring around `inner`, with a contact row and Metal1 over it.
+pub fn guard_ring(cell: &mut CellBuilder, inner: Rect) {
+    let outer = Rect::new(inner.x0 - RING, inner.y0 - RING, inner.x1 + RING, inner.y1 + RING);
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ];
+    for side in sides {
+        cell.rect(ACTIV, side);
+        cell.rect(METAL1, side);
+        cell.rect(PSD, Rect::new(side.x0 - RING_IMPLANT, side.y0 - RING_IMPLANT, side.x1 + RING_IMPLANT, side.y1 + RING_IMPLANT));
+    }
+
+    // Contacts along the ring's centre line, corners once
+    let x_low = outer.x0 + RING / 2;
+    let x_high = outer.x1 - RING / 2;
+    let y_low = outer.y0 + RING / 2;
+    let y_high = outer.y1 - RING / 2;
+    let along = |from: i64, to: i64| {
+        let count = (to - from) / CONTACT_PITCH;
+        let start = from + (to - from - count * CONTACT_PITCH) / 2;
+        (0..=count).map(move |i| start + i * CONTACT_PITCH)
+    };
+    for x in along(x_low, x_high) {
+        cell.rect(CONT, Rect::centred(x, y_low, CONTACT, CONTACT));
+        cell.rect(CONT, Rect::centred(x, y_high, CONTACT, CONTACT));
+    }
+    for y in along(y_low + CONTACT_PITCH, y_high - CONTACT_PITCH) {
+        cell.rect(CONT, Rect::centred(x_low, y, CONTACT, CONTACT));
+        cell.rect(CONT, Rect::centred(x_high, y, CONTACT, CONTACT));
+    }
+}
