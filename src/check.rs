@@ -79,7 +79,11 @@ pub fn check_tile(gds_path: &Path, record_path: Option<&Path>) -> Result<Report>
     let record_path = record_path.map(Path::to_path_buf).unwrap_or_else(|| record_path_for(&top));
     let placement = Placement::read(&record_path)?;
     if placement.cell != top {
-        return Err(Error::at_key(&record_path, "cell", format!("record is for {}, the GDS top cell is {top}", placement.cell)));
+        return Err(Error::at_key(
+            &record_path,
+            "cell",
+            format!("record is for {}, the GDS top cell is {top}", placement.cell),
+        ));
     }
     let cell = library.structs.iter().find(|s| s.name == top).unwrap();
     Ok(check_cell(cell, &placement))
@@ -206,7 +210,12 @@ fn neighbour_rule(units: &[Unit], placement: &Placement) -> RuleLine {
     for unit in units.iter().filter(|u| u.role != DUMMY) {
         for (side, dx, dy) in &sides {
             if !at.contains(&(unit.x + dx, unit.y + dy)) {
-                misses.push(format!("{} at ({}, {}) um has none {side}", unit.role, um(unit.x as f64), um(unit.y as f64)));
+                misses.push(format!(
+                    "{} at ({}, {}) um has none {side}",
+                    unit.role,
+                    um(unit.x as f64),
+                    um(unit.y as f64)
+                ));
             }
         }
     }
@@ -279,7 +288,11 @@ fn ring_rule(cell: &GdsStruct, units: &[Unit]) -> RuleLine {
     let columns = 2 * xs.len() - 1;
     let rows = 2 * ys.len() - 1;
     let coordinate = |list: &[i64], index: usize| -> f64 {
-        if index % 2 == 0 { list[index / 2] as f64 } else { (list[index / 2] + list[index / 2 + 1]) as f64 / 2.0 }
+        if index.is_multiple_of(2) {
+            list[index / 2] as f64
+        } else {
+            (list[index / 2] + list[index / 2 + 1]) as f64 / 2.0
+        }
     };
     let blocked = |i: usize, j: usize| {
         let (x, y) = (coordinate(&xs, i), coordinate(&ys, j));
@@ -335,7 +348,12 @@ fn ring_rule(cell: &GdsStruct, units: &[Unit]) -> RuleLine {
         detail: if open.is_empty() {
             format!("closed around all {} units", units.len())
         } else {
-            format!("open, {} units reachable from outside, first at ({}, {}) um", open.len(), um(open[0].x as f64), um(open[0].y as f64))
+            format!(
+                "open, {} units reachable from outside, first at ({}, {}) um",
+                open.len(),
+                um(open[0].x as f64),
+                um(open[0].y as f64)
+            )
         },
     }
 }

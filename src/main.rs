@@ -151,7 +151,11 @@ fn run(command: Command) -> Result<ExitCode> {
             for line in &report.lines {
                 println!("{line}");
             }
-            println!("{} {}", report.cell, if report.passed() { "meets the tiler's rule" } else { "misses the tiler's rule" });
+            println!(
+                "{} {}",
+                report.cell,
+                if report.passed() { "meets the tiler's rule" } else { "misses the tiler's rule" }
+            );
             Ok(if report.passed() { ExitCode::SUCCESS } else { ExitCode::FAILURE })
         }
     }

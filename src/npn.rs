@@ -27,7 +27,7 @@ const STRAP: i64 = VIA + 2 * ENCLOSURE; // Metal3 strap and Metal2 pads
 const PAD_LENGTH: i64 = 530; // Metal2 pad, long enough for the 0.144 um2 minimum area
 const LINE: i64 = 300; // Metal4 row lines and Metal3 trunks
 const LINE_PITCH: i64 = 800;
-const FIRST_LINE: i64 = -2800; // below the unit origin
+const TIGHT_LINE_PITCH: i64 = 520; // Metal4 at 0.3 um width and 0.21 um space, for many nets a row
 const TRUNK_GAP: i64 = 1200;
 const RING_GAP: i64 = 1000;
 const RING: i64 = 600;
@@ -61,10 +61,15 @@ pub fn draw(placement: &Placement, device: &DeviceCell, device_path: &Path) -> R
         ));
     }
     let nets = placement.ports(&PINS);
-    let line_y = |net: &str| FIRST_LINE + LINE_PITCH * nets.iter().position(|n| n == net).unwrap() as i64;
-    if line_y(&nets[nets.len() - 1]) + LINE > unit.y1 {
-        return Err(Error::new(format!("{} row lines do not fit in one unit row", nets.len())));
+    // Row lines centred on the unit, as far apart as the row allows
+    let count = nets.len() as i64;
+    let room = placement.pitch_y_nm - LINE - TIGHT_LINE_PITCH;
+    let line_pitch = if count > 1 { (room / (count - 1) / 10 * 10).min(LINE_PITCH) } else { LINE_PITCH };
+    if line_pitch < TIGHT_LINE_PITCH {
+        return Err(Error::new(format!("{count} row lines do not fit in one unit row of {} nm", placement.pitch_y_nm)));
     }
+    let first_line = snap((unit.y0 + unit.y1) / 2 - line_pitch * (count - 1) / 2);
+    let line_y = |net: &str| first_line + line_pitch * nets.iter().position(|n| n == net).unwrap() as i64;
 
     let mut cell = CellBuilder::new(&placement.cell);
     let mut row_nets: BTreeMap<u32, Vec<String>> = BTreeMap::new();
@@ -132,7 +137,8 @@ pub fn draw(placement: &Placement, device: &DeviceCell, device_path: &Path) -> R
     for net in &nets {
         let x = trunk_x(net);
         let (low, _) = trunk_span[net];
-        let bottom = if *net == placement.ground { ring_centre_y - VIA / 2 - ENCLOSURE } else { low - VIA / 2 - ENCLOSURE };
+        let bottom =
+            if *net == placement.ground { ring_centre_y - VIA / 2 - ENCLOSURE } else { low - VIA / 2 - ENCLOSURE };
         cell.rect(METAL3, Rect::new(x - LINE / 2, bottom, x + LINE / 2, top));
         cell.port(METAL3, Rect::new(x - LINE / 2, top - 1000, x + LINE / 2, top), net);
     }
@@ -168,7 +174,11 @@ fn strap(cell: &mut CellBuilder, pin_layer: i16, pin: Rect, x: i64, line_y: i64,
     let reach = VIA / 2 + ENCLOSURE;
     shapes.push((VIA2, Rect::centred(x, via2_y, VIA, VIA)));
     shapes.push((VIA3, Rect::centred(x, line_y, VIA, VIA)));
-    shapes.push((METAL3, Rect::new(x - STRAP / 2, via2_y.min(line_y) - reach, x + STRAP / 2, via2_y.max(line_y) + reach)));
+    // Short straps are stretched to the Metal3 minimum area
+    let stretch = (PAD_LENGTH - (via2_y - line_y).abs() - 2 * reach).max(0) / 10 * 5 + 5;
+    let low = via2_y.min(line_y) - reach - stretch;
+    let high = via2_y.max(line_y) + reach + stretch;
+    shapes.push((METAL3, Rect::new(x - STRAP / 2, low, x + STRAP / 2, high)));
     for (layer, shape) in shapes {
         cell.rect(layer, shape.shifted(site.0, site.1));
     }
@@ -192,7 +202,10 @@ pub fn guard_ring(cell: &mut CellBuilder, inner: Rect) {
     for side in sides {
         cell.rect(ACTIV, side);
         cell.rect(METAL1, side);
-        cell.rect(PSD, Rect::new(side.x0 - RING_IMPLANT, side.y0 - RING_IMPLANT, side.x1 + RING_IMPLANT, side.y1 + RING_IMPLANT));
+        cell.rect(
+            PSD,
+            Rect::new(side.x0 - RING_IMPLANT, side.y0 - RING_IMPLANT, side.x1 + RING_IMPLANT, side.y1 + RING_IMPLANT),
+        );
     }
 
     // Contacts along the ring's centre line, corners once

@@ -72,12 +72,12 @@ pub struct Placement {
 impl Placement {
     pub fn read(path: &Path) -> Result<Placement> {
         let text = read_text(path)?;
-        let value: serde_json::Value = serde_json::from_str(&text)
-            .map_err(|e| Error::in_file(path, format!("not a placement record: {e}")))?;
-        if let Some(pattern) = value.get("pattern").and_then(|p| p.as_str()) {
-            if Pattern::parse(pattern).is_err() {
-                return Err(Error::at_key(path, "pattern", format!("unknown pattern '{pattern}' (known: centroid, row)")));
-            }
+        let value: serde_json::Value =
+            serde_json::from_str(&text).map_err(|e| Error::in_file(path, format!("not a placement record: {e}")))?;
+        if let Some(pattern) = value.get("pattern").and_then(|p| p.as_str())
+            && Pattern::parse(pattern).is_err()
+        {
+            return Err(Error::at_key(path, "pattern", format!("unknown pattern '{pattern}' (known: centroid, row)")));
         }
         serde_json::from_value(value).map_err(|e| Error::in_file(path, format!("garbled placement record: {e}")))
     }
@@ -97,10 +97,10 @@ impl Placement {
         let mut ports = Vec::new();
         for device in &self.devices {
             for pin in pin_order {
-                if let Some(net) = device.terminals.get(*pin) {
-                    if !ports.contains(net) {
-                        ports.push(net.clone());
-                    }
+                if let Some(net) = device.terminals.get(*pin)
+                    && !ports.contains(net)
+                {
+                    ports.push(net.clone());
                 }
             }
         }
@@ -116,7 +116,10 @@ impl Placement {
 pub fn parse_ratio(text: &str) -> Result<Vec<u32>> {
     let parts: Vec<&str> = text.split(':').collect();
     if parts.len() < 2 {
-        return Err(Error::option("--ratio", format!("'{text}' is not a ratio of two or more positive integers (for example 1:8)")));
+        return Err(Error::option(
+            "--ratio",
+            format!("'{text}' is not a ratio of two or more positive integers (for example 1:8)"),
+        ));
     }
     parts
         .iter()
@@ -181,13 +184,11 @@ pub fn centroid_grid(counts: &[u32], pitch_x: i64, pitch_y: i64, dummies: u32) -
     let wanted: Vec<u32> = counts.iter().map(|c| c / 2).collect();
     let mut given = vec![0u32; counts.len()];
     for (_, row, col, (mirror_row, mirror_col)) in pairs {
-        let next = (0..counts.len())
-            .filter(|&i| given[i] < wanted[i])
-            .max_by(|&a, &b| {
-                let left = (wanted[a] - given[a]) as u64 * wanted[b] as u64;
-                let right = (wanted[b] - given[b]) as u64 * wanted[a] as u64;
-                left.cmp(&right).then(b.cmp(&a))
-            });
+        let next = (0..counts.len()).filter(|&i| given[i] < wanted[i]).max_by(|&a, &b| {
+            let left = (wanted[a] - given[a]) as u64 * wanted[b] as u64;
+            let right = (wanted[b] - given[b]) as u64 * wanted[a] as u64;
+            left.cmp(&right).then(b.cmp(&a))
+        });
         let Some(device) = next else { break };
         given[device] += 1;
         cells[row as usize][col as usize] = Some(device);

@@ -8,11 +8,8 @@ use std::path::Path;
 
 // FIXTURES
 
-/// Outline and pins of the default npn13G2, as layout/devices.py reads them from the kit's PCell.
-const NPN_UNIT: &str = r#"{"name": "npn13g2_le0p9u_we0p07u", "bbox_nm": [-3350, -3330, 3350, 3780],
-  "pins": [{"name": "B", "layer": 8, "datatype": 2, "box_nm": [-975, -1260, 975, -1020]},
-           {"name": "C", "layer": 8, "datatype": 2, "box_nm": [-925, 1010, 925, 1250]},
-           {"name": "E", "layer": 10, "datatype": 2, "box_nm": [-745, -785, 745, 770]}]}"#;
+/// Outline and pins of the default npn13G2, copied from the output of layout/devices.py
+const NPN_UNIT: &str = include_str!("cases/npn13g2_le0p9u_we0p07u.json");
 
 fn ptat(ratio: &[u32]) -> Placement {
     let names = vec!["Q3".to_string(), "Q4".to_string()];
@@ -70,7 +67,11 @@ fn finger_row(devices: &[&str]) -> (Placement, GdsStruct) {
         pitch_y_nm: 4000,
         ground: "GND".into(),
         devices: counts.into_iter().map(|(name, units)| Device { name, units, terminals: BTreeMap::new() }).collect(),
-        variants: vec![grip_rail::place::Variant { name: "finger".into(), pcell: "pmosHV".into(), params: BTreeMap::new() }],
+        variants: vec![grip_rail::place::Variant {
+            name: "finger".into(),
+            pcell: "pmosHV".into(),
+            params: BTreeMap::new(),
+        }],
         sites,
     };
     let mut cell = CellBuilder::new("pass");
@@ -213,9 +214,21 @@ fn row_centroid_limit_is_one_finger_pitch() {
     let (placement, cell) = finger_row(&[DUMMY, "MP1", "MP2", "MP2", "MP2", "MP2", DUMMY]);
     let line = check_cell(&cell, &placement).line("centroid").clone();
     assert!(!line.pass && line.detail.starts_with("worst MP1 off the array centre by 2.000 um"), "{line}");
-    let (placement, cell) = finger_row(&[DUMMY, "MP2", "MP1", "MP2", "MP2", "MP2", DUMMY]);
+    let (mut placement, mut cell) = finger_row(&[DUMMY, "MP2", "MP1", "MP2", "MP2", "MP2", DUMMY]);
     let line = check_cell(&cell, &placement).line("centroid").clone();
     assert!(line.pass, "{line}");
+
+    // MP1 moved 5 nm further out, just past the limit
+    for element in cell.elems.iter_mut() {
+        if let GdsElement::GdsStructRef(r) = element {
+            if r.xy.x == 2000 {
+                r.xy.x -= 5;
+            }
+        }
+    }
+    placement.sites.iter_mut().filter(|s| s.x_nm == 2000).for_each(|s| s.x_nm -= 5);
+    let line = check_cell(&cell, &placement).line("centroid").clone();
+    assert!(!line.pass && line.detail.starts_with("worst MP1 off the array centre by 1.005 um"), "{line}");
 }
 
 // FILES

@@ -2,10 +2,7 @@ use gds21::{GdsElement, GdsLibrary};
 use std::path::Path;
 use std::process::{Command, Output};
 
-const NPN_UNIT: &str = r#"{"name": "npn13g2_le0p9u_we0p07u", "bbox_nm": [-3350, -3330, 3350, 3780],
-  "pins": [{"name": "B", "layer": 8, "datatype": 2, "box_nm": [-975, -1260, 975, -1020]},
-           {"name": "C", "layer": 8, "datatype": 2, "box_nm": [-925, 1010, 925, 1250]},
-           {"name": "E", "layer": 10, "datatype": 2, "box_nm": [-745, -785, 745, 770]}]}"#;
+const NPN_UNIT: &str = include_str!("cases/npn13g2_le0p9u_we0p07u.json");
 
 fn grip(folder: &Path, arguments: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_grip-rail")).current_dir(folder).args(arguments).output().unwrap()

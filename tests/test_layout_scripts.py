@@ -1,4 +1,5 @@
 import json
+import os
 import struct
 import subprocess
 import sys
@@ -73,6 +74,11 @@ def test_devices_npn(tmp_path):
     assert summary["bbox_nm"] == [-3350, -3330, 3350, 3780]
     pins = sorted((pin["name"], pin["layer"], pin["datatype"]) for pin in summary["pins"])
     assert pins == [("B", 8, 2), ("C", 8, 2), ("E", 10, 2)]
+
+    # The Rust tests draw from a copy of this description
+    copy = os.path.join(os.path.dirname(__file__), "cases", f"{NPN['name']}.json")
+    with open(copy) as stream:
+        assert json.load(stream) == summary
 
 
 def devices_refusal(case, folder):
