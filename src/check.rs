@@ -16,6 +16,16 @@ pub struct RuleLine {
     pub detail: String,
 }
 
+impl RuleLine {
+    fn from_misses(rule: &'static str, misses: &[String], clean: String) -> RuleLine {
+        let detail = match misses.first() {
+            None => clean,
+            Some(first) => format!("{} misses, first: {first}", misses.len()),
+        };
+        RuleLine { rule, pass: misses.is_empty(), detail }
+    }
+}
+
 impl fmt::Display for RuleLine {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         write!(f, "{} {}: {}", if self.pass { "PASS" } else { "FAIL" }, self.rule, self.detail)
@@ -144,15 +154,7 @@ fn sites_rule(units: &[Unit], placement: &Placement, odd: &[String]) -> RuleLine
     if units.is_empty() {
         misses.push("no unit instances in the top cell".into());
     }
-    RuleLine {
-        rule: "sites",
-        pass: misses.is_empty(),
-        detail: if misses.is_empty() {
-            format!("{} units match the record", units.len())
-        } else {
-            format!("{} misses, first: {}", misses.len(), misses[0])
-        },
-    }
+    RuleLine::from_misses("sites", &misses, format!("{} units match the record", units.len()))
 }
 
 // CENTROID
@@ -237,15 +239,8 @@ fn neighbour_rule(units: &[Unit], placement: &Placement) -> RuleLine {
             }
         }
     }
-    RuleLine {
-        rule: "neighbours",
-        pass: misses.is_empty(),
-        detail: if misses.is_empty() {
-            format!("every active unit has a neighbour on all {} sides", sides.len())
-        } else {
-            format!("{} misses, first: {}", misses.len(), misses[0])
-        },
-    }
+    let clean = format!("every active unit has a neighbour on all {} sides", sides.len());
+    RuleLine::from_misses("neighbours", &misses, clean)
 }
 
 // GUARD RING

@@ -5,7 +5,7 @@ use grip_rail::files::write_atomic;
 use grip_rail::layout::{DeviceCell, library, write_library};
 use grip_rail::netlist;
 use grip_rail::npn;
-use grip_rail::place::{ArrayRequest, Pattern, Placement, centroid_placement, default_device_names, parse_ratio};
+use grip_rail::place::{Pattern, Placement, default_device_names, parse_ratio};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -112,19 +112,7 @@ fn run(command: Command) -> Result<ExitCode> {
                 "grip-rail tile npn --ratio {} --pattern centroid --dummies {dummies} --units {units} --name {name}",
                 text.join(":")
             );
-            let placement = centroid_placement(&ArrayRequest {
-                cell: &name,
-                command: &command,
-                ratio: &ratio,
-                units: units as u32,
-                dummies: dummies as u32,
-                names: &names,
-                variant: npn::unit_variant(),
-                pitch_x_nm: npn::PITCH_X,
-                pitch_y_nm: npn::PITCH_Y,
-                pins: &npn::PINS,
-                ground: "GND",
-            })?;
+            let placement = npn::placement(&name, &command, &ratio, units as u32, dummies as u32, &names)?;
             placement.write(&out.join(format!("{name}.json")))?;
             Ok(ExitCode::SUCCESS)
         }

@@ -1,6 +1,6 @@
 use crate::error::{Error, Result};
 use crate::layout::*;
-use crate::place::{DUMMY, Placement, Variant};
+use crate::place::{ArrayRequest, DUMMY, Placement, Variant, centroid_placement};
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -17,6 +17,30 @@ pub fn unit_variant() -> Variant {
     params.insert("le".to_string(), serde_json::json!("0.9u"));
     params.insert("we".to_string(), serde_json::json!("0.07u"));
     Variant { name: "npn13g2_le0p9u_we0p07u".into(), pcell: "npn13G2".into(), params }
+}
+
+/// Centroid placement of npn13G2 units, with the substrate and the dummies on GND.
+pub fn placement(
+    cell: &str,
+    command: &str,
+    ratio: &[u32],
+    units: u32,
+    dummies: u32,
+    names: &[String],
+) -> Result<Placement> {
+    centroid_placement(&ArrayRequest {
+        cell,
+        command,
+        ratio,
+        units,
+        dummies,
+        names,
+        variant: unit_variant(),
+        pitch_x_nm: PITCH_X,
+        pitch_y_nm: PITCH_Y,
+        pins: &PINS,
+        ground: "GND",
+    })
 }
 
 // WIRING RULES

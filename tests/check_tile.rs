@@ -2,7 +2,7 @@ use gds21::{GdsElement, GdsStruct};
 use grip_rail::check::{Report, check_cell, check_tile};
 use grip_rail::layout::{ACTIV, CellBuilder, DeviceCell, Rect, library, write_library};
 use grip_rail::npn;
-use grip_rail::place::{ArrayRequest, DUMMY, Device, Pattern, Placement, Site, centroid_placement};
+use grip_rail::place::{DUMMY, Device, Pattern, Placement, Site};
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -13,20 +13,7 @@ const NPN_UNIT: &str = include_str!("cases/npn13g2_le0p9u_we0p07u.json");
 
 fn ptat(ratio: &[u32]) -> Placement {
     let names = vec!["Q3".to_string(), "Q4".to_string()];
-    centroid_placement(&ArrayRequest {
-        cell: "npn_ptat",
-        command: "test",
-        ratio,
-        units: 1,
-        dummies: 1,
-        names: &names,
-        variant: npn::unit_variant(),
-        pitch_x_nm: npn::PITCH_X,
-        pitch_y_nm: npn::PITCH_Y,
-        pins: &npn::PINS,
-        ground: "GND",
-    })
-    .unwrap()
+    npn::placement("npn_ptat", "test", ratio, 1, 1, &names).unwrap()
 }
 
 fn draw(placement: &Placement) -> GdsStruct {
