@@ -35,16 +35,14 @@ The committed `cells/npn_ptat.spice` is the schematic that LVS reads, and `signo
 
 ## CI time
 
-The figures below are from one run of `.ci/run` on a clean clone of commit f5580a5, with an empty HOME, on this 8-core machine. The per-check times are those that `.ci/run` prints from `build/signoff/ldo/report.json`.
+The figures below are from one run of `.ci/run` on a clean clone of commit dc7ea8b, with an empty HOME and a copy of the locked folder beside the clone as in CI, on this 8-core machine. The per-check times are those that `.ci/run` prints from `build/signoff/ldo/report.json`.
 
 | Step | Time |
 |---|---|
 | Debian packages | 3 s |
-| `make test` (crates fetched into an empty cargo home, release build, cargo test, venv and pytest) | 33 s |
-| `make signoff` (layout build, tiler's rule, `signoff run`) | 15 s |
-| of which `signoff` drc | 6.9 s |
-| of which `signoff` lvs and pex | 1.0 s |
-| of which `signoff` faults (the two planted faults) | 6.7 s |
+| `make test` (crates fetched into an empty cargo home, release build, cargo test, venv and pytest) | 35 s |
+| `make signoff` (layout build, tiler's rule, `signoff run`) | 12 s |
+| of which `signoff` drc | 5.9 s |
+| of which `signoff` lvs and pex | 1.4 s |
+| of which `signoff` faults (the two planted faults) | 5.7 s |
 | Whole `.ci/run` | 51 s |
-
-That run had no locked folder beside the clone, so its lock check was not applicable. In CI the lock is compared.
