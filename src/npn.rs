@@ -199,7 +199,7 @@ fn strap(cell: &mut CellBuilder, pin_layer: i16, pin: Rect, x: i64, line_y: i64,
     shapes.push((VIA2, Rect::centred(x, via2_y, VIA, VIA)));
     shapes.push((VIA3, Rect::centred(x, line_y, VIA, VIA)));
     // Short straps are stretched to the Metal3 minimum area
-    let stretch = (PAD_LENGTH - (via2_y - line_y).abs() - 2 * reach).max(0) / 10 * 5 + 5;
+    let stretch = ((PAD_LENGTH - (via2_y - line_y).abs() - 2 * reach).max(0) + 9) / 10 * 5;
     let low = via2_y.min(line_y) - reach - stretch;
     let high = via2_y.max(line_y) + reach + stretch;
     shapes.push((METAL3, Rect::new(x - STRAP / 2, low, x + STRAP / 2, high)));
