@@ -51,10 +51,6 @@ impl Rect {
         ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
     }
 
-    pub fn contains(&self, x: i64, y: i64) -> bool {
-        x >= self.x0 && x <= self.x1 && y >= self.y0 && y <= self.y1
-    }
-
     pub fn union(&self, other: &Rect) -> Rect {
         Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }

@@ -6,7 +6,7 @@ use grip_rail::layout::{DeviceCell, library, write_library};
 use grip_rail::netlist;
 use grip_rail::npn;
 use grip_rail::place::{Pattern, Placement, default_device_names, parse_ratio};
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::ExitCode;
 
 #[derive(Parser)]
@@ -130,7 +130,7 @@ fn run(command: Command) -> Result<ExitCode> {
         Command::Netlist { cell, place, out } => {
             let record = place.join(format!("{cell}.json"));
             let placement = Placement::read(&record)?;
-            let text = netlist::subcircuit(&placement, &npn::PINS, &relative(&record))?;
+            let text = netlist::subcircuit(&placement, &npn::PINS, &record.display().to_string())?;
             write_atomic(&out.join(format!("{cell}.spice")), text.as_bytes())?;
             Ok(ExitCode::SUCCESS)
         }
@@ -147,8 +147,4 @@ fn run(command: Command) -> Result<ExitCode> {
             Ok(if report.passed() { ExitCode::SUCCESS } else { ExitCode::FAILURE })
         }
     }
-}
-
-fn relative(path: &Path) -> String {
-    path.to_string_lossy().replace('\\', "/")
 }
