@@ -5,8 +5,10 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GRIP := target/release/grip-rail
 VENV := .venv
 TILED := npn_ptat
+GMID_DEVICES := sg13_hv_nmos sg13_hv_pmos
+GMID_LENGTHS := 0.45u,1u,2u
 
-.PHONY: all layout test signoff views check-tile clean
+.PHONY: all layout test signoff views check-tile gmid build-gmid check-gmid letter-check clean
 
 all: layout
 
@@ -35,12 +37,28 @@ check-tile: layout
 views: layout
 	cp build/netlist/*.spice cells/
 
+# GM/ID TABLES
+# The committed tables live in tests/cases/gmid; sign-off rebuilds them into build/gmid and holds the two equal
+gmid: $(GRIP)
+	for device in $(GMID_DEVICES); do $(GRIP) gmid --dev $$device --l $(GMID_LENGTHS) --out tests/cases/gmid || exit 1; done
+
+build-gmid: $(GRIP)
+	rm -rf build/gmid build/runs/gmid
+	for device in $(GMID_DEVICES); do $(GRIP) gmid --dev $$device --l $(GMID_LENGTHS) --out build/gmid || exit 1; done
+
+check-gmid: build-gmid
+	$(GRIP) check gmid build/gmid
+
+# STUDIES
+letter-check: $(GRIP)
+	cargo run --release --locked --example letter_check
+
 # TESTS AND SIGN-OFF
 test: $(GRIP) $(VENV)/bin/python
 	cargo test --release --locked
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: check-tile
+signoff: check-tile check-gmid
 	signoff run signoff/ldo.toml
 
 clean:

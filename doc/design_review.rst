@@ -29,8 +29,12 @@ Later reviews add their rows beneath these, each under its own id.
        from the netlist.
      - Unit test of the general form against hand values. The sizer's VOUT
        against the ``op`` bench at tt within 5 mV.
-     - Open. Unit test in part 2 (equation core), ``op`` comparison in
-       part 3 (schematic benches).
+     - Partly covered now. ``tests/equations.rs`` derives the multiplier
+       by KCL from the wiring (``multiplier_follows_from_wiring``: 9/2 for
+       ours, 9/5 at k = 4, 4 for the letter's), holds Eq. 7 equal to the
+       general form at k = 4 (``eq7_agrees_with_mixed_mode_form``) and
+       Eq. 7 to a worked value (``eq7_matches_worked_value_for_letter_divider``).
+       The ``op`` comparison waits for part 3 (schematic benches).
    * - R2. R1/R3 = 0.5 assumed a 1.2 V bandgap, but npn13G2 extrapolates to
        1.04 to 1.09 V. VOUT drifts about 400 ppm/C and the 5 mA point falls
        under 1.746 V at -40 C.
@@ -53,8 +57,11 @@ Later reviews add their rows beneath these, each under its own id.
      - Test of the 1/8 reduction of Cc (4 pF to 0.5 pF for the letter's
        numbers). The ``loop`` bench at 5 mA and 10 mohm. The ``cc_deleted``
        fault.
-     - Open. Reduction test in part 2, ``pm`` row and ``cc_deleted`` in
-       part 3.
+     - Partly covered now. ``gm_ratio_of_one_eighth_cuts_cc_eightfold`` in
+       ``tests/equations.rs`` holds the reduced Cc at exactly 1/8 of the
+       plain lead. Its absolute values for the letter's case are 8.96 and
+       1.12 pF, not 4 and 0.5 pF, which ``doc/letter_check.md`` reports.
+       The ``pm`` row and ``cc_deleted`` wait for part 3.
    * - R4. Per-cell GDS files had no devices. A cell that references
        undefined device cells gives DRC nothing to check and LVS no devices,
        and PCell variants under one name overwrite each other in a merge.

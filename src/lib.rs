@@ -1,7 +1,10 @@
 pub mod check;
+pub mod equations;
 pub mod error;
 pub mod files;
+pub mod gmid;
 pub mod layout;
 pub mod netlist;
 pub mod npn;
 pub mod place;
+pub mod spice;

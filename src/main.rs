@@ -2,10 +2,12 @@ use clap::{Parser, Subcommand};
 use grip_rail::check;
 use grip_rail::error::{Error, Result};
 use grip_rail::files::write_atomic;
+use grip_rail::gmid;
 use grip_rail::layout::{DeviceCell, library, write_library};
 use grip_rail::netlist;
 use grip_rail::npn;
 use grip_rail::place::{Pattern, Placement, default_device_names, parse_ratio};
+use grip_rail::spice;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
@@ -40,6 +42,22 @@ enum Command {
         place: PathBuf,
         #[arg(long, default_value = "build/netlist")]
         out: PathBuf,
+    },
+    /// gm/ID, gm/gds and fT tables of a thick-oxide MOS device at every sizing corner
+    Gmid {
+        #[arg(long)]
+        dev: String,
+        /// Channel lengths, comma separated (0.45u,1u,2u)
+        #[arg(long)]
+        l: String,
+        #[arg(long, default_value = "tests/cases/gmid")]
+        out: PathBuf,
+        /// Parent of the run folders, one a deck
+        #[arg(long, default_value = "build/runs/gmid")]
+        work: PathBuf,
+        /// Parallel ngspice runs (default: the cores)
+        #[arg(long)]
+        jobs: Option<usize>,
     },
     /// Own checks on built views
     Check {
@@ -79,6 +97,12 @@ enum CheckKind {
         /// Placement record (default build/place/TOP.json)
         #[arg(long)]
         place: Option<PathBuf>,
+    },
+    /// Reads every gm/ID table and compares one row of each device with a separate ngspice run
+    Gmid {
+        tables: PathBuf,
+        #[arg(long, default_value = "build/runs/gmid-check")]
+        work: PathBuf,
     },
 }
 
@@ -133,6 +157,29 @@ fn run(command: Command) -> Result<ExitCode> {
             let text = netlist::subcircuit(&placement, &npn::PINS, &record.display().to_string())?;
             write_atomic(&out.join(format!("{cell}.spice")), text.as_bytes())?;
             Ok(ExitCode::SUCCESS)
+        }
+        Command::Gmid { dev, l, out, work, jobs } => {
+            let device = gmid::device(&dev)?;
+            let lengths_nm = gmid::parse_lengths(&l, device)?;
+            let jobs = jobs.unwrap_or_else(spice::default_jobs);
+            if jobs == 0 {
+                return Err(Error::option("--jobs", "must be 1 or more"));
+            }
+            let kit = spice::kit_root()?;
+            let request = gmid::Request { device, lengths_nm, out, work, jobs };
+            for path in gmid::generate(&request, &kit)? {
+                println!("wrote {}", path.display());
+            }
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Check { kind: CheckKind::Gmid { tables, work } } => {
+            let report = gmid::check_tables(&tables, &work, None)?;
+            for (_, line) in &report.lines {
+                println!("{line}");
+            }
+            let verdict = if report.passed() { "meet" } else { "miss" };
+            println!("{} {verdict} the table rules and the second opinion", tables.display());
+            Ok(if report.passed() { ExitCode::SUCCESS } else { ExitCode::FAILURE })
         }
         Command::Check { kind: CheckKind::Tile { gds, place } } => {
             let report = check::check_tile(&gds, place.as_deref())?;

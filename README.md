@@ -8,12 +8,12 @@ The first cell is built. `npn_ptat` is the PTAT pair of the self-referenced OTA,
 
 On a fresh machine, two commands do all the set-up and the work:
 
-    make signoff    # build the binary, the placement, the device cells, the layouts and the netlists, then sign off
+    make signoff    # build the binary, the placement, the device cells, the layouts, the netlists and the gm/ID tables, then sign off
     make test       # cargo test and the layout-script tests (a Python venv with pytest is made on first use)
 
 `make signoff` ends in `signoff run signoff/ldo.toml`. `signoff` is the sign-off command installed on the machine, and the project needs it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `.ci/run` prints.
 
-The build needs PDK_ROOT (the kit is `$PDK_ROOT/ihp-sg13g2`), PYTHON_EXE (a Python with the `klayout` module) and cargo. `.ci/run` installs the Debian packages it uses and runs both commands with an empty HOME.
+The build needs PDK_ROOT (the kit is `$PDK_ROOT/ihp-sg13g2`), PYTHON_EXE (a Python with the `klayout` module), ngspice with OSDI (the kit's MOS models are PSP 103 through OSDI) and cargo. `.ci/run` installs the Debian packages it uses and runs both commands with an empty HOME.
 
 | Step | Command |
 |---|---|
@@ -23,8 +23,27 @@ The build needs PDK_ROOT (the kit is `$PDK_ROOT/ihp-sg13g2`), PYTHON_EXE (a Pyth
 | Merged cell | `layout/merge.py npn_ptat` writes the self-contained `build/gds/npn_ptat.gds`, and refuses a name defined twice or never defined |
 | Netlist | `grip-rail netlist npn_ptat` writes `build/netlist/npn_ptat.spice` from the same record |
 | Tiler's rule | `grip-rail check tile build/gds/npn_ptat.gds` holds the array to its pattern (centroid, neighbours, guard ring) |
+| gm/ID tables | `grip-rail gmid --dev sg13_hv_nmos --l 0.45u,1u,2u` (and the same for `sg13_hv_pmos`) writes one table a length and corner |
+| Table check | `grip-rail check gmid build/gmid` reads every table and compares one point of each device with a separate ngspice run |
+| Letter check | `make letter-check` prints the figures of `doc/letter_check.md` |
 
 The committed `cells/npn_ptat.spice` is the schematic that LVS reads, and `signoff` holds it equal to the built one. After a change of tiling, `make views` renews it.
+
+## Equations and device tables
+
+The sizer stands on two things. `src/equations.rs` holds the letter's equations as plain functions in SI units: the gain and poles of the buffer and power stage (Eq. 1, Table I), Eq. 7 as printed, the general mixed-mode form whose PTAT multiplier `ptat_multiplier` derives by KCL from a description of the wiring (9/2 for ours, 4 for the letter's), and the lead zero of Eq. 10 with its inverse. `doc/letter_check.md` recomputes the letter's own figures with them.
+
+`grip-rail gmid` measures the kit's thick-oxide devices. Each run is one instance (W = 10 um, one finger) at |VDS| = 0.9 V and VBS = 0, with |VGS| stepped from 0 to 1.8 V in 10 mV, in its own folder under `build/runs/gmid/` with the kit's `.spiceinit` beside the deck.
+
+| Item | Value |
+|---|---|
+| Devices and lengths | `sg13_hv_nmos` and `sg13_hv_pmos` at L = 0.45, 1 and 2 um |
+| Corners | tt at 27 C, ss and ff at -40 and 85 C, sf and fs at 27 C |
+| Tables | `tests/cases/gmid/DEVICE/lLENGTH_CORNER_TEMP.csv` (for example `sg13_hv_nmos/l0p45u_ss_85.csv`, with `m40` for -40 C) |
+| Columns | `vgs_v` (the magnitude of VGS), `id_per_w_a_per_m` (ID/W, numerically uA/um), `gm_per_id_per_v`, `gm_per_gds`, `ft_hz` |
+| fT | gm / (2 pi Cgg), with Cgg the device's intrinsic cgg plus both overlap capacitances |
+
+`make gmid` rewrites the committed tables. `make signoff` rebuilds them into `build/gmid/`, where `signoff` holds them equal to the committed ones, and first runs `grip-rail check gmid build/gmid`. That check reads every table and refuses one whose gm/ID exceeds 1/VT at its temperature, whose ID/W does not rise with |VGS|, or whose header or a row does not parse. It then runs a second opinion for each device at L = 0.45 um, tt, 27 C and |VGS| = 0.9 V: ID from an operating point and gm from the slope of the drain current over +/-5 mV must agree with the table within 1 %, and fT with Cgg from the gate current of a 1 kHz AC run within 10 %. A bad option, a missing PDK_ROOT or a failed run stops `grip-rail gmid` with the option or the run folder named, and no table is written, not even those whose runs succeeded.
 
 ## Planted faults
 
