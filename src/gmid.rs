@@ -670,6 +670,7 @@ mod tests {
         assert_eq!(parse_length("0.45u", nmos()).unwrap(), 450);
         assert_eq!(parse_length("450n", nmos()).unwrap(), 450);
         assert_eq!(parse_length("2e-6", nmos()).unwrap(), 2000);
+        assert_eq!(parse_length("10u", nmos()).unwrap(), 10_000);
         assert_eq!(parse_lengths("0.45u,1u,2u", nmos()).unwrap(), vec![450, 1000, 2000]);
         assert_eq!(length_label(450), "l0p45u");
         assert_eq!(length_label(1000), "l1u");
@@ -754,9 +755,10 @@ mod tests {
         assert_eq!(verdicts(Opinion { id_a: id * 1.0102, gm_s: gm, cgg_f: cgg }), [false, true, true]);
         assert_eq!(verdicts(Opinion { id_a: id / 1.0102, gm_s: gm, cgg_f: cgg }), [false, true, true]);
         assert_eq!(verdicts(Opinion { id_a: id, gm_s: gm * 1.0102, cgg_f: cgg * 1.0102 }), [true, false, true]);
-        assert_eq!(verdicts(Opinion { id_a: id, gm_s: gm, cgg_f: cgg * 1.09 }), [true, true, true]);
-        assert_eq!(verdicts(Opinion { id_a: id, gm_s: gm, cgg_f: cgg * 1.12 }), [true, true, false]);
-        assert_eq!(verdicts(Opinion { id_a: id, gm_s: gm, cgg_f: cgg / 1.12 }), [true, true, false]);
+        assert_eq!(verdicts(Opinion { id_a: id, gm_s: gm, cgg_f: cgg * 1.098 }), [true, true, true]);
+        assert_eq!(verdicts(Opinion { id_a: id, gm_s: gm, cgg_f: cgg / 1.108 }), [true, true, true]);
+        assert_eq!(verdicts(Opinion { id_a: id, gm_s: gm, cgg_f: cgg * 1.102 }), [true, true, false]);
+        assert_eq!(verdicts(Opinion { id_a: id, gm_s: gm, cgg_f: cgg / 1.112 }), [true, true, false]);
         assert_eq!(verdicts(Opinion { id_a: id, gm_s: gm, cgg_f: 0.0 }), [true, true, false]);
     }
 

@@ -164,3 +164,44 @@ fn one_length_gives_a_table_a_corner_that_reads_back() {
     assert!(at(&fast, 1.2) > at(&hot, 1.2), "ff carries no more current than ss at 85 C");
     assert!(at(&hot, 0.3) > 100.0 * at(&cold, 0.3), "the subthreshold current does not rise with temperature");
 }
+
+fn copy_tables(to: &Path) {
+    let from = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/gmid");
+    for device in ["sg13_hv_nmos", "sg13_hv_pmos"] {
+        std::fs::create_dir_all(to.join(device)).unwrap();
+        for entry in std::fs::read_dir(from.join(device)).unwrap().flatten() {
+            std::fs::copy(entry.path(), to.join(device).join(entry.file_name())).unwrap();
+        }
+    }
+}
+
+#[test]
+fn check_gmid_passes_the_committed_tables_and_fails_a_doubled_ft() {
+    let folder = tempfile::tempdir().unwrap();
+    let root = pdk_root();
+    copy_tables(&folder.path().join("tables"));
+    let clean = grip(folder.path(), &["check", "gmid", "tables"], Some(&root));
+    let printed = String::from_utf8_lossy(&clean.stdout);
+    assert!(clean.status.success(), "{printed}{}", String::from_utf8_lossy(&clean.stderr));
+    assert_eq!(printed.matches("PASS ").count(), 42 + 6, "{printed}");
+
+    let path = folder.path().join("tables/sg13_hv_pmos/l0p45u_tt_27.csv");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let row = text.lines().find(|line| line.starts_with("0.90,")).unwrap();
+    let mut fields: Vec<String> = row.split(',').map(str::to_string).collect();
+    fields[4] = format!("{:.5e}", 2.0 * fields[4].parse::<f64>().unwrap());
+    std::fs::write(&path, text.replace(row, &fields.join(","))).unwrap();
+    let doubled = grip(folder.path(), &["check", "gmid", "tables"], Some(&root));
+    let printed = String::from_utf8_lossy(&doubled.stdout);
+    assert!(!doubled.status.success(), "{printed}");
+    assert!(printed.contains("FAIL sg13_hv_pmos/l0p45u_tt_27.csv ft"), "{printed}");
+    assert!(printed.contains("PASS sg13_hv_pmos/l0p45u_tt_27.csv id"), "{printed}");
+}
+
+#[test]
+fn check_gmid_fails_without_tables() {
+    let folder = tempfile::tempdir().unwrap();
+    let output = grip(folder.path(), &["check", "gmid", "absent"], Some(&pdk_root()));
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("holds no table folder"));
+}
