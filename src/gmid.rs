@@ -149,38 +149,46 @@ fn probes(device: &Device) -> Vec<String> {
     ["ids", "gm", "gds", "cgg", "cgsol", "cgdol"].iter().map(|name| format!("@n.xm.n{}[{name}]", device.name)).collect()
 }
 
+/// Models, temperature and the one instance of a deck, with the drain at |VDS| = 0.9 V.
+fn bench(device: &Device, length_nm: i64, corner: &Corner, gate: &str) -> String {
+    format!(
+        ".lib cornerMOShv.lib mos_{process}\n\
+         .temp {temperature}\n\
+         \n\
+         Vd d 0 {vds}\n\
+         Vg g 0 {gate}\n\
+         xm d g 0 0 {name} w={WIDTH_UM}u l={length} ng=1\n",
+        process = corner.process,
+        temperature = corner.temperature_c,
+        vds = device.polarity * VDS_V,
+        name = device.name,
+        length = length_text(length_nm),
+    )
+}
+
 /// One device, one length, one corner: |VGS| from 0 to 1.8 V at |VDS| = 0.9 V and VBS = 0.
 pub fn sweep_deck(device: &Device, length_nm: i64, corner: &Corner) -> String {
-    let sign = device.polarity;
     let probes = probes(device).join(" ");
-    let mut deck = String::new();
-    writeln!(
-        deck,
-        "gm/ID sweep of {}, W {} um, L {}, corner {} at {} C",
-        device.name,
-        WIDTH_UM,
-        length_text(length_nm),
-        corner.process,
-        corner.temperature_c
+    format!(
+        "gm/ID sweep of {name}, W {WIDTH_UM} um, L {length}, corner {process} at {temperature} C\n\
+         {bench}\n\
+         .control\n\
+         set wr_singlescale\n\
+         set wr_vecnames\n\
+         option numdgt=8\n\
+         save {probes}\n\
+         dc Vg 0 {stop} {step}\n\
+         wrdata {SWEEP_FILE} {probes}\n\
+         .endc\n\
+         .end\n",
+        name = device.name,
+        length = length_text(length_nm),
+        process = corner.process,
+        temperature = corner.temperature_c,
+        bench = bench(device, length_nm, corner, "0"),
+        stop = device.polarity * VGS_STOP_V,
+        step = device.polarity * VGS_STEP_V,
     )
-    .unwrap();
-    writeln!(deck, ".lib cornerMOShv.lib mos_{}", corner.process).unwrap();
-    writeln!(deck, ".temp {}", corner.temperature_c).unwrap();
-    writeln!(deck).unwrap();
-    writeln!(deck, "Vd d 0 {}", sign * VDS_V).unwrap();
-    writeln!(deck, "Vg g 0 0").unwrap();
-    writeln!(deck, "xm d g 0 0 {} w={}u l={} ng=1", device.name, WIDTH_UM, length_text(length_nm)).unwrap();
-    writeln!(deck).unwrap();
-    writeln!(deck, ".control").unwrap();
-    writeln!(deck, "set wr_singlescale").unwrap();
-    writeln!(deck, "set wr_vecnames").unwrap();
-    writeln!(deck, "option numdgt=8").unwrap();
-    writeln!(deck, "save {probes}").unwrap();
-    writeln!(deck, "dc Vg 0 {} {}", sign * VGS_STOP_V, sign * VGS_STEP_V).unwrap();
-    writeln!(deck, "wrdata {SWEEP_FILE} {probes}").unwrap();
-    writeln!(deck, ".endc").unwrap();
-    writeln!(deck, ".end").unwrap();
-    deck
 }
 
 // TABLES
@@ -497,45 +505,33 @@ const GM_STEP_V: f64 = 0.005;
 /// tolerances keep the solver's error in the difference of two currents well under the 1 % limit.
 pub fn opinion_deck(device: &Device) -> String {
     let sign = device.polarity;
-    let mut deck = String::new();
-    writeln!(
-        deck,
-        "Second opinion on the gm/ID table of {}, L {}, corner {} at {} C",
-        device.name,
-        length_text(OPINION_LENGTH_NM),
-        OPINION_CORNER.process,
-        OPINION_CORNER.temperature_c
+    format!(
+        "Second opinion on the gm/ID table of {name}, L {length}, corner {process} at {temperature} C\n\
+         .options reltol=1e-7 abstol=1e-16 vntol=1e-10\n\
+         {bench}\n\
+         .control\n\
+         op\n\
+         let id = abs(i(Vd))\n\
+         print id\n\
+         dc Vg {low} {high} {step}\n\
+         let current = i(Vd)\n\
+         let gm = abs(current[2] - current[0]) / {span}\n\
+         print gm\n\
+         ac lin 1 {AC_FREQUENCY_HZ} {AC_FREQUENCY_HZ}\n\
+         let cgg = abs(imag(i(Vg))) / (2 * pi * {AC_FREQUENCY_HZ})\n\
+         print cgg\n\
+         .endc\n\
+         .end\n",
+        name = device.name,
+        length = length_text(OPINION_LENGTH_NM),
+        process = OPINION_CORNER.process,
+        temperature = OPINION_CORNER.temperature_c,
+        bench = bench(device, OPINION_LENGTH_NM, &OPINION_CORNER, &format!("dc {} ac 1", sign * OPINION_VGS_V)),
+        low = sign * (OPINION_VGS_V - GM_STEP_V),
+        high = sign * (OPINION_VGS_V + GM_STEP_V),
+        step = sign * GM_STEP_V,
+        span = 2.0 * GM_STEP_V,
     )
-    .unwrap();
-    writeln!(deck, ".lib cornerMOShv.lib mos_{}", OPINION_CORNER.process).unwrap();
-    writeln!(deck, ".temp {}", OPINION_CORNER.temperature_c).unwrap();
-    writeln!(deck, ".options reltol=1e-7 abstol=1e-16 vntol=1e-10").unwrap();
-    writeln!(deck).unwrap();
-    writeln!(deck, "Vd d 0 {}", sign * VDS_V).unwrap();
-    writeln!(deck, "Vg g 0 dc {} ac 1", sign * OPINION_VGS_V).unwrap();
-    writeln!(deck, "xm d g 0 0 {} w={}u l={} ng=1", device.name, WIDTH_UM, length_text(OPINION_LENGTH_NM)).unwrap();
-    writeln!(deck).unwrap();
-    writeln!(deck, ".control").unwrap();
-    writeln!(deck, "op").unwrap();
-    writeln!(deck, "let id = abs(i(Vd))").unwrap();
-    writeln!(deck, "print id").unwrap();
-    writeln!(
-        deck,
-        "dc Vg {} {} {}",
-        sign * (OPINION_VGS_V - GM_STEP_V),
-        sign * (OPINION_VGS_V + GM_STEP_V),
-        sign * GM_STEP_V
-    )
-    .unwrap();
-    writeln!(deck, "let current = i(Vd)").unwrap();
-    writeln!(deck, "let gm = abs(current[2] - current[0]) / {}", 2.0 * GM_STEP_V).unwrap();
-    writeln!(deck, "print gm").unwrap();
-    writeln!(deck, "ac lin 1 {AC_FREQUENCY_HZ} {AC_FREQUENCY_HZ}").unwrap();
-    writeln!(deck, "let cgg = abs(imag(i(Vg))) / (2 * pi * {AC_FREQUENCY_HZ})").unwrap();
-    writeln!(deck, "print cgg").unwrap();
-    writeln!(deck, ".endc").unwrap();
-    writeln!(deck, ".end").unwrap();
-    deck
 }
 
 #[derive(Debug, Clone, PartialEq)]
