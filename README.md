@@ -54,14 +54,15 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 
 ## CI time
 
-The figures below are from one run of `.ci/run` on a clean clone of commit dc7ea8b, with an empty HOME and a copy of the locked folder beside the clone as in CI, on this 8-core machine. The per-check times are those that `.ci/run` prints from `build/signoff/ldo/report.json`.
+The figures below are from one run of `.ci/run` on a clean clone of commit 71ef0de, with an empty HOME and a copy of the locked folder beside the clone as in CI, on this 8-core machine. The per-check times are those that `.ci/run` prints from `build/signoff/ldo/report.json`. The gm/ID line was timed separately as `make check-gmid` in the same clone.
 
 | Step | Time |
 |---|---|
 | Debian packages | 3 s |
-| `make test` (crates fetched into an empty cargo home, release build, cargo test, venv and pytest) | 35 s |
-| `make signoff` (layout build, tiler's rule, `signoff run`) | 12 s |
-| of which `signoff` drc | 5.9 s |
-| of which `signoff` lvs and pex | 1.4 s |
-| of which `signoff` faults (the two planted faults) | 5.7 s |
-| Whole `.ci/run` | 51 s |
+| `make test` (crates fetched into an empty cargo home, release build, cargo test with its ngspice runs, venv and pytest) | 37 s |
+| `make signoff` (layout build, tiler's rule, gm/ID tables and their check, `signoff run`) | 33 s |
+| of which the gm/ID tables (42 ngspice runs on 8 cores) and `check gmid` | 1.5 s |
+| of which `signoff` drc | 8.0 s |
+| of which `signoff` lvs and pex | 1.2 s |
+| of which `signoff` faults (the two planted faults) | 7.2 s |
+| Whole `.ci/run` | 73 s |
