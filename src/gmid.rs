@@ -149,10 +149,11 @@ fn probes(device: &Device) -> Vec<String> {
     ["ids", "gm", "gds", "cgg", "cgsol", "cgdol"].iter().map(|name| format!("@n.xm.n{}[{name}]", device.name)).collect()
 }
 
-/// Models, temperature and the one instance of a deck, with the drain at |VDS| = 0.9 V.
-fn bench(device: &Device, length_nm: i64, corner: &Corner, gate: &str) -> String {
+/// Title line, models, temperature and the one instance of a deck, with the drain at |VDS| = 0.9 V.
+fn bench(title: &str, device: &Device, length_nm: i64, corner: &Corner, gate: &str) -> String {
     format!(
-        ".lib cornerMOShv.lib mos_{process}\n\
+        "{title} {name}, W {WIDTH_UM} um, L {length}, corner {process} at {temperature} C\n\
+         .lib cornerMOShv.lib mos_{process}\n\
          .temp {temperature}\n\
          \n\
          Vd d 0 {vds}\n\
@@ -170,8 +171,7 @@ fn bench(device: &Device, length_nm: i64, corner: &Corner, gate: &str) -> String
 pub fn sweep_deck(device: &Device, length_nm: i64, corner: &Corner) -> String {
     let probes = probes(device).join(" ");
     format!(
-        "gm/ID sweep of {name}, W {WIDTH_UM} um, L {length}, corner {process} at {temperature} C\n\
-         {bench}\n\
+        "{bench}\n\
          .control\n\
          set wr_singlescale\n\
          set wr_vecnames\n\
@@ -181,11 +181,7 @@ pub fn sweep_deck(device: &Device, length_nm: i64, corner: &Corner) -> String {
          wrdata {SWEEP_FILE} {probes}\n\
          .endc\n\
          .end\n",
-        name = device.name,
-        length = length_text(length_nm),
-        process = corner.process,
-        temperature = corner.temperature_c,
-        bench = bench(device, length_nm, corner, "0"),
+        bench = bench("gm/ID sweep of", device, length_nm, corner, "0"),
         stop = device.polarity * VGS_STOP_V,
         step = device.polarity * VGS_STEP_V,
     )
@@ -506,9 +502,9 @@ const GM_STEP_V: f64 = 0.005;
 pub fn opinion_deck(device: &Device) -> String {
     let sign = device.polarity;
     format!(
-        "Second opinion on the gm/ID table of {name}, L {length}, corner {process} at {temperature} C\n\
+        "{bench}\
          .options reltol=1e-7 abstol=1e-16 vntol=1e-10\n\
-         {bench}\n\
+         \n\
          .control\n\
          op\n\
          let id = abs(i(Vd))\n\
@@ -522,11 +518,13 @@ pub fn opinion_deck(device: &Device) -> String {
          print cgg\n\
          .endc\n\
          .end\n",
-        name = device.name,
-        length = length_text(OPINION_LENGTH_NM),
-        process = OPINION_CORNER.process,
-        temperature = OPINION_CORNER.temperature_c,
-        bench = bench(device, OPINION_LENGTH_NM, &OPINION_CORNER, &format!("dc {} ac 1", sign * OPINION_VGS_V)),
+        bench = bench(
+            "Second opinion on the gm/ID table of",
+            device,
+            OPINION_LENGTH_NM,
+            &OPINION_CORNER,
+            &format!("dc {} ac 1", sign * OPINION_VGS_V)
+        ),
         low = sign * (OPINION_VGS_V - GM_STEP_V),
         high = sign * (OPINION_VGS_V + GM_STEP_V),
         step = sign * GM_STEP_V,
