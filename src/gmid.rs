@@ -1,6 +1,6 @@
 use crate::equations::thermal_voltage;
 use crate::error::{Error, Result};
-use crate::files::{read_text, temporary_name};
+use crate::files::{read_text, write_all_atomic};
 use crate::spice::{self, Run, execute_all, model_folder};
 use std::f64::consts::PI;
 use std::fmt::Write;
@@ -459,30 +459,11 @@ pub fn generate(request: &Request, kit: &Path) -> Result<Vec<PathBuf>> {
     for (name, table) in &tables {
         table.hold(Path::new(name))?;
     }
-    write_all(&request.out.join(request.device.name), &tables)
-}
-
-/// Every table goes to a temporary name first and is renamed once all are written.
-fn write_all(folder: &Path, tables: &[(String, Table)]) -> Result<Vec<PathBuf>> {
-    fs::create_dir_all(folder).map_err(|e| Error::in_file(folder, format!("cannot create folder: {e}")))?;
-    let mut staged = Vec::new();
-    for (name, table) in tables {
-        let path = folder.join(name);
-        let temporary = temporary_name(&path);
-        if let Err(e) = fs::write(&temporary, table.to_csv()) {
-            for (written, _) in &staged {
-                let _ = fs::remove_file(written);
-            }
-            let _ = fs::remove_file(&temporary);
-            return Err(Error::in_file(&temporary, format!("cannot write: {e}")));
-        }
-        staged.push((temporary, path));
-    }
-    for (temporary, path) in &staged {
-        fs::rename(temporary, path)
-            .map_err(|e| Error::in_file(path, format!("cannot rename from {}: {e}", temporary.display())))?;
-    }
-    Ok(staged.into_iter().map(|(_, path)| path).collect())
+    let folder = request.out.join(request.device.name);
+    let files: Vec<(PathBuf, String)> =
+        tables.iter().map(|(name, table)| (folder.join(name), table.to_csv())).collect();
+    write_all_atomic(&files)?;
+    Ok(files.into_iter().map(|(path, _)| path).collect())
 }
 
 // SECOND OPINION
