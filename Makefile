@@ -21,7 +21,7 @@ $(VENV)/bin/python:
 
 # LAYOUT
 layout: $(GRIP)
-	rm -rf build/place build/devices build/cells build/gds build/netlist
+	rm -rf build/place build/cells build/gds build/netlist
 	$(GRIP) tile npn --ratio 1:8 --pattern centroid --dummies 1 --units 1 --name npn_ptat
 	$(PYTHON_EXE) layout/devices.py --out build/devices build/place/*.json
 	for cell in $(TILED); do \

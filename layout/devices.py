@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import re
+import stat
 import sys
 
 LIBRARY = "SG13_dev"
@@ -25,6 +26,10 @@ NAME_PATTERN = re.compile(r"[A-Za-z0-9_]+")
 
 
 class InputError(Exception):
+    pass
+
+
+class CommitError(Exception):
     pass
 
 
@@ -222,12 +227,92 @@ def write_outputs(pya, out, results):
                 json.dump(summary, stream, indent=2)
                 stream.write("\n")
 
-        for part, final in staged:
-            os.replace(part, final)
+        commit(staged)
     finally:
         for part, _ in staged:
             if os.path.exists(part):
                 os.remove(part)
+
+
+def commit(staged):
+    backups = []
+    placed = []
+    try:
+        # A directory in the way is left where it is, so the rename onto it fails and the run is undone.
+        for part, final in staged:
+            try:
+                mode = os.lstat(final).st_mode
+            except FileNotFoundError:
+                continue
+            if stat.S_ISDIR(mode):
+                continue
+            backup = f"{part[:-len('.part')]}.backup"
+            os.replace(final, backup)
+            backups.append((backup, final))
+
+        for part, final in staged:
+            os.replace(part, final)
+            placed.append(final)
+    except BaseException as error:
+        stuck = restore(backups, placed)
+        if not isinstance(error, OSError):
+            raise
+        message = f"{final}: cannot replace ({error.strerror}), so the earlier outputs were restored"
+        if stuck:
+            message += f" except {', '.join(stuck)}"
+        raise CommitError(message) from error
+
+    for backup, _ in backups:
+        os.remove(backup)
+
+
+def restore(backups, placed):
+    stuck = []
+    earlier = {final for _, final in backups}
+    for final in placed:
+        if final not in earlier:
+            try:
+                os.remove(final)
+            except OSError:
+                stuck.append(final)
+    for backup, final in backups:
+        try:
+            os.replace(backup, final)
+        except OSError:
+            stuck.append(backup)
+    return stuck
+
+
+# STALE OUTPUTS
+
+def remove_stale(out, names):
+    for entry in sorted(os.listdir(out)):
+        stem, extension = os.path.splitext(entry)
+        if extension != ".json" or stem in names or not NAME_PATTERN.fullmatch(stem):
+            continue
+        summary_path = os.path.join(out, entry)
+        if not is_summary(summary_path, stem):
+            continue
+
+        # The GDS goes first, so a run stopped in between leaves a lone summary that the next run still finds.
+        gds_path = os.path.join(out, f"{stem}.gds")
+        if os.path.isfile(gds_path):
+            os.remove(gds_path)
+        os.remove(summary_path)
+        print(f"devices.py: removed stale variant {stem} from {out}")
+
+
+def is_summary(path, name):
+    if not os.path.isfile(path):
+        return False
+    try:
+        with open(path) as stream:
+            summary = json.load(stream)
+    except (OSError, ValueError, RecursionError):
+        return False
+    if not isinstance(summary, dict) or summary.get("name") != name:
+        return False
+    return all(key in summary for key in ("pcell", "bbox_nm", "pins"))
 
 
 def main():
@@ -255,7 +340,8 @@ def main():
             results.append((name, layout, summary))
 
         write_outputs(pya, arguments.out, results)
-    except InputError as error:
+        remove_stale(arguments.out, {name for name, _, _ in results})
+    except (InputError, CommitError) as error:
         sys.exit(f"devices.py: {error}")
     except OSError as error:
         sys.exit(f"devices.py: {error.filename}: {error.strerror}")

@@ -14,6 +14,7 @@ NPN = {
     "pcell": "npn13G2",
     "params": {"le": "0.9u", "we": "0.07u", "Nx": 1},
 }
+LONG_NPN = dict(NPN, name="npn13g2_le1p8u_we0p07u", params={"le": "1.8u", "we": "0.07u", "Nx": 1})
 
 
 def run(script, *arguments):
@@ -117,6 +118,67 @@ def test_devices_refuses(tmp_path, case):
     assert result.returncode != 0
     assert all(word in result.stderr for word in expected), result.stderr
     assert leftovers(out) == []
+
+
+@pytest.mark.parametrize("blocked", [".json", ".gds"])
+def test_devices_restores_earlier_outputs(tmp_path, blocked):
+    record = write_record(tmp_path / "place.json", [NPN, LONG_NPN])
+    out = tmp_path / "devices"
+    assert run("devices.py", "--out", out, record).returncode == 0
+    names = sorted(f"{variant['name']}{suffix}" for variant in (NPN, LONG_NPN) for suffix in (".gds", ".json"))
+    before = {name: (out / name).read_bytes() for name in names}
+    inodes = {name: (out / name).stat().st_ino for name in names}
+
+    # A directory at a path of the second variant makes its rename fail after the first is in place
+    target = out / f"{LONG_NPN['name']}{blocked}"
+    target.unlink()
+    target.mkdir()
+    result = run("devices.py", "--out", out, record)
+    assert result.returncode != 0
+    assert str(target) in result.stderr, result.stderr
+
+    for name in names:
+        if out / name == target:
+            assert target.is_dir()
+            continue
+        # A rewritten file would have a new inode even where its bytes match.
+        assert (out / name).read_bytes() == before[name], name
+        assert (out / name).stat().st_ino == inodes[name], name
+    assert leftovers(out) == names
+
+
+def test_devices_removes_stale_variants(tmp_path):
+    out = tmp_path / "devices"
+    out.mkdir()
+    (out / "notes.json").write_text(json.dumps({"cell": "x"}))
+    (out / "keep.gds").write_bytes(b"not a stream\n")
+    (out / "keep.json").write_text(json.dumps({"name": "keep", "pcell": "npn13G2"}))
+
+    both = write_record(tmp_path / "both.json", [NPN, LONG_NPN])
+    assert run("devices.py", "--out", out, both).returncode == 0
+    # A summary under another file name belongs to no earlier run
+    (out / "copy.json").write_text((out / f"{LONG_NPN['name']}.json").read_text())
+
+    only = write_record(tmp_path / "only.json", [NPN])
+    result = run("devices.py", "--out", out, only)
+    assert result.returncode == 0, result.stderr
+    removed = [line for line in result.stdout.splitlines() if "removed" in line]
+    assert len(removed) == 1 and LONG_NPN["name"] in removed[0], result.stdout
+    assert leftovers(out) == sorted(
+        ["copy.json", "keep.gds", "keep.json", "notes.json", f"{NPN['name']}.gds", f"{NPN['name']}.json"]
+    )
+
+
+def test_devices_removes_a_lone_stale_summary(tmp_path):
+    out = tmp_path / "devices"
+    both = write_record(tmp_path / "both.json", [NPN, LONG_NPN])
+    assert run("devices.py", "--out", out, both).returncode == 0
+    (out / f"{LONG_NPN['name']}.gds").unlink()
+
+    only = write_record(tmp_path / "only.json", [NPN])
+    result = run("devices.py", "--out", out, only)
+    assert result.returncode == 0, result.stderr
+    assert leftovers(out) == [f"{NPN['name']}.gds", f"{NPN['name']}.json"]
 
 
 # MERGE
