@@ -1,5 +1,8 @@
 use crate::error::{Error, Result};
-use crate::layout::{ACTIV, read_library};
+use crate::layout::{
+    ACTIV, CONT, DeviceCell, DevicePin, Layer, METAL1, PSD, RING_CONTACT_PITCH_NM, Rect, STACK, TEXT_DATATYPE,
+    read_library,
+};
 use crate::place::{DUMMY, Pattern, Placement};
 use gds21::{GdsElement, GdsLibrary, GdsStruct};
 use std::collections::{BTreeMap, BTreeSet, VecDeque};
@@ -49,17 +52,28 @@ impl Report {
 }
 
 #[derive(Debug, Clone)]
-struct Unit<'a> {
+struct Unit {
     x: i64,
     y: i64,
-    role: &'a str,
+    role: String, // device read from the wiring, or UNREAD
 }
+
+/// Role of a unit whose wiring could not be read.
+const UNREAD: &str = "unread";
 
 fn um(nm: f64) -> String {
     format!("{:.3}", nm / 1000.0)
 }
 
-/// Top cell of a library: the one cell that no other cell references.
+fn at(x: i64, y: i64) -> String {
+    format!("({}, {}) um", um(x as f64), um(y as f64))
+}
+
+fn near(points: &[gds21::GdsPoint]) -> String {
+    points.first().map_or("an empty outline".to_string(), |p| at(p.x as i64, p.y as i64))
+}
+
+/// The top cell is the one cell that no other cell references.
 pub fn top_cell(library: &GdsLibrary, path: &Path) -> Result<String> {
     let referenced: BTreeSet<&str> = library
         .structs
@@ -95,25 +109,38 @@ pub fn check_tile(gds_path: &Path, record_path: Option<&Path>) -> Result<Report>
             format!("record is for {}, the GDS top cell is {top}", placement.cell),
         ));
     }
+
+    // Pins of each unit variant, from its cell in the same file
+    let mut pins = BTreeMap::new();
+    for variant in &placement.variants {
+        let cell =
+            library.structs.iter().find(|s| s.name == variant.name).ok_or_else(|| {
+                Error::in_file(gds_path, format!("no cell {} for the record's variant", variant.name))
+            })?;
+        pins.insert(variant.name.clone(), DeviceCell::read_pins(cell).map_err(|e| Error::in_file(gds_path, e))?);
+    }
     let cell = library.structs.iter().find(|s| s.name == top).unwrap();
-    Ok(check_cell(cell, &placement))
+    Ok(check_cell(cell, &placement, &pins))
 }
 
-pub fn check_cell(cell: &GdsStruct, placement: &Placement) -> Report {
+/// Holds a cell to its pattern. `pins` gives the pins of each unit variant in the variant's own coordinates.
+pub fn check_cell(cell: &GdsStruct, placement: &Placement, pins: &BTreeMap<String, Vec<DevicePin>>) -> Report {
     let variants: BTreeSet<&str> = placement.variants.iter().map(|v| v.name.as_str()).collect();
-    let roles: BTreeMap<(i64, i64), &str> =
-        placement.sites.iter().map(|s| ((s.x_nm, s.y_nm), s.device.as_str())).collect();
-    let mut units = Vec::new();
+    let mut instances = Vec::new();
     let mut odd = Vec::new();
     for element in &cell.elems {
         match element {
             GdsElement::GdsStructRef(r) if variants.contains(r.name.as_str()) => {
-                let turned = r.strans.as_ref().is_some_and(|t| t.reflected || t.angle.unwrap_or(0.0) != 0.0);
-                if turned {
-                    odd.push(format!("turned unit at ({}, {}) um", um(r.xy.x as f64), um(r.xy.y as f64)));
-                }
                 let (x, y) = (r.xy.x as i64, r.xy.y as i64);
-                units.push(Unit { x, y, role: roles.get(&(x, y)).copied().unwrap_or("unplaced") });
+                if let Some(strans) = &r.strans {
+                    if strans.reflected || strans.angle.unwrap_or(0.0) != 0.0 {
+                        odd.push(format!("turned unit at {}", at(x, y)));
+                    }
+                    if let Some(mag) = strans.mag.filter(|m| *m != 1.0) {
+                        odd.push(format!("unit at {} scaled by {mag}", at(x, y)));
+                    }
+                }
+                instances.push((r.name.as_str(), x, y));
             }
             GdsElement::GdsArrayRef(r) if variants.contains(r.name.as_str()) => {
                 odd.push(format!("arrayed reference to {}", r.name));
@@ -122,11 +149,228 @@ pub fn check_cell(cell: &GdsStruct, placement: &Placement) -> Report {
         }
     }
 
-    let mut lines = vec![sites_rule(&units, placement, &odd)];
+    let (devices, units) = device_rule(cell, placement, pins, &instances);
+    let mut lines = vec![sites_rule(&units, placement, &odd), devices];
     lines.push(centroid_rule(&units, placement));
     lines.push(neighbour_rule(&units, placement));
     lines.push(ring_rule(cell, &units));
+    lines.push(ring_contact_rule(cell, &units));
     Report { cell: placement.cell.clone(), lines }
+}
+
+// DEVICES
+
+/// Routing shapes of the top cell joined into nets, each net named by the port labels on it.
+struct Nets {
+    shapes: Vec<(Layer, Rect)>,
+    root: Vec<usize>,
+    names: BTreeMap<usize, BTreeSet<String>>,
+}
+
+impl Nets {
+    fn read(cell: &GdsStruct) -> std::result::Result<Nets, Vec<String>> {
+        let layers: Vec<Layer> = STACK.iter().flat_map(|(metal, via)| std::iter::once(*metal).chain(*via)).collect();
+        let mut shapes = Vec::new();
+        let mut unread = Vec::new();
+        for element in &cell.elems {
+            let (layer, points) = match element {
+                GdsElement::GdsBoundary(b) => ((b.layer, b.datatype), &b.xy[..]),
+                GdsElement::GdsBox(b) => ((b.layer, b.boxtype), &b.xy[..]),
+                GdsElement::GdsPath(p) if layers.contains(&(p.layer, p.datatype)) => {
+                    unread.push(format!("a path on layer {}/{} (only rectangles are traced)", p.layer, p.datatype));
+                    continue;
+                }
+                _ => continue,
+            };
+            if !layers.contains(&layer) {
+                continue;
+            }
+            match Rect::from_points(points) {
+                Some(rect) => shapes.push((layer, rect)),
+                None => unread.push(format!(
+                    "a shape on layer {}/{} near {} that is not a rectangle",
+                    layer.0,
+                    layer.1,
+                    near(points)
+                )),
+            }
+        }
+        if !unread.is_empty() {
+            return Err(unread);
+        }
+
+        let mut root: Vec<usize> = (0..shapes.len()).collect();
+        let joined = |a: &(Layer, Rect), b: &(Layer, Rect)| {
+            if a.0 == b.0 {
+                a.1.touches(&b.1)
+            } else {
+                (via_joins(a.0, b.0) || via_joins(b.0, a.0)) && a.1.overlaps(&b.1)
+            }
+        };
+        let mut order: Vec<usize> = (0..shapes.len()).collect();
+        order.sort_by_key(|&k| shapes[k].1.x0);
+        for (position, &a) in order.iter().enumerate() {
+            for &b in &order[position + 1..] {
+                if shapes[b].1.x0 > shapes[a].1.x1 {
+                    break;
+                }
+                if joined(&shapes[a], &shapes[b]) {
+                    let (ra, rb) = (find(&mut root, a), find(&mut root, b));
+                    root[ra] = rb;
+                }
+            }
+        }
+
+        let mut names: BTreeMap<usize, BTreeSet<String>> = BTreeMap::new();
+        let mut stray = Vec::new();
+        for element in &cell.elems {
+            let GdsElement::GdsTextElem(text) = element else { continue };
+            let metal = (text.layer, 0);
+            if text.texttype != TEXT_DATATYPE || !layers.contains(&metal) {
+                continue;
+            }
+            let (x, y) = (text.xy.x as i64, text.xy.y as i64);
+            match (0..shapes.len()).find(|&k| shapes[k].0 == metal && shapes[k].1.holds(x, y)) {
+                Some(k) => {
+                    let r = find(&mut root, k);
+                    names.entry(r).or_default().insert(text.string.clone());
+                }
+                None => stray.push(format!("label {} at {} lies on no shape of its layer", text.string, at(x, y))),
+            }
+        }
+        if !stray.is_empty() {
+            return Err(stray);
+        }
+        Ok(Nets { shapes, root, names })
+    }
+
+    /// Names of the nets that reach a pin drawn on `layer` at `pin`. A net reaches it through the pin's own
+    /// metal or through a via just above or below it.
+    fn at_pin(&mut self, layer: i16, pin: Rect) -> BTreeSet<String> {
+        let position = STACK.iter().position(|(metal, _)| metal.0 == layer);
+        let mut reach = Vec::new();
+        if let Some(k) = position {
+            reach.push(STACK[k].0);
+            reach.extend(STACK[k].1);
+            if k > 0 {
+                reach.extend(STACK[k - 1].1);
+            }
+        }
+        let touching: Vec<usize> = (0..self.shapes.len())
+            .filter(|&k| reach.contains(&self.shapes[k].0) && self.shapes[k].1.overlaps(&pin))
+            .collect();
+        let mut found = BTreeSet::new();
+        for k in touching {
+            let r = find(&mut self.root, k);
+            if let Some(names) = self.names.get(&r) {
+                found.extend(names.iter().cloned());
+            }
+        }
+        found
+    }
+}
+
+/// True when `via` connects down to `metal` or up to it.
+fn via_joins(via: Layer, metal: Layer) -> bool {
+    STACK.iter().enumerate().any(|(k, (below, up))| {
+        *up == Some(via) && (metal == *below || STACK.get(k + 1).is_some_and(|(above, _)| *above == metal))
+    })
+}
+
+fn find(root: &mut [usize], mut k: usize) -> usize {
+    while root[k] != k {
+        root[k] = root[root[k]];
+        k = root[k];
+    }
+    k
+}
+
+/// Reads each unit's device from the nets its pins reach and compares it with the record.
+fn device_rule(
+    cell: &GdsStruct,
+    placement: &Placement,
+    pins: &BTreeMap<String, Vec<DevicePin>>,
+    instances: &[(&str, i64, i64)],
+) -> (RuleLine, Vec<Unit>) {
+    let recorded: BTreeMap<(i64, i64), &str> =
+        placement.sites.iter().map(|s| ((s.x_nm, s.y_nm), s.device.as_str())).collect();
+    let unread = |x: i64, y: i64| Unit { x, y, role: UNREAD.to_string() };
+    let mut nets = match Nets::read(cell) {
+        Ok(nets) => nets,
+        Err(misses) => {
+            let units = instances.iter().map(|(_, x, y)| unread(*x, *y)).collect();
+            return (RuleLine::from_misses("devices", &misses, String::new()), units);
+        }
+    };
+
+    let mut misses = Vec::new();
+    let mut units = Vec::new();
+    for (variant, x, y) in instances {
+        let Some(variant_pins) = pins.get(*variant) else {
+            misses.push(format!("no pins known for variant {variant}"));
+            units.push(unread(*x, *y));
+            continue;
+        };
+        let mut wiring = BTreeMap::new();
+        let mut readable = true;
+        for pin in variant_pins {
+            let reached = nets.at_pin(pin.layer, Rect::from_array(pin.box_nm).shifted(*x, *y));
+            match reached.len() {
+                1 => {
+                    wiring.insert(pin.name.clone(), reached.into_iter().next().unwrap());
+                }
+                0 => {
+                    misses.push(format!("pin {} of the unit at {} reaches no port", pin.name, at(*x, *y)));
+                    readable = false;
+                }
+                _ => {
+                    let list: Vec<String> = reached.into_iter().collect();
+                    misses.push(format!(
+                        "pin {} of the unit at {} reaches {}",
+                        pin.name,
+                        at(*x, *y),
+                        list.join(" and ")
+                    ));
+                    readable = false;
+                }
+            }
+        }
+        if !readable {
+            units.push(unread(*x, *y));
+            continue;
+        }
+
+        let grounded = wiring.values().all(|net| *net == placement.ground);
+        let matches: Vec<&str> = placement
+            .devices
+            .iter()
+            .filter(|d| !d.terminals.is_empty() && d.terminals.iter().all(|(pin, net)| wiring.get(pin) == Some(net)))
+            .map(|d| d.name.as_str())
+            .collect();
+        let role = match (grounded, matches.as_slice()) {
+            (true, []) => DUMMY.to_string(),
+            (false, [one]) => one.to_string(),
+            _ => {
+                let text: Vec<String> = wiring.iter().map(|(pin, net)| format!("{pin}={net}")).collect();
+                let what = if matches.is_empty() { "no device".to_string() } else { matches.join(" and ") };
+                misses.push(format!(
+                    "unit at {} is wired {}, which is {what} of the record",
+                    at(*x, *y),
+                    text.join(" ")
+                ));
+                units.push(unread(*x, *y));
+                continue;
+            }
+        };
+        if let Some(placed) = recorded.get(&(*x, *y))
+            && *placed != role
+        {
+            misses.push(format!("unit at {} is wired as {role}, the record places {placed} there", at(*x, *y)));
+        }
+        units.push(Unit { x: *x, y: *y, role });
+    }
+    let clean = format!("every unit is wired as the record places it ({} units)", units.len());
+    (RuleLine::from_misses("devices", &misses, clean), units)
 }
 
 // SITES
@@ -245,28 +489,45 @@ fn neighbour_rule(units: &[Unit], placement: &Placement) -> RuleLine {
 
 // GUARD RING
 
-/// Flood fill from outside over a grid compressed to the Activ edges: the ring is closed when no unit is reached.
+/// Each layer of the ring must enclose every unit on its own.
 fn ring_rule(cell: &GdsStruct, units: &[Unit]) -> RuleLine {
-    let polygons: Vec<Vec<(i64, i64)>> = cell
-        .elems
-        .iter()
-        .filter_map(|e| match e {
-            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == ACTIV => {
-                Some(b.xy.iter().map(|p| (p.x as i64, p.y as i64)).collect())
-            }
-            GdsElement::GdsBox(b) if (b.layer, b.boxtype) == ACTIV => {
-                Some(b.xy.iter().map(|p| (p.x as i64, p.y as i64)).collect())
-            }
-            _ => None,
-        })
-        .collect();
-    if polygons.is_empty() {
-        return RuleLine { rule: "ring", pass: false, detail: "no Activ ring in the top cell".into() };
-    }
     if units.is_empty() {
         return RuleLine { rule: "ring", pass: false, detail: "no units to enclose".into() };
     }
+    let mut misses = Vec::new();
+    for (layer, name) in [(ACTIV, "Activ"), (PSD, "pSD"), (METAL1, "Metal1")] {
+        let polygons: Vec<Vec<(i64, i64)>> = cell
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == layer => {
+                    Some(b.xy.iter().map(|p| (p.x as i64, p.y as i64)).collect())
+                }
+                GdsElement::GdsBox(b) if (b.layer, b.boxtype) == layer => {
+                    Some(b.xy.iter().map(|p| (p.x as i64, p.y as i64)).collect())
+                }
+                _ => None,
+            })
+            .collect();
+        if polygons.is_empty() {
+            misses.push(format!("no {name} ring in the top cell"));
+            continue;
+        }
+        let open = reachable_units(&polygons, units);
+        if let Some(first) = open.first() {
+            misses.push(format!(
+                "{name} open, {} units reachable from outside, first at {}",
+                open.len(),
+                at(first.x, first.y)
+            ));
+        }
+    }
+    RuleLine::from_misses("ring", &misses, format!("closed on Activ, pSD and Metal1 around all {} units", units.len()))
+}
 
+/// Flood fill from outside over a grid compressed to the polygon edges. Units that the fill reaches lie outside
+/// the ring or behind a gap in it.
+fn reachable_units<'a>(polygons: &[Vec<(i64, i64)>], units: &'a [Unit]) -> Vec<&'a Unit> {
     let mut xs: Vec<i64> = polygons.iter().flatten().map(|p| p.0).chain(units.iter().map(|u| u.x)).collect();
     let mut ys: Vec<i64> = polygons.iter().flatten().map(|p| p.1).chain(units.iter().map(|u| u.y)).collect();
     let margin = 1000;
@@ -289,14 +550,11 @@ fn ring_rule(cell: &GdsStruct, units: &[Unit]) -> RuleLine {
             (list[index / 2] + list[index / 2 + 1]) as f64 / 2.0
         }
     };
-    let blocked = |i: usize, j: usize| {
-        let (x, y) = (coordinate(&xs, i), coordinate(&ys, j));
-        polygons.iter().any(|p| inside(p, x, y))
-    };
     let mut wall = vec![vec![false; rows]; columns];
     for (i, column) in wall.iter_mut().enumerate() {
         for (j, cell) in column.iter_mut().enumerate() {
-            *cell = blocked(i, j);
+            let (x, y) = (coordinate(&xs, i), coordinate(&ys, j));
+            *cell = polygons.iter().any(|p| inside(p, x, y));
         }
     }
     let mut reached = vec![vec![false; rows]; columns];
@@ -329,31 +587,84 @@ fn ring_rule(cell: &GdsStruct, units: &[Unit]) -> RuleLine {
             queue.push_back((i, j + 1));
         }
     }
-    let open: Vec<&Unit> = units
+    units
         .iter()
         .filter(|u| {
             let i = 2 * xs.binary_search(&u.x).unwrap();
             let j = 2 * ys.binary_search(&u.y).unwrap();
             reached[i][j]
         })
-        .collect();
-    RuleLine {
-        rule: "ring",
-        pass: open.is_empty(),
-        detail: if open.is_empty() {
-            format!("closed around all {} units", units.len())
-        } else {
-            format!(
-                "open, {} units reachable from outside, first at ({}, {}) um",
-                open.len(),
-                um(open[0].x as f64),
-                um(open[0].y as f64)
-            )
-        },
-    }
+        .collect()
 }
 
-/// Even-odd test; points on an edge count as inside.
+/// Ring contacts lie on one rectangular line around the units, no further apart along it than the ring's pitch.
+fn ring_contact_rule(cell: &GdsStruct, units: &[Unit]) -> RuleLine {
+    let rule = "ring contacts";
+    let mut centres = Vec::new();
+    let mut misses = Vec::new();
+    for element in &cell.elems {
+        let points = match element {
+            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == CONT => &b.xy[..],
+            GdsElement::GdsBox(b) if (b.layer, b.boxtype) == CONT => &b.xy[..],
+            _ => continue,
+        };
+        match Rect::from_points(points) {
+            Some(contact) => centres.push(contact.centre()),
+            None => misses.push(format!("a contact near {} is not a rectangle", near(points))),
+        }
+    }
+    if centres.len() < 4 {
+        misses.push(format!("{} contacts in the top cell, a ring needs at least four", centres.len()));
+        return RuleLine::from_misses(rule, &misses, String::new());
+    }
+
+    // Distance along the line, counter-clockwise from its lower left corner
+    let x0 = centres.iter().map(|c| c.0).min().unwrap();
+    let x1 = centres.iter().map(|c| c.0).max().unwrap();
+    let y0 = centres.iter().map(|c| c.1).min().unwrap();
+    let y1 = centres.iter().map(|c| c.1).max().unwrap();
+    let (width, height) = (x1 - x0, y1 - y0);
+    let mut along = Vec::new();
+    for &(x, y) in &centres {
+        let distance = if y == y0 {
+            x - x0
+        } else if x == x1 {
+            width + y - y0
+        } else if y == y1 {
+            width + height + x1 - x
+        } else if x == x0 {
+            2 * width + height + y1 - y
+        } else {
+            misses.push(format!("contact at {} lies off the ring's contact line", at(x, y)));
+            continue;
+        };
+        along.push((distance, (x, y)));
+    }
+    along.sort();
+    along.dedup_by_key(|(distance, _)| *distance);
+    let perimeter = 2 * (width + height);
+    for k in 0..along.len() {
+        let (from, start) = along[k];
+        let (to, end) = along[(k + 1) % along.len()];
+        let gap = if k + 1 == along.len() { to + perimeter - from } else { to - from };
+        if gap > RING_CONTACT_PITCH_NM {
+            misses.push(format!(
+                "gap of {} um between the contacts at {} and {}",
+                um(gap as f64),
+                at(start.0, start.1),
+                at(end.0, end.1)
+            ));
+        }
+    }
+    for unit in units.iter().filter(|u| !(u.x > x0 && u.x < x1 && u.y > y0 && u.y < y1)) {
+        misses.push(format!("unit at {} lies outside the ring's contact line", at(unit.x, unit.y)));
+    }
+    let clean =
+        format!("{} contacts, none more than {} um from the next", centres.len(), um(RING_CONTACT_PITCH_NM as f64));
+    RuleLine::from_misses(rule, &misses, clean)
+}
+
+/// Even-odd test, in which a point on an edge counts as inside.
 fn inside(polygon: &[(i64, i64)], x: f64, y: f64) -> bool {
     let count = polygon.len();
     let mut result = false;

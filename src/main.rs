@@ -91,7 +91,7 @@ enum TileKind {
 
 #[derive(Subcommand)]
 enum CheckKind {
-    /// The tiler's own rule: centroid, neighbours and guard ring of a built cell
+    /// The tiler's own rule on a built cell (sites, devices, centroid, neighbours, guard ring)
     Tile {
         gds: PathBuf,
         /// Placement record (default build/place/TOP.json)

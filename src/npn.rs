@@ -6,7 +6,7 @@ use std::path::Path;
 
 // NPN13G2 UNIT
 
-/// Outline of the default npn13G2 PCell (le = 0.9u); units abut at this pitch, which the kit's DRC accepts.
+/// Outline of the default npn13G2 PCell (le = 0.9u). Units abut at this pitch, and the kit's DRC accepts it.
 pub const PITCH_X: i64 = 6700;
 pub const PITCH_Y: i64 = 7110;
 pub const PINS: [&str; 3] = ["C", "B", "E"];
@@ -44,20 +44,22 @@ pub fn placement(
 }
 
 // WIRING RULES
+// Each value names the kit rule that bounds it. A test reads the rules from the kit's sg13g2_tech_mod.json.
 
-const VIA: i64 = 190;
-const ENCLOSURE: i64 = 50;
+const GRID: i64 = 5; // grid
+const VIA: i64 = 190; // V1_a, Vn_a
+const ENCLOSURE: i64 = 50; // V1_c1, Vn_c1, drawn on all four sides
 const STRAP: i64 = VIA + 2 * ENCLOSURE; // Metal3 strap and Metal2 pads
-const PAD_LENGTH: i64 = 530; // Metal2 pad, long enough for the 0.144 um2 minimum area
-const LINE: i64 = 300; // Metal4 row lines and Metal3 trunks
+const PAD_LENGTH: i64 = 530; // Mn_d, the area of a pad STRAP wide
+const LINE: i64 = 300; // Mn_a, Metal4 row lines and Metal3 trunks
 const LINE_PITCH: i64 = 800;
-const TIGHT_LINE_PITCH: i64 = 520; // Metal4 at 0.3 um width and 0.21 um space, for many nets a row
+const TIGHT_LINE_PITCH: i64 = 520; // Mn_b beside a LINE-wide line, for many nets a row
 const TRUNK_GAP: i64 = 1200;
 const RING_GAP: i64 = 1000;
-const RING: i64 = 600;
-const RING_IMPLANT: i64 = 200;
-const CONTACT: i64 = 160;
-const CONTACT_PITCH: i64 = 400;
+const RING: i64 = 600; // Act_a and M1_a, and Cnt_c and M1_c1 around a centred contact
+const RING_IMPLANT: i64 = 200; // pSD_c
+const CONTACT: i64 = 160; // Cnt_a
+const CONTACT_SPACE: i64 = 180; // Cnt_b
 
 /// Strap column of each pin inside the unit, so the three Metal3 straps never meet.
 fn strap_x(pin: &str) -> i64 {
@@ -68,7 +70,7 @@ fn strap_x(pin: &str) -> i64 {
     }
 }
 
-/// Draws the tiled array from its placement record alone: units, straps, row lines, trunks, ring and ports.
+/// Draws the tiled array from its placement record alone, with its straps, row lines, trunks, ring and ports.
 pub fn draw(placement: &Placement, device: &DeviceCell, device_path: &Path) -> Result<CellBuilder> {
     let unit = device.bbox();
     if unit.x1 - unit.x0 > placement.pitch_x_nm || unit.y1 - unit.y0 > placement.pitch_y_nm {
@@ -154,7 +156,7 @@ pub fn draw(placement: &Placement, device: &DeviceCell, device_path: &Path) -> R
         array.y1 + RING_GAP,
     );
     let ring_centre_y = inner.y0 - RING / 2;
-    guard_ring(&mut cell, inner);
+    guard_ring(&mut cell, inner)?;
 
     // PORTS
     let top = inner.y1 - 400;
@@ -209,13 +211,13 @@ fn strap(cell: &mut CellBuilder, pin_layer: i16, pin: Rect, x: i64, line_y: i64,
     Ok(())
 }
 
-/// Nearest point of the kit's 5 nm drawing grid.
+/// Nearest point of the kit's drawing grid.
 fn snap(value: i64) -> i64 {
-    (value as f64 / 5.0).round() as i64 * 5
+    (value as f64 / GRID as f64).round() as i64 * GRID
 }
 
 /// Closed p+ substrate ring around `inner`, with a contact row and Metal1 over it.
-pub fn guard_ring(cell: &mut CellBuilder, inner: Rect) {
+pub fn guard_ring(cell: &mut CellBuilder, inner: Rect) -> Result<()> {
     let outer = Rect::new(inner.x0 - RING, inner.y0 - RING, inner.x1 + RING, inner.y1 + RING);
     let sides = [
         Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
@@ -232,22 +234,91 @@ pub fn guard_ring(cell: &mut CellBuilder, inner: Rect) {
         );
     }
 
-    // Contacts along the ring's centre line, corners once
-    let x_low = outer.x0 + RING / 2;
-    let x_high = outer.x1 - RING / 2;
-    let y_low = outer.y0 + RING / 2;
-    let y_high = outer.y1 - RING / 2;
-    let along = |from: i64, to: i64| {
-        let count = (to - from) / CONTACT_PITCH;
-        let start = from + (to - from - count * CONTACT_PITCH) / 2;
-        (0..=count).map(move |i| start + i * CONTACT_PITCH)
-    };
-    for x in along(x_low, x_high) {
-        cell.rect(CONT, Rect::centred(x, y_low, CONTACT, CONTACT));
-        cell.rect(CONT, Rect::centred(x, y_high, CONTACT, CONTACT));
+    // Contacts along the centre line, evenly from corner to corner
+    let corners = [
+        (outer.x0 + RING / 2, outer.y0 + RING / 2),
+        (outer.x1 - RING / 2, outer.y0 + RING / 2),
+        (outer.x1 - RING / 2, outer.y1 - RING / 2),
+        (outer.x0 + RING / 2, outer.y1 - RING / 2),
+    ];
+    for k in 0..4 {
+        let (from, to) = (corners[k], corners[(k + 1) % 4]);
+        let length = (to.0 - from.0).abs() + (to.1 - from.1).abs();
+        let steps = (length + RING_CONTACT_PITCH_NM - 1) / RING_CONTACT_PITCH_NM;
+        if length < (CONTACT + CONTACT_SPACE + GRID) * steps {
+            return Err(Error::new(format!("a ring side of {length} nm is too short for its contacts")));
+        }
+        for step in 0..steps {
+            // Floor to the grid, so no step is longer than the pitch
+            let offset = length * step / steps / GRID * GRID;
+            let x = from.0 + offset * (to.0 - from.0).signum();
+            let y = from.1 + offset * (to.1 - from.1).signum();
+            cell.rect(CONT, Rect::centred(x, y, CONTACT, CONTACT));
+        }
     }
-    for y in along(y_low + CONTACT_PITCH, y_high - CONTACT_PITCH) {
-        cell.rect(CONT, Rect::centred(x_low, y, CONTACT, CONTACT));
-        cell.rect(CONT, Rect::centred(x_high, y, CONTACT, CONTACT));
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spice::kit_root;
+
+    fn kit_rules() -> serde_json::Value {
+        let path = kit_root().unwrap().join("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let tech: serde_json::Value = serde_json::from_str(&text).unwrap();
+        tech["drc_rules"].clone()
+    }
+
+    #[test]
+    fn wiring_constants_hold_the_kits_rules() {
+        let rules = kit_rules();
+        let nm = |name: &str| -> i64 {
+            let value = rules[name].as_f64().unwrap_or_else(|| panic!("no rule {name}"));
+            (value * 1000.0).round() as i64
+        };
+        assert_eq!(GRID, nm("grid"));
+        assert_eq!(VIA, nm("V1_a"));
+        assert_eq!(VIA, nm("Vn_a"));
+        assert!(ENCLOSURE >= nm("V1_c1") && ENCLOSURE >= nm("Vn_c1"));
+        let area_nm2 = rules["Mn_d"].as_f64().unwrap() * 1e6;
+        assert!((STRAP * PAD_LENGTH) as f64 >= area_nm2, "{} nm2", STRAP * PAD_LENGTH);
+        assert!(LINE >= nm("Mn_a"));
+        assert!(TIGHT_LINE_PITCH - LINE >= nm("Mn_b"));
+        assert!(RING >= nm("Act_a") && RING >= nm("M1_a"));
+        assert!((RING - CONTACT) / 2 >= nm("Cnt_c") && (RING - CONTACT) / 2 >= nm("M1_c1"));
+        assert!(RING_IMPLANT >= nm("pSD_c"));
+        assert_eq!(CONTACT, nm("Cnt_a"));
+        assert_eq!(CONTACT_SPACE, nm("Cnt_b"));
+        const { assert!(RING_CONTACT_PITCH_NM >= CONTACT + CONTACT_SPACE + GRID) };
+        for value in [PAD_LENGTH, LINE, LINE_PITCH, TIGHT_LINE_PITCH, TRUNK_GAP, RING_GAP, RING, RING_IMPLANT] {
+            assert_eq!(value % GRID, 0, "{value}");
+        }
+    }
+
+    #[test]
+    fn ring_contacts_keep_their_pitch_and_space() {
+        let mut cell = CellBuilder::new("ring");
+        guard_ring(&mut cell, Rect::new(0, 0, 10_005, 4_130)).unwrap();
+        let mut centres: Vec<(i64, i64)> = cell
+            .cell
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                gds21::GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == CONT => {
+                    Rect::from_points(&b.xy).map(|r| r.centre())
+                }
+                _ => None,
+            })
+            .collect();
+        centres.sort();
+        let bottom: Vec<i64> = centres.iter().filter(|c| c.1 == -300).map(|c| c.0).collect();
+        let steps: Vec<i64> = bottom.windows(2).map(|w| w[1] - w[0]).collect();
+        assert!(steps.iter().all(|s| *s <= RING_CONTACT_PITCH_NM && *s >= CONTACT + CONTACT_SPACE), "{steps:?}");
+        assert_eq!((bottom[0], *bottom.last().unwrap()), (-300, 10_305));
+
+        let mut short = CellBuilder::new("short");
+        assert!(guard_ring(&mut short, Rect::new(0, 0, 50, 4_000)).is_err());
     }
 }

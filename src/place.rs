@@ -92,7 +92,7 @@ impl Placement {
         self.variants.iter().find(|v| v.name == name)
     }
 
-    /// Every net of the cell in port order: each device's terminals, then ground.
+    /// Every net of the cell in port order, device by device and ground last.
     pub fn ports(&self, pin_order: &[&str]) -> Vec<String> {
         let mut ports = Vec::new();
         for device in &self.devices {
@@ -141,7 +141,7 @@ pub fn default_device_names(count: usize) -> Vec<String> {
 
 // CENTROID ARRAY
 
-/// Sites of the active array, before the dummy ring: grid size and the device of each site.
+/// Sites of the active array before the dummy ring is added, with the device of each site.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Grid {
     pub rows: u32,
@@ -197,7 +197,7 @@ pub fn centroid_grid(counts: &[u32], pitch_x: i64, pitch_y: i64, dummies: u32) -
     Ok(Grid { rows, cols, cells })
 }
 
-/// Smallest total area with the dummy ring, then the squarest; a device with an odd count needs a centre site.
+/// Grid of least area with its dummy ring, and of those the squarest. A device with an odd count needs a centre site.
 fn choose_grid(total: u32, needs_centre: bool, pitch_x: i64, pitch_y: i64, dummies: u32) -> (u32, u32) {
     let mut best: Option<((i64, i64), u32, u32)> = None;
     for rows in 1..=total {

@@ -2,7 +2,8 @@ use gds21::{GdsElement, GdsLibrary};
 use std::path::Path;
 use std::process::{Command, Output};
 
-const NPN_UNIT: &str = include_str!("cases/npn13g2_le0p9u_we0p07u.json");
+mod common;
+use common::{NPN_UNIT, device_struct};
 
 fn grip(folder: &Path, arguments: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_grip-rail")).current_dir(folder).args(arguments).output().unwrap()
@@ -105,13 +106,24 @@ fn netlist_of_a_garbled_record_fails_cleanly() {
 fn check_tile_exits_non_zero_on_a_miss() {
     let folder = tempfile::tempdir().unwrap();
     build(folder.path(), "1:8");
-    let clean = grip(folder.path(), &["check", "tile", "build/cells/npn_ptat.gds"]);
+
+    // The raw cell only references its unit, so its pins cannot be read
+    let raw = grip(folder.path(), &["check", "tile", "build/cells/npn_ptat.gds"]);
+    assert!(!raw.status.success());
+    assert!(String::from_utf8_lossy(&raw.stderr).contains("no cell npn13g2_le0p9u_we0p07u"));
+
+    // Merged as merge.py would, with a stand-in for the device cell
+    let mut library = GdsLibrary::open(folder.path().join("build/cells/npn_ptat.gds")).unwrap();
+    library.structs.push(device_struct());
+    std::fs::create_dir_all(folder.path().join("build/gds")).unwrap();
+    library.save(folder.path().join("build/gds/npn_ptat.gds")).unwrap();
+    let clean = grip(folder.path(), &["check", "tile", "build/gds/npn_ptat.gds"]);
     assert!(clean.status.success(), "{}", String::from_utf8_lossy(&clean.stdout));
 
     let record = folder.path().join("build/place/npn_ptat.json");
     let text = std::fs::read_to_string(&record).unwrap().replace("\"pattern\": \"centroid\"", "\"pattern\": \"row\"");
     std::fs::write(&record, text).unwrap();
-    let row = grip(folder.path(), &["check", "tile", "build/cells/npn_ptat.gds"]);
+    let row = grip(folder.path(), &["check", "tile", "build/gds/npn_ptat.gds"]);
     assert!(!row.status.success());
     assert!(String::from_utf8_lossy(&row.stdout).contains("FAIL neighbours"));
 }
