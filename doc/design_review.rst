@@ -1,15 +1,18 @@
 Design review
 =============
 
-This is the project's table of design-review findings. The first review
-("Design review of the architecture") was made by three reviewers, working
-by reading and hand calculation without simulation. Its fixes went into the plan
-("grip-rail architecture"), and the table below follows each of its findings
-(sections "Serious" and "Minor or risks, also fixed") to the test or run that
-covers it. An open row names the part of the plan's order of work
-("grip-rail architecture", section "Order of work") that will cover it.
+The regulator is the self-referenced LDO of the letter "Design of
+self-referenced wide input voltage range LDO using enhanced current mirror
+buffer and improved lead compensation", redrawn for IHP SG13G2. An npn13G2
+core, whose PTAT pair Q3:Q4 = 1:8 sets both the reference and the bias,
+drives an OTA, an ECM buffer and a thick-oxide PMOS pass device. The plan
+("grip-rail architecture") was first reviewed by three reviewers, by reading
+and hand calculation without simulation ("Design review of the architecture").
 
-Later reviews add their rows beneath these, each under its own id.
+Each finding below is followed to its fix and to the test or run that covers
+it. An open row names the part of the plan's order of work (section "Order of
+work") that will cover it. Rows R1 to R7 and M1 to M6 come from that first
+review. Findings from our own probes of built parts follow under D.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +175,28 @@ Later reviews add their rows beneath these, each under its own id.
        its measure in ``may_fail`` only if a search needs it.
      - The ``dropout`` row at every corner.
      - Open. Part 3 (``dropout`` bench).
+
+   * - D1. The tiler's rule read each unit's device from the placement
+       record by its position, held the guard ring on Activ alone and let a
+       scaled unit through. A seeded draw of random damage on ``npn_ptat``
+       (120 copies, two seeds) was caught 92 times. Two units that traded
+       places with their straps, a ring side missing on pSD, Cont or Metal1,
+       a missing ring contact and a scaled unit all passed.
+     - serious
+     - ``check tile`` reads each unit's device from the port labels that its
+       pins reach through the straps, vias and row lines, and compares it
+       with the record. The centroid and neighbour rules run on the devices
+       so read. A unit with any magnification is refused. Activ, pSD and
+       Metal1 must each enclose every unit, and the ring contacts must lie
+       on one line around the array with no gap over 0.4 um. The ring is
+       now drawn with its contacts evenly spaced from corner to corner.
+     - ``cargo test`` cases in ``tests/check_tile.rs``: a swap within the
+       centre row and one across rows, a unit wired to no device, each ring
+       layer (Activ, pSD, Metal1, Cont) with one side removed, one ring
+       contact removed, a contact moved 5 nm past the pitch, a unit scaled
+       by 0.9 and by 2.0, and the clean array, which must pass. The kit's
+       DRC of the redrawn ring in ``signoff run``.
+     - Covered now.
 
 The whole table stays open in ``signoff/pending``, under the key
 ``grip-rail:doc:design-review``, until every row is covered.

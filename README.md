@@ -18,16 +18,31 @@ The build needs PDK_ROOT (the kit is `$PDK_ROOT/ihp-sg13g2`), PYTHON_EXE (a Pyth
 | Step | Command |
 |---|---|
 | Placement record | `grip-rail tile npn --ratio 1:8 --pattern centroid --dummies 1 --units 1 --name npn_ptat` writes `build/place/npn_ptat.json` |
-| Device cells | `layout/devices.py` writes each PCell variant that a record names, under a name built from its parameters, to `build/devices/` |
+| Device cells | `layout/devices.py` writes each PCell variant that a record names, under a name built from its parameters, to `build/devices/`. It writes all of them or none, and removes the variants of an earlier run that no record names |
 | Raw cell | `grip-rail gds npn_ptat` writes `build/cells/npn_ptat.gds` from the record |
 | Merged cell | `layout/merge.py npn_ptat` writes the self-contained `build/gds/npn_ptat.gds`, and refuses a name defined twice or never defined |
 | Netlist | `grip-rail netlist npn_ptat` writes `build/netlist/npn_ptat.spice` from the same record |
-| Tiler's rule | `grip-rail check tile build/gds/npn_ptat.gds` holds the array to its pattern (centroid, neighbours, guard ring) |
+| Tiler's rule | `grip-rail check tile build/gds/npn_ptat.gds` holds the array to its pattern (see below) |
 | gm/ID tables | `grip-rail gmid --dev sg13_hv_nmos --l 0.45u,1u,2u` (and the same for `sg13_hv_pmos`) writes one table a length and corner |
 | Table check | `grip-rail check gmid build/gmid` reads every table and compares one point of each device with a separate ngspice run |
 | Letter check | `make letter-check` prints the figures of `doc/letter_check.md` |
 
 The committed `cells/npn_ptat.spice` is the schematic that LVS reads, and `signoff` holds it equal to the built one. After a change of tiling, `make views` renews it.
+
+## Tiler's rule
+
+Extraction cannot see a missing dummy, a unit that traded places with another of the same size, or a gap in the guard ring, so `grip-rail check tile` reads the merged GDS back and holds it to the pattern named in its placement record. It prints one line a rule and exits non-zero on any miss.
+
+| Rule | What must hold |
+|---|---|
+| sites | one unit on every site of the record and none elsewhere, none turned, mirrored or scaled |
+| devices | each unit's device, read from the port labels that its pins reach through the straps, vias and row lines, is the one that the record places there |
+| centroid | each device's units are centred on the array within one grid step (5 nm), or on a finger row within one finger pitch |
+| neighbours | every active unit has a unit on all four sides (both sides in a finger row, with dummies at the ends) |
+| ring | the Activ, pSD and Metal1 of the guard ring each enclose every unit |
+| ring contacts | the ring's contacts lie on one rectangular line around the units, no more than 0.4 um apart along it |
+
+The pins of each unit are read from its device cell in the same GDS, each pin box named by the one label inside it. The tests in `tests/check_tile.rs` draw the clean array and damaged copies of it at run time (units that trade places within a row and across rows, each ring layer with a side removed, a single ring contact removed, a scaled unit), and each damaged copy must fail.
 
 ## Equations and device tables
 
