@@ -186,16 +186,23 @@ review. Findings from our own probes of built parts follow under D.
      - ``check tile`` reads each unit's device from the port labels that its
        pins reach through the straps, vias and row lines, and compares it
        with the record. The centroid and neighbour rules run on the devices
-       so read. A unit with any magnification is refused. Activ, pSD and
-       Metal1 must each enclose every unit, and the ring contacts must lie
-       on one line around the array with no gap over 0.4 um. The ring is
-       now drawn with its contacts evenly spaced from corner to corner.
+       so read, and a pin that reaches two ports is a miss. A unit with any
+       magnification is refused. Activ, pSD and Metal1 must each enclose
+       every unit without running over one, the Activ must lie under pSD
+       and the Metal1 must reach the ground port. The ring contacts must lie
+       on one line around the array with no gap over 0.4 um, each wholly on
+       Activ, pSD and Metal1. The ring is now drawn with its contacts evenly
+       spaced from corner to corner.
      - ``cargo test`` cases in ``tests/check_tile.rs``: a swap within the
-       centre row and one across rows, a unit wired to no device, each ring
-       layer (Activ, pSD, Metal1, Cont) with one side removed, one ring
+       centre row and one across rows, a unit wired to no device, a stray
+       Metal1 or Metal2 shape across two pins, each ring layer (Activ, pSD,
+       Metal1, Cont) with one side removed, a ring side slid off its
+       contacts or over the dummies, the ring cut off from ground, one ring
        contact removed, a contact moved 5 nm past the pitch, a unit scaled
        by 0.9 and by 2.0, and the clean array, which must pass. The kit's
-       DRC of the redrawn ring in ``signoff run``.
+       DRC of the redrawn ring in ``signoff run``. A via hanging partly off
+       its metal and a ring side narrowed below the kit's minimum width are
+       left to that DRC.
      - Covered now.
 
 The whole table stays open in ``signoff/pending``, under the key

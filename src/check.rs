@@ -149,11 +149,20 @@ pub fn check_cell(cell: &GdsStruct, placement: &Placement, pins: &BTreeMap<Strin
         }
     }
 
-    let (devices, units) = device_rule(cell, placement, pins, &instances);
+    // Unit pins take part in the nets, so a stray shape across two pins joins them
+    let mut pin_shapes = Vec::new();
+    for (variant, x, y) in &instances {
+        for pin in pins.get(*variant).into_iter().flatten() {
+            pin_shapes.push(((pin.layer, 0), Rect::from_array(pin.box_nm).shifted(*x, *y)));
+        }
+    }
+    let mut nets = Nets::read(cell, &pin_shapes);
+
+    let (devices, units) = device_rule(&mut nets, placement, pins, &instances);
     let mut lines = vec![sites_rule(&units, placement, &odd), devices];
     lines.push(centroid_rule(&units, placement));
     lines.push(neighbour_rule(&units, placement));
-    lines.push(ring_rule(cell, &units));
+    lines.push(ring_rule(cell, &units, &mut nets, &placement.ground));
     lines.push(ring_contact_rule(cell, &units));
     Report { cell: placement.cell.clone(), lines }
 }
@@ -162,15 +171,18 @@ pub fn check_cell(cell: &GdsStruct, placement: &Placement, pins: &BTreeMap<Strin
 
 /// Routing shapes of the top cell joined into nets, each net named by the port labels on it.
 struct Nets {
-    shapes: Vec<(Layer, Rect)>,
+    shapes: Vec<(Layer, Rect)>, // the pins given to read() first, then the cell's own shapes
+    pin_count: usize,
     root: Vec<usize>,
     names: BTreeMap<usize, BTreeSet<String>>,
 }
 
+type NetRead = std::result::Result<Nets, Vec<String>>;
+
 impl Nets {
-    fn read(cell: &GdsStruct) -> std::result::Result<Nets, Vec<String>> {
+    fn read(cell: &GdsStruct, pins: &[(Layer, Rect)]) -> NetRead {
         let layers: Vec<Layer> = STACK.iter().flat_map(|(metal, via)| std::iter::once(*metal).chain(*via)).collect();
-        let mut shapes = Vec::new();
+        let mut shapes = pins.to_vec();
         let mut unread = Vec::new();
         for element in &cell.elems {
             let (layer, points) = match element {
@@ -241,32 +253,18 @@ impl Nets {
         if !stray.is_empty() {
             return Err(stray);
         }
-        Ok(Nets { shapes, root, names })
+        Ok(Nets { shapes, pin_count: pins.len(), root, names })
     }
 
-    /// Names of the nets that reach a pin drawn on `layer` at `pin`. A net reaches it through the pin's own
-    /// metal or through a via just above or below it.
-    fn at_pin(&mut self, layer: i16, pin: Rect) -> BTreeSet<String> {
-        let position = STACK.iter().position(|(metal, _)| metal.0 == layer);
-        let mut reach = Vec::new();
-        if let Some(k) = position {
-            reach.push(STACK[k].0);
-            reach.extend(STACK[k].1);
-            if k > 0 {
-                reach.extend(STACK[k - 1].1);
-            }
-        }
-        let touching: Vec<usize> = (0..self.shapes.len())
-            .filter(|&k| reach.contains(&self.shapes[k].0) && self.shapes[k].1.overlaps(&pin))
-            .collect();
-        let mut found = BTreeSet::new();
-        for k in touching {
-            let r = find(&mut self.root, k);
-            if let Some(names) = self.names.get(&r) {
-                found.extend(names.iter().cloned());
-            }
-        }
-        found
+    /// Port labels on the net of one shape.
+    fn names_of(&mut self, shape: usize) -> BTreeSet<String> {
+        let r = find(&mut self.root, shape);
+        self.names.get(&r).cloned().unwrap_or_default()
+    }
+
+    /// Shapes of the cell itself on `layer`, leaving out the unit pins.
+    fn drawn_on(&self, layer: Layer) -> Vec<usize> {
+        (self.pin_count..self.shapes.len()).filter(|&k| self.shapes[k].0 == layer).collect()
     }
 }
 
@@ -287,7 +285,7 @@ fn find(root: &mut [usize], mut k: usize) -> usize {
 
 /// Reads each unit's device from the nets its pins reach and compares it with the record.
 fn device_rule(
-    cell: &GdsStruct,
+    nets: &mut NetRead,
     placement: &Placement,
     pins: &BTreeMap<String, Vec<DevicePin>>,
     instances: &[(&str, i64, i64)],
@@ -295,16 +293,17 @@ fn device_rule(
     let recorded: BTreeMap<(i64, i64), &str> =
         placement.sites.iter().map(|s| ((s.x_nm, s.y_nm), s.device.as_str())).collect();
     let unread = |x: i64, y: i64| Unit { x, y, role: UNREAD.to_string() };
-    let mut nets = match Nets::read(cell) {
+    let nets = match nets {
         Ok(nets) => nets,
         Err(misses) => {
             let units = instances.iter().map(|(_, x, y)| unread(*x, *y)).collect();
-            return (RuleLine::from_misses("devices", &misses, String::new()), units);
+            return (RuleLine::from_misses("devices", misses, String::new()), units);
         }
     };
 
     let mut misses = Vec::new();
     let mut units = Vec::new();
+    let mut next_pin = 0;
     for (variant, x, y) in instances {
         let Some(variant_pins) = pins.get(*variant) else {
             misses.push(format!("no pins known for variant {variant}"));
@@ -314,7 +313,8 @@ fn device_rule(
         let mut wiring = BTreeMap::new();
         let mut readable = true;
         for pin in variant_pins {
-            let reached = nets.at_pin(pin.layer, Rect::from_array(pin.box_nm).shifted(*x, *y));
+            let reached = nets.names_of(next_pin);
+            next_pin += 1;
             match reached.len() {
                 1 => {
                     wiring.insert(pin.name.clone(), reached.into_iter().next().unwrap());
@@ -489,31 +489,43 @@ fn neighbour_rule(units: &[Unit], placement: &Placement) -> RuleLine {
 
 // GUARD RING
 
-/// Each layer of the ring must enclose every unit on its own.
-fn ring_rule(cell: &GdsStruct, units: &[Unit]) -> RuleLine {
+/// Top-cell rectangles on one layer, with a miss for any other outline.
+fn rects_on(cell: &GdsStruct, layer: Layer, misses: &mut Vec<String>) -> Vec<Rect> {
+    let mut rects = Vec::new();
+    for element in &cell.elems {
+        let points = match element {
+            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == layer => &b.xy[..],
+            GdsElement::GdsBox(b) if (b.layer, b.boxtype) == layer => &b.xy[..],
+            _ => continue,
+        };
+        match Rect::from_points(points) {
+            Some(rect) => rects.push(rect),
+            None => misses.push(format!(
+                "a shape on layer {}/{} near {} is not a rectangle",
+                layer.0,
+                layer.1,
+                near(points)
+            )),
+        }
+    }
+    rects
+}
+
+/// Each drawn layer of the ring must enclose every unit on its own, the Activ must lie under pSD, and the
+/// Metal1 must reach the ground port.
+fn ring_rule(cell: &GdsStruct, units: &[Unit], nets: &mut NetRead, ground: &str) -> RuleLine {
     if units.is_empty() {
         return RuleLine { rule: "ring", pass: false, detail: "no units to enclose".into() };
     }
     let mut misses = Vec::new();
+    let mut drawn = BTreeMap::new();
     for (layer, name) in [(ACTIV, "Activ"), (PSD, "pSD"), (METAL1, "Metal1")] {
-        let polygons: Vec<Vec<(i64, i64)>> = cell
-            .elems
-            .iter()
-            .filter_map(|e| match e {
-                GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == layer => {
-                    Some(b.xy.iter().map(|p| (p.x as i64, p.y as i64)).collect())
-                }
-                GdsElement::GdsBox(b) if (b.layer, b.boxtype) == layer => {
-                    Some(b.xy.iter().map(|p| (p.x as i64, p.y as i64)).collect())
-                }
-                _ => None,
-            })
-            .collect();
-        if polygons.is_empty() {
+        let rects = rects_on(cell, layer, &mut misses);
+        if rects.is_empty() {
             misses.push(format!("no {name} ring in the top cell"));
             continue;
         }
-        let open = reachable_units(&polygons, units);
+        let (open, covered) = enclosure(&rects, units);
         if let Some(first) = open.first() {
             misses.push(format!(
                 "{name} open, {} units reachable from outside, first at {}",
@@ -521,15 +533,41 @@ fn ring_rule(cell: &GdsStruct, units: &[Unit]) -> RuleLine {
                 at(first.x, first.y)
             ));
         }
+        for unit in covered {
+            misses.push(format!("{name} of the ring runs over the unit at {}", at(unit.x, unit.y)));
+        }
+        drawn.insert(name, rects);
     }
-    RuleLine::from_misses("ring", &misses, format!("closed on Activ, pSD and Metal1 around all {} units", units.len()))
+
+    // p+ all round, tied to ground
+    if let (Some(activ), Some(implant)) = (drawn.get("Activ"), drawn.get("pSD"))
+        && let Some((x, y)) = uncovered(activ, implant)
+    {
+        misses.push(format!("ring Activ at {} lies outside pSD", at(x, y)));
+    }
+    match nets {
+        Ok(nets) => {
+            let mut reached = BTreeSet::new();
+            for shape in nets.drawn_on(METAL1) {
+                reached.extend(nets.names_of(shape));
+            }
+            if reached.len() != 1 || !reached.contains(ground) {
+                let list: Vec<String> = reached.into_iter().collect();
+                let what = if list.is_empty() { "no port".to_string() } else { list.join(" and ") };
+                misses.push(format!("ring Metal1 reaches {what}, not {ground} alone"));
+            }
+        }
+        Err(_) => misses.push("the ring's net could not be read (see devices)".into()),
+    }
+    let clean = format!("closed on Activ, pSD and Metal1 around all {} units, p+ and tied to {ground}", units.len());
+    RuleLine::from_misses("ring", &misses, clean)
 }
 
-/// Flood fill from outside over a grid compressed to the polygon edges. Units that the fill reaches lie outside
-/// the ring or behind a gap in it.
-fn reachable_units<'a>(polygons: &[Vec<(i64, i64)>], units: &'a [Unit]) -> Vec<&'a Unit> {
-    let mut xs: Vec<i64> = polygons.iter().flatten().map(|p| p.0).chain(units.iter().map(|u| u.x)).collect();
-    let mut ys: Vec<i64> = polygons.iter().flatten().map(|p| p.1).chain(units.iter().map(|u| u.y)).collect();
+/// Flood fill from outside over a grid compressed to the rectangle edges. Units that the fill reaches lie outside
+/// the ring or behind a gap in it, and units whose centre lies on a rectangle are covered by it.
+fn enclosure<'a>(rects: &[Rect], units: &'a [Unit]) -> (Vec<&'a Unit>, Vec<&'a Unit>) {
+    let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).chain(units.iter().map(|u| u.x)).collect();
+    let mut ys: Vec<i64> = rects.iter().flat_map(|r| [r.y0, r.y1]).chain(units.iter().map(|u| u.y)).collect();
     let margin = 1000;
     xs.push(xs.iter().min().unwrap() - margin);
     xs.push(xs.iter().max().unwrap() + margin);
@@ -554,7 +592,7 @@ fn reachable_units<'a>(polygons: &[Vec<(i64, i64)>], units: &'a [Unit]) -> Vec<&
     for (i, column) in wall.iter_mut().enumerate() {
         for (j, cell) in column.iter_mut().enumerate() {
             let (x, y) = (coordinate(&xs, i), coordinate(&ys, j));
-            *cell = polygons.iter().any(|p| inside(p, x, y));
+            *cell = rects.iter().any(|r| x >= r.x0 as f64 && x <= r.x1 as f64 && y >= r.y0 as f64 && y <= r.y1 as f64);
         }
     }
     let mut reached = vec![vec![false; rows]; columns];
@@ -587,30 +625,49 @@ fn reachable_units<'a>(polygons: &[Vec<(i64, i64)>], units: &'a [Unit]) -> Vec<&
             queue.push_back((i, j + 1));
         }
     }
-    units
-        .iter()
-        .filter(|u| {
-            let i = 2 * xs.binary_search(&u.x).unwrap();
-            let j = 2 * ys.binary_search(&u.y).unwrap();
-            reached[i][j]
-        })
-        .collect()
+    let cell_of = |u: &Unit| (2 * xs.binary_search(&u.x).unwrap(), 2 * ys.binary_search(&u.y).unwrap());
+    let open = units.iter().filter(|u| reached[cell_of(u).0][cell_of(u).1]).collect();
+    let covered = units.iter().filter(|u| wall[cell_of(u).0][cell_of(u).1]).collect();
+    (open, covered)
 }
 
-/// Ring contacts lie on one rectangular line around the units, no further apart along it than the ring's pitch.
+/// A point of `area` that none of `cover` covers, found on a grid compressed to the edges of both.
+fn uncovered(area: &[Rect], cover: &[Rect]) -> Option<(i64, i64)> {
+    let mut xs: Vec<i64> = area.iter().chain(cover).flat_map(|r| [r.x0, r.x1]).collect();
+    let mut ys: Vec<i64> = area.iter().chain(cover).flat_map(|r| [r.y0, r.y1]).collect();
+    xs.sort();
+    xs.dedup();
+    ys.sort();
+    ys.dedup();
+    for column in xs.windows(2) {
+        for row in ys.windows(2) {
+            // Twice the coordinates, so the middle of a cell stays an integer
+            let (x, y) = (column[0] + column[1], row[0] + row[1]);
+            let on = |r: &Rect| x > 2 * r.x0 && x < 2 * r.x1 && y > 2 * r.y0 && y < 2 * r.y1;
+            if area.iter().any(on) && !cover.iter().any(on) {
+                return Some((x / 2, y / 2));
+            }
+        }
+    }
+    None
+}
+
+/// Ring contacts lie on one rectangular line around the units, no further apart along it than the ring's pitch,
+/// and each lies wholly on the ring's Activ, pSD and Metal1.
 fn ring_contact_rule(cell: &GdsStruct, units: &[Unit]) -> RuleLine {
     let rule = "ring contacts";
-    let mut centres = Vec::new();
     let mut misses = Vec::new();
-    for element in &cell.elems {
-        let points = match element {
-            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == CONT => &b.xy[..],
-            GdsElement::GdsBox(b) if (b.layer, b.boxtype) == CONT => &b.xy[..],
-            _ => continue,
-        };
-        match Rect::from_points(points) {
-            Some(contact) => centres.push(contact.centre()),
-            None => misses.push(format!("a contact near {} is not a rectangle", near(points))),
+    let contacts = rects_on(cell, CONT, &mut misses);
+    let centres: Vec<(i64, i64)> = contacts.iter().map(Rect::centre).collect();
+
+    // Every contact must land on the ring's diffusion, implant and metal
+    for (layer, name) in [(ACTIV, "Activ"), (PSD, "pSD"), (METAL1, "Metal1")] {
+        let cover = rects_on(cell, layer, &mut Vec::new());
+        for contact in &contacts {
+            if uncovered(std::slice::from_ref(contact), &cover).is_some() {
+                let (x, y) = contact.centre();
+                misses.push(format!("contact at {} is not wholly on {name}", at(x, y)));
+            }
         }
     }
     if centres.len() < 4 {
@@ -662,22 +719,4 @@ fn ring_contact_rule(cell: &GdsStruct, units: &[Unit]) -> RuleLine {
     let clean =
         format!("{} contacts, none more than {} um from the next", centres.len(), um(RING_CONTACT_PITCH_NM as f64));
     RuleLine::from_misses(rule, &misses, clean)
-}
-
-/// Even-odd test, in which a point on an edge counts as inside.
-fn inside(polygon: &[(i64, i64)], x: f64, y: f64) -> bool {
-    let count = polygon.len();
-    let mut result = false;
-    for k in 0..count {
-        let (ax, ay) = (polygon[k].0 as f64, polygon[k].1 as f64);
-        let (bx, by) = (polygon[(k + 1) % count].0 as f64, polygon[(k + 1) % count].1 as f64);
-        let on_x = (x - ax) * (by - ay) == (y - ay) * (bx - ax);
-        if on_x && x >= ax.min(bx) && x <= ax.max(bx) && y >= ay.min(by) && y <= ay.max(by) {
-            return true;
-        }
-        if (ay > y) != (by > y) && x < ax + (y - ay) * (bx - ax) / (by - ay) {
-            result = !result;
-        }
-    }
-    result
 }

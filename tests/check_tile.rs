@@ -103,6 +103,35 @@ fn without_elements(cell: &GdsStruct, remove: &[usize]) -> GdsStruct {
     cell
 }
 
+/// Index of the ring's left side (a tall rectangle) or bottom side (a wide one) on one layer.
+fn ring_side(cell: &GdsStruct, layer: Layer, left: bool) -> usize {
+    let sides =
+        cell.elems.iter().enumerate().filter_map(|(k, e)| rect_of(e).filter(|(l, _)| *l == layer).map(|(_, r)| (k, r)));
+    let chosen = if left {
+        sides.filter(|(_, r)| r.y1 - r.y0 > r.x1 - r.x0).min_by_key(|(_, r)| r.x0)
+    } else {
+        sides.filter(|(_, r)| r.x1 - r.x0 > r.y1 - r.y0).min_by_key(|(_, r)| r.y0)
+    };
+    chosen.unwrap().0
+}
+
+fn shifted_element(cell: &GdsStruct, index: usize, dx: i32, dy: i32) -> GdsStruct {
+    let mut cell = cell.clone();
+    if let GdsElement::GdsBoundary(b) = &mut cell.elems[index] {
+        b.xy.iter_mut().for_each(|p| {
+            p.x += dx;
+            p.y += dy;
+        });
+    }
+    cell
+}
+
+fn with_rect(cell: &GdsStruct, layer: Layer, shape: Rect) -> GdsStruct {
+    let mut builder = CellBuilder { cell: cell.clone() };
+    builder.rect(layer, shape);
+    builder.cell
+}
+
 /// One row of interdigitated fingers with a dummy at each end, inside a guard ring. Each finger's drain pin
 /// (Metal2) is strapped up to a Metal3 line of its net, which carries the net's label.
 fn finger_row(devices: &[&str]) -> (Placement, GdsStruct, BTreeMap<String, Vec<DevicePin>>) {
@@ -174,6 +203,11 @@ fn finger_row(devices: &[&str]) -> (Placement, GdsStruct, BTreeMap<String, Vec<D
         cell.text(METAL3.0, -300, y, name);
     }
     npn::guard_ring(&mut cell, Rect::new(-1500, -2500, width + 1500, 2500)).unwrap();
+
+    // Ground line down onto the ring's Metal1
+    cell.rect(VIA2, Rect::centred(-300, line_y("GND"), 190, 190));
+    cell.rect(METAL2, Rect::new(-400, -2900, -200, line_y("GND") + 100));
+    cell.rect(VIA1, Rect::centred(-300, -2800, 190, 190));
     let pins = BTreeMap::from([(
         "finger".to_string(),
         vec![DevicePin { name: "D".into(), layer: METAL2.0, datatype: 2, box_nm: [-100, -100, 100, 100] }],
@@ -273,6 +307,23 @@ fn unit_wired_to_no_device_fails() {
 }
 
 #[test]
+fn stray_metal_across_two_pins_fails() {
+    let placement = ptat(&[1, 8]);
+    let clean = draw(&placement);
+    let (x, y) = site(2, 2);
+
+    // Metal1 from the centre unit's base pin up to its collector pin
+    let cell = with_rect(&clean, METAL1, Rect::new(x - 150, y - 1200, x + 150, y + 1200));
+    let devices = check(&cell, &placement).line("devices").clone();
+    assert!(devices.detail.contains("reaches B3 and C3"), "{devices}");
+
+    // Metal2 from the centre unit's emitter plate to the emitter of the Q4 on its left
+    let cell = with_rect(&clean, METAL2, Rect::new(x - npn::PITCH_X, y, x, y + 200));
+    let devices = check(&cell, &placement).line("devices").clone();
+    assert!(devices.detail.contains("reaches E3 and E4"), "{devices}");
+}
+
+#[test]
 fn scaled_unit_is_refused() {
     let placement = ptat(&[1, 8]);
     let clean = draw(&placement);
@@ -349,8 +400,9 @@ fn each_ring_layer_with_a_side_removed_fails() {
     for (layer, name) in [(ACTIV, "Activ"), (PSD, "pSD"), (METAL1, "Metal1")] {
         let side = clean.elems.iter().position(|e| matches!(rect_of(e), Some((l, _)) if l == layer)).unwrap();
         let report = check(&without_elements(&clean, &[side]), &placement);
-        assert_eq!(failed(&report), vec!["ring"], "{name}");
-        assert!(report.line("ring").detail.contains(&format!("{name} open")), "{}", report.line("ring"));
+        let ring = report.line("ring");
+        assert!(!ring.pass && ring.detail.contains(&format!("{name} open")), "{ring}");
+        assert!(failed(&report).iter().all(|rule| rule.starts_with("ring")), "{name}: {:?}", failed(&report));
     }
 
     // Contacts of the left side, corners included
@@ -362,12 +414,60 @@ fn each_ring_layer_with_a_side_removed_fails() {
 }
 
 #[test]
+fn ring_cut_off_from_ground_fails() {
+    let placement = ptat(&[1, 8]);
+    let clean = draw(&placement);
+    let lowest_via = clean
+        .elems
+        .iter()
+        .enumerate()
+        .filter_map(|(k, e)| rect_of(e).filter(|(l, _)| *l == VIA1).map(|(_, r)| (k, r)))
+        .min_by_key(|(_, r)| r.y0)
+        .unwrap()
+        .0;
+    let report = check(&without_elements(&clean, &[lowest_via]), &placement);
+    assert_eq!(failed(&report), vec!["ring"]);
+    assert!(
+        report.line("ring").detail.contains("ring Metal1 reaches no port, not GND alone"),
+        "{}",
+        report.line("ring")
+    );
+}
+
+#[test]
+fn ring_layers_that_slide_off_the_contacts_or_the_units_fail() {
+    let placement = ptat(&[1, 8]);
+    let clean = draw(&placement);
+
+    // Left Metal1 side 1 um inward, still closed with the top and bottom sides
+    let report = check(&shifted_element(&clean, ring_side(&clean, METAL1, true), 1000, 0), &placement);
+    assert_eq!(failed(&report), vec!["ring contacts"]);
+    assert!(
+        report.line("ring contacts").detail.contains("is not wholly on Metal1"),
+        "{}",
+        report.line("ring contacts")
+    );
+
+    // Bottom pSD side 1.2 um up, so part of the ring's Activ is n+
+    let report = check(&shifted_element(&clean, ring_side(&clean, PSD, false), 0, 1200), &placement);
+    assert!(report.line("ring").detail.contains("lies outside pSD"), "{}", report.line("ring"));
+
+    // Left Activ side 4.4 um inward, over the dummy column
+    let report = check(&shifted_element(&clean, ring_side(&clean, ACTIV, true), 4400, 0), &placement);
+    assert!(
+        report.line("ring").detail.contains("Activ of the ring runs over the unit at (0.000,"),
+        "{}",
+        report.line("ring")
+    );
+}
+
+#[test]
 fn missing_ring_fails() {
     let placement = ptat(&[1, 8]);
     let mut cell = draw(&placement);
     cell.elems.retain(|e| !matches!(e, GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == ACTIV));
     let report = check(&cell, &placement);
-    assert_eq!(failed(&report), vec!["ring"]);
+    assert_eq!(failed(&report), vec!["ring", "ring contacts"]);
     assert!(report.line("ring").detail.contains("no Activ ring"), "{}", report.line("ring"));
 }
 

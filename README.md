@@ -36,13 +36,13 @@ Extraction cannot see a missing dummy, a unit that traded places with another of
 | Rule | What must hold |
 |---|---|
 | sites | one unit on every site of the record and none elsewhere, none turned, mirrored or scaled |
-| devices | each unit's device, read from the port labels that its pins reach through the straps, vias and row lines, is the one that the record places there |
+| devices | each unit's device, read from the port labels that its pins reach through the straps, vias and row lines, is the one that the record places there, and no pin reaches two ports |
 | centroid | each device's units are centred on the array within one grid step (5 nm), or on a finger row within one finger pitch |
 | neighbours | every active unit has a unit on all four sides (both sides in a finger row, with dummies at the ends) |
-| ring | the Activ, pSD and Metal1 of the guard ring each enclose every unit |
-| ring contacts | the ring's contacts lie on one rectangular line around the units, no more than 0.4 um apart along it |
+| ring | the Activ, pSD and Metal1 of the guard ring each enclose every unit without running over one, the Activ lies under pSD, and the Metal1 reaches the ground port and no other |
+| ring contacts | the ring's contacts lie on one rectangular line around the units, no more than 0.4 um apart along it, each wholly on the ring's Activ, pSD and Metal1 |
 
-The pins of each unit are read from its device cell in the same GDS, each pin box named by the one label inside it. The tests in `tests/check_tile.rs` draw the clean array and damaged copies of it at run time (units that trade places within a row and across rows, each ring layer with a side removed, a single ring contact removed, a scaled unit), and each damaged copy must fail.
+The pins of each unit are read from its device cell in the same GDS, each pin box named by the one label inside it. The tests in `tests/check_tile.rs` draw the clean array and damaged copies of it at run time (units that trade places within a row and across rows, a stray shape across two pins, each ring layer with a side removed or slid off its contacts, a single ring contact removed, a ring cut off from ground, a scaled unit), and each damaged copy must fail. A via that hangs partly off its metal and a ring narrower than the kit's minimum width are left to the kit's DRC in `signoff run`.
 
 ## Equations and device tables
 
