@@ -69,15 +69,15 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 
 ## CI time
 
-The figures below are from one run of `.ci/run` on a clean clone of commit 71ef0de, with an empty HOME and a copy of the locked folder beside the clone as in CI, on this 8-core machine. The per-check times are those that `.ci/run` prints from `build/signoff/ldo/report.json`. The gm/ID line was timed separately as `make check-gmid` in the same clone.
+The figures below are from one run of `.ci/run` on a clean clone of commit 08a8d78, with an empty HOME and a copy of the locked folder beside the clone as in CI, on this 8-core machine. The per-check times are those that `.ci/run` prints from `build/signoff/ldo/report.json`, and `signoff` runs some of its checks side by side, so they do not add up to the step. The gm/ID line was timed separately as `make check-gmid` in the same clone, twice.
 
 | Step | Time |
 |---|---|
-| Debian packages | 3 s |
-| `make test` (crates fetched into an empty cargo home, release build, cargo test with its ngspice runs, venv and pytest) | 37 s |
-| `make signoff` (layout build, tiler's rule, gm/ID tables and their check, `signoff run`) | 33 s |
-| of which the gm/ID tables (42 ngspice runs on 8 cores) and `check gmid` | 1.5 s |
-| of which `signoff` drc | 8.0 s |
+| Debian packages | 4 s |
+| `make test` (crates fetched into an empty cargo home, release build, cargo test with its ngspice runs, venv and pytest) | 41 s |
+| `make signoff` (layout build, tiler's rule, gm/ID tables and their check, `signoff run`) | 16 s |
+| the gm/ID tables (42 ngspice runs on 8 cores) and `check gmid`, timed alone | 11.0 s and 6.2 s |
+| of which `signoff` drc | 6.0 s |
 | of which `signoff` lvs and pex | 1.2 s |
-| of which `signoff` faults (the two planted faults) | 7.2 s |
-| Whole `.ci/run` | 73 s |
+| of which `signoff` faults (the two planted faults) | 7.5 s |
+| Whole `.ci/run` | 61 s |
