@@ -184,27 +184,14 @@ impl Nets {
         let layers: Vec<Layer> = STACK.iter().flat_map(|(metal, via)| std::iter::once(*metal).chain(*via)).collect();
         let mut shapes = pins.to_vec();
         let mut unread = Vec::new();
+        for layer in &layers {
+            shapes.extend(rects_on(cell, *layer, &mut unread).into_iter().map(|rect| (*layer, rect)));
+        }
         for element in &cell.elems {
-            let (layer, points) = match element {
-                GdsElement::GdsBoundary(b) => ((b.layer, b.datatype), &b.xy[..]),
-                GdsElement::GdsBox(b) => ((b.layer, b.boxtype), &b.xy[..]),
-                GdsElement::GdsPath(p) if layers.contains(&(p.layer, p.datatype)) => {
-                    unread.push(format!("a path on layer {}/{} (only rectangles are traced)", p.layer, p.datatype));
-                    continue;
-                }
-                _ => continue,
-            };
-            if !layers.contains(&layer) {
-                continue;
-            }
-            match Rect::from_points(points) {
-                Some(rect) => shapes.push((layer, rect)),
-                None => unread.push(format!(
-                    "a shape on layer {}/{} near {} that is not a rectangle",
-                    layer.0,
-                    layer.1,
-                    near(points)
-                )),
+            if let GdsElement::GdsPath(p) = element
+                && layers.contains(&(p.layer, p.datatype))
+            {
+                unread.push(format!("a path on layer {}/{} (only rectangles are traced)", p.layer, p.datatype));
             }
         }
         if !unread.is_empty() {

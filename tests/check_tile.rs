@@ -43,22 +43,20 @@ fn rect_of(element: &GdsElement) -> Option<(Layer, Rect)> {
     }
 }
 
+/// True for a strap shape (Via1 up to Via3) that lies inside the outline of the unit at `at`.
+fn strap_of(layer: Layer, r: &Rect, at: (i64, i64)) -> bool {
+    let o = unit().bbox().shifted(at.0, at.1);
+    [VIA1, METAL2, VIA2, METAL3, VIA3].contains(&layer) && r.x0 >= o.x0 && r.x1 <= o.x1 && r.y0 >= o.y0 && r.y1 <= o.y1
+}
+
 /// Two units trade places with their straps. The row lines stay where they are.
 fn swap_units(cell: &GdsStruct, a: (i64, i64), b: (i64, i64)) -> GdsStruct {
-    let outline = unit().bbox();
-    let inside = |r: &Rect, at: (i64, i64)| {
-        let o = outline.shifted(at.0, at.1);
-        r.x0 >= o.x0 && r.x1 <= o.x1 && r.y0 >= o.y0 && r.y1 <= o.y1
-    };
     let mut swapped = cell.clone();
     for element in swapped.elems.iter_mut() {
         let Some((layer, r)) = rect_of(element) else { continue };
-        if ![VIA1, METAL2, VIA2, METAL3, VIA3].contains(&layer) {
-            continue;
-        }
-        let shift = if inside(&r, a) {
+        let shift = if strap_of(layer, &r, a) {
             (b.0 - a.0, b.1 - a.1)
-        } else if inside(&r, b) {
+        } else if strap_of(layer, &r, b) {
             (a.0 - b.0, a.1 - b.1)
         } else {
             continue;
@@ -546,21 +544,13 @@ fn centroid_miss_just_past_one_grid_step_fails() {
         // The unit moves with its straps, so its wiring still reads
         let mut moved = cell.clone();
         let mut record = placement.clone();
-        let outline = unit().bbox().shifted(centre.0, centre.1);
         for element in moved.elems.iter_mut() {
             match element {
                 GdsElement::GdsStructRef(r) if (r.xy.x as i64, r.xy.y as i64) == centre => r.xy.x += shift as i32,
-                GdsElement::GdsBoundary(b) => {
-                    let Some(r) = Rect::from_points(&b.xy) else { continue };
-                    let layer = (b.layer, b.datatype);
-                    let own = [VIA1, METAL2, VIA2, METAL3, VIA3].contains(&layer)
-                        && r.x0 >= outline.x0
-                        && r.x1 <= outline.x1
-                        && r.y0 >= outline.y0
-                        && r.y1 <= outline.y1;
-                    if own {
-                        b.xy.iter_mut().for_each(|p| p.x += shift as i32);
-                    }
+                GdsElement::GdsBoundary(b)
+                    if Rect::from_points(&b.xy).is_some_and(|r| strap_of((b.layer, b.datatype), &r, centre)) =>
+                {
+                    b.xy.iter_mut().for_each(|p| p.x += shift as i32);
                 }
                 _ => {}
             }
