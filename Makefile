@@ -6,7 +6,7 @@ GRIP := target/release/grip-rail
 VENV := .venv
 TILED := npn_ptat
 GMID_DEVICES := sg13_hv_nmos sg13_hv_pmos
-GMID_LENGTHS := 0.45u,1u,2u
+GMID_LENGTHS := 0.45u,1u,2u,5u,10u
 
 .PHONY: all layout test signoff views check-tile gmid build-gmid check-gmid letter-check clean
 
