@@ -142,14 +142,18 @@ pub fn ptat_multiplier(branches: &[Branch]) -> Result<f64> {
     Ok(through_r1 / through_r2)
 }
 
-/// Our core with Q3 and Q4 built from ota_factor times the units, so they carry ota_factor i each.
-pub fn our_wiring(ota_factor: u32) -> Result<Vec<Branch>> {
+/// Our core with Q3 and Q4 built from ota_factor times the units, so they carry ota_factor i each. Q1 has ratio
+/// times the units of Q3 at Q3's density, and Q2 the units of Q4 at one unit of current.
+pub fn our_wiring(ota_factor: u32, ratio: u32) -> Result<Vec<Branch>> {
     if ota_factor == 0 {
         return Err(Error::option("ota_factor", "the OTA factor must be 1 or more, not 0"));
     }
+    if ratio < 2 {
+        return Err(Error::option("ratio", format!("a PTAT ratio must be 2 or more, not {ratio}")));
+    }
     let ota = f64::from(ota_factor);
     Ok(vec![
-        Branch::new("Q1", 8.0, true, false),
+        Branch::new("Q1", f64::from(ratio), true, false),
         Branch::new("Q2", 1.0, true, true),
         Branch::new("Q3", ota, false, false),
         Branch::new("Q4", ota, false, true),

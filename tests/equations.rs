@@ -85,8 +85,8 @@ fn eq7_agrees_with_mixed_mode_form() {
 
 #[test]
 fn multiplier_follows_from_wiring() {
-    assert_relative(ptat_multiplier(&our_wiring(1).unwrap()).unwrap(), 9.0 / 2.0, 1e-12);
-    assert_relative(ptat_multiplier(&our_wiring(4).unwrap()).unwrap(), 9.0 / 5.0, 1e-12);
+    assert_relative(ptat_multiplier(&our_wiring(1, 8).unwrap()).unwrap(), 9.0 / 2.0, 1e-12);
+    assert_relative(ptat_multiplier(&our_wiring(4, 8).unwrap()).unwrap(), 9.0 / 5.0, 1e-12);
     assert_relative(ptat_multiplier(&letter_wiring()).unwrap(), 4.0, 1e-12);
 }
 
@@ -212,5 +212,6 @@ fn wiring_must_carry_current_through_both_resistors() {
     bad_units[0].units = f64::NAN;
     assert_refused(ptat_multiplier(&bad_units), "Q1");
 
-    assert_refused(our_wiring(0), "ota_factor");
+    assert_refused(our_wiring(0, 8), "ota_factor");
+    assert_refused(our_wiring(4, 1), "ratio");
 }
