@@ -8,7 +8,7 @@ TILED := npn_ptat
 GMID_DEVICES := sg13_hv_nmos sg13_hv_pmos
 GMID_LENGTHS := 0.45u,1u,2u,5u,10u
 
-.PHONY: all layout test signoff views check-tile gmid build-gmid check-gmid letter-check clean
+.PHONY: all layout test signoff views check-tile gmid build-gmid check-gmid sizing build-sizing letter-check clean
 
 all: layout
 
@@ -49,6 +49,15 @@ build-gmid: $(GRIP)
 check-gmid: build-gmid
 	$(GRIP) check gmid build/gmid
 
+# SIZING
+# The committed report is doc/sizing.md; sign-off sizes again into build/sizing and holds the two equal
+sizing: $(GRIP)
+	$(GRIP) size ldo --spec spec/ldo.toml --doc doc/sizing.md
+
+build-sizing: $(GRIP)
+	rm -rf build/sizing build/runs/size
+	$(GRIP) size ldo --spec spec/ldo.toml --doc build/sizing/sizing.md
+
 # STUDIES
 letter-check: $(GRIP)
 	cargo run --release --locked --example letter_check
@@ -58,7 +67,7 @@ test: $(GRIP) $(VENV)/bin/python
 	cargo test --release --locked
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: check-tile check-gmid
+signoff: check-tile check-gmid build-sizing
 	signoff run signoff/ldo.toml
 
 clean:

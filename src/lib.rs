@@ -1,10 +1,16 @@
 pub mod check;
+pub mod core;
 pub mod equations;
 pub mod error;
 pub mod files;
 pub mod gmid;
+pub mod kit;
 pub mod layout;
 pub mod netlist;
 pub mod npn;
+pub mod ota;
 pub mod place;
+pub mod report;
+pub mod size;
+pub mod spec;
 pub mod spice;

@@ -8,6 +8,7 @@ use grip_rail::netlist;
 use grip_rail::npn;
 use grip_rail::place::{Pattern, Placement, default_device_names, parse_ratio};
 use grip_rail::spice;
+use grip_rail::{report, size};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
@@ -59,6 +60,11 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// Size a block from its design choices and the locked limits
+    Size {
+        #[command(subcommand)]
+        kind: SizeKind,
+    },
     /// Own checks on built views
     Check {
         #[command(subcommand)]
@@ -86,6 +92,29 @@ enum TileKind {
         devices: Option<Vec<String>>,
         #[arg(long, default_value = "build/place")]
         out: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
+enum SizeKind {
+    /// The self-referenced core and its OTA: npn_core and sref_ota
+    Ldo {
+        #[arg(long, default_value = "spec/ldo.toml")]
+        spec: PathBuf,
+        #[arg(long, default_value = "signoff/ldo.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "tests/cases/gmid")]
+        tables: PathBuf,
+        #[arg(long, default_value = "build/sizing/ldo.json")]
+        json: PathBuf,
+        #[arg(long, default_value = "doc/sizing.md")]
+        doc: PathBuf,
+        /// Parent of the run folders, one a deck
+        #[arg(long, default_value = "build/runs/size")]
+        work: PathBuf,
+        /// Parallel ngspice runs (default: the cores)
+        #[arg(long)]
+        jobs: Option<usize>,
     },
 }
 
@@ -170,6 +199,20 @@ fn run(command: Command) -> Result<ExitCode> {
             for path in gmid::generate(&request, &kit)? {
                 println!("wrote {}", path.display());
             }
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Size { kind: SizeKind::Ldo { spec, limits, tables, json, doc, work, jobs } } => {
+            let jobs = jobs.unwrap_or_else(spice::default_jobs);
+            if jobs == 0 {
+                return Err(Error::option("--jobs", "must be 1 or more"));
+            }
+            let kit = spice::kit_root()?;
+            let command = format!("grip-rail size ldo --spec {}", spec.display());
+            let request =
+                size::Request { spec_path: spec, limits_path: limits, tables, json, doc, work, jobs, command };
+            let sizing = size::run(&request, &kit)?;
+            println!("wrote {} and {}", request.json.display(), request.doc.display());
+            println!("{}", report::summary(&sizing));
             Ok(ExitCode::SUCCESS)
         }
         Command::Check { kind: CheckKind::Gmid { tables, work } } => {

@@ -43,6 +43,18 @@ pub fn placement(
     })
 }
 
+/// Area of the drawn array with its trunks and guard ring, as `draw` lays it out, in um2.
+pub fn footprint_um2(placement: &Placement) -> f64 {
+    let nets = placement.ports(&PINS).len() as i64;
+    let width = i64::from(placement.cols) * placement.pitch_x_nm
+        + TRUNK_GAP
+        + LINE_PITCH * (nets - 1)
+        + LINE / 2
+        + 2 * (RING_GAP + RING);
+    let height = i64::from(placement.rows) * placement.pitch_y_nm + 2 * (RING_GAP + RING);
+    width as f64 * height as f64 * 1e-6
+}
+
 // WIRING RULES
 // Each value names the kit rule that bounds it. A test reads the rules from the kit's sg13g2_tech_mod.json.
 

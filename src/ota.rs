@@ -1,0 +1,495 @@
+use crate::core::Segments;
+use crate::error::{Error, Result};
+use crate::gmid::{self, Table};
+use crate::spice::{Run, figure, figures};
+use std::collections::BTreeMap;
+use std::f64::consts::TAU;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+
+// GM/ID TABLES
+
+/// The committed gm/ID tables, read once each.
+pub struct Tables {
+    pub folder: PathBuf,
+    cache: Mutex<BTreeMap<PathBuf, Table>>,
+}
+
+impl Tables {
+    pub fn new(folder: &Path) -> Tables {
+        Tables { folder: folder.to_path_buf(), cache: Mutex::new(BTreeMap::new()) }
+    }
+
+    pub fn path(&self, device: &str, length_um: f64, process: &str, temperature_c: i32) -> PathBuf {
+        let length_nm = (length_um * 1000.0).round() as i64;
+        let temperature = if temperature_c < 0 { format!("m{}", -temperature_c) } else { temperature_c.to_string() };
+        self.folder.join(device).join(format!("{}_{process}_{temperature}.csv", gmid::length_label(length_nm)))
+    }
+
+    pub fn table(&self, device: &str, length_um: f64, process: &str, temperature_c: i32) -> Result<Table> {
+        let path = self.path(device, length_um, process, temperature_c);
+        if let Some(table) = self.cache.lock().unwrap().get(&path) {
+            return Ok(table.clone());
+        }
+        if !path.is_file() {
+            return Err(Error::in_file(
+                &path,
+                format!(
+                    "no gm/ID table for {device} at L = {length_um} um, {process}, {temperature_c} C (make gmid writes them)"
+                ),
+            ));
+        }
+        let table = Table::read(&path)?;
+        if table.device != device || (table.length_um - length_um).abs() > 1e-6 {
+            return Err(Error::in_file(&path, format!("holds {} at L = {} um", table.device, table.length_um)));
+        }
+        self.cache.lock().unwrap().insert(path, table.clone());
+        Ok(table)
+    }
+
+    /// Operating point of a device of the given width carrying the given current.
+    pub fn point(
+        &self,
+        device: &str,
+        width_um: f64,
+        length_um: f64,
+        process: &str,
+        temperature_c: i32,
+        current_a: f64,
+    ) -> Result<Point> {
+        let table = self.table(device, length_um, process, temperature_c)?;
+        let density = current_a / (width_um * 1e-6);
+        interpolate(&table, density)
+            .ok_or_else(|| {
+                Error::in_file(
+                    &self.path(device, length_um, process, temperature_c),
+                    format!("ID/W of {density:.4e} A/m ({current_a:.3e} A in {width_um} um) lies outside the table"),
+                )
+            })
+            .map(|row| Point::new(row, current_a))
+    }
+}
+
+/// A table row at one current density, between two measured rows.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Interpolated {
+    pub vgs_v: f64,
+    pub gm_per_id_per_v: f64,
+    pub gm_per_gds: f64,
+    pub ft_hz: f64,
+}
+
+/// Linear in the logarithm of ID/W, which follows the exponential below threshold.
+pub fn interpolate(table: &Table, id_per_w: f64) -> Option<Interpolated> {
+    if !(id_per_w.is_finite() && id_per_w > 0.0) {
+        return None;
+    }
+    let rows = &table.rows;
+    let index = rows
+        .windows(2)
+        .position(|pair| pair[0].id_per_w_a_per_m <= id_per_w && id_per_w <= pair[1].id_per_w_a_per_m)?;
+    let (a, b) = (&rows[index], &rows[index + 1]);
+    let t = (id_per_w / a.id_per_w_a_per_m).ln() / (b.id_per_w_a_per_m / a.id_per_w_a_per_m).ln();
+    let mix = |x: f64, y: f64| x + t * (y - x);
+    Some(Interpolated {
+        vgs_v: mix(a.vgs_v, b.vgs_v),
+        gm_per_id_per_v: mix(a.gm_per_id_per_v, b.gm_per_id_per_v),
+        gm_per_gds: mix(a.gm_per_gds, b.gm_per_gds),
+        ft_hz: mix(a.ft_hz, b.ft_hz),
+    })
+}
+
+/// What a device does at its operating point, from the table.
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+pub struct Point {
+    pub current_a: f64,
+    pub vgs_v: f64,
+    pub gm_per_id_per_v: f64,
+    pub gm_s: f64,
+    pub gds_s: f64,
+    pub gate_farad: f64,
+    pub vdsat_v: f64,
+}
+
+impl Point {
+    fn new(row: Interpolated, current_a: f64) -> Point {
+        let gm = row.gm_per_id_per_v * current_a;
+        Point {
+            current_a,
+            vgs_v: row.vgs_v,
+            gm_per_id_per_v: row.gm_per_id_per_v,
+            gm_s: gm,
+            gds_s: gm / row.gm_per_gds,
+            gate_farad: gm / (TAU * row.ft_hz),
+            vdsat_v: 2.0 / row.gm_per_id_per_v,
+        }
+    }
+}
+
+// DEVICES
+
+#[derive(Debug, Clone, PartialEq, serde::Serialize)]
+pub struct Mos {
+    pub model: String,
+    pub width_um: f64,
+    pub length_um: f64,
+    pub fingers: u32,
+}
+
+pub const MAX_FINGER_UM: f64 = 10.0;
+pub const MIN_WIDTH_UM: f64 = 0.3;
+pub const WIDTH_STEP_UM: f64 = 0.05;
+const WIDEST_UM: f64 = 100.0;
+
+impl Mos {
+    pub fn new(model: &str, width_um: f64, length_um: f64) -> Mos {
+        let fingers = (width_um / MAX_FINGER_UM).ceil().max(1.0) as u32;
+        Mos { model: model.to_string(), width_um, length_um, fingers }
+    }
+
+    pub fn instance(&self, name: &str, d: &str, g: &str, s: &str, b: &str) -> String {
+        format!(
+            "x{name} {d} {g} {s} {b} {} w={}u l={}u ng={}",
+            self.model,
+            round_um(self.width_um),
+            round_um(self.length_um),
+            self.fingers
+        )
+    }
+}
+
+fn round_um(value: f64) -> f64 {
+    (value * 1000.0).round() / 1000.0
+}
+
+/// A mirror width and the relative sigma of its pair.
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+pub struct WidthChoice {
+    pub width_um: f64,
+    pub sigma: f64,
+    pub within_target: bool,
+}
+
+/// Narrowest width, on a 50 nm step, whose pair stays within the relative sigma and leaves the headroom that `fits`
+/// asks for. Where no width does both, the width with headroom and the least sigma is taken, which is smaller than
+/// the target would need. A width that falls outside a table is skipped.
+pub fn narrowest_width(
+    sigma_of: impl Fn(f64) -> Result<f64>,
+    fits: impl Fn(f64) -> Result<bool>,
+    target: f64,
+) -> Result<WidthChoice> {
+    let steps = ((WIDEST_UM - MIN_WIDTH_UM) / WIDTH_STEP_UM).round() as usize;
+    let mut best: Option<WidthChoice> = None;
+    for step in 0..=steps {
+        let width = MIN_WIDTH_UM + step as f64 * WIDTH_STEP_UM;
+        let width = (width * 100.0).round() / 100.0;
+        let Ok(sigma) = sigma_of(width) else { continue };
+        if !matches!(fits(width), Ok(true)) {
+            continue;
+        }
+        if sigma <= target {
+            return Ok(WidthChoice { width_um: width, sigma, within_target: true });
+        }
+        if best.is_none_or(|b| sigma < b.sigma) {
+            best = Some(WidthChoice { width_um: width, sigma, within_target: false });
+        }
+    }
+    best.ok_or_else(|| Error::new(format!("no width from {MIN_WIDTH_UM} to {WIDEST_UM} um leaves the headroom")))
+}
+
+// OTA DECK
+
+/// Sizes of the symmetrical OTA with wide-swing cascodes on both sides of every mirror. Each cascode gate is biased
+/// by a divider from VOUT: a feed resistor, a diode that replicates the cascode and the drop resistor that sets the
+/// mirror drains.
+#[derive(Debug, Clone, PartialEq, serde::Serialize)]
+pub struct OtaDevices {
+    pub pmos_mirror: Mos,
+    pub nmos_mirror: Mos,
+    pub pmos_cascode: Mos,
+    pub nmos_cascode: Mos,
+    pub pmos_bias_diode: Mos,
+    pub nmos_bias_diode: Mos,
+    pub pmos_drop: Segments, // VOUT to the source of the PMOS bias diode
+    pub pmos_feed: Segments, // PMOS cascode gate to ground
+    pub nmos_feed: Segments, // VOUT to the NMOS cascode gate
+    pub nmos_drop: Segments, // source of the NMOS bias diode to ground
+}
+
+/// Every device of the OTA: name, drain, gate, source, bulk and which size it takes. The PMOS cascodes and their
+/// bias diode sit in wells of their own tied to their sources, because the body effect of the kit's hv PMOS at half
+/// a volt of source-bulk bias (about 0.3 V on VSG) would close the bias window.
+pub fn ota_instances(devices: &OtaDevices) -> Vec<(String, String)> {
+    let pm = &devices.pmos_mirror;
+    let nm = &devices.nmos_mirror;
+    let pc = &devices.pmos_cascode;
+    let nc = &devices.nmos_cascode;
+    let rows: [(&str, &str, &str, &str, &str, &Mos); 14] = [
+        ("mpa1", "sa1", "da", "vout", "vout", pm),
+        ("mpac1", "da", "vbp", "sa1", "sa1", pc),
+        ("mpa2", "sa2", "da", "vout", "vout", pm),
+        ("mpac2", "n1", "vbp", "sa2", "sa2", pc),
+        ("mpb1", "sb1", "db", "vout", "vout", pm),
+        ("mpbc1", "db", "vbp", "sb1", "sb1", pc),
+        ("mpb2", "sb2", "db", "vout", "vout", pm),
+        ("mpbc2", "vctrl", "vbp", "sb2", "sb2", pc),
+        ("mna1", "sn1", "n1", "0", "0", nm),
+        ("mnac1", "n1", "vbn", "sn1", "0", nc),
+        ("mna2", "sn2", "n1", "0", "0", nm),
+        ("mnac2", "vctrl", "vbn", "sn2", "0", nc),
+        ("mpbias", "vbp", "vbp", "pbs", "pbs", &devices.pmos_bias_diode),
+        ("mnbias", "vbn", "vbn", "nbs", "0", &devices.nmos_bias_diode),
+    ];
+    rows.iter().map(|(name, d, g, s, b, mos)| (name.to_string(), mos.instance(name, d, g, s, b))).collect()
+}
+
+/// Node capacitance as the sum of the kit's operating-point capacitances of the terminals on it.
+fn node_capacitance(gates: &[&str], drains: &[&str], model_of: &BTreeMap<&str, &str>) -> String {
+    let mut terms = Vec::new();
+    for gate in gates {
+        let device = format!("@n.x{gate}.n{}", model_of[gate]);
+        terms.push(format!("{device}[cgg]+{device}[cgsol]+{device}[cgdol]"));
+    }
+    for drain in drains {
+        let device = format!("@n.x{drain}.n{}", model_of[drain]);
+        terms.push(format!("{device}[cdd]+{device}[cjd]+{device}[cgdol]"));
+    }
+    terms.join("+")
+}
+
+pub struct OtaDeck<'a> {
+    pub title: &'a str,
+    pub devices: &'a OtaDevices,
+    pub kind: &'a str,
+    pub process: &'a str,
+    pub res: &'a str,
+    pub temperature_c: i32,
+    pub vout_v: f64,
+    pub vctrl_v: f64,
+    pub q3_a: f64,
+    pub q4_a: f64,
+    pub q3_collector_farad: f64,
+    pub q4_collector_farad: f64,
+    pub cc_farad: f64,
+}
+
+pub const AC_FILE: &str = "n1_ac.txt";
+
+/// The OTA alone: Q3 and Q4 as current sinks with their collector capacitance, VOUT and VCTRL held by sources.
+/// `ac` adds a unit current into N1 and writes the impedance there.
+pub fn ota_deck(ota: &OtaDeck, ac: bool) -> String {
+    let mut deck = format!(
+        "{}, {} at {} C\n.lib cornerMOShv.lib mos_{}\n.lib cornerRES.lib res_{}\n.temp {}\n\n",
+        ota.title, ota.process, ota.temperature_c, ota.process, ota.res, ota.temperature_c
+    );
+    writeln!(deck, "* SUPPLIES AND INPUTS\nVout vout 0 {}\nVctrl vctrl 0 {}", ota.vout_v, ota.vctrl_v).unwrap();
+    writeln!(deck, "Iq3 da 0 {:e}\nIq4 db 0 {:e}", ota.q3_a, ota.q4_a).unwrap();
+    writeln!(deck, "Cq3 da 0 {:e}\nCq4 db 0 {:e}", ota.q3_collector_farad, ota.q4_collector_farad).unwrap();
+    writeln!(deck, "Cc n1 vout {:e}", ota.cc_farad).unwrap();
+    if ac {
+        deck.push_str("Iac 0 n1 dc 0 ac 1\n");
+    }
+
+    deck.push_str("\n* OTA\n");
+    for (_, line) in ota_instances(ota.devices) {
+        writeln!(deck, "{line}").unwrap();
+    }
+    deck.push_str("\n* CASCODE BIAS\n");
+    chain(&mut deck, "rpdrop", "vout", "pbs", ota.kind, &ota.devices.pmos_drop);
+    chain(&mut deck, "rpfeed", "vbp", "0", ota.kind, &ota.devices.pmos_feed);
+    chain(&mut deck, "rnfeed", "vout", "vbn", ota.kind, &ota.devices.nmos_feed);
+    chain(&mut deck, "rndrop", "nbs", "0", ota.kind, &ota.devices.nmos_drop);
+
+    let model_of: BTreeMap<&str, &str> = [
+        ("mpa1", "pmos"),
+        ("mpa2", "pmos"),
+        ("mpb1", "pmos"),
+        ("mpb2", "pmos"),
+        ("mpac1", "pmos"),
+        ("mpac2", "pmos"),
+        ("mpbc1", "pmos"),
+        ("mna1", "nmos"),
+        ("mna2", "nmos"),
+        ("mnac1", "nmos"),
+    ]
+    .into_iter()
+    .map(|(name, kind)| {
+        let model = if kind == "pmos" { &ota.devices.pmos_mirror.model } else { &ota.devices.nmos_mirror.model };
+        (name, model.as_str())
+    })
+    .collect();
+
+    deck.push_str("\n.control\nop\n");
+    let n1 = node_capacitance(&["mna1", "mna2"], &["mnac1", "mpac2"], &model_of);
+    let da = node_capacitance(&["mpa1", "mpa2"], &["mpac1"], &model_of);
+    let db = node_capacitance(&["mpb1", "mpb2"], &["mpbc1"], &model_of);
+    writeln!(deck, "let c_n1_farad = {n1}").unwrap();
+    writeln!(deck, "let c_da_farad = {da}").unwrap();
+    writeln!(deck, "let c_db_farad = {db}").unwrap();
+    for (name, node) in [
+        ("v_n1", "n1"),
+        ("v_da", "da"),
+        ("v_db", "db"),
+        ("v_vbp", "vbp"),
+        ("v_vbn", "vbn"),
+        ("v_sa1", "sa1"),
+        ("v_sn1", "sn1"),
+    ] {
+        writeln!(deck, "let {name} = v({node})").unwrap();
+    }
+    deck.push_str("let supply_a = -i(Vout)\n");
+    deck.push_str("print c_n1_farad c_da_farad c_db_farad v_n1 v_da v_db v_vbp v_vbn v_sa1 v_sn1 supply_a\n");
+    if ac {
+        writeln!(deck, "ac dec 50 1k 1g\nlet z_n1 = mag(v(n1))\nwrdata {AC_FILE} z_n1").unwrap();
+    }
+    deck.push_str(".endc\n.end\n");
+    deck
+}
+
+fn chain(deck: &mut String, name: &str, from: &str, to: &str, kind: &str, segments: &Segments) {
+    for index in 0..segments.count {
+        let a = if index == 0 { from.to_string() } else { format!("{name}_{index}") };
+        let b = if index + 1 == segments.count { to.to_string() } else { format!("{name}_{}", index + 1) };
+        writeln!(deck, "x{name}_{index} {a} {b} 0 {kind} w={}u l={}u", segments.width_um, segments.length_um).unwrap();
+    }
+}
+
+/// Node capacitances and voltages of one OTA operating point.
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+pub struct OtaPoint {
+    pub n1_farad: f64,
+    pub da_farad: f64,
+    pub db_farad: f64,
+    pub n1_v: f64,
+    pub da_v: f64,
+    pub db_v: f64,
+    pub vbp_v: f64,
+    pub vbn_v: f64,
+    pub sa1_v: f64,
+    pub sn1_v: f64,
+    pub supply_a: f64, // drawn from VOUT, Q3 and Q4 included
+}
+
+pub fn read_ota_point(log: &str, folder: &Path) -> Result<OtaPoint> {
+    let found = figures(log, folder)?;
+    let get = |name: &str| figure(&found, name, folder);
+    Ok(OtaPoint {
+        n1_farad: get("c_n1_farad")?,
+        da_farad: get("c_da_farad")?,
+        db_farad: get("c_db_farad")?,
+        n1_v: get("v_n1")?,
+        da_v: get("v_da")?,
+        db_v: get("v_db")?,
+        vbp_v: get("v_vbp")?,
+        vbn_v: get("v_vbn")?,
+        sa1_v: get("v_sa1")?,
+        sn1_v: get("v_sn1")?,
+        supply_a: get("supply_a")?,
+    })
+}
+
+pub fn ota_run(folder: &Path, ota: &OtaDeck, ac: bool) -> Run {
+    Run::new(folder.to_path_buf(), ota_deck(ota, ac))
+}
+
+/// First pole of an impedance read from `wrdata` columns (frequency, magnitude): where it falls 3 dB under its
+/// value at the lowest frequency.
+pub fn pole_from_impedance(text: &str, path: &Path) -> Result<f64> {
+    let mut points = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        if line.trim().is_empty() {
+            continue;
+        }
+        let values: Vec<f64> = line
+            .split_whitespace()
+            .map(str::parse)
+            .collect::<std::result::Result<_, _>>()
+            .map_err(|_| Error::in_file(path, format!("line {} does not parse: '{}'", index + 1, line.trim())))?;
+        let [frequency, magnitude] = values.as_slice() else {
+            return Err(Error::in_file(path, format!("line {} has {} columns, not 2", index + 1, values.len())));
+        };
+        points.push((*frequency, *magnitude));
+    }
+    let first = points.first().ok_or_else(|| Error::in_file(path, "no points"))?.1;
+    let level = first / 2f64.sqrt();
+    points
+        .windows(2)
+        .find(|pair| pair[0].1 >= level && pair[1].1 < level)
+        .map(|pair| {
+            let ((f0, m0), (f1, m1)) = (pair[0], pair[1]);
+            let t = (m0 / level).ln() / (m0 / m1).ln();
+            (f0.ln() + t * (f1.ln() - f0.ln())).exp()
+        })
+        .ok_or_else(|| Error::in_file(path, "the impedance never falls 3 dB under its first value"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::gmid::Row;
+
+    fn table() -> Table {
+        let row = |vgs: f64, id: f64| Row {
+            vgs_v: vgs,
+            id_per_w_a_per_m: id,
+            gm_per_id_per_v: 20.0 - vgs,
+            gm_per_gds: 100.0,
+            ft_hz: 1e6,
+        };
+        Table {
+            command: String::new(),
+            device: "sg13_hv_nmos".into(),
+            length_um: 1.0,
+            width_um: 10.0,
+            process: "tt".into(),
+            temperature_c: 27.0,
+            vds_v: 0.9,
+            rows: vec![row(0.5, 1e-3), row(0.6, 1e-2), row(0.7, 1e-1)],
+        }
+    }
+
+    #[test]
+    fn interpolation_is_linear_in_the_log_of_the_density() {
+        let point = interpolate(&table(), 10f64.powf(-2.5)).unwrap();
+        assert!((point.vgs_v - 0.55).abs() < 1e-12, "{point:?}");
+        assert!((point.gm_per_id_per_v - 19.45).abs() < 1e-12, "{point:?}");
+        let point = interpolate(&table(), 10f64.powf(-1.25)).unwrap();
+        assert!((point.vgs_v - 0.675).abs() < 1e-12, "{point:?}");
+        assert!(interpolate(&table(), 2e-1).is_none());
+        assert!(interpolate(&table(), 1e-4).is_none());
+        assert!(interpolate(&table(), f64::NAN).is_none());
+    }
+
+    #[test]
+    fn pole_is_read_where_the_impedance_falls_3_db() {
+        let text: String = (0..=60)
+            .map(|i| {
+                let f = 10f64.powf(3.0 + i as f64 / 10.0);
+                format!("{f:e} {:e}\n", 1.0 / (1.0 + (f / 1e5).powi(2)).sqrt())
+            })
+            .collect();
+        let pole = pole_from_impedance(&text, Path::new("t")).unwrap();
+        assert!((pole / 1e5 - 1.0).abs() < 0.01, "{pole}");
+        assert!(pole_from_impedance("1e3 1\n1e4 0.9\n", Path::new("t")).is_err());
+        assert!(pole_from_impedance("1e3 x\n", Path::new("t")).is_err());
+        assert!(pole_from_impedance("", Path::new("t")).is_err());
+    }
+
+    #[test]
+    fn narrowest_width_takes_the_first_width_within_the_target() {
+        let sigma = |w: f64| Ok(0.01 / w.sqrt());
+        let choice = narrowest_width(sigma, |_| Ok(true), 0.005).unwrap();
+        assert!((choice.width_um - 4.0).abs() < 1e-9, "{choice:?}");
+        assert!(choice.within_target && choice.sigma <= 0.005);
+
+        // Headroom moves the choice past the first width within the target
+        let choice = narrowest_width(sigma, |w| Ok(w >= 6.0), 0.005).unwrap();
+        assert!((choice.width_um - 6.0).abs() < 1e-9, "{choice:?}");
+
+        // Out of reach: the width with headroom and the least sigma, marked as over the target
+        let choice = narrowest_width(sigma, |w| Ok(w <= 2.0), 0.005).unwrap();
+        assert!((choice.width_um - 2.0).abs() < 1e-9 && !choice.within_target, "{choice:?}");
+        assert!(narrowest_width(sigma, |_| Ok(false), 0.005).is_err());
+    }
+}

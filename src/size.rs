@@ -1,0 +1,1061 @@
+use crate::core::{
+    self, CoreArray, CoreDeck, CorePoint, Divider, ResistorFit, TEMPERATURES_C, core_run, read_core_points,
+    read_resistor_fit, resistor_fit_deck, solve_points, solve_ratios,
+};
+use crate::equations::{
+    Divider as Ohms, lead_capacitance, lead_zero_hz, mixed_mode_vout, our_wiring, ptat_multiplier, thermal_voltage,
+};
+use crate::error::{Error, Result};
+use crate::files::write_all_atomic;
+use crate::gmid;
+use crate::kit::{self, MosMismatch};
+use crate::npn;
+use crate::ota::{self, Mos, OtaDeck, OtaDevices, OtaPoint, Point, Tables, narrowest_width, ota_run, read_ota_point};
+use crate::spec::{Corner, LdoSpec, Limits};
+use crate::spice::{Run, execute_all};
+use serde::Serialize;
+use std::f64::consts::TAU;
+use std::path::{Path, PathBuf};
+
+pub const SATURATION_MARGIN_V: f64 = 0.1;
+pub const VCE_MARGIN_V: f64 = 0.1;
+pub const MAX_UNITS: u32 = 64;
+
+pub struct Request {
+    pub spec_path: PathBuf,
+    pub limits_path: PathBuf,
+    pub tables: PathBuf,
+    pub json: PathBuf,
+    pub doc: PathBuf,
+    pub work: PathBuf,
+    pub jobs: usize,
+    pub command: String,
+}
+
+/// Everything the sizer decided and every figure behind it. The next steps read the JSON of this.
+#[derive(Debug, Clone, Serialize)]
+pub struct Sizing {
+    pub command: String,
+    pub target_vout_v: f64,
+    pub array: ArrayChoice,
+    pub resistor_kind: String,
+    pub fit: ResistorFit,
+    pub divider: Divider,
+    pub divider_ohm: [f64; 3],
+    pub ratios: core::Ratios,
+    pub multiplier: f64,
+    pub general_form_vout_v: f64,
+    pub ptat_current_a: f64,
+    pub chosen_current_a: f64,
+    pub core: Vec<CornerRun>,
+    pub mismatch: SigmaReport,
+    pub ota: OtaDevices,
+    pub bias_ratio: [f64; 2],
+    pub bias_windows: [Window; 2],
+    pub cc_farad: f64,
+    pub zero_eq10_hz: f64,
+    pub zero_full_hz: f64,
+    pub ota_corners: Vec<OtaCorner>,
+    pub output: OutputBranch,
+    pub vce: Vec<Margin>,
+    pub saturation: Vec<Margin>,
+    pub vbe: Vec<VbeRange>,
+    pub vbe_valid_v: [f64; 2],
+    pub domain: DomainCurrent,
+}
+
+/// Current that VOUT itself supplies at tt, 27 C: the budget from the sizing's own values, and the two runs.
+#[derive(Debug, Clone, Serialize)]
+pub struct DomainCurrent {
+    pub r1_branch_a: f64,
+    pub ota_a: f64,
+    pub bias_a: f64,
+    pub budget_a: f64,
+    pub core_run_a: f64,
+    pub ota_run_a: f64,
+}
+
+impl DomainCurrent {
+    pub fn simulated_a(&self) -> f64 {
+        self.core_run_a + self.ota_run_a
+    }
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct ArrayChoice {
+    pub ratio: u32,
+    pub ota_factor: u32,
+    pub units: u32,
+    pub dummies: u32,
+    pub counts: [u32; 4],
+    pub tile_command: String,
+    pub rows: u32,
+    pub cols: u32,
+    pub area_um2: f64,
+    pub area_allowed_um2: f64,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct CornerRun {
+    pub corner: String,
+    pub run: String,
+    pub points: Vec<CorePoint>,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Share {
+    pub part: String,
+    pub count: u32,
+    pub relative_sigma: f64,
+    pub sensitivity_v: f64,
+    pub sigma_v: f64,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct SigmaReport {
+    pub npn_unit_sigma: f64,
+    pub mos: [MosMismatch; 2],
+    pub resistor_sheet_sigma_um: f64,
+    pub shares: Vec<Share>,
+    pub core_sigma_v: f64,
+    pub mirror_sigma_v: f64,
+    pub mirror_target_v: f64,
+    pub mirror_choices: [ota::WidthChoice; 2], // PMOS, NMOS
+    pub total_sigma_v: f64,
+    pub mean_v: f64,
+    pub band_yield: f64,
+    pub limit_v: f64,
+    pub by_units: Vec<(u32, f64, f64)>, // M, area um2, core sigma V
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct OtaCorner {
+    pub corner: String,
+    pub temperature_c: i32,
+    pub run: String,
+    pub branch_a: f64,
+    pub op: OtaPoint,
+    pub pmos_mirror: Point,
+    pub nmos_mirror: Point,
+    pub pmos_cascode: Point,
+    pub nmos_cascode: Point,
+    pub vout_v: f64, // the core's own VOUT at this corner
+    pub pmos_drain_v: f64,
+    pub nmos_drain_v: f64,
+    pub bias_current_a: [f64; 2], // PMOS and NMOS dividers with VOUT on its target
+    pub n1_pole_hz: f64,
+    pub da_pole_hz: f64,
+    pub db_pole_hz: f64,
+    pub vb_pole_hz: f64,
+    pub vctrl_max_v: f64,
+    pub vctrl_min_v: f64,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct OutputBranch {
+    pub swing_v: f64,
+    pub vout_allowed_v: f64,
+    pub gain_needed: f64,
+    pub transconductance_s: f64,
+    pub output_ohm: f64,
+    pub gain: f64,
+    pub vctrl_needed_v: f64,
+    pub vctrl_max_v: f64,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Margin {
+    pub item: String,
+    pub corner: String,
+    pub value_v: f64,
+    pub bound_v: f64,
+    pub margin_v: f64,
+    pub needed_v: f64,
+}
+
+impl Margin {
+    pub fn met(&self) -> bool {
+        self.margin_v >= self.needed_v
+    }
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct VbeRange {
+    pub device: String,
+    pub least_v: f64,
+    pub least_at: String,
+    pub greatest_v: f64,
+    pub greatest_at: String,
+}
+
+// RUNS
+
+fn run_all<T: Send>(
+    runs: &[Run],
+    request: &Request,
+    kit: &Path,
+    finish: impl Fn(&Run, String) -> Result<T> + Sync,
+) -> Result<Vec<T>> {
+    let results = execute_all(runs, request.jobs, kit, finish);
+    let mut values = Vec::new();
+    let mut failures = Vec::new();
+    for result in results {
+        match result {
+            Ok(value) => values.push(value),
+            Err(error) => failures.push(error.to_string()),
+        }
+    }
+    if failures.is_empty() {
+        Ok(values)
+    } else {
+        Err(Error::new(format!(
+            "{} of {} runs failed, so nothing was written:\n  {}",
+            failures.len(),
+            runs.len(),
+            failures.join("\n  ")
+        )))
+    }
+}
+
+fn run_name(folder: &Path, request: &Request) -> String {
+    folder.strip_prefix(&request.work).unwrap_or(folder).display().to_string()
+}
+
+// ARRAY
+
+fn tile_command(array: &CoreArray, dummies: u32) -> String {
+    let ratio: Vec<String> = array.tile_ratio().iter().map(u32::to_string).collect();
+    format!(
+        "grip-rail tile npn --ratio {} --pattern centroid --dummies {dummies} --units {} --name npn_core --devices Q3,Q4,Q1,Q2",
+        ratio.join(":"),
+        array.units
+    )
+}
+
+fn footprint(array: &CoreArray, dummies: u32) -> Result<(u32, u32, f64)> {
+    let names: Vec<String> = ["Q3", "Q4", "Q1", "Q2"].iter().map(|s| s.to_string()).collect();
+    let placement =
+        npn::placement("npn_core", &tile_command(array, dummies), &array.tile_ratio(), array.units, dummies, &names)?;
+    Ok((placement.rows, placement.cols, npn::footprint_um2(&placement)))
+}
+
+/// Most instances per unit whose array fits its share of the area row.
+pub fn choose_units(ratio: u32, ota_factor: u32, dummies: u32, allowed_um2: f64) -> Result<(CoreArray, u32, u32, f64)> {
+    let mut best = None;
+    for units in 1..=MAX_UNITS {
+        let array = CoreArray { ratio, ota_factor, units };
+        let (rows, cols, area) = footprint(&array, dummies)?;
+        if area <= allowed_um2 {
+            best = Some((array, rows, cols, area));
+        }
+    }
+    best.ok_or_else(|| {
+        Error::option(
+            "mismatch.npn_array_share_of_area",
+            format!("not even one instance a unit fits in {allowed_um2:.0} um2"),
+        )
+    })
+}
+
+// MISMATCH
+
+/// Standard normal distribution function, Abramowitz and Stegun 7.1.26 (error under 1.5e-7).
+pub fn normal_cdf(x: f64) -> f64 {
+    let z = x.abs() / 2f64.sqrt();
+    let t = 1.0 / (1.0 + 0.3275911 * z);
+    let poly = t * (0.254829592 + t * (-0.284496736 + t * (1.421413741 + t * (-1.453152027 + t * 1.061405429))));
+    let erf = 1.0 - poly * (-z * z).exp();
+    if x >= 0.0 { 0.5 * (1.0 + erf) } else { 0.5 * (1.0 - erf) }
+}
+
+/// Sensitivity of VOUT, in volts, to a relative error of each part, from the small-signal picture of the core.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Sensitivities {
+    pub q1: f64,
+    pub q2: f64,
+    pub q3: f64,
+    pub q4: f64,
+    pub r1: f64,
+    pub r2: f64,
+    pub r3: f64,
+}
+
+/// IS of Q1 against Q3 and Q2 against Q4 sets the mirrored currents, Q4 against Q3 sets VT ln N across R2, and the
+/// current of each carries through R1. A mirror error of the OTA acts as Q3's does.
+pub fn sensitivities(
+    point: &CorePoint,
+    ratio: u32,
+    ota_factor: u32,
+    ohm: [f64; 3],
+    temperature_c: f64,
+) -> Result<Sensitivities> {
+    let vt = thermal_voltage(temperature_c)?;
+    let [r1, _, r3] = ohm;
+    let n = f64::from(ratio);
+    let i = point.q4_a / f64::from(ota_factor);
+    let a = r1 / r3;
+    let ptat = r1 * point.core_a() + (1.0 + a) * vt;
+    Ok(Sensitivities {
+        q1: n * i * r1,
+        q2: i * r1,
+        q3: -((1.0 + a) * vt + n * i * r1 + ptat / n.ln()),
+        q4: -i * r1 + ptat / n.ln(),
+        r1: point.vout_v - point.vb_v,
+        r2: -ptat,
+        r3: -a * point.vb_v,
+    })
+}
+
+// OUTPUT BRANCH
+
+/// Small-signal transconductance from VOUT to the OTA's differential current: Q3's gm less Q4's, degenerated by R2
+/// with Q2, times the share of VOUT that reaches VB.
+pub fn transconductance(
+    point: &CorePoint,
+    ratio: u32,
+    ota_factor: u32,
+    ohm: [f64; 3],
+    temperature_c: f64,
+) -> Result<f64> {
+    let vt = thermal_voltage(temperature_c)?;
+    let [r1, r2, r3] = ohm;
+    let k = f64::from(ota_factor);
+    let gm3 = point.q3_a / vt;
+    let gm4 = point.q4_a / vt;
+    let gm2 = point.q4_a / k / vt;
+    let gm1 = f64::from(ratio) * point.q3_a / k / vt;
+    let degeneration = 1.0 / (1.0 + r2 * (gm2 + gm4));
+    let divider = (1.0 / r1) / (1.0 / r1 + 1.0 / r3 + gm1 + gm2 * degeneration);
+    Ok((gm3 - gm4 * degeneration) * divider)
+}
+
+fn vb_conductance(point: &CorePoint, ratio: u32, ota_factor: u32, ohm: [f64; 3], temperature_c: f64) -> Result<f64> {
+    let vt = thermal_voltage(temperature_c)?;
+    let [r1, r2, r3] = ohm;
+    let k = f64::from(ota_factor);
+    let gm2 = point.q4_a / k / vt;
+    let gm4 = point.q4_a / vt;
+    let gm1 = f64::from(ratio) * point.q3_a / k / vt;
+    let degeneration = 1.0 / (1.0 + r2 * (gm2 + gm4));
+    Ok(1.0 / r1 + 1.0 / r3 + gm1 + gm2 * degeneration)
+}
+
+// BUDGETS
+
+/// Refuses a gain short of the load row's need, or a VCTRL that cannot reach MC's full-load gate voltage. The
+/// comparisons are negated so that a figure that is not a number is refused too.
+#[allow(clippy::neg_cmp_op_on_partial_ord)]
+pub fn check_output_branch(output: &OutputBranch, hot: &str, cold: &str, vout_low: f64) -> Result<()> {
+    if !(output.gain >= output.gain_needed) {
+        return Err(Error::new(format!(
+            "OTA gain {:.1} from VOUT to VCTRL at {hot} is short of the {:.1} that the load_reg row needs for {:.0} mV of \
+             VCTRL swing",
+            output.gain,
+            output.gain_needed,
+            output.swing_v * 1e3
+        )));
+    }
+    if !(output.vctrl_max_v >= output.vctrl_needed_v) {
+        return Err(Error::new(format!(
+            "VCTRL reaches only {:.3} V at {cold} with VOUT at {vout_low} V, where MC needs {:.3} V for the full load",
+            output.vctrl_max_v, output.vctrl_needed_v
+        )));
+    }
+    Ok(())
+}
+
+/// Refuses the margin that falls furthest under its need, naming it. A margin that is not a number is a miss.
+pub fn refuse_least(kind: &str, margins: &[Margin]) -> Result<()> {
+    let shortfall = |m: &Margin| if m.margin_v.is_finite() { m.margin_v - m.needed_v } else { f64::NEG_INFINITY };
+    let least = margins.iter().filter(|m| !m.met()).min_by(|a, b| shortfall(a).total_cmp(&shortfall(b)));
+    match least {
+        None => Ok(()),
+        Some(miss) => Err(Error::new(format!(
+            "{kind}: {} at {}: {:.3} V against {:.3} V leaves {:.0} mV, under the {:.0} mV needed",
+            miss.item,
+            miss.corner,
+            miss.value_v,
+            miss.bound_v,
+            miss.margin_v * 1e3,
+            miss.needed_v * 1e3
+        ))),
+    }
+}
+
+// THE SIZER
+
+/// One side's cascode bias at one corner and VOUT: the divider current and the two VGS that set the mirror drains.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize)]
+pub struct BiasPoint {
+    pub current_a: f64,
+    pub diode_vgs_v: f64,
+    pub cascode_vgs_v: f64,
+    pub span_v: f64,
+}
+
+impl BiasPoint {
+    pub fn drain_v(&self, alpha: f64) -> f64 {
+        alpha * self.span_v + self.diode_vgs_v - self.cascode_vgs_v
+    }
+
+    /// The divider share that puts the mirror drains at the given voltage.
+    pub fn alpha_for(&self, drain_v: f64) -> f64 {
+        (drain_v - self.diode_vgs_v + self.cascode_vgs_v) / self.span_v
+    }
+}
+
+/// Range of the drop resistor's share that keeps a mirror and its cascodes saturated, with the corners that bound it.
+#[derive(Debug, Clone, Serialize)]
+pub struct Window {
+    pub low: f64,
+    pub high: f64,
+    pub low_at: String,
+    pub high_at: String,
+}
+
+/// Least opening of a bias window, as a share of the divider: about 12 mV of mirror drain voltage, so that the
+/// resistor segments' rounding and the operating point's own spread cannot close it.
+pub const WINDOW_OPENING: f64 = 0.01;
+
+impl Window {
+    pub fn open(&self) -> bool {
+        self.high - self.low >= WINDOW_OPENING
+    }
+}
+
+fn sigma_of_pair(
+    tables: &Tables,
+    model: &str,
+    mismatch: &MosMismatch,
+    length_um: f64,
+    current_a: f64,
+    width_um: f64,
+) -> Result<f64> {
+    let point = tables.point(model, width_um, length_um, "tt", 27, current_a)?;
+    Ok(2f64.sqrt() * mismatch.current_sigma(width_um, length_um, point.gm_per_id_per_v))
+}
+
+fn device_check(spec_path: &Path, key: &str, name: &str, kit: &Path) -> Result<()> {
+    let device = gmid::device(name).map_err(|e| Error::at_key(spec_path, key, e.message))?;
+    gmid::check_kit_has(device, kit).map_err(|e| Error::at_key(spec_path, key, e.to_string()))
+}
+
+pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
+    let spec = LdoSpec::read(&request.spec_path)?;
+    let limits = Limits::read(&request.limits_path)?;
+    device_check(&request.spec_path, "ota.pmos", &spec.ota.pmos, kit)?;
+    device_check(&request.spec_path, "ota.nmos", &spec.ota.nmos, kit)?;
+    if !["rhigh", "rppd"].contains(&spec.resistor.kind.as_str()) {
+        return Err(Error::at_key(
+            &request.spec_path,
+            "resistor.kind",
+            format!("{} is not rhigh or rppd", spec.resistor.kind),
+        ));
+    }
+    let tables = Tables::new(&request.tables);
+    let tt = limits.corner("tt")?.clone();
+    let hot_fast = limits.corner("ff_bcs")?.clone();
+    let cold_slow = limits.corner("ss_wcs")?.clone();
+    let (ratio, ota_factor, dummies) = (spec.core.ptat_ratio, spec.core.ota_factor, spec.core.dummies);
+    let vout_low = limits.vout_min();
+    let vout_high = limits.vout_max();
+
+    // Kit figures, read before any run so that a bad file stops the sizer early
+    let npn_sigma = kit::npn_area_sigma(kit)?;
+    let pmos_mismatch = kit::mos_mismatch(kit, &spec.ota.pmos)?;
+    let nmos_mismatch = kit::mos_mismatch(kit, &spec.ota.nmos)?;
+    let resistor_mismatch = kit::resistor_mismatch(kit, &spec.resistor.kind)?;
+    let valid = kit::npn_valid_range(kit)?;
+    for (model, length) in [
+        (&spec.ota.pmos, spec.ota.pmos_mirror_length_um),
+        (&spec.ota.nmos, spec.ota.nmos_mirror_length_um),
+        (&spec.ota.pmos, spec.ota.cascode_length_um),
+        (&spec.ota.nmos, spec.ota.cascode_length_um),
+        (&spec.ota.nmos, spec.load_range.mc_length_um),
+    ] {
+        for corner in &limits.corners {
+            tables.table(model, length, &corner.process, corner.temperature_c as i32)?;
+        }
+    }
+
+    // ARRAY
+    let area_allowed = spec.mismatch.npn_array_share_of_area * limits.area.max.expect("checked on reading");
+    let (array, rows, cols, area) = choose_units(ratio, ota_factor, dummies, area_allowed)?;
+    let choice = ArrayChoice {
+        ratio,
+        ota_factor,
+        units: array.units,
+        dummies,
+        counts: array.counts(),
+        tile_command: tile_command(&array, dummies),
+        rows,
+        cols,
+        area_um2: area,
+        area_allowed_um2: area_allowed,
+    };
+
+    // RESISTOR UNIT
+    let fit_folder = request.work.join("fit");
+    let fit_run = Run::new(fit_folder.clone(), resistor_fit_deck(&spec.resistor.kind, spec.resistor.unit_width_um));
+    let fit = run_all(&[fit_run], request, kit, |run, log| read_resistor_fit(&log, &run.folder))?.remove(0);
+    let segments = |ohm: f64| fit.segments(ohm, spec.resistor.unit_width_um, spec.resistor.segment_max_length_um);
+
+    // OUTPUT VOLTAGE: solve on the core at tt, then every corner
+    let vt27 = thermal_voltage(27.0)?;
+    let n = f64::from(ratio);
+    let i = spec.core.ptat_current_a;
+    let r2_hand = vt27 * n.ln() / ((1.0 + f64::from(ota_factor)) * i);
+    let r1_hand = (spec.output.target_vout_v - 1.7 * 0.6) / ((n + 1.0) * i);
+    let first = Divider { r1: segments(r1_hand)?, r2: segments(r2_hand)?, r3: segments(r1_hand / 0.7)? };
+    let deck = |corner: &Corner, divider: Divider| CoreDeck {
+        corner: corner.clone(),
+        array,
+        divider,
+        kind: spec.resistor.kind.clone(),
+        target_vout_v: spec.output.target_vout_v,
+        collector_drop_v: spec.core.collector_drop_v,
+        temperatures_c: TEMPERATURES_C.to_vec(),
+        seed: None,
+    };
+    let solve_folder = request.work.join("solve_tt");
+    let solve = run_all(&[core_run(&solve_folder, &deck(&tt, first))], request, kit, |run, log| {
+        read_core_points(&log, &run.folder, &TEMPERATURES_C)
+    })?
+    .remove(0);
+    let (points, r2_at_27) = solve_points(&solve)?;
+    let ratios = solve_ratios(&points, spec.output.target_vout_v, r2_at_27)?;
+    let r1_ohm = ratios.r1_over_r2 * r2_at_27;
+    let divider = Divider { r1: segments(r1_ohm)?, r2: first.r2, r3: segments(r1_ohm / ratios.r1_over_r3)? };
+    let ohm = [fit.ohm(&divider.r1), fit.ohm(&divider.r2), fit.ohm(&divider.r3)];
+
+    let corner_runs: Vec<Run> = limits
+        .corners
+        .iter()
+        .map(|c| core_run(&request.work.join(format!("core_{}", c.name)), &deck(c, divider)))
+        .collect();
+    let core_points =
+        run_all(&corner_runs, request, kit, |run, log| read_core_points(&log, &run.folder, &TEMPERATURES_C))?;
+    let core: Vec<CornerRun> = limits
+        .corners
+        .iter()
+        .zip(core_points)
+        .zip(&corner_runs)
+        .map(|((c, points), run)| CornerRun { corner: c.name.clone(), run: run_name(&run.folder, request), points })
+        .collect();
+    let point_at = |corner: &str, temperature: i32| -> Result<CorePoint> {
+        core.iter()
+            .find(|c| c.corner == corner)
+            .and_then(|c| c.points.iter().find(|p| p.temperature_c == temperature))
+            .copied()
+            .ok_or_else(|| Error::new(format!("no core point at {corner}, {temperature} C")))
+    };
+    let nominal = point_at("tt", 27)?;
+
+    let multiplier = ptat_multiplier(&our_wiring(ota_factor, ratio)?)?;
+    let base_a = (nominal.core_a() - (n + 1.0) * nominal.q4_a / f64::from(ota_factor)).max(0.0);
+    let general_form_vout_v = mixed_mode_vout(
+        nominal.vb_v,
+        &Ohms { r1_ohm: ohm[0], r2_ohm: ohm[1], r3_ohm: ohm[2] },
+        multiplier,
+        n,
+        27.0,
+        base_a,
+    )?;
+
+    // MISMATCH
+    let s = sensitivities(&nominal, ratio, ota_factor, ohm, 27.0)?;
+    let [c3, c4, c1, c2] = array.counts();
+    let mut shares = Vec::new();
+    for (part, count, sensitivity) in [("Q3", c3, s.q3), ("Q4", c4, s.q4), ("Q1", c1, s.q1), ("Q2", c2, s.q2)] {
+        let relative = npn_sigma / f64::from(count).sqrt();
+        shares.push(Share {
+            part: part.into(),
+            count,
+            relative_sigma: relative,
+            sensitivity_v: sensitivity,
+            sigma_v: (relative * sensitivity).abs(),
+        });
+    }
+    for (part, segments, sensitivity) in [("R1", divider.r1, s.r1), ("R2", divider.r2, s.r2), ("R3", divider.r3, s.r3)]
+    {
+        let relative = resistor_mismatch.relative_sigma(segments.width_um, segments.total_length_um());
+        shares.push(Share {
+            part: part.into(),
+            count: segments.count,
+            relative_sigma: relative,
+            sensitivity_v: sensitivity,
+            sigma_v: (relative * sensitivity).abs(),
+        });
+    }
+    let quadrature = |shares: &[Share]| shares.iter().map(|s| s.sigma_v * s.sigma_v).sum::<f64>().sqrt();
+    let core_sigma = quadrature(&shares);
+
+    let mut by_units = Vec::new();
+    for units in 1..=array.units.max(8) {
+        let candidate = CoreArray { units, ..array };
+        let (_, _, area) = footprint(&candidate, dummies)?;
+        let scaled: f64 = shares
+            .iter()
+            .map(|share| {
+                let factor = if share.part.starts_with('Q') { f64::from(array.units) / f64::from(units) } else { 1.0 };
+                share.sigma_v * share.sigma_v * factor
+            })
+            .sum::<f64>()
+            .sqrt();
+        by_units.push((units, area, scaled));
+    }
+
+    // OTA MIRRORS, each pair at its share of the core's sigma
+    let branch = nominal.q3_a;
+    let pair_target = spec.mismatch.each_mirror_share_of_core_sigma * core_sigma / s.q3.abs();
+    let mc = &spec.load_range;
+    let mc_vgs = |corner: &Corner, current: f64| -> Result<f64> {
+        Ok(tables
+            .point(
+                &spec.ota.nmos,
+                mc.mc_width_um,
+                mc.mc_length_um,
+                &corner.process,
+                corner.temperature_c as i32,
+                current,
+            )?
+            .vgs_v)
+    };
+
+    // CASCODE BIAS: each side's mirror drains sit at alpha (VOUT - VGS_diode) + VGS_diode - VGS_cascode, where alpha
+    // is the drop resistor's share of its divider. A mirror width is taken only if some alpha keeps the mirror and
+    // its cascodes saturated at every corner and at both ends of the VOUT band.
+    let cascode = |model: &str| Mos::new(model, spec.ota.cascode_width_um, spec.ota.cascode_length_um);
+    let bias_current = spec.ota.cascode_bias_current_a;
+    let bias_diode = |model: &str| {
+        let width =
+            (spec.ota.cascode_width_um * bias_current / branch / ota::WIDTH_STEP_UM).round() * ota::WIDTH_STEP_UM;
+        Mos::new(model, width.max(ota::MIN_WIDTH_UM), spec.ota.cascode_length_um)
+    };
+    let divider_ohm = |model: &str| -> Result<f64> {
+        let diode = bias_diode(model);
+        let vgs = tables.point(model, diode.width_um, diode.length_um, "tt", 27, bias_current)?.vgs_v;
+        Ok((spec.output.target_vout_v - vgs) / bias_current)
+    };
+    let bias_at = |model: &str, corner: &Corner, point: &CorePoint, vout: f64| -> Result<BiasPoint> {
+        let total = divider_ohm(model)? * point.r2_ohm() / ohm[1];
+        let diode = bias_diode(model);
+        let temperature = corner.temperature_c as i32;
+        let mut current = (vout - 0.6) / total;
+        let mut vgs = 0.6;
+        for _ in 0..40 {
+            vgs = tables.point(model, diode.width_um, diode.length_um, &corner.process, temperature, current)?.vgs_v;
+            current = (vout - vgs) / total;
+        }
+        let cascode = cascode(model);
+        let cascode_vgs =
+            tables.point(model, cascode.width_um, cascode.length_um, &corner.process, temperature, point.q3_a)?.vgs_v;
+        Ok(BiasPoint { current_a: current, diode_vgs_v: vgs, cascode_vgs_v: cascode_vgs, span_v: vout - vgs })
+    };
+    let window = |mirror: &Mos, nmos_mirror: Option<&Mos>| -> Result<Window> {
+        let mut window = Window { low: 0.0, high: 1.0, low_at: "the divider".into(), high_at: "the divider".into() };
+        for corner in &limits.corners {
+            let temperature = corner.temperature_c as i32;
+            let point = point_at(&corner.name, temperature)?;
+            let at =
+                |m: &Mos| tables.point(&m.model, m.width_um, m.length_um, &corner.process, temperature, point.q3_a);
+            let (own, own_cascode) = (at(mirror)?, at(&cascode(&mirror.model))?);
+            {
+                let vout = point.vout_v;
+                let bias = bias_at(&mirror.model, corner, &point, vout)?;
+                let low = own.vdsat_v + SATURATION_MARGIN_V;
+                let mut high = own.vgs_v - own_cascode.vdsat_v - SATURATION_MARGIN_V;
+                if let Some(n1) = nmos_mirror {
+                    // Into N1, and up to the VCTRL that MC needs for the full load
+                    high = high.min(vout - at(n1)?.vgs_v - own_cascode.vdsat_v - SATURATION_MARGIN_V);
+                    high = high.min(
+                        vout - mc_vgs(corner, mc.mc_current_at_full_load_a)?
+                            - own_cascode.vdsat_v
+                            - SATURATION_MARGIN_V,
+                    );
+                } else {
+                    // Down to the VCTRL of the least load
+                    high = high
+                        .min(mc_vgs(corner, mc.mc_current_at_min_load_a)? - own_cascode.vdsat_v - SATURATION_MARGIN_V);
+                }
+                let name = corner.name.clone();
+                if bias.alpha_for(low) > window.low {
+                    window.low = bias.alpha_for(low);
+                    window.low_at = name.clone();
+                }
+                if bias.alpha_for(high) < window.high {
+                    window.high = bias.alpha_for(high);
+                    window.high_at = name;
+                }
+            }
+        }
+        Ok(window)
+    };
+    let diode_limit = vout_low - valid.vce_min_v - SATURATION_MARGIN_V;
+    let diode_fits = |mirror: &Mos| -> Result<bool> {
+        for corner in &limits.corners {
+            let temperature = corner.temperature_c as i32;
+            let current = point_at(&corner.name, temperature)?.q3_a;
+            if tables
+                .point(&mirror.model, mirror.width_um, mirror.length_um, &corner.process, temperature, current)?
+                .vgs_v
+                > diode_limit
+            {
+                return Ok(false);
+            }
+        }
+        Ok(true)
+    };
+
+    let nmos_length = spec.ota.nmos_mirror_length_um;
+    let nmos_choice = narrowest_width(
+        |w| sigma_of_pair(&tables, &spec.ota.nmos, &nmos_mismatch, nmos_length, branch, w),
+        |w| Ok(window(&Mos::new(&spec.ota.nmos, w, nmos_length), None)?.open()),
+        pair_target,
+    )
+    .map_err(|e| Error::at_key(&request.spec_path, "ota.nmos_mirror_length_um", e.message))?;
+    let nmos_mirror = Mos::new(&spec.ota.nmos, nmos_choice.width_um, nmos_length);
+    let pmos_length = spec.ota.pmos_mirror_length_um;
+    let pmos_choice = narrowest_width(
+        |w| sigma_of_pair(&tables, &spec.ota.pmos, &pmos_mismatch, pmos_length, branch, w),
+        |w| {
+            let mirror = Mos::new(&spec.ota.pmos, w, pmos_length);
+            Ok(diode_fits(&mirror)? && window(&mirror, Some(&nmos_mirror))?.open())
+        },
+        pair_target,
+    )
+    .map_err(|e| Error::at_key(&request.spec_path, "ota.pmos_mirror_length_um", e.message))?;
+    let pmos_mirror = Mos::new(&spec.ota.pmos, pmos_choice.width_um, pmos_length);
+    for (part, relative, count) in [
+        ("PMOS mirror A", pmos_choice.sigma, 2),
+        ("PMOS mirror B", pmos_choice.sigma, 2),
+        ("NMOS mirror", nmos_choice.sigma, 2),
+    ] {
+        shares.push(Share {
+            part: part.into(),
+            count,
+            relative_sigma: relative,
+            sensitivity_v: s.q3,
+            sigma_v: (relative * s.q3).abs(),
+        });
+    }
+    let mirror_sigma = quadrature(&shares[7..]);
+    let total_sigma = (core_sigma * core_sigma + mirror_sigma * mirror_sigma).sqrt();
+    let mean = nominal.vout_v;
+    let band_yield =
+        normal_cdf((limits.vout_max() - mean) / total_sigma) - normal_cdf((limits.vout_min() - mean) / total_sigma);
+    let pmos_cascode = cascode(&spec.ota.pmos);
+    let nmos_cascode = cascode(&spec.ota.nmos);
+
+    let mut bias = Vec::new();
+    for (side, model, window) in [
+        ("PMOS", &spec.ota.pmos, window(&pmos_mirror, Some(&nmos_mirror))?),
+        ("NMOS", &spec.ota.nmos, window(&nmos_mirror, None)?),
+    ] {
+        if !window.open() {
+            return Err(Error::new(format!(
+                "{side} cascode bias: no divider share keeps the mirror saturated (needs {:.3} at {}) and its cascodes \
+                 saturated (allows {:.3} at {}) with {SATURATION_MARGIN_V} V each",
+                window.low, window.low_at, window.high, window.high_at
+            )));
+        }
+        let total = divider_ohm(model)?;
+        let alpha = 0.5 * (window.low + window.high);
+        let (drop, feed) = (segments(alpha * total)?, segments((1.0 - alpha) * total)?);
+        let alpha = fit.ohm(&drop) / (fit.ohm(&drop) + fit.ohm(&feed));
+        bias.push((drop, feed, alpha, window));
+    }
+    let devices = OtaDevices {
+        pmos_mirror: pmos_mirror.clone(),
+        nmos_mirror: nmos_mirror.clone(),
+        pmos_cascode: pmos_cascode.clone(),
+        nmos_cascode: nmos_cascode.clone(),
+        pmos_bias_diode: bias_diode(&spec.ota.pmos),
+        nmos_bias_diode: bias_diode(&spec.ota.nmos),
+        pmos_drop: bias[0].0,
+        pmos_feed: bias[0].1,
+        nmos_feed: bias[1].1,
+        nmos_drop: bias[1].0,
+    };
+    let bias_ratio = [bias[0].2, bias[1].2];
+    let bias_windows = [bias[0].3.clone(), bias[1].3.clone()];
+
+    // FIRST CC from Eq. 10 and the zero in full
+    let cc = lead_capacitance(ohm[0], spec.ota.first_lead_zero_hz, f64::from(ota_factor) / n)?;
+    let zero_eq10_hz = lead_zero_hz(ohm[0], cc, f64::from(ota_factor) / n)?;
+    let zero_full_hz = transconductance(&nominal, ratio, ota_factor, ohm, 27.0)? / (TAU * cc);
+
+    // OTA AT EVERY CORNER: capacitances from the kit's operating point, gm from the tables
+    let mut ota_runs = Vec::new();
+    let mut pending = Vec::new();
+    for corner in &limits.corners {
+        let temperature = corner.temperature_c as i32;
+        let point = point_at(&corner.name, temperature)?;
+        let at = |m: &Mos| tables.point(&m.model, m.width_um, m.length_um, &corner.process, temperature, point.q3_a);
+        let (pm, nm, pc, nc) = (at(&pmos_mirror)?, at(&nmos_mirror)?, at(&pmos_cascode)?, at(&nmos_cascode)?);
+        let pmos_drain = bias_at(&spec.ota.pmos, corner, &point, point.vout_v)?.drain_v(bias_ratio[0]);
+        let nmos_drain = bias_at(&spec.ota.nmos, corner, &point, point.vout_v)?.drain_v(bias_ratio[1]);
+        let pmos_drain_low = bias_at(&spec.ota.pmos, corner, &point, vout_low)?.drain_v(bias_ratio[0]);
+        let bias_current = [
+            bias_at(&spec.ota.pmos, corner, &point, spec.output.target_vout_v)?.current_a,
+            bias_at(&spec.ota.nmos, corner, &point, spec.output.target_vout_v)?.current_a,
+        ];
+        let vctrl_max = vout_low - pmos_drain_low - pc.vdsat_v - SATURATION_MARGIN_V;
+        let vctrl_min = nmos_drain + nc.vdsat_v + SATURATION_MARGIN_V;
+        let folder = request.work.join(format!("ota_{}", corner.name));
+        let deck = OtaDeck {
+            title: "OTA of the self-referenced core at its operating point",
+            devices: &devices,
+            kind: &spec.resistor.kind,
+            process: &corner.process,
+            res: &corner.res,
+            temperature_c: temperature,
+            vout_v: spec.output.target_vout_v,
+            vctrl_v: 0.5 * (vctrl_max + vctrl_min),
+            q3_a: point.q3_a,
+            q4_a: point.q4_a,
+            q3_collector_farad: point.q3_collector_farad,
+            q4_collector_farad: point.q4_collector_farad,
+            cc_farad: cc,
+        };
+        ota_runs.push(ota_run(&folder, &deck, false));
+        pending.push((
+            corner.clone(),
+            point,
+            pm,
+            nm,
+            pc,
+            nc,
+            pmos_drain,
+            nmos_drain,
+            bias_current,
+            vctrl_max,
+            vctrl_min,
+        ));
+    }
+    let ota_points = run_all(&ota_runs, request, kit, |run, log| read_ota_point(&log, &run.folder))?;
+    let mut ota_corners = Vec::new();
+    for ((item, op), run) in pending.into_iter().zip(ota_points).zip(&ota_runs) {
+        let (corner, point, pm, nm, pc, nc, pmos_drain, nmos_drain, bias_current, vctrl_max, vctrl_min) = item;
+        let temperature = corner.temperature_c as i32;
+        let corner_ohm = ohm.map(|r| r * point.r2_ohm() / ohm[1]);
+        ota_corners.push(OtaCorner {
+            corner: corner.name.clone(),
+            temperature_c: temperature,
+            run: run_name(&run.folder, request),
+            branch_a: point.q3_a,
+            op,
+            pmos_mirror: pm,
+            nmos_mirror: nm,
+            pmos_cascode: pc,
+            nmos_cascode: nc,
+            vout_v: point.vout_v,
+            pmos_drain_v: pmos_drain,
+            nmos_drain_v: nmos_drain,
+            bias_current_a: bias_current,
+            n1_pole_hz: nm.gm_s / (TAU * (op.n1_farad + cc)),
+            da_pole_hz: pm.gm_s / (TAU * (op.da_farad + point.q3_collector_farad)),
+            db_pole_hz: pm.gm_s / (TAU * (op.db_farad + point.q4_collector_farad)),
+            vb_pole_hz: vb_conductance(&point, ratio, ota_factor, corner_ohm, corner.temperature_c)?
+                / (TAU * point.vb_farad),
+            vctrl_max_v: vctrl_max,
+            vctrl_min_v: vctrl_min,
+        });
+    }
+    let ota_at = |name: &str| {
+        ota_corners.iter().find(|c| c.corner == name).ok_or_else(|| Error::new(format!("no OTA point at {name}")))
+    };
+
+    // OUTPUT BRANCH: gain against the load row at ff_bcs, headroom at ss_wcs
+    let hot = point_at(&hot_fast.name, hot_fast.temperature_c as i32)?;
+    let hot_ota = ota_at(&hot_fast.name)?;
+    let (load_low, load_high) = limits.load_range_a()?;
+    let swing = mc_vgs(&hot_fast, mc.mc_current_at_full_load_a)? - mc_vgs(&hot_fast, mc.mc_current_at_min_load_a)?;
+    // mV/mA is V/A
+    let vout_allowed = limits.load_reg.max.expect("checked") * (load_high - load_low);
+    let hot_ohm = ohm.map(|r| r * hot.r2_ohm() / ohm[1]);
+    let gm = transconductance(&hot, ratio, ota_factor, hot_ohm, hot_fast.temperature_c)?;
+    let up = hot_ota.pmos_cascode.gm_s / hot_ota.pmos_cascode.gds_s / hot_ota.pmos_mirror.gds_s;
+    let down = hot_ota.nmos_cascode.gm_s / hot_ota.nmos_cascode.gds_s / hot_ota.nmos_mirror.gds_s;
+    let output_ohm = up * down / (up + down);
+    let cold_ota = ota_at(&cold_slow.name)?;
+    let output = OutputBranch {
+        swing_v: swing,
+        vout_allowed_v: vout_allowed,
+        gain_needed: swing / vout_allowed,
+        transconductance_s: gm,
+        output_ohm,
+        gain: gm * output_ohm,
+        vctrl_needed_v: mc_vgs(&cold_slow, mc.mc_current_at_full_load_a)?,
+        vctrl_max_v: cold_ota.vctrl_max_v,
+    };
+    check_output_branch(&output, &hot_fast.name, &cold_slow.name, vout_low)?;
+
+    // VCE AND VBE
+    let vce_limit = limits.npn_vce.max.expect("checked");
+    let mut vce = Vec::new();
+    let hot_vsg = tables
+        .point(
+            &spec.ota.pmos,
+            pmos_mirror.width_um,
+            pmos_mirror.length_um,
+            &hot_fast.process,
+            hot_fast.temperature_c as i32,
+            hot.q3_a,
+        )?
+        .vgs_v;
+    for (device, value) in [
+        ("Q3", vout_high - hot_vsg),
+        ("Q4", vout_high - hot_vsg - hot.ve_v),
+        ("Q1", hot.vb_v),
+        ("Q2", hot.vb_v - hot.ve_v),
+    ] {
+        vce.push(Margin {
+            item: format!("{device} VCE at VOUT {vout_high} V, under the npn_vce row"),
+            corner: hot_fast.name.clone(),
+            value_v: value,
+            bound_v: vce_limit,
+            margin_v: vce_limit - value,
+            needed_v: VCE_MARGIN_V,
+        });
+    }
+    for corner in &limits.corners {
+        let temperature = corner.temperature_c as i32;
+        let point = point_at(&corner.name, temperature)?;
+        let vsg = tables
+            .point(
+                &spec.ota.pmos,
+                pmos_mirror.width_um,
+                pmos_mirror.length_um,
+                &corner.process,
+                temperature,
+                point.q3_a,
+            )?
+            .vgs_v;
+        for (device, value) in [("Q3", vout_low - vsg), ("Q4", vout_low - vsg - point.ve_v)] {
+            vce.push(Margin {
+                item: format!("{device} VCE at VOUT {vout_low} V, above the model's least VCE"),
+                corner: corner.name.clone(),
+                value_v: value,
+                bound_v: valid.vce_min_v,
+                margin_v: value - valid.vce_min_v,
+                needed_v: 0.0,
+            });
+        }
+    }
+    refuse_least("VCE", &vce)?;
+
+    let mut vbe = Vec::new();
+    for device in ["Q1", "Q2", "Q3", "Q4"] {
+        let mut values = Vec::new();
+        for run in &core {
+            for p in &run.points {
+                let value = if device == "Q1" || device == "Q3" { p.vb_v } else { p.vb_v - p.ve_v };
+                values.push((value, format!("{}, {} C", run.corner, p.temperature_c)));
+            }
+        }
+        let least = values.iter().min_by(|a, b| a.0.total_cmp(&b.0)).cloned().expect("points");
+        let greatest = values.iter().max_by(|a, b| a.0.total_cmp(&b.0)).cloned().expect("points");
+        vbe.push(VbeRange {
+            device: device.into(),
+            least_v: least.0,
+            least_at: least.1,
+            greatest_v: greatest.0,
+            greatest_at: greatest.1,
+        });
+    }
+
+    // SATURATION OF EVERY OTA DEVICE at its worst corner
+    let mut saturation = Vec::new();
+    for c in &ota_corners {
+        let (pm, nm, pc, nc) = (&c.pmos_mirror, &c.nmos_mirror, &c.pmos_cascode, &c.nmos_cascode);
+        let corner = limits.corner(&c.corner)?;
+        let low_vctrl = mc_vgs(corner, mc.mc_current_at_min_load_a)?;
+        let high_vctrl = mc_vgs(corner, mc.mc_current_at_full_load_a)?;
+        for (item, vds, vdsat) in [
+            ("PMOS mirror devices (mpa1, mpa2, mpb1, mpb2)", c.pmos_drain_v, pm.vdsat_v),
+            ("PMOS input cascodes (mpac1, mpbc1)", pm.vgs_v - c.pmos_drain_v, pc.vdsat_v),
+            ("PMOS cascode into N1 (mpac2)", c.vout_v - c.pmos_drain_v - nm.vgs_v, pc.vdsat_v),
+            ("PMOS output cascode at full-load VCTRL (mpbc2)", c.vout_v - c.pmos_drain_v - high_vctrl, pc.vdsat_v),
+            ("NMOS mirror devices (mna1, mna2)", c.nmos_drain_v, nm.vdsat_v),
+            ("NMOS input cascode (mnac1)", nm.vgs_v - c.nmos_drain_v, nc.vdsat_v),
+            ("NMOS output cascode at least-load VCTRL (mnac2)", low_vctrl - c.nmos_drain_v, nc.vdsat_v),
+        ] {
+            saturation.push(Margin {
+                item: item.into(),
+                corner: c.corner.clone(),
+                value_v: vds,
+                bound_v: vdsat,
+                margin_v: vds - vdsat,
+                needed_v: SATURATION_MARGIN_V,
+            });
+        }
+    }
+    refuse_least("saturation", &saturation)?;
+
+    // VOUT-DOMAIN CURRENT at tt: R1 carries VB/R3 and (N + 1) i, the OTA four branches of k i, and two dividers
+    let tt_ota = ota_at("tt")?;
+    let r1_branch = nominal.vb_v / ohm[2] + (n + 1.0) * i;
+    let domain = DomainCurrent {
+        r1_branch_a: r1_branch,
+        ota_a: 4.0 * f64::from(ota_factor) * i,
+        bias_a: 2.0 * bias_current,
+        budget_a: r1_branch + 4.0 * f64::from(ota_factor) * i + 2.0 * bias_current,
+        core_run_a: nominal.r1_a,
+        ota_run_a: tt_ota.op.supply_a,
+    };
+
+    Ok(Sizing {
+        command: request.command.clone(),
+        target_vout_v: spec.output.target_vout_v,
+        array: choice,
+        resistor_kind: spec.resistor.kind.clone(),
+        fit,
+        divider,
+        divider_ohm: ohm,
+        ratios,
+        multiplier,
+        general_form_vout_v,
+        ptat_current_a: nominal.q4_a / f64::from(ota_factor),
+        chosen_current_a: spec.core.ptat_current_a,
+        core,
+        mismatch: SigmaReport {
+            npn_unit_sigma: npn_sigma,
+            mos: [pmos_mismatch, nmos_mismatch],
+            resistor_sheet_sigma_um: resistor_mismatch.sheet_sigma_um,
+            shares,
+            core_sigma_v: core_sigma,
+            mirror_sigma_v: mirror_sigma,
+            mirror_target_v: pair_target * s.q3.abs(),
+            mirror_choices: [pmos_choice, nmos_choice],
+            total_sigma_v: total_sigma,
+            mean_v: mean,
+            band_yield,
+            limit_v: limits.vout_sigma.max.expect("checked") * 1e-3,
+            by_units,
+        },
+        ota: devices,
+        bias_ratio,
+        bias_windows,
+        cc_farad: cc,
+        zero_eq10_hz,
+        zero_full_hz,
+        ota_corners,
+        output,
+        vce,
+        saturation,
+        vbe,
+        vbe_valid_v: [valid.vbe_min_v, valid.vbe_max_v],
+        domain,
+    })
+}
+
+/// Sizes, then writes the JSON and the report together or not at all.
+pub fn run(request: &Request, kit: &Path) -> Result<Sizing> {
+    let sizing = size_ldo(request, kit)?;
+    let json =
+        serde_json::to_string_pretty(&sizing).map_err(|e| Error::new(format!("cannot write the sizing: {e}")))?;
+    let report = crate::report::sizing_report(&sizing);
+    write_all_atomic(&[(request.json.clone(), json + "\n"), (request.doc.clone(), report)])?;
+    Ok(sizing)
+}

@@ -1,0 +1,334 @@
+use crate::error::{Error, Result};
+use crate::files::read_text;
+use serde::Deserialize;
+use std::path::{Path, PathBuf};
+
+// DESIGN CHOICES
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LdoSpec {
+    pub output: Output,
+    pub core: Core,
+    pub resistor: Resistor,
+    pub ota: Ota,
+    pub mismatch: Mismatch,
+    pub load_range: LoadRange,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Output {
+    pub target_vout_v: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Core {
+    pub ptat_current_a: f64,
+    pub ptat_ratio: u32,
+    pub ota_factor: u32,
+    pub dummies: u32,
+    pub collector_drop_v: f64, // Q3 and Q4 collectors below VOUT in the core deck
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Resistor {
+    pub kind: String,
+    pub unit_width_um: f64,
+    pub segment_max_length_um: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Ota {
+    pub pmos: String,
+    pub nmos: String,
+    pub pmos_mirror_length_um: f64,
+    pub nmos_mirror_length_um: f64,
+    pub cascode_length_um: f64,
+    pub cascode_width_um: f64,
+    pub cascode_bias_current_a: f64,
+    pub first_lead_zero_hz: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Mismatch {
+    pub each_mirror_share_of_core_sigma: f64,
+    pub npn_array_share_of_area: f64,
+}
+
+/// What the OTA must drive until the buffer is sized: MC's size and its current at both ends of the load range.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LoadRange {
+    pub mc_width_um: f64,
+    pub mc_length_um: f64,
+    pub mc_current_at_min_load_a: f64,
+    pub mc_current_at_full_load_a: f64,
+}
+
+impl LdoSpec {
+    pub fn read(path: &Path) -> Result<LdoSpec> {
+        let text = read_text(path)?;
+        let spec: LdoSpec = toml::from_str(&text).map_err(|e| Error::in_file(path, toml_message(&e)))?;
+        spec.check(path)?;
+        Ok(spec)
+    }
+
+    fn check(&self, path: &Path) -> Result<()> {
+        let positive = |key: &str, value: f64| -> Result<()> {
+            if value.is_finite() && value > 0.0 {
+                Ok(())
+            } else {
+                Err(Error::at_key(path, key, format!("must be positive and finite, not {value}")))
+            }
+        };
+        let fraction = |key: &str, value: f64| -> Result<()> {
+            if value.is_finite() && value > 0.0 && value <= 1.0 {
+                Ok(())
+            } else {
+                Err(Error::at_key(path, key, format!("must lie above 0 and at most 1, not {value}")))
+            }
+        };
+        positive("output.target_vout_v", self.output.target_vout_v)?;
+        positive("core.ptat_current_a", self.core.ptat_current_a)?;
+        positive("core.collector_drop_v", self.core.collector_drop_v)?;
+        if self.core.ptat_ratio < 2 {
+            return Err(Error::at_key(
+                path,
+                "core.ptat_ratio",
+                format!("must be 2 or more, not {}", self.core.ptat_ratio),
+            ));
+        }
+        if self.core.ota_factor < 1 {
+            return Err(Error::at_key(path, "core.ota_factor", "must be 1 or more, not 0"));
+        }
+        positive("resistor.unit_width_um", self.resistor.unit_width_um)?;
+        positive("resistor.segment_max_length_um", self.resistor.segment_max_length_um)?;
+        positive("ota.pmos_mirror_length_um", self.ota.pmos_mirror_length_um)?;
+        positive("ota.nmos_mirror_length_um", self.ota.nmos_mirror_length_um)?;
+        positive("ota.cascode_length_um", self.ota.cascode_length_um)?;
+        positive("ota.cascode_width_um", self.ota.cascode_width_um)?;
+        positive("ota.cascode_bias_current_a", self.ota.cascode_bias_current_a)?;
+        positive("ota.first_lead_zero_hz", self.ota.first_lead_zero_hz)?;
+        fraction("mismatch.each_mirror_share_of_core_sigma", self.mismatch.each_mirror_share_of_core_sigma)?;
+        fraction("mismatch.npn_array_share_of_area", self.mismatch.npn_array_share_of_area)?;
+        positive("load_range.mc_width_um", self.load_range.mc_width_um)?;
+        positive("load_range.mc_length_um", self.load_range.mc_length_um)?;
+        positive("load_range.mc_current_at_min_load_a", self.load_range.mc_current_at_min_load_a)?;
+        positive("load_range.mc_current_at_full_load_a", self.load_range.mc_current_at_full_load_a)?;
+        if self.load_range.mc_current_at_full_load_a <= self.load_range.mc_current_at_min_load_a {
+            return Err(Error::at_key(
+                path,
+                "load_range.mc_current_at_full_load_a",
+                "must be above the current at the least load",
+            ));
+        }
+        Ok(())
+    }
+}
+
+fn toml_message(error: &toml::de::Error) -> String {
+    error.to_string().lines().filter(|l| !l.trim().is_empty()).collect::<Vec<_>>().join(" ")
+}
+
+// LOCKED LIMITS
+
+/// A corner of the locked specification, with its passives and bipolars at typical where it names none.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub res: String,
+    pub hbt: String,
+    pub vdd_v: f64,
+    pub temperature_c: f64,
+}
+
+impl Corner {
+    pub fn mos_section(&self) -> String {
+        format!("mos_{}", self.process)
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Band {
+    pub min: Option<f64>,
+    pub max: Option<f64>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Limits {
+    pub path: PathBuf,
+    pub corners: Vec<Corner>,
+    pub vout: Band,
+    pub npn_vce: Band,
+    pub iq: Band,
+    pub load_reg: Band,
+    pub vout_sigma: Band,
+    pub area: Band,
+    pub vout_loads: Vec<String>,
+}
+
+/// A load current as the limits write it (10u, 5m, 0), in amperes.
+pub fn parse_current(text: &str) -> Option<f64> {
+    let text = text.trim();
+    let (number, scale) = match text.chars().last()? {
+        'm' => (&text[..text.len() - 1], 1e-3),
+        'u' => (&text[..text.len() - 1], 1e-6),
+        'n' => (&text[..text.len() - 1], 1e-9),
+        _ => (text, 1.0),
+    };
+    number.parse::<f64>().ok().filter(|v| v.is_finite() && *v >= 0.0).map(|v| v * scale)
+}
+
+impl Limits {
+    pub fn read(path: &Path) -> Result<Limits> {
+        let text = read_text(path)?;
+        let table: toml::Table = toml::from_str(&text).map_err(|e| Error::in_file(path, toml_message(&e)))?;
+
+        let corners = table
+            .get("corner")
+            .and_then(|c| c.as_array())
+            .ok_or_else(|| Error::at_key(path, "corner", "the limits name no corners"))?
+            .iter()
+            .enumerate()
+            .map(|(index, corner)| read_corner(path, index, corner))
+            .collect::<Result<Vec<_>>>()?;
+
+        let rows =
+            table.get("spec").and_then(|s| s.as_array()).ok_or_else(|| Error::at_key(path, "spec", "no rows"))?;
+        let band = |name: &str| -> Result<Band> {
+            let row = rows
+                .iter()
+                .find(|r| r.get("name").and_then(|n| n.as_str()) == Some(name))
+                .ok_or_else(|| Error::at_key(path, &format!("spec.{name}"), "the row is missing"))?;
+            let bound = |key: &str| -> Result<Option<f64>> {
+                match row.get(key) {
+                    None => Ok(None),
+                    Some(value) => value
+                        .as_float()
+                        .or_else(|| value.as_integer().map(|v| v as f64))
+                        .map(Some)
+                        .ok_or_else(|| Error::at_key(path, &format!("spec.{name}.{key}"), "is not a number")),
+                }
+            };
+            let band = Band { min: bound("min")?, max: bound("max")? };
+            if band.min.is_none() && band.max.is_none() {
+                return Err(Error::at_key(path, &format!("spec.{name}"), "has neither min nor max"));
+            }
+            Ok(band)
+        };
+        let limits = Limits {
+            path: path.to_path_buf(),
+            corners,
+            vout: band("vout")?,
+            npn_vce: band("npn_vce")?,
+            iq: band("iq")?,
+            load_reg: band("load_reg")?,
+            vout_sigma: band("vout_sigma")?,
+            area: band("area")?,
+            vout_loads: Vec::new(),
+        };
+        let mut limits = limits;
+        let vout_row =
+            rows.iter().find(|r| r.get("name").and_then(|n| n.as_str()) == Some("vout")).expect("read above");
+        limits.vout_loads = vout_row
+            .get("at")
+            .and_then(|a| a.get("iload"))
+            .and_then(|l| l.as_array())
+            .ok_or_else(|| Error::at_key(path, "spec.vout.at.iload", "the vout row names no loads"))?
+            .iter()
+            .map(|v| {
+                v.as_str()
+                    .map(str::to_string)
+                    .ok_or_else(|| Error::at_key(path, "spec.vout.at.iload", "a load is not a string"))
+            })
+            .collect::<Result<_>>()?;
+        for (row, band, needs) in [
+            ("vout", limits.vout, "min and max"),
+            ("npn_vce", limits.npn_vce, "max"),
+            ("load_reg", limits.load_reg, "max"),
+            ("vout_sigma", limits.vout_sigma, "max"),
+            ("area", limits.area, "max"),
+        ] {
+            if band.max.is_none() || (needs == "min and max" && band.min.is_none()) {
+                return Err(Error::at_key(path, &format!("spec.{row}"), format!("needs {needs}")));
+            }
+        }
+        Ok(limits)
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&Corner> {
+        self.corners
+            .iter()
+            .find(|c| c.name == name)
+            .ok_or_else(|| Error::at_key(&self.path, "corner", format!("the limits have no corner {name}")))
+    }
+
+    /// Least and greatest load of the vout row, in amperes.
+    pub fn load_range_a(&self) -> Result<(f64, f64)> {
+        let loads = self
+            .vout_loads
+            .iter()
+            .map(|text| {
+                parse_current(text).ok_or_else(|| {
+                    Error::at_key(&self.path, "spec.vout.at.iload", format!("'{text}' is not a current"))
+                })
+            })
+            .collect::<Result<Vec<f64>>>()?;
+        let least = loads.iter().cloned().fold(f64::MAX, f64::min);
+        let greatest = loads.iter().cloned().fold(f64::MIN, f64::max);
+        if loads.len() < 2 || least >= greatest {
+            return Err(Error::at_key(&self.path, "spec.vout.at.iload", "needs two different loads"));
+        }
+        Ok((least, greatest))
+    }
+
+    pub fn vout_min(&self) -> f64 {
+        self.vout.min.expect("checked on reading")
+    }
+
+    pub fn vout_max(&self) -> f64 {
+        self.vout.max.expect("checked on reading")
+    }
+}
+
+fn read_corner(path: &Path, index: usize, corner: &toml::Value) -> Result<Corner> {
+    let key = |name: &str| format!("corner[{index}].{name}");
+    let text = |name: &str, default: Option<&str>| -> Result<String> {
+        match corner.get(name) {
+            Some(value) => {
+                value.as_str().map(str::to_string).ok_or_else(|| Error::at_key(path, &key(name), "is not a string"))
+            }
+            None => default.map(str::to_string).ok_or_else(|| Error::at_key(path, &key(name), "is missing")),
+        }
+    };
+    let number = |name: &str| -> Result<f64> {
+        let value = corner.get(name).ok_or_else(|| Error::at_key(path, &key(name), "is missing"))?;
+        value
+            .as_float()
+            .or_else(|| value.as_integer().map(|v| v as f64))
+            .ok_or_else(|| Error::at_key(path, &key(name), "is not a number"))
+    };
+    let corner = Corner {
+        name: text("name", None)?,
+        process: text("process", None)?,
+        res: text("res", Some("typ"))?,
+        hbt: text("hbt", Some("typ"))?,
+        vdd_v: number("vdd")?,
+        temperature_c: number("temp")?,
+    };
+    if !["tt", "ss", "ff", "sf", "fs"].contains(&corner.process.as_str()) {
+        return Err(Error::at_key(path, &key("process"), format!("{} is no MOS corner of the kit", corner.process)));
+    }
+    for (name, value) in [("res", &corner.res), ("hbt", &corner.hbt)] {
+        if !["typ", "wcs", "bcs"].contains(&value.as_str()) {
+            return Err(Error::at_key(path, &key(name), format!("{value} is not typ, wcs or bcs")));
+        }
+    }
+    Ok(corner)
+}

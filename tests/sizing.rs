@@ -1,0 +1,404 @@
+use grip_rail::core::{CoreDeck, Ratios, SolvePoint, core_run, read_core_points, solve_ratios};
+use grip_rail::equations::{our_wiring, ptat_multiplier};
+use grip_rail::ota::{AC_FILE, OtaDeck, ota_run, pole_from_impedance};
+use grip_rail::size::{self, Margin, OutputBranch, Request, Sizing, check_output_branch, refuse_least};
+use grip_rail::spec::Limits;
+use grip_rail::spice::{self, execute_all};
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
+
+// ONE SIZING FOR THE WHOLE FILE
+
+struct Sized {
+    sizing: Sizing,
+    _folder: tempfile::TempDir,
+    work: PathBuf,
+}
+
+fn request(folder: &Path, spec: &Path) -> Request {
+    Request {
+        spec_path: spec.to_path_buf(),
+        limits_path: PathBuf::from("signoff/ldo.limits.toml"),
+        tables: PathBuf::from("tests/cases/gmid"),
+        json: folder.join("sizing/ldo.json"),
+        doc: folder.join("sizing/sizing.md"),
+        work: folder.join("runs"),
+        jobs: spice::default_jobs(),
+        command: "grip-rail size ldo --spec spec/ldo.toml".into(),
+    }
+}
+
+fn sized() -> &'static Sized {
+    static SIZED: OnceLock<Sized> = OnceLock::new();
+    SIZED.get_or_init(|| {
+        let folder = tempfile::tempdir().unwrap();
+        let request = request(folder.path(), Path::new("spec/ldo.toml"));
+        let kit = spice::kit_root().expect("PDK_ROOT must name the kit");
+        let sizing = size::run(&request, &kit).unwrap_or_else(|e| panic!("the committed spec must size: {e}"));
+        Sized { sizing, work: request.work.clone(), _folder: folder }
+    })
+}
+
+fn relative(value: f64, reference: f64) -> f64 {
+    (value - reference).abs() / reference.abs()
+}
+
+// RESISTOR SOLVE
+
+fn read_points(path: &str) -> (Vec<SolvePoint>, f64, f64) {
+    let text = fs::read_to_string(path).unwrap();
+    let settings = text.lines().nth(1).unwrap().trim_start_matches('#');
+    let setting = |key: &str| -> f64 {
+        settings.split_whitespace().find_map(|p| p.strip_prefix(&format!("{key}="))).unwrap().parse().unwrap()
+    };
+    let points = text
+        .lines()
+        .filter(|l| !l.starts_with('#') && !l.starts_with("temperature"))
+        .map(|line| {
+            let v: Vec<f64> = line.split(',').map(|x| x.parse().unwrap()).collect();
+            SolvePoint { temperature_c: v[0], vb_v: v[1], core_a: v[2], resistance_ratio: v[3] }
+        })
+        .collect();
+    (points, setting("r2_at_27_ohm"), setting("target_v"))
+}
+
+#[test]
+fn resistor_solve_matches_a_hand_solution() {
+    let (points, r2, target) = read_points("tests/cases/sizing/solve_points.csv");
+    let [cold, room, hot] = [&points[0], &points[1], &points[2]];
+
+    // By hand, with X(T) = R2 rho(T) I(T) and VOUT = u VB + (R1/R2) X. Equal ends give
+    // u (VB(-40) - VB(85)) = (R1/R2) (X(85) - X(-40)), and VOUT(27) = target fixes the rest.
+    let x = |p: &SolvePoint| r2 * p.resistance_ratio * p.core_a;
+    let slope = (cold.vb_v - hot.vb_v) / (x(hot) - x(cold));
+    let u = target / (room.vb_v + x(room) * slope);
+    let r1_over_r2 = u * slope;
+
+    let solved = solve_ratios(&points, target, r2).unwrap();
+    assert!(relative(solved.r1_over_r3, u - 1.0) < 1e-3, "{solved:?} against R1/R3 {}", u - 1.0);
+    assert!(relative(solved.r1_over_r2, r1_over_r2) < 1e-3, "{solved:?} against R1/R2 {r1_over_r2}");
+
+    // The review's figures for this bias: R1/R3 near 0.76
+    assert!((solved.r1_over_r3 - 0.76).abs() < 0.02, "{solved:?}");
+}
+
+/// Lines VOUT = s u + o with VB(27) = 0.6, X(27) = 1 and a target of 1.8 V: (0.3, 1.35) and (0.1, 1.6). The
+/// least spread lies where the steeper end crosses 27 C (u = 1.5, 50 mV), not where the ends meet (75 mV).
+fn one_end_wins(steep_first: bool) -> Vec<SolvePoint> {
+    let point =
+        |t: f64, vb: f64, x: f64| SolvePoint { temperature_c: t, vb_v: vb, core_a: x * 1e-5, resistance_ratio: 1.0 };
+    let (steep, shallow) = ((0.3 + 0.6 * 0.75, 0.75), (0.1 + 0.6 * 1.6 / 1.8, 1.6 / 1.8));
+    let (cold, hot) = if steep_first { (steep, shallow) } else { (shallow, steep) };
+    vec![point(-40.0, cold.0, cold.1), point(27.0, 0.6, 1.0), point(85.0, hot.0, hot.1)]
+}
+
+#[test]
+fn resistor_solve_takes_the_least_spread_whichever_end_wins() {
+    for steep_first in [true, false] {
+        let Ratios { r1_over_r3, r1_over_r2, spread_v } = solve_ratios(&one_end_wins(steep_first), 1.8, 1e5).unwrap();
+        assert!((r1_over_r3 - 0.5).abs() < 1e-9, "{r1_over_r3}");
+        assert!((r1_over_r2 - 0.9).abs() < 1e-9, "{r1_over_r2}");
+        assert!((spread_v - 0.05).abs() < 1e-9, "{spread_v}");
+    }
+    let mut reversed = one_end_wins(true);
+    reversed.reverse();
+    assert!((solve_ratios(&reversed, 1.8, 1e5).unwrap().r1_over_r3 - 0.5).abs() < 1e-9);
+}
+
+#[test]
+fn resistor_solve_refuses_bad_points() {
+    let (points, r2, target) = read_points("tests/cases/sizing/solve_points.csv");
+    assert!(solve_ratios(&[points[0], points[2]], target, r2).is_err(), "no 27 C point");
+    assert!(solve_ratios(&points[1..2], target, r2).is_err(), "one point");
+    let mut garbled = points.clone();
+    garbled[0].core_a = f64::NAN;
+    assert!(solve_ratios(&garbled, target, r2).is_err());
+    garbled[0].core_a = -1e-7;
+    assert!(solve_ratios(&garbled, target, r2).is_err());
+    assert!(solve_ratios(&points, target, 0.0).is_err());
+}
+
+// KCL MULTIPLIER
+
+#[test]
+fn kcl_multiplier_for_k_4_by_hand() {
+    // Q1 at 8 i and Q2 at i return through R1: 9 i. R2 takes the emitters of Q2 (i) and Q4 (4 i): 5 i.
+    let by_hand = (8.0 + 1.0) / (1.0 + 4.0);
+    assert!((ptat_multiplier(&our_wiring(4, 8).unwrap()).unwrap() - by_hand).abs() < 1e-12);
+    // With k = 2 and a 1:4 pair: (4 + 1) i through R1 over (1 + 2) i through R2
+    assert!((ptat_multiplier(&our_wiring(2, 4).unwrap()).unwrap() - 5.0 / 3.0).abs() < 1e-12);
+    assert!((sized().sizing.multiplier - by_hand).abs() < 1e-12);
+}
+
+// SECOND OPINIONS ON THE SIZED BLOCK
+
+#[test]
+fn sigma_estimate_against_40_mismatch_samples() {
+    let Sized { sizing, work, .. } = sized();
+    let limits = Limits::read(Path::new("signoff/ldo.limits.toml")).unwrap();
+    let tt = limits.corner("tt").unwrap().clone();
+    let array = grip_rail::core::CoreArray {
+        ratio: sizing.array.ratio,
+        ota_factor: sizing.array.ota_factor,
+        units: sizing.array.units,
+    };
+    let runs: Vec<_> = (1..=40)
+        .map(|seed| {
+            let deck = CoreDeck {
+                corner: tt.clone(),
+                array,
+                divider: sizing.divider,
+                kind: sizing.resistor_kind.clone(),
+                target_vout_v: sizing.target_vout_v,
+                collector_drop_v: 0.85,
+                temperatures_c: vec![27],
+                seed: Some(seed),
+            };
+            core_run(&work.join(format!("mismatch_{seed}")), &deck)
+        })
+        .collect();
+    let kit = spice::kit_root().unwrap();
+    let vout: Vec<f64> =
+        execute_all(&runs, spice::default_jobs(), &kit, |run, log| read_core_points(&log, &run.folder, &[27]))
+            .into_iter()
+            .map(|r| r.unwrap()[0].vout_v)
+            .collect();
+    let mean = vout.iter().sum::<f64>() / vout.len() as f64;
+    let sigma = (vout.iter().map(|v| (v - mean).powi(2)).sum::<f64>() / (vout.len() - 1) as f64).sqrt();
+    let estimate = sizing.mismatch.core_sigma_v;
+    eprintln!("core sigma: estimate {:.2} mV, 40 samples {:.2} mV", estimate * 1e3, sigma * 1e3);
+    assert!(
+        relative(estimate, sigma) < 0.25,
+        "estimate {:.1} mV against {:.1} mV over 40 samples",
+        estimate * 1e3,
+        sigma * 1e3
+    );
+}
+
+#[test]
+fn n1_pole_against_an_ac_run_of_the_ota() {
+    let Sized { sizing, work, .. } = sized();
+    let corner = sizing.ota_corners.iter().find(|c| c.corner == "tt").unwrap();
+    let core = sizing.core.iter().find(|c| c.corner == "tt").unwrap();
+    let point = core.points.iter().find(|p| p.temperature_c == 27).unwrap();
+    let deck = OtaDeck {
+        title: "OTA alone with a unit current into N1",
+        devices: &sizing.ota,
+        kind: &sizing.resistor_kind,
+        process: "tt",
+        res: "typ",
+        temperature_c: 27,
+        vout_v: sizing.target_vout_v,
+        vctrl_v: 0.5 * (corner.vctrl_min_v + corner.vctrl_max_v),
+        q3_a: point.q3_a,
+        q4_a: point.q4_a,
+        q3_collector_farad: point.q3_collector_farad,
+        q4_collector_farad: point.q4_collector_farad,
+        cc_farad: sizing.cc_farad,
+    };
+    let run = ota_run(&work.join("n1_ac"), &deck, true);
+    run.execute(&spice::kit_root().unwrap()).unwrap();
+    let path = run.folder.join(AC_FILE);
+    let simulated = pole_from_impedance(&fs::read_to_string(&path).unwrap(), &path).unwrap();
+    eprintln!("N1 pole at tt: sizer {:.1} kHz, AC run {:.1} kHz", corner.n1_pole_hz * 1e-3, simulated * 1e-3);
+    assert!(
+        relative(corner.n1_pole_hz, simulated) < 0.2,
+        "sizer {:.0} kHz against {:.0} kHz from the AC run",
+        corner.n1_pole_hz * 1e-3,
+        simulated * 1e-3
+    );
+}
+
+#[test]
+fn vout_domain_current_against_the_core_and_ota_runs() {
+    let domain = &sized().sizing.domain;
+    eprintln!(
+        "VOUT-domain current at tt: budget {:.3} uA, runs {:.3} uA",
+        domain.budget_a * 1e6,
+        domain.simulated_a() * 1e6
+    );
+    assert!(
+        relative(domain.budget_a, domain.simulated_a()) < 0.2,
+        "budget {:.2} uA against {:.2} uA from the runs",
+        domain.budget_a * 1e6,
+        domain.simulated_a() * 1e6
+    );
+}
+
+#[test]
+fn the_committed_spec_meets_every_budget() {
+    let sizing = &sized().sizing;
+    assert!(sizing.vce.iter().all(Margin::met));
+    assert!(sizing.saturation.iter().all(Margin::met));
+    assert!(sizing.output.gain >= sizing.output.gain_needed);
+    assert!(sizing.output.vctrl_max_v >= sizing.output.vctrl_needed_v);
+}
+
+// BUDGETS, JUST PAST AND JUST INSIDE
+
+fn margin(item: &str, value: f64, bound: f64, needed: f64, upper: bool) -> Margin {
+    Margin {
+        item: item.into(),
+        corner: "tt".into(),
+        value_v: value,
+        bound_v: bound,
+        margin_v: if upper { bound - value } else { value - bound },
+        needed_v: needed,
+    }
+}
+
+#[test]
+fn refuses_a_vce_margin_under_100_mv() {
+    let inside = margin("Q3 VCE", 1.399, 1.5, 0.1, true);
+    let past = margin("Q3 VCE", 1.401, 1.5, 0.1, true);
+    assert!(refuse_least("VCE", std::slice::from_ref(&inside)).is_ok());
+    let error = refuse_least("VCE", &[inside, past]).unwrap_err();
+    assert!(error.message.contains("Q3 VCE") && error.message.contains("99 mV"), "{error}");
+}
+
+#[test]
+fn refuses_a_q3_vce_under_the_models_least() {
+    assert!(refuse_least("VCE", &[margin("Q4 VCE", 0.401, 0.4, 0.0, false)]).is_ok());
+    let error = refuse_least("VCE", &[margin("Q4 VCE", 0.399, 0.4, 0.0, false)]).unwrap_err();
+    assert!(error.message.contains("Q4 VCE"), "{error}");
+}
+
+#[test]
+fn refuses_a_saturation_margin_under_100_mv() {
+    assert!(refuse_least("saturation", &[margin("mna1", 0.2001, 0.1, 0.1, false)]).is_ok());
+    assert!(refuse_least("saturation", &[margin("mna1", 0.1999, 0.1, 0.1, false)]).is_err());
+    let nan = margin("mna1", f64::NAN, 0.1, 0.1, false);
+    assert!(refuse_least("saturation", &[nan]).is_err(), "a margin that is no number is a miss");
+}
+
+#[test]
+fn names_the_worst_miss_in_either_order() {
+    let small = margin("mpa1", 0.19, 0.1, 0.1, false);
+    let large = margin("mnac2", 0.15, 0.1, 0.1, false);
+    for pair in [[small.clone(), large.clone()], [large, small]] {
+        let error = refuse_least("saturation", &pair).unwrap_err();
+        assert!(error.message.contains("mnac2"), "{error}");
+    }
+}
+
+fn branch(gain: f64, vctrl_max: f64) -> OutputBranch {
+    OutputBranch {
+        swing_v: 0.66,
+        vout_allowed_v: 0.02,
+        gain_needed: 33.0,
+        transconductance_s: 1e-7,
+        output_ohm: gain / 1e-7,
+        gain,
+        vctrl_needed_v: 1.2,
+        vctrl_max_v: vctrl_max,
+    }
+}
+
+#[test]
+fn refuses_an_ota_gain_short_of_the_load_budget() {
+    assert!(check_output_branch(&branch(33.01, 1.3), "ff_bcs", "ss_wcs", 1.746).is_ok());
+    let error = check_output_branch(&branch(32.99, 1.3), "ff_bcs", "ss_wcs", 1.746).unwrap_err();
+    assert!(error.message.contains("load_reg") && error.message.contains("ff_bcs"), "{error}");
+}
+
+#[test]
+fn refuses_a_vctrl_that_cannot_reach_the_full_load() {
+    assert!(check_output_branch(&branch(100.0, 1.201), "ff_bcs", "ss_wcs", 1.746).is_ok());
+    let error = check_output_branch(&branch(100.0, 1.199), "ff_bcs", "ss_wcs", 1.746).unwrap_err();
+    assert!(error.message.contains("ss_wcs"), "{error}");
+}
+
+// BAD INPUTS
+
+fn refused_with(edit: impl Fn(&str) -> String, tables: Option<&Path>, limits: Option<&Path>) -> String {
+    let folder = tempfile::tempdir().unwrap();
+    let spec = folder.path().join("ldo.toml");
+    fs::write(&spec, edit(&fs::read_to_string("spec/ldo.toml").unwrap())).unwrap();
+    let mut request = request(folder.path(), &spec);
+    if let Some(tables) = tables {
+        request.tables = tables.to_path_buf();
+    }
+    if let Some(limits) = limits {
+        request.limits_path = limits.to_path_buf();
+    }
+    let error = size::run(&request, &spice::kit_root().unwrap()).unwrap_err();
+    assert!(!request.json.exists() && !request.doc.exists(), "a refused sizing wrote {}", request.json.display());
+    error.to_string()
+}
+
+#[test]
+fn refuses_a_missing_or_garbled_spec_key() {
+    let missing = refused_with(|s| s.replace("ota_factor = 4", ""), None, None);
+    assert!(missing.contains("ldo.toml") && missing.contains("ota_factor"), "{missing}");
+    let garbled = refused_with(|s| s.replace("ota_factor = 4", "ota_factor = \"four\""), None, None);
+    assert!(garbled.contains("ldo.toml") && garbled.contains("ota_factor"), "{garbled}");
+    let zero = refused_with(|s| s.replace("ptat_current_a = 102e-9", "ptat_current_a = 0.0"), None, None);
+    assert!(zero.contains("core.ptat_current_a"), "{zero}");
+}
+
+#[test]
+fn refuses_a_device_the_kit_does_not_have() {
+    let error = refused_with(|s| s.replace("pmos = \"sg13_hv_pmos\"", "pmos = \"nokit_pmos\""), None, None);
+    assert!(error.contains("ota.pmos") && error.contains("nokit_pmos"), "{error}");
+}
+
+#[test]
+fn refuses_a_missing_gm_id_table() {
+    let empty = tempfile::tempdir().unwrap();
+    let error = refused_with(|s| s.to_string(), Some(empty.path()), None);
+    assert!(error.contains("no gm/ID table") && error.contains("sg13_hv_pmos"), "{error}");
+    let odd_length =
+        refused_with(|s| s.replace("pmos_mirror_length_um = 10.0", "pmos_mirror_length_um = 7.0"), None, None);
+    assert!(odd_length.contains("L = 7 um"), "{odd_length}");
+}
+
+#[test]
+fn refuses_a_missing_limits_file() {
+    let error = refused_with(|s| s.to_string(), None, Some(Path::new("signoff/nokit.limits.toml")));
+    assert!(error.contains("nokit.limits.toml"), "{error}");
+}
+
+#[test]
+fn mirror_pair_sigma_against_40_mismatch_samples() {
+    let Sized { sizing, work, .. } = sized();
+    let kit = spice::kit_root().unwrap();
+    let branch = sizing.ota_corners.iter().find(|c| c.corner == "tt").unwrap().branch_a;
+    for (mirror, choice, polarity) in [
+        (&sizing.ota.pmos_mirror, sizing.mismatch.mirror_choices[0], -1.0),
+        (&sizing.ota.nmos_mirror, sizing.mismatch.mirror_choices[1], 1.0),
+    ] {
+        // Diode and output at the same drain voltage, so only mismatch parts their currents
+        let runs: Vec<_> = (1..=40)
+            .map(|seed| {
+                let supply = if polarity < 0.0 { "vout" } else { "0" };
+                let deck = format!(
+                    "Mirror pair with the kit's mismatch models\n.lib cornerMOShv.lib mos_tt_mismatch\n.options seed={seed}\n\
+                     Vout vout 0 1.8\nIin {from} {to} {branch:e}\n{diode}\n{output}\nBcopy copy 0 V = v(d)\nVo copy o 0\n\
+                     .control\nop\nlet ratio = abs(i(Vo)) / {branch:e}\nprint ratio\n.endc\n.end\n",
+                    from = if polarity < 0.0 { "d" } else { "vout" },
+                    to = if polarity < 0.0 { "0" } else { "d" },
+                    diode = mirror.instance("m1", "d", "d", supply, supply),
+                    output = mirror.instance("m2", "o", "d", supply, supply),
+                );
+                spice::Run::new(work.join(format!("pair_{}_{seed}", mirror.model)), deck)
+            })
+            .collect();
+        let ratios: Vec<f64> = execute_all(&runs, spice::default_jobs(), &kit, |run, log| {
+            spice::figure(&spice::figures(&log, &run.folder)?, "ratio", &run.folder)
+        })
+        .into_iter()
+        .map(|r| r.unwrap())
+        .collect();
+        let mean = ratios.iter().sum::<f64>() / 40.0;
+        let sigma = (ratios.iter().map(|r| (r - mean).powi(2)).sum::<f64>() / 39.0).sqrt() / mean;
+        eprintln!("{} pair: Pelgrom {:.3} %, 40 samples {:.3} %", mirror.model, choice.sigma * 100.0, sigma * 100.0);
+        assert!(
+            relative(choice.sigma, sigma) < 0.25,
+            "{}: {:.3} % against {:.3} %",
+            mirror.model,
+            choice.sigma * 100.0,
+            sigma * 100.0
+        );
+    }
+}
