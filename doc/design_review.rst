@@ -7,12 +7,26 @@ buffer and improved lead compensation", redrawn for IHP SG13G2. An npn13G2
 core, whose PTAT pair Q3:Q4 = 1:8 sets both the reference and the bias,
 drives an OTA, an ECM buffer and a thick-oxide PMOS pass device. The plan
 ("grip-rail architecture") was first reviewed by three reviewers, by reading
-and hand calculation without simulation ("Design review of the architecture").
+and hand calculation without simulation. A scratch transistor-level study on
+the kit's models came next, and one fresh reviewer then read the changed plan
+(the second review). A second scratch study added the kit's mismatch models
+for the core, a third review by one fresh reviewer followed, and then a third
+scratch study. All of them are recorded in "Design review of the
+architecture".
 
 Each finding below is followed to its fix and to the test or run that covers
 it. An open row names the part of the plan's order of work (section "Order of
-work") that will cover it. Rows R1 to R7 and M1 to M6 come from that first
-review. Findings from our own probes of built parts follow under D.
+work") that will cover it. Rows R1 to R7 and M1 to M6 come from the first
+review. R8 to R11 come from the first scratch study and R12 to R15 and M7 to
+M11 from the second review (section "Second review, after a scratch study").
+R16 to R18 come from the second study (section "What a second scratch study
+showed"), R19 to R22 and M12 to M16 from the third review (section "Third
+review, after the second study") and R23 from the third study (section "What a
+third scratch study showed"). Where a later study came back to a finding (R10,
+R12, R14 and R21), its row gives the latest state. R8 and R12 replace the Cc of
+1 to 2 pF that the plan took from R3's fix, and the first study measured a VCE
+of at most 0.79 V in regulation, well under the estimate in M2. Findings from
+our own probes of built parts follow under D.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +51,11 @@ review. Findings from our own probes of built parts follow under D.
        ours, 9/5 at k = 4, 4 for the letter's), holds Eq. 7 equal to the
        general form at k = 4 (``eq7_agrees_with_mixed_mode_form``) and
        Eq. 7 to a worked value (``eq7_matches_worked_value_for_letter_divider``).
-       The ``op`` comparison waits for part 3 (schematic benches).
+       The sizer prints the multiplier that the equation core gives for
+       k = 4 (9/5) and the VOUT of the general form beside that of the core
+       deck. ``kcl_multiplier_for_k_4_by_hand`` in ``tests/sizing.rs`` holds
+       the KCL multiplier at k = 4 to a hand derivation. The ``op``
+       comparison waits for part 3 (schematic benches).
    * - R2. R1/R3 = 0.5 assumed a 1.2 V bandgap, but npn13G2 extrapolates to
        1.04 to 1.09 V. VOUT drifts about 400 ppm/C and the 5 mA point falls
        under 1.746 V at -40 C.
@@ -47,8 +65,15 @@ review. Findings from our own probes of built parts follow under D.
        spread.
      - Sizer test on three simulated VBE points. The ``vout`` row at -40 C.
        The ``tempco`` bench.
-     - Open. Sizer test in part 2, ``vout`` row in part 3, ``tempco`` bench
-       in part 5.
+     - Partly covered now. The sizer (``grip-rail size ldo``, ``src/size.rs``
+       and ``src/core.rs``) solves R1/R3 and R1/R2 from VB(T) simulated at
+       -40, 27 and 85 C with the tempco of rhigh, and reports the spread at
+       each corner in ``doc/sizing.md``.
+       ``resistor_solve_matches_a_hand_solution`` in ``tests/sizing.rs``
+       holds the solve on three fixed VB(T) points
+       (``tests/cases/sizing/solve_points.csv``) to a hand solution within
+       0.1%. The ``vout`` row at -40 C waits for part 3 and the ``tempco``
+       bench for part 5.
    * - R3. Cc relied on the letter's 1/8 without its current split. With
        gQ4/gQ1 near 1 the lead zero lands at 0.15 to 1 MHz and the phase
        margin at 5 mA is 25 to 43 degrees.
@@ -138,8 +163,11 @@ review. Findings from our own probes of built parts follow under D.
        limited for an overshoot under 20 mV.
      - The ``npn_vce`` row at ff_bcs, 85 C. The overshoot of the
        ``startup`` bench.
-     - Open. ``npn_vce`` row with the ``op`` bench in part 3, start-up
-       overshoot in part 5.
+     - Partly covered now. The sizer checks the VCE of every npn13G2 at
+       VOUT = 1.854 V, ff_bcs, 85 C, for at least 100 mV of margin under
+       1.5 V, and refuses a sizing that falls short
+       (``refuses_a_vce_margin_under_100_mv``). The ``npn_vce`` row waits for
+       part 3 and the start-up overshoot for part 5.
    * - M3. Each npn13G2 instance has 10% IS scatter (one sigma), which Nx
        does not average. With one instance per unit, σ(VOUT) is 35 to 60 mV
        against the 12 mV stretch row.
@@ -149,7 +177,9 @@ review. Findings from our own probes of built parts follow under D.
        per unit.
      - The ``vout_sigma`` row (40 samples in CI, 500 in ``make mc-long``).
        The sizer's σ estimate against it at one point.
-     - Open. σ estimate in part 2, ``vout_sigma`` row in part 5.
+     - Partly covered now. ``sigma_estimate_against_40_mismatch_samples``
+       holds the sizer's σ estimate to a 40-sample mismatch run. The
+       ``vout_sigma`` row waits for part 5.
    * - M4. Iq at ff_bcs, 85 C, 3.6 V came to about 11.6 uA in the first
        budget, 3% under the limit.
      - minor
@@ -175,6 +205,316 @@ review. Findings from our own probes of built parts follow under D.
        its measure in ``may_fail`` only if a search needs it.
      - The ``dropout`` row at every corner.
      - Open. Part 3 (``dropout`` bench).
+   * - R8. A Cc of 1 to 2 pF gives up the lead at 5 mA. With 0.1 uA in the
+       OTA the N1 pole for 1.5 pF lies near 290 kHz, under the 0.9 MHz
+       crossover. The first scratch study at tt, 5 mA and 10 mohm found
+       35.7 degrees at 1.5 pF, 86.9 at 0.2 pF and 14.5 without Cc.
+     - serious
+     - Cc is kept small enough that the N1 pole stays three times above the
+       5 mA crossover, near 0.2 to 0.3 pF. R18 replaces this rule as the way
+       Cc is picked.
+     - The ``pm`` row at 5 mA at every corner. The ``cc_deleted`` fault.
+     - Open. Part 3 (schematic benches).
+   * - R9. VOUT drifts up at no load. The subthreshold floor of MC (1.8 nA)
+       times the gain of the ECM and pass mirror (about 2000) is 3.6 uA,
+       more than the 1.5 uA that the VOUT domain draws. The first study
+       found VOUT at 2.04 V at ff_bcs, 85 C, 3.6 V with no load.
+     - serious
+     - A pull-up current I_off into the pass gate forms a dead zone. The
+       sizer budgets the leakage with a margin of 3, and the project adds
+       its own row ``vout_noload``.
+     - ``vout_noload`` from the ``op`` bench at no load at every corner. The
+       sizer's leakage budget and a test of its refusal.
+     - Open. Leakage budget in part 2, second half of the sizer,
+       ``vout_noload`` in part 3 (schematic benches).
+   * - R10. The pass gate seemed unable to reach low enough. With MN1's gate
+       at 1.2 V the first study read a floor of 0.88 to 0.91 V at ss, -40 C,
+       where 5 mA at a VIN of 2.1 V needs 0.877 V. The second study withdrew
+       this. The 0.88 V figure was the pass gate in the low state (R17), and
+       the stack itself pulled the gate to 0.21 to 0.22 V at ss from -40 to
+       85 C with 7.7 to 10.7 mA in hand.
+     - serious
+     - MN1's gate is biased on chip from VOUT. The floor check of R13 is
+       kept, because the floor still rises when hot.
+     - The sizer's floor check. The ``dropout`` row.
+     - Open. Floor check in part 2, second half of the sizer, ``dropout``
+       row in part 3 (schematic benches).
+   * - R11. The OTA has a systematic offset. Its mirror devices sat at
+       unequal drain voltages, which put VOUT 15 mV high at tt in the first
+       study.
+     - serious
+     - A cascoded OTA output branch holds the mirror drains equal over the
+       range of VCTRL.
+     - The sizer's VOUT against the ``op`` bench at tt within 5 mV.
+     - Partly covered now. Every OTA mirror has wide-swing cascodes on its
+       input and its output, so both devices of a pair sit at the same drain
+       voltage, and the sizer holds the saturation margin of each device at
+       100 mV or more at every corner. VOUT against ``op`` within 5 mV waits
+       for part 3 (schematic benches).
+   * - R12. Mirrors sized for mismatch leave no room for Cc. A 1% error in
+       any OTA mirror moves VOUT by about 10 mV, so the 12 mV row asks for
+       tens of um2 per device and about 0.4 pF on N1. By hand the N1 pole
+       then falls near 180 kHz with 0.2 pF and 270 kHz with none, and the
+       margin at tt, 5 mA drops under 45 degrees. The second study confirmed
+       it. Mirrors sized for about 13 mV gave at best 38 degrees at tt and
+       44.6 at ff_bcs, 85 C (5 mA, 10 mohm).
+     - serious
+     - The mirrors take their share of σ first, and the poles use their real
+       gm and capacitance. Where the margin is short the OTA current is
+       raised rather than the mirrors shrunk. With Q3 and Q4 at k = 4 times
+       the units, mirrors of the same area (W/L times 4) and Cc = 0.5 pF,
+       the second study found 49.6 and 51.5 degrees at those corners, and at
+       least 90 at 0.5 ohm, drawing 3.3 uA at tt and 5.9 uA at ff_bcs, 85 C.
+       The sizer refuses a sizing for which no Cc meets its margin.
+     - The sizer's refusal test. The ``pm`` row at every corner, ss_wcs,
+       -40 C included.
+     - Partly covered now. The sizer sizes each OTA mirror pair for a third
+       of the core's σ and computes the poles at N1, at both PMOS diode
+       nodes and at VB from table gm and the kit's operating-point
+       capacitances at all five corners (in ``doc/sizing.md``).
+       ``n1_pole_against_an_ac_run_of_the_ota`` in ``tests/sizing.rs`` holds
+       the N1 pole to an AC run within 20%. The Cc sweep and the step-down
+       of mirror area wait for part 2, second half of the sizer, and the
+       ``pm`` rows for part 3 (schematic benches).
+   * - R13. MP2 was sized for a 0.4 V gate, but the gate floor is higher and
+       rises when hot. With a 0.5 V floor, 36 fingers come to about 305 mV
+       at ss, 85 C, and with the floor at 0.6 to 0.7 V when hot, to 315 to
+       470 mV. The floor had been checked only at -40 C, where it is now
+       lowest.
+     - serious
+     - MP2 is sized at ss, 85 C with its gate at the hot floor and VIN at
+       0.98 VOUT + 0.3 V. The floor is checked against the need at every
+       temperature.
+     - The ``dropout`` row at ss_wcs and ss_bcs, 85 C. A second-opinion DC
+       run of MP2 in the sizer.
+     - Open. Floor check and DC run in part 2, second half of the sizer,
+       ``dropout`` rows in part 3 (schematic benches).
+   * - R14. Start-up let go before the loop could hold. At ss, -40 C the
+       PMOS threshold is about 0.25 V higher, so the loop holds the pass
+       gate only above about 1.5 V, while OVD1 released at 1.2 to 1.3 V and
+       I_off held the gate up in between. The second study confirmed it at a
+       lower level. At ss_wcs, -40 C, 2.2 V the loop is up to 0.69 mA short
+       of a 5 mA load for VOUT between 1.03 and 1.15 V. The third study
+       fixed it with a transistor-level OVD1. A plain operating point there
+       at 5 mA came to 1.8027 V instead of 1.027 V, the release (1.16 to
+       1.56 V) followed the loop's need (0.90 to 1.16 V) with at least
+       147 mV between them, and OVD1 drew 0.25 to 0.86 uA.
+     - serious
+     - OVD1 releases on a replica of the loop's own need and holds the gate
+       until the loop carries the full load at every corner. The hand-over
+       overlaps and one release level is stated. The hold is static, built
+       from a chain of PMOS and NMOS diodes from VOUT, a mirror that pulls a
+       hold node down, a weak pull-up from VIN and a sink on the pass gate.
+     - The ``startup`` bench at every corner at 10 uA and 5 mA, with a
+       constant-current load. ``op`` at ss_wcs, -40 C from a plain operating
+       point.
+     - Open. Release level from the loop's need in part 2, second half of
+       the sizer, ``startup`` bench and ``op`` in part 3 (schematic benches).
+   * - R15. Load regulation depends on the output resistance of the OTA.
+       4 mV/mA asks for a gain of 10 to 13 from VOUT to VCTRL, about
+       100 Mohm at 0.1 uA. Plain mirrors with an Early voltage of 10 to 20 V
+       give 4 to 10 mV/mA by hand. The first study measured 1.68 mV/mA at tt
+       and 3.26 at ff, 85 C with a 1 um MC, a margin of 18%.
+     - serious
+     - The OTA output branch is a wide-swing cascode, and the sizer budgets
+       the OTA gain against ``load_reg`` at ff_bcs, 85 C.
+     - The ``load_reg`` row at every corner.
+     - Partly covered now. The sizer budgets the gain from VOUT to VCTRL
+       against the ``load_reg`` row at ff_bcs, 85 C and refuses a sizing
+       that falls short (``refuses_an_ota_gain_short_of_the_load_budget``).
+       The ``load_reg`` row waits for part 3 (schematic benches).
+   * - R16. σ(VOUT) is far above the stretch row. The second study ran the
+       core with an ideal OTA and the kit's mismatch over 40 seeds at tt and
+       found 117, 86 and 62 mV at M = 1, 2 and 4. Two single npn13G2
+       instances differ in VBE by 3.8 mV (one sigma). Its estimate of M near
+       95 for 12 mV does not hold (M15).
+     - serious
+     - The ``vout_sigma`` row is out of reach in this release and is printed
+       unmet with its best figure. M and k are chosen as far as the area row
+       allows, and the sizer prints σ and the untrimmed yield in the band.
+       The trim DAC of the next release closes the gap.
+     - The ``vout_sigma`` row (40 samples). The sizer's σ against a
+       40-sample run of its core deck.
+     - Partly covered now. The sizer computes σ(VOUT) from the kit's
+       per-instance area scatter of npn13G2, the sheet scatter of rhigh and
+       the Pelgrom terms of the OTA mirrors, chooses M from the area row,
+       and prints σ and the untrimmed yield in the band.
+       ``sigma_estimate_against_40_mismatch_samples`` holds the core's
+       estimate to a 40-sample mismatch run of the core deck within 25%.
+       The ``vout_sigma`` row stays in ``signoff/pending`` with the best
+       figure.
+   * - R17. The DC operating point is ambiguous at ss_wcs, -40 C, 5 mA. In
+       the second study ngspice settled at a VOUT of 1.03 to 1.15 V every
+       time, even from a nodeset at the regulated solution, while a VIN ramp
+       into a resistive load reached regulation.
+     - serious
+     - No ``.nodeset`` or ``.ic`` is used. The first fix read ``op`` after a
+       VIN ramp, and R19 replaces it with a static start-up hold and a plain
+       operating point.
+     - ``op`` at ss_wcs, -40 C, 5 mA, and its agreement with a plain
+       operating point at tt.
+     - Open. Part 3 (schematic benches).
+   * - R18. The N1-pole rule does not pick Cc. In the second study the
+       margin grew with Cc up to 0.3 to 0.5 pF and fell beyond.
+     - serious
+     - The sizer picks Cc from an AC sweep of its own loop deck at 5 mA at
+       tt, ss_wcs and ff_bcs, for the largest worst-case margin. R21 widens
+       the sweep to every corner.
+     - The sizer's Cc against the ``loop`` bench at tt.
+     - Open. Cc sweep in part 2, second half of the sizer, ``loop`` bench in
+       part 3 (schematic benches).
+   * - R19. An ``op`` read after a ramp is blind at no load and cures
+       nothing. With no load an overshoot decays only through the few uA of
+       the VOUT domain, and 20 mV takes 14 ms at tt and 24 ms at ss_wcs,
+       -40 C. A reading 1 to 2 ms after the ramp shows a low Iq, because the
+       dead zone keeps MP2 off while C_L feeds the load, and it hides the
+       rise of R9 (57 ms to pass 1.854 V at ff_bcs, 85 C). With a constant
+       5 mA load the ramp stalls in the same low state that the DC solver
+       finds.
+     - serious
+     - OVD1 holds the gate down statically below its release level, so the
+       low state is not a DC solution. Every bench starts from a plain
+       operating point. The ``startup`` bench adds a slow DC sweep of VIN
+       from 0 V at 5 mA, which must end within 1 mV of ``op``.
+     - ``op`` at every corner. The DC sweep of ``startup`` at ss_wcs, -40 C,
+       5 mA.
+     - Open. Part 3 (schematic benches).
+   * - R20. The AC and sweep benches, and the sizer's Cc sweep, start from
+       the false state at ss_wcs, -40 C, 5 mA. The study's operating point
+       sat at 1.03 to 1.15 V there every time, and the 0.88 V floor of the
+       first study was read in that state.
+     - serious
+     - OVD1's static hold, or a stand-in clamp in the sizer's deck, removes
+       the state. Every bench prints the VOUT of its operating point and
+       gives no figure when it is out of band, so a false state fails the
+       run.
+     - A bench test on a stand-in whose operating point lies out of band,
+       which must fail.
+     - Open. Part 3 (schematic benches).
+   * - R21. The phase margin at the cold corners is about 44 to 48 degrees.
+       At ss_wcs and ff_wcs, -40 C, i drops to 0.53 of typical, and the tt
+       data interpolate to 44 to 48 degrees before extraction. Raising k to
+       8 would put Iq at ff_bcs, 85 C, 3.6 V at 10.5 to 13.4 uA. The third
+       study resolved it. With a static start-up hold, k = 4 and mirrors at
+       a quarter of the second study's area (P 1.5u/7.5u, N 2u/12.5u), the
+       worst margin over 30 corner points at 5 mA and 10 mohm was
+       68.3 degrees with Cc at 0.35 pF, at least 82 degrees at 0.5 ohm and
+       86 at 10 uA, with no added Iq. Half the area gave 54.6 degrees. The
+       σ share of the mirrors rises to about 26 mV (Pelgrom estimate), which
+       takes the total from about 65 to 67 mV.
+     - serious
+     - The sizer sweeps Cc over all five corners, both temperature ends,
+       10 uA and 5 mA and both ESR values, with a floor of 55 degrees. The
+       OTA mirrors are sized for a third of the core's σ rather than
+       12.8 mV, and their area is stepped down until the worst margin of the
+       sweep reaches 55 degrees. The cascode bias is part of the Iq budget.
+     - The ``pm`` row at every corner, ss_wcs and ff_wcs at -40 C included.
+       The sizer's refusal test.
+     - Partly covered now. The sizer computes the poles at the cold corners
+       as well (ss_wcs and ff_wcs at -40 C). The 55 degree floor and the
+       sweep over all corners wait for part 2, second half of the sizer, and
+       the ``pm`` rows for part 3 (schematic benches).
+   * - R22. Ramp benches would swell CI. About 250 transients of 1 to 30 ms
+       on the extracted netlist would add 20 to 60 minutes on two cores.
+     - serious
+     - The ramps went with R19. A transient bench is timed on the extracted
+       top cell and entered in the CI table before it lands.
+     - The CI time table in the README.
+     - Open. Part 3 (schematic benches).
+   * - R23. A plain operating point may fail to converge at 5 mA. In the
+       third study it failed at tt, ss_bcs and ff_bcs, and ngspice printed a
+       state that was not a DC solution (VOUT 1.31 V, with 23.7 mA from VIN
+       against a 5 mA load).
+     - serious
+     - A bench may seed Newton from a first solve in which a source holds
+       VOUT at 1.8 V, and the slow DC sweep of the ``startup`` bench must
+       agree with that point within 1 mV. No seed is typed in, and every
+       bench refuses an out-of-band VOUT.
+     - ``op`` at tt, ss_bcs and ff_bcs, 5 mA. The agreement of the sweep.
+     - Open. Part 3 (schematic benches).
+   * - M7. In ``npn_core`` a strap alone cannot tell the devices apart,
+       because Q1 and Q2 share a collector and a base, and Q1 and Q3 a base
+       and an emitter.
+     - minor
+     - The tiler's rule reads the collector and emitter of each unit.
+     - A ``check tile`` case that swaps a Q1 unit with a Q2 unit of
+       ``npn_core``.
+     - Partly covered now. ``check tile`` reads the device of each unit from
+       the wiring of its collector and emitter, with cases in
+       ``tests/check_tile.rs`` on the PTAT pair. A swap case on ``npn_core``
+       waits until the core is tiled in part 4 (layouts).
+   * - M8. No locked row holds VOUT at no load, and the ``iq`` row passes
+       wherever VOUT sits.
+     - minor
+     - The project adds its own row, ``vout_noload``.
+     - The ``vout_noload`` row.
+     - Open. Part 3 (schematic benches).
+   * - M9. The OTA drives VCTRL weakly, so a start-up capped at the ECM
+       limit overshoots by 35 to 65 mV against a 20 mV target.
+     - minor
+     - The start-up ramps down as it releases.
+     - ``overshoot_mv`` of the ``startup`` bench.
+     - Open. The ``startup`` bench comes with the schematic in part 3, and
+       its overshoot is held in part 5 (start-up, PSRR, tempco, steps, Monte
+       Carlo).
+   * - M10. The leakage budget left out the PMOS output of the ECM, which
+       the same gain multiplies.
+     - minor
+     - It is now in the budget.
+     - The sizer's leakage budget test.
+     - Open. Part 2, second half of the sizer.
+   * - M11. A loop break at VCTRL misses the parallel paths from VOUT to the
+       pass gate (MN1's bias, I_off and OVD2).
+     - minor
+     - The loop is broken on the wire to MP2's gate, which the ``pass`` cell
+       brings out as a port of its own.
+     - The ``loop`` bench, with a diagnostic probe at VCTRL.
+     - Open. Part 3 (schematic benches).
+   * - M12. A release level set at the OTA's diode plus 0.3 V lands at 1.66
+       to 1.76 V at ss_wcs, -40 C, 40 to 140 mV below regulation.
+     - minor
+     - The release level lies between the loop's full-load hold level and
+       the band, with margin to each.
+     - The release level printed by the sizer at every corner.
+     - Open. Part 2, second half of the sizer.
+   * - M13. The tables still listed ``npn_core`` as M:8M:8M:8M. At k = 4 it
+       is 4M:32M:8M:8M, and a core tiled from the old row with R2 sized for
+       5i puts VOUT near 2.9 V.
+     - minor
+     - The tables now give kM:8kM:8M:8M.
+     - The sizer's VOUT against ``op`` at tt.
+     - Partly covered now. The sizer writes the tiling command
+       (``grip-rail tile npn`` with ``--ratio 4:32:8:8`` and ``--units M``)
+       into ``build/sizing/ldo.json`` and ``doc/sizing.md``, and R2 is solved
+       for the (1 + k) i that it carries. The comparison with ``op`` waits
+       for part 3 (schematic benches).
+   * - M14. Eq. 10 as printed puts the zero at 199 kHz for 0.5 pF and
+       801 kohm, but the degeneration of Q4 and the loading of VB bring it
+       near 120 kHz.
+     - minor
+     - The sizer reports both forms and cross-checks the full one.
+     - The sizer's zero against an AC run.
+     - Partly covered now. The sizer prints both, 300 kHz and 185 kHz for
+       its first Cc (a ratio of 0.62). The AC cross-check of the zero waits
+       for part 2, second half of the sizer.
+   * - M15. The σ points fit a floor of about 24 mV that M does not remove,
+       so M near 95 for 12 mV was not supported.
+     - minor
+     - The plan states that no M within the area row reaches 12 mV.
+     - The sizer's σ against a 40-sample run.
+     - Partly covered now. The sizer's table of core σ against M shows that
+       no M within the area row reaches 12 mV. The ``vout_sigma`` row waits
+       for part 5.
+   * - M16. The cascoded NMOS output keeps its gain only down to two
+       saturation voltages, while MC needs a gate near 0.2 V at ff_bcs, 85 C
+       with no load.
+     - minor
+     - The leakage budget takes MC at the real floor of the output.
+     - ``vout_noload`` at ff_bcs, 85 C.
+     - Partly covered now. The sizer holds the NMOS output cascode in
+       saturation at the VCTRL of the least load at every corner. The
+       leakage budget at the real floor waits for part 2, second half of the
+       sizer, and ``vout_noload`` for part 3 (schematic benches).
 
    * - D1. The tiler's rule read each unit's device from the placement
        record by its position, held the guard ring on Activ alone and let a

@@ -2,13 +2,13 @@
 
 grip-rail sizes, tiles and signs off a microwatt regulator on IHP SG13G2: a self-referenced LDO with a 2.2 to 3.6 V input, a 1.8 V output, 12 uA of quiescent current and 5 mA of load. It is one Rust binary that writes the placement records, the SPICE views and the GDS cells of the regulator, while the kit's PCells draw every device and the kit's tools judge the result. The specification is `signoff/ldo.limits.toml`, a locked copy that is never edited here.
 
-The first cell is built. `npn_ptat` is the PTAT pair of the self-referenced OTA, Q3:Q4 = 1:8 npn13G2 in a common-centroid 3 x 3 array with one ring of dummies and a p+ guard ring. Every unit is its own instance, because the kit gives each npn13G2 instance its own IS scatter. Everything else of the regulator is listed in `signoff/pending`.
+The first cell is built. `npn_ptat` is the PTAT pair of the self-referenced OTA, Q3:Q4 = 1:8 npn13G2 in a common-centroid 3 x 3 array with one ring of dummies and a p+ guard ring. Every unit is its own instance, because the kit gives each npn13G2 instance its own IS scatter. The sizer's first half sizes the whole self-referenced core (`npn_core`) and its OTA (`sref_ota`), and `doc/sizing.md` is its hand analysis. Everything else of the regulator is listed in `signoff/pending`.
 
 ## Commands
 
 On a fresh machine, two commands do all the set-up and the work:
 
-    make signoff    # build the binary, the placement, the device cells, the layouts, the netlists and the gm/ID tables, then sign off
+    make signoff    # build the binary, the placement, the device cells, the layouts, the netlists, the gm/ID tables and the sizing, then sign off
     make test       # cargo test and the layout-script tests (a Python venv with pytest is made on first use)
 
 `make signoff` ends in `signoff run signoff/ldo.toml`. `signoff` is the sign-off command installed on the machine, and the project needs it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `.ci/run` prints.
@@ -26,6 +26,7 @@ The build needs PDK_ROOT (the kit is `$PDK_ROOT/ihp-sg13g2`), PYTHON_EXE (a Pyth
 | gm/ID tables | `grip-rail gmid --dev sg13_hv_nmos --l 0.45u,1u,2u` (and the same for `sg13_hv_pmos`) writes one table a length and corner |
 | Table check | `grip-rail check gmid build/gmid` reads every table and compares one point of each device with a separate ngspice run |
 | Letter check | `make letter-check` prints the figures of `doc/letter_check.md` |
+| Sizing | `grip-rail size ldo --spec spec/ldo.toml` writes `build/sizing/ldo.json` and `doc/sizing.md`, or refuses with the budget that it misses and writes nothing |
 
 The committed `cells/npn_ptat.spice` is the schematic that LVS reads, and `signoff` holds it equal to the built one. After a change of tiling, `make views` renews it.
 
@@ -59,6 +60,33 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 | fT | gm / (2 pi Cgg), with Cgg the device's intrinsic cgg plus both overlap capacitances |
 
 `make gmid` rewrites the committed tables. `make signoff` rebuilds them into `build/gmid/`, where `signoff` holds them equal to the committed ones, and first runs `grip-rail check gmid build/gmid`. That check reads every table and refuses one whose gm/ID exceeds 1/VT at its temperature, whose ID/W does not rise with |VGS|, or whose header or a row does not parse. It then runs a second opinion for each device at L = 0.45 um, tt, 27 C and |VGS| = 0.9 V: ID from an operating point and gm from the slope of the drain current over +/-5 mV must agree with the table within 1 %, and fT with Cgg from the gate current of a 1 kHz AC run within 10 %. A bad option, a missing PDK_ROOT or a failed run stops `grip-rail gmid` with the option or the run folder named, and no table is written, not even those whose runs succeeded.
+
+## Sizing
+
+`spec/ldo.toml` holds the design choices, each with its unit in its name: the target VOUT, the PTAT current i, the 1:8 ratio, the OTA factor k, the resistor type and width, the OTA's device lengths and cascode size, the mismatch shares and, until the buffer is sized, the current range that MC must carry. The limits are read from `signoff/ldo.limits.toml` and never typed again. `grip-rail size ldo` then works in this order:
+
+| Step | How |
+|---|---|
+| Array | M, the instances per unit of Q3:Q4:Q1:Q2 = kM:8kM:8M:8M, is the largest whose drawn footprint fits the share of the area row in the spec |
+| Divider | R2 is set by hand for i. The core is simulated at tt, -40, 27 and 85 C with an ideal balance of Q3 and Q4, and R1/R3 and R1/R2 are solved for the target at 27 C with the least spread, carrying base currents and rhigh's own tempco |
+| Corners | the core with the solved divider at the five locked corners and three temperatures |
+| Mismatch | sigma(VOUT) from the npn13G2 area scatter and rhigh's sheet scatter (both read from the kit's mismatch models) and Pelgrom terms of the OTA mirrors (read from the kit's hv mismatch parameters), each through its sensitivity at tt |
+| OTA | each mirror pair is the narrowest width at its length that keeps its share of sigma at a third of the core's and leaves a bias window open at every corner. Cascode biases are dividers from VOUT, each with a diode that replicates its cascode |
+| Poles and Cc | the poles at N1, both PMOS diode nodes and VB from table gm and the kit's operating-point capacitances at every corner, and a first Cc from Eq. 10 with its zero as printed and in full |
+| Budgets | gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; VCTRL's reach at ss_wcs, -40 C with VOUT at 1.746 V; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin at its worst corner |
+
+Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. `make sizing` renews the committed `doc/sizing.md`, and `make signoff` sizes again into `build/sizing/`, where `signoff` holds the two reports equal.
+
+The sizer's own figures are held to second opinions in `tests/sizing.rs`:
+
+| Figure | Second opinion | Bound |
+|---|---|---|
+| R1/R3 and R1/R2 | hand solution on three fixed VB(T) points (`tests/cases/sizing/solve_points.csv`) | 0.1 % |
+| core sigma(VOUT) | 40 mismatch samples of the core deck, seeds 1 to 40 | 25 % |
+| mirror pair sigma | 40 mismatch samples of each mirror pair | 25 % |
+| N1 pole at tt | AC run of the sized OTA, read where the impedance at N1 falls 3 dB | 20 % |
+| current from VOUT at tt | the R1 current of the core run and the supply current of the OTA run | 20 % |
+| PTAT multiplier at k = 4 | hand derivation by KCL | exact |
 
 ## Planted faults
 
