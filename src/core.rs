@@ -149,6 +149,25 @@ fn segment_chain(deck: &mut String, name: &str, from: &str, to: &str, kind: &str
     }
 }
 
+/// Divider and array of the core, with ammeters in the divider and the collectors of Q3 and Q4 on the given nodes.
+pub fn core_netlist(deck: &mut String, array: &CoreArray, divider: &Divider, kind: &str, collectors: (&str, &str)) {
+    deck.push_str("\n* DIVIDER\nVr1 vout r1 0\nVr2 e r2 0\nVr3 vb r3 0\n");
+    segment_chain(deck, "r1", "r1", "vb", kind, &divider.r1);
+    segment_chain(deck, "r2", "r2", "0", kind, &divider.r2);
+    segment_chain(deck, "r3", "r3", "0", kind, &divider.r3);
+
+    deck.push_str("\n* ARRAY\n");
+    let [q3, q4, q1, q2] = array.counts();
+    for (name, count, c, e) in
+        [("q3", q3, collectors.0, "0"), ("q4", q4, collectors.1, "e"), ("q1", q1, "vb", "0"), ("q2", q2, "vb", "e")]
+    {
+        for index in 1..=count {
+            writeln!(deck, "x{name}_{index} {c} vb {e} 0 {NPN_UNIT}").unwrap();
+        }
+    }
+    deck.push('\n');
+}
+
 /// The core with an ideal balance: a behavioural source sets VOUT so that Q3 and Q4 carry equal currents. It is a
 /// sizing aid, never a signed-off block.
 pub fn core_deck(core: &CoreDeck) -> String {
@@ -170,20 +189,8 @@ pub fn core_deck(core: &CoreDeck) -> String {
     writeln!(deck, "Vcol col 0 {}", core.target_vout_v - core.collector_drop_v).unwrap();
     deck.push_str("Vc3 col c3 0\nVc4 col c4 0\n");
 
-    deck.push_str("\n* DIVIDER\nVr1 vout r1 0\nVr2 e r2 0\nVr3 vb r3 0\n");
-    segment_chain(&mut deck, "r1", "r1", "vb", &core.kind, &core.divider.r1);
-    segment_chain(&mut deck, "r2", "r2", "0", &core.kind, &core.divider.r2);
-    segment_chain(&mut deck, "r3", "r3", "0", &core.kind, &core.divider.r3);
-
-    deck.push_str("\n* ARRAY\n");
-    let [q3, q4, q1, q2] = core.array.counts();
-    for (name, count, c, e) in
-        [("q3", q3, "c3", "0"), ("q4", q4, "c4", "e"), ("q1", q1, "vb", "0"), ("q2", q2, "vb", "e")]
-    {
-        for index in 1..=count {
-            writeln!(deck, "x{name}_{index} {c} vb {e} 0 {NPN_UNIT}").unwrap();
-        }
-    }
+    core_netlist(&mut deck, &core.array, &core.divider, &core.kind, ("c3", "c4"));
+    let [q3, q4, q1, _] = core.array.counts();
 
     deck.push_str("\n.control\n");
     for temperature in &core.temperatures_c {

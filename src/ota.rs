@@ -1,4 +1,4 @@
-use crate::core::Segments;
+use crate::core::{CoreArray, Divider, Segments, core_netlist};
 use crate::error::{Error, Result};
 use crate::gmid::{self, Table};
 use crate::spice::{Run, figure, figures};
@@ -340,6 +340,19 @@ pub fn ota_deck(ota: &OtaDeck, ac: bool) -> String {
     }
     deck.push_str("let supply_a = -i(Vout)\n");
     deck.push_str("print c_n1_farad c_da_farad c_db_farad v_n1 v_da v_db v_vbp v_vbn v_sa1 v_sn1 supply_a\n");
+    let pmos = &ota.devices.pmos_mirror.model;
+    let nmos = &ota.devices.nmos_mirror.model;
+    for (name, device, model, terms) in [
+        ("mirror_up", "mpb2", pmos, &["gds"][..]),
+        ("cascode_up", "mpbc2", pmos, &["gm", "gds"][..]),
+        ("mirror_down", "mna2", nmos, &["gds"][..]),
+        ("cascode_down", "mnac2", nmos, &["gm", "gmb", "gds"][..]),
+    ] {
+        for term in terms {
+            writeln!(deck, "let {name}_{term} = @n.x{device}.n{model}[{term}]").unwrap();
+            writeln!(deck, "print {name}_{term}").unwrap();
+        }
+    }
     if ac {
         writeln!(deck, "ac dec 50 1k 1g\nlet z_n1 = mag(v(n1))\nwrdata {AC_FILE} z_n1").unwrap();
     }
@@ -353,6 +366,88 @@ fn chain(deck: &mut String, name: &str, from: &str, to: &str, kind: &str, segmen
         let b = if index + 1 == segments.count { to.to_string() } else { format!("{name}_{}", index + 1) };
         writeln!(deck, "x{name}_{index} {a} {b} 0 {kind} w={}u l={}u", segments.width_um, segments.length_um).unwrap();
     }
+}
+
+/// The core and the OTA together with VOUT and VCTRL held by sources: the OTA's output current, then its change
+/// for a step of VOUT and for a step of VCTRL, which give its transconductance and its output resistance.
+pub struct OpenLoopDeck<'a> {
+    pub devices: &'a OtaDevices,
+    pub array: CoreArray,
+    pub divider: Divider,
+    pub kind: &'a str,
+    pub process: &'a str,
+    pub res: &'a str,
+    pub hbt: &'a str,
+    pub temperature_c: i32,
+    pub vout_v: f64,
+    pub vctrl_v: f64,
+}
+
+pub const VOUT_STEP_V: f64 = 1e-3;
+pub const VCTRL_STEP_V: f64 = 10e-3;
+
+pub fn open_loop_deck(open: &OpenLoopDeck) -> String {
+    let mut deck = format!(
+        "Core and OTA with VOUT and VCTRL held, {} at {} C\n.lib cornerMOShv.lib mos_{}\n.lib cornerRES.lib res_{}\n\
+         .lib cornerHBT.lib hbt_{}\n.temp {}\n\n",
+        open.process, open.temperature_c, open.process, open.res, open.hbt, open.temperature_c
+    );
+    writeln!(deck, "* SUPPLIES\nVout vout 0 {}\nVctrl vctrl 0 {}", open.vout_v, open.vctrl_v).unwrap();
+    core_netlist(&mut deck, &open.array, &open.divider, open.kind, ("da", "db"));
+    deck.push_str("* OTA\n");
+    for (_, line) in ota_instances(open.devices) {
+        writeln!(deck, "{line}").unwrap();
+    }
+    deck.push_str("\n* CASCODE BIAS\n");
+    chain(&mut deck, "rpdrop", "vout", "pbs", open.kind, &open.devices.pmos_drop);
+    chain(&mut deck, "rpfeed", "vbp", "0", open.kind, &open.devices.pmos_feed);
+    chain(&mut deck, "rnfeed", "vout", "vbn", open.kind, &open.devices.nmos_feed);
+    chain(&mut deck, "rndrop", "nbs", "0", open.kind, &open.devices.nmos_drop);
+    // Each op opens a new plot, so the currents are carried over as shell variables
+    writeln!(
+        deck,
+        "\n.control\nop\nlet current = i(Vctrl)\nset base = \"$&current\"\n\
+         alter Vout dc = {}\nop\nlet current = i(Vctrl)\nset vout_step = \"$&current\"\n\
+         alter Vout dc = {}\nalter Vctrl dc = {}\nop\nlet current = i(Vctrl)\nset vctrl_step = \"$&current\"\n\
+         let output_a = $base\nlet vout_step_a = $vout_step - $base\nlet vctrl_step_a = $vctrl_step - $base\n\
+         print output_a vout_step_a vctrl_step_a\n.endc\n.end",
+        open.vout_v + VOUT_STEP_V,
+        open.vout_v,
+        open.vctrl_v + VCTRL_STEP_V
+    )
+    .unwrap();
+    deck
+}
+
+/// What the open-loop run gives: the OTA's output current at the held VOUT, its transconductance from VOUT (signed,
+/// so that output_a / transconductance_s is the VOUT error that the current stands for) and its output resistance.
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+pub struct OpenLoop {
+    pub output_a: f64,
+    pub transconductance_s: f64,
+    pub output_ohm: f64,
+}
+
+impl OpenLoop {
+    /// VOUT shift that brings the OTA's output current to zero: its systematic offset at this VCTRL.
+    pub fn offset_v(&self) -> f64 {
+        -self.output_a / self.transconductance_s
+    }
+}
+
+pub fn read_open_loop(log: &str, folder: &Path) -> Result<OpenLoop> {
+    let found = figures(log, folder)?;
+    let output = figure(&found, "output_a", folder)?;
+    let vout_step = figure(&found, "vout_step_a", folder)?;
+    let vctrl_step = figure(&found, "vctrl_step_a", folder)?;
+    if vout_step == 0.0 || vctrl_step == 0.0 {
+        return Err(Error::in_file(folder, "the OTA's output current did not move with VOUT or VCTRL"));
+    }
+    Ok(OpenLoop {
+        output_a: output,
+        transconductance_s: vout_step / VOUT_STEP_V,
+        output_ohm: (VCTRL_STEP_V / vctrl_step).abs(),
+    })
 }
 
 /// Node capacitances and voltages of one OTA operating point.
@@ -369,6 +464,20 @@ pub struct OtaPoint {
     pub sa1_v: f64,
     pub sn1_v: f64,
     pub supply_a: f64, // drawn from VOUT, Q3 and Q4 included
+    pub up_ohm: f64,   // output resistance of the PMOS cascode branch at VCTRL
+    pub down_ohm: f64, // and of the NMOS one
+}
+
+impl OtaPoint {
+    pub fn output_ohm(&self) -> f64 {
+        self.up_ohm * self.down_ohm / (self.up_ohm + self.down_ohm)
+    }
+}
+
+/// Output resistance of a cascoded branch: r_cascode + r_mirror + (gm + gmb) r_cascode r_mirror.
+pub fn cascoded_ohm(mirror_gds: f64, cascode_gm: f64, cascode_gds: f64) -> f64 {
+    let (mirror, cascode) = (1.0 / mirror_gds, 1.0 / cascode_gds);
+    cascode + mirror + cascode_gm * cascode * mirror
 }
 
 pub fn read_ota_point(log: &str, folder: &Path) -> Result<OtaPoint> {
@@ -386,6 +495,12 @@ pub fn read_ota_point(log: &str, folder: &Path) -> Result<OtaPoint> {
         sa1_v: get("v_sa1")?,
         sn1_v: get("v_sn1")?,
         supply_a: get("supply_a")?,
+        up_ohm: cascoded_ohm(get("mirror_up_gds")?, get("cascode_up_gm")?, get("cascode_up_gds")?),
+        down_ohm: cascoded_ohm(
+            get("mirror_down_gds")?,
+            get("cascode_down_gm")? + get("cascode_down_gmb")?,
+            get("cascode_down_gds")?,
+        ),
     })
 }
 

@@ -289,7 +289,9 @@ pub fn sizing_report(s: &Sizing) -> String {
     t.push_str(
         "Operating points at each corner's own temperature. Currents and gm come from the tables, node capacitances from \
          the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER`), with Q3's and Q4's collector \
-         capacitance and Cc added. Mirror drains are at the core's own VOUT.\n\n",
+         capacitance and Cc added. Mirror drains are at the core's own VOUT. The offset is the VOUT shift that brings the \
+         OTA's output current to zero in a run of the real core and OTA together with VOUT and VCTRL held (runs \
+         `open_CORNER`), which is the systematic offset that the cascodes leave.\n\n",
     );
     let rows: Vec<Vec<String>> = s
         .ota_corners
@@ -306,6 +308,7 @@ pub fn sizing_report(s: &Sizing) -> String {
                 khz(c.da_pole_hz),
                 khz(c.db_pole_hz),
                 khz(c.vb_pole_hz),
+                mv(c.open.offset_v()),
                 format!("`{}`", c.run),
             ]
         })
@@ -323,6 +326,7 @@ pub fn sizing_report(s: &Sizing) -> String {
             "Diode A pole (kHz)",
             "Diode B pole (kHz)",
             "VB pole (kHz)",
+            "Offset (mV)",
             "Run",
         ],
         &rows,
@@ -349,7 +353,8 @@ pub fn sizing_report(s: &Sizing) -> String {
         t,
         "Over the load range, MC's gate moves by {} mV at ff_bcs, 85 C, and the `load_reg` row allows {} mV of VOUT over \
          the same range, so the gain from VOUT to VCTRL must be at least {:.1}. The OTA's transconductance from VOUT is \
-         {:.3} uS there and its cascoded output {:.2} Gohm, a gain of {:.0}.\n",
+         {:.3} uS there and its cascoded output {:.2} Gohm (output conductances from the kit's operating point in \
+         `ota_ff_bcs`), a gain of {:.0}.\n",
         mv(b.swing_v),
         mv(b.vout_allowed_v),
         b.gain_needed,

@@ -139,7 +139,8 @@ pub struct OtaCorner {
     pub nmos_mirror: Point,
     pub pmos_cascode: Point,
     pub nmos_cascode: Point,
-    pub vout_v: f64, // the core's own VOUT at this corner
+    pub vout_v: f64,         // the core's own VOUT at this corner
+    pub open: ota::OpenLoop, // core and OTA with VOUT and VCTRL held (run open_CORNER)
     pub pmos_drain_v: f64,
     pub nmos_drain_v: f64,
     pub bias_current_a: [f64; 2], // PMOS and NMOS dividers with VOUT on its target
@@ -787,6 +788,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
 
     // OTA AT EVERY CORNER: capacitances from the kit's operating point, gm from the tables
     let mut ota_runs = Vec::new();
+    let mut open_runs = Vec::new();
     let mut pending = Vec::new();
     for corner in &limits.corners {
         let temperature = corner.temperature_c as i32;
@@ -819,6 +821,19 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
             cc_farad: cc,
         };
         ota_runs.push(ota_run(&folder, &deck, false));
+        let open = ota::OpenLoopDeck {
+            devices: &devices,
+            array,
+            divider,
+            kind: &spec.resistor.kind,
+            process: &corner.process,
+            res: &corner.res,
+            hbt: &corner.hbt,
+            temperature_c: temperature,
+            vout_v: point.vout_v,
+            vctrl_v: deck.vctrl_v,
+        };
+        open_runs.push(Run::new(request.work.join(format!("open_{}", corner.name)), ota::open_loop_deck(&open)));
         pending.push((
             corner.clone(),
             point,
@@ -834,8 +849,9 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         ));
     }
     let ota_points = run_all(&ota_runs, request, kit, |run, log| read_ota_point(&log, &run.folder))?;
+    let open_points = run_all(&open_runs, request, kit, |run, log| ota::read_open_loop(&log, &run.folder))?;
     let mut ota_corners = Vec::new();
-    for ((item, op), run) in pending.into_iter().zip(ota_points).zip(&ota_runs) {
+    for (((item, op), run), open) in pending.into_iter().zip(ota_points).zip(&ota_runs).zip(open_points) {
         let (corner, point, pm, nm, pc, nc, pmos_drain, nmos_drain, bias_current, vctrl_max, vctrl_min) = item;
         let temperature = corner.temperature_c as i32;
         let corner_ohm = ohm.map(|r| r * point.r2_ohm() / ohm[1]);
@@ -850,6 +866,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
             pmos_cascode: pc,
             nmos_cascode: nc,
             vout_v: point.vout_v,
+            open,
             pmos_drain_v: pmos_drain,
             nmos_drain_v: nmos_drain,
             bias_current_a: bias_current,
@@ -875,9 +892,9 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let vout_allowed = limits.load_reg.max.expect("checked") * (load_high - load_low);
     let hot_ohm = ohm.map(|r| r * hot.r2_ohm() / ohm[1]);
     let gm = transconductance(&hot, ratio, ota_factor, hot_ohm, hot_fast.temperature_c)?;
-    let up = hot_ota.pmos_cascode.gm_s / hot_ota.pmos_cascode.gds_s / hot_ota.pmos_mirror.gds_s;
-    let down = hot_ota.nmos_cascode.gm_s / hot_ota.nmos_cascode.gds_s / hot_ota.nmos_mirror.gds_s;
-    let output_ohm = up * down / (up + down);
+    // Output conductances from the kit's operating point: the tables hold gm/gds only at |VDS| = 0.9 V, well above
+    // where the mirror devices sit, and gave three times the output resistance
+    let output_ohm = hot_ota.op.output_ohm();
     let cold_ota = ota_at(&cold_slow.name)?;
     let output = OutputBranch {
         swing_v: swing,

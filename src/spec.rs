@@ -332,3 +332,49 @@ fn read_corner(path: &Path, index: usize, corner: &toml::Value) -> Result<Corner
     }
     Ok(corner)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LIMITS: &str = "signoff/ldo.limits.toml";
+
+    #[test]
+    fn load_currents_read_with_their_suffix() {
+        let close = |text: &str, value: f64| (parse_current(text).unwrap() - value).abs() < value * 1e-12;
+        assert!(close("10u", 10e-6) && close("5m", 5e-3) && close("20n", 20e-9));
+        assert_eq!(parse_current("0"), Some(0.0));
+        assert_eq!(parse_current("1k"), None);
+        assert_eq!(parse_current("-1m"), None);
+        assert_eq!(parse_current(""), None);
+    }
+
+    #[test]
+    fn the_locked_limits_read() {
+        let limits = Limits::read(Path::new(LIMITS)).unwrap();
+        assert_eq!(limits.corners.len(), 5);
+        let tt = limits.corner("tt").unwrap();
+        assert_eq!((tt.res.as_str(), tt.hbt.as_str(), tt.temperature_c), ("typ", "typ", 27.0));
+        assert_eq!((limits.vout_min(), limits.vout_max()), (1.746, 1.854));
+        let (least, greatest) = limits.load_range_a().unwrap();
+        assert!((least - 10e-6).abs() < 1e-15 && (greatest - 5e-3).abs() < 1e-15);
+        assert!(limits.corner("nokit").is_err());
+    }
+
+    fn refused(edit: impl Fn(&str) -> String) -> String {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("limits.toml");
+        std::fs::write(&path, edit(&std::fs::read_to_string(LIMITS).unwrap())).unwrap();
+        Limits::read(&path).unwrap_err().to_string()
+    }
+
+    #[test]
+    fn limits_without_a_row_or_with_a_bad_corner_are_refused() {
+        let missing = refused(|s| s.replace("name = \"npn_vce\"", "name = \"npn_vce_old\""));
+        assert!(missing.contains("spec.npn_vce"), "{missing}");
+        let corner = refused(|s| s.replacen("process = \"tt\"", "process = \"nokit\"", 1));
+        assert!(corner.contains("corner[0].process"), "{corner}");
+        let bound = refused(|s| s.replacen("max = 1.854", "max = \"high\"", 1));
+        assert!(bound.contains("spec.vout.max"), "{bound}");
+    }
+}

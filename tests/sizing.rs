@@ -402,3 +402,42 @@ fn mirror_pair_sigma_against_40_mismatch_samples() {
         );
     }
 }
+
+#[test]
+fn ota_gain_against_an_open_loop_run() {
+    let Sized { sizing, work, .. } = sized();
+    let limits = Limits::read(Path::new("signoff/ldo.limits.toml")).unwrap();
+    let corner = limits.corner("ff_bcs").unwrap();
+    let ota = sizing.ota_corners.iter().find(|c| c.corner == "ff_bcs").unwrap();
+    let deck = grip_rail::ota::OpenLoopDeck {
+        devices: &sizing.ota,
+        array: grip_rail::core::CoreArray {
+            ratio: sizing.array.ratio,
+            ota_factor: sizing.array.ota_factor,
+            units: sizing.array.units,
+        },
+        divider: sizing.divider,
+        kind: &sizing.resistor_kind,
+        process: &corner.process,
+        res: &corner.res,
+        hbt: &corner.hbt,
+        temperature_c: 85,
+        vout_v: ota.vout_v,
+        vctrl_v: 0.5 * (ota.vctrl_min_v + ota.vctrl_max_v),
+    };
+    let run = spice::Run::new(work.join("open_loop_ff_bcs"), grip_rail::ota::open_loop_deck(&deck));
+    let log = run.execute(&spice::kit_root().unwrap()).unwrap();
+    let open = grip_rail::ota::read_open_loop(&log, &run.folder).unwrap();
+    let (output, gm, rout) = (open.output_a, open.transconductance_s.abs(), open.output_ohm);
+    let output_ohm = sizing.output.output_ohm;
+    eprintln!(
+        "ff_bcs: Gm sizer {:.3} uS, run {:.3} uS; Rout sizer {:.2} Gohm, run {:.2} Gohm; output current {:.2} nA",
+        sizing.output.transconductance_s * 1e6,
+        gm * 1e6,
+        output_ohm * 1e-9,
+        rout * 1e-9,
+        output * 1e9
+    );
+    assert!(relative(sizing.output.transconductance_s, gm) < 0.25);
+    assert!(relative(output_ohm, rout) < 0.25);
+}

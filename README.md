@@ -73,6 +73,7 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 | Mismatch | sigma(VOUT) from the npn13G2 area scatter and rhigh's sheet scatter (both read from the kit's mismatch models) and Pelgrom terms of the OTA mirrors (read from the kit's hv mismatch parameters), each through its sensitivity at tt |
 | OTA | each mirror pair is the narrowest width at its length that keeps its share of sigma at a third of the core's and leaves a bias window open at every corner. Cascode biases are dividers from VOUT, each with a diode that replicates its cascode |
 | Poles and Cc | the poles at N1, both PMOS diode nodes and VB from table gm and the kit's operating-point capacitances at every corner, and a first Cc from Eq. 10 with its zero as printed and in full |
+| Offset | the real core and OTA together with VOUT and VCTRL held, at every corner: the VOUT shift that nulls the OTA's output current |
 | Budgets | gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; VCTRL's reach at ss_wcs, -40 C with VOUT at 1.746 V; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin at its worst corner |
 
 Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. `make sizing` renews the committed `doc/sizing.md`, and `make signoff` sizes again into `build/sizing/`, where `signoff` holds the two reports equal.
@@ -85,6 +86,7 @@ The sizer's own figures are held to second opinions in `tests/sizing.rs`:
 | core sigma(VOUT) | 40 mismatch samples of the core deck, seeds 1 to 40 | 25 % |
 | mirror pair sigma | 40 mismatch samples of each mirror pair | 25 % |
 | N1 pole at tt | AC run of the sized OTA, read where the impedance at N1 falls 3 dB | 20 % |
+| OTA transconductance and output resistance at ff_bcs, 85 C | the core and the OTA together with VOUT and VCTRL held, stepped by 1 mV and 10 mV | 25 % each |
 | current from VOUT at tt | the R1 current of the core run and the supply current of the OTA run | 20 % |
 | PTAT multiplier at k = 4 | hand derivation by KCL | exact |
 

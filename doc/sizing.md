@@ -95,21 +95,21 @@ The OTA is symmetrical. Q3's current enters the PMOS mirror A and returns throug
 - PMOS divider: the drop resistor takes 0.2661 of it, inside the window 0.2611 (set at ss_bcs) to 0.2712 (set at ss_bcs).
 - NMOS divider: the drop resistor takes 0.1840 of it, inside the window 0.1764 (set at ss_bcs) to 0.1916 (set at ff_bcs).
 
-Operating points at each corner's own temperature. Currents and gm come from the tables, node capacitances from the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER`), with Q3's and Q4's collector capacitance and Cc added. Mirror drains are at the core's own VOUT.
+Operating points at each corner's own temperature. Currents and gm come from the tables, node capacitances from the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER`), with Q3's and Q4's collector capacitance and Cc added. Mirror drains are at the core's own VOUT. The offset is the VOUT shift that brings the OTA's output current to zero in a run of the real core and OTA together with VOUT and VCTRL held (runs `open_CORNER`), which is the systematic offset that the cascodes leave.
 
-| Corner | k i (nA) | PMOS VSG (V) / gm/ID | NMOS VGS (V) / gm/ID | Mirror drains P / N (V) | C at N1 without Cc (pF) | N1 pole (kHz) | Diode A pole (kHz) | Diode B pole (kHz) | VB pole (kHz) | Run |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 416.8 | 0.730 / 13.8 | 0.529 / 22.8 | 0.321 / 0.232 | 2.32 | 574 | 612 | 501 | 6012 | `ota_tt` |
-| ss_wcs, -40 C | 220.2 | 0.815 / 19.8 | 0.622 / 30.4 | 0.295 / 0.219 | 2.17 | 430 | 499 | 395 | 3510 | `ota_ss_wcs` |
-| ff_bcs, 85 C | 766.5 | 0.664 / 10.0 | 0.446 / 17.8 | 0.345 / 0.245 | 2.58 | 754 | 755 | 639 | 10978 | `ota_ff_bcs` |
-| ss_bcs, 85 C | 766.5 | 0.768 / 9.6 | 0.538 / 17.3 | 0.314 / 0.225 | 2.47 | 760 | 765 | 642 | 10978 | `ota_ss_bcs` |
-| ff_wcs, -40 C | 220.2 | 0.712 / 20.5 | 0.529 / 31.1 | 0.325 / 0.238 | 2.25 | 426 | 494 | 395 | 3510 | `ota_ff_wcs` |
+| Corner | k i (nA) | PMOS VSG (V) / gm/ID | NMOS VGS (V) / gm/ID | Mirror drains P / N (V) | C at N1 without Cc (pF) | N1 pole (kHz) | Diode A pole (kHz) | Diode B pole (kHz) | VB pole (kHz) | Offset (mV) | Run |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 416.8 | 0.730 / 13.8 | 0.529 / 22.8 | 0.321 / 0.232 | 2.32 | 574 | 612 | 501 | 6012 | -0.4 | `ota_tt` |
+| ss_wcs, -40 C | 220.2 | 0.815 / 19.8 | 0.622 / 30.4 | 0.295 / 0.219 | 2.17 | 430 | 499 | 395 | 3510 | -0.1 | `ota_ss_wcs` |
+| ff_bcs, 85 C | 766.5 | 0.664 / 10.0 | 0.446 / 17.8 | 0.345 / 0.245 | 2.58 | 754 | 755 | 639 | 10978 | -1.0 | `ota_ff_bcs` |
+| ss_bcs, 85 C | 766.5 | 0.768 / 9.6 | 0.538 / 17.3 | 0.314 / 0.225 | 2.47 | 760 | 765 | 642 | 10978 | -0.4 | `ota_ss_bcs` |
+| ff_wcs, -40 C | 220.2 | 0.712 / 20.5 | 0.529 / 31.1 | 0.325 / 0.238 | 2.25 | 426 | 494 | 395 | 3510 | -0.2 | `ota_ff_wcs` |
 
 A first Cc of 0.308 pF puts Eq. 10's zero at 300 kHz with R1 and gQ3/gQ1 = 4/8. In full, with Q4's degeneration by R2 and the loading of VB by R3, Q1 and Q2, the zero lies at 185 kHz (0.62 of Eq. 10's). The poles above include this Cc at N1. The final Cc and the mirrors' final area come from the sweep of the whole loop in the next step of the sizer.
 
 ## Output branch
 
-Over the load range, MC's gate moves by 662.1 mV at ff_bcs, 85 C, and the `load_reg` row allows 20.0 mV of VOUT over the same range, so the gain from VOUT to VCTRL must be at least 33.2. The OTA's transconductance from VOUT is 0.548 uS there and its cascoded output 18.90 Gohm, a gain of 10354.
+Over the load range, MC's gate moves by 662.1 mV at ff_bcs, 85 C, and the `load_reg` row allows 20.0 mV of VOUT over the same range, so the gain from VOUT to VCTRL must be at least 33.2. The OTA's transconductance from VOUT is 0.548 uS there and its cascoded output 6.73 Gohm (output conductances from the kit's operating point in `ota_ff_bcs`), a gain of 3688.
 
 At ss_wcs, -40 C with VOUT at the bottom of its band, the output cascode lets VCTRL rise to 1.300 V with its 100 mV margin, and MC needs 1.227 V for the full load: 73.0 mV to spare.
 
