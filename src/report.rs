@@ -275,6 +275,21 @@ pub fn sizing_report(s: &Sizing) -> String {
             .map(|(name, seg)| vec![name.to_string(), seg.count.to_string(), format!("{:.3}", seg.length_um)])
             .collect::<Vec<_>>(),
     );
+    let spread = |errors: &BTreeMap<String, f64>| {
+        let least = errors.values().cloned().fold(f64::MAX, f64::min);
+        let greatest = errors.values().cloned().fold(f64::MIN, f64::max);
+        format!("{} to {} mV", mv(least), mv(greatest))
+    };
+    writeln!(
+        t,
+        "The tables hold no body effect, so a first operating point of the OTA at every corner (runs \
+         `ota_first_CORNER`) measures how far the mirror drains sit from the bias model: {} on the PMOS side and {} on \
+         the NMOS side, whose cascodes and diode sit on the substrate. The dividers were then chosen again with that \
+         error carried.\n",
+        spread(&s.bias_corrections_v[0]),
+        spread(&s.bias_corrections_v[1])
+    )
+    .unwrap();
     for (side, window, alpha) in
         [("PMOS", &s.bias_windows[0], s.bias_ratio[0]), ("NMOS", &s.bias_windows[1], s.bias_ratio[1])]
     {
@@ -289,7 +304,8 @@ pub fn sizing_report(s: &Sizing) -> String {
     t.push_str(
         "Operating points at each corner's own temperature. Currents and gm come from the tables, node capacitances from \
          the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER`), with Q3's and Q4's collector \
-         capacitance and Cc added. Mirror drains are at the core's own VOUT. The offset is the VOUT shift that brings the \
+         capacitance and Cc added. VOUT is the core's own at each corner, and the mirror drains are read from the \
+         operating point. The offset is the VOUT shift that brings the \
          OTA's output current to zero in a run of the real core and OTA together with VOUT and VCTRL held (runs \
          `open_CORNER`), which is the systematic offset that the cascodes leave.\n\n",
     );
@@ -420,7 +436,8 @@ pub fn sizing_report(s: &Sizing) -> String {
     t.push_str("## Saturation of the OTA\n\n");
     t.push_str(
         "Each device's |VDS| against its saturation voltage, taken as 2/(gm/ID), at the corner where the margin is \
-         least. Every margin must be at least 100 mV.\n\n",
+         least, with the mirror drains from the operating point (runs `ota_CORNER`) and VCTRL at MC's gate voltage \
+         for the least and the full load. Every margin must be at least 100 mV.\n\n",
     );
     table(
         &mut t,

@@ -10,10 +10,11 @@ use crate::files::write_all_atomic;
 use crate::gmid;
 use crate::kit::{self, MosMismatch};
 use crate::npn;
-use crate::ota::{self, Mos, OtaDeck, OtaDevices, OtaPoint, Point, Tables, narrowest_width, ota_run, read_ota_point};
+use crate::ota::{self, Mos, OtaDeck, OtaDevices, OtaPoint, Point, Tables, narrowest_width, read_ota_point};
 use crate::spec::{Corner, LdoSpec, Limits};
 use crate::spice::{Run, execute_all};
 use serde::Serialize;
+use std::collections::BTreeMap;
 use std::f64::consts::TAU;
 use std::path::{Path, PathBuf};
 
@@ -52,6 +53,7 @@ pub struct Sizing {
     pub ota: OtaDevices,
     pub bias_ratio: [f64; 2],
     pub bias_windows: [Window; 2],
+    pub bias_corrections_v: [BTreeMap<String, f64>; 2], // measured drain less the bias model's, PMOS and NMOS
     pub cc_farad: f64,
     pub zero_eq10_hz: f64,
     pub zero_full_hz: f64,
@@ -141,9 +143,10 @@ pub struct OtaCorner {
     pub nmos_cascode: Point,
     pub vout_v: f64,         // the core's own VOUT at this corner
     pub open: ota::OpenLoop, // core and OTA with VOUT and VCTRL held (run open_CORNER)
-    pub pmos_drain_v: f64,
+    pub pmos_drain_v: f64,   // from the operating point
     pub nmos_drain_v: f64,
-    pub bias_current_a: [f64; 2], // PMOS and NMOS dividers with VOUT on its target
+    pub predicted_drain_v: [f64; 2], // by the bias model that chose the dividers, PMOS and NMOS
+    pub bias_current_a: [f64; 2],    // PMOS and NMOS dividers with VOUT on its target
     pub n1_pole_hz: f64,
     pub da_pole_hz: f64,
     pub db_pole_hz: f64,
@@ -505,6 +508,8 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let vt27 = thermal_voltage(27.0)?;
     let n = f64::from(ratio);
     let i = spec.core.ptat_current_a;
+    // R2 carries (1 + k) i with VT ln N across it. R1 and R3 start from VB near 0.6 V and R1/R3 near 0.7, and the
+    // solve does not depend on them, because VB and the core's current are set by R2 alone.
     let r2_hand = vt27 * n.ln() / ((1.0 + f64::from(ota_factor)) * i);
     let r1_hand = (spec.output.target_vout_v - 1.7 * 0.6) / ((n + 1.0) * i);
     let first = Divider { r1: segments(r1_hand)?, r2: segments(r2_hand)?, r3: segments(r1_hand / 0.7)? };
@@ -625,7 +630,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
 
     // CASCODE BIAS: each side's mirror drains sit at alpha (VOUT - VGS_diode) + VGS_diode - VGS_cascode, where alpha
     // is the drop resistor's share of its divider. A mirror width is taken only if some alpha keeps the mirror and
-    // its cascodes saturated at every corner and at both ends of the VOUT band.
+    // its cascodes saturated at every corner, with VOUT where the core puts it there.
     let cascode = |model: &str| Mos::new(model, spec.ota.cascode_width_um, spec.ota.cascode_length_um);
     let bias_current = spec.ota.cascode_bias_current_a;
     let bias_diode = |model: &str| {
@@ -653,7 +658,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
             tables.point(model, cascode.width_um, cascode.length_um, &corner.process, temperature, point.q3_a)?.vgs_v;
         Ok(BiasPoint { current_a: current, diode_vgs_v: vgs, cascode_vgs_v: cascode_vgs, span_v: vout - vgs })
     };
-    let window = |mirror: &Mos, nmos_mirror: Option<&Mos>| -> Result<Window> {
+    let window = |mirror: &Mos, nmos_mirror: Option<&Mos>, correction: &BTreeMap<String, f64>| -> Result<Window> {
         let mut window = Window { low: 0.0, high: 1.0, low_at: "the divider".into(), high_at: "the divider".into() };
         for corner in &limits.corners {
             let temperature = corner.temperature_c as i32;
@@ -661,33 +666,29 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
             let at =
                 |m: &Mos| tables.point(&m.model, m.width_um, m.length_um, &corner.process, temperature, point.q3_a);
             let (own, own_cascode) = (at(mirror)?, at(&cascode(&mirror.model))?);
-            {
-                let vout = point.vout_v;
-                let bias = bias_at(&mirror.model, corner, &point, vout)?;
-                let low = own.vdsat_v + SATURATION_MARGIN_V;
-                let mut high = own.vgs_v - own_cascode.vdsat_v - SATURATION_MARGIN_V;
-                if let Some(n1) = nmos_mirror {
-                    // Into N1, and up to the VCTRL that MC needs for the full load
-                    high = high.min(vout - at(n1)?.vgs_v - own_cascode.vdsat_v - SATURATION_MARGIN_V);
-                    high = high.min(
-                        vout - mc_vgs(corner, mc.mc_current_at_full_load_a)?
-                            - own_cascode.vdsat_v
-                            - SATURATION_MARGIN_V,
-                    );
-                } else {
-                    // Down to the VCTRL of the least load
-                    high = high
-                        .min(mc_vgs(corner, mc.mc_current_at_min_load_a)? - own_cascode.vdsat_v - SATURATION_MARGIN_V);
-                }
-                let name = corner.name.clone();
-                if bias.alpha_for(low) > window.low {
-                    window.low = bias.alpha_for(low);
-                    window.low_at = name.clone();
-                }
-                if bias.alpha_for(high) < window.high {
-                    window.high = bias.alpha_for(high);
-                    window.high_at = name;
-                }
+            let vout = point.vout_v;
+            let bias = bias_at(&mirror.model, corner, &point, vout)?;
+            let low = own.vdsat_v + SATURATION_MARGIN_V;
+            let mut high = own.vgs_v - own_cascode.vdsat_v - SATURATION_MARGIN_V;
+            if let Some(n1) = nmos_mirror {
+                // Into N1, and up to the VCTRL that MC needs for the full load
+                let full_load = mc_vgs(corner, mc.mc_current_at_full_load_a)?;
+                high = high.min(vout - at(n1)?.vgs_v - own_cascode.vdsat_v - SATURATION_MARGIN_V);
+                high = high.min(vout - full_load - own_cascode.vdsat_v - SATURATION_MARGIN_V);
+            } else {
+                // Down to the VCTRL of the least load
+                let least_load = mc_vgs(corner, mc.mc_current_at_min_load_a)?;
+                high = high.min(least_load - own_cascode.vdsat_v - SATURATION_MARGIN_V);
+            }
+            let error = correction.get(&corner.name).copied().unwrap_or(0.0);
+            let (low, high) = (bias.alpha_for(low - error), bias.alpha_for(high - error));
+            if low > window.low {
+                window.low = low;
+                window.low_at = corner.name.clone();
+            }
+            if high < window.high {
+                window.high = high;
+                window.high_at = corner.name.clone();
             }
         }
         Ok(window)
@@ -711,7 +712,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let nmos_length = spec.ota.nmos_mirror_length_um;
     let nmos_choice = narrowest_width(
         |w| sigma_of_pair(&tables, &spec.ota.nmos, &nmos_mismatch, nmos_length, branch, w),
-        |w| Ok(window(&Mos::new(&spec.ota.nmos, w, nmos_length), None)?.open()),
+        |w| Ok(window(&Mos::new(&spec.ota.nmos, w, nmos_length), None, &BTreeMap::new())?.open()),
         pair_target,
     )
     .map_err(|e| Error::at_key(&request.spec_path, "ota.nmos_mirror_length_um", e.message))?;
@@ -721,12 +722,13 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         |w| sigma_of_pair(&tables, &spec.ota.pmos, &pmos_mismatch, pmos_length, branch, w),
         |w| {
             let mirror = Mos::new(&spec.ota.pmos, w, pmos_length);
-            Ok(diode_fits(&mirror)? && window(&mirror, Some(&nmos_mirror))?.open())
+            Ok(diode_fits(&mirror)? && window(&mirror, Some(&nmos_mirror), &BTreeMap::new())?.open())
         },
         pair_target,
     )
     .map_err(|e| Error::at_key(&request.spec_path, "ota.pmos_mirror_length_um", e.message))?;
     let pmos_mirror = Mos::new(&spec.ota.pmos, pmos_choice.width_um, pmos_length);
+    let core_parts = shares.len();
     for (part, relative, count) in [
         ("PMOS mirror A", pmos_choice.sigma, 2),
         ("PMOS mirror B", pmos_choice.sigma, 2),
@@ -740,7 +742,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
             sigma_v: (relative * s.q3).abs(),
         });
     }
-    let mirror_sigma = quadrature(&shares[7..]);
+    let mirror_sigma = quadrature(&shares[core_parts..]);
     let total_sigma = (core_sigma * core_sigma + mirror_sigma * mirror_sigma).sqrt();
     let mean = nominal.vout_v;
     let band_yield =
@@ -748,43 +750,92 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let pmos_cascode = cascode(&spec.ota.pmos);
     let nmos_cascode = cascode(&spec.ota.nmos);
 
-    let mut bias = Vec::new();
-    for (side, model, window) in [
-        ("PMOS", &spec.ota.pmos, window(&pmos_mirror, Some(&nmos_mirror))?),
-        ("NMOS", &spec.ota.nmos, window(&nmos_mirror, None)?),
-    ] {
-        if !window.open() {
-            return Err(Error::new(format!(
-                "{side} cascode bias: no divider share keeps the mirror saturated (needs {:.3} at {}) and its cascodes \
-                 saturated (allows {:.3} at {}) with {SATURATION_MARGIN_V} V each",
-                window.low, window.low_at, window.high, window.high_at
-            )));
+    let design = |corrections: [&BTreeMap<String, f64>; 2]| -> Result<(OtaDevices, [f64; 2], [Window; 2])> {
+        let mut bias = Vec::new();
+        for (side, model, window) in [
+            ("PMOS", &spec.ota.pmos, window(&pmos_mirror, Some(&nmos_mirror), corrections[0])?),
+            ("NMOS", &spec.ota.nmos, window(&nmos_mirror, None, corrections[1])?),
+        ] {
+            if !window.open() {
+                return Err(Error::new(format!(
+                    "{side} cascode bias: no divider share keeps the mirror saturated (needs {:.3} at {}) and its \
+                     cascodes saturated (allows {:.3} at {}) with {SATURATION_MARGIN_V} V each",
+                    window.low, window.low_at, window.high, window.high_at
+                )));
+            }
+            let total = divider_ohm(model)?;
+            let alpha = 0.5 * (window.low + window.high);
+            let (drop, feed) = (segments(alpha * total)?, segments((1.0 - alpha) * total)?);
+            let alpha = fit.ohm(&drop) / (fit.ohm(&drop) + fit.ohm(&feed));
+            bias.push((drop, feed, alpha, window));
         }
-        let total = divider_ohm(model)?;
-        let alpha = 0.5 * (window.low + window.high);
-        let (drop, feed) = (segments(alpha * total)?, segments((1.0 - alpha) * total)?);
-        let alpha = fit.ohm(&drop) / (fit.ohm(&drop) + fit.ohm(&feed));
-        bias.push((drop, feed, alpha, window));
-    }
-    let devices = OtaDevices {
-        pmos_mirror: pmos_mirror.clone(),
-        nmos_mirror: nmos_mirror.clone(),
-        pmos_cascode: pmos_cascode.clone(),
-        nmos_cascode: nmos_cascode.clone(),
-        pmos_bias_diode: bias_diode(&spec.ota.pmos),
-        nmos_bias_diode: bias_diode(&spec.ota.nmos),
-        pmos_drop: bias[0].0,
-        pmos_feed: bias[0].1,
-        nmos_feed: bias[1].1,
-        nmos_drop: bias[1].0,
+        let devices = OtaDevices {
+            pmos_mirror: pmos_mirror.clone(),
+            nmos_mirror: nmos_mirror.clone(),
+            pmos_cascode: pmos_cascode.clone(),
+            nmos_cascode: nmos_cascode.clone(),
+            pmos_bias_diode: bias_diode(&spec.ota.pmos),
+            nmos_bias_diode: bias_diode(&spec.ota.nmos),
+            pmos_drop: bias[0].0,
+            pmos_feed: bias[0].1,
+            nmos_feed: bias[1].1,
+            nmos_drop: bias[1].0,
+        };
+        Ok((devices, [bias[0].2, bias[1].2], [bias[0].3.clone(), bias[1].3.clone()]))
     };
-    let bias_ratio = [bias[0].2, bias[1].2];
-    let bias_windows = [bias[0].3.clone(), bias[1].3.clone()];
 
     // FIRST CC from Eq. 10 and the zero in full
     let cc = lead_capacitance(ohm[0], spec.ota.first_lead_zero_hz, f64::from(ota_factor) / n)?;
     let zero_eq10_hz = lead_zero_hz(ohm[0], cc, f64::from(ota_factor) / n)?;
     let zero_full_hz = transconductance(&nominal, ratio, ota_factor, ohm, 27.0)? / (TAU * cc);
+
+    // BIAS MODEL'S ERROR: the tables leave out the NMOS cascodes' body effect, so a first operating point of the OTA
+    // at every corner measures how far the mirror drains sit from the model, and the dividers are chosen again with
+    // that error carried. The mirror widths stay as chosen.
+    let predicted = |corner: &Corner, point: &CorePoint, ratio: [f64; 2]| -> Result<[f64; 2]> {
+        Ok([
+            bias_at(&spec.ota.pmos, corner, point, point.vout_v)?.drain_v(ratio[0]),
+            bias_at(&spec.ota.nmos, corner, point, point.vout_v)?.drain_v(ratio[1]),
+        ])
+    };
+    let ota_deck = |corner: &Corner, point: &CorePoint, devices: &OtaDevices, vctrl_v: f64| -> String {
+        ota::ota_deck(
+            &OtaDeck {
+                title: "OTA of the self-referenced core at its operating point",
+                devices,
+                kind: &spec.resistor.kind,
+                process: &corner.process,
+                res: &corner.res,
+                temperature_c: corner.temperature_c as i32,
+                vout_v: point.vout_v,
+                vctrl_v,
+                q3_a: point.q3_a,
+                q4_a: point.q4_a,
+                q3_collector_farad: point.q3_collector_farad,
+                q4_collector_farad: point.q4_collector_farad,
+                cc_farad: cc,
+            },
+            false,
+        )
+    };
+    let (first_devices, first_ratio, _) = design([&BTreeMap::new(), &BTreeMap::new()])?;
+    let mut first_runs = Vec::new();
+    for corner in &limits.corners {
+        let point = point_at(&corner.name, corner.temperature_c as i32)?;
+        let vctrl =
+            0.5 * (mc_vgs(corner, mc.mc_current_at_min_load_a)? + mc_vgs(corner, mc.mc_current_at_full_load_a)?);
+        let folder = request.work.join(format!("ota_first_{}", corner.name));
+        first_runs.push(Run::new(folder, ota_deck(corner, &point, &first_devices, vctrl)));
+    }
+    let first_points = run_all(&first_runs, request, kit, |run, log| read_ota_point(&log, &run.folder))?;
+    let mut corrections = [BTreeMap::new(), BTreeMap::new()];
+    for (corner, op) in limits.corners.iter().zip(&first_points) {
+        let point = point_at(&corner.name, corner.temperature_c as i32)?;
+        let [pmos, nmos] = predicted(corner, &point, first_ratio)?;
+        corrections[0].insert(corner.name.clone(), point.vout_v - op.sa1_v - pmos);
+        corrections[1].insert(corner.name.clone(), op.sn1_v - nmos);
+    }
+    let (devices, bias_ratio, bias_windows) = design([&corrections[0], &corrections[1]])?;
 
     // OTA AT EVERY CORNER: capacitances from the kit's operating point, gm from the tables
     let mut ota_runs = Vec::new();
@@ -795,8 +846,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         let point = point_at(&corner.name, temperature)?;
         let at = |m: &Mos| tables.point(&m.model, m.width_um, m.length_um, &corner.process, temperature, point.q3_a);
         let (pm, nm, pc, nc) = (at(&pmos_mirror)?, at(&nmos_mirror)?, at(&pmos_cascode)?, at(&nmos_cascode)?);
-        let pmos_drain = bias_at(&spec.ota.pmos, corner, &point, point.vout_v)?.drain_v(bias_ratio[0]);
-        let nmos_drain = bias_at(&spec.ota.nmos, corner, &point, point.vout_v)?.drain_v(bias_ratio[1]);
+        let [pmos_drain, nmos_drain] = predicted(corner, &point, bias_ratio)?;
         let pmos_drain_low = bias_at(&spec.ota.pmos, corner, &point, vout_low)?.drain_v(bias_ratio[0]);
         let bias_current = [
             bias_at(&spec.ota.pmos, corner, &point, spec.output.target_vout_v)?.current_a,
@@ -805,22 +855,8 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         let vctrl_max = vout_low - pmos_drain_low - pc.vdsat_v - SATURATION_MARGIN_V;
         let vctrl_min = nmos_drain + nc.vdsat_v + SATURATION_MARGIN_V;
         let folder = request.work.join(format!("ota_{}", corner.name));
-        let deck = OtaDeck {
-            title: "OTA of the self-referenced core at its operating point",
-            devices: &devices,
-            kind: &spec.resistor.kind,
-            process: &corner.process,
-            res: &corner.res,
-            temperature_c: temperature,
-            vout_v: spec.output.target_vout_v,
-            vctrl_v: 0.5 * (vctrl_max + vctrl_min),
-            q3_a: point.q3_a,
-            q4_a: point.q4_a,
-            q3_collector_farad: point.q3_collector_farad,
-            q4_collector_farad: point.q4_collector_farad,
-            cc_farad: cc,
-        };
-        ota_runs.push(ota_run(&folder, &deck, false));
+        let vctrl_v = 0.5 * (vctrl_max + vctrl_min);
+        ota_runs.push(Run::new(folder, ota_deck(corner, &point, &devices, vctrl_v)));
         let open = ota::OpenLoopDeck {
             devices: &devices,
             array,
@@ -831,7 +867,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
             hbt: &corner.hbt,
             temperature_c: temperature,
             vout_v: point.vout_v,
-            vctrl_v: deck.vctrl_v,
+            vctrl_v,
         };
         open_runs.push(Run::new(request.work.join(format!("open_{}", corner.name)), ota::open_loop_deck(&open)));
         pending.push((
@@ -852,9 +888,17 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let open_points = run_all(&open_runs, request, kit, |run, log| ota::read_open_loop(&log, &run.folder))?;
     let mut ota_corners = Vec::new();
     for (((item, op), run), open) in pending.into_iter().zip(ota_points).zip(&ota_runs).zip(open_points) {
-        let (corner, point, pm, nm, pc, nc, pmos_drain, nmos_drain, bias_current, vctrl_max, vctrl_min) = item;
+        let (corner, point, pm, nm, pc, nc, pmos_drain, nmos_drain, bias_current, _, _) = item;
         let temperature = corner.temperature_c as i32;
         let corner_ohm = ohm.map(|r| r * point.r2_ohm() / ohm[1]);
+
+        // Margins take the mirror drains from the kit's operating point, which carries the NMOS cascodes' body
+        // effect that the tables leave out. The drains move by the divider's share of a change in VOUT.
+        let pmos_drain_op = point.vout_v - op.sa1_v;
+        let nmos_drain_op = op.sn1_v;
+        let pmos_drain_low = pmos_drain_op + bias_ratio[0] * (vout_low - point.vout_v);
+        let vctrl_max = vout_low - pmos_drain_low - pc.vdsat_v - SATURATION_MARGIN_V;
+        let vctrl_min = nmos_drain_op + nc.vdsat_v + SATURATION_MARGIN_V;
         ota_corners.push(OtaCorner {
             corner: corner.name.clone(),
             temperature_c: temperature,
@@ -867,8 +911,9 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
             nmos_cascode: nc,
             vout_v: point.vout_v,
             open,
-            pmos_drain_v: pmos_drain,
-            nmos_drain_v: nmos_drain,
+            pmos_drain_v: pmos_drain_op,
+            nmos_drain_v: nmos_drain_op,
+            predicted_drain_v: [pmos_drain, nmos_drain],
             bias_current_a: bias_current,
             n1_pole_hz: nm.gm_s / (TAU * (op.n1_farad + cc)),
             da_pole_hz: pm.gm_s / (TAU * (op.da_farad + point.q3_collector_farad)),
@@ -1054,6 +1099,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         ota: devices,
         bias_ratio,
         bias_windows,
+        bias_corrections_v: corrections,
         cc_farad: cc,
         zero_eq10_hz,
         zero_full_hz,

@@ -441,3 +441,26 @@ fn ota_gain_against_an_open_loop_run() {
     assert!(relative(sizing.output.transconductance_s, gm) < 0.25);
     assert!(relative(output_ohm, rout) < 0.25);
 }
+
+#[test]
+fn mirror_drains_against_the_ota_operating_point() {
+    for corner in &sized().sizing.ota_corners {
+        let [pmos, nmos] = corner.predicted_drain_v;
+        eprintln!(
+            "{}: PMOS drain {:.3} V predicted, {:.3} V at the operating point; NMOS {:.3} V and {:.3} V",
+            corner.corner, pmos, corner.pmos_drain_v, nmos, corner.nmos_drain_v
+        );
+        assert!(
+            (corner.pmos_drain_v - pmos).abs() < 0.03,
+            "{}: PMOS {pmos} against {}",
+            corner.corner,
+            corner.pmos_drain_v
+        );
+        assert!(
+            (corner.nmos_drain_v - nmos).abs() < 0.03,
+            "{}: NMOS {nmos} against {}",
+            corner.corner,
+            corner.nmos_drain_v
+        );
+    }
+}

@@ -87,31 +87,33 @@ The OTA is symmetrical. Q3's current enters the PMOS mirror A and returns throug
 
 | Bias resistor | Segments | Segment length (um) |
 |---|---|---|
-| PMOS drop (VOUT to mpbias) | 7 | 47.085 |
-| PMOS feed (cascode gate to ground) | 19 | 47.840 |
-| NMOS feed (VOUT to cascode gate) | 22 | 48.035 |
-| NMOS drop (mnbias to ground) | 5 | 47.665 |
+| PMOS drop (VOUT to mpbias) | 7 | 47.125 |
+| PMOS feed (cascode gate to ground) | 19 | 47.820 |
+| NMOS feed (VOUT to cascode gate) | 21 | 49.600 |
+| NMOS drop (mnbias to ground) | 6 | 42.245 |
 
-- PMOS divider: the drop resistor takes 0.2661 of it, inside the window 0.2611 (set at ss_bcs) to 0.2712 (set at ss_bcs).
-- NMOS divider: the drop resistor takes 0.1840 of it, inside the window 0.1764 (set at ss_bcs) to 0.1916 (set at ff_bcs).
+The tables hold no body effect, so a first operating point of the OTA at every corner (runs `ota_first_CORNER`) measures how far the mirror drains sit from the bias model: -0.6 to -0.3 mV on the PMOS side and -16.2 to -14.5 mV on the NMOS side, whose cascodes and diode sit on the substrate. The dividers were then chosen again with that error carried.
 
-Operating points at each corner's own temperature. Currents and gm come from the tables, node capacitances from the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER`), with Q3's and Q4's collector capacitance and Cc added. Mirror drains are at the core's own VOUT. The offset is the VOUT shift that brings the OTA's output current to zero in a run of the real core and OTA together with VOUT and VCTRL held (runs `open_CORNER`), which is the systematic offset that the cascodes leave.
+- PMOS divider: the drop resistor takes 0.2664 of it, inside the window 0.2613 (set at ss_bcs) to 0.2714 (set at ss_bcs).
+- NMOS divider: the drop resistor takes 0.1958 of it, inside the window 0.1880 (set at ss_bcs) to 0.2036 (set at ff_bcs).
+
+Operating points at each corner's own temperature. Currents and gm come from the tables, node capacitances from the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER`), with Q3's and Q4's collector capacitance and Cc added. VOUT is the core's own at each corner, and the mirror drains are read from the operating point. The offset is the VOUT shift that brings the OTA's output current to zero in a run of the real core and OTA together with VOUT and VCTRL held (runs `open_CORNER`), which is the systematic offset that the cascodes leave.
 
 | Corner | k i (nA) | PMOS VSG (V) / gm/ID | NMOS VGS (V) / gm/ID | Mirror drains P / N (V) | C at N1 without Cc (pF) | N1 pole (kHz) | Diode A pole (kHz) | Diode B pole (kHz) | VB pole (kHz) | Offset (mV) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 416.8 | 0.730 / 13.8 | 0.529 / 22.8 | 0.321 / 0.232 | 2.32 | 574 | 612 | 501 | 6012 | -0.4 | `ota_tt` |
-| ss_wcs, -40 C | 220.2 | 0.815 / 19.8 | 0.622 / 30.4 | 0.295 / 0.219 | 2.17 | 430 | 499 | 395 | 3510 | -0.1 | `ota_ss_wcs` |
-| ff_bcs, 85 C | 766.5 | 0.664 / 10.0 | 0.446 / 17.8 | 0.345 / 0.245 | 2.58 | 754 | 755 | 639 | 10978 | -1.0 | `ota_ff_bcs` |
-| ss_bcs, 85 C | 766.5 | 0.768 / 9.6 | 0.538 / 17.3 | 0.314 / 0.225 | 2.47 | 760 | 765 | 642 | 10978 | -0.4 | `ota_ss_bcs` |
-| ff_wcs, -40 C | 220.2 | 0.712 / 20.5 | 0.529 / 31.1 | 0.325 / 0.238 | 2.25 | 426 | 494 | 395 | 3510 | -0.2 | `ota_ff_wcs` |
+| tt, 27 C | 416.8 | 0.730 / 13.8 | 0.529 / 22.8 | 0.321 / 0.230 | 2.32 | 574 | 612 | 501 | 6012 | -0.4 | `ota_tt` |
+| ss_wcs, -40 C | 220.2 | 0.815 / 19.8 | 0.622 / 30.4 | 0.295 / 0.217 | 2.17 | 430 | 499 | 395 | 3510 | -0.1 | `ota_ss_wcs` |
+| ff_bcs, 85 C | 766.5 | 0.664 / 10.0 | 0.446 / 17.8 | 0.345 / 0.242 | 2.58 | 754 | 755 | 639 | 10978 | -0.9 | `ota_ff_bcs` |
+| ss_bcs, 85 C | 766.5 | 0.768 / 9.6 | 0.538 / 17.3 | 0.314 / 0.224 | 2.47 | 760 | 765 | 642 | 10978 | -0.4 | `ota_ss_bcs` |
+| ff_wcs, -40 C | 220.2 | 0.712 / 20.5 | 0.529 / 31.1 | 0.325 / 0.236 | 2.25 | 426 | 494 | 395 | 3510 | -0.2 | `ota_ff_wcs` |
 
 A first Cc of 0.308 pF puts Eq. 10's zero at 300 kHz with R1 and gQ3/gQ1 = 4/8. In full, with Q4's degeneration by R2 and the loading of VB by R3, Q1 and Q2, the zero lies at 185 kHz (0.62 of Eq. 10's). The poles above include this Cc at N1. The final Cc and the mirrors' final area come from the sweep of the whole loop in the next step of the sizer.
 
 ## Output branch
 
-Over the load range, MC's gate moves by 662.1 mV at ff_bcs, 85 C, and the `load_reg` row allows 20.0 mV of VOUT over the same range, so the gain from VOUT to VCTRL must be at least 33.2. The OTA's transconductance from VOUT is 0.548 uS there and its cascoded output 6.73 Gohm (output conductances from the kit's operating point in `ota_ff_bcs`), a gain of 3688.
+Over the load range, MC's gate moves by 662.1 mV at ff_bcs, 85 C, and the `load_reg` row allows 20.0 mV of VOUT over the same range, so the gain from VOUT to VCTRL must be at least 33.2. The OTA's transconductance from VOUT is 0.548 uS there and its cascoded output 7.53 Gohm (output conductances from the kit's operating point in `ota_ff_bcs`), a gain of 4127.
 
-At ss_wcs, -40 C with VOUT at the bottom of its band, the output cascode lets VCTRL rise to 1.300 V with its 100 mV margin, and MC needs 1.227 V for the full load: 73.0 mV to spare.
+At ss_wcs, -40 C with VOUT at the bottom of its band, the output cascode lets VCTRL rise to 1.299 V with its 100 mV margin, and MC needs 1.227 V for the full load: 71.7 mV to spare.
 
 ## VCE and VBE
 
@@ -135,17 +137,17 @@ The kit states npn13G2's model as valid for VBE from 0.65 to 0.96 V. Over the fi
 
 ## Saturation of the OTA
 
-Each device's |VDS| against its saturation voltage, taken as 2/(gm/ID), at the corner where the margin is least. Every margin must be at least 100 mV.
+Each device's |VDS| against its saturation voltage, taken as 2/(gm/ID), at the corner where the margin is least, with the mirror drains from the operating point (runs `ota_CORNER`) and VCTRL at MC's gate voltage for the least and the full load. Every margin must be at least 100 mV.
 
 | Devices | Worst corner | VDS magnitude (V) | VDsat (V) | Margin (mV) |
 |---|---|---|---|---|
-| PMOS mirror devices (mpa1, mpa2, mpb1, mpb2) | ss_bcs | 0.314 | 0.208 | 106.1 |
-| PMOS input cascodes (mpac1, mpbc1) | ff_bcs | 0.319 | 0.115 | 204.1 |
+| PMOS mirror devices (mpa1, mpa2, mpb1, mpb2) | ss_bcs | 0.314 | 0.208 | 106.2 |
+| PMOS input cascodes (mpac1, mpbc1) | ff_bcs | 0.320 | 0.115 | 204.4 |
 | PMOS cascode into N1 (mpac2) | ss_wcs | 0.887 | 0.067 | 819.9 |
 | PMOS output cascode at full-load VCTRL (mpbc2) | ss_bcs | 0.225 | 0.118 | 106.1 |
-| NMOS mirror devices (mna1, mna2) | ss_bcs | 0.225 | 0.115 | 109.6 |
-| NMOS input cascode (mnac1) | ff_bcs | 0.201 | 0.091 | 110.3 |
-| NMOS output cascode at least-load VCTRL (mnac2) | ff_bcs | 0.232 | 0.091 | 141.0 |
+| NMOS mirror devices (mna1, mna2) | ss_bcs | 0.224 | 0.115 | 108.1 |
+| NMOS input cascode (mnac1) | ff_bcs | 0.203 | 0.091 | 112.5 |
+| NMOS output cascode at least-load VCTRL (mnac2) | ff_bcs | 0.234 | 0.091 | 143.2 |
 
 ## Current from VOUT
 
