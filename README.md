@@ -71,7 +71,7 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 | Divider | R2 is set by hand for i. The core is simulated at tt, -40, 27 and 85 C with an ideal balance of Q3 and Q4, and R1/R3 and R1/R2 are solved for the target at 27 C with the least spread, carrying base currents and rhigh's own tempco |
 | Corners | the core with the solved divider at the five locked corners and three temperatures |
 | Mismatch | sigma(VOUT) from the npn13G2 area scatter and rhigh's sheet scatter (both read from the kit's mismatch models) and Pelgrom terms of the OTA mirrors (read from the kit's hv mismatch parameters), each through its sensitivity at tt |
-| OTA | each mirror pair is the narrowest width at its length that keeps its share of sigma at a third of the core's and leaves a bias window open at every corner. Cascode biases are dividers from VOUT, each with a diode that replicates its cascode |
+| OTA | each mirror pair is the narrowest width at its length that keeps its share of sigma at a third of the core's and leaves a bias window open at every corner. Cascode biases are dividers from VOUT, each with a diode that replicates its cascode. A first operating point of the OTA at every corner measures the bias model's error (the NMOS cascodes' body effect, which the tables leave out), and the dividers are chosen again with it |
 | Poles and Cc | the poles at N1, both PMOS diode nodes and VB from table gm and the kit's operating-point capacitances at every corner, and a first Cc from Eq. 10 with its zero as printed and in full |
 | Offset | the real core and OTA together with VOUT and VCTRL held, at every corner: the VOUT shift that nulls the OTA's output current |
 | Budgets | gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; VCTRL's reach at ss_wcs, -40 C with VOUT at 1.746 V; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin at its worst corner |
@@ -88,6 +88,7 @@ The sizer's own figures are held to second opinions in `tests/sizing.rs`:
 | N1 pole at tt | AC run of the sized OTA, read where the impedance at N1 falls 3 dB | 20 % |
 | OTA transconductance and output resistance at ff_bcs, 85 C | the core and the OTA together with VOUT and VCTRL held, stepped by 1 mV and 10 mV | 25 % each |
 | current from VOUT at tt | the R1 current of the core run and the supply current of the OTA run | 20 % |
+| mirror drains by the bias model | the OTA's operating point at every corner | 30 mV |
 | PTAT multiplier at k = 4 | hand derivation by KCL | exact |
 
 ## Planted faults
