@@ -26,7 +26,8 @@ third scratch study showed"). Where a later study came back to a finding (R10,
 R12, R14 and R21), its row gives the latest state. R8 and R12 replace the Cc of
 1 to 2 pF that the plan took from R3's fix, and the first study measured a VCE
 of at most 0.79 V in regulation, well under the estimate in M2. Findings from
-our own probes of built parts follow under D.
+our own probes of built parts, and those of the fresh review of the
+sized OTA, follow under D.
 
 .. list-table::
    :header-rows: 1
@@ -544,6 +545,82 @@ our own probes of built parts follow under D.
        its metal and a ring side narrowed below the kit's minimum width are
        left to that DRC.
      - Covered now.
+   * - D2. The OTA's bias and headroom were judged at each corner's own
+       temperature only and with VOUT at the core's own value, against
+       the plan's rule of VOUT's lower bound. MC's gate voltage came from
+       tables of a 10 um device. A fresh reviewer found that MC needs more
+       gate voltage hot than cold (1.264 V at ss, 85 C against 1.227 V at
+       ss, -40 C), so VCTRL fell 34 mV short at ss_bcs, 85 C, and that at
+       1.746 V the PMOS mirrors and the PMOS output cascode kept only 89 and
+       67 mV (hand estimates from the tables).
+     - serious
+     - Every OTA check now runs at the five corners at -40, 27 and 85 C
+       with VOUT at 1.746 V. The gm/ID tables gained tt, ss and ff at the
+       temperatures that were missing, and MC's gate voltages come from
+       runs of MC alone at its own size. VCTRL's reach is held at every
+       point through the margin of the PMOS output cascode at MC's
+       full-load gate voltage.
+     - ``doc/sizing.md`` (section "Saturation of the OTA"), and
+       ``the_committed_spec_meets_every_budget`` in ``tests/sizing.rs``.
+     - Covered now for the sizer. The ``op`` and ``load_reg`` rows at
+       ss_bcs and ss_wcs, 85 C wait for part 3 (schematic benches).
+   * - D3. The NMOS mirror drains sat 15 to 17 mV under the hand bias model
+       in the sizer's own runs, because the tables carry no body effect,
+       and with the run's drain the NMOS mirrors kept only 94 mV at
+       ss_bcs, 85 C. A divider from VOUT also moved the NMOS drains the
+       wrong way over the process corners, so no share held every corner
+       at VOUT's lower bound.
+     - serious
+     - The NMOS cascode gate now sits on a tap across a replica stack (a
+       cascode diode on a mirror diode), so its drains follow the mirror's
+       own VGS. A first operating point of the OTA at every point measures
+       the model's error, the shares are chosen again with it, and every
+       saturation margin is read from the final operating point.
+     - ``mirror_drains_against_the_ota_operating_point`` (the model within
+       30 mV and the corrected model within 3 mV of the run at all 15
+       points).
+     - Covered now.
+   * - D4. The loop can first carry the full load only near 1.5 to 1.65 V of
+       VOUT (reviewer's estimate), because MC needs 1.1 to 1.3 V for 5 uA
+       and the cascoded output tops out 0.4 V or so under VOUT. The
+       scratch studies put this level at 0.90 to 1.16 V, so the start-up's
+       release window between it and 1.746 V shrinks to about 100 mV.
+     - serious
+     - MC's size and the ECM's gain are the lever. The sizer's second half
+       must find the full-load hold level at every corner and temperature
+       and refuse a sizing that leaves no margin for the release.
+     - The ``startup`` bench and its slow DC sweep at ss_bcs and ss_wcs,
+       85 C, 5 mA with a constant-current load.
+     - Open. Hold level in part 2, second half of the sizer, ``startup``
+       bench in part 3.
+   * - D5. The PMOS mirror width is set by the bias window, not by its share
+       of sigma (27.9 um against 0.85 um for the share alone at L = 10 um),
+       and the diode poles sit at 390 to 750 kHz. Stepping the area down at
+       the same length, as the plan intends for the phase margin, closes
+       the window, and the reviewer estimates sigma near 43 mV once the
+       poles reach the third study's.
+     - serious
+     - ``doc/sizing.md`` now says which constraint set each width. The
+       step-down must shorten the mirrors at a kept W/L, and sigma and the
+       band yield must be printed again after it.
+     - The ``pm`` row at ss_wcs and ff_wcs, -40 C. ``vout_sigma`` at the
+       final mirror size.
+     - Open. Part 2, second half of the sizer (Cc sweep and step-down),
+       ``pm`` in part 3.
+   * - D6. Smaller points of the same review: the quiescent budget was
+       printed at tt only; the bias dividers hold far more rhigh than the
+       plan's 2 Mohm; the cascode gates follow VOUT and so open a small
+       feed-forward path into VCTRL near the crossover; and the OTA deck
+       held VOUT at 1.8 V while the report said otherwise.
+     - minor
+     - The report now prints the greatest current from VOUT over every
+       point (6.3 uA at ff_bcs, 85 C) and the OTA deck runs at the stated
+       VOUT. The area of the bias resistors and the feed-forward through
+       the cascode gates go to the area budget and the Cc sweep, whose
+       deck must hold the real dividers.
+     - ``doc/sizing.md``. The area row and the ``loop`` bench at 0.5 ohm.
+     - Partly covered now. Area budget and Cc sweep in part 2, second half
+       of the sizer, ``loop`` in part 3.
 
 The whole table stays open in ``signoff/pending``, under the key
 ``grip-rail:doc:design-review``, until every row is covered.

@@ -36,8 +36,9 @@ pub struct Corner {
     pub temperature_c: i32,
 }
 
-/// The pass device is sized at ss, 85 C and the quiescent budget is taken at ff, 85 C.
-pub const CORNERS: [Corner; 7] = [
+/// tt, ss and ff at the three temperatures of the locked rows, so that the sizer can judge every corner at each of
+/// them, and the skewed corners at 27 C.
+pub const CORNERS: [Corner; 11] = [
     Corner { process: "tt", temperature_c: 27 },
     Corner { process: "ss", temperature_c: -40 },
     Corner { process: "ss", temperature_c: 85 },
@@ -45,6 +46,10 @@ pub const CORNERS: [Corner; 7] = [
     Corner { process: "ff", temperature_c: 85 },
     Corner { process: "sf", temperature_c: 27 },
     Corner { process: "fs", temperature_c: 27 },
+    Corner { process: "tt", temperature_c: -40 },
+    Corner { process: "tt", temperature_c: 85 },
+    Corner { process: "ss", temperature_c: 27 },
+    Corner { process: "ff", temperature_c: 27 },
 ];
 
 impl Corner {
@@ -672,7 +677,10 @@ mod tests {
     #[test]
     fn corner_labels_are_file_safe() {
         let labels: Vec<String> = CORNERS.iter().map(Corner::label).collect();
-        assert_eq!(labels, ["tt_27", "ss_m40", "ss_85", "ff_m40", "ff_85", "sf_27", "fs_27"]);
+        assert_eq!(
+            labels,
+            ["tt_27", "ss_m40", "ss_85", "ff_m40", "ff_85", "sf_27", "fs_27", "tt_m40", "tt_85", "ss_27", "ff_27"]
+        );
     }
 
     #[test]

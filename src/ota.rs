@@ -6,14 +6,14 @@ use std::collections::BTreeMap;
 use std::f64::consts::TAU;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
-use std::sync::Mutex;
+use std::sync::{Arc, Mutex};
 
 // GM/ID TABLES
 
 /// The committed gm/ID tables, read once each.
 pub struct Tables {
     pub folder: PathBuf,
-    cache: Mutex<BTreeMap<PathBuf, Table>>,
+    cache: Mutex<BTreeMap<PathBuf, Arc<Table>>>,
 }
 
 impl Tables {
@@ -27,10 +27,10 @@ impl Tables {
         self.folder.join(device).join(format!("{}_{process}_{temperature}.csv", gmid::length_label(length_nm)))
     }
 
-    pub fn table(&self, device: &str, length_um: f64, process: &str, temperature_c: i32) -> Result<Table> {
+    pub fn table(&self, device: &str, length_um: f64, process: &str, temperature_c: i32) -> Result<Arc<Table>> {
         let path = self.path(device, length_um, process, temperature_c);
         if let Some(table) = self.cache.lock().unwrap().get(&path) {
-            return Ok(table.clone());
+            return Ok(Arc::clone(table));
         }
         if !path.is_file() {
             return Err(Error::in_file(
@@ -44,7 +44,8 @@ impl Tables {
         if table.device != device || (table.length_um - length_um).abs() > 1e-6 {
             return Err(Error::in_file(&path, format!("holds {} at L = {} um", table.device, table.length_um)));
         }
-        self.cache.lock().unwrap().insert(path, table.clone());
+        let table = Arc::new(table);
+        self.cache.lock().unwrap().insert(path, Arc::clone(&table));
         Ok(table)
     }
 
@@ -200,9 +201,9 @@ pub fn narrowest_width(
 
 // OTA DECK
 
-/// Sizes of the symmetrical OTA with wide-swing cascodes on both sides of every mirror. Each cascode gate is biased
-/// by a divider from VOUT: a feed resistor, a diode that replicates the cascode and the drop resistor that sets the
-/// mirror drains.
+/// Sizes of the symmetrical OTA with wide-swing cascodes on both sides of every mirror. The PMOS cascode gate is
+/// biased by a divider from VOUT through a diode that replicates the cascode. The NMOS cascode gate sits on a tap
+/// across a replica stack of the cascode and the mirror device.
 #[derive(Debug, Clone, PartialEq, serde::Serialize)]
 pub struct OtaDevices {
     pub pmos_mirror: Mos,
@@ -210,11 +211,13 @@ pub struct OtaDevices {
     pub pmos_cascode: Mos,
     pub nmos_cascode: Mos,
     pub pmos_bias_diode: Mos,
-    pub nmos_bias_diode: Mos,
-    pub pmos_drop: Segments, // VOUT to the source of the PMOS bias diode
-    pub pmos_feed: Segments, // PMOS cascode gate to ground
-    pub nmos_feed: Segments, // VOUT to the NMOS cascode gate
-    pub nmos_drop: Segments, // source of the NMOS bias diode to ground
+    pub nmos_stack_cascode: Mos,
+    pub nmos_stack_mirror: Mos,
+    pub pmos_drop: Segments,      // VOUT to the source of the PMOS bias diode
+    pub pmos_feed: Segments,      // PMOS cascode gate to ground
+    pub nmos_feed: Segments,      // VOUT to the top of the NMOS replica stack
+    pub nmos_tap_upper: Segments, // top of the stack to the NMOS cascode gate
+    pub nmos_tap_lower: Segments, // NMOS cascode gate to ground
 }
 
 /// Every device of the OTA: name, drain, gate, source, bulk and which size it takes. The PMOS cascodes and their
@@ -225,7 +228,7 @@ pub fn ota_instances(devices: &OtaDevices) -> Vec<(String, String)> {
     let nm = &devices.nmos_mirror;
     let pc = &devices.pmos_cascode;
     let nc = &devices.nmos_cascode;
-    let rows: [(&str, &str, &str, &str, &str, &Mos); 14] = [
+    let rows: [(&str, &str, &str, &str, &str, &Mos); 15] = [
         ("mpa1", "sa1", "da", "vout", "vout", pm),
         ("mpac1", "da", "vbp", "sa1", "sa1", pc),
         ("mpa2", "sa2", "da", "vout", "vout", pm),
@@ -239,7 +242,8 @@ pub fn ota_instances(devices: &OtaDevices) -> Vec<(String, String)> {
         ("mna2", "sn2", "n1", "0", "0", nm),
         ("mnac2", "vctrl", "vbn", "sn2", "0", nc),
         ("mpbias", "vbp", "vbp", "pbs", "pbs", &devices.pmos_bias_diode),
-        ("mnbias", "vbn", "vbn", "nbs", "0", &devices.nmos_bias_diode),
+        ("mnstackc", "nstack", "nstack", "nmid", "0", &devices.nmos_stack_cascode),
+        ("mnstackm", "nmid", "nmid", "0", "0", &devices.nmos_stack_mirror),
     ];
     rows.iter().map(|(name, d, g, s, b, mos)| (name.to_string(), mos.instance(name, d, g, s, b))).collect()
 }
@@ -298,8 +302,9 @@ pub fn ota_deck(ota: &OtaDeck, ac: bool) -> String {
     deck.push_str("\n* CASCODE BIAS\n");
     chain(&mut deck, "rpdrop", "vout", "pbs", ota.kind, &ota.devices.pmos_drop);
     chain(&mut deck, "rpfeed", "vbp", "0", ota.kind, &ota.devices.pmos_feed);
-    chain(&mut deck, "rnfeed", "vout", "vbn", ota.kind, &ota.devices.nmos_feed);
-    chain(&mut deck, "rndrop", "nbs", "0", ota.kind, &ota.devices.nmos_drop);
+    chain(&mut deck, "rnfeed", "vout", "nstack", ota.kind, &ota.devices.nmos_feed);
+    chain(&mut deck, "rntapu", "nstack", "vbn", ota.kind, &ota.devices.nmos_tap_upper);
+    chain(&mut deck, "rntapl", "vbn", "0", ota.kind, &ota.devices.nmos_tap_lower);
 
     let model_of: BTreeMap<&str, &str> = [
         ("mpa1", "pmos"),
@@ -401,8 +406,9 @@ pub fn open_loop_deck(open: &OpenLoopDeck) -> String {
     deck.push_str("\n* CASCODE BIAS\n");
     chain(&mut deck, "rpdrop", "vout", "pbs", open.kind, &open.devices.pmos_drop);
     chain(&mut deck, "rpfeed", "vbp", "0", open.kind, &open.devices.pmos_feed);
-    chain(&mut deck, "rnfeed", "vout", "vbn", open.kind, &open.devices.nmos_feed);
-    chain(&mut deck, "rndrop", "nbs", "0", open.kind, &open.devices.nmos_drop);
+    chain(&mut deck, "rnfeed", "vout", "nstack", open.kind, &open.devices.nmos_feed);
+    chain(&mut deck, "rntapu", "nstack", "vbn", open.kind, &open.devices.nmos_tap_upper);
+    chain(&mut deck, "rntapl", "vbn", "0", open.kind, &open.devices.nmos_tap_lower);
     // Each op opens a new plot, so the currents are carried over as shell variables
     writeln!(
         deck,
@@ -448,6 +454,25 @@ pub fn read_open_loop(log: &str, folder: &Path) -> Result<OpenLoop> {
         transconductance_s: vout_step / VOUT_STEP_V,
         output_ohm: (VCTRL_STEP_V / vctrl_step).abs(),
     })
+}
+
+/// MC alone, diode-connected at its least-load and full-load currents: the gate voltages that VCTRL must reach.
+pub fn mc_deck(mc: &Mos, process: &str, temperature_c: i32, currents_a: [f64; 2]) -> String {
+    format!(
+        "Gate voltage of MC at the least and the full load, {process} at {temperature_c} C\n\
+         .lib cornerMOShv.lib mos_{process}\n.temp {temperature_c}\n\n\
+         Ileast 0 gleast {:e}\nIfull 0 gfull {:e}\n{}\n{}\n\n\
+         .control\nop\nlet gate_least_v = v(gleast)\nlet gate_full_v = v(gfull)\nprint gate_least_v gate_full_v\n.endc\n.end\n",
+        currents_a[0],
+        currents_a[1],
+        mc.instance("mcleast", "gleast", "gleast", "0", "0"),
+        mc.instance("mcfull", "gfull", "gfull", "0", "0"),
+    )
+}
+
+pub fn read_mc(log: &str, folder: &Path) -> Result<[f64; 2]> {
+    let found = figures(log, folder)?;
+    Ok([figure(&found, "gate_least_v", folder)?, figure(&found, "gate_full_v", folder)?])
 }
 
 /// Node capacitances and voltages of one OTA operating point.

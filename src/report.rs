@@ -233,9 +233,12 @@ pub fn sizing_report(s: &Sizing) -> String {
         "The OTA is symmetrical. Q3's current enters the PMOS mirror A and returns through the NMOS mirror, whose input \
          node is N1, and pulls VCTRL down. Q4's current enters the PMOS mirror B and pushes VCTRL up. Every mirror has a \
          wide-swing cascode on its input and its output, so both mirror devices of a pair sit at the same drain voltage \
-         over VCTRL's range. Each cascode gate is biased by a divider from VOUT: a feed resistor, a diode of the cascode's \
-         own kind and the drop resistor, whose share of the divider sets the mirror drains. The PMOS cascodes and their \
-         diode sit in wells tied to their own sources.\n\n",
+         over VCTRL's range. The PMOS cascode gate is biased by a divider from VOUT: a drop resistor, a diode of the \
+         cascode's own kind and a feed resistor to ground, and the drop resistor's share (alpha) sets the mirror drains. \
+         The PMOS cascodes and their diode sit in wells tied to their own sources. The NMOS cascode gate sits on a tap \
+         (share gamma of the tap to ground) across a replica stack, a cascode diode on a mirror diode fed from VOUT, so \
+         the NMOS mirror drains follow the mirror's own VGS over the process corners. Every check below is made at the \
+         five corners at -40, 27 and 85 C, with VOUT at the bottom of its band.\n\n",
     );
     let devices = [
         ("PMOS mirror devices (mpa1, mpa2, mpb1, mpb2)", &o.pmos_mirror),
@@ -243,7 +246,8 @@ pub fn sizing_report(s: &Sizing) -> String {
         ("PMOS cascodes (mpac1, mpac2, mpbc1, mpbc2)", &o.pmos_cascode),
         ("NMOS cascodes (mnac1, mnac2)", &o.nmos_cascode),
         ("PMOS bias diode (mpbias)", &o.pmos_bias_diode),
-        ("NMOS bias diode (mnbias)", &o.nmos_bias_diode),
+        ("NMOS replica stack, cascode (mnstackc)", &o.nmos_stack_cascode),
+        ("NMOS replica stack, mirror device (mnstackm)", &o.nmos_stack_mirror),
     ];
     table(
         &mut t,
@@ -264,8 +268,9 @@ pub fn sizing_report(s: &Sizing) -> String {
     let segments = [
         ("PMOS drop (VOUT to mpbias)", o.pmos_drop),
         ("PMOS feed (cascode gate to ground)", o.pmos_feed),
-        ("NMOS feed (VOUT to cascode gate)", o.nmos_feed),
-        ("NMOS drop (mnbias to ground)", o.nmos_drop),
+        ("NMOS feed (VOUT to the top of the stack)", o.nmos_feed),
+        ("NMOS tap, upper (top of the stack to the cascode gate)", o.nmos_tap_upper),
+        ("NMOS tap, lower (cascode gate to ground)", o.nmos_tap_lower),
     ];
     table(
         &mut t,
@@ -283,31 +288,43 @@ pub fn sizing_report(s: &Sizing) -> String {
     writeln!(
         t,
         "The tables hold no body effect, so a first operating point of the OTA at every corner (runs \
-         `ota_first_CORNER`) measures how far the mirror drains sit from the bias model: {} on the PMOS side and {} on \
+         `ota_first_CORNER_TEMPERATURE`, such as `ota_first_ss_wcs_m40`) measures how far the mirror drains sit from the bias model: {} on the PMOS side and {} on \
          the NMOS side, whose cascodes and diode sit on the substrate. The dividers were then chosen again with that \
          error carried.\n",
         spread(&s.bias_corrections_v[0]),
         spread(&s.bias_corrections_v[1])
     )
     .unwrap();
-    for (side, window, alpha) in
-        [("PMOS", &s.bias_windows[0], s.bias_ratio[0]), ("NMOS", &s.bias_windows[1], s.bias_ratio[1])]
-    {
+    for (what, window, share) in [
+        ("PMOS divider: alpha is", &s.bias_windows[0], s.bias_ratio[0]),
+        ("NMOS tap: gamma is", &s.bias_windows[1], s.bias_ratio[1]),
+    ] {
         writeln!(
             t,
-            "- {side} divider: the drop resistor takes {alpha:.4} of it, inside the window {:.4} (set at {}) to {:.4} (set at {}).",
+            "- {what} {share:.4}, inside the window {:.4} (set at {}) to {:.4} (set at {}).",
             window.low, window.low_at, window.high, window.high_at
         )
         .unwrap();
     }
+    for (side, choice, needed) in
+        [("PMOS", &m.mirror_choices[0], m.sigma_widths_um[0]), ("NMOS", &m.mirror_choices[1], m.sigma_widths_um[1])]
+    {
+        let reason = if !choice.within_target {
+            "its share of sigma is over the target, because no wider pair leaves the headroom".to_string()
+        } else if choice.width_um > needed + 1e-9 {
+            format!("the bias window sets it, where the share of sigma alone would need {needed:.2} um")
+        } else {
+            "the share of sigma sets it".to_string()
+        };
+        writeln!(t, "- {side} mirror width {:.2} um: {reason}.", choice.width_um).unwrap();
+    }
     t.push('\n');
     t.push_str(
-        "Operating points at each corner's own temperature. Currents and gm come from the tables, node capacitances from \
-         the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER`), with Q3's and Q4's collector \
-         capacitance and Cc added. VOUT is the core's own at each corner, and the mirror drains are read from the \
-         operating point. The offset is the VOUT shift that brings the \
+        "Operating points at every corner and temperature. Currents and gm come from the tables, node capacitances from \
+         the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER_TEMPERATURE`), with Q3's and Q4's collector \
+         capacitance and Cc added. The mirror drains are read from the operating point. The offset is the VOUT shift that brings the \
          OTA's output current to zero in a run of the real core and OTA together with VOUT and VCTRL held (runs \
-         `open_CORNER`), which is the systematic offset that the cascodes leave.\n\n",
+         `open_CORNER_TEMPERATURE`, at each corner's own temperature), which is the systematic offset that the cascodes leave.\n\n",
     );
     let rows: Vec<Vec<String>> = s
         .ota_corners
@@ -324,7 +341,7 @@ pub fn sizing_report(s: &Sizing) -> String {
                 khz(c.da_pole_hz),
                 khz(c.db_pole_hz),
                 khz(c.vb_pole_hz),
-                mv(c.open.offset_v()),
+                c.open.map_or(String::new(), |open| mv(open.offset_v())),
                 format!("`{}`", c.run),
             ]
         })
@@ -367,10 +384,12 @@ pub fn sizing_report(s: &Sizing) -> String {
     t.push_str("## Output branch\n\n");
     writeln!(
         t,
-        "Over the load range, MC's gate moves by {} mV at ff_bcs, 85 C, and the `load_reg` row allows {} mV of VOUT over \
+        "MC is taken from the spec until the buffer is sized, and its gate voltages come from runs of MC alone, \
+         diode-connected at its least-load and full-load currents (runs `mc_CORNER_TEMPERATURE`). Over the load range, \
+         MC's gate moves by {} mV at ff_bcs, 85 C, and the `load_reg` row allows {} mV of VOUT over \
          the same range, so the gain from VOUT to VCTRL must be at least {:.1}. The OTA's transconductance from VOUT is \
          {:.3} uS there and its cascoded output {:.2} Gohm (output conductances from the kit's operating point in \
-         `ota_ff_bcs`), a gain of {:.0}.\n",
+         `ota_ff_bcs_85`), a gain of {:.0}.\n",
         mv(b.swing_v),
         mv(b.vout_allowed_v),
         b.gain_needed,
@@ -436,8 +455,8 @@ pub fn sizing_report(s: &Sizing) -> String {
     t.push_str("## Saturation of the OTA\n\n");
     t.push_str(
         "Each device's |VDS| against its saturation voltage, taken as 2/(gm/ID), at the corner where the margin is \
-         least, with the mirror drains from the operating point (runs `ota_CORNER`) and VCTRL at MC's gate voltage \
-         for the least and the full load. Every margin must be at least 100 mV.\n\n",
+         least, with the mirror drains from the operating point (runs `ota_CORNER_TEMPERATURE`) and VCTRL at MC's gate voltage \
+         for the least and the full load (runs `mc_CORNER_TEMPERATURE`). Every margin must be at least 100 mV.\n\n",
     );
     table(
         &mut t,
@@ -462,13 +481,18 @@ pub fn sizing_report(s: &Sizing) -> String {
     writeln!(
         t,
         "At tt, 27 C the budget is {:.2} uA: {:.2} uA in R1 (VB/R3 and {} i), {:.2} uA in the OTA's four branches and \
-         {:.2} uA in the two cascode dividers. The runs give {:.2} uA (R1 in `core_tt` and the OTA's supply in `ota_tt`).\n",
+         {:.2} uA in the PMOS divider and the NMOS stack and tap. The runs give {:.2} uA (R1 in `core_tt` and the OTA's \
+         supply in `ota_tt_27`, with VOUT at the bottom of its band). Over every corner and temperature the runs give \
+         at most {:.2} uA, at {}. The rest of the regulator's quiescent current is budgeted with the buffer and the \
+         start-up.\n",
         d.budget_a * 1e6,
         d.r1_branch_a * 1e6,
         array.ratio + 1,
         d.ota_a * 1e6,
         d.bias_a * 1e6,
-        d.simulated_a() * 1e6
+        d.simulated_a() * 1e6,
+        d.greatest_a * 1e6,
+        d.greatest_at
     )
     .unwrap();
     t

@@ -1,5 +1,5 @@
 use crate::core::{
-    self, CoreArray, CoreDeck, CorePoint, Divider, ResistorFit, TEMPERATURES_C, core_run, read_core_points,
+    self, CoreArray, CoreDeck, CorePoint, Divider, ResistorFit, Segments, TEMPERATURES_C, core_run, read_core_points,
     read_resistor_fit, resistor_fit_deck, solve_points, solve_ratios,
 };
 use crate::equations::{
@@ -75,6 +75,8 @@ pub struct DomainCurrent {
     pub budget_a: f64,
     pub core_run_a: f64,
     pub ota_run_a: f64,
+    pub greatest_a: f64, // R1 and the OTA's supply, the greatest over every corner and temperature
+    pub greatest_at: String,
 }
 
 impl DomainCurrent {
@@ -123,6 +125,7 @@ pub struct SigmaReport {
     pub mirror_sigma_v: f64,
     pub mirror_target_v: f64,
     pub mirror_choices: [ota::WidthChoice; 2], // PMOS, NMOS
+    pub sigma_widths_um: [f64; 2],             // what the share alone would need
     pub total_sigma_v: f64,
     pub mean_v: f64,
     pub band_yield: f64,
@@ -141,9 +144,9 @@ pub struct OtaCorner {
     pub nmos_mirror: Point,
     pub pmos_cascode: Point,
     pub nmos_cascode: Point,
-    pub vout_v: f64,         // the core's own VOUT at this corner
-    pub open: ota::OpenLoop, // core and OTA with VOUT and VCTRL held (run open_CORNER)
-    pub pmos_drain_v: f64,   // from the operating point
+    pub vout_v: f64,                 // the core's own VOUT at this corner
+    pub open: Option<ota::OpenLoop>, // core and OTA with VOUT and VCTRL held, at the corner's own temperature
+    pub pmos_drain_v: f64,           // from the operating point
     pub nmos_drain_v: f64,
     pub predicted_drain_v: [f64; 2], // by the bias model that chose the dividers, PMOS and NMOS
     pub bias_current_a: [f64; 2],    // PMOS and NMOS dividers with VOUT on its target
@@ -388,24 +391,34 @@ pub fn refuse_least(kind: &str, margins: &[Margin]) -> Result<()> {
 
 // THE SIZER
 
-/// One side's cascode bias at one corner and VOUT: the divider current and the two VGS that set the mirror drains.
+/// One side's cascode bias at one corner and VOUT: the current it draws from VOUT, and the mirror drains as a line
+/// in the share of its divider or tap.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize)]
 pub struct BiasPoint {
     pub current_a: f64,
-    pub diode_vgs_v: f64,
-    pub cascode_vgs_v: f64,
-    pub span_v: f64,
+    pub slope_v: f64,
+    pub offset_v: f64,
 }
 
 impl BiasPoint {
-    pub fn drain_v(&self, alpha: f64) -> f64 {
-        alpha * self.span_v + self.diode_vgs_v - self.cascode_vgs_v
+    pub fn drain_v(&self, share: f64) -> f64 {
+        share * self.slope_v + self.offset_v
     }
 
-    /// The divider share that puts the mirror drains at the given voltage.
+    /// The share that puts the mirror drains at the given voltage.
     pub fn alpha_for(&self, drain_v: f64) -> f64 {
-        (drain_v - self.diode_vgs_v + self.cascode_vgs_v) / self.span_v
+        (drain_v - self.offset_v) / self.slope_v
     }
+}
+
+/// A corner at one of its temperatures as a run folder names it (ss_wcs_m40).
+pub fn run_label(corner: &Corner) -> String {
+    format!("{}_{}", corner.name, core::temperature_label(corner.temperature_c as i32))
+}
+
+/// A corner at one of its temperatures, as the report names it.
+pub fn check_label(corner: &Corner) -> String {
+    format!("{}, {} C", corner.name, corner.temperature_c)
 }
 
 /// Range of the drop resistor's share that keeps a mirror and its cascodes saturated, with the corners that bound it.
@@ -464,6 +477,15 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let vout_low = limits.vout_min();
     let vout_high = limits.vout_max();
 
+    // Every locked corner at each temperature that its rows run
+    let checks: Vec<Corner> = limits
+        .corners
+        .iter()
+        .flat_map(|corner| {
+            TEMPERATURES_C.iter().map(move |&t| Corner { temperature_c: f64::from(t), ..corner.clone() })
+        })
+        .collect();
+
     // Kit figures, read before any run so that a bad file stops the sizer early
     let npn_sigma = kit::npn_area_sigma(kit)?;
     let pmos_mismatch = kit::mos_mismatch(kit, &spec.ota.pmos)?;
@@ -477,7 +499,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         (&spec.ota.nmos, spec.ota.cascode_length_um),
         (&spec.ota.nmos, spec.load_range.mc_length_um),
     ] {
-        for corner in &limits.corners {
+        for corner in &checks {
             tables.table(model, length, &corner.process, corner.temperature_c as i32)?;
         }
     }
@@ -615,87 +637,124 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let branch = nominal.q3_a;
     let pair_target = spec.mismatch.each_mirror_share_of_core_sigma * core_sigma / s.q3.abs();
     let mc = &spec.load_range;
-    let mc_vgs = |corner: &Corner, current: f64| -> Result<f64> {
-        Ok(tables
-            .point(
-                &spec.ota.nmos,
-                mc.mc_width_um,
-                mc.mc_length_um,
-                &corner.process,
-                corner.temperature_c as i32,
-                current,
-            )?
-            .vgs_v)
+    let mc_device = Mos::new(&spec.ota.nmos, mc.mc_width_um, mc.mc_length_um);
+    let mc_runs: Vec<Run> = checks
+        .iter()
+        .map(|c| {
+            let temperature = c.temperature_c as i32;
+            let folder = request.work.join(format!("mc_{}", run_label(c)));
+            let currents = [mc.mc_current_at_min_load_a, mc.mc_current_at_full_load_a];
+            Run::new(folder, ota::mc_deck(&mc_device, &c.process, temperature, currents))
+        })
+        .collect();
+    let mc_gates = run_all(&mc_runs, request, kit, |run, log| ota::read_mc(&log, &run.folder))?;
+    let mc_gate = |corner: &Corner| -> Result<[f64; 2]> {
+        checks
+            .iter()
+            .zip(&mc_gates)
+            .find(|(c, _)| c.name == corner.name && c.temperature_c == corner.temperature_c)
+            .map(|(_, gates)| *gates)
+            .ok_or_else(|| Error::new(format!("no run of MC at {}, {} C", corner.name, corner.temperature_c)))
     };
 
-    // CASCODE BIAS: each side's mirror drains sit at alpha (VOUT - VGS_diode) + VGS_diode - VGS_cascode, where alpha
-    // is the drop resistor's share of its divider. A mirror width is taken only if some alpha keeps the mirror and
-    // its cascodes saturated at every corner, with VOUT where the core puts it there.
+    // CASCODE BIAS
+    // PMOS: a divider from VOUT (drop resistor, a diode that replicates the cascode, feed resistor to ground) puts the
+    // mirror drains at alpha (VOUT - VGS_diode) + VGS_diode - VGS_cascode, alpha being the drop resistor's share.
+    // NMOS: a replica stack, a cascode diode on a mirror diode fed from VOUT, with a tap of share gamma across it,
+    // puts the drains at gamma (VGS_cascode' + VGS_mirror') - VGS_cascode. They follow the mirror's own VGS over the
+    // process corners, which a divider from VOUT cannot do. A mirror width is taken only if some share keeps the
+    // mirror and its cascodes saturated at every corner with VOUT at the bottom of its band.
     let cascode = |model: &str| Mos::new(model, spec.ota.cascode_width_um, spec.ota.cascode_length_um);
+    let scaled = |model: &str, width_um: f64, length_um: f64, current_a: f64| {
+        let width = (width_um * current_a / branch / ota::WIDTH_STEP_UM).round() * ota::WIDTH_STEP_UM;
+        Mos::new(model, width.max(ota::MIN_WIDTH_UM), length_um)
+    };
     let bias_current = spec.ota.cascode_bias_current_a;
-    let bias_diode = |model: &str| {
-        let width =
-            (spec.ota.cascode_width_um * bias_current / branch / ota::WIDTH_STEP_UM).round() * ota::WIDTH_STEP_UM;
-        Mos::new(model, width.max(ota::MIN_WIDTH_UM), spec.ota.cascode_length_um)
+    let (stack_current, tap_current) = (spec.ota.nmos_stack_current_a, spec.ota.nmos_tap_current_a);
+    let pmos_diode = scaled(&spec.ota.pmos, spec.ota.cascode_width_um, spec.ota.cascode_length_um, bias_current);
+    let stack_cascode = scaled(&spec.ota.nmos, spec.ota.cascode_width_um, spec.ota.cascode_length_um, stack_current);
+    let stack_mirror = |mirror: &Mos| scaled(&mirror.model, mirror.width_um, mirror.length_um, stack_current);
+    let vgs_at = |m: &Mos, corner: &Corner, current: f64| -> Result<f64> {
+        Ok(tables
+            .point(&m.model, m.width_um, m.length_um, &corner.process, corner.temperature_c as i32, current)?
+            .vgs_v)
     };
-    let divider_ohm = |model: &str| -> Result<f64> {
-        let diode = bias_diode(model);
-        let vgs = tables.point(model, diode.width_um, diode.length_um, "tt", 27, bias_current)?.vgs_v;
-        Ok((spec.output.target_vout_v - vgs) / bias_current)
+    let tt27 = Corner { temperature_c: 27.0, ..tt.clone() };
+    let pmos_divider_ohm = (spec.output.target_vout_v - vgs_at(&pmos_diode, &tt27, bias_current)?) / bias_current;
+    let stack_v = |mirror: &Mos, corner: &Corner, current: f64| -> Result<f64> {
+        Ok(vgs_at(&stack_cascode, corner, current)? + vgs_at(&stack_mirror(mirror), corner, current)?)
     };
-    let bias_at = |model: &str, corner: &Corner, point: &CorePoint, vout: f64| -> Result<BiasPoint> {
-        let total = divider_ohm(model)? * point.r2_ohm() / ohm[1];
-        let diode = bias_diode(model);
-        let temperature = corner.temperature_c as i32;
-        let mut current = (vout - 0.6) / total;
-        let mut vgs = 0.6;
+    // Feed and tap resistances at tt, 27 C
+    let stack_ohm = |mirror: &Mos| -> Result<(f64, f64)> {
+        let top = stack_v(mirror, &tt27, stack_current)?;
+        Ok(((spec.output.target_vout_v - top) / (stack_current + tap_current), top / tap_current))
+    };
+    let scale = |point: &CorePoint| point.r2_ohm() / ohm[1];
+    let pmos_bias = |corner: &Corner, point: &CorePoint, vout: f64| -> Result<BiasPoint> {
+        let total = pmos_divider_ohm * scale(point);
+        let mut current = bias_current;
+        let mut vgs = 0.0;
         for _ in 0..40 {
-            vgs = tables.point(model, diode.width_um, diode.length_um, &corner.process, temperature, current)?.vgs_v;
+            vgs = vgs_at(&pmos_diode, corner, current)?;
             current = (vout - vgs) / total;
         }
-        let cascode = cascode(model);
-        let cascode_vgs =
-            tables.point(model, cascode.width_um, cascode.length_um, &corner.process, temperature, point.q3_a)?.vgs_v;
-        Ok(BiasPoint { current_a: current, diode_vgs_v: vgs, cascode_vgs_v: cascode_vgs, span_v: vout - vgs })
+        let cascode_vgs = vgs_at(&cascode(&spec.ota.pmos), corner, point.q3_a)?;
+        Ok(BiasPoint { current_a: current, slope_v: vout - vgs, offset_v: vgs - cascode_vgs })
+    };
+    let nmos_bias = |mirror: &Mos, corner: &Corner, point: &CorePoint, vout: f64| -> Result<BiasPoint> {
+        let (feed, tap) = stack_ohm(mirror)?;
+        let (feed, tap) = (feed * scale(point), tap * scale(point));
+        let mut current = stack_current;
+        let mut top = 0.0;
+        for _ in 0..60 {
+            top = stack_v(mirror, corner, current)?;
+            let next = ((vout - top) / feed - top / tap).max(1e-3 * stack_current);
+            current = 0.5 * (current + next);
+        }
+        let cascode_vgs = vgs_at(&cascode(&spec.ota.nmos), corner, point.q3_a)?;
+        Ok(BiasPoint { current_a: current + top / tap, slope_v: top, offset_v: -cascode_vgs })
     };
     let window = |mirror: &Mos, nmos_mirror: Option<&Mos>, correction: &BTreeMap<String, f64>| -> Result<Window> {
         let mut window = Window { low: 0.0, high: 1.0, low_at: "the divider".into(), high_at: "the divider".into() };
-        for corner in &limits.corners {
+        for corner in &checks {
             let temperature = corner.temperature_c as i32;
             let point = point_at(&corner.name, temperature)?;
             let at =
                 |m: &Mos| tables.point(&m.model, m.width_um, m.length_um, &corner.process, temperature, point.q3_a);
             let (own, own_cascode) = (at(mirror)?, at(&cascode(&mirror.model))?);
-            let vout = point.vout_v;
-            let bias = bias_at(&mirror.model, corner, &point, vout)?;
+            let vout = vout_low;
+            let bias = match nmos_mirror {
+                Some(_) => pmos_bias(corner, &point, vout)?,
+                None => nmos_bias(mirror, corner, &point, vout)?,
+            };
             let low = own.vdsat_v + SATURATION_MARGIN_V;
             let mut high = own.vgs_v - own_cascode.vdsat_v - SATURATION_MARGIN_V;
             if let Some(n1) = nmos_mirror {
                 // Into N1, and up to the VCTRL that MC needs for the full load
-                let full_load = mc_vgs(corner, mc.mc_current_at_full_load_a)?;
+                let full_load = mc_gate(corner)?[1];
                 high = high.min(vout - at(n1)?.vgs_v - own_cascode.vdsat_v - SATURATION_MARGIN_V);
                 high = high.min(vout - full_load - own_cascode.vdsat_v - SATURATION_MARGIN_V);
             } else {
                 // Down to the VCTRL of the least load
-                let least_load = mc_vgs(corner, mc.mc_current_at_min_load_a)?;
+                let least_load = mc_gate(corner)?[0];
                 high = high.min(least_load - own_cascode.vdsat_v - SATURATION_MARGIN_V);
             }
-            let error = correction.get(&corner.name).copied().unwrap_or(0.0);
+            let error = correction.get(&check_label(corner)).copied().unwrap_or(0.0);
             let (low, high) = (bias.alpha_for(low - error), bias.alpha_for(high - error));
             if low > window.low {
                 window.low = low;
-                window.low_at = corner.name.clone();
+                window.low_at = check_label(corner);
             }
             if high < window.high {
                 window.high = high;
-                window.high_at = corner.name.clone();
+                window.high_at = check_label(corner);
             }
         }
         Ok(window)
     };
     let diode_limit = vout_low - valid.vce_min_v - SATURATION_MARGIN_V;
     let diode_fits = |mirror: &Mos| -> Result<bool> {
-        for corner in &limits.corners {
+        for corner in &checks {
             let temperature = corner.temperature_c as i32;
             let current = point_at(&corner.name, temperature)?.q3_a;
             if tables
@@ -728,6 +787,14 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     )
     .map_err(|e| Error::at_key(&request.spec_path, "ota.pmos_mirror_length_um", e.message))?;
     let pmos_mirror = Mos::new(&spec.ota.pmos, pmos_choice.width_um, pmos_length);
+    let sigma_width = |model: &str, mismatch: &MosMismatch, length: f64| -> Result<f64> {
+        let sigma = |w| sigma_of_pair(&tables, model, mismatch, length, branch, w);
+        Ok(narrowest_width(sigma, |_| Ok(true), pair_target)?.width_um)
+    };
+    let sigma_widths = [
+        sigma_width(&spec.ota.pmos, &pmos_mismatch, pmos_length)?,
+        sigma_width(&spec.ota.nmos, &nmos_mismatch, nmos_length)?,
+    ];
     let core_parts = shares.len();
     for (part, relative, count) in [
         ("PMOS mirror A", pmos_choice.sigma, 2),
@@ -751,37 +818,45 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let nmos_cascode = cascode(&spec.ota.nmos);
 
     let design = |corrections: [&BTreeMap<String, f64>; 2]| -> Result<(OtaDevices, [f64; 2], [Window; 2])> {
-        let mut bias = Vec::new();
-        for (side, model, window) in [
-            ("PMOS", &spec.ota.pmos, window(&pmos_mirror, Some(&nmos_mirror), corrections[0])?),
-            ("NMOS", &spec.ota.nmos, window(&nmos_mirror, None, corrections[1])?),
+        let mut shares = Vec::new();
+        for (side, window) in [
+            ("PMOS", window(&pmos_mirror, Some(&nmos_mirror), corrections[0])?),
+            ("NMOS", window(&nmos_mirror, None, corrections[1])?),
         ] {
             if !window.open() {
                 return Err(Error::new(format!(
-                    "{side} cascode bias: no divider share keeps the mirror saturated (needs {:.3} at {}) and its \
-                     cascodes saturated (allows {:.3} at {}) with {SATURATION_MARGIN_V} V each",
+                    "{side} cascode bias: no share keeps the mirror saturated (needs {:.3} at {}) and its cascodes \
+                     saturated (allows {:.3} at {}) with {SATURATION_MARGIN_V} V each",
                     window.low, window.low_at, window.high, window.high_at
                 )));
             }
-            let total = divider_ohm(model)?;
-            let alpha = 0.5 * (window.low + window.high);
-            let (drop, feed) = (segments(alpha * total)?, segments((1.0 - alpha) * total)?);
-            let alpha = fit.ohm(&drop) / (fit.ohm(&drop) + fit.ohm(&feed));
-            bias.push((drop, feed, alpha, window));
+            shares.push((0.5 * (window.low + window.high), window));
         }
+
+        // Each resistor of a divider or tap from the unit, and the share that the segments give
+        let split = |share: f64, total: f64| -> Result<(Segments, Segments, f64)> {
+            let (low, high) = (segments(share * total)?, segments((1.0 - share) * total)?);
+            let realised = fit.ohm(&low) / (fit.ohm(&low) + fit.ohm(&high));
+            Ok((low, high, realised))
+        };
+        let (pmos_drop, pmos_feed, alpha) = split(shares[0].0, pmos_divider_ohm)?;
+        let (feed, tap) = stack_ohm(&nmos_mirror)?;
+        let (nmos_tap_lower, nmos_tap_upper, gamma) = split(shares[1].0, tap)?;
         let devices = OtaDevices {
             pmos_mirror: pmos_mirror.clone(),
             nmos_mirror: nmos_mirror.clone(),
             pmos_cascode: pmos_cascode.clone(),
             nmos_cascode: nmos_cascode.clone(),
-            pmos_bias_diode: bias_diode(&spec.ota.pmos),
-            nmos_bias_diode: bias_diode(&spec.ota.nmos),
-            pmos_drop: bias[0].0,
-            pmos_feed: bias[0].1,
-            nmos_feed: bias[1].1,
-            nmos_drop: bias[1].0,
+            pmos_bias_diode: pmos_diode.clone(),
+            nmos_stack_cascode: stack_cascode.clone(),
+            nmos_stack_mirror: stack_mirror(&nmos_mirror),
+            pmos_drop,
+            pmos_feed,
+            nmos_feed: segments(feed)?,
+            nmos_tap_upper,
+            nmos_tap_lower,
         };
-        Ok((devices, [bias[0].2, bias[1].2], [bias[0].3.clone(), bias[1].3.clone()]))
+        Ok((devices, [alpha, gamma], [shares[0].1.clone(), shares[1].1.clone()]))
     };
 
     // FIRST CC from Eq. 10 and the zero in full
@@ -794,8 +869,8 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     // that error carried. The mirror widths stay as chosen.
     let predicted = |corner: &Corner, point: &CorePoint, ratio: [f64; 2]| -> Result<[f64; 2]> {
         Ok([
-            bias_at(&spec.ota.pmos, corner, point, point.vout_v)?.drain_v(ratio[0]),
-            bias_at(&spec.ota.nmos, corner, point, point.vout_v)?.drain_v(ratio[1]),
+            pmos_bias(corner, point, vout_low)?.drain_v(ratio[0]),
+            nmos_bias(&nmos_mirror, corner, point, vout_low)?.drain_v(ratio[1]),
         ])
     };
     let ota_deck = |corner: &Corner, point: &CorePoint, devices: &OtaDevices, vctrl_v: f64| -> String {
@@ -807,7 +882,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
                 process: &corner.process,
                 res: &corner.res,
                 temperature_c: corner.temperature_c as i32,
-                vout_v: point.vout_v,
+                vout_v: vout_low,
                 vctrl_v,
                 q3_a: point.q3_a,
                 q4_a: point.q4_a,
@@ -820,20 +895,19 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     };
     let (first_devices, first_ratio, _) = design([&BTreeMap::new(), &BTreeMap::new()])?;
     let mut first_runs = Vec::new();
-    for corner in &limits.corners {
+    for corner in &checks {
         let point = point_at(&corner.name, corner.temperature_c as i32)?;
-        let vctrl =
-            0.5 * (mc_vgs(corner, mc.mc_current_at_min_load_a)? + mc_vgs(corner, mc.mc_current_at_full_load_a)?);
-        let folder = request.work.join(format!("ota_first_{}", corner.name));
+        let vctrl = 0.5 * (mc_gate(corner)?[0] + mc_gate(corner)?[1]);
+        let folder = request.work.join(format!("ota_first_{}", run_label(corner)));
         first_runs.push(Run::new(folder, ota_deck(corner, &point, &first_devices, vctrl)));
     }
     let first_points = run_all(&first_runs, request, kit, |run, log| read_ota_point(&log, &run.folder))?;
     let mut corrections = [BTreeMap::new(), BTreeMap::new()];
-    for (corner, op) in limits.corners.iter().zip(&first_points) {
+    for (corner, op) in checks.iter().zip(&first_points) {
         let point = point_at(&corner.name, corner.temperature_c as i32)?;
         let [pmos, nmos] = predicted(corner, &point, first_ratio)?;
-        corrections[0].insert(corner.name.clone(), point.vout_v - op.sa1_v - pmos);
-        corrections[1].insert(corner.name.clone(), op.sn1_v - nmos);
+        corrections[0].insert(check_label(corner), vout_low - op.sa1_v - pmos);
+        corrections[1].insert(check_label(corner), op.sn1_v - nmos);
     }
     let (devices, bias_ratio, bias_windows) = design([&corrections[0], &corrections[1]])?;
 
@@ -841,20 +915,19 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let mut ota_runs = Vec::new();
     let mut open_runs = Vec::new();
     let mut pending = Vec::new();
-    for corner in &limits.corners {
+    for corner in &checks {
         let temperature = corner.temperature_c as i32;
         let point = point_at(&corner.name, temperature)?;
         let at = |m: &Mos| tables.point(&m.model, m.width_um, m.length_um, &corner.process, temperature, point.q3_a);
         let (pm, nm, pc, nc) = (at(&pmos_mirror)?, at(&nmos_mirror)?, at(&pmos_cascode)?, at(&nmos_cascode)?);
         let [pmos_drain, nmos_drain] = predicted(corner, &point, bias_ratio)?;
-        let pmos_drain_low = bias_at(&spec.ota.pmos, corner, &point, vout_low)?.drain_v(bias_ratio[0]);
         let bias_current = [
-            bias_at(&spec.ota.pmos, corner, &point, spec.output.target_vout_v)?.current_a,
-            bias_at(&spec.ota.nmos, corner, &point, spec.output.target_vout_v)?.current_a,
+            pmos_bias(corner, &point, spec.output.target_vout_v)?.current_a,
+            nmos_bias(&nmos_mirror, corner, &point, spec.output.target_vout_v)?.current_a,
         ];
-        let vctrl_max = vout_low - pmos_drain_low - pc.vdsat_v - SATURATION_MARGIN_V;
+        let vctrl_max = vout_low - pmos_drain - pc.vdsat_v - SATURATION_MARGIN_V;
         let vctrl_min = nmos_drain + nc.vdsat_v + SATURATION_MARGIN_V;
-        let folder = request.work.join(format!("ota_{}", corner.name));
+        let folder = request.work.join(format!("ota_{}", run_label(corner)));
         let vctrl_v = 0.5 * (vctrl_max + vctrl_min);
         ota_runs.push(Run::new(folder, ota_deck(corner, &point, &devices, vctrl_v)));
         let open = ota::OpenLoopDeck {
@@ -869,7 +942,12 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
             vout_v: point.vout_v,
             vctrl_v,
         };
-        open_runs.push(Run::new(request.work.join(format!("open_{}", corner.name)), ota::open_loop_deck(&open)));
+        // The open loop is the slowest deck, so it runs at each corner's own temperature only
+        let own = limits.corner(&corner.name)?.temperature_c == corner.temperature_c;
+        if own {
+            let folder = request.work.join(format!("open_{}", run_label(corner)));
+            open_runs.push((pending.len(), Run::new(folder, ota::open_loop_deck(&open))));
+        }
         pending.push((
             corner.clone(),
             point,
@@ -885,19 +963,23 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         ));
     }
     let ota_points = run_all(&ota_runs, request, kit, |run, log| read_ota_point(&log, &run.folder))?;
-    let open_points = run_all(&open_runs, request, kit, |run, log| ota::read_open_loop(&log, &run.folder))?;
+    let runs: Vec<Run> = open_runs.iter().map(|(_, run)| run.clone()).collect();
+    let open_points = run_all(&runs, request, kit, |run, log| ota::read_open_loop(&log, &run.folder))?;
+    let mut open_at: Vec<Option<ota::OpenLoop>> = vec![None; pending.len()];
+    for ((index, _), open) in open_runs.iter().zip(open_points) {
+        open_at[*index] = Some(open);
+    }
     let mut ota_corners = Vec::new();
-    for (((item, op), run), open) in pending.into_iter().zip(ota_points).zip(&ota_runs).zip(open_points) {
+    for (((item, op), run), open) in pending.into_iter().zip(ota_points).zip(&ota_runs).zip(open_at) {
         let (corner, point, pm, nm, pc, nc, pmos_drain, nmos_drain, bias_current, _, _) = item;
         let temperature = corner.temperature_c as i32;
         let corner_ohm = ohm.map(|r| r * point.r2_ohm() / ohm[1]);
 
         // Margins take the mirror drains from the kit's operating point, which carries the NMOS cascodes' body
         // effect that the tables leave out. The drains move by the divider's share of a change in VOUT.
-        let pmos_drain_op = point.vout_v - op.sa1_v;
+        let pmos_drain_op = vout_low - op.sa1_v;
         let nmos_drain_op = op.sn1_v;
-        let pmos_drain_low = pmos_drain_op + bias_ratio[0] * (vout_low - point.vout_v);
-        let vctrl_max = vout_low - pmos_drain_low - pc.vdsat_v - SATURATION_MARGIN_V;
+        let vctrl_max = vout_low - pmos_drain_op - pc.vdsat_v - SATURATION_MARGIN_V;
         let vctrl_min = nmos_drain_op + nc.vdsat_v + SATURATION_MARGIN_V;
         ota_corners.push(OtaCorner {
             corner: corner.name.clone(),
@@ -909,7 +991,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
             nmos_mirror: nm,
             pmos_cascode: pc,
             nmos_cascode: nc,
-            vout_v: point.vout_v,
+            vout_v: vout_low,
             open,
             pmos_drain_v: pmos_drain_op,
             nmos_drain_v: nmos_drain_op,
@@ -924,15 +1006,18 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
             vctrl_min_v: vctrl_min,
         });
     }
-    let ota_at = |name: &str| {
-        ota_corners.iter().find(|c| c.corner == name).ok_or_else(|| Error::new(format!("no OTA point at {name}")))
+    let ota_at = |corner: &Corner| {
+        ota_corners
+            .iter()
+            .find(|c| c.corner == corner.name && f64::from(c.temperature_c) == corner.temperature_c)
+            .ok_or_else(|| Error::new(format!("no OTA point at {}", check_label(corner))))
     };
 
     // OUTPUT BRANCH: gain against the load row at ff_bcs, headroom at ss_wcs
     let hot = point_at(&hot_fast.name, hot_fast.temperature_c as i32)?;
-    let hot_ota = ota_at(&hot_fast.name)?;
+    let hot_ota = ota_at(&hot_fast)?;
     let (load_low, load_high) = limits.load_range_a()?;
-    let swing = mc_vgs(&hot_fast, mc.mc_current_at_full_load_a)? - mc_vgs(&hot_fast, mc.mc_current_at_min_load_a)?;
+    let swing = mc_gate(&hot_fast)?[1] - mc_gate(&hot_fast)?[0];
     // mV/mA is V/A
     let vout_allowed = limits.load_reg.max.expect("checked") * (load_high - load_low);
     let hot_ohm = ohm.map(|r| r * hot.r2_ohm() / ohm[1]);
@@ -940,7 +1025,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     // Output conductances from the kit's operating point: the tables hold gm/gds only at |VDS| = 0.9 V, well above
     // where the mirror devices sit, and gave three times the output resistance
     let output_ohm = hot_ota.op.output_ohm();
-    let cold_ota = ota_at(&cold_slow.name)?;
+    let cold_ota = ota_at(&cold_slow)?;
     let output = OutputBranch {
         swing_v: swing,
         vout_allowed_v: vout_allowed,
@@ -948,7 +1033,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         transconductance_s: gm,
         output_ohm,
         gain: gm * output_ohm,
-        vctrl_needed_v: mc_vgs(&cold_slow, mc.mc_current_at_full_load_a)?,
+        vctrl_needed_v: mc_gate(&cold_slow)?[1],
         vctrl_max_v: cold_ota.vctrl_max_v,
     };
     check_output_branch(&output, &hot_fast.name, &cold_slow.name, vout_low)?;
@@ -974,14 +1059,14 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     ] {
         vce.push(Margin {
             item: format!("{device} VCE at VOUT {vout_high} V, under the npn_vce row"),
-            corner: hot_fast.name.clone(),
+            corner: check_label(&hot_fast),
             value_v: value,
             bound_v: vce_limit,
             margin_v: vce_limit - value,
             needed_v: VCE_MARGIN_V,
         });
     }
-    for corner in &limits.corners {
+    for corner in &checks {
         let temperature = corner.temperature_c as i32;
         let point = point_at(&corner.name, temperature)?;
         let vsg = tables
@@ -997,7 +1082,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         for (device, value) in [("Q3", vout_low - vsg), ("Q4", vout_low - vsg - point.ve_v)] {
             vce.push(Margin {
                 item: format!("{device} VCE at VOUT {vout_low} V, above the model's least VCE"),
-                corner: corner.name.clone(),
+                corner: check_label(corner),
                 value_v: value,
                 bound_v: valid.vce_min_v,
                 margin_v: value - valid.vce_min_v,
@@ -1031,9 +1116,11 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let mut saturation = Vec::new();
     for c in &ota_corners {
         let (pm, nm, pc, nc) = (&c.pmos_mirror, &c.nmos_mirror, &c.pmos_cascode, &c.nmos_cascode);
-        let corner = limits.corner(&c.corner)?;
-        let low_vctrl = mc_vgs(corner, mc.mc_current_at_min_load_a)?;
-        let high_vctrl = mc_vgs(corner, mc.mc_current_at_full_load_a)?;
+        let corner = checks
+            .iter()
+            .find(|k| k.name == c.corner && k.temperature_c as i32 == c.temperature_c)
+            .ok_or_else(|| Error::new(format!("no check at {}, {} C", c.corner, c.temperature_c)))?;
+        let [low_vctrl, high_vctrl] = mc_gate(corner)?;
         for (item, vds, vdsat) in [
             ("PMOS mirror devices (mpa1, mpa2, mpb1, mpb2)", c.pmos_drain_v, pm.vdsat_v),
             ("PMOS input cascodes (mpac1, mpbc1)", pm.vgs_v - c.pmos_drain_v, pc.vdsat_v),
@@ -1045,7 +1132,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         ] {
             saturation.push(Margin {
                 item: item.into(),
-                corner: c.corner.clone(),
+                corner: format!("{}, {} C", c.corner, c.temperature_c),
                 value_v: vds,
                 bound_v: vdsat,
                 margin_v: vds - vdsat,
@@ -1056,15 +1143,24 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     refuse_least("saturation", &saturation)?;
 
     // VOUT-DOMAIN CURRENT at tt: R1 carries VB/R3 and (N + 1) i, the OTA four branches of k i, and two dividers
-    let tt_ota = ota_at("tt")?;
+    let tt_ota = ota_at(&tt)?;
+    let mut greatest = (0.0, String::new());
+    for c in &ota_corners {
+        let point = point_at(&c.corner, c.temperature_c)?;
+        if point.r1_a + c.op.supply_a > greatest.0 {
+            greatest = (point.r1_a + c.op.supply_a, format!("{}, {} C", c.corner, c.temperature_c));
+        }
+    }
     let r1_branch = nominal.vb_v / ohm[2] + (n + 1.0) * i;
     let domain = DomainCurrent {
         r1_branch_a: r1_branch,
         ota_a: 4.0 * f64::from(ota_factor) * i,
-        bias_a: 2.0 * bias_current,
-        budget_a: r1_branch + 4.0 * f64::from(ota_factor) * i + 2.0 * bias_current,
+        bias_a: bias_current + stack_current + tap_current,
+        budget_a: r1_branch + 4.0 * f64::from(ota_factor) * i + bias_current + stack_current + tap_current,
         core_run_a: nominal.r1_a,
         ota_run_a: tt_ota.op.supply_a,
+        greatest_a: greatest.0,
+        greatest_at: greatest.1,
     };
 
     Ok(Sizing {
@@ -1090,6 +1186,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
             mirror_sigma_v: mirror_sigma,
             mirror_target_v: pair_target * s.q3.abs(),
             mirror_choices: [pmos_choice, nmos_choice],
+            sigma_widths_um: sigma_widths,
             total_sigma_v: total_sigma,
             mean_v: mean,
             band_yield,

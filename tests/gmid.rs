@@ -183,8 +183,8 @@ fn check_gmid_passes_the_committed_tables_and_fails_a_doubled_ft() {
     let clean = grip(folder.path(), &["check", "gmid", "tables"], Some(&root));
     let printed = String::from_utf8_lossy(&clean.stdout);
     assert!(clean.status.success(), "{printed}{}", String::from_utf8_lossy(&clean.stderr));
-    // Two devices at five lengths and seven corners, and three figures of each device's second opinion
-    assert_eq!(printed.matches("PASS ").count(), 2 * 5 * 7 + 6, "{printed}");
+    // Two devices at five lengths and eleven corners, and three figures of each device's second opinion
+    assert_eq!(printed.matches("PASS ").count(), 2 * 5 * 11 + 6, "{printed}");
 
     let path = folder.path().join("tables/sg13_hv_pmos/l0p45u_tt_27.csv");
     let text = std::fs::read_to_string(&path).unwrap();

@@ -40,6 +40,10 @@ fn sized() -> &'static Sized {
     })
 }
 
+fn ota_corner<'a>(sizing: &'a Sizing, corner: &str, temperature_c: i32) -> &'a size::OtaCorner {
+    sizing.ota_corners.iter().find(|c| c.corner == corner && c.temperature_c == temperature_c).unwrap()
+}
+
 fn relative(value: f64, reference: f64) -> f64 {
     (value - reference).abs() / reference.abs()
 }
@@ -179,7 +183,7 @@ fn sigma_estimate_against_40_mismatch_samples() {
 #[test]
 fn n1_pole_against_an_ac_run_of_the_ota() {
     let Sized { sizing, work, .. } = sized();
-    let corner = sizing.ota_corners.iter().find(|c| c.corner == "tt").unwrap();
+    let corner = ota_corner(sizing, "tt", 27);
     let core = sizing.core.iter().find(|c| c.corner == "tt").unwrap();
     let point = core.points.iter().find(|p| p.temperature_c == 27).unwrap();
     let deck = OtaDeck {
@@ -189,7 +193,7 @@ fn n1_pole_against_an_ac_run_of_the_ota() {
         process: "tt",
         res: "typ",
         temperature_c: 27,
-        vout_v: sizing.target_vout_v,
+        vout_v: corner.vout_v,
         vctrl_v: 0.5 * (corner.vctrl_min_v + corner.vctrl_max_v),
         q3_a: point.q3_a,
         q4_a: point.q4_a,
@@ -363,7 +367,7 @@ fn refuses_a_missing_limits_file() {
 fn mirror_pair_sigma_against_40_mismatch_samples() {
     let Sized { sizing, work, .. } = sized();
     let kit = spice::kit_root().unwrap();
-    let branch = sizing.ota_corners.iter().find(|c| c.corner == "tt").unwrap().branch_a;
+    let branch = ota_corner(sizing, "tt", 27).branch_a;
     for (mirror, choice, polarity) in [
         (&sizing.ota.pmos_mirror, sizing.mismatch.mirror_choices[0], -1.0),
         (&sizing.ota.nmos_mirror, sizing.mismatch.mirror_choices[1], 1.0),
@@ -408,7 +412,7 @@ fn ota_gain_against_an_open_loop_run() {
     let Sized { sizing, work, .. } = sized();
     let limits = Limits::read(Path::new("signoff/ldo.limits.toml")).unwrap();
     let corner = limits.corner("ff_bcs").unwrap();
-    let ota = sizing.ota_corners.iter().find(|c| c.corner == "ff_bcs").unwrap();
+    let ota = ota_corner(sizing, "ff_bcs", 85);
     let deck = grip_rail::ota::OpenLoopDeck {
         devices: &sizing.ota,
         array: grip_rail::core::CoreArray {
@@ -444,23 +448,26 @@ fn ota_gain_against_an_open_loop_run() {
 
 #[test]
 fn mirror_drains_against_the_ota_operating_point() {
-    for corner in &sized().sizing.ota_corners {
+    let sizing = &sized().sizing;
+    for corner in &sizing.ota_corners {
+        let label = format!("{}, {} C", corner.corner, corner.temperature_c);
         let [pmos, nmos] = corner.predicted_drain_v;
+        let correction = [0, 1].map(|side| sizing.bias_corrections_v[side][&label]);
         eprintln!(
-            "{}: PMOS drain {:.3} V predicted, {:.3} V at the operating point; NMOS {:.3} V and {:.3} V",
-            corner.corner, pmos, corner.pmos_drain_v, nmos, corner.nmos_drain_v
-        );
-        assert!(
-            (corner.pmos_drain_v - pmos).abs() < 0.03,
-            "{}: PMOS {pmos} against {}",
-            corner.corner,
-            corner.pmos_drain_v
-        );
-        assert!(
-            (corner.nmos_drain_v - nmos).abs() < 0.03,
-            "{}: NMOS {nmos} against {}",
-            corner.corner,
+            "{label}: drains P {:.4} / N {:.4} V by the model, {:.4} / {:.4} V with its measured error, \
+             {:.4} / {:.4} V at the operating point",
+            pmos,
+            nmos,
+            pmos + correction[0],
+            nmos + correction[1],
+            corner.pmos_drain_v,
             corner.nmos_drain_v
         );
+
+        // The hand model alone, and the model with the error that the first runs measured
+        assert!((corner.pmos_drain_v - pmos).abs() < 0.03, "{label}: PMOS {pmos} against {}", corner.pmos_drain_v);
+        assert!((corner.nmos_drain_v - nmos).abs() < 0.03, "{label}: NMOS {nmos} against {}", corner.nmos_drain_v);
+        assert!((corner.pmos_drain_v - pmos - correction[0]).abs() < 0.003, "{label}: corrected PMOS drain");
+        assert!((corner.nmos_drain_v - nmos - correction[1]).abs() < 0.003, "{label}: corrected NMOS drain");
     }
 }

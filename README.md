@@ -23,7 +23,7 @@ The build needs PDK_ROOT (the kit is `$PDK_ROOT/ihp-sg13g2`), PYTHON_EXE (a Pyth
 | Merged cell | `layout/merge.py npn_ptat` writes the self-contained `build/gds/npn_ptat.gds`, and refuses a name defined twice or never defined |
 | Netlist | `grip-rail netlist npn_ptat` writes `build/netlist/npn_ptat.spice` from the same record |
 | Tiler's rule | `grip-rail check tile build/gds/npn_ptat.gds` holds the array to its pattern (see below) |
-| gm/ID tables | `grip-rail gmid --dev sg13_hv_nmos --l 0.45u,1u,2u` (and the same for `sg13_hv_pmos`) writes one table a length and corner |
+| gm/ID tables | `grip-rail gmid --dev sg13_hv_nmos --l 0.45u,1u,2u,5u,10u` (and the same for `sg13_hv_pmos`) writes one table a length and corner |
 | Table check | `grip-rail check gmid build/gmid` reads every table and compares one point of each device with a separate ngspice run |
 | Letter check | `make letter-check` prints the figures of `doc/letter_check.md` |
 | Sizing | `grip-rail size ldo --spec spec/ldo.toml` writes `build/sizing/ldo.json` and `doc/sizing.md`, or refuses with the budget that it misses and writes nothing |
@@ -53,8 +53,8 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 
 | Item | Value |
 |---|---|
-| Devices and lengths | `sg13_hv_nmos` and `sg13_hv_pmos` at L = 0.45, 1 and 2 um |
-| Corners | tt at 27 C, ss and ff at -40 and 85 C, sf and fs at 27 C |
+| Devices and lengths | `sg13_hv_nmos` and `sg13_hv_pmos` at L = 0.45, 1, 2, 5 and 10 um |
+| Corners | tt, ss and ff at -40, 27 and 85 C, sf and fs at 27 C |
 | Tables | `tests/cases/gmid/DEVICE/lLENGTH_CORNER_TEMP.csv` (for example `sg13_hv_nmos/l0p45u_ss_85.csv`, with `m40` for -40 C) |
 | Columns | `vgs_v` (the magnitude of VGS), `id_per_w_a_per_m` (ID/W, numerically uA/um), `gm_per_id_per_v`, `gm_per_gds`, `ft_hz` |
 | fT | gm / (2 pi Cgg), with Cgg the device's intrinsic cgg plus both overlap capacitances |
@@ -71,10 +71,11 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 | Divider | R2 is set by hand for i. The core is simulated at tt, -40, 27 and 85 C with an ideal balance of Q3 and Q4, and R1/R3 and R1/R2 are solved for the target at 27 C with the least spread, carrying base currents and rhigh's own tempco |
 | Corners | the core with the solved divider at the five locked corners and three temperatures |
 | Mismatch | sigma(VOUT) from the npn13G2 area scatter and rhigh's sheet scatter (both read from the kit's mismatch models) and Pelgrom terms of the OTA mirrors (read from the kit's hv mismatch parameters), each through its sensitivity at tt |
-| OTA | each mirror pair is the narrowest width at its length that keeps its share of sigma at a third of the core's and leaves a bias window open at every corner. Cascode biases are dividers from VOUT, each with a diode that replicates its cascode. A first operating point of the OTA at every corner measures the bias model's error (the NMOS cascodes' body effect, which the tables leave out), and the dividers are chosen again with it |
+| OTA | each mirror pair is the narrowest width at its length that keeps its share of sigma at a third of the core's and leaves its bias window open at every corner and temperature with VOUT at 1.746 V. The PMOS cascode gate is biased by a divider from VOUT through a diode that replicates the cascode, and the NMOS cascode gate by a tap across a replica stack of cascode and mirror device. A first operating point of the OTA at every point measures the bias model's error (the NMOS body effect, which the tables leave out), the shares are chosen again with it, and every saturation margin is read from the final operating point |
+| MC | until the buffer is sized, MC's size and its current at the least and the full load are taken from the spec, and its gate voltages come from runs of MC alone |
 | Poles and Cc | the poles at N1, both PMOS diode nodes and VB from table gm and the kit's operating-point capacitances at every corner, and a first Cc from Eq. 10 with its zero as printed and in full |
-| Offset | the real core and OTA together with VOUT and VCTRL held, at every corner: the VOUT shift that nulls the OTA's output current |
-| Budgets | gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; VCTRL's reach at ss_wcs, -40 C with VOUT at 1.746 V; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin at its worst corner |
+| Offset | the real core and OTA together with VOUT and VCTRL held, at each corner's own temperature: the VOUT shift that nulls the OTA's output current |
+| Budgets | gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin, VCTRL's reach to MC's full-load gate voltage included, at the five corners at -40, 27 and 85 C with VOUT at 1.746 V |
 
 Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. `make sizing` renews the committed `doc/sizing.md`, and `make signoff` sizes again into `build/sizing/`, where `signoff` holds the two reports equal.
 
@@ -88,7 +89,7 @@ The sizer's own figures are held to second opinions in `tests/sizing.rs`:
 | N1 pole at tt | AC run of the sized OTA, read where the impedance at N1 falls 3 dB | 20 % |
 | OTA transconductance and output resistance at ff_bcs, 85 C | the core and the OTA together with VOUT and VCTRL held, stepped by 1 mV and 10 mV | 25 % each |
 | current from VOUT at tt | the R1 current of the core run and the supply current of the OTA run | 20 % |
-| mirror drains by the bias model | the OTA's operating point at every corner | 30 mV |
+| mirror drains by the bias model, and by the model with its measured error | the OTA's operating point at the five corners at -40, 27 and 85 C | 30 mV and 3 mV |
 | PTAT multiplier at k = 4 | hand derivation by KCL | exact |
 
 ## Planted faults

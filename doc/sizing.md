@@ -53,11 +53,11 @@ The kit scatters each npn13G2 instance's area, and with it IS, by 10.0 % (one si
 | R1 | 6 | 0.453 | 1.237 | 5.6 |
 | R2 | 1 | 1.294 | -0.855 | 11.1 |
 | R3 | 7 | 0.394 | -0.428 | 1.7 |
-| PMOS mirror A | 2 | 0.542 | -1.174 | 6.4 |
-| PMOS mirror B | 2 | 0.542 | -1.174 | 6.4 |
+| PMOS mirror A | 2 | 0.537 | -1.174 | 6.3 |
+| PMOS mirror B | 2 | 0.537 | -1.174 | 6.3 |
 | NMOS mirror | 2 | 0.889 | -1.174 | 10.4 |
 
-The core gives 31.4 mV and the three mirror pairs 13.8 mV, so sigma(VOUT) is 34.3 mV against the `vout_sigma` stretch row's 12.0 mV. The row is out of reach in this release and stays in `signoff/pending` with this figure: no M within the area row removes the core's share, and the trim of R1 in the next release is what closes it. With VOUT at 1.7999 V at tt, an untrimmed part lands inside the +/-3 % band with a probability of 88.5 %.
+The core gives 31.4 mV and the three mirror pairs 13.7 mV, so sigma(VOUT) is 34.2 mV against the `vout_sigma` stretch row's 12.0 mV. The row is out of reach in this release and stays in `signoff/pending` with this figure: no M within the area row removes the core's share, and the trim of R1 in the next release is what closes it. With VOUT at 1.7999 V at tt, an untrimmed part lands inside the +/-3 % band with a probability of 88.5 %.
 
 The core's sigma against M, with the same sensitivities:
 
@@ -74,57 +74,71 @@ The core's sigma against M, with the same sensitivities:
 
 ## OTA
 
-The OTA is symmetrical. Q3's current enters the PMOS mirror A and returns through the NMOS mirror, whose input node is N1, and pulls VCTRL down. Q4's current enters the PMOS mirror B and pushes VCTRL up. Every mirror has a wide-swing cascode on its input and its output, so both mirror devices of a pair sit at the same drain voltage over VCTRL's range. Each cascode gate is biased by a divider from VOUT: a feed resistor, a diode of the cascode's own kind and the drop resistor, whose share of the divider sets the mirror drains. The PMOS cascodes and their diode sit in wells tied to their own sources.
+The OTA is symmetrical. Q3's current enters the PMOS mirror A and returns through the NMOS mirror, whose input node is N1, and pulls VCTRL down. Q4's current enters the PMOS mirror B and pushes VCTRL up. Every mirror has a wide-swing cascode on its input and its output, so both mirror devices of a pair sit at the same drain voltage over VCTRL's range. The PMOS cascode gate is biased by a divider from VOUT: a drop resistor, a diode of the cascode's own kind and a feed resistor to ground, and the drop resistor's share (alpha) sets the mirror drains. The PMOS cascodes and their diode sit in wells tied to their own sources. The NMOS cascode gate sits on a tap (share gamma of the tap to ground) across a replica stack, a cascode diode on a mirror diode fed from VOUT, so the NMOS mirror drains follow the mirror's own VGS over the process corners. Every check below is made at the five corners at -40, 27 and 85 C, with VOUT at the bottom of its band.
 
 | Device | Model | W (um) | L (um) | Fingers |
 |---|---|---|---|---|
-| PMOS mirror devices (mpa1, mpa2, mpb1, mpb2) | sg13_hv_pmos | 26.55 | 10.00 | 3 |
+| PMOS mirror devices (mpa1, mpa2, mpb1, mpb2) | sg13_hv_pmos | 27.90 | 10.00 | 3 |
 | NMOS mirror devices (mna1, mna2) | sg13_hv_nmos | 64.60 | 10.00 | 7 |
 | PMOS cascodes (mpac1, mpac2, mpbc1, mpbc2) | sg13_hv_pmos | 20.00 | 1.00 | 2 |
 | NMOS cascodes (mnac1, mnac2) | sg13_hv_nmos | 20.00 | 1.00 | 2 |
 | PMOS bias diode (mpbias) | sg13_hv_pmos | 14.40 | 1.00 | 2 |
-| NMOS bias diode (mnbias) | sg13_hv_nmos | 14.40 | 1.00 | 2 |
+| NMOS replica stack, cascode (mnstackc) | sg13_hv_nmos | 7.20 | 1.00 | 1 |
+| NMOS replica stack, mirror device (mnstackm) | sg13_hv_nmos | 23.25 | 10.00 | 3 |
 
 | Bias resistor | Segments | Segment length (um) |
 |---|---|---|
-| PMOS drop (VOUT to mpbias) | 7 | 47.125 |
-| PMOS feed (cascode gate to ground) | 19 | 47.820 |
-| NMOS feed (VOUT to cascode gate) | 21 | 49.600 |
-| NMOS drop (mnbias to ground) | 6 | 42.245 |
+| PMOS drop (VOUT to mpbias) | 7 | 49.110 |
+| PMOS feed (cascode gate to ground) | 18 | 49.715 |
+| NMOS feed (VOUT to the top of the stack) | 19 | 47.450 |
+| NMOS tap, upper (top of the stack to the cascode gate) | 17 | 49.930 |
+| NMOS tap, lower (cascode gate to ground) | 49 | 49.895 |
 
-The tables hold no body effect, so a first operating point of the OTA at every corner (runs `ota_first_CORNER`) measures how far the mirror drains sit from the bias model: -0.6 to -0.3 mV on the PMOS side and -16.2 to -14.5 mV on the NMOS side, whose cascodes and diode sit on the substrate. The dividers were then chosen again with that error carried.
+The tables hold no body effect, so a first operating point of the OTA at every corner (runs `ota_first_CORNER_TEMPERATURE`, such as `ota_first_ss_wcs_m40`) measures how far the mirror drains sit from the bias model: -0.7 to -0.2 mV on the PMOS side and -11.8 to 4.5 mV on the NMOS side, whose cascodes and diode sit on the substrate. The dividers were then chosen again with that error carried.
 
-- PMOS divider: the drop resistor takes 0.2664 of it, inside the window 0.2613 (set at ss_bcs) to 0.2714 (set at ss_bcs).
-- NMOS divider: the drop resistor takes 0.1958 of it, inside the window 0.1880 (set at ss_bcs) to 0.2036 (set at ff_bcs).
+- PMOS divider: alpha is 0.2775, inside the window 0.2725 (set at ss_bcs, 85 C) to 0.2826 (set at ss_wcs, 85 C).
+- NMOS tap: gamma is 0.7423, inside the window 0.7278 (set at ff_bcs, 85 C) to 0.7568 (set at ff_wcs, 85 C).
+- PMOS mirror width 27.90 um: the bias window sets it, where the share of sigma alone would need 0.85 um.
+- NMOS mirror width 64.60 um: the share of sigma sets it.
 
-Operating points at each corner's own temperature. Currents and gm come from the tables, node capacitances from the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER`), with Q3's and Q4's collector capacitance and Cc added. VOUT is the core's own at each corner, and the mirror drains are read from the operating point. The offset is the VOUT shift that brings the OTA's output current to zero in a run of the real core and OTA together with VOUT and VCTRL held (runs `open_CORNER`), which is the systematic offset that the cascodes leave.
+Operating points at every corner and temperature. Currents and gm come from the tables, node capacitances from the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER_TEMPERATURE`), with Q3's and Q4's collector capacitance and Cc added. The mirror drains are read from the operating point. The offset is the VOUT shift that brings the OTA's output current to zero in a run of the real core and OTA together with VOUT and VCTRL held (runs `open_CORNER_TEMPERATURE`, at each corner's own temperature), which is the systematic offset that the cascodes leave.
 
 | Corner | k i (nA) | PMOS VSG (V) / gm/ID | NMOS VGS (V) / gm/ID | Mirror drains P / N (V) | C at N1 without Cc (pF) | N1 pole (kHz) | Diode A pole (kHz) | Diode B pole (kHz) | VB pole (kHz) | Offset (mV) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 416.8 | 0.730 / 13.8 | 0.529 / 22.8 | 0.321 / 0.230 | 2.32 | 574 | 612 | 501 | 6012 | -0.4 | `ota_tt` |
-| ss_wcs, -40 C | 220.2 | 0.815 / 19.8 | 0.622 / 30.4 | 0.295 / 0.217 | 2.17 | 430 | 499 | 395 | 3510 | -0.1 | `ota_ss_wcs` |
-| ff_bcs, 85 C | 766.5 | 0.664 / 10.0 | 0.446 / 17.8 | 0.345 / 0.242 | 2.58 | 754 | 755 | 639 | 10978 | -0.9 | `ota_ff_bcs` |
-| ss_bcs, 85 C | 766.5 | 0.768 / 9.6 | 0.538 / 17.3 | 0.314 / 0.224 | 2.47 | 760 | 765 | 642 | 10978 | -0.4 | `ota_ss_bcs` |
-| ff_wcs, -40 C | 220.2 | 0.712 / 20.5 | 0.529 / 31.1 | 0.325 / 0.236 | 2.25 | 426 | 494 | 395 | 3510 | -0.2 | `ota_ff_wcs` |
+| tt, -40 C | 275.4 | 0.772 / 19.1 | 0.584 / 29.7 | 0.303 / 0.269 | 2.32 | 495 | 551 | 454 | 5070 |  | `ota_tt_m40` |
+| tt, 27 C | 416.8 | 0.726 / 14.0 | 0.529 / 22.8 | 0.318 / 0.251 | 2.32 | 575 | 597 | 492 | 6012 | -0.4 | `ota_tt_27` |
+| tt, 85 C | 574.9 | 0.683 / 11.0 | 0.477 / 18.5 | 0.332 / 0.232 | 2.38 | 630 | 631 | 522 | 6969 |  | `ota_tt_85` |
+| ss_wcs, -40 C | 220.2 | 0.813 / 20.1 | 0.622 / 30.4 | 0.290 / 0.266 | 2.17 | 430 | 486 | 388 | 3510 | -0.1 | `ota_ss_wcs_m40` |
+| ss_wcs, 27 C | 333.1 | 0.762 / 14.7 | 0.564 / 23.3 | 0.305 / 0.254 | 2.18 | 497 | 526 | 421 | 4161 |  | `ota_ss_wcs_27` |
+| ss_wcs, 85 C | 459.4 | 0.715 / 11.6 | 0.509 / 19.0 | 0.320 / 0.237 | 2.24 | 546 | 557 | 447 | 4824 |  | `ota_ss_wcs_85` |
+| ff_bcs, -40 C | 366.9 | 0.736 / 17.8 | 0.546 / 28.5 | 0.316 / 0.266 | 2.52 | 589 | 644 | 547 | 7994 |  | `ota_ff_bcs_m40` |
+| ff_bcs, 27 C | 555.6 | 0.696 / 13.0 | 0.495 / 21.9 | 0.329 / 0.245 | 2.52 | 687 | 697 | 592 | 9475 |  | `ota_ff_bcs_27` |
+| ff_bcs, 85 C | 766.5 | 0.659 / 10.2 | 0.446 / 17.8 | 0.342 / 0.226 | 2.58 | 754 | 736 | 627 | 10978 | -1.0 | `ota_ff_bcs_85` |
+| ss_bcs, -40 C | 366.9 | 0.840 / 17.1 | 0.639 / 27.7 | 0.284 / 0.263 | 2.42 | 594 | 652 | 549 | 7994 |  | `ota_ss_bcs_m40` |
+| ss_bcs, 27 C | 555.6 | 0.800 / 12.5 | 0.587 / 21.3 | 0.298 / 0.255 | 2.42 | 692 | 705 | 595 | 9475 |  | `ota_ss_bcs_27` |
+| ss_bcs, 85 C | 766.5 | 0.763 / 9.8 | 0.538 / 17.3 | 0.310 / 0.240 | 2.47 | 760 | 746 | 630 | 10978 | -0.4 | `ota_ss_bcs_85` |
+| ff_wcs, -40 C | 220.2 | 0.709 / 20.8 | 0.529 / 31.1 | 0.321 / 0.263 | 2.25 | 426 | 481 | 388 | 3510 | -0.2 | `ota_ff_wcs_m40` |
+| ff_wcs, 27 C | 333.1 | 0.660 / 15.3 | 0.473 / 23.9 | 0.337 / 0.240 | 2.26 | 493 | 521 | 421 | 4161 |  | `ota_ff_wcs_27` |
+| ff_wcs, 85 C | 459.4 | 0.613 / 12.0 | 0.418 / 19.5 | 0.351 / 0.218 | 2.32 | 540 | 551 | 446 | 4824 |  | `ota_ff_wcs_85` |
 
 A first Cc of 0.308 pF puts Eq. 10's zero at 300 kHz with R1 and gQ3/gQ1 = 4/8. In full, with Q4's degeneration by R2 and the loading of VB by R3, Q1 and Q2, the zero lies at 185 kHz (0.62 of Eq. 10's). The poles above include this Cc at N1. The final Cc and the mirrors' final area come from the sweep of the whole loop in the next step of the sizer.
 
 ## Output branch
 
-Over the load range, MC's gate moves by 662.1 mV at ff_bcs, 85 C, and the `load_reg` row allows 20.0 mV of VOUT over the same range, so the gain from VOUT to VCTRL must be at least 33.2. The OTA's transconductance from VOUT is 0.548 uS there and its cascoded output 7.53 Gohm (output conductances from the kit's operating point in `ota_ff_bcs`), a gain of 4127.
+MC is taken from the spec until the buffer is sized, and its gate voltages come from runs of MC alone, diode-connected at its least-load and full-load currents (runs `mc_CORNER_TEMPERATURE`). Over the load range, MC's gate moves by 617.3 mV at ff_bcs, 85 C, and the `load_reg` row allows 20.0 mV of VOUT over the same range, so the gain from VOUT to VCTRL must be at least 30.9. The OTA's transconductance from VOUT is 0.548 uS there and its cascoded output 6.56 Gohm (output conductances from the kit's operating point in `ota_ff_bcs_85`), a gain of 3594.
 
-At ss_wcs, -40 C with VOUT at the bottom of its band, the output cascode lets VCTRL rise to 1.299 V with its 100 mV margin, and MC needs 1.227 V for the full load: 71.7 mV to spare.
+At ss_wcs, -40 C with VOUT at the bottom of its band, the output cascode lets VCTRL rise to 1.289 V with its 100 mV margin, and MC needs 1.140 V for the full load: 149.0 mV to spare.
 
 ## VCE and VBE
 
 | Check | Corner | VCE (V) | Bound (V) | Margin (mV) | Needed (mV) |
 |---|---|---|---|---|---|
-| Q3 VCE at VOUT 1.854 V, under the npn_vce row | ff_bcs | 1.190 | 1.500 | 310.2 | 100.0 |
-| Q4 VCE at VOUT 1.854 V, under the npn_vce row | ff_bcs | 1.123 | 1.500 | 376.5 | 100.0 |
-| Q1 VCE at VOUT 1.854 V, under the npn_vce row | ff_bcs | 0.470 | 1.500 | 1029.6 | 100.0 |
-| Q2 VCE at VOUT 1.854 V, under the npn_vce row | ff_bcs | 0.404 | 1.500 | 1095.9 | 100.0 |
-| Q3 VCE at VOUT 1.746 V, above the model's least VCE | ss_wcs | 0.931 | 0.400 | 530.8 | 0.0 |
-| Q4 VCE at VOUT 1.746 V, above the model's least VCE | ss_wcs | 0.888 | 0.400 | 488.5 | 0.0 |
+| Q3 VCE at VOUT 1.854 V, under the npn_vce row | ff_bcs, 85 C | 1.195 | 1.500 | 305.2 | 100.0 |
+| Q4 VCE at VOUT 1.854 V, under the npn_vce row | ff_bcs, 85 C | 1.128 | 1.500 | 371.6 | 100.0 |
+| Q1 VCE at VOUT 1.854 V, under the npn_vce row | ff_bcs, 85 C | 0.470 | 1.500 | 1029.6 | 100.0 |
+| Q2 VCE at VOUT 1.854 V, under the npn_vce row | ff_bcs, 85 C | 0.404 | 1.500 | 1095.9 | 100.0 |
+| Q3 VCE at VOUT 1.746 V, above the model's least VCE | ss_bcs, -40 C | 0.906 | 0.400 | 505.8 | 0.0 |
+| Q4 VCE at VOUT 1.746 V, above the model's least VCE | ss_bcs, -40 C | 0.864 | 0.400 | 463.5 | 0.0 |
 
 The kit states npn13G2's model as valid for VBE from 0.65 to 0.96 V. Over the five corners and three temperatures every device runs below that range at some point, so the datasheet names it as a caveat.
 
@@ -137,19 +151,19 @@ The kit states npn13G2's model as valid for VBE from 0.65 to 0.96 V. Over the fi
 
 ## Saturation of the OTA
 
-Each device's |VDS| against its saturation voltage, taken as 2/(gm/ID), at the corner where the margin is least, with the mirror drains from the operating point (runs `ota_CORNER`) and VCTRL at MC's gate voltage for the least and the full load. Every margin must be at least 100 mV.
+Each device's |VDS| against its saturation voltage, taken as 2/(gm/ID), at the corner where the margin is least, with the mirror drains from the operating point (runs `ota_CORNER_TEMPERATURE`) and VCTRL at MC's gate voltage for the least and the full load (runs `mc_CORNER_TEMPERATURE`). Every margin must be at least 100 mV.
 
 | Devices | Worst corner | VDS magnitude (V) | VDsat (V) | Margin (mV) |
 |---|---|---|---|---|
-| PMOS mirror devices (mpa1, mpa2, mpb1, mpb2) | ss_bcs | 0.314 | 0.208 | 106.2 |
-| PMOS input cascodes (mpac1, mpbc1) | ff_bcs | 0.320 | 0.115 | 204.4 |
-| PMOS cascode into N1 (mpac2) | ss_wcs | 0.887 | 0.067 | 819.9 |
-| PMOS output cascode at full-load VCTRL (mpbc2) | ss_bcs | 0.225 | 0.118 | 106.1 |
-| NMOS mirror devices (mna1, mna2) | ss_bcs | 0.224 | 0.115 | 108.1 |
-| NMOS input cascode (mnac1) | ff_bcs | 0.203 | 0.091 | 112.5 |
-| NMOS output cascode at least-load VCTRL (mnac2) | ff_bcs | 0.234 | 0.091 | 143.2 |
+| PMOS mirror devices (mpa1, mpa2, mpb1, mpb2) | ss_bcs, 85 C | 0.310 | 0.204 | 105.9 |
+| PMOS input cascodes (mpac1, mpbc1) | ff_wcs, 85 C | 0.262 | 0.108 | 154.2 |
+| PMOS cascode into N1 (mpac2) | ss_bcs, -40 C | 0.822 | 0.072 | 750.7 |
+| PMOS output cascode at full-load VCTRL (mpbc2) | ss_wcs, 85 C | 0.217 | 0.110 | 106.0 |
+| NMOS mirror devices (mna1, mna2) | ff_bcs, 85 C | 0.226 | 0.112 | 113.6 |
+| NMOS input cascode (mnac1) | ff_wcs, 85 C | 0.200 | 0.088 | 112.2 |
+| NMOS output cascode at least-load VCTRL (mnac2) | ff_bcs, 85 C | 0.242 | 0.091 | 151.5 |
 
 ## Current from VOUT
 
-At tt, 27 C the budget is 3.65 uA: 1.41 uA in R1 (VB/R3 and 9 i), 1.63 uA in the OTA's four branches and 0.60 uA in the two cascode dividers. The runs give 3.69 uA (R1 in `core_tt` and the OTA's supply in `ota_tt`).
+At tt, 27 C the budget is 3.60 uA: 1.41 uA in R1 (VB/R3 and 9 i), 1.63 uA in the OTA's four branches and 0.55 uA in the PMOS divider and the NMOS stack and tap. The runs give 3.59 uA (R1 in `core_tt` and the OTA's supply in `ota_tt_27`, with VOUT at the bottom of its band). Over every corner and temperature the runs give at most 6.29 uA, at ff_bcs, 85 C. The rest of the regulator's quiescent current is budgeted with the buffer and the start-up.
 
