@@ -1,7 +1,7 @@
 use crate::equations::thermal_voltage;
 use crate::error::{Error, Result};
 use crate::files::{read_text, write_all_atomic};
-use crate::spice::{self, Run, execute_all, model_folder};
+use crate::spice::{self, Run, execute_all, model_folder, number_rows};
 use std::f64::consts::PI;
 use std::fmt::Write;
 use std::fs;
@@ -220,31 +220,20 @@ pub struct Table {
 /// Reads the sweep that the deck wrote. fT takes Cgg as the intrinsic cgg plus both overlap capacitances.
 pub fn parse_sweep(path: &Path, width_m: f64) -> Result<Vec<Row>> {
     let text = read_text(path)?;
-    let mut lines = text.lines();
-    let header: Vec<&str> = lines.next().unwrap_or("").split_whitespace().collect();
+    let (header, body) = text.split_once('\n').unwrap_or((&text, ""));
+    let header: Vec<&str> = header.split_whitespace().collect();
     if header.len() != 7 {
         return Err(Error::in_file(path, format!("expected 7 columns in the header, found {}", header.len())));
     }
     let mut rows = Vec::new();
-    for (index, line) in lines.enumerate() {
-        if line.trim().is_empty() {
-            continue;
-        }
-        let values: Vec<f64> = line
-            .split_whitespace()
-            .map(str::parse)
-            .collect::<std::result::Result<_, _>>()
-            .map_err(|_| Error::in_file(path, format!("line {} does not parse: '{}'", index + 2, line.trim())))?;
+    for (number, values) in number_rows(body, 2, path)? {
         let [vgs, ids, gm, gds, cgg, cgsol, cgdol] = values.as_slice() else {
-            return Err(Error::in_file(path, format!("line {} has {} columns, not 7", index + 2, values.len())));
+            return Err(Error::in_file(path, format!("line {number} has {} columns, not 7", values.len())));
         };
         let (ids, gm, gds) = (ids.abs(), gm.abs(), gds.abs());
         let gate = cgg + cgsol + cgdol;
         if ids <= 0.0 || gm <= 0.0 || gds <= 0.0 || gate <= 0.0 || values.iter().any(|v| !v.is_finite()) {
-            return Err(Error::in_file(
-                path,
-                format!("line {} has a zero or negative figure: '{}'", index + 2, line.trim()),
-            ));
+            return Err(Error::in_file(path, format!("line {number} has a zero or negative figure: {values:?}")));
         }
         rows.push(Row {
             vgs_v: vgs.abs(),

@@ -1,7 +1,7 @@
 use crate::core::{CoreArray, Divider, Segments, core_netlist};
 use crate::error::{Error, Result};
 use crate::gmid::{self, Table};
-use crate::spice::{Run, figure, figures};
+use crate::spice::{Run, figure, figures, number_rows};
 use std::collections::BTreeMap;
 use std::f64::consts::TAU;
 use std::fmt::Write;
@@ -248,6 +248,20 @@ pub fn ota_instances(devices: &OtaDevices) -> Vec<(String, String)> {
     rows.iter().map(|(name, d, g, s, b, mos)| (name.to_string(), mos.instance(name, d, g, s, b))).collect()
 }
 
+/// The OTA's devices and its two cascode biases.
+fn ota_netlist(deck: &mut String, devices: &OtaDevices, kind: &str) {
+    deck.push_str("* OTA\n");
+    for (_, line) in ota_instances(devices) {
+        writeln!(deck, "{line}").unwrap();
+    }
+    deck.push_str("\n* CASCODE BIAS\n");
+    chain(deck, "rpdrop", "vout", "pbs", kind, &devices.pmos_drop);
+    chain(deck, "rpfeed", "vbp", "0", kind, &devices.pmos_feed);
+    chain(deck, "rnfeed", "vout", "nstack", kind, &devices.nmos_feed);
+    chain(deck, "rntapu", "nstack", "vbn", kind, &devices.nmos_tap_upper);
+    chain(deck, "rntapl", "vbn", "0", kind, &devices.nmos_tap_lower);
+}
+
 /// Node capacitance as the sum of the kit's operating-point capacitances of the terminals on it.
 fn node_capacitance(gates: &[&str], drains: &[&str], model_of: &BTreeMap<&str, &str>) -> String {
     let mut terms = Vec::new();
@@ -295,16 +309,8 @@ pub fn ota_deck(ota: &OtaDeck, ac: bool) -> String {
         deck.push_str("Iac 0 n1 dc 0 ac 1\n");
     }
 
-    deck.push_str("\n* OTA\n");
-    for (_, line) in ota_instances(ota.devices) {
-        writeln!(deck, "{line}").unwrap();
-    }
-    deck.push_str("\n* CASCODE BIAS\n");
-    chain(&mut deck, "rpdrop", "vout", "pbs", ota.kind, &ota.devices.pmos_drop);
-    chain(&mut deck, "rpfeed", "vbp", "0", ota.kind, &ota.devices.pmos_feed);
-    chain(&mut deck, "rnfeed", "vout", "nstack", ota.kind, &ota.devices.nmos_feed);
-    chain(&mut deck, "rntapu", "nstack", "vbn", ota.kind, &ota.devices.nmos_tap_upper);
-    chain(&mut deck, "rntapl", "vbn", "0", ota.kind, &ota.devices.nmos_tap_lower);
+    deck.push('\n');
+    ota_netlist(&mut deck, ota.devices, ota.kind);
 
     let model_of: BTreeMap<&str, &str> = [
         ("mpa1", "pmos"),
@@ -399,16 +405,7 @@ pub fn open_loop_deck(open: &OpenLoopDeck) -> String {
     );
     writeln!(deck, "* SUPPLIES\nVout vout 0 {}\nVctrl vctrl 0 {}", open.vout_v, open.vctrl_v).unwrap();
     core_netlist(&mut deck, &open.array, &open.divider, open.kind, ("da", "db"));
-    deck.push_str("* OTA\n");
-    for (_, line) in ota_instances(open.devices) {
-        writeln!(deck, "{line}").unwrap();
-    }
-    deck.push_str("\n* CASCODE BIAS\n");
-    chain(&mut deck, "rpdrop", "vout", "pbs", open.kind, &open.devices.pmos_drop);
-    chain(&mut deck, "rpfeed", "vbp", "0", open.kind, &open.devices.pmos_feed);
-    chain(&mut deck, "rnfeed", "vout", "nstack", open.kind, &open.devices.nmos_feed);
-    chain(&mut deck, "rntapu", "nstack", "vbn", open.kind, &open.devices.nmos_tap_upper);
-    chain(&mut deck, "rntapl", "vbn", "0", open.kind, &open.devices.nmos_tap_lower);
+    ota_netlist(&mut deck, open.devices, open.kind);
     // Each op opens a new plot, so the currents are carried over as shell variables
     writeln!(
         deck,
@@ -537,17 +534,9 @@ pub fn ota_run(folder: &Path, ota: &OtaDeck, ac: bool) -> Run {
 /// value at the lowest frequency.
 pub fn pole_from_impedance(text: &str, path: &Path) -> Result<f64> {
     let mut points = Vec::new();
-    for (index, line) in text.lines().enumerate() {
-        if line.trim().is_empty() {
-            continue;
-        }
-        let values: Vec<f64> = line
-            .split_whitespace()
-            .map(str::parse)
-            .collect::<std::result::Result<_, _>>()
-            .map_err(|_| Error::in_file(path, format!("line {} does not parse: '{}'", index + 1, line.trim())))?;
+    for (number, values) in number_rows(text, 1, path)? {
         let [frequency, magnitude] = values.as_slice() else {
-            return Err(Error::in_file(path, format!("line {} has {} columns, not 2", index + 1, values.len())));
+            return Err(Error::in_file(path, format!("line {number} has {} columns, not 2", values.len())));
         };
         points.push((*frequency, *magnitude));
     }

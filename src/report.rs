@@ -41,6 +41,26 @@ fn worst(margins: &[Margin]) -> Vec<&Margin> {
     order.into_iter().map(|item| least[item]).collect()
 }
 
+/// One row a checked item at its worst corner.
+fn margin_rows(margins: &[Margin], with_need: bool) -> Vec<Vec<String>> {
+    worst(margins)
+        .into_iter()
+        .map(|m| {
+            let mut row = vec![
+                m.item.clone(),
+                m.corner.clone(),
+                format!("{:.3}", m.value_v),
+                format!("{:.3}", m.bound_v),
+                mv(m.margin_v),
+            ];
+            if with_need {
+                row.push(mv(m.needed_v));
+            }
+            row
+        })
+        .collect()
+}
+
 /// The sizing report, doc/sizing.md.
 pub fn sizing_report(s: &Sizing) -> String {
     let mut t = String::new();
@@ -413,19 +433,7 @@ pub fn sizing_report(s: &Sizing) -> String {
     table(
         &mut t,
         &["Check", "Corner", "VCE (V)", "Bound (V)", "Margin (mV)", "Needed (mV)"],
-        &worst(&s.vce)
-            .into_iter()
-            .map(|v| {
-                vec![
-                    v.item.clone(),
-                    v.corner.clone(),
-                    format!("{:.3}", v.value_v),
-                    format!("{:.3}", v.bound_v),
-                    mv(v.margin_v),
-                    mv(v.needed_v),
-                ]
-            })
-            .collect::<Vec<_>>(),
+        &margin_rows(&s.vce, true),
     );
     writeln!(
         t,
@@ -461,18 +469,7 @@ pub fn sizing_report(s: &Sizing) -> String {
     table(
         &mut t,
         &["Devices", "Worst corner", "VDS magnitude (V)", "VDsat (V)", "Margin (mV)"],
-        &worst(&s.saturation)
-            .into_iter()
-            .map(|v| {
-                vec![
-                    v.item.clone(),
-                    v.corner.clone(),
-                    format!("{:.3}", v.value_v),
-                    format!("{:.3}", v.bound_v),
-                    mv(v.margin_v),
-                ]
-            })
-            .collect::<Vec<_>>(),
+        &margin_rows(&s.saturation, false),
     );
 
     // CURRENT

@@ -135,6 +135,23 @@ pub fn default_jobs() -> usize {
 
 // PRINTED FIGURES
 
+/// Rows of whitespace-separated numbers, as `wrdata` writes them, with the file's line number of each (`first` for
+/// the first line of `text`). Blank lines are skipped and a word that is not a number fails.
+pub fn number_rows(text: &str, first: usize, path: &Path) -> Result<Vec<(usize, Vec<f64>)>> {
+    let mut rows = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        if line.trim().is_empty() {
+            continue;
+        }
+        let values: Vec<f64> =
+            line.split_whitespace().map(str::parse).collect::<std::result::Result<_, _>>().map_err(|_| {
+                Error::in_file(path, format!("line {} does not parse: '{}'", index + first, line.trim()))
+            })?;
+        rows.push((index + first, values));
+    }
+    Ok(rows)
+}
+
 /// Lines of the form `name = value`, as `print` writes them. A name printed twice is refused.
 pub fn figures(log: &str, folder: &Path) -> Result<BTreeMap<String, f64>> {
     let mut found = BTreeMap::new();

@@ -134,7 +134,7 @@ fn one_failed_run_leaves_no_table_at_all() {
         grip(folder.path(), &["gmid", "--dev", "sg13_hv_nmos", "--l", "1u", "--out", "tables"], Some(kit.path()));
     let message = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "{message}");
-    assert!(message.contains("2 of 7 runs failed"), "{message}");
+    assert!(message.contains("3 of 11 runs failed"), "{message}");
     assert!(message.contains("build/runs/gmid/sg13_hv_nmos/l1u_ss_m40"), "{message}");
     assert!(csv_files(&folder.path().join("tables")).is_empty(), "tables were written");
     assert!(folder.path().join("build/runs/gmid/sg13_hv_nmos/l1u_tt_27/sweep.txt").is_file(), "tt did not run");
