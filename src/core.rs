@@ -141,7 +141,8 @@ pub struct CoreDeck {
     pub seed: Option<u32>,
 }
 
-fn segment_chain(deck: &mut String, name: &str, from: &str, to: &str, kind: &str, segments: &Segments) {
+/// A resistor as its segments in series, named NAME_INDEX, with inner nodes NAME_INDEX.
+pub fn segment_chain(deck: &mut String, name: &str, from: &str, to: &str, kind: &str, segments: &Segments) {
     for index in 0..segments.count {
         let a = if index == 0 { from.to_string() } else { format!("{name}_{index}") };
         let b = if index + 1 == segments.count { to.to_string() } else { format!("{name}_{}", index + 1) };
@@ -402,4 +403,30 @@ pub fn solve_points(points: &[CorePoint]) -> Result<(Vec<SolvePoint>, f64)> {
 
 pub fn by_temperature(points: &[CorePoint]) -> BTreeMap<i32, CorePoint> {
     points.iter().map(|p| (p.temperature_c, *p)).collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_fit_gives_the_fewest_segments_within_the_longest() {
+        // 300 ohm of head and 3000 ohm/um: 600 kohm is one 199.9 um segment or four of 49.9 um
+        let fit = ResistorFit::from_points(300.0 + 3000.0 * 20.0, 300.0 + 3000.0 * 80.0).unwrap();
+        assert!((fit.head_ohm - 300.0).abs() < 1e-6 && (fit.ohm_per_um - 3000.0).abs() < 1e-9);
+        let segments = fit.segments(600e3, 0.5, 50.0).unwrap();
+        assert_eq!(segments.count, 4);
+        assert!((segments.length_um - 49.9).abs() < 1e-9, "{segments:?}");
+        assert!((fit.ohm(&segments) - 600e3).abs() < 1.0);
+        assert_eq!(fit.segments(600e3, 0.5, 49.89).unwrap().count, 5);
+    }
+
+    #[test]
+    fn the_fit_refuses_what_no_resistor_does() {
+        assert!(ResistorFit::from_points(2e5, 1e5).is_err(), "falling with length");
+        assert!(ResistorFit::from_points(f64::NAN, 1e5).is_err());
+        let fit = ResistorFit::from_points(60300.0, 240300.0).unwrap();
+        assert!(fit.segments(100.0, 0.5, 50.0).is_err(), "below one head");
+        assert!(fit.segments(1e12, 0.5, 50.0).is_err(), "more than 1000 segments");
+    }
 }

@@ -1,4 +1,4 @@
-use crate::core::{CoreArray, Divider, Segments, core_netlist};
+use crate::core::{CoreArray, Divider, Segments, core_netlist, segment_chain, temperature_label};
 use crate::error::{Error, Result};
 use crate::gmid::{self, Table};
 use crate::spice::{Run, figure, figures, number_rows};
@@ -23,7 +23,7 @@ impl Tables {
 
     pub fn path(&self, device: &str, length_um: f64, process: &str, temperature_c: i32) -> PathBuf {
         let length_nm = (length_um * 1000.0).round() as i64;
-        let temperature = if temperature_c < 0 { format!("m{}", -temperature_c) } else { temperature_c.to_string() };
+        let temperature = temperature_label(temperature_c);
         self.folder.join(device).join(format!("{}_{process}_{temperature}.csv", gmid::length_label(length_nm)))
     }
 
@@ -255,11 +255,11 @@ fn ota_netlist(deck: &mut String, devices: &OtaDevices, kind: &str) {
         writeln!(deck, "{line}").unwrap();
     }
     deck.push_str("\n* CASCODE BIAS\n");
-    chain(deck, "rpdrop", "vout", "pbs", kind, &devices.pmos_drop);
-    chain(deck, "rpfeed", "vbp", "0", kind, &devices.pmos_feed);
-    chain(deck, "rnfeed", "vout", "nstack", kind, &devices.nmos_feed);
-    chain(deck, "rntapu", "nstack", "vbn", kind, &devices.nmos_tap_upper);
-    chain(deck, "rntapl", "vbn", "0", kind, &devices.nmos_tap_lower);
+    segment_chain(deck, "rpdrop", "vout", "pbs", kind, &devices.pmos_drop);
+    segment_chain(deck, "rpfeed", "vbp", "0", kind, &devices.pmos_feed);
+    segment_chain(deck, "rnfeed", "vout", "nstack", kind, &devices.nmos_feed);
+    segment_chain(deck, "rntapu", "nstack", "vbn", kind, &devices.nmos_tap_upper);
+    segment_chain(deck, "rntapl", "vbn", "0", kind, &devices.nmos_tap_lower);
 }
 
 /// Node capacitance as the sum of the kit's operating-point capacitances of the terminals on it.
@@ -369,14 +369,6 @@ pub fn ota_deck(ota: &OtaDeck, ac: bool) -> String {
     }
     deck.push_str(".endc\n.end\n");
     deck
-}
-
-fn chain(deck: &mut String, name: &str, from: &str, to: &str, kind: &str, segments: &Segments) {
-    for index in 0..segments.count {
-        let a = if index == 0 { from.to_string() } else { format!("{name}_{index}") };
-        let b = if index + 1 == segments.count { to.to_string() } else { format!("{name}_{}", index + 1) };
-        writeln!(deck, "x{name}_{index} {a} {b} 0 {kind} w={}u l={}u", segments.width_um, segments.length_um).unwrap();
-    }
 }
 
 /// The core and the OTA together with VOUT and VCTRL held by sources: the OTA's output current, then its change
