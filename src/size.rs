@@ -1022,8 +1022,8 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let vout_allowed = limits.load_reg.max.expect("checked") * (load_high - load_low);
     let hot_ohm = ohm.map(|r| r * hot.r2_ohm() / ohm[1]);
     let gm = transconductance(&hot, ratio, ota_factor, hot_ohm, hot_fast.temperature_c)?;
-    // Output conductances from the kit's operating point: the tables hold gm/gds only at |VDS| = 0.9 V, well above
-    // where the mirror devices sit, and gave three times the output resistance
+    // Output conductances come from the kit's operating point, because the tables hold gm/gds at |VDS| = 0.9 V only,
+    // far above where the mirror devices sit
     let output_ohm = hot_ota.op.output_ohm();
     let cold_ota = ota_at(&cold_slow)?;
     let output = OutputBranch {
