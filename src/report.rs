@@ -438,7 +438,7 @@ pub fn sizing_report(s: &Sizing) -> String {
     writeln!(
         t,
         "The kit states npn13G2's model as valid for VBE from {} to {} V. Over the five corners and three temperatures \
-         every device runs below that range at some point, so the datasheet names it as a caveat.\n",
+         every device runs below that range at some point, so the datasheet must name it as a caveat.\n",
         s.vbe_valid_v[0], s.vbe_valid_v[1]
     )
     .unwrap();

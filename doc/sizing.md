@@ -140,7 +140,7 @@ At ss_wcs, -40 C with VOUT at the bottom of its band, the output cascode lets VC
 | Q3 VCE at VOUT 1.746 V, above the model's least VCE | ss_bcs, -40 C | 0.906 | 0.400 | 505.8 | 0.0 |
 | Q4 VCE at VOUT 1.746 V, above the model's least VCE | ss_bcs, -40 C | 0.864 | 0.400 | 463.5 | 0.0 |
 
-The kit states npn13G2's model as valid for VBE from 0.65 to 0.96 V. Over the five corners and three temperatures every device runs below that range at some point, so the datasheet names it as a caveat.
+The kit states npn13G2's model as valid for VBE from 0.65 to 0.96 V. Over the five corners and three temperatures every device runs below that range at some point, so the datasheet must name it as a caveat.
 
 | Device | Least VBE (V) | At | Greatest VBE (V) | At |
 |---|---|---|---|---|
