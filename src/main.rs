@@ -208,10 +208,10 @@ fn run(command: Command) -> Result<ExitCode> {
             }
             let kit = spice::kit_root()?;
             let command = format!("grip-rail size ldo --spec {}", spec.display());
-            let request =
-                size::Request { spec_path: spec, limits_path: limits, tables, json, doc, work, jobs, command };
-            let sizing = size::run(&request, &kit)?;
-            println!("wrote {} and {}", request.json.display(), request.doc.display());
+            let request = size::Request { spec_path: spec, limits_path: limits, tables, work, jobs, command };
+            let sizing = size::size_ldo(&request, &kit)?;
+            report::write(&sizing, &json, &doc)?;
+            println!("wrote {} and {}", json.display(), doc.display());
             println!("{}", report::summary(&sizing));
             Ok(ExitCode::SUCCESS)
         }

@@ -1,6 +1,7 @@
 use grip_rail::core::{CoreDeck, Ratios, SolvePoint, core_run, read_core_points, solve_ratios};
 use grip_rail::equations::{our_wiring, ptat_multiplier};
 use grip_rail::ota::{AC_FILE, OtaDeck, ota_run, pole_from_impedance};
+use grip_rail::report;
 use grip_rail::size::{self, Margin, OutputBranch, Request, Sizing, check_output_branch, refuse_least};
 use grip_rail::spec::Limits;
 use grip_rail::spice::{self, execute_all};
@@ -21,12 +22,17 @@ fn request(folder: &Path, spec: &Path) -> Request {
         spec_path: spec.to_path_buf(),
         limits_path: PathBuf::from("signoff/ldo.limits.toml"),
         tables: PathBuf::from("tests/cases/gmid"),
-        json: folder.join("sizing/ldo.json"),
-        doc: folder.join("sizing/sizing.md"),
         work: folder.join("runs"),
         jobs: spice::default_jobs(),
         command: "grip-rail size ldo --spec spec/ldo.toml".into(),
     }
+}
+
+/// Sizes and writes the JSON and the report, as `grip-rail size ldo` does.
+fn size_and_write(request: &Request, folder: &Path) -> grip_rail::error::Result<Sizing> {
+    let sizing = size::size_ldo(request, &spice::kit_root().expect("PDK_ROOT must name the kit"))?;
+    report::write(&sizing, &folder.join("sizing/ldo.json"), &folder.join("sizing/sizing.md"))?;
+    Ok(sizing)
 }
 
 fn sized() -> &'static Sized {
@@ -34,8 +40,8 @@ fn sized() -> &'static Sized {
     SIZED.get_or_init(|| {
         let folder = tempfile::tempdir().unwrap();
         let request = request(folder.path(), Path::new("spec/ldo.toml"));
-        let kit = spice::kit_root().expect("PDK_ROOT must name the kit");
-        let sizing = size::run(&request, &kit).unwrap_or_else(|e| panic!("the committed spec must size: {e}"));
+        let sizing =
+            size_and_write(&request, folder.path()).unwrap_or_else(|e| panic!("the committed spec must size: {e}"));
         Sized { sizing, work: request.work.clone(), _folder: folder }
     })
 }
@@ -132,7 +138,7 @@ fn kcl_multiplier_for_k_4_by_hand() {
     assert!((ptat_multiplier(&our_wiring(4, 8).unwrap()).unwrap() - by_hand).abs() < 1e-12);
     // With k = 2 and a 1:4 pair: (4 + 1) i through R1 over (1 + 2) i through R2
     assert!((ptat_multiplier(&our_wiring(2, 4).unwrap()).unwrap() - 5.0 / 3.0).abs() < 1e-12);
-    assert!((sized().sizing.multiplier - by_hand).abs() < 1e-12);
+    assert!((sized().sizing.voltage.multiplier - by_hand).abs() < 1e-12);
 }
 
 // SECOND OPINIONS ON THE SIZED BLOCK
@@ -152,8 +158,8 @@ fn sigma_estimate_against_40_mismatch_samples() {
             let deck = CoreDeck {
                 corner: tt.clone(),
                 array,
-                divider: sizing.divider,
-                kind: sizing.resistor_kind.clone(),
+                divider: sizing.voltage.divider,
+                kind: sizing.voltage.resistor_kind.clone(),
                 target_vout_v: sizing.target_vout_v,
                 collector_drop_v: 0.85,
                 temperatures_c: vec![27],
@@ -184,12 +190,12 @@ fn sigma_estimate_against_40_mismatch_samples() {
 fn n1_pole_against_an_ac_run_of_the_ota() {
     let Sized { sizing, work, .. } = sized();
     let corner = ota_corner(sizing, "tt", 27);
-    let core = sizing.core.iter().find(|c| c.corner == "tt").unwrap();
+    let core = sizing.voltage.core.iter().find(|c| c.corner == "tt").unwrap();
     let point = core.points.iter().find(|p| p.temperature_c == 27).unwrap();
     let deck = OtaDeck {
         title: "OTA alone with a unit current into N1",
-        devices: &sizing.ota,
-        kind: &sizing.resistor_kind,
+        devices: &sizing.bias.devices,
+        kind: &sizing.voltage.resistor_kind,
         process: "tt",
         res: "typ",
         temperature_c: 27,
@@ -199,7 +205,7 @@ fn n1_pole_against_an_ac_run_of_the_ota() {
         q4_a: point.q4_a,
         q3_collector_farad: point.q3_collector_farad,
         q4_collector_farad: point.q4_collector_farad,
-        cc_farad: sizing.cc_farad,
+        cc_farad: sizing.lead.cc_farad,
     };
     let run = ota_run(&work.join("n1_ac"), &deck, true);
     run.execute(&spice::kit_root().unwrap()).unwrap();
@@ -326,8 +332,9 @@ fn refused_with(edit: impl Fn(&str) -> String, tables: Option<&Path>, limits: Op
     if let Some(limits) = limits {
         request.limits_path = limits.to_path_buf();
     }
-    let error = size::run(&request, &spice::kit_root().unwrap()).unwrap_err();
-    assert!(!request.json.exists() && !request.doc.exists(), "a refused sizing wrote {}", request.json.display());
+    let error = size_and_write(&request, folder.path()).unwrap_err();
+    let written = folder.path().join("sizing");
+    assert!(!written.exists(), "a refused sizing wrote {}", written.display());
     error.to_string()
 }
 
@@ -369,8 +376,8 @@ fn mirror_pair_sigma_against_40_mismatch_samples() {
     let kit = spice::kit_root().unwrap();
     let branch = ota_corner(sizing, "tt", 27).branch_a;
     for (mirror, choice, polarity) in [
-        (&sizing.ota.pmos_mirror, sizing.mismatch.mirror_choices[0], -1.0),
-        (&sizing.ota.nmos_mirror, sizing.mismatch.mirror_choices[1], 1.0),
+        (&sizing.bias.devices.pmos_mirror, sizing.mismatch.mirror_choices[0], -1.0),
+        (&sizing.bias.devices.nmos_mirror, sizing.mismatch.mirror_choices[1], 1.0),
     ] {
         // Diode and output at the same drain voltage, so only mismatch parts their currents
         let runs: Vec<_> = (1..=40)
@@ -414,14 +421,14 @@ fn ota_gain_against_an_open_loop_run() {
     let corner = limits.corner("ff_bcs").unwrap();
     let ota = ota_corner(sizing, "ff_bcs", 85);
     let deck = grip_rail::ota::OpenLoopDeck {
-        devices: &sizing.ota,
+        devices: &sizing.bias.devices,
         array: grip_rail::core::CoreArray {
             ratio: sizing.array.ratio,
             ota_factor: sizing.array.ota_factor,
             units: sizing.array.units,
         },
-        divider: sizing.divider,
-        kind: &sizing.resistor_kind,
+        divider: sizing.voltage.divider,
+        kind: &sizing.voltage.resistor_kind,
         process: &corner.process,
         res: &corner.res,
         hbt: &corner.hbt,
@@ -452,7 +459,7 @@ fn mirror_drains_against_the_ota_operating_point() {
     for corner in &sizing.ota_corners {
         let label = format!("{}, {} C", corner.corner, corner.temperature_c);
         let [pmos, nmos] = corner.predicted_drain_v;
-        let correction = [0, 1].map(|side| sizing.bias_corrections_v[side][&label]);
+        let correction = [0, 1].map(|side| sizing.bias.bias_corrections_v[side][&label]);
         eprintln!(
             "{label}: drains P {:.4} / N {:.4} V by the model, {:.4} / {:.4} V with its measured error, \
              {:.4} / {:.4} V at the operating point",

@@ -1,0 +1,353 @@
+use super::ota::{LeadCompensation, McGates, Mirrors, ota_deck};
+use super::{Inputs, Runner, SATURATION_MARGIN_V, check_label, output_voltage::OutputVoltage, run_label};
+use crate::core::{CorePoint, Segments};
+use crate::error::{Error, Result};
+use crate::ota::{self, Mos, OtaDevices, read_ota_point};
+use crate::spec::Corner;
+use crate::spice::Run;
+use serde::Serialize;
+use std::collections::BTreeMap;
+
+/// One side's cascode bias at one corner and VOUT: the current it draws from VOUT, and the mirror drains as a line
+/// in the share of its divider or tap.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize)]
+pub struct BiasPoint {
+    pub current_a: f64,
+    pub slope_v: f64,
+    pub offset_v: f64,
+}
+
+impl BiasPoint {
+    pub fn drain_v(&self, share: f64) -> f64 {
+        share * self.slope_v + self.offset_v
+    }
+
+    /// The share that puts the mirror drains at the given voltage.
+    pub fn alpha_for(&self, drain_v: f64) -> f64 {
+        (drain_v - self.offset_v) / self.slope_v
+    }
+}
+
+/// Range of the drop resistor's share that keeps a mirror and its cascodes saturated, with the corners that bound it.
+#[derive(Debug, Clone, Serialize)]
+pub struct Window {
+    pub low: f64,
+    pub high: f64,
+    pub low_at: String,
+    pub high_at: String,
+}
+
+/// Least opening of a bias window, as a share of the divider: about 12 mV of mirror drain voltage, so that the
+/// resistor segments' rounding and the operating point's own spread cannot close it.
+pub const WINDOW_OPENING: f64 = 0.01;
+
+impl Window {
+    pub fn open(&self) -> bool {
+        self.high - self.low >= WINDOW_OPENING
+    }
+}
+
+// BIAS MODEL
+// PMOS: a divider from VOUT (drop resistor, a diode that replicates the cascode, feed resistor to ground) puts the
+// mirror drains at alpha (VOUT - VGS_diode) + VGS_diode - VGS_cascode, alpha being the drop resistor's share.
+// NMOS: a replica stack, a cascode diode on a mirror diode fed from VOUT, with a tap of share gamma across it, puts
+// the drains at gamma (VGS_cascode' + VGS_mirror') - VGS_cascode. They follow the mirror's own VGS over the process
+// corners, which a divider from VOUT cannot do.
+
+/// The two cascode biases by hand, from the gm/ID tables and the core's runs.
+pub struct BiasModel<'a> {
+    inputs: &'a Inputs,
+    voltage: &'a OutputVoltage,
+    mc: &'a McGates,
+    branch_a: f64,
+    tt27: Corner,
+    pub pmos_diode: Mos,
+    pub stack_cascode: Mos,
+    pub pmos_divider_ohm: f64,
+}
+
+impl<'a> BiasModel<'a> {
+    pub fn new(inputs: &'a Inputs, voltage: &'a OutputVoltage, mc: &'a McGates) -> Result<BiasModel<'a>> {
+        let ota = &inputs.spec.ota;
+        let tt27 = Corner { temperature_c: 27.0, ..inputs.corner("tt")? };
+        let mut model = BiasModel {
+            inputs,
+            voltage,
+            mc,
+            branch_a: voltage.nominal()?.q3_a,
+            tt27,
+            pmos_diode: Mos::new(&ota.pmos, 0.0, 0.0),
+            stack_cascode: Mos::new(&ota.nmos, 0.0, 0.0),
+            pmos_divider_ohm: 0.0,
+        };
+        model.pmos_diode =
+            model.scaled(&ota.pmos, ota.cascode_width_um, ota.cascode_length_um, ota.cascode_bias_current_a);
+        model.stack_cascode =
+            model.scaled(&ota.nmos, ota.cascode_width_um, ota.cascode_length_um, ota.nmos_stack_current_a);
+        let diode_vgs = model.vgs_at(&model.pmos_diode, &model.tt27, ota.cascode_bias_current_a)?;
+        model.pmos_divider_ohm = (inputs.spec.output.target_vout_v - diode_vgs) / ota.cascode_bias_current_a;
+        Ok(model)
+    }
+
+    /// Q3's current at tt, 27 C, which the OTA's branches carry.
+    pub fn branch_a(&self) -> f64 {
+        self.branch_a
+    }
+
+    pub fn cascode(&self, model: &str) -> Mos {
+        Mos::new(model, self.inputs.spec.ota.cascode_width_um, self.inputs.spec.ota.cascode_length_um)
+    }
+
+    /// A replica of a device at a fraction of the OTA's branch current, at the same current density.
+    fn scaled(&self, model: &str, width_um: f64, length_um: f64, current_a: f64) -> Mos {
+        let width = (width_um * current_a / self.branch_a / ota::WIDTH_STEP_UM).round() * ota::WIDTH_STEP_UM;
+        Mos::new(model, width.max(ota::MIN_WIDTH_UM), length_um)
+    }
+
+    pub fn stack_mirror(&self, mirror: &Mos) -> Mos {
+        self.scaled(&mirror.model, mirror.width_um, mirror.length_um, self.inputs.spec.ota.nmos_stack_current_a)
+    }
+
+    fn vgs_at(&self, m: &Mos, corner: &Corner, current: f64) -> Result<f64> {
+        let temperature = corner.temperature_c as i32;
+        Ok(self.inputs.tables.point(&m.model, m.width_um, m.length_um, &corner.process, temperature, current)?.vgs_v)
+    }
+
+    fn stack_v(&self, mirror: &Mos, corner: &Corner, current: f64) -> Result<f64> {
+        Ok(self.vgs_at(&self.stack_cascode, corner, current)?
+            + self.vgs_at(&self.stack_mirror(mirror), corner, current)?)
+    }
+
+    /// Feed and tap resistances of the NMOS stack at tt, 27 C.
+    pub fn stack_ohm(&self, mirror: &Mos) -> Result<(f64, f64)> {
+        let ota = &self.inputs.spec.ota;
+        let top = self.stack_v(mirror, &self.tt27, ota.nmos_stack_current_a)?;
+        Ok((
+            (self.inputs.spec.output.target_vout_v - top) / (ota.nmos_stack_current_a + ota.nmos_tap_current_a),
+            top / ota.nmos_tap_current_a,
+        ))
+    }
+
+    /// The divider's resistors follow the corner's sheet resistance, as R2 of that corner's core run shows it.
+    fn scale(&self, point: &CorePoint) -> f64 {
+        point.r2_ohm() / self.voltage.divider_ohm[1]
+    }
+
+    pub fn pmos(&self, corner: &Corner, point: &CorePoint, vout: f64) -> Result<BiasPoint> {
+        let total = self.pmos_divider_ohm * self.scale(point);
+        let mut current = self.inputs.spec.ota.cascode_bias_current_a;
+        let mut vgs = 0.0;
+        for _ in 0..40 {
+            vgs = self.vgs_at(&self.pmos_diode, corner, current)?;
+            current = (vout - vgs) / total;
+        }
+        let cascode_vgs = self.vgs_at(&self.cascode(&self.inputs.spec.ota.pmos), corner, point.q3_a)?;
+        Ok(BiasPoint { current_a: current, slope_v: vout - vgs, offset_v: vgs - cascode_vgs })
+    }
+
+    pub fn nmos(&self, mirror: &Mos, corner: &Corner, point: &CorePoint, vout: f64) -> Result<BiasPoint> {
+        let stack_current = self.inputs.spec.ota.nmos_stack_current_a;
+        let (feed, tap) = self.stack_ohm(mirror)?;
+        let (feed, tap) = (feed * self.scale(point), tap * self.scale(point));
+        let mut current = stack_current;
+        let mut top = 0.0;
+        for _ in 0..60 {
+            top = self.stack_v(mirror, corner, current)?;
+            let next = ((vout - top) / feed - top / tap).max(1e-3 * stack_current);
+            current = 0.5 * (current + next);
+        }
+        let cascode_vgs = self.vgs_at(&self.cascode(&self.inputs.spec.ota.nmos), corner, point.q3_a)?;
+        Ok(BiasPoint { current_a: current + top / tap, slope_v: top, offset_v: -cascode_vgs })
+    }
+
+    /// Mirror drains by the model at the given shares, PMOS and NMOS, with VOUT at the bottom of its band.
+    pub fn predicted(
+        &self,
+        nmos_mirror: &Mos,
+        corner: &Corner,
+        point: &CorePoint,
+        ratio: [f64; 2],
+    ) -> Result<[f64; 2]> {
+        let vout_low = self.inputs.limits.vout_min();
+        Ok([
+            self.pmos(corner, point, vout_low)?.drain_v(ratio[0]),
+            self.nmos(nmos_mirror, corner, point, vout_low)?.drain_v(ratio[1]),
+        ])
+    }
+
+    /// The highest mirror drain that keeps the output cascodes saturated at one corner. The PMOS side (with the NMOS
+    /// mirror named) drives N1 and VCTRL up to MC's full-load gate, the NMOS side pulls VCTRL down to its least-load
+    /// gate.
+    fn drain_ceiling(&self, mirror: &Mos, nmos_mirror: Option<&Mos>, corner: &Corner, branch_a: f64) -> Result<f64> {
+        let temperature = corner.temperature_c as i32;
+        let tables = &self.inputs.tables;
+        let at = |m: &Mos| tables.point(&m.model, m.width_um, m.length_um, &corner.process, temperature, branch_a);
+        let (own, own_cascode) = (at(mirror)?, at(&self.cascode(&mirror.model))?);
+        let vout = self.inputs.limits.vout_min();
+        let mut high = own.vgs_v - own_cascode.vdsat_v - SATURATION_MARGIN_V;
+        if let Some(n1) = nmos_mirror {
+            let full_load = self.mc.at(corner)?[1];
+            high = high.min(vout - at(n1)?.vgs_v - own_cascode.vdsat_v - SATURATION_MARGIN_V);
+            high = high.min(vout - full_load - own_cascode.vdsat_v - SATURATION_MARGIN_V);
+        } else {
+            let least_load = self.mc.at(corner)?[0];
+            high = high.min(least_load - own_cascode.vdsat_v - SATURATION_MARGIN_V);
+        }
+        Ok(high)
+    }
+
+    /// The shares that keep a mirror and its cascodes saturated at every corner with VOUT at the bottom of its band.
+    /// A mirror width is taken only where this window is open.
+    pub fn window(
+        &self,
+        mirror: &Mos,
+        nmos_mirror: Option<&Mos>,
+        correction: &BTreeMap<String, f64>,
+    ) -> Result<Window> {
+        let mut window = Window { low: 0.0, high: 1.0, low_at: "the divider".into(), high_at: "the divider".into() };
+        for corner in &self.inputs.checks {
+            let temperature = corner.temperature_c as i32;
+            let point = self.voltage.point_at(&corner.name, temperature)?;
+            let own = self.inputs.tables.point(
+                &mirror.model,
+                mirror.width_um,
+                mirror.length_um,
+                &corner.process,
+                temperature,
+                point.q3_a,
+            )?;
+            let vout = self.inputs.limits.vout_min();
+            let bias = match nmos_mirror {
+                Some(_) => self.pmos(corner, &point, vout)?,
+                None => self.nmos(mirror, corner, &point, vout)?,
+            };
+            let low = own.vdsat_v + SATURATION_MARGIN_V;
+            let high = self.drain_ceiling(mirror, nmos_mirror, corner, point.q3_a)?;
+            let error = correction.get(&check_label(corner)).copied().unwrap_or(0.0);
+            let (low, high) = (bias.alpha_for(low - error), bias.alpha_for(high - error));
+            if low > window.low {
+                window.low = low;
+                window.low_at = check_label(corner);
+            }
+            if high < window.high {
+                window.high = high;
+                window.high_at = check_label(corner);
+            }
+        }
+        Ok(window)
+    }
+
+    /// Whether a PMOS mirror's diode leaves Q3 and Q4 the model's least VCE with margin at every corner.
+    pub fn diode_fits(&self, mirror: &Mos) -> Result<bool> {
+        let diode_limit = self.inputs.limits.vout_min() - self.inputs.kit.valid.vce_min_v - SATURATION_MARGIN_V;
+        for corner in &self.inputs.checks {
+            let temperature = corner.temperature_c as i32;
+            let current = self.voltage.point_at(&corner.name, temperature)?.q3_a;
+            let vgs = self
+                .inputs
+                .tables
+                .point(&mirror.model, mirror.width_um, mirror.length_um, &corner.process, temperature, current)?
+                .vgs_v;
+            if vgs > diode_limit {
+                return Ok(false);
+            }
+        }
+        Ok(true)
+    }
+
+    /// Each resistor of a divider or tap from the unit, and the share that the segments give.
+    fn split(&self, share: f64, total: f64) -> Result<(Segments, Segments, f64)> {
+        let fit = &self.voltage.fit;
+        let (low, high) =
+            (self.inputs.segments(fit, share * total)?, self.inputs.segments(fit, (1.0 - share) * total)?);
+        let realised = fit.ohm(&low) / (fit.ohm(&low) + fit.ohm(&high));
+        Ok((low, high, realised))
+    }
+
+    /// The OTA's devices with each bias share in the middle of its window, given each side's measured error.
+    pub fn devices(
+        &self,
+        mirrors: &Mirrors,
+        corrections: [&BTreeMap<String, f64>; 2],
+    ) -> Result<(OtaDevices, [f64; 2], [Window; 2])> {
+        let mut shares = Vec::new();
+        for (side, window) in [
+            ("PMOS", self.window(&mirrors.pmos, Some(&mirrors.nmos), corrections[0])?),
+            ("NMOS", self.window(&mirrors.nmos, None, corrections[1])?),
+        ] {
+            if !window.open() {
+                return Err(Error::new(format!(
+                    "{side} cascode bias: no share keeps the mirror saturated (needs {:.3} at {}) and its cascodes \
+                     saturated (allows {:.3} at {}) with {SATURATION_MARGIN_V} V each",
+                    window.low, window.low_at, window.high, window.high_at
+                )));
+            }
+            shares.push((0.5 * (window.low + window.high), window));
+        }
+
+        let (pmos_drop, pmos_feed, alpha) = self.split(shares[0].0, self.pmos_divider_ohm)?;
+        let (feed, tap) = self.stack_ohm(&mirrors.nmos)?;
+        let (nmos_tap_lower, nmos_tap_upper, gamma) = self.split(shares[1].0, tap)?;
+        let spec = &self.inputs.spec;
+        let devices = OtaDevices {
+            pmos_mirror: mirrors.pmos.clone(),
+            nmos_mirror: mirrors.nmos.clone(),
+            pmos_cascode: self.cascode(&spec.ota.pmos),
+            nmos_cascode: self.cascode(&spec.ota.nmos),
+            pmos_bias_diode: self.pmos_diode.clone(),
+            nmos_stack_cascode: self.stack_cascode.clone(),
+            nmos_stack_mirror: self.stack_mirror(&mirrors.nmos),
+            pmos_drop,
+            pmos_feed,
+            nmos_feed: self.inputs.segments(&self.voltage.fit, feed)?,
+            nmos_tap_upper,
+            nmos_tap_lower,
+        };
+        Ok((devices, [alpha, gamma], [shares[0].1.clone(), shares[1].1.clone()]))
+    }
+}
+
+// BIAS DESIGN
+
+/// The OTA's devices and the cascode biases that were chosen with the model's measured error.
+#[derive(Debug, Clone, Serialize)]
+pub struct BiasDesign {
+    #[serde(rename = "ota")]
+    pub devices: OtaDevices,
+    pub bias_ratio: [f64; 2],
+    pub bias_windows: [Window; 2],
+    pub bias_corrections_v: [BTreeMap<String, f64>; 2], // measured drain less the bias model's, PMOS and NMOS
+}
+
+/// The tables leave out the NMOS cascodes' body effect, so a first operating point of the OTA at every corner
+/// measures how far the mirror drains sit from the model, and the dividers are chosen again with that error
+/// carried. The mirror widths stay as chosen.
+pub fn design(
+    inputs: &Inputs,
+    model: &BiasModel,
+    mirrors: &Mirrors,
+    lead: &LeadCompensation,
+    runner: &Runner,
+) -> Result<BiasDesign> {
+    let empty = BTreeMap::new();
+    let (first_devices, first_ratio, _) = model.devices(mirrors, [&empty, &empty])?;
+    let mut runs = Vec::new();
+    for corner in &inputs.checks {
+        let point = model.voltage.point_at(&corner.name, corner.temperature_c as i32)?;
+        let [least, full] = model.mc.at(corner)?;
+        let folder = runner.folder(&format!("ota_first_{}", run_label(corner)));
+        runs.push(Run::new(folder, ota_deck(inputs, corner, &point, &first_devices, 0.5 * (least + full), lead)));
+    }
+    let points = runner.all(&runs, |run, log| read_ota_point(&log, &run.folder))?;
+
+    let vout_low = inputs.limits.vout_min();
+    let mut corrections = [BTreeMap::new(), BTreeMap::new()];
+    for (corner, op) in inputs.checks.iter().zip(&points) {
+        let point = model.voltage.point_at(&corner.name, corner.temperature_c as i32)?;
+        let [pmos, nmos] = model.predicted(&mirrors.nmos, corner, &point, first_ratio)?;
+        corrections[0].insert(check_label(corner), vout_low - op.sa1_v - pmos);
+        corrections[1].insert(check_label(corner), op.sn1_v - nmos);
+    }
+    let (devices, bias_ratio, bias_windows) = model.devices(mirrors, [&corrections[0], &corrections[1]])?;
+    Ok(BiasDesign { devices, bias_ratio, bias_windows, bias_corrections_v: corrections })
+}
