@@ -1,6 +1,7 @@
 use crate::error::{Error, Result};
 use std::collections::BTreeMap;
 use std::fs;
+use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::Mutex;
@@ -9,6 +10,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 pub const KIT: &str = "ihp-sg13g2";
 pub const DECK: &str = "deck.sp";
 pub const LOG: &str = "ngspice.log";
+pub const ADDRESS_SPACE_BOUND: u64 = 4 * 1024 * 1024 * 1024; // bytes, RLIMIT_AS of every ngspice run
 
 // KIT
 
@@ -61,20 +63,46 @@ impl Run {
     pub fn execute(&self, kit: &Path) -> Result<String> {
         self.prepare(kit)?;
         let pdk_root = kit.parent().unwrap_or(Path::new("/"));
-        let output = Command::new("ngspice")
+        let mut command = Command::new("ngspice");
+        command
             .arg("-b")
             .arg(DECK)
             .current_dir(&self.folder)
             .env("PDK_ROOT", pdk_root)
             .env("PDK", KIT)
-            .env("OMP_NUM_THREADS", "1")
-            .output()
-            .map_err(|e| Error::in_file(&self.folder, format!("cannot start ngspice: {e}")))?;
+            .env("OMP_NUM_THREADS", "1");
+
+        let bound = libc::rlimit {
+            rlim_cur: ADDRESS_SPACE_BOUND as libc::rlim_t,
+            rlim_max: ADDRESS_SPACE_BOUND as libc::rlim_t,
+        };
+        // SAFETY: the closure only calls setrlimit, which is async-signal-safe, between fork and exec.
+        unsafe {
+            command.pre_exec(move || {
+                if libc::setrlimit(libc::RLIMIT_AS, &bound) == 0 {
+                    Ok(())
+                } else {
+                    Err(std::io::Error::last_os_error())
+                }
+            });
+        }
+
+        let output =
+            command.output().map_err(|e| Error::in_file(&self.folder, format!("cannot start ngspice: {e}")))?;
         let mut log = String::from_utf8_lossy(&output.stdout).to_string();
         log.push_str(&String::from_utf8_lossy(&output.stderr));
         fs::write(self.folder.join(LOG), &log)
             .map_err(|e| Error::in_file(&self.folder, format!("cannot write {LOG}: {e}")))?;
 
+        if allocation_failed(&log) {
+            return Err(Error::in_file(
+                &self.folder,
+                format!(
+                    "the run passed the address-space bound of {ADDRESS_SPACE_BOUND} bytes and ngspice could not \
+                     allocate memory (see {LOG})"
+                ),
+            ));
+        }
         if !output.status.success() {
             return Err(Error::in_file(&self.folder, format!("ngspice exited with {} (see {LOG})", output.status)));
         }
@@ -96,6 +124,12 @@ pub fn error_line(log: &str) -> Option<&str> {
             || lower.contains("could not find")
             || lower.contains("no such")
     })
+}
+
+/// ngspice prints `Error: malloc: can't allocate N bytes.` (or the same for realloc) and exits 1 when an
+/// allocation is refused.
+pub fn allocation_failed(log: &str) -> bool {
+    log.lines().any(|line| line.contains("alloc: can't allocate"))
 }
 
 // MANY RUNS
@@ -189,6 +223,16 @@ mod tests {
         let log = "Circuit: probe\nError: no such parameter cggol.\nNo. of Data Rows : 1\n";
         assert_eq!(error_line(log), Some("Error: no such parameter cggol."));
         assert_eq!(error_line("Circuit: probe\nNote: No compatibility mode selected!\n"), None);
+    }
+
+    #[test]
+    fn allocation_failures_are_told_from_other_errors() {
+        let log = "Error: malloc: can't allocate 5600000000 bytes.\n    Not enough memory or heap corruption\n";
+        assert!(allocation_failed(log));
+        assert!(allocation_failed("Error: realloc: can't allocate 16777216 bytes.\n"));
+        assert!(!allocation_failed("Circuit: probe\nError: no such parameter cggol.\n"));
+        assert!(!allocation_failed("Error: malloc: can"));
+        assert!(!allocation_failed(""));
     }
 
     #[test]

@@ -77,7 +77,7 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 | Offset | the real core and OTA together with VOUT and VCTRL held, at each corner's own temperature: the VOUT shift that nulls the OTA's output current |
 | Budgets | gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin, VCTRL's reach to MC's full-load gate voltage included, at the five corners at -40, 27 and 85 C with VOUT at 1.746 V |
 
-Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. `make sizing` renews the committed `doc/sizing.md`, and `make signoff` sizes again into `build/sizing/`, where `signoff` holds the two reports equal.
+Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. Every run is bound to 4 GiB of address space, and a runaway deck fails its run with an error that names the run folder. `make sizing` renews the committed `doc/sizing.md`, and `make signoff` sizes again into `build/sizing/`, where `signoff` holds the two reports equal.
 
 The sizer's own figures are held to second opinions in `tests/sizing.rs`:
 
