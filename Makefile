@@ -52,6 +52,7 @@ check-gmid: build-gmid
 # SIZING
 # The committed report is doc/sizing.md; sign-off sizes again into build/sizing and holds the two equal
 sizing: $(GRIP)
+	rm -rf build/runs/size
 	$(GRIP) size ldo --spec spec/ldo.toml --doc doc/sizing.md
 
 build-sizing: $(GRIP)
