@@ -225,6 +225,173 @@ pub fn npn_valid_range(kit: &Path) -> Result<NpnRange> {
     Ok(NpnRange { vbe_min_v, vbe_max_v, vce_min_v, vce_max_v })
 }
 
+// EMISSION COEFFICIENT
+
+pub const HBT_CORNER_FILE: &str = "cornerHBT.lib";
+
+/// Lines of one `.LIB NAME` section of a corner file, up to its `.ENDL`.
+fn library_section<'a>(text: &'a str, name: &str, path: &Path) -> Result<Vec<&'a str>> {
+    let mut lines = text.lines().skip_while(|line| {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        !(words.len() == 2 && words[0].eq_ignore_ascii_case(".lib") && words[1].eq_ignore_ascii_case(name))
+    });
+    lines.next().ok_or_else(|| Error::at_key(path, name, format!("the file has no section .LIB {name}")))?;
+    let mut section = Vec::new();
+    for line in lines {
+        if line.trim_start().to_ascii_lowercase().starts_with(".endl") {
+            return Ok(section);
+        }
+        section.push(line);
+    }
+    Err(Error::at_key(path, name, format!("section .LIB {name} has no .ENDL")))
+}
+
+/// `.param NAME = VALUE` lines of a section, by lower-case name.
+fn section_parameters(section: &[&str]) -> Vec<(String, String)> {
+    section
+        .iter()
+        .filter_map(|line| {
+            let line = line.trim_start();
+            let rest = line.get(6..).filter(|_| line[..6].eq_ignore_ascii_case(".param"))?;
+            let (name, value) = rest.split_once('=')?;
+            Some((name.trim().to_ascii_lowercase(), value.trim().to_string()))
+        })
+        .collect()
+}
+
+/// Words of a model card, with a quoted or braced expression kept whole and each `=` a word of its own.
+fn card_words(card: &str) -> Vec<String> {
+    let mut words = Vec::new();
+    let mut current = String::new();
+    let mut closing = None;
+    for c in card.chars() {
+        if let Some(end) = closing {
+            current.push(c);
+            if c == end {
+                closing = None;
+            }
+            continue;
+        }
+        match c {
+            '\'' | '{' => {
+                closing = Some(if c == '{' { '}' } else { '\'' });
+                current.push(c);
+            }
+            '=' => {
+                words.extend((!current.is_empty()).then(|| std::mem::take(&mut current)));
+                words.push("=".to_string());
+            }
+            c if c.is_whitespace() || c == '(' || c == ')' => {
+                words.extend((!current.is_empty()).then(|| std::mem::take(&mut current)));
+            }
+            _ => current.push(c),
+        }
+    }
+    words.extend((!current.is_empty()).then_some(current));
+    words
+}
+
+/// The one `.model` card of a subcircuit block as `name = value` pairs, names in lower case.
+fn model_card(block: &[&str]) -> std::result::Result<Vec<(String, String)>, String> {
+    let is_model = |line: &str| line.trim_start().to_ascii_lowercase().starts_with(".model");
+    let starts: Vec<usize> = (0..block.len()).filter(|&index| is_model(block[index])).collect();
+    let start = match starts[..] {
+        [] => return Err("the subcircuit holds no .model card".to_string()),
+        [start] => start,
+        _ => return Err(format!("the subcircuit holds {} .model cards", starts.len())),
+    };
+
+    // Comment lines may sit between continuation lines, and `;` starts an inline comment
+    let mut card = block[start].split(';').next().unwrap_or("").to_string();
+    for line in block[start + 1..].iter().map(|line| line.trim()) {
+        let text = match line.strip_prefix('+') {
+            Some(text) => text,
+            None if line.is_empty() || line.starts_with('*') => continue,
+            None => break,
+        };
+        card.push(' ');
+        card.push_str(text.split(';').next().unwrap_or(""));
+    }
+
+    let words = card_words(&card);
+    Ok(words
+        .windows(3)
+        .filter(|w| w[1] == "=" && w[0] != "=" && w[2] != "=")
+        .map(|w| (w[0].to_ascii_lowercase(), w[2].clone()))
+        .collect())
+}
+
+/// A plain number, or a quoted product of a number and one parameter that the corner section sets.
+fn emission_value(value: &str, section: &[(String, String)], section_name: &str) -> std::result::Result<f64, String> {
+    if let Ok(number) = value.parse::<f64>() {
+        return Ok(number);
+    }
+    let product = value
+        .strip_prefix('\'')
+        .and_then(|v| v.strip_suffix('\''))
+        .ok_or_else(|| format!("'{value}' is neither a number nor a quoted product"))?;
+    let factors: Vec<&str> = product.split('*').map(str::trim).collect();
+    let [first, second] = factors[..] else {
+        return Err(format!("{value} is not a product of a number and one parameter"));
+    };
+    let (number, parameter) = match (first.parse::<f64>(), second.parse::<f64>()) {
+        (Ok(number), Err(_)) => (number, second),
+        (Err(_), Ok(number)) => (number, first),
+        _ => return Err(format!("{value} is not a product of a number and one parameter")),
+    };
+    let setting = section
+        .iter()
+        .rfind(|(name, _)| name.eq_ignore_ascii_case(parameter))
+        .ok_or_else(|| format!("{value} uses {parameter}, which section {section_name} does not set"))?;
+    let factor = setting
+        .1
+        .parse::<f64>()
+        .map_err(|_| format!("{value} uses {parameter}, which section {section_name} sets to '{}'", setting.1))?;
+    Ok(number * factor)
+}
+
+/// Forward emission coefficient of npn13G2 at one HBT corner (typ, bcs, wcs), from the file the corner includes.
+pub fn npn_emission_coefficient(kit: &Path, hbt: &str) -> Result<f64> {
+    let folder = model_folder(kit);
+    let corner_path = folder.join(HBT_CORNER_FILE);
+    let corner_text = read_text(&corner_path)?;
+    let section_name = format!("hbt_{hbt}");
+    let section = library_section(&corner_text, &section_name, &corner_path)?;
+
+    let includes: Vec<&str> = section
+        .iter()
+        .filter_map(|line| {
+            let mut words = line.split_whitespace();
+            words.next().filter(|w| w.eq_ignore_ascii_case(".include"))?;
+            words.next().map(|w| w.trim_matches(['"', '\'']))
+        })
+        .collect();
+    let [include] = includes[..] else {
+        return Err(Error::at_key(
+            &corner_path,
+            &section_name,
+            format!("the section includes {} files, where one model file is expected", includes.len()),
+        ));
+    };
+
+    let path = folder.join(include);
+    let text = read_text(&path)?;
+    let block = subckt_block(&text, "npn13G2", &path)?;
+    let card = model_card(&block).map_err(|message| Error::at_key(&path, "npn13G2.nf", message))?;
+    let values: Vec<&String> = card.iter().filter(|(name, _)| name == "nf").map(|(_, value)| value).collect();
+    let value = match values[..] {
+        [] => return Err(Error::at_key(&path, "npn13G2.nf", "the model sets no nf")),
+        [value] => value,
+        _ => return Err(Error::at_key(&path, "npn13G2.nf", "the model sets nf more than once")),
+    };
+    let nf = emission_value(value, &section_parameters(&section), &section_name)
+        .map_err(|message| Error::at_key(&path, "npn13G2.nf", message))?;
+    if !(nf.is_finite() && nf > 0.0) {
+        return Err(Error::at_key(&path, "npn13G2.nf", format!("{value} gives {nf}")));
+    }
+    Ok(nf)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -252,5 +419,78 @@ mod tests {
         assert_eq!(block, vec![".subckt b x", "R2 x 0 2", ".ends b"]);
         assert!(subckt_block(text, "c", Path::new("t.lib")).is_err());
         assert!(subckt_block(".subckt d x\nR x 0 1\n", "d", Path::new("t.lib")).is_err());
+    }
+
+    // EMISSION COEFFICIENT
+
+    const CORNERS: &str = "* header\n.LIB hbt_typ\n.param vbic_is = 1.0\n.param vbic_nf = 0.99\n\
+                           .include sg13g2_hbt_mod.lib\n.ENDL hbt_typ\n\n.LIB hbt_bcs\n.param vbic_is = 1.26\n\
+                           .include sg13g2_hbt_mod.lib\n.ENDL hbt_bcs\n";
+
+    #[test]
+    fn corner_sections_are_read_up_to_endl() {
+        let path = Path::new("cornerHBT.lib");
+        let section = library_section(CORNERS, "hbt_bcs", path).unwrap();
+        assert_eq!(section, vec![".param vbic_is = 1.26", ".include sg13g2_hbt_mod.lib"]);
+        let parameters = section_parameters(&library_section(CORNERS, "hbt_typ", path).unwrap());
+        assert_eq!(parameters[1], ("vbic_nf".to_string(), "0.99".to_string()));
+        let error = library_section(CORNERS, "hbt_wcs", path).unwrap_err();
+        assert!(format!("{error}").contains("cornerHBT.lib: hbt_wcs"), "{error}");
+        assert!(library_section(".lib cornerHBT.lib hbt_typ\n", "hbt_typ", path).is_err());
+        assert!(library_section(".LIB hbt_typ\n.param a = 1\n", "hbt_typ", path).is_err());
+    }
+
+    #[test]
+    fn model_cards_join_continuation_lines() {
+        let block = [
+            ".subckt npn13G2 c b e bn",
+            "Q1 c b e npn13G2_NX_vbic",
+            ".model npn13G2_NX_vbic npn",
+            "+ level = 9 is = '4.81E-17*(Nx*0.25) * vbic_is'",
+            "* a comment line",
+            "+ nfp=1.04 ; inline comment nf = 3",
+            "+ nf = 1.018",
+            "Rsub s1 bn R = '300+100*Nx'",
+            ".ends npn13G2",
+        ];
+        let card = model_card(&block).unwrap();
+        let names: Vec<&str> = card.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(names, ["level", "is", "nfp", "nf"]);
+        assert_eq!(card[1].1, "'4.81E-17*(Nx*0.25) * vbic_is'");
+        assert_eq!(card[3].1, "1.018");
+        assert!(model_card(&block[..2]).is_err());
+        let twice = [".model a npn", "+ nf = 1", ".model b npn", "+ nf = 2"];
+        assert!(model_card(&twice).unwrap_err().contains("2 .model cards"));
+    }
+
+    #[test]
+    fn emission_values_resolve_one_corner_parameter() {
+        let section = vec![("vbic_nf".to_string(), "0.99".to_string()), ("vbic_is".to_string(), "x".to_string())];
+        let value = |text: &str| emission_value(text, &section, "hbt_typ");
+        assert_eq!(value("1.018"), Ok(1.018));
+        assert!((value("'1.018*vbic_nf'").unwrap() - 1.018 * 0.99).abs() < 1e-15);
+        assert!((value("'VBIC_NF * 1.018'").unwrap() - 1.018 * 0.99).abs() < 1e-15);
+        assert!(value("'1.018*vbic_ne'").unwrap_err().contains("vbic_ne, which section hbt_typ does not set"));
+        assert!(value("'1.018*vbic_is'").unwrap_err().contains("sets to 'x'"));
+        for refused in ["1.0x8", "'1.018'", "1.018*vbic_nf", "'1.018*(Nx*0.25)*vbic_nf'", "'vbic_nf*vbic_nf'", "''"] {
+            assert!(value(refused).is_err(), "{refused}");
+        }
+    }
+
+    #[test]
+    fn emission_coefficient_follows_the_corner_include() {
+        let kit = tempfile::tempdir().unwrap();
+        let folder = model_folder(kit.path());
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join(HBT_CORNER_FILE), CORNERS).unwrap();
+        let model = ".subckt npn13G2_5t c b e bn t\n.model m5 npn\n+ nf = 1.5\n.ends npn13G2_5t\n\
+                     .subckt npn13G2 c b e bn\n.model m npn\n+ is = 1e-17 nf = '1.018*vbic_nf'\n.ends npn13G2\n";
+        std::fs::write(folder.join(HBT_MODEL_FILE), model).unwrap();
+        let nf = npn_emission_coefficient(kit.path(), "typ").unwrap();
+        assert!((nf - 1.018 * 0.99).abs() < 1e-15, "{nf}");
+        let error = npn_emission_coefficient(kit.path(), "bcs").unwrap_err();
+        assert!(format!("{error}").contains("npn13G2.nf: '1.018*vbic_nf' uses vbic_nf"), "{error}");
+        let error = npn_emission_coefficient(kit.path(), "wcs").unwrap_err();
+        assert!(format!("{error}").contains("cornerHBT.lib: hbt_wcs"), "{error}");
     }
 }
