@@ -392,6 +392,93 @@ pub fn npn_emission_coefficient(kit: &Path, hbt: &str) -> Result<f64> {
     Ok(nf)
 }
 
+// RESISTOR PCELL LIMITS
+
+pub const TECH_FILE: &str = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json";
+
+/// Least and greatest segment that the kit's resistor PCell draws.
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+pub struct ResistorLimits {
+    pub min_length_um: f64,
+    pub min_width_um: f64,
+    pub max_length_um: f64,
+    pub max_width_um: f64,
+}
+
+/// A PCell length as the tech file writes it (0.96u, 1m), in um. A bare number is in metres.
+fn pcell_length_um(text: &str) -> Option<f64> {
+    let text = text.trim();
+    let (number, scale) = match text.chars().last()? {
+        'f' => (&text[..text.len() - 1], 1e-9),
+        'p' => (&text[..text.len() - 1], 1e-6),
+        'n' => (&text[..text.len() - 1], 1e-3),
+        'u' => (&text[..text.len() - 1], 1.0),
+        'm' => (&text[..text.len() - 1], 1e3),
+        _ => (text, 1e6),
+    };
+    // Scaling a number written in um by 1.0 keeps 0.96u exactly 0.96
+    number.parse::<f64>().ok().map(|v| v * scale).filter(|v| v.is_finite() && *v > 0.0)
+}
+
+pub fn resistor_limits(kit: &Path, kind: &str) -> Result<ResistorLimits> {
+    let path = kit.join(TECH_FILE);
+    let text = read_text(&path)?;
+    let tech: serde_json::Value =
+        serde_json::from_str(&text).map_err(|e| Error::in_file(&path, format!("not JSON: {e}")))?;
+    let pcells = tech.get("pcells").ok_or_else(|| Error::at_key(&path, "pcells", "not set"))?;
+    let limit = |suffix: &str| -> Result<f64> {
+        let name = format!("{kind}_{suffix}");
+        let key = format!("pcells.{name}");
+        let value = pcells.get(&name).ok_or_else(|| Error::at_key(&path, &key, "not set"))?;
+        let text = value.as_str().ok_or_else(|| Error::at_key(&path, &key, format!("{value} is not a string")))?;
+        pcell_length_um(text).ok_or_else(|| Error::at_key(&path, &key, format!("'{text}' is not a length")))
+    };
+    let limits = ResistorLimits {
+        min_length_um: limit("minL")?,
+        min_width_um: limit("minW")?,
+        max_length_um: limit("maxL")?,
+        max_width_um: limit("maxW")?,
+    };
+    for (least, greatest, key) in [
+        (limits.min_length_um, limits.max_length_um, format!("pcells.{kind}_maxL")),
+        (limits.min_width_um, limits.max_width_um, format!("pcells.{kind}_maxW")),
+    ] {
+        if greatest < least {
+            return Err(Error::at_key(&path, &key, format!("{greatest} um is under the least, {least} um")));
+        }
+    }
+    Ok(limits)
+}
+
+/// Whole nanometres, so that a length computed as 0.96e-6 * 1e6 meets a limit of 0.96 um.
+fn nanometres(um: f64) -> i64 {
+    (um * 1000.0).round() as i64
+}
+
+impl ResistorLimits {
+    pub fn check(&self, name: &str, segments: &crate::core::Segments) -> Result<()> {
+        let refuse = |quantity: &str, value: f64, relation: &str, limit: f64| {
+            Err(Error::new(format!(
+                "{name}: a segment {quantity} of {value} um is {relation} the kit's PCell allows, {limit} um"
+            )))
+        };
+        let (length, width) = (nanometres(segments.length_um), nanometres(segments.width_um));
+        if length < nanometres(self.min_length_um) {
+            return refuse("length", segments.length_um, "under the least length", self.min_length_um);
+        }
+        if length > nanometres(self.max_length_um) {
+            return refuse("length", segments.length_um, "over the greatest length", self.max_length_um);
+        }
+        if width < nanometres(self.min_width_um) {
+            return refuse("width", segments.width_um, "under the least width", self.min_width_um);
+        }
+        if width > nanometres(self.max_width_um) {
+            return refuse("width", segments.width_um, "over the greatest width", self.max_width_um);
+        }
+        Ok(())
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -492,5 +579,26 @@ mod tests {
         assert!(format!("{error}").contains("npn13G2.nf: '1.018*vbic_nf' uses vbic_nf"), "{error}");
         let error = npn_emission_coefficient(kit.path(), "wcs").unwrap_err();
         assert!(format!("{error}").contains("cornerHBT.lib: hbt_wcs"), "{error}");
+    }
+
+    // RESISTOR PCELL LIMITS
+
+    #[test]
+    fn pcell_lengths_read_with_their_suffix() {
+        assert_eq!(pcell_length_um("0.96u"), Some(0.96));
+        assert_eq!(pcell_length_um("0.50u"), Some(0.5));
+        assert_eq!(pcell_length_um("1m"), Some(1000.0));
+        assert_eq!(pcell_length_um("500n"), Some(0.5));
+        assert!((pcell_length_um("2e-6").unwrap() - 2.0).abs() < 1e-12);
+        for refused in ["0.9x6u", "u", "", "-1u", "0u", "1meg"] {
+            assert_eq!(pcell_length_um(refused), None, "{refused}");
+        }
+    }
+
+    #[test]
+    fn nanometres_absorb_floating_point_scaling() {
+        assert_eq!(nanometres(0.96e-6 * 1e6), 960);
+        assert_eq!(nanometres(0.955), 955);
+        assert_eq!(nanometres(1000.005), 1_000_005);
     }
 }

@@ -1,7 +1,9 @@
-use grip_rail::core::NPN_UNIT;
+use grip_rail::core::{NPN_UNIT, Segments};
 use grip_rail::equations::thermal_voltage;
 use grip_rail::error::{Error, Result};
-use grip_rail::kit::{HBT_CORNER_FILE, HBT_MODEL_FILE, npn_emission_coefficient};
+use grip_rail::kit::{
+    HBT_CORNER_FILE, HBT_MODEL_FILE, ResistorLimits, TECH_FILE, npn_emission_coefficient, resistor_limits,
+};
 use grip_rail::spice::{Run, kit_root, model_folder, number_rows};
 use std::fmt::Debug;
 use std::path::{Path, PathBuf};
@@ -217,4 +219,83 @@ fn gummel_reading_never_extrapolates() {
     assert_refused(vbe_at(&high_sweep, 1e-9, path), &["never rises through 1e-9"]);
     let negative = [(0.3, -1e-12), (0.301, 2e-9)];
     assert_refused(vbe_at(&negative, 1e-9, path), &["IC is -1e-12 A"]);
+}
+
+// RESISTOR PCELL LIMITS
+
+fn rhigh() -> ResistorLimits {
+    resistor_limits(&kit(), "rhigh").unwrap()
+}
+
+fn segment(length_um: f64, width_um: f64) -> Segments {
+    Segments { count: 4, length_um, width_um }
+}
+
+#[test]
+fn kit_gives_rhigh_pcell_limits() {
+    let limits = rhigh();
+    assert_eq!(
+        limits,
+        ResistorLimits { min_length_um: 0.96, min_width_um: 0.5, max_length_um: 1000.0, max_width_um: 1000.0 }
+    );
+}
+
+#[test]
+fn segments_inside_the_limits_pass() {
+    let limits = rhigh();
+    for (length, width) in [(0.96, 0.5), (0.96e-6 * 1e6, 0.5e-6 * 1e6), (1000.0, 1000.0), (20.0, 0.5)] {
+        limits.check("R2", &segment(length, width)).unwrap_or_else(|e| panic!("{length} x {width}: {e}"));
+    }
+}
+
+#[test]
+fn segments_past_each_limit_are_refused() {
+    let limits = rhigh();
+    let cases = [
+        (0.955, 0.5, "a segment length of 0.955 um is under the least length the kit's PCell allows, 0.96 um"),
+        (1000.005, 0.5, "a segment length of 1000.005 um is over the greatest length the kit's PCell allows, 1000 um"),
+        (20.0, 0.495, "a segment width of 0.495 um is under the least width the kit's PCell allows, 0.5 um"),
+        (20.0, 1000.005, "a segment width of 1000.005 um is over the greatest width the kit's PCell allows, 1000 um"),
+    ];
+    for (length, width, message) in cases {
+        assert_refused(limits.check("PMOS drop", &segment(length, width)), &["PMOS drop: ", message]);
+    }
+}
+
+fn tech_file(edit: &dyn Fn(String) -> String) -> TempDir {
+    copied_kit(&[(TECH_FILE, edit)])
+}
+
+#[test]
+fn tech_file_without_a_limit_is_refused() {
+    let copy = tech_file(&|text| edit_once(&text, "\"rhigh_minL\": \"0.96u\",", ""));
+    let path = copy.path().join(TECH_FILE);
+    assert_refused(
+        resistor_limits(copy.path(), "rhigh"),
+        &[&path.display().to_string(), "pcells.rhigh_minL", "not set"],
+    );
+    resistor_limits(copy.path(), "rppd").unwrap();
+}
+
+#[test]
+fn garbled_limit_is_refused() {
+    let copy = tech_file(&|text| edit_once(&text, "\"rhigh_maxW\": \"1m\",", "\"rhigh_maxW\": \"1xm\","));
+    let path = copy.path().join(TECH_FILE);
+    assert_refused(resistor_limits(copy.path(), "rhigh"), &[&path.display().to_string(), "pcells.rhigh_maxW", "'1xm'"]);
+}
+
+#[test]
+fn missing_tech_file_is_refused() {
+    let nowhere = tempfile::tempdir().unwrap();
+    let kit = nowhere.path().join("nokit");
+    assert_refused(resistor_limits(&kit, "rhigh"), &[&kit.join(TECH_FILE).display().to_string(), "cannot read"]);
+}
+
+#[test]
+fn greatest_width_under_the_least_is_refused() {
+    let copy = tech_file(&|text| edit_once(&text, "\"rhigh_maxW\": \"1m\",", "\"rhigh_maxW\": \"0.495u\","));
+    let path = copy.path().join(TECH_FILE);
+    assert_refused(resistor_limits(copy.path(), "rhigh"), &[&path.display().to_string(), "pcells.rhigh_maxW"]);
+    let copy = tech_file(&|text| edit_once(&text, "\"rhigh_maxW\": \"1m\",", "\"rhigh_maxW\": \"0.5u\","));
+    assert_eq!(resistor_limits(copy.path(), "rhigh").unwrap().max_width_um, 0.5);
 }
