@@ -1,8 +1,9 @@
 use grip_rail::equations::{
-    Divider, eq7_vout, lead_capacitance, letter_wiring, output_pole_hz, plain_lead_capacitance, ptat_multiplier,
-    stage_gain, thermal_voltage, to_db,
+    Divider, eq7_vout, lead_capacitance, letter_wiring, mixed_mode_vout, output_pole_hz, plain_lead_capacitance,
+    ptat_multiplier, stage_gain, thermal_voltage, to_db,
 };
 use grip_rail::error::Result;
+use grip_rail::kit;
 use grip_rail::spice::{self, Run};
 use std::path::Path;
 use std::process::ExitCode;
@@ -70,14 +71,18 @@ fn report() -> Result<()> {
     let deck = std::fs::read_to_string(&deck_path)
         .map_err(|e| grip_rail::error::Error::in_file(&deck_path, format!("cannot read: {e}")))?;
     let run = Run::new("build/runs/letter_vbe".into(), deck);
-    let log = run.execute(&spice::kit_root()?)?;
+    let kit = spice::kit_root()?;
+    let log = run.execute(&kit)?;
     let vbe1 = spice::figure(&spice::figures(&log, &run.folder)?, "vbe1", &run.folder)?;
 
     let vout = eq7_vout(vbe1, &DIVIDER, TEMPERATURE_C)?;
+    let nf = kit::npn_emission_coefficient(&kit, "typ")?;
+    let multiplier = ptat_multiplier(&letter_wiring())?;
+    let vout_nf = mixed_mode_vout(vbe1, &DIVIDER, multiplier, nf, 8.0, TEMPERATURE_C, 0.0)?;
     let ptat = eq7_vout(0.0, &DIVIDER, TEMPERATURE_C)?;
     let needed = (VOUT_V - ptat) / (1.0 + DIVIDER.r1_ohm / DIVIDER.r3_ohm);
     let branch = thermal_voltage(TEMPERATURE_C)? * 8f64.ln() / DIVIDER.r2_ohm;
-    let r1_current = vbe1 / DIVIDER.r3_ohm + ptat_multiplier(&letter_wiring())? * branch;
+    let r1_current = vbe1 / DIVIDER.r3_ohm + multiplier * branch;
     println!("\n## Eq. 7 with the letter's resistors and the VBE of one npn13G2 unit\n");
     println!("| Figure | Value |");
     println!("|---|---|");
@@ -90,5 +95,7 @@ fn report() -> Result<()> {
     println!("| I_R2 = VT ln 8 / R2 (Eq. 4) | {:.3} uA |", branch * 1e6);
     println!("| I_R1 from Eq. 7's terms | {:.2} uA |", r1_current * 1e6);
     println!("| I_R1 in Table II | 5.5 uA |");
+    println!("| npn13G2's forward emission coefficient nf (hbt_typ) | {nf} |");
+    println!("| VOUT from Eq. 7 with nf VT in place of VT | {vout_nf:.4} V |");
     Ok(())
 }

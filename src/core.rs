@@ -220,6 +220,17 @@ pub fn core_deck(core: &CoreDeck) -> String {
                 .map(|n| format!("{n}_{t}"))
                 .collect();
         writeln!(deck, "print {}", names.join(" ")).unwrap();
+
+        // One instance of each device
+        let mut units = Vec::new();
+        for device in UNIT_DEVICES {
+            for terminal in ["ic", "ib"] {
+                let name = format!("{terminal}_{device}_{t}");
+                writeln!(deck, "let {name} = @q.x{device}_1.qnpn13g2[{terminal}]").unwrap();
+                units.push(name);
+            }
+        }
+        writeln!(deck, "print {}", units.join(" ")).unwrap();
     }
     deck.push_str(".endc\n.end\n");
     deck
@@ -247,6 +258,9 @@ fn collector_capacitance(device: &str, count: u32) -> String {
     format!("{count}*({})", unit_capacitance(device, &["cbc", "cbep", "cbcp"]))
 }
 
+/// Devices in the order of the array's counts, Q3:Q4:Q1:Q2.
+const UNIT_DEVICES: [&str; 4] = ["q3", "q4", "q1", "q2"];
+
 /// One temperature of a core run.
 #[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
 pub struct CorePoint {
@@ -264,9 +278,16 @@ pub struct CorePoint {
     pub q3_collector_farad: f64,
     pub q4_collector_farad: f64,
     pub q1_gm_s: f64,
+    pub unit_collector_a: [f64; 4], // one instance each of Q3, Q4, Q1 and Q2
+    pub unit_base_a: [f64; 4],
 }
 
 impl CorePoint {
+    /// Current gain of one instance of Q3, Q4, Q1 or Q2, by its index in the array's counts.
+    pub fn unit_beta(&self, index: usize) -> f64 {
+        self.unit_collector_a[index] / self.unit_base_a[index]
+    }
+
     /// Current that the core draws from R1 at VB: the collectors of Q1 and Q2 and every base.
     pub fn core_a(&self) -> f64 {
         self.r1_a - self.r3_a
@@ -284,6 +305,13 @@ pub fn read_core_points(log: &str, folder: &Path, temperatures_c: &[i32]) -> Res
         .map(|&temperature| {
             let t = temperature_label(temperature);
             let get = |name: &str| figure(&found, &format!("{name}_{t}"), folder);
+            let unit = |terminal: &str| -> Result<[f64; 4]> {
+                let mut values = [0.0; 4];
+                for (value, device) in values.iter_mut().zip(UNIT_DEVICES) {
+                    *value = figure(&found, &format!("{terminal}_{device}_{t}"), folder)?;
+                }
+                Ok(values)
+            };
             Ok(CorePoint {
                 temperature_c: temperature,
                 vout_v: get("vout")?,
@@ -299,6 +327,8 @@ pub fn read_core_points(log: &str, folder: &Path, temperatures_c: &[i32]) -> Res
                 q3_collector_farad: get("cc3")?,
                 q4_collector_farad: get("cc4")?,
                 q1_gm_s: get("gm1")?,
+                unit_collector_a: unit("ic")?,
+                unit_base_a: unit("ib")?,
             })
         })
         .collect()

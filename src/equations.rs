@@ -167,12 +167,14 @@ pub fn letter_wiring() -> Vec<Branch> {
 
 /// VOUT of the mixed-mode core for any wiring.
 ///
-/// The PTAT term is multiplier * VT ln(density_ratio) * R1/R2. The base current is the sum of the
-/// core's base currents that R1 carries. It may be exactly zero for ideal devices, but never negative.
+/// The PTAT term is multiplier * emission * VT ln(density_ratio) * R1/R2, where emission is the forward emission
+/// coefficient of the bipolar model (1 for an ideal junction). The base current is the sum of the core's base
+/// currents that R1 carries. It may be exactly zero for ideal devices, but never negative.
 pub fn mixed_mode_vout(
     vb_v: f64,
     divider: &Divider,
     multiplier: f64,
+    emission: f64,
     density_ratio: f64,
     temperature_c: f64,
     base_current_a: f64,
@@ -180,6 +182,7 @@ pub fn mixed_mode_vout(
     let vb = finite("vb_v", vb_v, "a voltage")?;
     divider.check()?;
     let multiplier = positive("multiplier", multiplier, "a PTAT multiplier")?;
+    let emission = positive("emission", emission, "an emission coefficient")?;
     if !(density_ratio.is_finite() && density_ratio > 1.0) {
         return Err(Error::option(
             "density_ratio",
@@ -195,7 +198,7 @@ pub fn mixed_mode_vout(
     let vt = thermal_voltage(temperature_c)?;
 
     let Divider { r1_ohm: r1, r2_ohm: r2, r3_ohm: r3 } = *divider;
-    Ok(vb * (1.0 + r1 / r3) + multiplier * vt * density_ratio.ln() * (r1 / r2) + base_current_a * r1)
+    Ok(vb * (1.0 + r1 / r3) + multiplier * emission * vt * density_ratio.ln() * (r1 / r2) + base_current_a * r1)
 }
 
 // LEAD COMPENSATION

@@ -277,7 +277,7 @@ mod tests {
     use crate::spice::kit_root;
 
     fn kit_rules() -> serde_json::Value {
-        let path = kit_root().unwrap().join("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json");
+        let path = kit_root().unwrap().join(crate::kit::TECH_FILE);
         let text = std::fs::read_to_string(&path).unwrap();
         let tech: serde_json::Value = serde_json::from_str(&text).unwrap();
         tech["drc_rules"].clone()

@@ -158,6 +158,47 @@ fn array_section(t: &mut String, s: &Sizing) {
             vec!["Tiling".into(), format!("`{}`", array.tile_command)],
         ],
     );
+    unit_current_table(t, s);
+}
+
+/// Collector current and beta of one instance of each device over temperature at tt.
+fn unit_current_table(t: &mut String, s: &Sizing) {
+    let tt = s.voltage.core.iter().find(|c| c.corner == "tt").expect("the sizer runs tt");
+    t.push_str(&format!(
+        "One instance of each device at tt, as the kit's operating point of the core deck gives it (run `{}`):\n\n",
+        tt.run
+    ));
+    let mut rows = Vec::new();
+    for (index, device) in ["Q3", "Q4", "Q1", "Q2"].iter().enumerate() {
+        let mut row = vec![device.to_string(), s.array.counts[index].to_string()];
+        row.extend(tt.points.iter().map(|p| format!("{:.2}", p.unit_collector_a[index] * 1e9)));
+        row.extend(tt.points.iter().map(|p| format!("{:.0}", p.unit_beta(index))));
+        rows.push(row);
+    }
+    let mut header = vec!["Device".to_string(), "Instances".to_string()];
+    header.extend(tt.points.iter().map(|p| format!("IC at {} C (nA)", p.temperature_c)));
+    header.extend(tt.points.iter().map(|p| format!("Beta at {} C", p.temperature_c)));
+    table(t, &header.iter().map(String::as_str).collect::<Vec<_>>(), &rows);
+
+    let (current, beta, device, temperature) = tt
+        .points
+        .iter()
+        .flat_map(|p| (0..4).map(move |index| (p.unit_collector_a[index], p.unit_beta(index), index, p.temperature_c)))
+        .min_by(|a, b| a.0.total_cmp(&b.0))
+        .expect("the core run has points");
+    let verdict = if beta < 100.0 {
+        "under 100, so the base currents are a large share of the core's current there"
+    } else {
+        "above 100"
+    };
+    writeln!(
+        t,
+        "The least current is {:.2} nA, in one instance of {} at {temperature} C, and its beta there is {beta:.0}, \
+         {verdict}.\n",
+        current * 1e9,
+        ["Q3", "Q4", "Q1", "Q2"][device]
+    )
+    .unwrap();
 }
 
 fn voltage_section(t: &mut String, s: &Sizing) {
@@ -192,18 +233,35 @@ fn voltage_section(t: &mut String, s: &Sizing) {
     writeln!(
         t,
         "R1/R3 = {:.4} and R1/R2 = {:.4}, with a spread of {} mV over the three temperatures in the solve. The equation \
-         core's KCL over this wiring gives a PTAT multiplier of {:.4}, and its general form with the simulated VB and base \
-         current gives {:.4} V at tt, 27 C, against {:.4} V from the core deck. The difference is the drop across R2, \
-         {} mV in the run against VT ln {} = {} mV, which the general form takes as ideal.\n",
+         core's KCL over this wiring gives a PTAT multiplier of {:.4}.\n",
         s.voltage.ratios.r1_over_r3,
         s.voltage.ratios.r1_over_r2,
         mv(s.voltage.ratios.spread_v),
         s.voltage.multiplier,
+    )
+    .unwrap();
+    let emission: Vec<String> =
+        s.voltage.emission_coefficients.iter().map(|(hbt, nf)| format!("{nf} at hbt_{hbt}")).collect();
+    let emission = match emission.split_last() {
+        Some((last, [])) => last.clone(),
+        Some((last, rest)) => format!("{} and {last}", rest.join(", ")),
+        None => String::new(),
+    };
+    writeln!(
+        t,
+        "The kit's npn13G2 model has a forward emission coefficient nf of {} (read from its HBT model file through \
+         each corner's section), so the drop across R2 is nf VT ln {} = {} mV at 27 C, where the run gives {} mV. The \
+         general form with nf, the simulated VB and the base current gives {:.4} V at tt, 27 C, against {:.4} V from \
+         the core deck ({} mV). With nf = 1 it gives {:.4} V ({} mV).\n",
+        emission,
+        array.ratio,
+        mv(s.voltage.emission_drop_v),
+        mv(nominal.ve_v),
         s.voltage.general_form_vout_v,
         nominal.vout_v,
-        mv(nominal.ve_v),
-        array.ratio,
-        mv(crate::equations::thermal_voltage(27.0).unwrap_or(0.0) * f64::from(array.ratio).ln()),
+        mv(s.voltage.general_form_vout_v - nominal.vout_v),
+        s.voltage.ideal_form_vout_v,
+        mv(s.voltage.ideal_form_vout_v - nominal.vout_v),
     )
     .unwrap();
 }

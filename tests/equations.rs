@@ -78,7 +78,7 @@ fn gm_ratio_of_one_eighth_cuts_cc_eightfold() {
 fn eq7_agrees_with_mixed_mode_form() {
     for temperature_c in [27.0, -40.0] {
         let printed = eq7_vout(0.6, &LETTER_DIVIDER, temperature_c).unwrap();
-        let general = mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.0, 8.0, temperature_c, 0.0).unwrap();
+        let general = mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.0, 1.0, 8.0, temperature_c, 0.0).unwrap();
         assert!((printed - general).abs() < 1e-12, "{printed} against {general} at {temperature_c} C");
     }
 }
@@ -107,9 +107,18 @@ fn eq7_moves_when_r1_and_r3_are_swapped() {
 
 #[test]
 fn base_current_adds_its_drop_across_r1() {
-    let ideal = mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.5, 8.0, 27.0, 0.0).unwrap();
-    let loaded = mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.5, 8.0, 27.0, 50e-9).unwrap();
+    let ideal = mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.5, 1.0, 8.0, 27.0, 0.0).unwrap();
+    let loaded = mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.5, 1.0, 8.0, 27.0, 50e-9).unwrap();
     assert!((loaded - ideal - 50e-9 * 592e3).abs() < 1e-12, "{ideal} and {loaded}");
+}
+
+#[test]
+fn emission_coefficient_scales_the_ptat_term_only() {
+    // VB (1 + R1/R3) stays, and 4.5 VT ln 8 R1/R2 grows by nf: 0.6 (1 + 592/230) = 2.1443478 V
+    let ideal = mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.5, 1.0, 8.0, 27.0, 0.0).unwrap();
+    let real = mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.5, 1.018, 8.0, 27.0, 0.0).unwrap();
+    let divider_term = 0.6 * (1.0 + 592.0 / 230.0);
+    assert_relative(real - divider_term, 1.018 * (ideal - divider_term), 1e-12);
 }
 
 // REFUSALS
@@ -121,7 +130,7 @@ fn resistance_must_be_positive_and_finite() {
     assert_refused(stage_gain(20.0, 7.7e-3, f64::INFINITY), "load_ohm");
     assert_refused(eq7_vout(0.6, &divider(f64::NAN, 60e3, 230e3), 27.0), "r1_ohm");
     assert_refused(eq7_vout(0.6, &divider(592e3, 0.0, 230e3), 27.0), "r2_ohm");
-    assert_refused(mixed_mode_vout(0.6, &divider(592e3, 60e3, -230e3), 4.0, 8.0, 27.0, 0.0), "r3_ohm");
+    assert_refused(mixed_mode_vout(0.6, &divider(592e3, 60e3, -230e3), 4.0, 1.0, 8.0, 27.0, 0.0), "r3_ohm");
     assert_refused(lead_zero_hz(-592e3, 0.5e-12, 0.125), "r1_ohm");
     assert_refused(plain_lead_capacitance(f64::NAN, 30e3), "r1_ohm");
 }
@@ -136,10 +145,10 @@ fn capacitance_must_be_positive_and_finite() {
 
 #[test]
 fn base_current_may_be_zero_but_not_negative_or_infinite() {
-    assert!(mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.0, 8.0, 27.0, 0.0).is_ok());
-    assert_refused(mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.0, 8.0, 27.0, -1e-9), "base_current_a");
-    assert_refused(mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.0, 8.0, 27.0, f64::NAN), "base_current_a");
-    assert_refused(mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.0, 8.0, 27.0, f64::INFINITY), "base_current_a");
+    assert!(mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.0, 1.0, 8.0, 27.0, 0.0).is_ok());
+    assert_refused(mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.0, 1.0, 8.0, 27.0, -1e-9), "base_current_a");
+    assert_refused(mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.0, 1.0, 8.0, 27.0, f64::NAN), "base_current_a");
+    assert_refused(mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.0, 1.0, 8.0, 27.0, f64::INFINITY), "base_current_a");
 }
 
 #[test]
@@ -158,13 +167,13 @@ fn temperature_must_be_finite_and_above_absolute_zero() {
     assert_refused(thermal_voltage(f64::NAN), "temperature_c");
     assert_refused(thermal_voltage(f64::INFINITY), "temperature_c");
     assert_refused(eq7_vout(0.6, &LETTER_DIVIDER, -300.0), "temperature_c");
-    assert_refused(mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.0, 8.0, f64::NEG_INFINITY, 0.0), "temperature_c");
+    assert_refused(mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.0, 1.0, 8.0, f64::NEG_INFINITY, 0.0), "temperature_c");
 }
 
 #[test]
 fn density_ratio_must_exceed_one() {
     for ratio in [1.0, 0.5, 0.0, -8.0, f64::NAN, f64::INFINITY] {
-        assert_refused(mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.0, ratio, 27.0, 0.0), "density_ratio");
+        assert_refused(mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.0, 1.0, ratio, 27.0, 0.0), "density_ratio");
     }
 }
 
@@ -178,7 +187,14 @@ fn mirror_ratio_must_be_positive_and_finite() {
 #[test]
 fn multiplier_must_be_positive_and_finite() {
     for multiplier in [0.0, -4.0, f64::NAN] {
-        assert_refused(mixed_mode_vout(0.6, &LETTER_DIVIDER, multiplier, 8.0, 27.0, 0.0), "multiplier");
+        assert_refused(mixed_mode_vout(0.6, &LETTER_DIVIDER, multiplier, 1.0, 8.0, 27.0, 0.0), "multiplier");
+    }
+}
+
+#[test]
+fn emission_coefficient_must_be_positive_and_finite() {
+    for emission in [0.0, -1.018, f64::NAN, f64::INFINITY] {
+        assert_refused(mixed_mode_vout(0.6, &LETTER_DIVIDER, 4.5, emission, 8.0, 27.0, 0.0), "emission");
     }
 }
 
@@ -187,7 +203,7 @@ fn frequency_and_voltage_arguments_are_checked() {
     assert_refused(lead_capacitance(592e3, 0.0, 0.125), "zero_hz");
     assert_refused(plain_lead_capacitance(592e3, f64::NAN), "zero_hz");
     assert_refused(eq7_vout(f64::NAN, &LETTER_DIVIDER, 27.0), "vbe1_v");
-    assert_refused(mixed_mode_vout(f64::INFINITY, &LETTER_DIVIDER, 4.0, 8.0, 27.0, 0.0), "vb_v");
+    assert_refused(mixed_mode_vout(f64::INFINITY, &LETTER_DIVIDER, 4.0, 1.0, 8.0, 27.0, 0.0), "vb_v");
     assert_refused(to_db(0.0), "ratio");
 }
 

@@ -141,6 +141,58 @@ fn kcl_multiplier_for_k_4_by_hand() {
     assert!((sized().sizing.voltage.multiplier - by_hand).abs() < 1e-12);
 }
 
+// EMISSION COEFFICIENT
+
+fn nominal(sizing: &Sizing) -> grip_rail::core::CorePoint {
+    sizing.voltage.nominal().unwrap()
+}
+
+#[test]
+fn general_form_with_the_emission_coefficient_meets_the_core_deck() {
+    let voltage = &sized().sizing.voltage;
+    let deck = nominal(&sized().sizing).vout_v;
+    eprintln!(
+        "VOUT at tt, 27 C: deck {deck:.4} V, general form {:.4} V with nf, {:.4} V with nf = 1",
+        voltage.general_form_vout_v, voltage.ideal_form_vout_v
+    );
+    assert!((voltage.general_form_vout_v - deck).abs() < 3e-3, "{} against {deck}", voltage.general_form_vout_v);
+
+    // Without the coefficient the form misses by more than the bound, so the bound tells the two apart
+    assert!((voltage.ideal_form_vout_v - deck).abs() > 3e-3, "{} against {deck}", voltage.ideal_form_vout_v);
+}
+
+#[test]
+fn emission_coefficient_is_read_at_every_hbt_corner_of_the_limits() {
+    let limits = Limits::read(Path::new("signoff/ldo.limits.toml")).unwrap();
+    let read = &sized().sizing.voltage.emission_coefficients;
+    for corner in &limits.corners {
+        assert!(read.iter().any(|(hbt, nf)| *hbt == corner.hbt && *nf > 1.0), "{} has no nf in {read:?}", corner.hbt);
+    }
+}
+
+// ONE INSTANCE OF EACH DEVICE
+
+#[test]
+fn unit_currents_against_the_core_runs_ammeters() {
+    let sizing = &sized().sizing;
+    for run in &sizing.voltage.core {
+        for point in &run.points {
+            let at = format!("{}, {} C", run.corner, point.temperature_c);
+            let [q3, q4, q1, q2] = sizing.array.counts.map(f64::from);
+            let units = point.unit_collector_a;
+
+            // Q3 and Q4 carry the balanced currents that the deck's ammeters read
+            assert!(relative(q3 * units[0], point.q3_a) < 0.01, "{at}: Q3 {} against {}", q3 * units[0], point.q3_a);
+            assert!(relative(q4 * units[1], point.q4_a) < 0.01, "{at}: Q4 {} against {}", q4 * units[1], point.q4_a);
+
+            // R1 less R3 is the collectors of Q1 and Q2 and every base, so the bases are what is left
+            let bases: f64 = sizing.array.counts.iter().zip(point.unit_base_a).map(|(n, ib)| f64::from(*n) * ib).sum();
+            let left = point.core_a() - q1 * units[2] - q2 * units[3];
+            assert!(relative(bases, left) < 0.05, "{at}: base currents {bases:e} against {left:e}");
+        }
+    }
+}
+
 // SECOND OPINIONS ON THE SIZED BLOCK
 
 #[test]
@@ -362,6 +414,16 @@ fn refuses_a_missing_gm_id_table() {
     let odd_length =
         refused_with(|s| s.replace("pmos_mirror_length_um = 10.0", "pmos_mirror_length_um = 7.0"), None, None);
     assert!(odd_length.contains("L = 7 um"), "{odd_length}");
+}
+
+#[test]
+fn refuses_a_resistor_segment_past_the_pcells_limits() {
+    // The committed unit is 0.5 um wide, exactly the PCell's least width, and sizes
+    let narrow = refused_with(|s| s.replace("unit_width_um = 0.5", "unit_width_um = 0.495"), None, None);
+    assert!(narrow.contains("R1") && narrow.contains("least width"), "{narrow}");
+    let short =
+        refused_with(|s| s.replace("segment_max_length_um = 50.0", "segment_max_length_um = 0.955"), None, None);
+    assert!(short.contains("R1") && short.contains("least length"), "{short}");
 }
 
 #[test]

@@ -256,10 +256,10 @@ impl<'a> BiasModel<'a> {
     }
 
     /// Each resistor of a divider or tap from the unit, and the share that the segments give.
-    fn split(&self, share: f64, total: f64) -> Result<(Segments, Segments, f64)> {
+    fn split(&self, names: [&str; 2], share: f64, total: f64) -> Result<(Segments, Segments, f64)> {
         let fit = &self.voltage.fit;
-        let (low, high) =
-            (self.inputs.segments(fit, share * total)?, self.inputs.segments(fit, (1.0 - share) * total)?);
+        let low = self.inputs.segments(names[0], fit, share * total)?;
+        let high = self.inputs.segments(names[1], fit, (1.0 - share) * total)?;
         let realised = fit.ohm(&low) / (fit.ohm(&low) + fit.ohm(&high));
         Ok((low, high, realised))
     }
@@ -285,9 +285,11 @@ impl<'a> BiasModel<'a> {
             shares.push((0.5 * (window.low + window.high), window));
         }
 
-        let (pmos_drop, pmos_feed, alpha) = self.split(shares[0].0, self.pmos_divider_ohm)?;
+        let (pmos_drop, pmos_feed, alpha) =
+            self.split(["PMOS drop", "PMOS feed"], shares[0].0, self.pmos_divider_ohm)?;
         let (feed, tap) = self.stack_ohm(&mirrors.nmos)?;
-        let (nmos_tap_lower, nmos_tap_upper, gamma) = self.split(shares[1].0, tap)?;
+        let (nmos_tap_lower, nmos_tap_upper, gamma) =
+            self.split(["NMOS tap, lower", "NMOS tap, upper"], shares[1].0, tap)?;
         let spec = &self.inputs.spec;
         let devices = OtaDevices {
             pmos_mirror: mirrors.pmos.clone(),
@@ -299,7 +301,7 @@ impl<'a> BiasModel<'a> {
             nmos_stack_mirror: self.stack_mirror(&mirrors.nmos),
             pmos_drop,
             pmos_feed,
-            nmos_feed: self.inputs.segments(&self.voltage.fit, feed)?,
+            nmos_feed: self.inputs.segments("NMOS feed", &self.voltage.fit, feed)?,
             nmos_tap_upper,
             nmos_tap_lower,
         };

@@ -2,7 +2,7 @@ use super::Request;
 use crate::core::{ResistorFit, Segments, TEMPERATURES_C};
 use crate::error::{Error, Result};
 use crate::gmid;
-use crate::kit::{self, MosMismatch, NpnRange, ResistorMismatch};
+use crate::kit::{self, MosMismatch, NpnRange, ResistorLimits, ResistorMismatch};
 use crate::ota::Tables;
 use crate::spec::{Corner, LdoSpec, Limits};
 use std::path::{Path, PathBuf};
@@ -14,6 +14,19 @@ pub struct KitFigures {
     pub nmos_mismatch: MosMismatch,
     pub resistor_mismatch: ResistorMismatch,
     pub valid: NpnRange,
+    pub emission: Vec<(String, f64)>, // npn13G2's forward emission coefficient at each HBT corner of the limits
+    pub resistor_limits: ResistorLimits, // of the resistor's PCell
+}
+
+impl KitFigures {
+    /// The emission coefficient at a corner's HBT section.
+    pub fn emission_at(&self, corner: &Corner) -> Result<f64> {
+        self.emission
+            .iter()
+            .find(|(hbt, _)| *hbt == corner.hbt)
+            .map(|(_, nf)| *nf)
+            .ok_or_else(|| Error::new(format!("no emission coefficient read at hbt_{}", corner.hbt)))
+    }
 }
 
 /// What every stage starts from: the design choices, the locked limits, the kit's figures and the gm/ID tables.
@@ -56,12 +69,20 @@ impl Inputs {
             })
             .collect();
 
+        let mut emission: Vec<(String, f64)> = Vec::new();
+        for corner in &limits.corners {
+            if !emission.iter().any(|(hbt, _)| *hbt == corner.hbt) {
+                emission.push((corner.hbt.clone(), kit::npn_emission_coefficient(kit, &corner.hbt)?));
+            }
+        }
         let figures = KitFigures {
             npn_sigma: kit::npn_area_sigma(kit)?,
             pmos_mismatch: kit::mos_mismatch(kit, &spec.ota.pmos)?,
             nmos_mismatch: kit::mos_mismatch(kit, &spec.ota.nmos)?,
             resistor_mismatch: kit::resistor_mismatch(kit, &spec.resistor.kind)?,
             valid: kit::npn_valid_range(kit)?,
+            emission,
+            resistor_limits: kit::resistor_limits(kit, &spec.resistor.kind)?,
         };
 
         let tables = Tables::new(&request.tables);
@@ -92,8 +113,13 @@ impl Inputs {
             .ok_or_else(|| Error::new(format!("no check at {name}, {temperature_c} C")))
     }
 
-    /// A resistor of the given value as equal segments of the unit.
-    pub fn segments(&self, fit: &ResistorFit, ohm: f64) -> Result<Segments> {
-        fit.segments(ohm, self.spec.resistor.unit_width_um, self.spec.resistor.segment_max_length_um)
+    /// A resistor of the given value as equal segments of the unit, each within the kit PCell's limits.
+    pub fn segments(&self, name: &str, fit: &ResistorFit, ohm: f64) -> Result<Segments> {
+        let resistor = &self.spec.resistor;
+        let segments = fit
+            .segments(ohm, resistor.unit_width_um, resistor.segment_max_length_um)
+            .map_err(|e| Error::new(format!("{name}: {}", e.message)))?;
+        self.kit.resistor_limits.check(name, &segments)?;
+        Ok(segments)
     }
 }

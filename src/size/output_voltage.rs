@@ -25,7 +25,10 @@ pub struct OutputVoltage {
     pub divider_ohm: [f64; 3],
     pub ratios: Ratios,
     pub multiplier: f64,
-    pub general_form_vout_v: f64,
+    pub emission_coefficients: Vec<(String, f64)>, // npn13G2's nf at each HBT corner
+    pub general_form_vout_v: f64,                  // with nf at tt
+    pub ideal_form_vout_v: f64,                    // with nf = 1
+    pub emission_drop_v: f64,                      // nf VT ln N at tt, 27 C
     pub ptat_current_a: f64,
     pub chosen_current_a: f64,
     pub core: Vec<CornerRun>,
@@ -93,9 +96,9 @@ fn solve_divider(
     let r2_hand = vt27 * n.ln() / ((1.0 + f64::from(array.ota_factor)) * i);
     let r1_hand = (spec.output.target_vout_v - 1.7 * 0.6) / ((n + 1.0) * i);
     let first = Divider {
-        r1: inputs.segments(fit, r1_hand)?,
-        r2: inputs.segments(fit, r2_hand)?,
-        r3: inputs.segments(fit, r1_hand / 0.7)?,
+        r1: inputs.segments("R1", fit, r1_hand)?,
+        r2: inputs.segments("R2", fit, r2_hand)?,
+        r3: inputs.segments("R3", fit, r1_hand / 0.7)?,
     };
     let tt = inputs.corner("tt")?;
     let run = core_run(&runner.folder("solve_tt"), &core_deck(inputs, array, &tt, first));
@@ -105,9 +108,9 @@ fn solve_divider(
     let ratios = solve_ratios(&points, spec.output.target_vout_v, r2_at_27)?;
     let r1_ohm = ratios.r1_over_r2 * r2_at_27;
     let divider = Divider {
-        r1: inputs.segments(fit, r1_ohm)?,
+        r1: inputs.segments("R1", fit, r1_ohm)?,
         r2: first.r2,
-        r3: inputs.segments(fit, r1_ohm / ratios.r1_over_r3)?,
+        r3: inputs.segments("R3", fit, r1_ohm / ratios.r1_over_r3)?,
     };
     Ok((divider, ratios))
 }
@@ -140,14 +143,9 @@ pub fn solve(inputs: &Inputs, array: &ArrayChoice, runner: &Runner) -> Result<Ou
     let (n, k) = (f64::from(array.ratio), f64::from(array.ota_factor));
     let multiplier = ptat_multiplier(&our_wiring(array.ota_factor, array.ratio)?)?;
     let base_a = (nominal.core_a() - (n + 1.0) * nominal.q4_a / k).max(0.0);
-    let general_form_vout_v = mixed_mode_vout(
-        nominal.vb_v,
-        &Ohms { r1_ohm: ohm[0], r2_ohm: ohm[1], r3_ohm: ohm[2] },
-        multiplier,
-        n,
-        27.0,
-        base_a,
-    )?;
+    let ohms = Ohms { r1_ohm: ohm[0], r2_ohm: ohm[1], r3_ohm: ohm[2] };
+    let form = |emission: f64| mixed_mode_vout(nominal.vb_v, &ohms, multiplier, emission, n, 27.0, base_a);
+    let emission = inputs.kit.emission_at(&inputs.corner("tt")?)?;
     Ok(OutputVoltage {
         resistor_kind: inputs.spec.resistor.kind.clone(),
         fit,
@@ -155,7 +153,10 @@ pub fn solve(inputs: &Inputs, array: &ArrayChoice, runner: &Runner) -> Result<Ou
         divider_ohm: ohm,
         ratios,
         multiplier,
-        general_form_vout_v,
+        emission_coefficients: inputs.kit.emission.clone(),
+        general_form_vout_v: form(emission)?,
+        ideal_form_vout_v: form(1.0)?,
+        emission_drop_v: emission * thermal_voltage(27.0)? * n.ln(),
         ptat_current_a: nominal.q4_a / k,
         chosen_current_a: inputs.spec.core.ptat_current_a,
         core,

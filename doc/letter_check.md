@@ -48,9 +48,13 @@ The current of Q1 is taken from Table II. Q3 carries 0.69 uA there. Eq. 3 makes 
 | I_R2 = VT ln 8 / R2 (Eq. 4) | 0.896 uA |
 | I_R1 from Eq. 7's terms | 6.44 uA |
 | I_R1 in Table II | 5.5 uA |
+| npn13G2's forward emission coefficient nf (hbt_typ) | 1.018 |
+| VOUT from Eq. 7 with nf VT in place of VT | 4.5038 V |
 
 - Eq. 7 on npn13G2 puts VOUT 11.6 % above the letter's 4 V. A VBE1 of 0.525 V would be needed, which is low for a bipolar at 0.69 uA in either process.
 - The letter is not consistent with itself either. Eq. 7's own terms make R1 carry 6.44 uA at our VBE1 (VBE1/R3 plus 4 I_R2), against 5.5 uA in Table II, and the 0.69 uA of Q3 against 0.896 uA from Eq. 4 for Q2 differ by 30 %.
 - The bipolar of a 0.18 um BCD process and the SiGe npn13G2 need not share a VBE at one current, so part of the gap is the device. The rest lies in the letter's printed numbers.
+
+Eq. 7 takes the junctions as ideal, so its PTAT term is VT ln 8 per unit of multiplier. The kit's npn13G2 model has a forward emission coefficient nf of 1.018, read from its HBT model file, and the drop that a 1:8 density ratio sets across R2 is nf VT ln 8. That raises the PTAT term by 1.8 %, which is 38 mV on the letter's divider (4.5038 V against 4.4656 V) and moves the gap to the letter's 4 V further out. On our own divider the same coefficient closes most of the general form's gap to the core deck at tt, 27 C, and the sizing report prints both forms beside the deck in its section "Output voltage".
 
 We therefore take the letter's topology, its current split and its 1/8 argument, and none of its component values. The sizer solves R1/R3 and R1/R2 from VB(T) simulated at its own bias, with our wiring's multiplier (9/2 at k = 1) from `ptat_multiplier`, as the plan's section "Output voltage" sets out.

@@ -18,6 +18,17 @@ M, the instances per ratio unit, is the largest whose array with its dummy ring,
 | Area with trunks and ring | 17746 um2 |
 | Tiling | `grip-rail tile npn --ratio 4:32:8:8 --pattern centroid --dummies 1 --units 5 --name npn_core --devices Q3,Q4,Q1,Q2` |
 
+One instance of each device at tt, as the kit's operating point of the core deck gives it (run `core_tt`):
+
+| Device | Instances | IC at -40 C (nA) | IC at 27 C (nA) | IC at 85 C (nA) | Beta at -40 C | Beta at 27 C | Beta at 85 C |
+|---|---|---|---|---|---|---|---|
+| Q3 | 20 | 13.77 | 20.84 | 28.74 | 826 | 521 | 418 |
+| Q4 | 160 | 1.72 | 2.60 | 3.59 | 509 | 386 | 337 |
+| Q1 | 40 | 13.75 | 20.80 | 28.68 | 792 | 503 | 398 |
+| Q2 | 40 | 1.72 | 2.60 | 3.58 | 434 | 342 | 296 |
+
+The least current is 1.72 nA, in one instance of Q2 at -40 C, and its beta there is 434, above 100.
+
 ## Output voltage
 
 R1, R2 and R3 are rhigh at 0.5 um, each made of equal segments in series. One segment's resistance is 320.2 ohm + 3238.10 ohm/um times its length at tt, 27 C (run `fit`). R2 is set by hand for i, and the core was simulated with it at tt, -40, 27 and 85 C (run `solve_tt`). With VB(T), the core's current I(T) and R2's own temperature curve from that run, VOUT(T) = VB (1 + R1/R3) + R1(T) I(T) is a line in 1 + R1/R3 at each temperature once VOUT at 27 C is fixed, and the least box spread lies where two of the lines cross.
@@ -28,7 +39,9 @@ R1, R2 and R3 are rhigh at 0.5 um, each made of equal segments in series. One se
 | R2 | 1 | 32.470 | 105.5 |
 | R3 | 7 | 49.890 | 1133.1 |
 
-R1/R3 = 0.7600 and R1/R2 = 8.1653, with a spread of 0.5 mV over the three temperatures in the solve. The equation core's KCL over this wiring gives a PTAT multiplier of 1.8000, and its general form with the simulated VB and base current gives 1.7829 V at tt, 27 C, against 1.7999 V from the core deck. The difference is the drop across R2, 55.0 mV in the run against VT ln 8 = 53.8 mV, which the general form takes as ideal.
+R1/R3 = 0.7600 and R1/R2 = 8.1653, with a spread of 0.5 mV over the three temperatures in the solve. The equation core's KCL over this wiring gives a PTAT multiplier of 1.8000.
+
+The kit's npn13G2 model has a forward emission coefficient nf of 1.018 at hbt_typ, 1.018 at hbt_wcs and 1.018 at hbt_bcs (read from its HBT model file through each corner's section), so the drop across R2 is nf VT ln 8 = 54.8 mV at 27 C, where the run gives 55.0 mV. The general form with nf, the simulated VB and the base current gives 1.7972 V at tt, 27 C, against 1.7999 V from the core deck (-2.8 mV). With nf = 1 it gives 1.7829 V (-17.0 mV).
 
 VOUT of the core at every locked corner, with the solved divider (runs `core_CORNER`):
 
