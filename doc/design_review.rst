@@ -26,8 +26,8 @@ third scratch study showed"). Where a later study came back to a finding (R10,
 R12, R14 and R21), its row gives the latest state. R8 and R12 replace the Cc of
 1 to 2 pF that the plan took from R3's fix, and the first study measured a VCE
 of at most 0.79 V in regulation, well under the estimate in M2. Findings from
-our own probes of built parts, and those of the fresh review of the
-sized OTA, follow under D.
+our own probes of built parts, those of the fresh review of the sized OTA
+and those of a later review of the sizer (D7 and D8) follow under D.
 
 .. list-table::
    :header-rows: 1
@@ -621,6 +621,45 @@ sized OTA, follow under D.
      - ``doc/sizing.md``. The area row and the ``loop`` bench at 0.5 ohm.
      - Partly covered now. Area budget and Cc sweep in part 2, second half
        of the sizer, ``loop`` in part 3.
+
+   * - D7. The general form of the output voltage sat 17 mV under the core
+       deck's VOUT at tt, 27 C (1.7829 V against 1.7999 V). The drop across
+       R2 was 55.0 mV in the run against VT ln 8 = 53.8 mV, because the
+       kit's npn13G2 model has a forward emission coefficient nf of 1.018
+       and the equation core took it as 1.
+     - minor
+     - nf is read from the kit's HBT model file through each corner's
+       section of the corner file, and the general form takes nf VT ln 8
+       (``mixed_mode_vout``). It now sits 2.8 mV under the deck. Of R2's
+       drop, 0.3 mV (55.04 mV in the run against nf VT ln 8 = 54.75 mV) is
+       still outside the form. By hand, the model's reverse Early effect on
+       Q3's 55 mV higher VBE accounts for about that much. The core's
+       mismatch sensitivities and the small-signal gm (I/VT) still take
+       nf = 1, which understates the npn shares of sigma and overstates gm
+       by 1.8 %. They are left as they are until the second half of the
+       sizer, because this repair was to change no other figure.
+     - ``general_form_with_the_emission_coefficient_meets_the_core_deck``
+       (within 3 mV, and the form with nf = 1 must miss by more) in
+       ``tests/sizing.rs``. In ``tests/kit.rs``, the VBE step per decade of
+       one unit swept from 1 nA to 10 uA at tt, 27 C against nf VT ln 10
+       (61.02 mV against 60.63 mV, within 2 %), and model files without nf
+       or with a garbled nf, which are refused.
+     - nf in the general form covered now. Sensitivities and gm in part 2,
+       second half of the sizer.
+   * - D8. Resistor segments got no check against the kit PCell's limits, so
+       a segment shorter or narrower than the PCell draws would only fail
+       at layout.
+     - minor
+     - Every segment that the sizer makes (the divider and the five bias
+       resistors) is held to the least and greatest length and width of
+       the kit's resistor PCell, read from its tech file, and a sizing
+       with a segment outside them is refused, naming the resistor. The
+       committed unit is 0.5 um wide, exactly the least width of rhigh.
+     - ``refuses_a_resistor_segment_past_the_pcells_limits`` in
+       ``tests/sizing.rs`` (0.495 um wide and 0.955 um long are refused).
+       In ``tests/kit.rs``, a case 5 nm past and one at each of the four
+       limits, and a tech file with a limit missing or garbled.
+     - Covered now.
 
 The whole table stays open in ``signoff/pending``, under the key
 ``grip-rail:doc:design-review``, until every row is covered.

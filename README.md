@@ -63,13 +63,13 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 
 ## Sizing
 
-`spec/ldo.toml` holds the design choices, each with its unit in its name: the target VOUT, the PTAT current i, the 1:8 ratio, the OTA factor k, the resistor type and width, the OTA's device lengths and cascode size, the mismatch shares and, until the buffer is sized, the current range that MC must carry. The limits are read from `signoff/ldo.limits.toml` and never typed again. `grip-rail size ldo` then works in this order:
+`spec/ldo.toml` holds the design choices, each with its unit in its name: the target VOUT, the PTAT current i, the 1:8 ratio, the OTA factor k, the resistor type and width, the OTA's device lengths and cascode size, the mismatch shares and, until the buffer is sized, the current range that MC must carry. The limits are read from `signoff/ldo.limits.toml` and never typed again. `grip-rail size ldo` then works in this order, one stage a step under `src/size/`, each taking the spec, the kit's figures, the tables and the results of the stages before it:
 
 | Step | How |
 |---|---|
 | Array | M, the instances per unit of Q3:Q4:Q1:Q2 = kM:8kM:8M:8M, is the largest whose drawn footprint fits the share of the area row in the spec |
-| Divider | R2 is set by hand for i. The core is simulated at tt, -40, 27 and 85 C with an ideal balance of Q3 and Q4, and R1/R3 and R1/R2 are solved for the target at 27 C with the least spread, carrying base currents and rhigh's own tempco |
-| Corners | the core with the solved divider at the five locked corners and three temperatures |
+| Divider | R2 is set by hand for i. The core is simulated at tt, -40, 27 and 85 C with an ideal balance of Q3 and Q4, and R1/R3 and R1/R2 are solved for the target at 27 C with the least spread, carrying base currents and rhigh's own tempco. Every resistor segment must lie within the length and width limits of the kit's PCell (read from its tech file, 0.96 um and 0.5 um least for rhigh), and the sizer refuses one that does not, naming the resistor |
+| Corners | the core with the solved divider at the five locked corners and three temperatures, with the collector current and beta of one instance of each device. The general form of Eq. 7 is printed beside the deck's VOUT, with npn13G2's forward emission coefficient nf read from the kit's HBT model at each corner's section |
 | Mismatch | sigma(VOUT) from the npn13G2 area scatter and rhigh's sheet scatter (both read from the kit's mismatch models) and Pelgrom terms of the OTA mirrors (read from the kit's hv mismatch parameters), each through its sensitivity at tt |
 | OTA | each mirror pair is the narrowest width at its length that keeps its share of sigma at a third of the core's and leaves its bias window open at every corner and temperature with VOUT at 1.746 V. The PMOS cascode gate is biased by a divider from VOUT through a diode that replicates the cascode, and the NMOS cascode gate by a tap across a replica stack of cascode and mirror device. A first operating point of the OTA at every point measures the bias model's error (the NMOS body effect, which the tables leave out), the shares are chosen again with it, and every saturation margin is read from the final operating point |
 | MC | until the buffer is sized, MC's size and its current at the least and the full load are taken from the spec, and its gate voltages come from runs of MC alone |
@@ -77,7 +77,7 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 | Offset | the real core and OTA together with VOUT and VCTRL held, at each corner's own temperature: the VOUT shift that nulls the OTA's output current |
 | Budgets | gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin, VCTRL's reach to MC's full-load gate voltage included, at the five corners at -40, 27 and 85 C with VOUT at 1.746 V |
 
-Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. Every run is bound to 4 GiB of address space, and a runaway deck fails its run with an error that names the run folder. `make sizing` renews the committed `doc/sizing.md`, and `make signoff` sizes again into `build/sizing/`, where `signoff` holds the two reports equal.
+Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. Every run is bound to 4 GiB of address space, and a runaway deck fails its run with an error that names the run folder (`tests/runs.rs` runs a deck that allocates past the bound). `make sizing` clears the old run folders and renews the committed `doc/sizing.md`, and `make signoff` sizes again into `build/sizing/`, where `signoff` holds the two reports equal. `report::write` writes the JSON and the report together from the finished sizing, and the stages never import it.
 
 The sizer's own figures are held to second opinions in `tests/sizing.rs`:
 
@@ -91,6 +91,10 @@ The sizer's own figures are held to second opinions in `tests/sizing.rs`:
 | current from VOUT at tt | the R1 current of the core run and the supply current of the OTA run | 20 % |
 | mirror drains by the bias model, and by the model with its measured error | the OTA's operating point at the five corners at -40, 27 and 85 C | 30 mV and 3 mV |
 | PTAT multiplier at k = 4 | hand derivation by KCL | exact |
+| general form of Eq. 7 with nf at tt, 27 C | the core deck's VOUT (the form with nf = 1 must miss it) | 3 mV |
+| npn13G2's nf as read from the kit | VBE step per decade of one unit swept from 1 nA to 10 uA at tt, 27 C, against nf VT ln 10 (`tests/kit.rs`) | 2 % |
+| collector current of one instance of Q3 and Q4 | the deck's ammeters over the instance counts, at every corner and temperature | 1 % |
+| base current of one instance of each device | R1's current less R3's and the collectors of Q1 and Q2, over the instance counts | 5 % |
 
 ## Planted faults
 
