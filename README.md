@@ -105,16 +105,16 @@ The sizer's own figures are held to second opinions in `tests/sizing.rs`:
 
 ## CI time
 
-The figures below are from one run of `.ci/run` on a clean clone of commit 33c9454, with an empty HOME and a copy of the locked folder beside the clone as in CI, on this 8-core machine. The per-check times are those that `.ci/run` prints from `build/signoff/ldo/report.json`, and `signoff` runs some of its checks side by side, so they do not add up to the step. The gm/ID and sizing lines were timed separately in the same clone after the run. The machine is shared, and the sizer took 54 s and then 35 s for the same work.
+The figures below are from one run of `.ci/run` on a clean clone of commit 605155d, with an empty HOME and a copy of the locked folder beside the clone as in CI, on this 8-core machine. The per-check times are those that `.ci/run` prints from `build/signoff/ldo/report.json`, and `signoff` runs some of its checks side by side, so they do not add up to the step. The gm/ID and sizing lines were timed separately in the same clone after the run. The machine is shared, so the same work can take half as long again from one run to the next.
 
 | Step | Time |
 |---|---|
 | Debian packages | 2 s |
-| `make test` (crates fetched into an empty cargo home, release build, cargo test with its ngspice runs, venv and pytest) | 71 s |
-| `make signoff` (layout build, tiler's rule, gm/ID tables and their check, sizing, `signoff run`) | 124 s |
-| the gm/ID tables (110 ngspice runs on 8 cores), timed alone | 49 s |
-| the sizing (`make build-sizing`), timed alone | 54 s |
-| of which `signoff` drc | 5.2 s |
-| of which `signoff` lvs and pex | 1.0 s |
-| of which `signoff` faults (the two planted faults) | 10.4 s |
-| Whole `.ci/run` | 197 s |
+| `make test` (crates fetched into an empty cargo home, release build, cargo test with its ngspice runs, venv and pytest) | 89 s |
+| `make signoff` (layout build, tiler's rule, gm/ID tables and their check, sizing, `signoff run`) | 68 s |
+| the gm/ID tables (110 ngspice runs on 8 cores), timed alone | 47 s |
+| the sizing (`make build-sizing`), timed alone | 34 s |
+| of which `signoff` drc | 5.7 s |
+| of which `signoff` lvs and pex | 1.4 s |
+| of which `signoff` faults (the two planted faults) | 10.9 s |
+| Whole `.ci/run` | 159 s |
