@@ -54,6 +54,12 @@ impl Window {
 // the drains at gamma (VGS_cascode' + VGS_mirror') - VGS_cascode. They follow the mirror's own VGS over the process
 // corners, which a divider from VOUT cannot do.
 
+/// A replica of a device at a fraction of the OTA's branch current, at the same current density.
+fn scaled(branch_a: f64, model: &str, width_um: f64, length_um: f64, current_a: f64) -> Mos {
+    let width = (width_um * current_a / branch_a / ota::WIDTH_STEP_UM).round() * ota::WIDTH_STEP_UM;
+    Mos::new(model, width.max(ota::MIN_WIDTH_UM), length_um)
+}
+
 /// The two cascode biases by hand, from the gm/ID tables and the core's runs.
 pub struct BiasModel<'a> {
     inputs: &'a Inputs,
@@ -70,23 +76,21 @@ impl<'a> BiasModel<'a> {
     pub fn new(inputs: &'a Inputs, voltage: &'a OutputVoltage, mc: &'a McGates) -> Result<BiasModel<'a>> {
         let ota = &inputs.spec.ota;
         let tt27 = Corner { temperature_c: 27.0, ..inputs.corner("tt")? };
-        let mut model = BiasModel {
-            inputs,
-            voltage,
-            mc,
-            branch_a: voltage.nominal()?.q3_a,
-            tt27,
-            pmos_diode: Mos::new(&ota.pmos, 0.0, 0.0),
-            stack_cascode: Mos::new(&ota.nmos, 0.0, 0.0),
-            pmos_divider_ohm: 0.0,
-        };
-        model.pmos_diode =
-            model.scaled(&ota.pmos, ota.cascode_width_um, ota.cascode_length_um, ota.cascode_bias_current_a);
-        model.stack_cascode =
-            model.scaled(&ota.nmos, ota.cascode_width_um, ota.cascode_length_um, ota.nmos_stack_current_a);
-        let diode_vgs = model.vgs_at(&model.pmos_diode, &model.tt27, ota.cascode_bias_current_a)?;
-        model.pmos_divider_ohm = (inputs.spec.output.target_vout_v - diode_vgs) / ota.cascode_bias_current_a;
-        Ok(model)
+        let branch_a = voltage.nominal()?.q3_a;
+        let pmos_diode =
+            scaled(branch_a, &ota.pmos, ota.cascode_width_um, ota.cascode_length_um, ota.cascode_bias_current_a);
+        let stack_cascode =
+            scaled(branch_a, &ota.nmos, ota.cascode_width_um, ota.cascode_length_um, ota.nmos_stack_current_a);
+        let diode = inputs.tables.point(
+            &pmos_diode.model,
+            pmos_diode.width_um,
+            pmos_diode.length_um,
+            &tt27.process,
+            27,
+            ota.cascode_bias_current_a,
+        )?;
+        let pmos_divider_ohm = (inputs.spec.output.target_vout_v - diode.vgs_v) / ota.cascode_bias_current_a;
+        Ok(BiasModel { inputs, voltage, mc, branch_a, tt27, pmos_diode, stack_cascode, pmos_divider_ohm })
     }
 
     /// Q3's current at tt, 27 C, which the OTA's branches carry.
@@ -98,14 +102,9 @@ impl<'a> BiasModel<'a> {
         Mos::new(model, self.inputs.spec.ota.cascode_width_um, self.inputs.spec.ota.cascode_length_um)
     }
 
-    /// A replica of a device at a fraction of the OTA's branch current, at the same current density.
-    fn scaled(&self, model: &str, width_um: f64, length_um: f64, current_a: f64) -> Mos {
-        let width = (width_um * current_a / self.branch_a / ota::WIDTH_STEP_UM).round() * ota::WIDTH_STEP_UM;
-        Mos::new(model, width.max(ota::MIN_WIDTH_UM), length_um)
-    }
-
     pub fn stack_mirror(&self, mirror: &Mos) -> Mos {
-        self.scaled(&mirror.model, mirror.width_um, mirror.length_um, self.inputs.spec.ota.nmos_stack_current_a)
+        let current = self.inputs.spec.ota.nmos_stack_current_a;
+        scaled(self.branch_a, &mirror.model, mirror.width_um, mirror.length_um, current)
     }
 
     fn vgs_at(&self, m: &Mos, corner: &Corner, current: f64) -> Result<f64> {
