@@ -1,4 +1,4 @@
-use super::small_signal::{transconductance, vb_conductance};
+use super::small_signal::{small_signal, transconductance};
 use super::{
     BiasDesign, BiasModel, CoreMismatch, Inputs, Runner, SATURATION_MARGIN_V, array::ArrayChoice,
     output_voltage::OutputVoltage, run_label,
@@ -266,7 +266,8 @@ fn corner_result(
     let vout_low = inputs.limits.vout_min();
     let pmos_drain = vout_low - op.sa1_v;
     let nmos_drain = op.sn1_v;
-    let vb = vb_conductance(&point, array.ratio, array.ota_factor, voltage.corner_ohm(&point), corner.temperature_c)?;
+    let (vb, _) =
+        small_signal(&point, array.ratio, array.ota_factor, voltage.corner_ohm(&point), corner.temperature_c)?;
     Ok(OtaCorner {
         corner: corner.name.clone(),
         temperature_c: corner.temperature_c as i32,
