@@ -40,6 +40,11 @@ pub struct Run {
     pub deck: String,
 }
 
+/// Appended to the kit's init file of every run. ngspice built with OpenMP evaluates devices on `num_threads`
+/// threads, 2 unless set, whatever OMP_NUM_THREADS says; two threads a run over-booked the cores in every parallel
+/// step.
+pub const ONE_THREAD: &str = "\n* one thread a run (added by grip-rail)\nset num_threads=1\n";
+
 impl Run {
     pub fn new(folder: PathBuf, deck: String) -> Run {
         Run { folder, deck }
@@ -53,8 +58,10 @@ impl Run {
         fs::create_dir_all(&self.folder)
             .map_err(|e| Error::in_file(&self.folder, format!("cannot create the run folder: {e}")))?;
         let init = kit.join("libs.tech/ngspice/.spiceinit");
-        fs::copy(&init, self.folder.join(".spiceinit"))
-            .map_err(|e| Error::in_file(&self.folder, format!("cannot copy {}: {e}", init.display())))?;
+        let text = fs::read_to_string(&init)
+            .map_err(|e| Error::in_file(&self.folder, format!("cannot read {}: {e}", init.display())))?;
+        fs::write(self.folder.join(".spiceinit"), text + ONE_THREAD)
+            .map_err(|e| Error::in_file(&self.folder, format!("cannot write .spiceinit: {e}")))?;
         fs::write(self.folder.join(DECK), &self.deck)
             .map_err(|e| Error::in_file(&self.folder, format!("cannot write {DECK}: {e}")))
     }

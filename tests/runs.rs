@@ -46,3 +46,20 @@ fn a_garbled_deck_fails_without_the_bound() {
     assert!(message.contains(&folder.display().to_string()), "{message}");
     assert!(!message.contains("address-space bound"), "{message}");
 }
+
+// ONE THREAD A RUN
+
+#[test]
+fn a_run_reads_one_thread_from_its_init_file() {
+    let root = tempfile::tempdir().unwrap();
+    let folder = root.path().join("threads");
+    let log = Run::new(
+        folder.clone(),
+        deck("threads", "vector(10)").replace("print length(big)", "print length(big)\necho threads=$num_threads"),
+    )
+    .execute(&kit())
+    .unwrap();
+    assert!(log.contains("threads=1"), "{log}");
+    let init = std::fs::read_to_string(folder.join(".spiceinit")).unwrap();
+    assert!(init.contains("osdi"), "the kit's own lines must stay: {init}");
+}
