@@ -1,5 +1,6 @@
 pub mod check;
 pub mod core;
+pub mod ecm;
 pub mod equations;
 pub mod error;
 pub mod files;
@@ -9,8 +10,11 @@ pub mod layout;
 pub mod netlist;
 pub mod npn;
 pub mod ota;
+pub mod pass;
 pub mod place;
 pub mod report;
 pub mod size;
 pub mod spec;
 pub mod spice;
+pub mod startup;
+pub mod whole_loop;

@@ -149,6 +149,20 @@ impl Mos {
         Mos { model: model.to_string(), width_um, length_um, fingers }
     }
 
+    /// Count repeats of a unit as one device of the unit's fingers, so that both share one finger.
+    pub fn units(unit: &Mos, count: u32) -> Mos {
+        Mos {
+            model: unit.model.clone(),
+            width_um: unit.width_um * f64::from(count),
+            length_um: unit.length_um,
+            fingers: unit.fingers * count,
+        }
+    }
+
+    pub fn area_um2(&self) -> f64 {
+        self.width_um * self.length_um
+    }
+
     pub fn instance(&self, name: &str, d: &str, g: &str, s: &str, b: &str) -> String {
         format!(
             "x{name} {d} {g} {s} {b} {} w={}u l={}u ng={}",
@@ -249,7 +263,7 @@ pub fn ota_instances(devices: &OtaDevices) -> Vec<(String, String)> {
 }
 
 /// The OTA's devices and its two cascode biases.
-fn ota_netlist(deck: &mut String, devices: &OtaDevices, kind: &str) {
+pub fn ota_netlist(deck: &mut String, devices: &OtaDevices, kind: &str) {
     deck.push_str("* OTA\n");
     for (_, line) in ota_instances(devices) {
         writeln!(deck, "{line}").unwrap();

@@ -13,7 +13,10 @@ pub struct LdoSpec {
     pub resistor: Resistor,
     pub ota: Ota,
     pub mismatch: Mismatch,
-    pub load_range: LoadRange,
+    pub ecm: Ecm,
+    pub pass: Pass,
+    pub startup: Startup,
+    pub compensation: Compensation,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -62,14 +65,70 @@ pub struct Mismatch {
     pub npn_array_share_of_area: f64,
 }
 
-/// What the OTA must drive until the buffer is sized: MC's size and its current at both ends of the load range.
+/// The buffer: MC, the PMOS mirror from VIN (MP3 and MP4 in units of MP3), the NMOS mirror (MN3 and MN4 in units
+/// of MN3), the cascode MN1 with its gate bias from VOUT, and the dead-zone current into the pass gate.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
-pub struct LoadRange {
+pub struct Ecm {
     pub mc_width_um: f64,
     pub mc_length_um: f64,
-    pub mc_current_at_min_load_a: f64,
-    pub mc_current_at_full_load_a: f64,
+    pub pmos_unit_width_um: f64,
+    pub pmos_unit_length_um: f64,
+    pub pmos_ratio: u32,
+    pub nmos_unit_width_um: f64,
+    pub nmos_unit_length_um: f64,
+    pub nmos_ratio: u32,
+    pub cascode_width_um: f64,
+    pub cascode_length_um: f64,
+    pub bias_current_a: f64,
+    pub bias_diode_length_um: f64,
+    pub dead_zone_current_a: f64,
+    pub dead_zone_mirror_width_um: f64,
+    pub dead_zone_mirror_length_um: f64,
+    pub leakage_margin: f64,
+    pub saturation_margin_v: f64,
+}
+
+/// MP1 and MP2 from one unit finger, and the margin on MP2's width at the hot floor.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Pass {
+    pub finger_width_um: f64,
+    pub finger_length_um: f64,
+    pub mirror_ratio: u32,
+    pub drive_margin: f64,
+    pub floor_margin_v: f64,
+}
+
+/// OVD2 (a PMOS and NMOS diode chain from VOUT and its mirror) and OVD1 (a weak pull-up from VIN on the hold node
+/// and the sink on the pass gate).
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Startup {
+    pub detector_pmos_width_um: f64,
+    pub detector_pmos_length_um: f64,
+    pub detector_nmos_width_um: f64,
+    pub detector_nmos_length_um: f64,
+    pub detector_resistor_ohm: f64,
+    pub hold_mirror_ratio: u32,
+    pub pull_up_width_um: f64,
+    pub pull_up_length_um: f64,
+    pub sink_width_um: f64,
+    pub sink_length_um: f64,
+    pub inrush_limit_a: f64,
+    pub release_margin_v: f64,
+    pub sweep_step_v: f64,
+}
+
+/// The Cc values of the loop sweep and the least worst-case phase margin that the sweep must reach.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Compensation {
+    pub cc_values_pf: Vec<f64>,
+    pub phase_margin_floor_deg: f64,
+    pub sweep_start_hz: f64,
+    pub sweep_stop_hz: f64,
+    pub points_per_decade: u32,
 }
 
 impl LdoSpec {
@@ -120,16 +179,62 @@ impl LdoSpec {
         positive("ota.first_lead_zero_hz", self.ota.first_lead_zero_hz)?;
         fraction("mismatch.each_mirror_share_of_core_sigma", self.mismatch.each_mirror_share_of_core_sigma)?;
         fraction("mismatch.npn_array_share_of_area", self.mismatch.npn_array_share_of_area)?;
-        positive("load_range.mc_width_um", self.load_range.mc_width_um)?;
-        positive("load_range.mc_length_um", self.load_range.mc_length_um)?;
-        positive("load_range.mc_current_at_min_load_a", self.load_range.mc_current_at_min_load_a)?;
-        positive("load_range.mc_current_at_full_load_a", self.load_range.mc_current_at_full_load_a)?;
-        if self.load_range.mc_current_at_full_load_a <= self.load_range.mc_current_at_min_load_a {
-            return Err(Error::at_key(
-                path,
-                "load_range.mc_current_at_full_load_a",
-                "must be above the current at the least load",
-            ));
+        let ecm = &self.ecm;
+        for (key, value) in [
+            ("ecm.mc_width_um", ecm.mc_width_um),
+            ("ecm.mc_length_um", ecm.mc_length_um),
+            ("ecm.pmos_unit_width_um", ecm.pmos_unit_width_um),
+            ("ecm.pmos_unit_length_um", ecm.pmos_unit_length_um),
+            ("ecm.nmos_unit_width_um", ecm.nmos_unit_width_um),
+            ("ecm.nmos_unit_length_um", ecm.nmos_unit_length_um),
+            ("ecm.cascode_width_um", ecm.cascode_width_um),
+            ("ecm.cascode_length_um", ecm.cascode_length_um),
+            ("ecm.bias_current_a", ecm.bias_current_a),
+            ("ecm.bias_diode_length_um", ecm.bias_diode_length_um),
+            ("ecm.dead_zone_current_a", ecm.dead_zone_current_a),
+            ("ecm.dead_zone_mirror_width_um", ecm.dead_zone_mirror_width_um),
+            ("ecm.dead_zone_mirror_length_um", ecm.dead_zone_mirror_length_um),
+            ("ecm.leakage_margin", ecm.leakage_margin),
+            ("ecm.saturation_margin_v", ecm.saturation_margin_v),
+            ("pass.finger_width_um", self.pass.finger_width_um),
+            ("pass.finger_length_um", self.pass.finger_length_um),
+            ("pass.drive_margin", self.pass.drive_margin),
+            ("pass.floor_margin_v", self.pass.floor_margin_v),
+            ("startup.detector_pmos_width_um", self.startup.detector_pmos_width_um),
+            ("startup.detector_pmos_length_um", self.startup.detector_pmos_length_um),
+            ("startup.detector_nmos_width_um", self.startup.detector_nmos_width_um),
+            ("startup.detector_nmos_length_um", self.startup.detector_nmos_length_um),
+            ("startup.detector_resistor_ohm", self.startup.detector_resistor_ohm),
+            ("startup.pull_up_width_um", self.startup.pull_up_width_um),
+            ("startup.pull_up_length_um", self.startup.pull_up_length_um),
+            ("startup.sink_width_um", self.startup.sink_width_um),
+            ("startup.sink_length_um", self.startup.sink_length_um),
+            ("startup.inrush_limit_a", self.startup.inrush_limit_a),
+            ("startup.release_margin_v", self.startup.release_margin_v),
+            ("startup.sweep_step_v", self.startup.sweep_step_v),
+            ("compensation.phase_margin_floor_deg", self.compensation.phase_margin_floor_deg),
+            ("compensation.sweep_start_hz", self.compensation.sweep_start_hz),
+            ("compensation.sweep_stop_hz", self.compensation.sweep_stop_hz),
+        ] {
+            positive(key, value)?;
+        }
+        for (key, value) in [
+            ("ecm.pmos_ratio", ecm.pmos_ratio),
+            ("ecm.nmos_ratio", ecm.nmos_ratio),
+            ("pass.mirror_ratio", self.pass.mirror_ratio),
+            ("startup.hold_mirror_ratio", self.startup.hold_mirror_ratio),
+            ("compensation.points_per_decade", self.compensation.points_per_decade),
+        ] {
+            if value < 1 {
+                return Err(Error::at_key(path, key, "must be 1 or more, not 0"));
+            }
+        }
+        let values = &self.compensation.cc_values_pf;
+        if values.is_empty() || values.iter().any(|c| !(c.is_finite() && *c > 0.0)) {
+            return Err(Error::at_key(path, "compensation.cc_values_pf", "must be positive values, at least one"));
+        }
+        if self.compensation.sweep_stop_hz <= self.compensation.sweep_start_hz {
+            return Err(Error::at_key(path, "compensation.sweep_stop_hz", "must lie above the start"));
         }
         Ok(())
     }
@@ -174,7 +279,10 @@ pub struct Limits {
     pub load_reg: Band,
     pub vout_sigma: Band,
     pub area: Band,
+    pub dropout: Band, // mV
+    pub pm: Band,      // degrees
     pub vout_loads: Vec<String>,
+    pub vout_vdds: Vec<f64>,
 }
 
 /// A load current as the limits write it (10u, 5m, 0), in amperes.
@@ -235,7 +343,10 @@ impl Limits {
             load_reg: band("load_reg")?,
             vout_sigma: band("vout_sigma")?,
             area: band("area")?,
+            dropout: band("dropout")?,
+            pm: band("pm")?,
             vout_loads: Vec::new(),
+            vout_vdds: Vec::new(),
         };
         let mut limits = limits;
         let vout_row =
@@ -252,12 +363,28 @@ impl Limits {
                     .ok_or_else(|| Error::at_key(path, "spec.vout.at.iload", "a load is not a string"))
             })
             .collect::<Result<_>>()?;
+        limits.vout_vdds = vout_row
+            .get("at")
+            .and_then(|a| a.get("vdd"))
+            .and_then(|l| l.as_array())
+            .ok_or_else(|| Error::at_key(path, "spec.vout.at.vdd", "the vout row names no supplies"))?
+            .iter()
+            .map(|v| {
+                v.as_float()
+                    .or_else(|| v.as_integer().map(|i| i as f64))
+                    .ok_or_else(|| Error::at_key(path, "spec.vout.at.vdd", "a supply is not a number"))
+            })
+            .collect::<Result<_>>()?;
+        if limits.pm.min.is_none() {
+            return Err(Error::at_key(path, "spec.pm", "needs min"));
+        }
         for (row, band, needs) in [
             ("vout", limits.vout, "min and max"),
             ("npn_vce", limits.npn_vce, "max"),
             ("load_reg", limits.load_reg, "max"),
             ("vout_sigma", limits.vout_sigma, "max"),
             ("area", limits.area, "max"),
+            ("dropout", limits.dropout, "max"),
         ] {
             if band.max.is_none() || (needs == "min and max" && band.min.is_none()) {
                 return Err(Error::at_key(path, &format!("spec.{row}"), format!("needs {needs}")));
@@ -298,6 +425,25 @@ impl Limits {
 
     pub fn vout_max(&self) -> f64 {
         self.vout.max.expect("checked on reading")
+    }
+
+    /// The dropout row's bound, in volts.
+    pub fn dropout_v(&self) -> f64 {
+        self.dropout.max.expect("checked on reading") * 1e-3
+    }
+
+    pub fn pm_min_deg(&self) -> f64 {
+        self.pm.min.expect("checked on reading")
+    }
+
+    /// Least and greatest VIN of the vout row.
+    pub fn vdd_range_v(&self) -> Result<(f64, f64)> {
+        let least = self.vout_vdds.iter().cloned().fold(f64::MAX, f64::min);
+        let greatest = self.vout_vdds.iter().cloned().fold(f64::MIN, f64::max);
+        if self.vout_vdds.len() < 2 || least >= greatest {
+            return Err(Error::at_key(&self.path, "spec.vout.at.vdd", "needs two different supplies"));
+        }
+        Ok((least, greatest))
     }
 }
 

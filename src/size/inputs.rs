@@ -91,7 +91,7 @@ impl Inputs {
             (&spec.ota.nmos, spec.ota.nmos_mirror_length_um),
             (&spec.ota.pmos, spec.ota.cascode_length_um),
             (&spec.ota.nmos, spec.ota.cascode_length_um),
-            (&spec.ota.nmos, spec.load_range.mc_length_um),
+            (&spec.ota.nmos, spec.ecm.mc_length_um),
         ] {
             for corner in &checks {
                 tables.table(model, length, &corner.process, corner.temperature_c as i32)?;
@@ -111,6 +111,16 @@ impl Inputs {
             .iter()
             .find(|c| c.name == name && c.temperature_c as i32 == temperature_c)
             .ok_or_else(|| Error::new(format!("no check at {name}, {temperature_c} C")))
+    }
+
+    /// MC's current with no load, where MN4 carries the dead-zone current alone, and at the full load, where it
+    /// also carries MP1's share of the load.
+    pub fn mc_currents_a(&self) -> Result<[f64; 2]> {
+        let ecm = &self.spec.ecm;
+        let gain = f64::from(ecm.pmos_ratio * ecm.nmos_ratio);
+        let (_, full_load) = self.limits.load_range_a()?;
+        let full = full_load / f64::from(self.spec.pass.mirror_ratio) + ecm.dead_zone_current_a;
+        Ok([ecm.dead_zone_current_a / gain, full / gain])
     }
 
     /// A resistor of the given value as equal segments of the unit, each within the kit PCell's limits.

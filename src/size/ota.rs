@@ -31,11 +31,11 @@ impl McGates {
     }
 }
 
-/// Until the buffer is sized, MC comes from the spec, and runs of MC alone give the gate voltages VCTRL must reach.
+/// Runs of MC alone, diode-connected at its least and full current, give the gate voltages VCTRL must reach.
 pub fn mc_gates(inputs: &Inputs, runner: &Runner) -> Result<McGates> {
-    let mc = &inputs.spec.load_range;
-    let device = Mos::new(&inputs.spec.ota.nmos, mc.mc_width_um, mc.mc_length_um);
-    let currents = [mc.mc_current_at_min_load_a, mc.mc_current_at_full_load_a];
+    let ecm = &inputs.spec.ecm;
+    let device = Mos::new(&inputs.spec.ota.nmos, ecm.mc_width_um, ecm.mc_length_um);
+    let currents = inputs.mc_currents_a()?;
     let runs: Vec<Run> = inputs
         .checks
         .iter()

@@ -1,0 +1,335 @@
+use crate::core::{CoreArray, Divider, core_netlist};
+use crate::ecm::{EcmDevices, ecm_netlist};
+use crate::error::{Error, Result};
+use crate::ota::{OtaDevices, ota_netlist};
+use crate::pass::{PassDevices, pass_netlist};
+use crate::spice::number_rows;
+use crate::startup::{StartupDevices, startup_netlist};
+use std::fmt::Write;
+use std::path::Path;
+
+/// Every device of the regulator, as the sizer's own decks draw it. Cc is a plain capacitor here, so that one run
+/// can step it; the netlist of the cells draws it as a cap_cmim.
+pub struct Regulator<'a> {
+    pub array: CoreArray,
+    pub divider: &'a Divider,
+    pub ota: &'a OtaDevices,
+    pub ecm: &'a EcmDevices,
+    pub pass: &'a PassDevices,
+    pub startup: Option<&'a StartupDevices>,
+    pub kind: &'a str,
+    pub cc_farad: f64,
+}
+
+/// What sits on VOUT: a constant-current load with C_L and its ESR, or a source that holds VOUT.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Output {
+    Load { current_a: f64, esr_ohm: f64 },
+    Held { vout_v: f64 },
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Point {
+    pub process: String,
+    pub res: String,
+    pub hbt: String,
+    pub temperature_c: i32,
+    pub vin_v: f64,
+    pub output: Output,
+}
+
+pub const LOAD_FARAD: f64 = 2.2e-6;
+pub const SEED_FILE: &str = "seed.nodeset";
+
+/// Title, corner sections, supplies, output and every block. With `probe`, MP2's gate is its own node (pg2), joined
+/// to the mirror's gate node through the probe's voltage source Vprobe and fed by its current source Iprobe.
+pub fn netlist(title: &str, regulator: &Regulator, point: &Point, probe: bool) -> String {
+    let mut deck = format!(
+        "{title}, {} at {} C, VIN {} V\n.lib cornerMOShv.lib mos_{}\n.lib cornerRES.lib res_{}\n\
+         .lib cornerHBT.lib hbt_{}\n.temp {}\n\n* SUPPLY AND OUTPUT\nVin vin 0 {}\n",
+        point.process,
+        point.temperature_c,
+        point.vin_v,
+        point.process,
+        point.res,
+        point.hbt,
+        point.temperature_c,
+        point.vin_v
+    );
+    match point.output {
+        Output::Load { current_a, esr_ohm } => {
+            writeln!(deck, "Iload vout 0 {current_a:e}\nCload vout esr {LOAD_FARAD:e}\nResr esr 0 {esr_ohm:e}").unwrap()
+        }
+        Output::Held { vout_v } => writeln!(deck, "Vhold vout 0 {vout_v}").unwrap(),
+    }
+    writeln!(deck, "Cc n1 vout {:e}", regulator.cc_farad).unwrap();
+
+    core_netlist(&mut deck, &regulator.array, regulator.divider, regulator.kind, ("da", "db"));
+    ota_netlist(&mut deck, regulator.ota, regulator.kind);
+    ecm_netlist(&mut deck, regulator.ecm, regulator.kind);
+    let mp2_gate = if probe { "pg2" } else { "pg" };
+    pass_netlist(&mut deck, regulator.pass, mp2_gate);
+    if probe {
+        deck.push_str("Vprobe pg pg2 dc 0 ac 1\nIprobe 0 pg2 dc 0 ac 0\n");
+    }
+    if let Some(startup) = regulator.startup {
+        startup_netlist(&mut deck, startup, regulator.kind);
+    }
+    deck
+}
+
+/// The node voltages of a first solve, written by `wrnodev` as `.ic` lines, as `.nodeset` lines for the next run.
+pub fn nodeset_from_seed(text: &str, path: &Path) -> Result<String> {
+    let lines: Vec<String> =
+        text.lines().filter_map(|line| line.strip_prefix(".ic ")).map(|rest| format!(".nodeset {rest}")).collect();
+    if lines.is_empty() {
+        return Err(Error::in_file(path, "the first solve wrote no node voltages"));
+    }
+    Ok(lines.join("\n") + "\n")
+}
+
+// OPERATING POINT
+
+/// Devices that must stay saturated in regulation, with their kind.
+pub const SATURATED: [(&str, &str); 6] =
+    [("mc", "nmos"), ("mp4", "pmos"), ("mn4", "nmos"), ("mn1", "nmos"), ("mb3", "nmos"), ("mo2", "pmos")];
+
+/// The first solve of the seed: VOUT held at the target, then its node voltages written out.
+pub fn seed_control() -> String {
+    format!(".control\nop\nwrnodev {SEED_FILE}\n.endc\n.end\n")
+}
+
+/// A plain operating point with VOUT, VCTRL, the pass gate, the currents from VIN and in OVD1's sink, and |VDS|
+/// and the saturation voltage of every device that must stay saturated.
+pub fn op_control(nmos: &str, pmos: &str) -> String {
+    let mut control = String::from(
+        ".control\nop\nlet vout = v(vout)\nlet vctrl = v(vctrl)\nlet pass_gate = v(pg)\nlet vin_a = -i(Vin)\n",
+    );
+    control.push_str("print vout vctrl pass_gate vin_a\n");
+    control.push_str("let sink_a = i(Vsink)\nprint sink_a\n");
+    for (name, kind) in SATURATED {
+        let model = if kind == "nmos" { nmos } else { pmos };
+        writeln!(control, "let vds_{name} = abs(@n.x{name}.n{model}[vds])").unwrap();
+        writeln!(control, "let vdss_{name} = abs(@n.x{name}.n{model}[vdss])").unwrap();
+        writeln!(control, "print vds_{name} vdss_{name}").unwrap();
+    }
+    control.push_str(".endc\n.end\n");
+    control
+}
+
+// LOOP GAIN
+
+/// The loop gain T on the wire to MP2's gate by the double injection of Tian: a voltage run (Vprobe at 1) and a
+/// current run (Iprobe at 1). Tv = -v(pg)/v(pg2) and Ti = -i(Vprobe)/(1 + i(Vprobe)) combine as
+/// T = (Tv Ti - 1)/(Tv + Ti + 2). Each Cc value writes its T as magnitude in dB and phase in degrees.
+pub fn loop_control(cc_values_farad: &[f64], start_hz: f64, stop_hz: f64, per_decade: u32) -> String {
+    let mut control = String::from(".control\nop\nlet vout = v(vout)\nprint vout\n");
+    for (index, cc) in cc_values_farad.iter().enumerate() {
+        writeln!(
+            control,
+            "alter Cc = {cc:e}\nalter @Vprobe[acmag] = 1\nalter @Iprobe[acmag] = 0\n\
+             ac dec {per_decade} {start_hz:e} {stop_hz:e}\nlet tv = -(v(pg2) + 1)/v(pg2)\nset tv_plot = $curplot\n\
+             alter @Vprobe[acmag] = 0\nalter @Iprobe[acmag] = 1\n\
+             ac dec {per_decade} {start_hz:e} {stop_hz:e}\nlet ti = -i(Vprobe)/(1 + i(Vprobe))\n\
+             let t = ($tv_plot.tv*ti - 1)/($tv_plot.tv + ti + 2)\nlet tmag = db(t)\nlet tphase = 180/pi*cph(t)\n\
+             wrdata {} tmag tphase",
+            loop_file(index)
+        )
+        .unwrap();
+    }
+    control.push_str(".endc\n.end\n");
+    control
+}
+
+pub fn loop_file(index: usize) -> String {
+    format!("loop_{index}.txt")
+}
+
+/// The loop gain as frequency, magnitude (dB) and phase (degrees), from `wrdata` columns.
+pub fn read_loop(text: &str, path: &Path) -> Result<Vec<(f64, f64, f64)>> {
+    let mut points = Vec::new();
+    for (number, values) in number_rows(text, 1, path)? {
+        let [frequency, magnitude, again, phase] = values.as_slice() else {
+            return Err(Error::in_file(path, format!("line {number} has {} columns, not 4", values.len())));
+        };
+        if (frequency - again).abs() > 1e-6 * frequency.abs() {
+            return Err(Error::in_file(path, format!("line {number} pairs two frequencies")));
+        }
+        points.push((*frequency, *magnitude, *phase));
+    }
+    if points.len() < 2 {
+        return Err(Error::in_file(path, "fewer than two frequencies"));
+    }
+    Ok(points)
+}
+
+/// Phase margin, gain margin and unity-gain frequency of a loop gain.
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+pub struct Margins {
+    pub phase_margin_deg: f64,
+    pub unity_gain_hz: f64,
+    pub gain_margin_db: Option<f64>, // none where the phase never reaches -180 degrees above the crossing
+    pub crossings: usize,
+}
+
+fn interpolate(a: (f64, f64, f64), b: (f64, f64, f64), level: f64, column: fn(&(f64, f64, f64)) -> f64) -> (f64, f64) {
+    let t = (level - column(&a)) / (column(&b) - column(&a));
+    let frequency = (a.0.ln() + t * (b.0.ln() - a.0.ln())).exp();
+    (frequency, t)
+}
+
+/// The phase is first shifted by whole turns so that it starts within a half turn of zero. Where the magnitude
+/// crosses 0 dB more than once, the least margin over the crossings is taken and the UGF is the last crossing. A
+/// loop that starts under 0 dB or never falls under it has no margin.
+pub fn margins(points: &[(f64, f64, f64)]) -> Result<Margins> {
+    let first = points.first().ok_or_else(|| Error::new("no loop gain points"))?;
+    if first.1 <= 0.0 {
+        return Err(Error::new(format!("the loop gain starts at {:.1} dB, under 0 dB", first.1)));
+    }
+    let turns = (first.2 / 360.0).round();
+    let shifted: Vec<(f64, f64, f64)> = points.iter().map(|p| (p.0, p.1, p.2 - 360.0 * turns)).collect();
+
+    let mut least: Option<f64> = None;
+    let mut unity = None;
+    let mut crossings = 0;
+    for pair in shifted.windows(2) {
+        let (a, b) = (pair[0], pair[1]);
+        if (a.1 > 0.0) != (b.1 > 0.0) {
+            let (frequency, t) = interpolate(a, b, 0.0, |p| p.1);
+            let margin = 180.0 + a.2 + t * (b.2 - a.2);
+            least = Some(least.map_or(margin, |m: f64| m.min(margin)));
+            unity = Some(frequency);
+            crossings += 1;
+        }
+    }
+    let (Some(phase_margin_deg), Some(unity_gain_hz)) = (least, unity) else {
+        return Err(Error::new("the loop gain never falls under 0 dB in the sweep"));
+    };
+    let gain_margin_db = shifted.windows(2).find(|pair| pair[0].2 > -180.0 && pair[1].2 <= -180.0).map(|pair| {
+        let (_, t) = interpolate(pair[0], pair[1], -180.0, |p| p.2);
+        -(pair[0].1 + t * (pair[1].1 - pair[0].1))
+    });
+    Ok(Margins { phase_margin_deg, unity_gain_hz, gain_margin_db, crossings })
+}
+
+// DC SWEEP OF VOUT
+
+pub const SWEEP_FILE: &str = "sweep.txt";
+
+/// VOUT held by Vhold and swept up from `from` to `to`: what the regulator pushes into the held VOUT (its capability
+/// beyond its own VOUT-domain current) and the current in OVD1's sink, when the start-up is in the deck.
+pub fn sweep_control(from_v: f64, to_v: f64, step_v: f64, with_startup: bool) -> String {
+    let sink = if with_startup { "i(Vsink)" } else { "0*v(vout)" };
+    format!(
+        ".control\ndc Vhold {from_v} {to_v} {step_v}\nlet pushed_a = i(Vhold)\nlet sink_a = {sink}\n\
+         wrdata {SWEEP_FILE} pushed_a sink_a\n.endc\n.end\n"
+    )
+}
+
+/// VOUT, the current pushed into it and the sink's current at each point of the sweep.
+pub fn read_sweep(text: &str, path: &Path) -> Result<Vec<(f64, f64, f64)>> {
+    let mut points = Vec::new();
+    for (number, values) in number_rows(text, 1, path)? {
+        let [vout, pushed, again, sink] = values.as_slice() else {
+            return Err(Error::in_file(path, format!("line {number} has {} columns, not 4", values.len())));
+        };
+        if (vout - again).abs() > 1e-9 {
+            return Err(Error::in_file(path, format!("line {number} pairs two sweep points")));
+        }
+        points.push((*vout, *pushed, *sink));
+    }
+    if points.len() < 2 {
+        return Err(Error::in_file(path, "fewer than two sweep points"));
+    }
+    Ok(points)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A loop of DC gain `gain` with poles at the given frequencies, sampled 20 points a decade.
+    fn poles(gain: f64, poles_hz: &[f64]) -> Vec<(f64, f64, f64)> {
+        (0..=160)
+            .map(|i| {
+                let f = 10f64.powf(i as f64 / 20.0);
+                let mut magnitude = 20.0 * gain.log10();
+                let mut phase = 0.0;
+                for p in poles_hz {
+                    magnitude -= 10.0 * (1.0 + (f / p).powi(2)).log10();
+                    phase -= (f / p).atan().to_degrees();
+                }
+                (f, magnitude, phase)
+            })
+            .collect()
+    }
+
+    #[test]
+    fn two_poles_give_their_margin() {
+        // 100/(1 + s/w)^2 crosses where (f/fp)^2 = 99, at 180 - 2 atan(9.95) = 11.48 degrees
+        let found = margins(&poles(100.0, &[1e3, 1e3])).unwrap();
+        assert!((found.phase_margin_deg - 11.48).abs() < 0.5, "{found:?}");
+        assert!((found.unity_gain_hz / 9.95e3 - 1.0).abs() < 0.02, "{found:?}");
+        assert_eq!(found.crossings, 1);
+        assert!(found.gain_margin_db.is_none());
+    }
+
+    #[test]
+    fn margins_just_above_and_under_45_degrees() {
+        // One pole at 1 Hz and one at fp, gain 1e4: 45 degrees where fp = fc = 7071 Hz
+        let above = margins(&poles(1e4, &[1.0, 7700.0])).unwrap();
+        let under = margins(&poles(1e4, &[1.0, 6500.0])).unwrap();
+        assert!(above.phase_margin_deg > 45.0 && above.phase_margin_deg < 49.0, "{above:?}");
+        assert!(under.phase_margin_deg < 45.0 && under.phase_margin_deg > 41.0, "{under:?}");
+    }
+
+    #[test]
+    fn a_shifted_phase_is_brought_back_by_whole_turns() {
+        let mut points = poles(100.0, &[1e3, 1e3]);
+        for p in points.iter_mut() {
+            p.2 -= 360.0;
+        }
+        assert!((margins(&points).unwrap().phase_margin_deg - 11.48).abs() < 0.5);
+    }
+
+    #[test]
+    fn the_least_margin_of_two_crossings_is_taken_in_either_order() {
+        let dip = |low_first: bool| -> Vec<(f64, f64, f64)> {
+            // 20 dB, a dip to -10 dB at 10 Hz, back to 10 dB, then down through 0 dB at 1 kHz
+            let phases = if low_first { (-150.0, -100.0) } else { (-100.0, -150.0) };
+            vec![
+                (1.0, 20.0, -10.0),
+                (5.0, 5.0, phases.0),
+                (10.0, -10.0, phases.0),
+                (50.0, 10.0, -90.0),
+                (500.0, 5.0, phases.1),
+                (1000.0, -5.0, phases.1),
+            ]
+        };
+        for low_first in [true, false] {
+            let found = margins(&dip(low_first)).unwrap();
+            assert_eq!(found.crossings, 3);
+            assert!((found.phase_margin_deg - 30.0).abs() < 1e-9, "{found:?}");
+        }
+    }
+
+    #[test]
+    fn a_loop_that_never_crosses_or_starts_under_0_db_has_no_margin() {
+        assert!(margins(&poles(100.0, &[1e9])).is_err());
+        assert!(margins(&poles(0.5, &[1e3])).is_err());
+        assert!(margins(&[]).is_err());
+    }
+
+    #[test]
+    fn loop_and_sweep_files_must_have_four_columns() {
+        let path = Path::new("t");
+        assert_eq!(read_loop("1 20 1 -10\n10 0 10 -90\n", path).unwrap().len(), 2);
+        assert!(read_loop("1 20 1\n10 0 10\n", path).is_err());
+        assert!(read_loop("1 20 2 -10\n10 0 10 -90\n", path).is_err());
+        assert!(read_loop("1 x 1 -10\n", path).is_err());
+        assert!(read_sweep("0.1 1e-3 0.1 0\n0.2 2e-3 0.2 0\n", path).is_ok());
+        assert!(read_sweep("0.1 1e-3 0.1\n", path).is_err());
+        assert!(nodeset_from_seed("* header\n.ic v(a) = 1\n", path).unwrap().contains(".nodeset v(a) = 1"));
+        assert!(nodeset_from_seed("* nothing\n", path).is_err());
+    }
+}
