@@ -1,12 +1,14 @@
 mod array;
 mod bias;
 mod budgets;
+pub mod ecm;
 mod inputs;
 mod mismatch;
 mod ota;
 mod output_branch;
 mod output_voltage;
 mod small_signal;
+pub mod whole;
 
 pub use array::{ArrayChoice, MAX_UNITS, choose_units};
 pub use bias::{BiasDesign, BiasModel, BiasPoint, WINDOW_OPENING, Window};
@@ -121,6 +123,11 @@ impl Runner<'_> {
     /// A run folder as the report names it, under the work folder.
     pub fn name(&self, folder: &Path) -> String {
         folder.strip_prefix(&self.request.work).unwrap_or(folder).display().to_string()
+    }
+
+    /// Every run's own result, in job order.
+    pub fn each<T: Send>(&self, runs: &[Run], finish: impl Fn(&Run, String) -> Result<T> + Sync) -> Vec<Result<T>> {
+        execute_all(runs, self.request.jobs, self.kit, finish)
     }
 
     /// Every run, or an error that lists each one that failed.
