@@ -99,22 +99,22 @@ pub fn seed_control() -> String {
     format!(".control\nop\nwrnodev {SEED_FILE}\n.endc\n.end\n")
 }
 
-/// A plain operating point with VOUT, VCTRL, the pass gate, the currents from VIN and in OVD1's sink, and |VDS|
+/// Figures of an operating point: VOUT, VCTRL, the pass gate, the currents from VIN and in OVD1's sink, and |VDS|
 /// and the saturation voltage of every device that must stay saturated.
-pub fn op_control(nmos: &str, pmos: &str) -> String {
-    let mut control = String::from(
-        ".control\nop\nlet vout = v(vout)\nlet vctrl = v(vctrl)\nlet pass_gate = v(pg)\nlet vin_a = -i(Vin)\n",
-    );
-    control.push_str("print vout vctrl pass_gate vin_a\n");
-    control.push_str("let sink_a = i(Vsink)\nprint sink_a\n");
+pub fn op_figures(nmos: &str, pmos: &str) -> String {
+    let mut lines = String::from("let vout = v(vout)\nlet vctrl = v(vctrl)\nlet pass_gate = v(pg)\nlet vin_a = -i(Vin)\n");
+    lines.push_str("print vout vctrl pass_gate vin_a\nlet sink_a = i(Vsink)\nprint sink_a\n");
     for (name, kind) in SATURATED {
         let model = if kind == "nmos" { nmos } else { pmos };
-        writeln!(control, "let vds_{name} = abs(@n.x{name}.n{model}[vds])").unwrap();
-        writeln!(control, "let vdss_{name} = abs(@n.x{name}.n{model}[vdss])").unwrap();
-        writeln!(control, "print vds_{name} vdss_{name}").unwrap();
+        writeln!(lines, "let vds_{name} = abs(@n.x{name}.n{model}[vds])").unwrap();
+        writeln!(lines, "let vdss_{name} = abs(@n.x{name}.n{model}[vdss])").unwrap();
+        writeln!(lines, "print vds_{name} vdss_{name}").unwrap();
     }
-    control.push_str(".endc\n.end\n");
-    control
+    lines
+}
+
+pub fn op_control(figures: &str) -> String {
+    format!(".control\nop\n{figures}.endc\n.end\n")
 }
 
 // LOOP GAIN
@@ -122,8 +122,8 @@ pub fn op_control(nmos: &str, pmos: &str) -> String {
 /// The loop gain T on the wire to MP2's gate by the double injection of Tian: a voltage run (Vprobe at 1) and a
 /// current run (Iprobe at 1). Tv = -v(pg)/v(pg2) and Ti = -i(Vprobe)/(1 + i(Vprobe)) combine as
 /// T = (Tv Ti - 1)/(Tv + Ti + 2). Each Cc value writes its T as magnitude in dB and phase in degrees.
-pub fn loop_control(cc_values_farad: &[f64], start_hz: f64, stop_hz: f64, per_decade: u32) -> String {
-    let mut control = String::from(".control\nop\nlet vout = v(vout)\nprint vout\n");
+pub fn loop_control(figures: &str, cc_values_farad: &[f64], start_hz: f64, stop_hz: f64, per_decade: u32) -> String {
+    let mut control = format!(".control\nop\n{figures}");
     for (index, cc) in cc_values_farad.iter().enumerate() {
         writeln!(
             control,

@@ -1,6 +1,7 @@
 mod array;
 mod bias;
 mod budgets;
+pub mod compensation;
 pub mod ecm;
 mod inputs;
 mod mismatch;
@@ -8,6 +9,7 @@ mod ota;
 mod output_branch;
 mod output_voltage;
 mod small_signal;
+pub mod totals;
 pub mod whole;
 
 pub use array::{ArrayChoice, MAX_UNITS, choose_units};
@@ -21,6 +23,8 @@ pub use output_voltage::{CornerRun, OutputVoltage};
 pub use small_signal::transconductance;
 
 use crate::core;
+use crate::pass::PassDevices;
+use crate::startup::StartupDevices;
 use crate::error::{Error, Result};
 use crate::spec::Corner;
 use crate::spice::{Run, execute_all};
@@ -156,8 +160,131 @@ impl Runner<'_> {
 
 // THE SIZER
 
+/// The OTA at one area of its mirrors, and the parts of the regulator around it, with the loop swept over Cc.
+pub struct Attempt {
+    pub step: usize,
+    pub mirrors: Mirrors,
+    pub bias: BiasDesign,
+    pub ota_corners: Vec<OtaCorner>,
+    pub pass: PassDevices,
+    pub startup: StartupDevices,
+    pub sweep: Vec<compensation::LoopPoint>,
+    pub cc_index: usize,
+    pub worst_deg: f64,
+    pub worst_at: String,
+}
+
+/// A mirror area that was tried, and what it gave.
+#[derive(Debug, Clone, Serialize)]
+pub struct StepRecord {
+    pub pmos: crate::ota::Mos,
+    pub nmos: crate::ota::Mos,
+    pub worst_deg: Option<f64>,
+    pub cc_farad: Option<f64>,
+    pub worst_at: String,
+}
+
+fn cc_values(inputs: &Inputs) -> Vec<f64> {
+    inputs.spec.compensation.cc_values_pf.iter().map(|c| c * 1e-12).collect()
+}
+
+#[allow(clippy::too_many_arguments)]
+fn attempt(
+    inputs: &Inputs,
+    runner: &Runner,
+    (array, voltage, model, lead): (&ArrayChoice, &OutputVoltage, &BiasModel, &LeadCompensation),
+    ecm: &ecm::EcmDesign,
+    mirrors: Mirrors,
+    step: usize,
+) -> Result<Attempt> {
+    let bias = bias::design(inputs, model, &mirrors, lead, runner)?;
+    let ota_corners = ota::corners(inputs, array, voltage, model, &bias, lead, runner)?;
+    let pass = provisional_pass(inputs, ecm);
+    let startup = provisional_startup(inputs, voltage)?;
+    let regulator = crate::whole_loop::Regulator {
+        array: array.core_array(),
+        divider: &voltage.divider,
+        ota: &bias.devices,
+        ecm: &ecm.devices,
+        pass: &pass,
+        startup: Some(&startup),
+        kind: &inputs.spec.resistor.kind,
+        cc_farad: lead.cc_farad,
+    };
+    let full_load = inputs.limits.load_range_a()?.1;
+    let values = cc_values(inputs);
+    let points = compensation::sweep_points(inputs);
+    let sweep = compensation::sweep(inputs, runner, &regulator, "loop", &points, (full_load, 10e-3), &values)?;
+    let (cc_index, worst_deg, worst_at) = compensation::choose(&sweep, values.len())?;
+    Ok(Attempt { step, mirrors, bias, ota_corners, pass, startup, sweep, cc_index, worst_deg, worst_at })
+}
+
+fn provisional_pass(inputs: &Inputs, ecm: &ecm::EcmDesign) -> PassDevices {
+    let pmos = &inputs.spec.ota.pmos;
+    let spec = &inputs.spec;
+    PassDevices {
+        finger: crate::ota::Mos::new(pmos, spec.pass.finger_width_um, spec.pass.finger_length_um),
+        mp1_fingers: 2,
+        mp2_fingers: 40,
+        dead_zone_sink: crate::ota::Mos::units(&ecm.devices.bias_diode, 5),
+        dead_zone_mirror: crate::ota::Mos::new(
+            pmos,
+            spec.ecm.dead_zone_mirror_width_um,
+            spec.ecm.dead_zone_mirror_length_um,
+        ),
+    }
+}
+
+fn provisional_startup(inputs: &Inputs, voltage: &OutputVoltage) -> Result<StartupDevices> {
+    let (s, ota) = (&inputs.spec.startup, &inputs.spec.ota);
+    let nmos = crate::ota::Mos::new(&ota.nmos, s.detector_nmos_width_um, s.detector_nmos_length_um);
+    Ok(StartupDevices {
+        detector_pmos: crate::ota::Mos::new(&ota.pmos, s.detector_pmos_width_um, s.detector_pmos_length_um),
+        detector_resistor: inputs.segments("OVD2 chain", &voltage.fit, s.detector_resistor_ohm)?,
+        hold_mirror: crate::ota::Mos::units(&nmos, s.hold_mirror_ratio),
+        detector_nmos: nmos,
+        pull_up: crate::ota::Mos::new(&ota.pmos, s.pull_up_width_um, s.pull_up_length_um),
+        sink: crate::ota::Mos::new(&ota.nmos, s.sink_width_um, s.sink_length_um),
+        sink_resistor: inputs.segments("OVD1 sink", &voltage.fit, 5000.0)?,
+    })
+}
+
+/// Steps the OTA mirrors' area down, with the same W/L, until the Cc sweep's worst margin reaches the floor.
+fn compensate(
+    inputs: &Inputs,
+    runner: &Runner,
+    parts: (&ArrayChoice, &OutputVoltage, &BiasModel, &LeadCompensation),
+    ecm: &ecm::EcmDesign,
+    first: &Mirrors,
+) -> Result<(Attempt, Vec<StepRecord>)> {
+    let floor = inputs.spec.compensation.phase_margin_floor_deg;
+    let values = cc_values(inputs);
+    let mut records = Vec::new();
+    let mut last_miss = String::from("no mirror area was tried");
+    for step in 0.. {
+        let Some(mirrors) = ota::stepped_mirrors(inputs, first, parts.2, step)? else { break };
+        let mut record = StepRecord {
+            pmos: mirrors.pmos.clone(),
+            nmos: mirrors.nmos.clone(),
+            worst_deg: None,
+            cc_farad: None,
+            worst_at: String::new(),
+        };
+        let found = attempt(inputs, runner, parts, ecm, mirrors, step)?;
+        record.worst_deg = Some(found.worst_deg);
+        record.cc_farad = Some(values[found.cc_index]);
+        record.worst_at = found.worst_at.clone();
+        records.push(record);
+        match compensation::check_floor(found.worst_deg, &found.worst_at, floor) {
+            Ok(()) => return Ok((found, records)),
+            Err(miss) => last_miss = miss.message,
+        }
+    }
+    Err(Error::new(format!("{last_miss}, and no shorter tabulated mirror length is left")))
+}
+
 /// The stages in the order of the circuit: the core's array and divider, its mismatch, the OTA and its bias, the
-/// output branch and the budgets that hold over all of them.
+/// buffer, the pass device and the start-up with the loop swept over Cc, and the budgets over all of them.
 pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let inputs = Inputs::read(request, kit)?;
     let runner = Runner { request, kit };
@@ -168,17 +295,19 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
 
     let mc = ota::mc_gates(&inputs, &runner)?;
     let model = BiasModel::new(&inputs, &voltage, &mc)?;
-    let mirrors = ota::mirrors(&inputs, &core_mismatch, &model)?;
-    let mismatch = mismatch::total(&inputs, &voltage, core_mismatch, &mirrors)?;
+    let first_mirrors = ota::mirrors(&inputs, &core_mismatch, &model)?;
     let lead = ota::first_lead(&inputs, &array, &voltage)?;
-    let bias = bias::design(&inputs, &model, &mirrors, &lead, &runner)?;
-    let ota_corners = ota::corners(&inputs, &array, &voltage, &model, &bias, &lead, &runner)?;
+    let ecm = ecm::size_ecm(&inputs, &voltage)?;
+    let (chosen, steps) = compensate(&inputs, &runner, (&array, &voltage, &model, &lead), &ecm, &first_mirrors)?;
+    let mismatch = mismatch::total(&inputs, &voltage, core_mismatch, &chosen.mirrors)?;
+    let Attempt { bias, ota_corners, .. } = chosen;
 
     let output = output_branch::size(&inputs, &array, &voltage, &ota_corners, &mc)?;
     let vce = budgets::vce(&inputs, &voltage, &bias)?;
     let vbe = budgets::vbe(&inputs, &voltage);
     let saturation = budgets::saturation(&inputs, &ota_corners, &mc)?;
     let domain = budgets::domain_current(&inputs, &array, &voltage, &ota_corners)?;
+    let _ = steps;
 
     Ok(Sizing {
         command: request.command.clone(),

@@ -113,6 +113,33 @@ pub fn mirrors(inputs: &Inputs, core: &CoreMismatch, model: &BiasModel) -> Resul
     Ok(Mirrors { pmos, nmos, choices: [pmos_choice, nmos_choice], sigma_widths_um, pair_target })
 }
 
+/// The mirrors at a shorter tabulated length with the same W/L, so that their area falls by the square of the length
+/// ratio. None where no tabulated length is left.
+pub fn stepped_mirrors(inputs: &Inputs, first: &Mirrors, model: &BiasModel, step: usize) -> Result<Option<Mirrors>> {
+    if step == 0 {
+        return Ok(Some(first.clone()));
+    }
+    let lengths: Vec<f64> =
+        MIRROR_LENGTHS_UM.iter().cloned().filter(|l| *l < first.pmos.length_um.min(first.nmos.length_um)).collect();
+    let Some(&length) = lengths.get(step - 1) else { return Ok(None) };
+    let kit = &inputs.kit;
+    let branch = model.branch_a();
+    let shorter = |m: &Mos| {
+        let width = (m.width_um * length / m.length_um / ota::WIDTH_STEP_UM).round() * ota::WIDTH_STEP_UM;
+        Mos::new(&m.model, width.max(ota::MIN_WIDTH_UM), length)
+    };
+    let (pmos, nmos) = (shorter(&first.pmos), shorter(&first.nmos));
+    let choice = |device: &Mos, mismatch: &MosMismatch| -> Result<WidthChoice> {
+        let sigma = sigma_of_pair(inputs, &device.model, mismatch, length, branch, device.width_um)?;
+        Ok(WidthChoice { width_um: device.width_um, sigma, within_target: sigma <= first.pair_target })
+    };
+    let choices = [choice(&pmos, &kit.pmos_mismatch)?, choice(&nmos, &kit.nmos_mismatch)?];
+    Ok(Some(Mirrors { pmos, nmos, choices, ..first.clone() }))
+}
+
+/// Lengths of the committed gm/ID tables that a mirror can step down to.
+pub const MIRROR_LENGTHS_UM: [f64; 3] = [5.0, 2.0, 1.0];
+
 // FIRST CC
 
 /// A first Cc from Eq. 10, with its zero as printed and in full.

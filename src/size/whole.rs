@@ -3,7 +3,7 @@ use crate::error::{Error, Result};
 use crate::spec::Corner;
 use crate::spice::{Run, figure, figures};
 use crate::whole_loop::{
-    Output, Point, Regulator, SATURATED, SEED_FILE, netlist, nodeset_from_seed, op_control, seed_control,
+    Output, Point, Regulator, SATURATED, SEED_FILE, netlist, nodeset_from_seed, op_control, op_figures, seed_control,
 };
 use serde::Serialize;
 use std::fs;
@@ -137,5 +137,9 @@ pub fn read_operating(run: &Run, log: &str) -> Result<(Operating, f64)> {
 
 /// The control block of a plain operating point with the figures `read_operating` takes.
 pub fn operating_control(inputs: &Inputs) -> String {
-    op_control(&inputs.spec.ota.nmos, &inputs.spec.ota.pmos)
+    op_control(&operating_figures(inputs))
+}
+
+pub fn operating_figures(inputs: &Inputs) -> String {
+    op_figures(&inputs.spec.ota.nmos, &inputs.spec.ota.pmos)
 }

@@ -1,0 +1,140 @@
+use super::whole::{Job, Operating, operating_figures, point, read_operating, solve_all};
+use super::{Inputs, Runner, check_label, run_label};
+use crate::error::{Error, Result};
+use crate::spec::Corner;
+use crate::spice::Run;
+use crate::whole_loop::{Margins, Output, Regulator, loop_control, loop_file, margins, read_loop};
+use serde::Serialize;
+use std::fs;
+
+/// The loop gain at one point for each Cc of the sweep. A Cc whose loop never crosses 0 dB has no margin.
+#[derive(Debug, Clone, Serialize)]
+pub struct LoopPoint {
+    pub corner: String,
+    pub temperature_c: i32,
+    pub vin_v: f64,
+    pub load_a: f64,
+    pub esr_ohm: f64,
+    pub operating: Operating,
+    pub margins: Vec<Option<Margins>>,
+    pub run: String,
+    pub seeded: bool,
+}
+
+impl LoopPoint {
+    pub fn label(&self) -> String {
+        format!("{}, {} C, {} V", self.corner, self.temperature_c, self.vin_v)
+    }
+
+    /// The phase margin at one Cc, or minus infinity where the loop has none.
+    pub fn margin_deg(&self, index: usize) -> f64 {
+        self.margins.get(index).copied().flatten().map_or(f64::NEG_INFINITY, |m| m.phase_margin_deg)
+    }
+}
+
+/// Every check corner and temperature at each VIN of the vout row.
+pub fn sweep_points(inputs: &Inputs) -> Vec<(Corner, f64)> {
+    let mut points = Vec::new();
+    for corner in &inputs.checks {
+        for vin in &inputs.limits.vout_vdds {
+            points.push((corner.clone(), *vin));
+        }
+    }
+    points
+}
+
+type Found = (Vec<Option<Margins>>, Operating);
+
+fn read_point(run: &Run, log: &str, count: usize) -> Result<(Found, f64)> {
+    let (operating, vout) = read_operating(run, log)?;
+    let mut found = Vec::new();
+    for index in 0..count {
+        let path = run.folder.join(loop_file(index));
+        let text = fs::read_to_string(&path).map_err(|e| Error::in_file(&path, e.to_string()))?;
+        found.push(margins(&read_loop(&text, &path)?).ok());
+    }
+    Ok(((found, operating), vout))
+}
+
+/// The loop gain by the probe on the wire to MP2's gate at every point, for every Cc value, one run a point.
+pub fn sweep(
+    inputs: &Inputs,
+    runner: &Runner,
+    regulator: &Regulator,
+    label: &str,
+    points: &[(Corner, f64)],
+    (load_a, esr_ohm): (f64, f64),
+    cc_values_farad: &[f64],
+) -> Result<Vec<LoopPoint>> {
+    let compensation = &inputs.spec.compensation;
+    let control = loop_control(
+        &operating_figures(inputs),
+        cc_values_farad,
+        compensation.sweep_start_hz,
+        compensation.sweep_stop_hz,
+        compensation.points_per_decade,
+    );
+    let jobs: Vec<Job> = points
+        .iter()
+        .map(|(corner, vin)| Job {
+            name: format!("{label}_{}_{}", run_label(corner), (vin * 10.0).round() as i32),
+            point: point(corner, *vin, Output::Load { current_a: load_a, esr_ohm }),
+            probe: true,
+            control: control.clone(),
+        })
+        .collect();
+    let count = cc_values_farad.len();
+    let solved = solve_all(inputs, runner, regulator, &jobs, |run, log| read_point(run, &log, count))?;
+    Ok(points
+        .iter()
+        .zip(solved)
+        .map(|((corner, vin), solved)| LoopPoint {
+            corner: corner.name.clone(),
+            temperature_c: corner.temperature_c as i32,
+            vin_v: *vin,
+            load_a,
+            esr_ohm,
+            operating: solved.value.1,
+            margins: solved.value.0,
+            run: solved.run,
+            seeded: solved.seeded,
+        })
+        .collect())
+}
+
+/// The Cc with the largest worst-case margin over the points, its worst margin and where that lies. Of two Cc
+/// values with the same worst margin the smaller is kept.
+pub fn choose(points: &[LoopPoint], count: usize) -> Result<(usize, f64, String)> {
+    if points.is_empty() || count == 0 {
+        return Err(Error::new("no loop points or no Cc values to choose from"));
+    }
+    let mut best: Option<(usize, f64, String)> = None;
+    for index in 0..count {
+        let worst = points
+            .iter()
+            .min_by(|a, b| a.margin_deg(index).total_cmp(&b.margin_deg(index)))
+            .expect("points is not empty");
+        let margin = worst.margin_deg(index);
+        if best.as_ref().is_none_or(|(_, m, _)| margin > *m) {
+            best = Some((index, margin, worst.label()));
+        }
+    }
+    Ok(best.expect("count is not zero"))
+}
+
+/// Refuses a worst-case margin under the floor, naming where it lies. A margin that is not a number is refused.
+#[allow(clippy::neg_cmp_op_on_partial_ord)]
+pub fn check_floor(worst_deg: f64, at: &str, floor_deg: f64) -> Result<()> {
+    if !(worst_deg >= floor_deg) {
+        return Err(Error::new(format!(
+            "phase margin: the Cc sweep's worst case is {worst_deg:.1} degrees at {at}, under the {floor_deg:.0} \
+             degrees kept for extraction"
+        )));
+    }
+    Ok(())
+}
+
+/// Where a point's label puts it, for the report.
+pub fn point_label(corner: &Corner, vin_v: f64) -> String {
+    format!("{}, {vin_v} V", check_label(corner))
+}
