@@ -4,6 +4,7 @@ mod budgets;
 pub mod compensation;
 pub mod ecm;
 mod inputs;
+pub mod leakage;
 mod mismatch;
 mod ota;
 mod output_branch;
