@@ -9,6 +9,7 @@ mod mismatch;
 mod ota;
 mod output_branch;
 mod output_voltage;
+pub mod pass;
 mod small_signal;
 pub mod totals;
 pub mod whole;
