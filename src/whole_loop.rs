@@ -100,14 +100,14 @@ pub fn seed_control() -> String {
 }
 
 /// Figures of an operating point: VOUT, VCTRL, the pass gate, the currents from VIN and in OVD1's sink, and |VDS|
-/// and the saturation voltage of every device that must stay saturated.
+/// and the saturation voltage, taken as 2/(gm/ID) as in the OTA's budget, of every device that must stay saturated.
 pub fn op_figures(nmos: &str, pmos: &str) -> String {
     let mut lines = String::from("let vout = v(vout)\nlet vctrl = v(vctrl)\nlet pass_gate = v(pg)\nlet vin_a = -i(Vin)\n");
     lines.push_str("print vout vctrl pass_gate vin_a\nlet sink_a = i(Vsink)\nprint sink_a\n");
     for (name, kind) in SATURATED {
         let model = if kind == "nmos" { nmos } else { pmos };
         writeln!(lines, "let vds_{name} = abs(@n.x{name}.n{model}[vds])").unwrap();
-        writeln!(lines, "let vdss_{name} = abs(@n.x{name}.n{model}[vdss])").unwrap();
+        writeln!(lines, "let vdss_{name} = 2*abs(@n.x{name}.n{model}[ids])/@n.x{name}.n{model}[gm]").unwrap();
         writeln!(lines, "print vds_{name} vdss_{name}").unwrap();
     }
     lines
@@ -120,7 +120,7 @@ pub fn op_control(figures: &str) -> String {
 // LOOP GAIN
 
 /// The loop gain T on the wire to MP2's gate by the double injection of Tian: a voltage run (Vprobe at 1) and a
-/// current run (Iprobe at 1). Tv = -v(pg)/v(pg2) and Ti = -i(Vprobe)/(1 + i(Vprobe)) combine as
+/// current run (Iprobe at 1), in plots ac1, ac2 for the first Cc and so on. Tv = -v(pg)/v(pg2) and Ti = -i(Vprobe)/(1 + i(Vprobe)) combine as
 /// T = (Tv Ti - 1)/(Tv + Ti + 2). Each Cc value writes its T as magnitude in dB and phase in degrees.
 pub fn loop_control(figures: &str, cc_values_farad: &[f64], start_hz: f64, stop_hz: f64, per_decade: u32) -> String {
     let mut control = format!(".control\nop\n{figures}");
@@ -128,12 +128,13 @@ pub fn loop_control(figures: &str, cc_values_farad: &[f64], start_hz: f64, stop_
         writeln!(
             control,
             "alter Cc = {cc:e}\nalter @Vprobe[acmag] = 1\nalter @Iprobe[acmag] = 0\n\
-             ac dec {per_decade} {start_hz:e} {stop_hz:e}\nlet tv = -(v(pg2) + 1)/v(pg2)\nset tv_plot = $curplot\n\
+             ac dec {per_decade} {start_hz:e} {stop_hz:e}\nlet tv = -(v(pg2) + 1)/v(pg2)\n\
              alter @Vprobe[acmag] = 0\nalter @Iprobe[acmag] = 1\n\
              ac dec {per_decade} {start_hz:e} {stop_hz:e}\nlet ti = -i(Vprobe)/(1 + i(Vprobe))\n\
-             let t = ($tv_plot.tv*ti - 1)/($tv_plot.tv + ti + 2)\nlet tmag = db(t)\nlet tphase = 180/pi*cph(t)\n\
-             wrdata {} tmag tphase",
-            loop_file(index)
+             let t = (ac{voltage_plot}.tv*ti - 1)/(ac{voltage_plot}.tv + ti + 2)\nlet tmag = db(t)\n\
+             let tphase = 180/pi*cph(t)\nwrdata {} tmag tphase",
+            loop_file(index),
+            voltage_plot = 2 * index + 1
         )
         .unwrap();
     }
