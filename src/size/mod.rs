@@ -10,6 +10,7 @@ mod ota;
 mod output_branch;
 mod output_voltage;
 pub mod pass;
+pub mod startup;
 mod small_signal;
 pub mod totals;
 pub mod whole;
@@ -25,8 +26,7 @@ pub use output_voltage::{CornerRun, OutputVoltage};
 pub use small_signal::transconductance;
 
 use crate::core;
-use crate::pass::PassDevices;
-use crate::startup::StartupDevices;
+use crate::whole_loop::Regulator;
 use crate::error::{Error, Result};
 use crate::spec::Corner;
 use crate::spice::{Run, execute_all};
@@ -65,6 +65,15 @@ pub struct Sizing {
     #[serde(flatten)]
     pub vbe: VbeRanges,
     pub domain: DomainCurrent,
+    pub ecm: ecm::EcmDesign,
+    pub pass: pass::PassDesign,
+    pub startup: startup::StartupDesign,
+    #[serde(rename = "loop")]
+    pub looped: LoopDesign,
+    pub quiescent: Vec<totals::Quiescent>,
+    pub buffer_saturation: Vec<Margin>,
+    pub leakage: leakage::LeakageBudget,
+    pub area: totals::AreaEstimate,
 }
 
 #[derive(Debug, Clone, Serialize)]
@@ -162,131 +171,171 @@ impl Runner<'_> {
 
 // THE SIZER
 
-/// The OTA at one area of its mirrors, and the parts of the regulator around it, with the loop swept over Cc.
+/// The OTA at one area of its mirrors, with the loop swept over Cc.
 pub struct Attempt {
-    pub step: usize,
     pub mirrors: Mirrors,
     pub bias: BiasDesign,
     pub ota_corners: Vec<OtaCorner>,
-    pub pass: PassDevices,
-    pub startup: StartupDevices,
     pub sweep: Vec<compensation::LoopPoint>,
     pub cc_index: usize,
     pub worst_deg: f64,
     pub worst_at: String,
 }
 
-/// A mirror area that was tried, and what it gave.
+/// A mirror area that was tried, and what its sweep gave.
 #[derive(Debug, Clone, Serialize)]
 pub struct StepRecord {
     pub pmos: crate::ota::Mos,
     pub nmos: crate::ota::Mos,
-    pub worst_deg: Option<f64>,
-    pub cc_farad: Option<f64>,
+    pub area_ratio: f64, // gate area against the first mirrors
+    pub worst_deg: f64,
+    pub cc_farad: f64,
     pub worst_at: String,
+}
+
+/// The compensation that was chosen, the sweep behind it and the points checked at it.
+#[derive(Debug, Clone, Serialize)]
+pub struct LoopDesign {
+    pub cc_farad: f64,
+    pub cc_values_farad: Vec<f64>,
+    pub floor_deg: f64,
+    pub steps: Vec<StepRecord>,
+    pub worst_deg: f64,
+    pub worst_at: String,
+    pub zero: LeadCompensation,
+    pub sweep: Vec<compensation::LoopPoint>,
+    pub checks: Vec<compensation::LoopPoint>, // 10 uA and the largest ESR, at the chosen Cc
+}
+
+/// The blocks around the OTA, sized once with the OTA's first mirrors.
+pub struct Around<'a> {
+    pub array: &'a ArrayChoice,
+    pub voltage: &'a OutputVoltage,
+    pub ecm: &'a ecm::EcmDesign,
+    pub pass: &'a pass::PassDesign,
+    pub startup: &'a startup::StartupDesign,
+}
+
+impl Around<'_> {
+    pub fn regulator<'a>(&'a self, inputs: &'a Inputs, bias: &'a BiasDesign, cc_farad: f64) -> Regulator<'a> {
+        Regulator {
+            array: self.array.core_array(),
+            divider: &self.voltage.divider,
+            ota: &bias.devices,
+            ecm: &self.ecm.devices,
+            pass: &self.pass.devices,
+            startup: Some(&self.startup.devices),
+            kind: &inputs.spec.resistor.kind,
+            cc_farad,
+        }
+    }
 }
 
 fn cc_values(inputs: &Inputs) -> Vec<f64> {
     inputs.spec.compensation.cc_values_pf.iter().map(|c| c * 1e-12).collect()
 }
 
-#[allow(clippy::too_many_arguments)]
-fn attempt(
-    inputs: &Inputs,
-    runner: &Runner,
-    (array, voltage, model, lead): (&ArrayChoice, &OutputVoltage, &BiasModel, &LeadCompensation),
-    ecm: &ecm::EcmDesign,
-    mirrors: Mirrors,
-    step: usize,
-) -> Result<Attempt> {
+/// The largest ESR of the pm row's points; the sweep itself runs at the least.
+const ESR_OHM: [f64; 2] = [10e-3, 0.5];
+
+type Parts<'a> = (&'a ArrayChoice, &'a OutputVoltage, &'a BiasModel<'a>, &'a LeadCompensation);
+
+/// The OTA's bias and its operating points at every corner for one set of mirrors.
+fn ota_at(inputs: &Inputs, runner: &Runner, parts: Parts, mirrors: Mirrors) -> Result<Attempt> {
+    let (array, voltage, model, lead) = parts;
     let bias = bias::design(inputs, model, &mirrors, lead, runner)?;
     let ota_corners = ota::corners(inputs, array, voltage, model, &bias, lead, runner)?;
-    let pass = provisional_pass(inputs, ecm);
-    let startup = provisional_startup(inputs, voltage)?;
-    let regulator = crate::whole_loop::Regulator {
-        array: array.core_array(),
-        divider: &voltage.divider,
-        ota: &bias.devices,
-        ecm: &ecm.devices,
-        pass: &pass,
-        startup: Some(&startup),
-        kind: &inputs.spec.resistor.kind,
-        cc_farad: lead.cc_farad,
-    };
+    Ok(Attempt { mirrors, bias, ota_corners, sweep: Vec::new(), cc_index: 0, worst_deg: f64::NAN, worst_at: String::new() })
+}
+
+/// The loop at the full load and the least ESR at every point, for every Cc value, and the Cc with the largest
+/// worst-case margin.
+fn sweep_loop(inputs: &Inputs, runner: &Runner, around: &Around, attempt: &mut Attempt) -> Result<()> {
+    let regulator = around.regulator(inputs, &attempt.bias, 1e-12);
     let full_load = inputs.limits.load_range_a()?.1;
     let values = cc_values(inputs);
     let points = compensation::sweep_points(inputs);
-    let sweep = compensation::sweep(inputs, runner, &regulator, "loop", &points, (full_load, 10e-3), &values)?;
-    let (cc_index, worst_deg, worst_at) = compensation::choose(&sweep, values.len())?;
-    Ok(Attempt { step, mirrors, bias, ota_corners, pass, startup, sweep, cc_index, worst_deg, worst_at })
-}
-
-fn provisional_pass(inputs: &Inputs, ecm: &ecm::EcmDesign) -> PassDevices {
-    let pmos = &inputs.spec.ota.pmos;
-    let spec = &inputs.spec;
-    PassDevices {
-        finger: crate::ota::Mos::new(pmos, spec.pass.finger_width_um, spec.pass.finger_length_um),
-        mp1_fingers: 2,
-        mp2_fingers: 40,
-        dead_zone_sink: crate::ota::Mos::units(&ecm.devices.bias_diode, 5),
-        dead_zone_mirror: crate::ota::Mos::new(
-            pmos,
-            spec.ecm.dead_zone_mirror_width_um,
-            spec.ecm.dead_zone_mirror_length_um,
-        ),
-    }
-}
-
-fn provisional_startup(inputs: &Inputs, voltage: &OutputVoltage) -> Result<StartupDevices> {
-    let (s, ota) = (&inputs.spec.startup, &inputs.spec.ota);
-    let nmos = crate::ota::Mos::new(&ota.nmos, s.detector_nmos_width_um, s.detector_nmos_length_um);
-    Ok(StartupDevices {
-        detector_pmos: crate::ota::Mos::new(&ota.pmos, s.detector_pmos_width_um, s.detector_pmos_length_um),
-        detector_resistor: inputs.segments("OVD2 chain", &voltage.fit, s.detector_resistor_ohm)?,
-        hold_mirror: crate::ota::Mos::units(&nmos, s.hold_mirror_ratio),
-        detector_nmos: nmos,
-        pull_up: crate::ota::Mos::new(&ota.pmos, s.pull_up_width_um, s.pull_up_length_um),
-        sink: crate::ota::Mos::new(&ota.nmos, s.sink_width_um, s.sink_length_um),
-        sink_resistor: inputs.segments("OVD1 sink", &voltage.fit, 5000.0)?,
-    })
+    attempt.sweep = compensation::sweep(inputs, runner, &regulator, "loop", &points, (full_load, ESR_OHM[0]), &values)?;
+    (attempt.cc_index, attempt.worst_deg, attempt.worst_at) = compensation::choose(&attempt.sweep, values.len())?;
+    Ok(())
 }
 
 /// Steps the OTA mirrors' area down, with the same W/L, until the Cc sweep's worst margin reaches the floor.
 fn compensate(
     inputs: &Inputs,
     runner: &Runner,
-    parts: (&ArrayChoice, &OutputVoltage, &BiasModel, &LeadCompensation),
-    ecm: &ecm::EcmDesign,
-    first: &Mirrors,
+    parts: Parts,
+    around: &Around,
+    first: Attempt,
 ) -> Result<(Attempt, Vec<StepRecord>)> {
     let floor = inputs.spec.compensation.phase_margin_floor_deg;
     let values = cc_values(inputs);
+    let first_area = first.mirrors.pmos.area_um2() + first.mirrors.nmos.area_um2();
+    let first_mirrors = first.mirrors.clone();
     let mut records = Vec::new();
-    let mut last_miss = String::from("no mirror area was tried");
-    for step in 0.. {
-        let Some(mirrors) = ota::stepped_mirrors(inputs, first, parts.2, step)? else { break };
-        let mut record = StepRecord {
-            pmos: mirrors.pmos.clone(),
-            nmos: mirrors.nmos.clone(),
-            worst_deg: None,
-            cc_farad: None,
-            worst_at: String::new(),
+    let mut next = Some(first);
+    for step in 1.. {
+        let mut attempt = next.take().expect("set before each pass");
+        sweep_loop(inputs, runner, around, &mut attempt)?;
+        records.push(StepRecord {
+            pmos: attempt.mirrors.pmos.clone(),
+            nmos: attempt.mirrors.nmos.clone(),
+            area_ratio: (attempt.mirrors.pmos.area_um2() + attempt.mirrors.nmos.area_um2()) / first_area,
+            worst_deg: attempt.worst_deg,
+            cc_farad: values[attempt.cc_index],
+            worst_at: attempt.worst_at.clone(),
+        });
+        let miss = match compensation::check_floor(attempt.worst_deg, &attempt.worst_at, floor) {
+            Ok(()) => return Ok((attempt, records)),
+            Err(miss) => miss,
         };
-        let found = attempt(inputs, runner, parts, ecm, mirrors, step)?;
-        record.worst_deg = Some(found.worst_deg);
-        record.cc_farad = Some(values[found.cc_index]);
-        record.worst_at = found.worst_at.clone();
-        records.push(record);
-        match compensation::check_floor(found.worst_deg, &found.worst_at, floor) {
-            Ok(()) => return Ok((found, records)),
-            Err(miss) => last_miss = miss.message,
+        match ota::stepped_mirrors(inputs, &first_mirrors, parts.2, step)? {
+            Some(mirrors) => next = Some(ota_at(inputs, runner, parts, mirrors)?),
+            None => return Err(Error::new(format!("{}, and no shorter tabulated mirror length is left", miss.message))),
         }
     }
-    Err(Error::new(format!("{last_miss}, and no shorter tabulated mirror length is left")))
+    unreachable!("the loop returns")
+}
+
+/// The least load and the largest ESR at the chosen Cc, at every point of the sweep.
+fn loop_checks(inputs: &Inputs, runner: &Runner, regulator: &Regulator) -> Result<Vec<compensation::LoopPoint>> {
+    let (least_load, full_load) = inputs.limits.load_range_a()?;
+    let points = compensation::sweep_points(inputs);
+    let mut checks = Vec::new();
+    for (label, load, esr) in
+        [("check_least", least_load, ESR_OHM[0]), ("check_esr", full_load, ESR_OHM[1]), ("check_least_esr", least_load, ESR_OHM[1])]
+    {
+        checks.extend(compensation::sweep(inputs, runner, regulator, label, &points, (load, esr), &[regulator.cc_farad])?);
+    }
+    Ok(checks)
+}
+
+/// The blocks' drawn areas, for the area estimate.
+fn area_items(inputs: &Inputs, s: (&ArrayChoice, &OutputVoltage, &BiasDesign), around: &Around, cc: f64) -> totals::AreaEstimate {
+    let (array, voltage, bias) = s;
+    let mos = |devices: &[&crate::ota::Mos]| devices.iter().map(|m| m.area_um2()).sum::<f64>() * totals::MOS_AREA_FACTOR;
+    let o = &bias.devices;
+    let (e, p, u) = (&around.ecm.devices, &around.pass.devices, &around.startup.devices);
+    let divider = [voltage.divider.r1, voltage.divider.r2, voltage.divider.r3];
+    let ota_resistors = [o.pmos_drop, o.pmos_feed, o.nmos_feed, o.nmos_tap_upper, o.nmos_tap_lower];
+    let items = vec![
+        ("npn array with ring".to_string(), array.area_um2),
+        ("R1 to R3".to_string(), totals::resistor_area_um2(&divider)),
+        ("OTA devices".to_string(), mos(&[&o.pmos_mirror, &o.pmos_mirror, &o.pmos_mirror, &o.pmos_mirror, &o.nmos_mirror, &o.nmos_mirror, &o.pmos_cascode, &o.pmos_cascode, &o.pmos_cascode, &o.pmos_cascode, &o.nmos_cascode, &o.nmos_cascode, &o.pmos_bias_diode, &o.nmos_stack_cascode, &o.nmos_stack_mirror])),
+        ("OTA bias resistors".to_string(), totals::resistor_area_um2(&ota_resistors)),
+        ("Cc".to_string(), cc / totals::MIM_FARAD_PER_UM2),
+        ("ECM and MN1 with its bias".to_string(), mos(&[&e.mc, &e.mp3, &e.mp4, &e.mn3, &e.mn4, &e.mn1, &e.bias_diode, &e.bias_diode]) + totals::resistor_area_um2(&[e.bias_resistor])),
+        ("MP1, MP2 and the dead zone".to_string(), mos(&[&p.mp1(), &p.mp2(), &p.dead_zone_sink, &p.dead_zone_mirror, &p.dead_zone_mirror])),
+        ("Start-up".to_string(), mos(&[&u.detector_pmos, &u.detector_nmos, &u.hold_mirror, &u.pull_up, &u.sink]) + totals::resistor_area_um2(&[u.detector_resistor, u.sink_resistor])),
+    ];
+    let limit = inputs.limits.area.max.expect("checked on reading");
+    totals::area(items, limit)
 }
 
 /// The stages in the order of the circuit: the core's array and divider, its mismatch, the OTA and its bias, the
-/// buffer, the pass device and the start-up with the loop swept over Cc, and the budgets over all of them.
+/// buffer, the pass device and the start-up, the loop swept over Cc with the mirrors stepped down, and the budgets
+/// over all of them. The pass device and the start-up are sized on the OTA's first mirrors; a step keeps the
+/// mirrors' W/L and moves only their area.
 pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let inputs = Inputs::read(request, kit)?;
     let runner = Runner { request, kit };
@@ -299,17 +348,43 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let model = BiasModel::new(&inputs, &voltage, &mc)?;
     let first_mirrors = ota::mirrors(&inputs, &core_mismatch, &model)?;
     let lead = ota::first_lead(&inputs, &array, &voltage)?;
+    let parts = (&array, &voltage, &model, &lead);
+    let first = ota_at(&inputs, &runner, parts, first_mirrors)?;
+
+    let first_domain = budgets::domain_current(&inputs, &array, &voltage, &first.ota_corners)?;
     let ecm = ecm::size_ecm(&inputs, &voltage)?;
-    let (chosen, steps) = compensate(&inputs, &runner, (&array, &voltage, &model, &lead), &ecm, &first_mirrors)?;
+    let pass = pass::size_pass(&inputs, &array, &voltage, &first.bias, &ecm, first_domain.greatest_a, &runner)?;
+    let startup = startup::size_startup(&inputs, &array, &voltage, &first.bias, &ecm, &pass.devices, &runner)?;
+    let around = Around { array: &array, voltage: &voltage, ecm: &ecm, pass: &pass, startup: &startup };
+    let (chosen, steps) = compensate(&inputs, &runner, parts, &around, first)?;
+
+    let cc = cc_values(&inputs)[chosen.cc_index];
+    let regulator = around.regulator(&inputs, &chosen.bias, cc);
+    let checks = loop_checks(&inputs, &runner, &regulator)?;
+    let quiescent = totals::quiescent(&inputs, &runner, &regulator)?;
+    totals::check_quiescent(&quiescent)?;
+    let buffer_saturation = totals::saturation(&inputs, &chosen.sweep)?;
+    let leakage = leakage::no_load_floor(&inputs, &voltage, &chosen.ota_corners, &ecm, &pass.devices, &runner)?;
+    let area = area_items(&inputs, (&array, &voltage, &chosen.bias), &around, cc);
+    let looped = LoopDesign {
+        cc_farad: cc,
+        cc_values_farad: cc_values(&inputs),
+        floor_deg: inputs.spec.compensation.phase_margin_floor_deg,
+        steps,
+        worst_deg: chosen.worst_deg,
+        worst_at: chosen.worst_at.clone(),
+        zero: ota::lead_at(&array, &voltage, cc)?,
+        sweep: chosen.sweep.clone(),
+        checks,
+    };
+
     let mismatch = mismatch::total(&inputs, &voltage, core_mismatch, &chosen.mirrors)?;
     let Attempt { bias, ota_corners, .. } = chosen;
-
     let output = output_branch::size(&inputs, &array, &voltage, &ota_corners, &mc)?;
     let vce = budgets::vce(&inputs, &voltage, &bias)?;
     let vbe = budgets::vbe(&inputs, &voltage);
     let saturation = budgets::saturation(&inputs, &ota_corners, &mc)?;
     let domain = budgets::domain_current(&inputs, &array, &voltage, &ota_corners)?;
-    let _ = steps;
 
     Ok(Sizing {
         command: request.command.clone(),
@@ -325,5 +400,13 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         saturation,
         vbe,
         domain,
+        ecm,
+        pass,
+        startup,
+        looped,
+        quiescent,
+        buffer_saturation,
+        leakage,
+        area,
     })
 }

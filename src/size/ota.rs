@@ -152,8 +152,14 @@ pub struct LeadCompensation {
 
 pub fn first_lead(inputs: &Inputs, array: &ArrayChoice, voltage: &OutputVoltage) -> Result<LeadCompensation> {
     let (k, n) = (f64::from(array.ota_factor), f64::from(array.ratio));
+    let cc = lead_capacitance(voltage.divider_ohm[0], inputs.spec.ota.first_lead_zero_hz, k / n)?;
+    lead_at(array, voltage, cc)
+}
+
+/// Where Eq. 10 and the full form put the zero for a given Cc.
+pub fn lead_at(array: &ArrayChoice, voltage: &OutputVoltage, cc: f64) -> Result<LeadCompensation> {
+    let (k, n) = (f64::from(array.ota_factor), f64::from(array.ratio));
     let r1 = voltage.divider_ohm[0];
-    let cc = lead_capacitance(r1, inputs.spec.ota.first_lead_zero_hz, k / n)?;
     let gm = transconductance(&voltage.nominal()?, array.ratio, array.ota_factor, voltage.divider_ohm, 27.0)?;
     Ok(LeadCompensation { cc_farad: cc, zero_eq10_hz: lead_zero_hz(r1, cc, k / n)?, zero_full_hz: gm / (TAU * cc) })
 }

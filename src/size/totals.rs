@@ -132,7 +132,13 @@ pub fn check_quiescent(found: &[Quiescent]) -> Result<()> {
 
 /// Each device's least |VDS| less its saturation voltage over the loop sweep's operating points at the full load.
 pub fn saturation(inputs: &Inputs, sweep: &[LoopPoint]) -> Result<Vec<Margin>> {
-    let needed = inputs.spec.ecm.saturation_margin_v;
+    let margins = saturation_margins(sweep, inputs.spec.ecm.saturation_margin_v)?;
+    refuse_least("saturation of the buffer and the dead zone", &margins)?;
+    Ok(margins)
+}
+
+/// The least margin of each device over the points, and where it lies.
+pub fn saturation_margins(sweep: &[LoopPoint], needed: f64) -> Result<Vec<Margin>> {
     let mut margins = Vec::new();
     for (index, (name, _)) in SATURATED.iter().enumerate() {
         let least = sweep
@@ -149,7 +155,6 @@ pub fn saturation(inputs: &Inputs, sweep: &[LoopPoint]) -> Result<Vec<Margin>> {
             needed_v: needed,
         });
     }
-    refuse_least("saturation of the buffer and the dead zone", &margins)?;
     Ok(margins)
 }
 

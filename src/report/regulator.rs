@@ -1,0 +1,351 @@
+use super::{khz, margin_rows, mv, table};
+use crate::ota::Mos;
+use crate::size::Sizing;
+use crate::size::compensation::LoopPoint;
+use std::fmt::Write;
+
+fn device_row(name: &str, m: &Mos) -> Vec<String> {
+    vec![
+        name.to_string(),
+        m.model.clone(),
+        format!("{:.2}", m.width_um),
+        format!("{:.2}", m.length_um),
+        m.fingers.to_string(),
+    ]
+}
+
+const DEVICE_HEADER: [&str; 5] = ["Device", "Model", "W (um)", "L (um)", "Fingers"];
+
+pub fn buffer_section(t: &mut String, s: &Sizing) {
+    let e = &s.ecm;
+    let d = &e.devices;
+    t.push_str("## Buffer and MN1's bias\n\n");
+    t.push_str(
+        "VCTRL drives MC. A PMOS mirror from VIN (MP3 to MP4) carries MC's current into the diode MN3, and MN4 repeats \
+         it at MN3's density into the cascode MN1, whose drain is the pass gate. The mirror hangs from VIN so that MC's \
+         current does not load VOUT, which with the OTA's gain would close a local positive loop around VOUT. MN1's gate \
+         sits on two equal NMOS diodes (MB1 on MB2) fed from VOUT through RB.\n\n",
+    );
+    let rows = vec![
+        device_row("MC", &d.mc),
+        device_row("MP3", &d.mp3),
+        device_row("MP4", &d.mp4),
+        device_row("MN3", &d.mn3),
+        device_row("MN4", &d.mn4),
+        device_row("MN1", &d.mn1),
+        device_row("MB1, MB2", &d.bias_diode),
+    ];
+    table(t, &DEVICE_HEADER, &rows);
+    writeln!(
+        t,
+        "At the full load MN4 and MN1 carry {:.1} uA. MN1's gate should sit at its VGS plus MN4's saturation voltage and \
+         twice the margin, {:.3} V at tt, 27 C from the tables, and the diodes' width puts it at {:.3} V. RB is {} \
+         segments of {:.3} um ({:.2} Mohm at tt, 27 C).\n",
+        e.full_load_a * 1e6,
+        e.gate_target_v,
+        e.gate_v,
+        d.bias_resistor.count,
+        d.bias_resistor.length_um,
+        e.bias_resistor_ohm * 1e-6
+    )
+    .unwrap();
+}
+
+pub fn pass_section(t: &mut String, s: &Sizing) {
+    let p = &s.pass;
+    t.push_str("## Pass device\n\n");
+    writeln!(
+        t,
+        "MP1 and MP2 are built from one finger of {:.1} um by {:.2} um. The fingers are sized at ss, 85 C for {:.3} mA \
+         (the full load and the greatest current that VOUT itself draws) with a drive margin of {}, with VIN at {:.3} V \
+         (0.98 VOUT + {:.1} V, where the dropout row reads) and the gate at the hot floor. The gm/ID tables hold |VDS| \
+         at 0.9 V, while MP2 sits at {:.1} V there, in triode, so one finger is simulated at that bias and the table's \
+         figure is printed beside it. The floor is the pass gate of the whole regulator with VOUT held 2 % low, where the \
+         loop drives VCTRL up. It depends on MP1, so the fingers are found again until they repeat.\n",
+        p.devices.finger.width_um,
+        p.devices.finger.length_um,
+        p.needed_a * 1e3,
+        p.drive_margin,
+        p.vin_v,
+        p.dropout_v,
+        p.dropout_v
+    )
+    .unwrap();
+    let rows: Vec<Vec<String>> = p
+        .rounds
+        .iter()
+        .map(|r| {
+            vec![
+                r.mp1_fingers.to_string(),
+                format!("{:.3}", r.hot_floor_v),
+                format!("{:.1}", r.finger_a * 1e6),
+                r.table_finger_a.map_or("outside the table".into(), |a| format!("{:.1}", a * 1e6)),
+                r.fingers.to_string(),
+                format!("`{}`", r.finger_run),
+            ]
+        })
+        .collect();
+    table(
+        t,
+        &["MP1 fingers", "Hot floor (V)", "One finger at 0.3 V (uA)", "Table at 0.9 V (uA)", "MP2 fingers", "Run"],
+        &rows,
+    );
+    writeln!(t, "MP2 has {} fingers and MP1 {}.\n", p.devices.mp2_fingers, p.devices.mp1_fingers).unwrap();
+    let rows: Vec<Vec<String>> = p
+        .floors
+        .iter()
+        .map(|f| {
+            vec![
+                f.label(),
+                format!("{:.3}", f.floor_v),
+                format!("{:.3}", f.vctrl_v),
+                format!("{:.3}", f.need_v),
+                mv(f.margin_v),
+                format!("`{}`", f.run),
+            ]
+        })
+        .collect();
+    table(t, &["Point", "Floor (V)", "VCTRL (V)", "Gate for the current (V)", "Margin (mV)", "Run"], &rows);
+}
+
+pub fn leakage_section(t: &mut String, s: &Sizing) {
+    let l = &s.leakage;
+    t.push_str("## No-load floor\n\n");
+    writeln!(
+        t,
+        "At no load the dead-zone current I_off holds the pass gate up against the leakage of the buffer. At {}, VIN \
+         {} V (run `{}`), MC with its gate at {:.3} V (the OTA's NMOS mirror drain and its output cascode's saturation \
+         voltage) leaks {:.3} nA, MP4 off leaks {:.3} nA and MN4 off {:.3} nA. With the mirror gains ({:.0} after MC, \
+         {:.0} after MP4) that is {:.1} nA into the pass gate, against an I_off of {:.3} uA: a margin of {:.1}, where {} \
+         is needed. VOUT itself draws {:.2} uA there.\n",
+        l.corner,
+        l.vin_v,
+        l.run,
+        l.vctrl_low_v,
+        l.mc_a * 1e9,
+        l.mp4_a * 1e9,
+        l.mn4_a * 1e9,
+        l.mc_gain,
+        l.mp4_gain,
+        l.leakage_a * 1e9,
+        l.dead_zone_a * 1e6,
+        l.margin,
+        l.needed_margin,
+        l.vout_domain_a * 1e6
+    )
+    .unwrap();
+}
+
+fn point_rows(points: &[LoopPoint], index: usize) -> Vec<Vec<String>> {
+    points
+        .iter()
+        .map(|p| {
+            let found = p.margins.get(index).copied().flatten();
+            vec![
+                format!("{}, {} C", p.corner, p.temperature_c),
+                format!("{}", p.vin_v),
+                format!("{:.4}", p.operating.vout_v),
+                found.map_or("no crossing".into(), |m| format!("{:.1}", m.phase_margin_deg)),
+                found.map_or("".into(), |m| khz(m.unity_gain_hz)),
+                if p.seeded { "seeded".into() } else { "plain".into() },
+                format!("`{}`", p.run),
+            ]
+        })
+        .collect()
+}
+
+const POINT_HEADER: [&str; 7] = ["Point", "VIN (V)", "VOUT (V)", "Phase margin (deg)", "UGF (kHz)", "Operating point", "Run"];
+
+pub fn loop_section(t: &mut String, s: &Sizing) {
+    let l = &s.looped;
+    t.push_str("## Cc and the OTA mirrors\n\n");
+    writeln!(
+        t,
+        "The loop gain is read by Tian's double injection on the wire from the mirror's gate node to MP2's gate, in the \
+         sizer's own AC deck of the whole regulator with the start-up's static hold in it, C_L of 2.2 uF and an ESR of \
+         10 mohm, at the full load. Cc is a plain capacitor in this deck so that one run steps it through {} values. \
+         A plain operating point comes first, and a point whose run fails or lands outside the band is run again with \
+         Newton seeded from a first solve with VOUT held at the target. Where the worst margin over the {} points is \
+         under {:.0} degrees, the OTA mirrors step down to the next tabulated length at the same W/L.\n",
+        l.cc_values_farad.len(),
+        l.sweep.len(),
+        l.floor_deg
+    )
+    .unwrap();
+    let rows: Vec<Vec<String>> = l
+        .steps
+        .iter()
+        .map(|r| {
+            vec![
+                format!("{:.2}/{:.2}", r.pmos.width_um, r.pmos.length_um),
+                format!("{:.2}/{:.2}", r.nmos.width_um, r.nmos.length_um),
+                format!("{:.3}", r.area_ratio),
+                format!("{:.2}", r.cc_farad * 1e12),
+                format!("{:.1}", r.worst_deg),
+                r.worst_at.clone(),
+            ]
+        })
+        .collect();
+    table(t, &["PMOS mirror W/L (um)", "NMOS mirror W/L (um)", "Area", "Best Cc (pF)", "Worst margin (deg)", "At"], &rows);
+    writeln!(
+        t,
+        "Cc is {:.2} pF, with a worst margin of {:.1} degrees at {}. Eq. 10 puts its zero at {} kHz and the full form at \
+         {} kHz. The OTA mirrors' share of sigma(VOUT) at this area is {} mV, and the total is {} mV.\n",
+        l.cc_farad * 1e12,
+        l.worst_deg,
+        l.worst_at,
+        khz(l.zero.zero_eq10_hz),
+        khz(l.zero.zero_full_hz),
+        mv(s.mismatch.mirror_sigma_v),
+        mv(s.mismatch.total_sigma_v)
+    )
+    .unwrap();
+    let index = l.cc_values_farad.iter().position(|c| *c == l.cc_farad).unwrap_or(0);
+    table(t, &POINT_HEADER, &point_rows(&l.sweep, index));
+    check_text(t, s);
+}
+
+fn check_text(t: &mut String, s: &Sizing) {
+    let l = &s.looped;
+    writeln!(t, "At the chosen Cc, the least load and the largest ESR of the pm row are checked at every point.\n").unwrap();
+    let mut rows = Vec::new();
+    for (load, esr) in [(10e-6, 10e-3), (5e-3, 0.5), (10e-6, 0.5)] {
+        let points: Vec<&LoopPoint> = l
+            .checks
+            .iter()
+            .filter(|p| (p.load_a - load).abs() < 1e-9 && (p.esr_ohm - esr).abs() < 1e-9)
+            .collect();
+        let worst = points.iter().min_by(|a, b| a.margin_deg(0).total_cmp(&b.margin_deg(0)));
+        let under = points.iter().filter(|p| p.margin_deg(0) < l.floor_deg).count();
+        if let Some(w) = worst {
+            rows.push(vec![
+                format!("{} uA", load * 1e6),
+                format!("{} ohm", esr),
+                format!("{:.1}", w.margin_deg(0)),
+                w.label(),
+                format!("{} of {}", under, points.len()),
+                format!("`{}`", w.run),
+            ]);
+        }
+    }
+    table(t, &["Load", "ESR", "Worst margin (deg)", "At", "Points under the floor", "Run"], &rows);
+}
+
+pub fn budget_section(t: &mut String, s: &Sizing) {
+    t.push_str("## Saturation of the buffer and the dead zone\n\n");
+    t.push_str(
+        "Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operating points of the loop sweep at \
+         the full load, at the point where the margin is least.\n\n",
+    );
+    table(t, &["Device", "Point", "VDS magnitude (V)", "VDsat (V)", "Margin (mV)", "Needed (mV)"], &margin_rows(&s.buffer_saturation, true));
+
+    t.push_str("## Quiescent current\n\n");
+    let mut rows = Vec::new();
+    for q in &s.quiescent {
+        let ua = |a: f64| format!("{:.2}", a * 1e6);
+        rows.push(vec![
+            format!("{}, {} V", q.at, q.vin_v),
+            ua(q.r1_a),
+            ua(q.ota_a),
+            ua(q.mn1_bias_a),
+            ua(q.detector_a),
+            ua(q.mp1_a),
+            ua(q.dead_zone_a),
+            ua(q.buffer_a),
+            ua(q.pull_up_a),
+            ua(q.items_a()),
+            ua(q.total_a),
+            format!("{:.1}", q.limit_a * 1e6),
+            format!("`{}`", q.run),
+        ]);
+    }
+    table(
+        t,
+        &[
+            "Point", "R1 (uA)", "OTA and its biases (uA)", "MN1 bias (uA)", "OVD2 chain (uA)", "MP1 (uA)", "I_off and its reference (uA)",
+            "MP3 and MP4 (uA)", "OVD1 pull-up (uA)", "Sum of items (uA)", "From VIN (uA)", "iq row (uA)", "Run",
+        ],
+        &rows,
+    );
+
+    let a = &s.area;
+    t.push_str("## Area estimate\n\n");
+    let rows: Vec<Vec<String>> = a.items.iter().map(|(item, um2)| vec![item.clone(), format!("{um2:.0}")]).collect();
+    table(t, &["Block", "Drawn area (um2)"], &rows);
+    writeln!(
+        t,
+        "MOS devices are counted at {} times their gate area, resistors at their length times the unit width plus {} um, \
+         and Cc at {} fF/um2. The blocks add up to {:.0} um2, and with a placement factor of {} the estimate is {:.0} um2 \
+         against the area row's {:.0} um2.\n",
+        crate::size::totals::MOS_AREA_FACTOR,
+        crate::size::totals::RESISTOR_SPACING_UM,
+        crate::size::totals::MIM_FARAD_PER_UM2 * 1e15,
+        a.total_um2,
+        crate::size::totals::PLACEMENT_FACTOR,
+        a.placed_um2,
+        a.limit_um2
+    )
+    .unwrap();
+}
+
+pub fn startup_section(t: &mut String, s: &Sizing) {
+    let u = &s.startup;
+    t.push_str("## Start-up\n\n");
+    writeln!(
+        t,
+        "OVD2 is a PMOS diode, a resistor of {:.2} Mohm and an NMOS diode in series from VOUT, and its NMOS is mirrored {} \
+         times onto OVD1's hold node, which a weak PMOS pulls up from VIN. The hold node drives OVD1's sink on the pass \
+         gate, whose source resistor ({:.1} kohm) sets the inrush: with the hold node at VIN, MP2 carries about the \
+         mirror ratio times the sink current, so the resistor is sized for {:.1} mA into MP2 at the greatest VIN. Below \
+         its release level the hold carries the full load by itself, so the regulator has no low DC state.\n",
+        u.detector_resistor_ohm * 1e-6,
+        u.devices.hold_mirror.fingers / u.devices.detector_nmos.fingers,
+        u.sink_resistor_ohm * 1e-3,
+        u.inrush_limit_a * 1e3
+    )
+    .unwrap();
+    writeln!(
+        t,
+        "Each corner's VOUT is held by a source and swept from 0 V to the band's top. Without the start-up, the loop's \
+         full-load level is the least VOUT from which the loop pushes the full {:.0} mA all the way up to the band. With \
+         it, the release level is where the sink falls under {:.0} uA, the current with which the hold alone no longer \
+         carries the full load. The release must lie {} mV above the full-load level and {} mV under the band's bottom \
+         ({} V).\n",
+        u.full_load_a * 1e3,
+        u.release_threshold_a * 1e6,
+        mv(u.release_margin_v),
+        mv(u.release_margin_v),
+        u.band_bottom_v
+    )
+    .unwrap();
+    let rows: Vec<Vec<String>> = u
+        .corners
+        .iter()
+        .map(|c| {
+            vec![
+                c.corner.clone(),
+                format!("{}", c.vin_v),
+                c.full_load_level_v.map_or("never".into(), |v| format!("{v:.3}")),
+                format!("{:.3}", c.release_v),
+                format!("{:.2} at {:.2} V", c.least_held_a * 1e3, c.least_held_at_v),
+                format!("{:.3}", c.sink_in_band_a * 1e9),
+                format!("{:.1}", c.inrush_a * 1e3),
+                c.runs.iter().map(|r| format!("`{r}`")).collect::<Vec<_>>().join(", "),
+            ]
+        })
+        .collect();
+    table(
+        t,
+        &[
+            "Point",
+            "VIN (V)",
+            "Loop's full-load level (V)",
+            "Release (V)",
+            "Least pushed under the band (mA)",
+            "Sink in the band (nA)",
+            "Pushed at 0 V (mA)",
+            "Runs",
+        ],
+        &rows,
+    );
+}

@@ -1,0 +1,124 @@
+use grip_rail::size::compensation::{LoopPoint, check_floor, choose};
+use grip_rail::size::totals::{Quiescent, check_quiescent, saturation_margins};
+use grip_rail::size::whole::Operating;
+use grip_rail::whole_loop::Margins;
+
+fn margins(degrees: f64) -> Option<Margins> {
+    Some(Margins { phase_margin_deg: degrees, unity_gain_hz: 1e5, gain_margin_db: None, crossings: 1 })
+}
+
+fn operating(vds: [f64; 6]) -> Operating {
+    let names = ["mc", "mp4", "mn4", "mn1", "mb3", "mo2"];
+    Operating {
+        vout_v: 1.8,
+        vctrl_v: 1.0,
+        pass_gate_v: 2.0,
+        vin_a: 5e-3,
+        sink_a: 0.0,
+        saturation: names.iter().zip(vds).map(|(n, v)| (n.to_string(), v, 0.2)).collect(),
+    }
+}
+
+fn point(corner: &str, by_cc: &[Option<f64>]) -> LoopPoint {
+    LoopPoint {
+        corner: corner.into(),
+        temperature_c: 27,
+        vin_v: 2.2,
+        load_a: 5e-3,
+        esr_ohm: 10e-3,
+        operating: operating([0.5; 6]),
+        margins: by_cc.iter().map(|m| m.and_then(margins)).collect(),
+        run: format!("loop_{corner}"),
+        seeded: false,
+    }
+}
+
+// CC CHOICE
+
+#[test]
+fn the_cc_with_the_largest_worst_margin_is_chosen() {
+    // Cc 0: worst 40 (b); Cc 1: worst 58 (a); Cc 2: worst 50 (b)
+    let points = [point("a", &[Some(60.0), Some(58.0), Some(70.0)]), point("b", &[Some(40.0), Some(65.0), Some(50.0)])];
+    let (index, worst, at) = choose(&points, 3).unwrap();
+    assert_eq!((index, worst), (1, 58.0));
+    assert!(at.starts_with("a,"), "{at}");
+
+    // The same points in the other order
+    let swapped = [points[1].clone(), points[0].clone()];
+    assert_eq!(choose(&swapped, 3).unwrap().0, 1);
+}
+
+#[test]
+fn a_cc_without_a_crossing_at_one_point_is_worst_there() {
+    let points = [point("a", &[Some(80.0), Some(56.0)]), point("b", &[None, Some(57.0)])];
+    let (index, worst, _) = choose(&points, 2).unwrap();
+    assert_eq!((index, worst), (1, 56.0));
+}
+
+#[test]
+fn no_points_or_no_cc_values_are_refused() {
+    assert!(choose(&[], 3).is_err());
+    assert!(choose(&[point("a", &[Some(60.0)])], 0).is_err());
+}
+
+#[test]
+fn the_floor_refuses_just_under_and_passes_just_over() {
+    let miss = check_floor(54.9, "ss_wcs, -40 C, 3.6 V", 55.0).unwrap_err().to_string();
+    assert!(miss.contains("54.9") && miss.contains("ss_wcs, -40 C, 3.6 V"), "{miss}");
+    assert!(check_floor(55.1, "tt", 55.0).is_ok());
+    assert!(check_floor(f64::NAN, "tt", 55.0).is_err());
+}
+
+// QUIESCENT CURRENT
+
+fn quiescent(at: &str, total_a: f64) -> Quiescent {
+    Quiescent {
+        at: at.into(),
+        vin_v: 3.6,
+        run: String::new(),
+        seeded: false,
+        r1_a: 0.0,
+        ota_a: 0.0,
+        mn1_bias_a: 0.0,
+        detector_a: 0.0,
+        mp1_a: 0.0,
+        dead_zone_a: 0.0,
+        buffer_a: 0.0,
+        pull_up_a: 0.0,
+        total_a,
+        limit_a: 12e-6,
+    }
+}
+
+#[test]
+fn a_quiescent_current_just_over_the_row_is_refused_by_its_corner() {
+    assert!(check_quiescent(&[quiescent("tt, 27 C", 11.9e-6), quiescent("ff_bcs, 85 C", 11.99e-6)]).is_ok());
+    let miss = check_quiescent(&[quiescent("tt, 27 C", 11.9e-6), quiescent("ff_bcs, 85 C", 12.01e-6)]).unwrap_err();
+    assert!(miss.to_string().contains("ff_bcs, 85 C"), "{miss}");
+    assert!(check_quiescent(&[quiescent("tt, 27 C", f64::NAN)]).is_err());
+}
+
+// SATURATION
+
+#[test]
+fn the_least_saturation_margin_is_taken_and_refused_under_the_need() {
+    let mut low = point("low", &[Some(60.0)]);
+    low.operating = operating([0.5, 0.5, 0.299, 0.5, 0.5, 0.5]);
+    let high = point("high", &[Some(60.0)]);
+    for points in [vec![low.clone(), high.clone()], vec![high.clone(), low.clone()]] {
+        let margins = saturation_margins(&points, 0.1).unwrap();
+        let mn4 = margins.iter().find(|m| m.item == "mn4").unwrap();
+        assert!(mn4.corner.starts_with("low") && (mn4.margin_v - 0.099).abs() < 1e-9, "{mn4:?}");
+    }
+    assert!(grip_rail::size::refuse_least("saturation", &saturation_margins(&[low.clone()], 0.1).unwrap()).is_err());
+    low.operating = operating([0.5, 0.5, 0.301, 0.5, 0.5, 0.5]);
+    assert!(grip_rail::size::refuse_least("saturation", &saturation_margins(&[low], 0.1).unwrap()).is_ok());
+}
+
+#[test]
+fn a_point_without_a_device_figure_fails() {
+    let mut bare = point("bare", &[Some(60.0)]);
+    bare.operating.saturation.clear();
+    assert!(saturation_margins(&[bare], 0.1).is_err());
+    assert!(saturation_margins(&[], 0.1).is_err());
+}
