@@ -100,19 +100,16 @@ pub struct Pass {
     pub floor_margin_v: f64,
 }
 
-/// OVD2 (a PMOS and NMOS diode chain from VOUT and its mirror) and OVD1 (a weak pull-up from VIN on the hold node
-/// and the sink on the pass gate).
+/// OVD2 (a resistor and a long NMOS diode from VOUT, and its mirror) and OVD1 (a resistor pull-up from VIN on the
+/// hold node and the sink on the pass gate).
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Startup {
-    pub detector_pmos_width_um: f64,
-    pub detector_pmos_length_um: f64,
     pub detector_nmos_width_um: f64,
     pub detector_nmos_length_um: f64,
     pub detector_resistor_ohm: f64,
     pub hold_mirror_ratio: u32,
-    pub pull_up_width_um: f64,
-    pub pull_up_length_um: f64,
+    pub pull_up_resistor_ohm: f64,
     pub sink_width_um: f64,
     pub sink_length_um: f64,
     pub inrush_limit_a: f64,
@@ -200,13 +197,10 @@ impl LdoSpec {
             ("pass.finger_length_um", self.pass.finger_length_um),
             ("pass.drive_margin", self.pass.drive_margin),
             ("pass.floor_margin_v", self.pass.floor_margin_v),
-            ("startup.detector_pmos_width_um", self.startup.detector_pmos_width_um),
-            ("startup.detector_pmos_length_um", self.startup.detector_pmos_length_um),
             ("startup.detector_nmos_width_um", self.startup.detector_nmos_width_um),
             ("startup.detector_nmos_length_um", self.startup.detector_nmos_length_um),
             ("startup.detector_resistor_ohm", self.startup.detector_resistor_ohm),
-            ("startup.pull_up_width_um", self.startup.pull_up_width_um),
-            ("startup.pull_up_length_um", self.startup.pull_up_length_um),
+            ("startup.pull_up_resistor_ohm", self.startup.pull_up_resistor_ohm),
             ("startup.sink_width_um", self.startup.sink_width_um),
             ("startup.sink_length_um", self.startup.sink_length_um),
             ("startup.inrush_limit_a", self.startup.inrush_limit_a),

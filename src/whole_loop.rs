@@ -102,7 +102,8 @@ pub fn seed_control() -> String {
 /// Figures of an operating point: VOUT, VCTRL, the pass gate, the currents from VIN and in OVD1's sink, and |VDS|
 /// and the saturation voltage, taken as 2/(gm/ID) as in the OTA's budget, of every device that must stay saturated.
 pub fn op_figures(nmos: &str, pmos: &str) -> String {
-    let mut lines = String::from("let vout = v(vout)\nlet vctrl = v(vctrl)\nlet pass_gate = v(pg)\nlet vin_a = -i(Vin)\n");
+    let mut lines =
+        String::from("let vout = v(vout)\nlet vctrl = v(vctrl)\nlet pass_gate = v(pg)\nlet vin_a = -i(Vin)\n");
     lines.push_str("print vout vctrl pass_gate vin_a\nlet sink_a = i(Vsink)\nprint sink_a\n");
     for (name, kind) in SATURATED {
         let model = if kind == "nmos" { nmos } else { pmos };

@@ -5,6 +5,7 @@ use grip_rail::report;
 use grip_rail::size::{self, Margin, OutputBranch, Request, Sizing, check_output_branch, refuse_least};
 use grip_rail::spec::Limits;
 use grip_rail::spice::{self, execute_all};
+use grip_rail::whole_loop;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
@@ -539,4 +540,71 @@ fn mirror_drains_against_the_ota_operating_point() {
         assert!((corner.pmos_drain_v - pmos - correction[0]).abs() < 0.003, "{label}: corrected PMOS drain");
         assert!((corner.nmos_drain_v - nmos - correction[1]).abs() < 0.003, "{label}: corrected NMOS drain");
     }
+}
+
+// THE WHOLE LOOP
+
+/// The sweep's point at tt, 27 C and the greatest VIN.
+fn tt_loop_point(sizing: &Sizing) -> &size::compensation::LoopPoint {
+    sizing.looped.sweep.iter().find(|p| p.corner == "tt" && p.temperature_c == 27 && p.vin_v > 3.0).unwrap()
+}
+
+#[test]
+fn swept_phase_margin_against_a_loop_broken_at_the_same_wire() {
+    // The same netlist with the probe replaced by a break: a large inductor keeps the DC path from the mirror's
+    // gate node to MP2's gate, and a large capacitor drives MP2's gate. A copy of MP2 with its drain on a source at
+    // the operating point's VOUT stays on the mirror's gate node, so that node keeps MP2's gate load.
+    let Sized { sizing, work, .. } = sized();
+    let point = tt_loop_point(sizing);
+    let swept = sizing.looped.cc_values_farad.iter().position(|c| *c == sizing.looped.cc_farad).unwrap();
+    let deck = fs::read_to_string(work.join(&point.run).join("deck.sp")).unwrap();
+    let netlist = deck.split(".control").next().unwrap();
+    let mp2 = netlist.lines().find(|l| l.starts_with("xmp2 ")).unwrap();
+    let copy = mp2.replacen("xmp2 vout pg2", "xmp2copy vcopy pg", 1);
+    let broken = netlist.replace(
+        "Vprobe pg pg2 dc 0 ac 1\nIprobe 0 pg2 dc 0 ac 0\n",
+        &format!(
+            "Lbreak pg pg2 1e9\nCbreak pg2 drive 10\nVdrive drive 0 dc 0 ac 1\n{copy}\nVcopy vcopy 0 {}\n",
+            point.operating.vout_v
+        ),
+    );
+    assert_ne!(broken, netlist, "the probe was not found in {}", point.run);
+    let control = format!(
+        ".control\nop\nalter Cc = {:e}\nac dec 8 1 1e8\nlet t = -v(pg)/v(pg2)\nlet tmag = db(t)\nlet tphase = 180/pi*cph(t)\n\
+         wrdata broken.txt tmag tphase\n.endc\n.end\n",
+        sizing.looped.cc_farad
+    );
+    let run = spice::Run::new(work.join("loop_broken_tt"), broken + &control);
+    run.execute(&spice::kit_root().unwrap()).unwrap();
+    let path = run.folder.join("broken.txt");
+    let found =
+        whole_loop::margins(&whole_loop::read_loop(&fs::read_to_string(&path).unwrap(), &path).unwrap()).unwrap();
+    let probe = point.margin_deg(swept);
+    eprintln!("phase margin at tt: probe {probe:.2} degrees, broken loop {:.2} degrees", found.phase_margin_deg);
+    assert!((found.phase_margin_deg - probe).abs() < 3.0, "probe {probe:.1} against {:.1}", found.phase_margin_deg);
+}
+
+#[test]
+fn quiescent_current_at_tt_against_a_hand_sum() {
+    let sizing = &sized().sizing;
+    let tt = sizing.quiescent.iter().find(|q| q.at.starts_with("tt")).unwrap();
+    // By hand, from the design values: VOUT's own branches (R1 1.41 uA, the OTA 4 k i = 1.63 uA, the cascode biases
+    // 0.55 uA), MN1's bias 0.2 uA and OVD2's chain (1.8 V less a PMOS and an NMOS diode near 0.75 and 0.6 V, over
+    // 2 Mohm: 0.22 uA) all pass MP2; MP1 adds 1/20 of them; I_off (1 uA) and its reference (1 uA); MC at no load
+    // (I_off over the buffer's gain of 50) through MP3 and MP4 (1 + 5 times): 0.12 uA; and OVD1's pull-up.
+    let from_vout = 1.41e-6 + 1.63e-6 + 0.55e-6 + 0.2e-6 + 0.22e-6;
+    let pull_up = 0.25e-6;
+    let hand = from_vout * (1.0 + 1.0 / 20.0) + 2.0e-6 + 0.12e-6 + pull_up;
+    eprintln!("quiescent current at tt: hand {:.3} uA, run {:.3} uA", hand * 1e6, tt.total_a * 1e6);
+    assert!(relative(hand, tt.total_a) < 0.05, "hand {:.2} uA against {:.2} uA", hand * 1e6, tt.total_a * 1e6);
+}
+
+#[test]
+fn the_whole_regulator_meets_its_budgets() {
+    let sizing = &sized().sizing;
+    assert!(sizing.buffer_saturation.iter().all(Margin::met));
+    assert!(sizing.quiescent.iter().all(|q| q.total_a <= q.limit_a));
+    assert!(sizing.looped.worst_deg >= sizing.looped.floor_deg);
+    assert!(sizing.leakage.margin >= sizing.leakage.needed_margin);
+    assert!(sizing.pass.floors.iter().all(|f| f.margin_v >= 0.1));
 }

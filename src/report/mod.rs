@@ -119,6 +119,7 @@ pub fn sizing_report(s: &Sizing) -> String {
     regulator::pass_section(&mut t, s);
     regulator::leakage_section(&mut t, s);
     regulator::startup_section(&mut t, s);
+    regulator::startup_verdict(&mut t, s);
     regulator::loop_section(&mut t, s);
     regulator::budget_section(&mut t, s);
     t

@@ -154,7 +154,8 @@ fn point_rows(points: &[LoopPoint], index: usize) -> Vec<Vec<String>> {
         .collect()
 }
 
-const POINT_HEADER: [&str; 7] = ["Point", "VIN (V)", "VOUT (V)", "Phase margin (deg)", "UGF (kHz)", "Operating point", "Run"];
+const POINT_HEADER: [&str; 7] =
+    ["Point", "VIN (V)", "VOUT (V)", "Phase margin (deg)", "UGF (kHz)", "Operating point", "Run"];
 
 pub fn loop_section(t: &mut String, s: &Sizing) {
     let l = &s.looped;
@@ -186,7 +187,11 @@ pub fn loop_section(t: &mut String, s: &Sizing) {
             ]
         })
         .collect();
-    table(t, &["PMOS mirror W/L (um)", "NMOS mirror W/L (um)", "Area", "Best Cc (pF)", "Worst margin (deg)", "At"], &rows);
+    table(
+        t,
+        &["PMOS mirror W/L (um)", "NMOS mirror W/L (um)", "Area", "Best Cc (pF)", "Worst margin (deg)", "At"],
+        &rows,
+    );
     writeln!(
         t,
         "Cc is {:.2} pF, with a worst margin of {:.1} degrees at {}. Eq. 10 puts its zero at {} kHz and the full form at \
@@ -207,14 +212,12 @@ pub fn loop_section(t: &mut String, s: &Sizing) {
 
 fn check_text(t: &mut String, s: &Sizing) {
     let l = &s.looped;
-    writeln!(t, "At the chosen Cc, the least load and the largest ESR of the pm row are checked at every point.\n").unwrap();
+    writeln!(t, "At the chosen Cc, the least load and the largest ESR of the pm row are checked at every point.\n")
+        .unwrap();
     let mut rows = Vec::new();
     for (load, esr) in [(10e-6, 10e-3), (5e-3, 0.5), (10e-6, 0.5)] {
-        let points: Vec<&LoopPoint> = l
-            .checks
-            .iter()
-            .filter(|p| (p.load_a - load).abs() < 1e-9 && (p.esr_ohm - esr).abs() < 1e-9)
-            .collect();
+        let points: Vec<&LoopPoint> =
+            l.checks.iter().filter(|p| (p.load_a - load).abs() < 1e-9 && (p.esr_ohm - esr).abs() < 1e-9).collect();
         let worst = points.iter().min_by(|a, b| a.margin_deg(0).total_cmp(&b.margin_deg(0)));
         let under = points.iter().filter(|p| p.margin_deg(0) < l.floor_deg).count();
         if let Some(w) = worst {
@@ -237,7 +240,11 @@ pub fn budget_section(t: &mut String, s: &Sizing) {
         "Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operating points of the loop sweep at \
          the full load, at the point where the margin is least.\n\n",
     );
-    table(t, &["Device", "Point", "VDS magnitude (V)", "VDsat (V)", "Margin (mV)", "Needed (mV)"], &margin_rows(&s.buffer_saturation, true));
+    table(
+        t,
+        &["Device", "Point", "VDS magnitude (V)", "VDsat (V)", "Margin (mV)", "Needed (mV)"],
+        &margin_rows(&s.buffer_saturation, true),
+    );
 
     t.push_str("## Quiescent current\n\n");
     let mut rows = Vec::new();
@@ -262,8 +269,19 @@ pub fn budget_section(t: &mut String, s: &Sizing) {
     table(
         t,
         &[
-            "Point", "R1 (uA)", "OTA and its biases (uA)", "MN1 bias (uA)", "OVD2 chain (uA)", "MP1 (uA)", "I_off and its reference (uA)",
-            "MP3 and MP4 (uA)", "OVD1 pull-up (uA)", "Sum of items (uA)", "From VIN (uA)", "iq row (uA)", "Run",
+            "Point",
+            "R1 (uA)",
+            "OTA and its biases (uA)",
+            "MN1 bias (uA)",
+            "OVD2 chain (uA)",
+            "MP1 (uA)",
+            "I_off and its reference (uA)",
+            "MP3 and MP4 (uA)",
+            "OVD1 pull-up (uA)",
+            "Sum of items (uA)",
+            "From VIN (uA)",
+            "iq row (uA)",
+            "Run",
         ],
         &rows,
     );
@@ -293,13 +311,17 @@ pub fn startup_section(t: &mut String, s: &Sizing) {
     t.push_str("## Start-up\n\n");
     writeln!(
         t,
-        "OVD2 is a PMOS diode, a resistor of {:.2} Mohm and an NMOS diode in series from VOUT, and its NMOS is mirrored {} \
-         times onto OVD1's hold node, which a weak PMOS pulls up from VIN. The hold node drives OVD1's sink on the pass \
-         gate, whose source resistor ({:.1} kohm) sets the inrush: with the hold node at VIN, MP2 carries about the \
-         mirror ratio times the sink current, so the resistor is sized for {:.1} mA into MP2 at the greatest VIN. Below \
-         its release level the hold carries the full load by itself, so the regulator has no low DC state.\n",
-        u.detector_resistor_ohm * 1e-6,
-        u.devices.hold_mirror.fingers / u.devices.detector_nmos.fingers,
+        "OVD2 is a resistor of {:.0} kohm and a long NMOS diode ({:.1} um by {:.0} um) in series from VOUT, and its NMOS \
+         is mirrored onto OVD1's hold node, which a resistor of {:.1} Mohm pulls up from VIN. The long diode flips in \
+         strong inversion, where its VGS rises with temperature as MC's full-load gate does, so the release follows the \
+         loop's own need. The hold node drives OVD1's sink on the pass gate, whose source resistor ({:.1} kohm) sets the \
+         inrush: with the hold node at VIN, MP2 carries about the mirror ratio times the sink current, so the resistor \
+         is sized for {:.1} mA into MP2 at the greatest VIN. Below its release level the hold carries the full load by \
+         itself, so the regulator has no low DC state.\n",
+        u.detector_resistor_ohm * 1e-3,
+        u.devices.detector_nmos.width_um,
+        u.devices.detector_nmos.length_um,
+        pull_up_ohm(s) * 1e-6,
         u.sink_resistor_ohm * 1e-3,
         u.inrush_limit_a * 1e3
     )
@@ -326,7 +348,7 @@ pub fn startup_section(t: &mut String, s: &Sizing) {
                 c.corner.clone(),
                 format!("{}", c.vin_v),
                 c.full_load_level_v.map_or("never".into(), |v| format!("{v:.3}")),
-                format!("{:.3}", c.release_v),
+                if c.release_v.is_finite() { format!("{:.3}", c.release_v) } else { "never".into() },
                 format!("{:.2} at {:.2} V", c.least_held_a * 1e3, c.least_held_at_v),
                 format!("{:.3}", c.sink_in_band_a * 1e9),
                 format!("{:.1}", c.inrush_a * 1e3),
@@ -348,4 +370,18 @@ pub fn startup_section(t: &mut String, s: &Sizing) {
         ],
         &rows,
     );
+}
+
+fn pull_up_ohm(s: &Sizing) -> f64 {
+    let r = &s.startup.devices.pull_up_resistor;
+    s.voltage.fit.ohm(r)
+}
+
+pub fn startup_verdict(t: &mut String, s: &Sizing) {
+    match &s.startup_miss {
+        None => t.push_str("Every release lies inside its window, the hold carries the full load under the band, the inrush is within its limit and the sink is off in the band.\n\n"),
+        Some(miss) => {
+            writeln!(t, "The start-up misses its budget, and the miss stays in `signoff/pending` until a new detector meets it: {miss}.\n").unwrap();
+        }
+    }
 }

@@ -8,10 +8,10 @@ use serde::Serialize;
 #[derive(Debug, Clone, Serialize)]
 pub struct EcmDesign {
     pub devices: EcmDevices,
-    pub full_load_a: f64,        // MN4 and MN1 at the full load, I_off included
-    pub gate_target_v: f64,      // MN1's gate at tt, 27 C: its VGS at the full load, MN4's VDsat and the margin
-    pub gate_v: f64,             // what the two bias diodes give at tt, 27 C
-    pub bias_resistor_ohm: f64,  // RB at tt, 27 C
+    pub full_load_a: f64,       // MN4 and MN1 at the full load, I_off included
+    pub gate_target_v: f64,     // MN1's gate at tt, 27 C: its VGS at the full load, MN4's VDsat and the margin
+    pub gate_v: f64,            // what the two bias diodes give at tt, 27 C
+    pub bias_resistor_ohm: f64, // RB at tt, 27 C
 }
 
 /// MC, the two mirrors and MN1 are the spec's. The two bias diodes take the width that puts MN1's gate nearest to

@@ -10,8 +10,8 @@ mod ota;
 mod output_branch;
 mod output_voltage;
 pub mod pass;
-pub mod startup;
 mod small_signal;
+pub mod startup;
 pub mod totals;
 pub mod whole;
 
@@ -26,10 +26,10 @@ pub use output_voltage::{CornerRun, OutputVoltage};
 pub use small_signal::transconductance;
 
 use crate::core;
-use crate::whole_loop::Regulator;
 use crate::error::{Error, Result};
 use crate::spec::Corner;
 use crate::spice::{Run, execute_all};
+use crate::whole_loop::Regulator;
 use serde::Serialize;
 use std::path::{Path, PathBuf};
 
@@ -68,6 +68,7 @@ pub struct Sizing {
     pub ecm: ecm::EcmDesign,
     pub pass: pass::PassDesign,
     pub startup: startup::StartupDesign,
+    pub startup_miss: Option<String>, // the start-up check that the design misses, printed and listed as pending
     #[serde(rename = "loop")]
     pub looped: LoopDesign,
     pub quiescent: Vec<totals::Quiescent>,
@@ -245,7 +246,15 @@ fn ota_at(inputs: &Inputs, runner: &Runner, parts: Parts, mirrors: Mirrors) -> R
     let (array, voltage, model, lead) = parts;
     let bias = bias::design(inputs, model, &mirrors, lead, runner)?;
     let ota_corners = ota::corners(inputs, array, voltage, model, &bias, lead, runner)?;
-    Ok(Attempt { mirrors, bias, ota_corners, sweep: Vec::new(), cc_index: 0, worst_deg: f64::NAN, worst_at: String::new() })
+    Ok(Attempt {
+        mirrors,
+        bias,
+        ota_corners,
+        sweep: Vec::new(),
+        cc_index: 0,
+        worst_deg: f64::NAN,
+        worst_at: String::new(),
+    })
 }
 
 /// The loop at the full load and the least ESR at every point, for every Cc value, and the Cc with the largest
@@ -291,7 +300,9 @@ fn compensate(
         };
         match ota::stepped_mirrors(inputs, &first_mirrors, parts.2, step)? {
             Some(mirrors) => next = Some(ota_at(inputs, runner, parts, mirrors)?),
-            None => return Err(Error::new(format!("{}, and no shorter tabulated mirror length is left", miss.message))),
+            None => {
+                return Err(Error::new(format!("{}, and no shorter tabulated mirror length is left", miss.message)));
+            }
         }
     }
     unreachable!("the loop returns")
@@ -302,18 +313,34 @@ fn loop_checks(inputs: &Inputs, runner: &Runner, regulator: &Regulator) -> Resul
     let (least_load, full_load) = inputs.limits.load_range_a()?;
     let points = compensation::sweep_points(inputs);
     let mut checks = Vec::new();
-    for (label, load, esr) in
-        [("check_least", least_load, ESR_OHM[0]), ("check_esr", full_load, ESR_OHM[1]), ("check_least_esr", least_load, ESR_OHM[1])]
-    {
-        checks.extend(compensation::sweep(inputs, runner, regulator, label, &points, (load, esr), &[regulator.cc_farad])?);
+    for (label, load, esr) in [
+        ("check_least", least_load, ESR_OHM[0]),
+        ("check_esr", full_load, ESR_OHM[1]),
+        ("check_least_esr", least_load, ESR_OHM[1]),
+    ] {
+        checks.extend(compensation::sweep(
+            inputs,
+            runner,
+            regulator,
+            label,
+            &points,
+            (load, esr),
+            &[regulator.cc_farad],
+        )?);
     }
     Ok(checks)
 }
 
 /// The blocks' drawn areas, for the area estimate.
-fn area_items(inputs: &Inputs, s: (&ArrayChoice, &OutputVoltage, &BiasDesign), around: &Around, cc: f64) -> totals::AreaEstimate {
+fn area_items(
+    inputs: &Inputs,
+    s: (&ArrayChoice, &OutputVoltage, &BiasDesign),
+    around: &Around,
+    cc: f64,
+) -> totals::AreaEstimate {
     let (array, voltage, bias) = s;
-    let mos = |devices: &[&crate::ota::Mos]| devices.iter().map(|m| m.area_um2()).sum::<f64>() * totals::MOS_AREA_FACTOR;
+    let mos =
+        |devices: &[&crate::ota::Mos]| devices.iter().map(|m| m.area_um2()).sum::<f64>() * totals::MOS_AREA_FACTOR;
     let o = &bias.devices;
     let (e, p, u) = (&around.ecm.devices, &around.pass.devices, &around.startup.devices);
     let divider = [voltage.divider.r1, voltage.divider.r2, voltage.divider.r3];
@@ -321,12 +348,42 @@ fn area_items(inputs: &Inputs, s: (&ArrayChoice, &OutputVoltage, &BiasDesign), a
     let items = vec![
         ("npn array with ring".to_string(), array.area_um2),
         ("R1 to R3".to_string(), totals::resistor_area_um2(&divider)),
-        ("OTA devices".to_string(), mos(&[&o.pmos_mirror, &o.pmos_mirror, &o.pmos_mirror, &o.pmos_mirror, &o.nmos_mirror, &o.nmos_mirror, &o.pmos_cascode, &o.pmos_cascode, &o.pmos_cascode, &o.pmos_cascode, &o.nmos_cascode, &o.nmos_cascode, &o.pmos_bias_diode, &o.nmos_stack_cascode, &o.nmos_stack_mirror])),
+        (
+            "OTA devices".to_string(),
+            mos(&[
+                &o.pmos_mirror,
+                &o.pmos_mirror,
+                &o.pmos_mirror,
+                &o.pmos_mirror,
+                &o.nmos_mirror,
+                &o.nmos_mirror,
+                &o.pmos_cascode,
+                &o.pmos_cascode,
+                &o.pmos_cascode,
+                &o.pmos_cascode,
+                &o.nmos_cascode,
+                &o.nmos_cascode,
+                &o.pmos_bias_diode,
+                &o.nmos_stack_cascode,
+                &o.nmos_stack_mirror,
+            ]),
+        ),
         ("OTA bias resistors".to_string(), totals::resistor_area_um2(&ota_resistors)),
         ("Cc".to_string(), cc / totals::MIM_FARAD_PER_UM2),
-        ("ECM and MN1 with its bias".to_string(), mos(&[&e.mc, &e.mp3, &e.mp4, &e.mn3, &e.mn4, &e.mn1, &e.bias_diode, &e.bias_diode]) + totals::resistor_area_um2(&[e.bias_resistor])),
-        ("MP1, MP2 and the dead zone".to_string(), mos(&[&p.mp1(), &p.mp2(), &p.dead_zone_sink, &p.dead_zone_mirror, &p.dead_zone_mirror])),
-        ("Start-up".to_string(), mos(&[&u.detector_pmos, &u.detector_nmos, &u.hold_mirror, &u.pull_up, &u.sink]) + totals::resistor_area_um2(&[u.detector_resistor, u.sink_resistor])),
+        (
+            "ECM and MN1 with its bias".to_string(),
+            mos(&[&e.mc, &e.mp3, &e.mp4, &e.mn3, &e.mn4, &e.mn1, &e.bias_diode, &e.bias_diode])
+                + totals::resistor_area_um2(&[e.bias_resistor]),
+        ),
+        (
+            "MP1, MP2 and the dead zone".to_string(),
+            mos(&[&p.mp1(), &p.mp2(), &p.dead_zone_sink, &p.dead_zone_mirror, &p.dead_zone_mirror]),
+        ),
+        (
+            "Start-up".to_string(),
+            mos(&[&u.detector_nmos, &u.hold_mirror, &u.sink])
+                + totals::resistor_area_um2(&[u.detector_resistor, u.pull_up_resistor, u.sink_resistor]),
+        ),
     ];
     let limit = inputs.limits.area.max.expect("checked on reading");
     totals::area(items, limit)
@@ -354,7 +411,8 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let first_domain = budgets::domain_current(&inputs, &array, &voltage, &first.ota_corners)?;
     let ecm = ecm::size_ecm(&inputs, &voltage)?;
     let pass = pass::size_pass(&inputs, &array, &voltage, &first.bias, &ecm, first_domain.greatest_a, &runner)?;
-    let startup = startup::size_startup(&inputs, &array, &voltage, &first.bias, &ecm, &pass.devices, &runner)?;
+    let startup = startup::sweep_startup(&inputs, &array, &voltage, &first.bias, &ecm, &pass.devices, &runner)?;
+    let startup_miss = startup::check_startup(&startup).err().map(|e| e.message);
     let around = Around { array: &array, voltage: &voltage, ecm: &ecm, pass: &pass, startup: &startup };
     let (chosen, steps) = compensate(&inputs, &runner, parts, &around, first)?;
 
@@ -403,6 +461,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         ecm,
         pass,
         startup,
+        startup_miss,
         looped,
         quiescent,
         buffer_saturation,

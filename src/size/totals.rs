@@ -17,29 +17,37 @@ pub struct Quiescent {
     pub vin_v: f64,
     pub run: String,
     pub seeded: bool,
-    pub r1_a: f64,          // R1's branch, from VOUT
-    pub ota_a: f64,         // the OTA, Q3 and Q4 and its cascode biases, from VOUT
-    pub mn1_bias_a: f64,    // RB and the two diodes, from VOUT
-    pub detector_a: f64,    // OVD2's chain, from VOUT
-    pub mp1_a: f64,         // the pass mirror's diode
-    pub dead_zone_a: f64,   // I_off and its reference
-    pub buffer_a: f64,      // MC's current through MP3 and MP4 from VIN
-    pub pull_up_a: f64,     // OVD1's pull-up, on in regulation
-    pub total_a: f64,       // the run's current from VIN
+    pub r1_a: f64,        // R1's branch, from VOUT
+    pub ota_a: f64,       // the OTA, Q3 and Q4 and its cascode biases, from VOUT
+    pub mn1_bias_a: f64,  // RB and the two diodes, from VOUT
+    pub detector_a: f64,  // OVD2's chain, from VOUT
+    pub mp1_a: f64,       // the pass mirror's diode
+    pub dead_zone_a: f64, // I_off and its reference
+    pub buffer_a: f64,    // MC's current through MP3 and MP4 from VIN
+    pub pull_up_a: f64,   // OVD1's pull-up resistor, on in regulation
+    pub total_a: f64,     // the run's current from VIN
     pub limit_a: f64,
 }
 
 impl Quiescent {
     /// Sum of the items: MP2 carries the four items from VOUT.
     pub fn items_a(&self) -> f64 {
-        self.r1_a + self.ota_a + self.mn1_bias_a + self.detector_a + self.mp1_a + self.dead_zone_a + self.buffer_a
+        self.r1_a
+            + self.ota_a
+            + self.mn1_bias_a
+            + self.detector_a
+            + self.mp1_a
+            + self.dead_zone_a
+            + self.buffer_a
             + self.pull_up_a
     }
 }
 
 /// Drain currents of the devices that draw from VIN, and of the VOUT domain's branches.
 fn quiescent_control(nmos: &str, pmos: &str) -> String {
-    let mut control = String::from(".control\nop\nlet vout = v(vout)\nlet vin_a = -i(Vin)\nlet r1_a = i(Vr1)\nprint vout vin_a r1_a\n");
+    let mut control = String::from(
+        ".control\nop\nlet vout = v(vout)\nlet vin_a = -i(Vin)\nlet r1_a = i(Vr1)\nlet id_mpu = i(Vpull)\nprint vout vin_a r1_a id_mpu\n",
+    );
     for (name, model) in [
         ("mp1", pmos),
         ("mp2", pmos),
@@ -47,8 +55,7 @@ fn quiescent_control(nmos: &str, pmos: &str) -> String {
         ("mo2", pmos),
         ("mp3", pmos),
         ("mp4", pmos),
-        ("mpu", pmos),
-        ("msd1", pmos),
+        ("msd2", nmos),
         ("mb2", nmos),
     ] {
         writeln!(control, "let id_{name} = abs(@n.x{name}.n{model}[ids])\nprint id_{name}").unwrap();
@@ -60,7 +67,8 @@ fn quiescent_control(nmos: &str, pmos: &str) -> String {
 fn read_quiescent(run: &Run, log: &str) -> Result<([f64; 11], f64)> {
     let found = figures(log, &run.folder)?;
     let get = |name: &str| figure(&found, name, &run.folder);
-    let names = ["vin_a", "r1_a", "id_mp1", "id_mp2", "id_mo1", "id_mo2", "id_mp3", "id_mp4", "id_mpu", "id_msd1", "id_mb2"];
+    let names =
+        ["vin_a", "r1_a", "id_mp1", "id_mp2", "id_mo1", "id_mo2", "id_mp3", "id_mp4", "id_mpu", "id_msd2", "id_mb2"];
     let mut values = [0.0; 11];
     for (value, name) in values.iter_mut().zip(names) {
         *value = get(name)?;

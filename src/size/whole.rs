@@ -97,7 +97,10 @@ pub fn solve_all<T: Send + Clone>(
         if !inside(vout) {
             return Err(Error::in_file(
                 &run.folder,
-                format!("the seeded operating point puts VOUT at {vout:.4} V, outside {:.3} to {:.3} V", band.0, band.1),
+                format!(
+                    "the seeded operating point puts VOUT at {vout:.4} V, outside {:.3} to {:.3} V",
+                    band.0, band.1
+                ),
             ));
         }
         solved[index] = Some(Solved { value, run: runner.name(&run.folder), seeded: true });

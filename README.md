@@ -2,7 +2,7 @@
 
 grip-rail sizes, tiles and signs off a microwatt regulator on IHP SG13G2: a self-referenced LDO with a 2.2 to 3.6 V input, a 1.8 V output, 12 uA of quiescent current and 5 mA of load. It is one Rust binary that writes the placement records, the SPICE views and the GDS cells of the regulator, while the kit's PCells draw every device and the kit's tools judge the result. The specification is `signoff/ldo.limits.toml`, a locked copy that is never edited here.
 
-The first cell is built. `npn_ptat` is the PTAT pair of the self-referenced OTA, Q3:Q4 = 1:8 npn13G2 in a common-centroid 3 x 3 array with one ring of dummies and a p+ guard ring. Every unit is its own instance, because the kit gives each npn13G2 instance its own IS scatter. The sizer's first half sizes the whole self-referenced core (`npn_core`) and its OTA (`sref_ota`), and `doc/sizing.md` is its hand analysis. Everything else of the regulator is listed in `signoff/pending`.
+The first cell is built. `npn_ptat` is the PTAT pair of the self-referenced OTA, Q3:Q4 = 1:8 npn13G2 in a common-centroid 3 x 3 array with one ring of dummies and a p+ guard ring. Every unit is its own instance, because the kit gives each npn13G2 instance its own IS scatter. The sizer sizes every device of the regulator: the self-referenced core (`npn_core`) and its OTA (`sref_ota`), the buffer (`ecm`), the pass device with its dead zone (`pass`) and the start-up (`startup`), with Cc chosen from a sweep of the whole loop, and `doc/sizing.md` is its hand analysis. Everything else of the regulator is listed in `signoff/pending`.
 
 ## Commands
 
@@ -63,7 +63,7 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 
 ## Sizing
 
-`spec/ldo.toml` holds the design choices, each with its unit in its name: the target VOUT, the PTAT current i, the 1:8 ratio, the OTA factor k, the resistor type and width, the OTA's device lengths and cascode size, the mismatch shares and, until the buffer is sized, the current range that MC must carry. The limits are read from `signoff/ldo.limits.toml` and never typed again. `grip-rail size ldo` then works in this order, one stage a step under `src/size/`, each taking the spec, the kit's figures, the tables and the results of the stages before it:
+`spec/ldo.toml` holds the design choices, each with its unit in its name: the target VOUT, the PTAT current i, the 1:8 ratio, the OTA factor k, the resistor type and width, the OTA's device lengths and cascode size, the mismatch shares, the buffer's devices and mirror ratios with MN1's bias and the dead-zone current, the pass unit finger with its 1:20 mirror and drive margin, the start-up's devices with the inrush limit, and the Cc values of the loop sweep. The limits are read from `signoff/ldo.limits.toml` and never typed again. `grip-rail size ldo` then works in this order, one stage a step under `src/size/`, each taking the spec, the kit's figures, the tables and the results of the stages before it:
 
 | Step | How |
 |---|---|
@@ -72,10 +72,15 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 | Corners | the core with the solved divider at the five locked corners and three temperatures, with the collector current and beta of one instance of each device. The general form of Eq. 7 is printed beside the deck's VOUT, with npn13G2's forward emission coefficient nf read from the kit's HBT model at each corner's section |
 | Mismatch | sigma(VOUT) from the npn13G2 area scatter and rhigh's sheet scatter (both read from the kit's mismatch models) and Pelgrom terms of the OTA mirrors (read from the kit's hv mismatch parameters), each through its sensitivity at tt |
 | OTA | each mirror pair is the narrowest width at its length that keeps its share of sigma at a third of the core's and leaves its bias window open at every corner and temperature with VOUT at 1.746 V. The PMOS cascode gate is biased by a divider from VOUT through a diode that replicates the cascode, and the NMOS cascode gate by a tap across a replica stack of cascode and mirror device. A first operating point of the OTA at every point measures the bias model's error (the NMOS body effect, which the tables leave out), the shares are chosen again with it, and every saturation margin is read from the final operating point |
-| MC | until the buffer is sized, MC's size and its current at the least and the full load are taken from the spec, and its gate voltages come from runs of MC alone |
+| MC | MC's size is the spec's. Its current with no load is the dead-zone current over the buffer's gain, and at the full load MP1's share of the load is added. Its gate voltages at both come from runs of MC alone |
 | Poles and Cc | the poles at N1, both PMOS diode nodes and VB from table gm and the kit's operating-point capacitances at every corner, and a first Cc from Eq. 10 with its zero as printed and in full |
 | Offset | the real core and OTA together with VOUT and VCTRL held, at each corner's own temperature: the VOUT shift that nulls the OTA's output current |
-| Budgets | gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin, VCTRL's reach to MC's full-load gate voltage included, at the five corners at -40, 27 and 85 C with VOUT at 1.746 V |
+| Buffer | MC, the PMOS mirror from VIN and the NMOS mirror are the spec's. MN1's gate sits on two equal NMOS diodes fed from VOUT through RB, whose width puts the gate at MN1's VGS plus MN4's saturation voltage and twice the margin at tt, 27 C |
+| Pass device | the floor is the pass gate of the whole regulator with VOUT held 2 % low and VIN at 0.98 VOUT + 0.3 V, at ss_wcs and ss_bcs at -40, 27 and 85 C. One finger is simulated at ss, 85 C at the hot floor and |VDS| = 0.3 V, and MP2 takes the drive margin over it in whole multiples of 20 fingers. The gate that the current needs is read from a DC sweep of MP2 at each floor point, 100 mV above the floor at least |
+| No-load floor | the leakage of MC at the lowest VCTRL of the cascoded output, of MP4 and of MN4 off, each times the mirror gain after it, against the dead-zone current at ff_bcs, 85 C, 3.6 V, with a margin of 3 |
+| Start-up | DC sweeps of a held VOUT at every corner and temperature, without the start-up (the loop's full-load level) and with it (the release level, the least current pushed under the band, the sink in the band and the inrush at 0 V) |
+| Cc and mirrors | Tian's double injection on the wire to MP2's gate in the whole regulator, at every corner and temperature and both VIN of the vout row, at 5 mA and 10 mohm, for every Cc value in one run a point. The Cc with the largest worst-case margin is taken, and the OTA mirrors step down to the next tabulated length at the same W/L until that margin reaches 55 degrees. The least load and 0.5 ohm are checked at the chosen Cc |
+| Budgets | the quiescent current by item at tt, 27 C and ff_bcs, 85 C, 3.6 V; the saturation margin of MC, MP4, MN4, MN1, MB3 and MO2 over the loop sweep's operating points; an area estimate against the area row; gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin, VCTRL's reach to MC's full-load gate voltage included, at the five corners at -40, 27 and 85 C with VOUT at 1.746 V |
 
 Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. Every run is bound to 4 GiB of address space, and a runaway deck fails its run with an error that names the run folder (`tests/runs.rs` runs a deck that allocates past the bound). `make sizing` clears the old run folders and renews the committed `doc/sizing.md`, and `make signoff` sizes again into `build/sizing/`, where `signoff` holds the two reports equal. `report::write` writes the JSON and the report together from the finished sizing, and the stages never import it.
 
@@ -95,6 +100,12 @@ The sizer's own figures are held to second opinions in `tests/sizing.rs`:
 | npn13G2's nf as read from the kit | VBE step per decade of one unit swept from 1 nA to 10 uA at tt, 27 C, against nf VT ln 10 (`tests/kit.rs`) | 2 % |
 | collector current of one instance of Q3 and Q4 | the deck's ammeters over the instance counts, at every corner and temperature | 1 % |
 | base current of one instance of each device | R1's current less R3's and the collectors of Q1 and Q2, over the instance counts | 5 % |
+| phase margin at tt, 27 C, 3.6 V at the chosen Cc | the same netlist broken at the same wire by an inductor and a capacitor, with a copy of MP2 keeping the gate load | 3 degrees |
+| quiescent current at tt | hand sum of the design values | 5 % |
+| loop margin of the probe's arithmetic | a two-pole stand-in with the regulator's probe names (`tests/loop_gain.rs`) | 1 degree |
+| MP2 at the hot floor | own DC run of MP2 at ss, 85 C (`tests/pass.rs`) | 5 mA at 300 mV or less |
+| the floor | an operating point of the buffer, MN1, RB and MP1 alone at ss, 85 and -40 C (`tests/pass.rs`) | 20 mV |
+| leakage budget | a chained DC run of MC, the mirrors and MN4 at ff, 85 C (`tests/leakage.rs`) | a factor of 2 |
 
 ## Planted faults
 
