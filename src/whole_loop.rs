@@ -180,7 +180,8 @@ fn interpolate(a: (f64, f64, f64), b: (f64, f64, f64), level: f64, column: fn(&(
     (frequency, t)
 }
 
-/// The phase is first shifted by whole turns so that it starts within a half turn of zero. Where the magnitude
+/// The phase is first shifted by whole turns so that it starts within a half turn of zero, and a loop that then
+/// starts more than 135 degrees from zero feeds back with the wrong sign and has no margin. Where the magnitude
 /// crosses 0 dB more than once, the least margin over the crossings is taken and the UGF is the last crossing. A
 /// loop that starts under 0 dB or never falls under it has no margin.
 pub fn margins(points: &[(f64, f64, f64)]) -> Result<Margins> {
@@ -189,6 +190,12 @@ pub fn margins(points: &[(f64, f64, f64)]) -> Result<Margins> {
         return Err(Error::new(format!("the loop gain starts at {:.1} dB, under 0 dB", first.1)));
     }
     let turns = (first.2 / 360.0).round();
+    let start = first.2 - 360.0 * turns;
+    if start.abs() > 135.0 {
+        return Err(Error::new(format!(
+            "the loop gain starts at a phase of {start:.0} degrees, so the loop feeds back with the wrong sign"
+        )));
+    }
     let shifted: Vec<(f64, f64, f64)> = points.iter().map(|p| (p.0, p.1, p.2 - 360.0 * turns)).collect();
 
     let mut least: Option<f64> = None;
@@ -312,6 +319,18 @@ mod tests {
             let found = margins(&dip(low_first)).unwrap();
             assert_eq!(found.crossings, 3);
             assert!((found.phase_margin_deg - 30.0).abs() < 1e-9, "{found:?}");
+        }
+    }
+
+    #[test]
+    fn a_loop_of_the_wrong_sign_has_no_margin() {
+        // -480 with one pole and with two: the phase starts near 180 degrees
+        for poles_hz in [&[10.0][..], &[10.0, 1e3][..]] {
+            let mut points = poles(480.0, poles_hz);
+            for p in points.iter_mut() {
+                p.2 += 180.0;
+            }
+            assert!(margins(&points).is_err());
         }
     }
 

@@ -122,6 +122,7 @@ pub fn sizing_report(s: &Sizing) -> String {
     regulator::startup_verdict(&mut t, s);
     regulator::loop_section(&mut t, s);
     regulator::budget_section(&mut t, s);
+    regulator::misses_section(&mut t, s);
     t
 }
 

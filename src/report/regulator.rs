@@ -385,3 +385,19 @@ pub fn startup_verdict(t: &mut String, s: &Sizing) {
         }
     }
 }
+
+pub fn misses_section(t: &mut String, s: &Sizing) {
+    t.push_str("## Budgets that the design misses\n\n");
+    if s.misses.is_empty() {
+        t.push_str("Every budget of the whole regulator is met.\n");
+        return;
+    }
+    t.push_str(
+        "The sizer finishes and prints these misses rather than refusing, so that the rest of the sizing stays \
+         visible. Each one stays in `signoff/pending` until the design meets it.\n\n",
+    );
+    for miss in &s.misses {
+        writeln!(t, "- {miss}").unwrap();
+    }
+    t.push('\n');
+}

@@ -69,6 +69,7 @@ pub struct Sizing {
     pub pass: pass::PassDesign,
     pub startup: startup::StartupDesign,
     pub startup_miss: Option<String>, // the start-up check that the design misses, printed and listed as pending
+    pub misses: Vec<String>,          // every budget of the whole regulator that the design misses
     #[serde(rename = "loop")]
     pub looped: LoopDesign,
     pub quiescent: Vec<totals::Quiescent>,
@@ -269,22 +270,24 @@ fn sweep_loop(inputs: &Inputs, runner: &Runner, around: &Around, attempt: &mut A
     Ok(())
 }
 
-/// Steps the OTA mirrors' area down, with the same W/L, until the Cc sweep's worst margin reaches the floor.
+/// Steps the OTA mirrors' area down, with the same W/L, until the Cc sweep's worst margin reaches the floor. Where no
+/// step reaches it, the step with the largest worst margin is kept and the miss is returned with it.
 fn compensate(
     inputs: &Inputs,
     runner: &Runner,
     parts: Parts,
     around: &Around,
     first: Attempt,
-) -> Result<(Attempt, Vec<StepRecord>)> {
+) -> Result<(Attempt, Vec<StepRecord>, Option<String>)> {
     let floor = inputs.spec.compensation.phase_margin_floor_deg;
     let values = cc_values(inputs);
     let first_area = first.mirrors.pmos.area_um2() + first.mirrors.nmos.area_um2();
     let first_mirrors = first.mirrors.clone();
     let mut records = Vec::new();
+    let mut best: Option<Attempt> = None;
     let mut next = Some(first);
-    for step in 1.. {
-        let mut attempt = next.take().expect("set before each pass");
+    let mut step = 0;
+    while let Some(mut attempt) = next.take() {
         sweep_loop(inputs, runner, around, &mut attempt)?;
         records.push(StepRecord {
             pmos: attempt.mirrors.pmos.clone(),
@@ -294,18 +297,22 @@ fn compensate(
             cc_farad: values[attempt.cc_index],
             worst_at: attempt.worst_at.clone(),
         });
-        let miss = match compensation::check_floor(attempt.worst_deg, &attempt.worst_at, floor) {
-            Ok(()) => return Ok((attempt, records)),
-            Err(miss) => miss,
-        };
-        match ota::stepped_mirrors(inputs, &first_mirrors, parts.2, step)? {
-            Some(mirrors) => next = Some(ota_at(inputs, runner, parts, mirrors)?),
-            None => {
-                return Err(Error::new(format!("{}, and no shorter tabulated mirror length is left", miss.message)));
-            }
+        if compensation::check_floor(attempt.worst_deg, &attempt.worst_at, floor).is_ok() {
+            return Ok((attempt, records, None));
+        }
+        if best.as_ref().is_none_or(|b| attempt.worst_deg > b.worst_deg) {
+            best = Some(attempt);
+        }
+        step += 1;
+        if let Some(mirrors) = ota::stepped_mirrors(inputs, &first_mirrors, parts.2, step)? {
+            next = Some(ota_at(inputs, runner, parts, mirrors)?);
         }
     }
-    unreachable!("the loop returns")
+    let best = best.expect("one step was swept");
+    let miss = compensation::check_floor(best.worst_deg, &best.worst_at, floor)
+        .err()
+        .map(|e| format!("{}, at every mirror length down to the shortest table", e.message));
+    Ok((best, records, miss))
 }
 
 /// The least load and the largest ESR at the chosen Cc, at every point of the sweep.
@@ -414,14 +421,22 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let startup = startup::sweep_startup(&inputs, &array, &voltage, &first.bias, &ecm, &pass.devices, &runner)?;
     let startup_miss = startup::check_startup(&startup).err().map(|e| e.message);
     let around = Around { array: &array, voltage: &voltage, ecm: &ecm, pass: &pass, startup: &startup };
-    let (chosen, steps) = compensate(&inputs, &runner, parts, &around, first)?;
+    let (chosen, steps, loop_miss) = compensate(&inputs, &runner, parts, &around, first)?;
 
     let cc = cc_values(&inputs)[chosen.cc_index];
     let regulator = around.regulator(&inputs, &chosen.bias, cc);
     let checks = loop_checks(&inputs, &runner, &regulator)?;
     let quiescent = totals::quiescent(&inputs, &runner, &regulator)?;
-    totals::check_quiescent(&quiescent)?;
-    let buffer_saturation = totals::saturation(&inputs, &chosen.sweep)?;
+    let buffer_saturation = totals::saturation_margins(&chosen.sweep, inputs.spec.ecm.saturation_margin_v)?;
+    let misses: Vec<String> = [
+        startup_miss.clone(),
+        loop_miss,
+        totals::check_quiescent(&quiescent).err().map(|e| e.message),
+        refuse_least("saturation of the buffer and the dead zone", &buffer_saturation).err().map(|e| e.message),
+    ]
+    .into_iter()
+    .flatten()
+    .collect();
     let leakage = leakage::no_load_floor(&inputs, &voltage, &chosen.ota_corners, &ecm, &pass.devices, &runner)?;
     let area = area_items(&inputs, (&array, &voltage, &chosen.bias), &around, cc);
     let looped = LoopDesign {
@@ -462,6 +477,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         pass,
         startup,
         startup_miss,
+        misses,
         looped,
         quiescent,
         buffer_saturation,

@@ -37,10 +37,10 @@ pub struct Solved<T> {
     pub seeded: bool,
 }
 
-/// Every job with a plain operating point first. A run that fails, or whose VOUT lies outside the band, is run
-/// again with Newton seeded from a first solve in which a source holds VOUT at the target. With OVD1's static hold
-/// the regulated point is the only DC solution, so the seed only helps the solver reach it. A seeded run that still
-/// fails or lands outside the band fails the stage.
+/// Every job with Newton seeded from a first solve in which a source holds VOUT at the target. A plain operating
+/// point of the whole regulator at tt, 27 C, 3.6 V, 5 mA was still in ngspice's source stepping after two minutes,
+/// so no plain attempt is made. With OVD1's static hold the regulated point is meant to be the only DC solution, so
+/// the seed only helps the solver reach it. A seeded run that fails or lands outside the band fails the stage.
 pub fn solve_all<T: Send + Clone>(
     inputs: &Inputs,
     runner: &Runner,
@@ -51,21 +51,7 @@ pub fn solve_all<T: Send + Clone>(
     let title = "Whole regulator";
     let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
     let inside = |vout: f64| vout >= band.0 && vout <= band.1;
-    let runs: Vec<Run> = jobs
-        .iter()
-        .map(|job| {
-            let deck = netlist(title, regulator, &job.point, job.probe) + &job.control;
-            Run::new(runner.folder(&job.name), deck)
-        })
-        .collect();
-    let first = runner.each(&runs, |run, log| read(run, log));
-
-    let mut again = Vec::new();
-    for (index, result) in first.iter().enumerate() {
-        if !matches!(result, Ok((_, vout)) if inside(*vout)) {
-            again.push(index);
-        }
-    }
+    let again: Vec<usize> = (0..jobs.len()).collect();
     let seeds: Vec<Run> = again
         .iter()
         .map(|&index| {
@@ -86,13 +72,7 @@ pub fn solve_all<T: Send + Clone>(
     }
     let seeded = runner.all(&seeded_runs, |run, log| read(run, log))?;
 
-    let mut solved: Vec<Option<Solved<T>>> = first
-        .into_iter()
-        .zip(&runs)
-        .map(|(result, run)| {
-            result.ok().map(|(value, _)| Solved { value, run: runner.name(&run.folder), seeded: false })
-        })
-        .collect();
+    let mut solved: Vec<Option<Solved<T>>> = jobs.iter().map(|_| None).collect();
     for ((&index, (value, vout)), run) in again.iter().zip(seeded).zip(&seeded_runs) {
         if !inside(vout) {
             return Err(Error::in_file(
