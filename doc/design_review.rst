@@ -27,7 +27,7 @@ R12, R14 and R21), its row gives the latest state. R8 and R12 replace the Cc of
 1 to 2 pF that the plan took from R3's fix, and the first study measured a VCE
 of at most 0.79 V in regulation, well under the estimate in M2. Findings from
 our own probes of built parts, those of the fresh review of the sized OTA
-and those of a later review of the sizer (D7 and D8) follow under D.
+and those of a later review of the sizer (D7 and D8) and of a fresh review of its second half (D9 to D15) follow under D.
 
 .. list-table::
    :header-rows: 1
@@ -226,8 +226,8 @@ and those of a later review of the sizer (D7 and D8) follow under D.
        its own row ``vout_noload``.
      - ``vout_noload`` from the ``op`` bench at no load at every corner. The
        sizer's leakage budget and a test of its refusal.
-     - Open. Leakage budget in part 2, second half of the sizer,
-       ``vout_noload`` in part 3 (schematic benches).
+     - Partly covered now. The sizer's leakage budget at ff_bcs, 85 C and
+       its refusal (``tests/leakage.rs``, D12). ``vout_noload`` in part 3.
    * - R10. The pass gate seemed unable to reach low enough. With MN1's gate
        at 1.2 V the first study read a floor of 0.88 to 0.91 V at ss, -40 C,
        where 5 mA at a VIN of 2.1 V needs 0.877 V. The second study withdrew
@@ -238,8 +238,9 @@ and those of a later review of the sizer (D7 and D8) follow under D.
      - MN1's gate is biased on chip from VOUT. The floor check of R13 is
        kept, because the floor still rises when hot.
      - The sizer's floor check. The ``dropout`` row.
-     - Open. Floor check in part 2, second half of the sizer, ``dropout``
-       row in part 3 (schematic benches).
+     - Partly covered now. The sizer reads the floor from the whole
+       regulator with VOUT held 2 % low and checks it against the need at
+       ss, -40, 27 and 85 C (``tests/pass.rs``, D11). ``dropout`` in part 3.
    * - R11. The OTA has a systematic offset. Its mirror devices sat at
        unequal drain voltages, which put VOUT 15 mV high at tt in the first
        study.
@@ -288,8 +289,9 @@ and those of a later review of the sizer (D7 and D8) follow under D.
        temperature.
      - The ``dropout`` row at ss_wcs and ss_bcs, 85 C. A second-opinion DC
        run of MP2 in the sizer.
-     - Open. Floor check and DC run in part 2, second half of the sizer,
-       ``dropout`` rows in part 3 (schematic benches).
+     - Partly covered now. MP2 is sized at ss, 85 C at the hot floor, with
+       a second-opinion DC run of MP2 and of the floor in ``tests/pass.rs``.
+       ``dropout`` in part 3.
    * - R14. Start-up let go before the loop could hold. At ss, -40 C the
        PMOS threshold is about 0.25 V higher, so the loop holds the pass
        gate only above about 1.5 V, while OVD1 released at 1.2 to 1.3 V and
@@ -309,8 +311,9 @@ and those of a later review of the sizer (D7 and D8) follow under D.
      - The ``startup`` bench at every corner at 10 uA and 5 mA, with a
        constant-current load. ``op`` at ss_wcs, -40 C from a plain operating
        point.
-     - Open. Release level from the loop's need in part 2, second half of
-       the sizer, ``startup`` bench and ``op`` in part 3 (schematic benches).
+     - Partly covered now. The sizer finds the loop's full-load level and
+       the release at every corner by sweeps of a held VOUT, and prints the
+       misses (D14). ``startup`` and ``op`` in part 3.
    * - R15. Load regulation depends on the output resistance of the OTA.
        4 mV/mA asks for a gain of 10 to 13 from VOUT to VCTRL, about
        100 Mohm at 0.1 uA. Plain mirrors with an Early voltage of 10 to 20 V
@@ -411,10 +414,11 @@ and those of a later review of the sizer (D7 and D8) follow under D.
        sweep reaches 55 degrees. The cascode bias is part of the Iq budget.
      - The ``pm`` row at every corner, ss_wcs and ff_wcs at -40 C included.
        The sizer's refusal test.
-     - Partly covered now. The sizer computes the poles at the cold corners
-       as well (ss_wcs and ff_wcs at -40 C). The 55 degree floor and the
-       sweep over all corners wait for part 2, second half of the sizer, and
-       the ``pm`` rows for part 3 (schematic benches).
+     - Partly covered now. The sizer sweeps Cc in its own deck of the whole
+       regulator at the five corner points with the mirrors stepped down,
+       against the 55 degree floor, and checks 10 uA and 0.5 ohm at the
+       chosen Cc. The 30 points and the refusal of the check points are
+       open (D13). ``pm`` in part 3.
    * - R22. Ramp benches would swell CI. About 250 transients of 1 to 30 ms
        on the extracted netlist would add 20 to 60 minutes on two cores.
      - serious
@@ -660,6 +664,80 @@ and those of a later review of the sizer (D7 and D8) follow under D.
        In ``tests/kit.rs``, a case 5 nm past and one at each of the four
        limits, and a tech file with a limit missing or garbled.
      - Covered now.
+   * - D9. With the buffer's PMOS mirror on VOUT, as the plan drew it, MC's
+       current drawn from VOUT changes with VCTRL, and with the OTA's gain of
+       several thousand this is a negative conductance at VOUT of about 0.5 S.
+       A scratch run of the whole regulator read a loop gain of -480 at MP2's
+       gate with no output pole.
+     - serious
+     - MP3 and MP4 hang from VIN, as the plan's port table already has it.
+       MN3 and MN4 need not match MC's density, since the buffer's gain is
+       set by like devices. The plan's text still says VOUT and unity gain.
+     - ``margins`` refuses a loop that starts more than 135 degrees from
+       zero (``a_loop_of_the_wrong_sign_has_no_margin``). The ``loop`` bench
+       in part 3.
+     - Partly covered now. The plan's text is not corrected here.
+   * - D10. A fresh review of the sizer's second half found the pass device
+       and the start-up checked only on the OTA's first mirrors, while the
+       Cc sweep may step the mirrors to shorter lengths, which moves VCTRL's
+       ceiling and so MP2's current at the floor.
+     - serious
+     - Run the floor, need and start-up decks again on the chosen mirrors.
+     - A field naming the mirror length of each run set.
+     - Open. Listed under ``grip-rail:command:size-ldo``.
+   * - D11. MP2's drive at dropout is capped by MC's ceiling current (20
+       times 50 times MC's current less I_off), not by MP2's width, so the
+       floor sits at 0.51 to 0.69 V at ss rather than the study's 0.21 V, and
+       more fingers buy little.
+     - serious
+     - Derive MC's width and length from its ceiling at ss and its leakage
+       at ff, and print MC's ceiling current beside MP2's at each floor point.
+     - A sizer refusal with a weaker MC. The ``dropout`` row at ss, 85 C.
+     - Open. Listed under ``grip-rail:command:size-ldo``.
+   * - D12. I_off, a copy of MN1's bias current, spreads about 6 to 1 over
+       the corners, which squeezes it between the leakage budget and the iq
+       row. The budget runs at ff_bcs, 85 C only, while ff_wcs, 85 C has the
+       same leakage and less I_off. With MC's drain now at VIN its leakage
+       rises too.
+     - serious
+     - MO1:MO2 at 1:4, an I_off of smaller spread, and the leakage deck at
+       ff_wcs, 85 C as well. I_off was cut from 1 to 0.4 uA for the iq row.
+     - A leakage refusal at ff_wcs, 85 C. ``vout_noload`` and ``iq`` in
+       part 3.
+     - Open.
+   * - D13. The Cc grid (0.4 to 4 pF in five values) and the mirror steps
+       (10, 5, 2 and 1 um at one W/L) are coarse. A choice at the grid's edge
+       is taken silently, and each step costs sigma and untrimmed yield
+       (by the review's estimate 42, 75 and 140 mV at 5, 2 and 1 um).
+     - serious
+     - A logarithmic grid that refuses a choice at its edge, gm/ID tables
+       at about 7 and 3 um, and the cap_cmim bottom plate in the deck.
+     - A test of ``choose`` at the grid's edge.
+     - Open.
+   * - D14. The start-up's release follows VIN. The first OVD1 had a
+       grounded-gate PMOS pull-up whose current rose about four times from
+       2.2 to 3.6 V, and the sizer's sweeps found it never released at
+       ss_wcs, -40 C, 3.6 V. The loop's full-load level found by the sizer's
+       sweeps rises with temperature (1.06 V at ff, -40 C to 1.32 V at ss,
+       85 C), while a chain of diodes falls with it.
+     - serious
+     - OVD2 is now a resistor and a long NMOS diode that flips in strong
+       inversion, whose VGS rises with temperature, and OVD1's pull-up is a
+       resistor. Its release still moves with VIN, and the review proposes
+       clamping the hold node. The sizer prints the start-up's misses and
+       lists them rather than refusing.
+     - The start-up checks in ``tests/startup.rs``. The ``startup`` bench of
+       part 3 at both VIN.
+     - Open. The misses are printed in ``doc/sizing.md``.
+   * - D15. Seeded operating points are not shown to be the regulated
+       solution. A plain operating point of the whole regulator did not
+       converge within two minutes at tt, 5 mA, so the sizer seeds every
+       point from a solve with VOUT held at the target.
+     - serious
+     - A KCL check of every point and, for each seeded point, a slow DC
+       sweep of VIN that must end within 1 mV (R23).
+     - The ``startup`` bench's DC sweep in part 3.
+     - Open.
 
 The whole table stays open in ``signoff/pending``, under the key
 ``grip-rail:doc:design-review``, until every row is covered.
