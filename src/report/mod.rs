@@ -119,7 +119,6 @@ pub fn sizing_report(s: &Sizing) -> String {
     regulator::pass_section(&mut t, s);
     regulator::leakage_section(&mut t, s);
     regulator::startup_section(&mut t, s);
-    regulator::startup_verdict(&mut t, s);
     regulator::loop_section(&mut t, s);
     regulator::budget_section(&mut t, s);
     regulator::misses_section(&mut t, s);

@@ -377,15 +377,6 @@ fn pull_up_ohm(s: &Sizing) -> f64 {
     s.voltage.fit.ohm(r)
 }
 
-pub fn startup_verdict(t: &mut String, s: &Sizing) {
-    match &s.startup_miss {
-        None => t.push_str("Every release lies inside its window, the hold carries the full load under the band, the inrush is within its limit and the sink is off in the band.\n\n"),
-        Some(miss) => {
-            writeln!(t, "The start-up misses its budget, and the miss stays in `signoff/pending` until a new detector meets it: {miss}.\n").unwrap();
-        }
-    }
-}
-
 pub fn misses_section(t: &mut String, s: &Sizing) {
     t.push_str("## Budgets that the design misses\n\n");
     if s.misses.is_empty() {

@@ -1,5 +1,5 @@
 use super::whole::{Job, Operating, operating_figures, point, read_operating, solve_all};
-use super::{Inputs, Runner, check_label, run_label};
+use super::{Inputs, Runner, run_label};
 use crate::error::{Error, Result};
 use crate::spec::Corner;
 use crate::spice::Run;
@@ -128,9 +128,4 @@ pub fn check_floor(worst_deg: f64, at: &str, floor_deg: f64) -> Result<()> {
         )));
     }
     Ok(())
-}
-
-/// Where a point's label puts it, for the report.
-pub fn point_label(corner: &Corner, vin_v: f64) -> String {
-    format!("{}, {vin_v} V", check_label(corner))
 }

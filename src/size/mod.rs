@@ -68,8 +68,7 @@ pub struct Sizing {
     pub ecm: ecm::EcmDesign,
     pub pass: pass::PassDesign,
     pub startup: startup::StartupDesign,
-    pub startup_miss: Option<String>, // the start-up check that the design misses, printed and listed as pending
-    pub misses: Vec<String>,          // every budget of the whole regulator that the design misses
+    pub misses: Vec<String>, // every budget of the whole regulator that the design misses
     #[serde(rename = "loop")]
     pub looped: LoopDesign,
     pub quiescent: Vec<totals::Quiescent>,
@@ -419,7 +418,6 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let ecm = ecm::size_ecm(&inputs, &voltage)?;
     let pass = pass::size_pass(&inputs, &array, &voltage, &first.bias, &ecm, first_domain.greatest_a, &runner)?;
     let startup = startup::sweep_startup(&inputs, &array, &voltage, &first.bias, &ecm, &pass.devices, &runner)?;
-    let startup_miss = startup::check_startup(&startup).err().map(|e| e.message);
     let around = Around { array: &array, voltage: &voltage, ecm: &ecm, pass: &pass, startup: &startup };
     let (chosen, steps, loop_miss) = compensate(&inputs, &runner, parts, &around, first)?;
 
@@ -429,7 +427,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let quiescent = totals::quiescent(&inputs, &runner, &regulator)?;
     let buffer_saturation = totals::saturation_margins(&chosen.sweep, inputs.spec.ecm.saturation_margin_v)?;
     let misses: Vec<String> = [
-        startup_miss.clone(),
+        startup::check_startup(&startup).err().map(|e| e.message),
         loop_miss,
         totals::check_quiescent(&quiescent).err().map(|e| e.message),
         refuse_least("saturation of the buffer and the dead zone", &buffer_saturation).err().map(|e| e.message),
@@ -476,7 +474,6 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         ecm,
         pass,
         startup,
-        startup_miss,
         misses,
         looped,
         quiescent,

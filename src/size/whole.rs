@@ -51,11 +51,9 @@ pub fn solve_all<T: Send + Clone>(
     let title = "Whole regulator";
     let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
     let inside = |vout: f64| vout >= band.0 && vout <= band.1;
-    let again: Vec<usize> = (0..jobs.len()).collect();
-    let seeds: Vec<Run> = again
+    let seeds: Vec<Run> = jobs
         .iter()
-        .map(|&index| {
-            let job = &jobs[index];
+        .map(|job| {
             let held = Point { output: Output::Held { vout_v: inputs.spec.output.target_vout_v }, ..job.point.clone() };
             let deck = netlist("First solve with VOUT held", regulator, &held, job.probe) + &seed_control();
             Run::new(runner.folder(&format!("{}_seed", job.name)), deck)
@@ -63,17 +61,16 @@ pub fn solve_all<T: Send + Clone>(
         .collect();
     runner.all(&seeds, |_, _| Ok(()))?;
     let mut seeded_runs = Vec::new();
-    for (&index, seed) in again.iter().zip(&seeds) {
+    for (job, seed) in jobs.iter().zip(&seeds) {
         let path = seed.folder.join(SEED_FILE);
         let text = fs::read_to_string(&path).map_err(|e| Error::in_file(&path, e.to_string()))?;
-        let job = &jobs[index];
         let deck = netlist(title, regulator, &job.point, job.probe) + &nodeset_from_seed(&text, &path)? + &job.control;
         seeded_runs.push(Run::new(runner.folder(&format!("{}_seeded", job.name)), deck));
     }
     let seeded = runner.all(&seeded_runs, |run, log| read(run, log))?;
 
-    let mut solved: Vec<Option<Solved<T>>> = jobs.iter().map(|_| None).collect();
-    for ((&index, (value, vout)), run) in again.iter().zip(seeded).zip(&seeded_runs) {
+    let mut solved = Vec::new();
+    for ((value, vout), run) in seeded.into_iter().zip(&seeded_runs) {
         if !inside(vout) {
             return Err(Error::in_file(
                 &run.folder,
@@ -83,9 +80,9 @@ pub fn solve_all<T: Send + Clone>(
                 ),
             ));
         }
-        solved[index] = Some(Solved { value, run: runner.name(&run.folder), seeded: true });
+        solved.push(Solved { value, run: runner.name(&run.folder), seeded: true });
     }
-    Ok(solved.into_iter().map(|s| s.expect("every job solved or failed above")).collect())
+    Ok(solved)
 }
 
 /// An operating point of the whole regulator.
