@@ -79,13 +79,30 @@ pub fn netlist(title: &str, regulator: &Regulator, point: &Point, probe: bool) -
 }
 
 /// The node voltages of a first solve, written by `wrnodev` as `.ic` lines, as `.nodeset` lines for the next run.
+/// The hold's release node exists only in the first solve and is left out.
 pub fn nodeset_from_seed(text: &str, path: &Path) -> Result<String> {
-    let lines: Vec<String> =
-        text.lines().filter_map(|line| line.strip_prefix(".ic ")).map(|rest| format!(".nodeset {rest}")).collect();
+    let lines: Vec<String> = text
+        .lines()
+        .filter_map(|line| line.strip_prefix(".ic "))
+        .filter(|rest| !rest.starts_with(&format!("v({RELEASE_NODE})")))
+        .map(|rest| format!(".nodeset {rest}"))
+        .collect();
     if lines.is_empty() {
         return Err(Error::in_file(path, "the first solve wrote no node voltages"));
     }
     Ok(lines.join("\n") + "\n")
+}
+
+pub const RELEASE_NODE: &str = "release";
+
+/// The hold of the first solve: a conductance from VOUT to the target, 100 S while Vrelease is at 1 and falling by
+/// a decade for every 0.07 V that Vrelease falls, to exactly nothing at 0. It is a behavioural source of the
+/// sizer's own seed deck and of no cell.
+pub fn hold_netlist(target_v: f64) -> String {
+    format!(
+        "* HOLD OF THE FIRST SOLVE\nVrelease {RELEASE_NODE} 0 1\n\
+         Bhold vout 0 I = (pow(10, 14*v({RELEASE_NODE})) - 1)*1e-12*(v(vout) - {target_v})\n"
+    )
 }
 
 // OPERATING POINT
@@ -94,9 +111,16 @@ pub fn nodeset_from_seed(text: &str, path: &Path) -> Result<String> {
 pub const SATURATED: [(&str, &str); 6] =
     [("mc", "nmos"), ("mp4", "pmos"), ("mn4", "nmos"), ("mn1", "nmos"), ("mb3", "nmos"), ("mo2", "pmos")];
 
-/// The first solve of the seed: VOUT held at the target, then its node voltages written out.
+/// The first solve of the seed: the regulator with its load and VOUT held towards the target, the hold then
+/// released in 50 steps of a DC sweep of Vrelease, each step starting from the one before, and the node voltages
+/// of the last step, where the hold carries no current, written out. A hard hold slams the OTA to a rail, and
+/// Newton from there did not reach the regulated point (tt, 27 C, 3.3 V, 5 mA: 4.7 minutes, then a transient op
+/// that landed at VOUT 0.71 V); the released hold reached it in 2.5 s.
 pub fn seed_control() -> String {
-    format!(".control\nop\nwrnodev {SEED_FILE}\n.endc\n.end\n")
+    format!(
+        ".control\ndc Vrelease 1 0 -0.02\nlet released_vout = v(vout)[length(v(vout)) - 1]\n\
+         print released_vout\nwrnodev {SEED_FILE}\n.endc\n.end\n"
+    )
 }
 
 /// Figures of an operating point: VOUT, VCTRL, the pass gate, the currents from VIN and in OVD1's sink, and |VDS|

@@ -3,7 +3,8 @@ use crate::error::{Error, Result};
 use crate::spec::Corner;
 use crate::spice::{Run, figure, figures};
 use crate::whole_loop::{
-    Output, Point, Regulator, SATURATED, SEED_FILE, netlist, nodeset_from_seed, op_control, op_figures, seed_control,
+    Output, Point, Regulator, SATURATED, SEED_FILE, hold_netlist, netlist, nodeset_from_seed, op_control, op_figures,
+    seed_control,
 };
 use serde::Serialize;
 use std::fs;
@@ -37,10 +38,11 @@ pub struct Solved<T> {
     pub seeded: bool,
 }
 
-/// Every job with Newton seeded from a first solve in which a source holds VOUT at the target. A plain operating
-/// point of the whole regulator at tt, 27 C, 3.6 V, 5 mA was still in ngspice's source stepping after two minutes,
-/// so no plain attempt is made. With OVD1's static hold the regulated point is meant to be the only DC solution, so
-/// the seed only helps the solver reach it. A seeded run that fails or lands outside the band fails the stage.
+/// Every job with Newton seeded from a first solve in which a conductance holds VOUT at the target and is then
+/// released to nothing (`seed_control`). A plain operating point of the whole regulator at tt, 27 C, 3.6 V, 5 mA
+/// was still in ngspice's source stepping after two minutes, so no plain attempt is made. With OVD1's static hold
+/// the regulated point is meant to be the only DC solution, so the seed only helps the solver reach it. A seeded
+/// run that fails or lands outside the band fails the stage.
 pub fn solve_all<T: Send + Clone>(
     inputs: &Inputs,
     runner: &Runner,
@@ -54,8 +56,9 @@ pub fn solve_all<T: Send + Clone>(
     let seeds: Vec<Run> = jobs
         .iter()
         .map(|job| {
-            let held = Point { output: Output::Held { vout_v: inputs.spec.output.target_vout_v }, ..job.point.clone() };
-            let deck = netlist("First solve with VOUT held", regulator, &held, job.probe) + &seed_control();
+            let deck = netlist("First solve with VOUT held", regulator, &job.point, job.probe)
+                + &hold_netlist(inputs.spec.output.target_vout_v)
+                + &seed_control();
             Run::new(runner.folder(&format!("{}_seed", job.name)), deck)
         })
         .collect();
