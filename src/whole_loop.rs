@@ -39,7 +39,7 @@ pub struct Point {
 }
 
 pub const LOAD_FARAD: f64 = 2.2e-6;
-pub const SEED_FILE: &str = "seed.nodeset";
+pub const SEED_FILE: &str = "seed.txt";
 
 /// Title, corner sections, supplies, output and every block. With `probe`, MP2's gate is its own node (pg2), joined
 /// to the mirror's gate node through the probe's voltage source Vprobe and fed by its current source Iprobe.
@@ -78,17 +78,27 @@ pub fn netlist(title: &str, regulator: &Regulator, point: &Point, probe: bool) -
     deck
 }
 
-/// The node voltages of a first solve, written by `wrnodev` as `.ic` lines, as `.nodeset` lines for the next run.
-/// The hold's release node exists only in the first solve and is left out.
+/// The node voltages at the last point of the first solve, from `wrdata` with the vectors' names on its first line,
+/// as `.nodeset` lines for the next run. Device-internal nodes (with a `#`), the sweep's scale and the hold's
+/// release node are left out. `wrnodev` was not used: its six digits left the regulated point too far off for
+/// Newton at ss_bcs, 85 C.
 pub fn nodeset_from_seed(text: &str, path: &Path) -> Result<String> {
-    let lines: Vec<String> = text
-        .lines()
-        .filter_map(|line| line.strip_prefix(".ic "))
-        .filter(|rest| !rest.starts_with(&format!("v({RELEASE_NODE})")))
-        .map(|rest| format!(".nodeset {rest}"))
-        .collect();
-    if lines.is_empty() {
-        return Err(Error::in_file(path, "the first solve wrote no node voltages"));
+    let mut rows = text.lines().filter(|line| !line.trim().is_empty());
+    let names: Vec<&str> = rows.next().map(|line| line.split_whitespace().collect()).unwrap_or_default();
+    let last: Vec<&str> = rows.last().map(|line| line.split_whitespace().collect()).unwrap_or_default();
+    if names.is_empty() || last.len() != names.len() {
+        return Err(Error::in_file(path, "the first solve wrote no row of node voltages under its names"));
+    }
+    let mut lines = Vec::new();
+    for (name, value) in names.iter().zip(&last) {
+        if name.contains('#') || *name == "v-sweep" || *name == RELEASE_NODE {
+            continue;
+        }
+        let volts: f64 = value.parse().map_err(|_| Error::in_file(path, format!("{name} = {value} is no number")))?;
+        if !volts.is_finite() {
+            return Err(Error::in_file(path, format!("{name} = {value} is no number")));
+        }
+        lines.push(format!(".nodeset v({name}) = {value}"));
     }
     Ok(lines.join("\n") + "\n")
 }
@@ -113,13 +123,13 @@ pub const SATURATED: [(&str, &str); 6] =
 
 /// The first solve of the seed: the regulator with its load and VOUT held towards the target, the hold then
 /// released in 50 steps of a DC sweep of Vrelease, each step starting from the one before, and the node voltages
-/// of the last step, where the hold carries no current, written out. A hard hold slams the OTA to a rail, and
+/// of every step written out; the next run starts from the last, where the hold carries no current. A hard hold slams the OTA to a rail, and
 /// Newton from there did not reach the regulated point (tt, 27 C, 3.3 V, 5 mA: 4.7 minutes, then a transient op
 /// that landed at VOUT 0.71 V); the released hold reached it in 2.5 s.
 pub fn seed_control() -> String {
     format!(
-        ".control\ndc Vrelease 1 0 -0.02\nlet released_vout = v(vout)[length(v(vout)) - 1]\n\
-         print released_vout\nwrnodev {SEED_FILE}\n.endc\n.end\n"
+        ".control\ndc Vrelease 1 0 -0.02\nset numdgt=15\nset wr_vecnames\nset wr_singlescale\n\
+         wrdata {SEED_FILE} all\nlet released_vout = v(vout)[length(v(vout)) - 1]\nprint released_vout\n.endc\n.end\n"
     )
 }
 
@@ -374,7 +384,11 @@ mod tests {
         assert!(read_loop("1 x 1 -10\n", path).is_err());
         assert!(read_sweep("0.1 1e-3 0.1 0\n0.2 2e-3 0.2 0\n", path).is_ok());
         assert!(read_sweep("0.1 1e-3 0.1\n", path).is_err());
-        assert!(nodeset_from_seed("* header\n.ic v(a) = 1\n", path).unwrap().contains(".nodeset v(a) = 1"));
-        assert!(nodeset_from_seed("* nothing\n", path).is_err());
+        let seed = "v-sweep a n.xm1#DI release\n1 0.5 0.1 1\n0 0.75 0.2 0\n";
+        assert_eq!(nodeset_from_seed(seed, path).unwrap(), ".nodeset v(a) = 0.75\n");
+        assert!(nodeset_from_seed("v-sweep a\n", path).is_err());
+        assert!(nodeset_from_seed("v-sweep a\n0 0.75 0.1\n", path).is_err());
+        assert!(nodeset_from_seed("v-sweep a\n0 nan\n", path).is_err());
+        assert!(nodeset_from_seed("v-sweep a\n0 volts\n", path).is_err());
     }
 }

@@ -32,11 +32,10 @@ impl LoopPoint {
     }
 }
 
-/// Each locked corner at its own temperature and VIN. The sweep asks for every corner at -40, 27 and 85 C and
-/// both VIN of the vout row (30 points), but a seeded point of the whole regulator takes about a minute, so the
-/// sweep runs the five corner points and the other 25 stay listed in `signoff/pending`.
-pub fn sweep_points(inputs: &Inputs) -> Vec<(Corner, f64)> {
-    inputs.limits.corners.iter().map(|corner| (corner.clone(), corner.vdd_v)).collect()
+/// Every locked corner at -40, 27 and 85 C, each at the least and the greatest VIN of the vout row: 30 points.
+pub fn sweep_points(inputs: &Inputs) -> Result<Vec<(Corner, f64)>> {
+    let (least, greatest) = inputs.limits.vdd_range_v()?;
+    Ok([least, greatest].iter().flat_map(|&vin| inputs.checks.iter().map(move |c| (c.clone(), vin))).collect())
 }
 
 type Found = (Vec<Option<Margins>>, Operating);

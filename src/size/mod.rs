@@ -263,7 +263,7 @@ fn sweep_loop(inputs: &Inputs, runner: &Runner, around: &Around, attempt: &mut A
     let regulator = around.regulator(inputs, &attempt.bias, 1e-12);
     let full_load = inputs.limits.load_range_a()?.1;
     let values = cc_values(inputs);
-    let points = compensation::sweep_points(inputs);
+    let points = compensation::sweep_points(inputs)?;
     attempt.sweep = compensation::sweep(inputs, runner, &regulator, "loop", &points, (full_load, ESR_OHM[0]), &values)?;
     (attempt.cc_index, attempt.worst_deg, attempt.worst_at) = compensation::choose(&attempt.sweep, values.len())?;
     Ok(())
@@ -317,7 +317,7 @@ fn compensate(
 /// The least load and the largest ESR at the chosen Cc, at every point of the sweep.
 fn loop_checks(inputs: &Inputs, runner: &Runner, regulator: &Regulator) -> Result<Vec<compensation::LoopPoint>> {
     let (least_load, full_load) = inputs.limits.load_range_a()?;
-    let points = compensation::sweep_points(inputs);
+    let points = compensation::sweep_points(inputs)?;
     let mut checks = Vec::new();
     for (label, load, esr) in [
         ("check_least", least_load, ESR_OHM[0]),
