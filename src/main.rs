@@ -97,7 +97,7 @@ enum TileKind {
 
 #[derive(Subcommand)]
 enum SizeKind {
-    /// The self-referenced core and its OTA: npn_core and sref_ota
+    /// Every device of the regulator: npn_core, sref_ota, ecm, pass and startup, with Cc and the budgets
     Ldo {
         #[arg(long, default_value = "spec/ldo.toml")]
         spec: PathBuf,

@@ -39,7 +39,7 @@ pub struct Point {
 }
 
 pub const LOAD_FARAD: f64 = 2.2e-6;
-pub const SEED_FILE: &str = "seed.txt";
+pub const SEED_FILE: &str = "held.txt";
 
 /// Title, corner sections, supplies, output and every block. With `probe`, MP2's gate is its own node (pg2), joined
 /// to the mirror's gate node through the probe's voltage source Vprobe and fed by its current source Iprobe.
@@ -78,60 +78,67 @@ pub fn netlist(title: &str, regulator: &Regulator, point: &Point, probe: bool) -
     deck
 }
 
-/// The node voltages at the last point of the first solve, from `wrdata` with the vectors' names on its first line,
-/// as `.nodeset` lines for the next run. Device-internal nodes (with a `#`), the sweep's scale and the hold's
-/// release node are left out. `wrnodev` was not used: its six digits left the regulated point too far off for
-/// Newton at ss_bcs, 85 C.
-pub fn nodeset_from_seed(text: &str, path: &Path) -> Result<String> {
-    let mut rows = text.lines().filter(|line| !line.trim().is_empty());
-    let names: Vec<&str> = rows.next().map(|line| line.split_whitespace().collect()).unwrap_or_default();
-    let last: Vec<&str> = rows.last().map(|line| line.split_whitespace().collect()).unwrap_or_default();
-    if names.is_empty() || last.len() != names.len() {
-        return Err(Error::in_file(path, "the first solve wrote no row of node voltages under its names"));
-    }
-    let mut lines = Vec::new();
-    for (name, value) in names.iter().zip(&last) {
-        if name.contains('#') || *name == "v-sweep" || *name == RELEASE_NODE {
-            continue;
-        }
-        let volts: f64 = value.parse().map_err(|_| Error::in_file(path, format!("{name} = {value} is no number")))?;
-        if !volts.is_finite() {
-            return Err(Error::in_file(path, format!("{name} = {value} is no number")));
-        }
-        lines.push(format!(".nodeset v({name}) = {value}"));
-    }
-    Ok(lines.join("\n") + "\n")
+/// The source of the first solve, on VOUT at the target; the sweep moves it.
+pub fn hold_netlist(target_v: f64) -> String {
+    format!("* HOLD OF THE FIRST SOLVE\nVhold vout 0 {target_v}\n")
 }
 
-pub const RELEASE_NODE: &str = "release";
+pub const HOLD_WINDOW_V: f64 = 1e-3;
+pub const HOLD_STEP_V: f64 = 5e-6;
 
-/// The hold of the first solve: a conductance from VOUT to the target, 100 S while Vrelease is at 1 and falling by
-/// a decade for every 0.07 V that Vrelease falls, to exactly nothing at 0. It is a behavioural source of the
-/// sizer's own seed deck and of no cell.
-pub fn hold_netlist(target_v: f64) -> String {
+/// The first solve: the regulator with its load and a source on VOUT, swept over the band in 1 mV steps, then in
+/// 5 uV steps over 1 mV either side of where the source's current changes sign, written out at full precision. At
+/// every step the source holds VOUT, so the OTA is either driven to a rail or in its narrow linear window, and Newton
+/// starts from the step before. A free operating point of the whole regulator, even from `.nodeset` lines of the
+/// regulated point itself, did not converge at ss_bcs, 85 C, 2.2 V.
+pub fn seed_control(band: (f64, f64)) -> String {
     format!(
-        "* HOLD OF THE FIRST SOLVE\nVrelease {RELEASE_NODE} 0 1\n\
-         Bhold vout 0 I = (pow(10, 14*v({RELEASE_NODE})) - 1)*1e-12*(v(vout) - {target_v})\n"
+        ".control\ndc Vhold {} {} 1e-3\nmeas dc coarse when i(Vhold)=0\nlet low = coarse - {HOLD_WINDOW_V}\n\
+         let high = coarse + {HOLD_WINDOW_V}\ndc Vhold $&low $&high {HOLD_STEP_V}\nset numdgt=15\n\
+         let held_a = i(Vhold)\nwrdata {SEED_FILE} held_a\n.endc\n.end\n",
+        band.0, band.1
     )
 }
+
+/// The VOUT at which the held source carries no current, by linear interpolation between the two steps of the fine
+/// sweep around the one change of sign. A sweep without a change of sign has no regulated point in its window.
+pub fn free_vout(text: &str, path: &Path) -> Result<f64> {
+    let mut points = Vec::new();
+    for line in text.lines().filter(|line| !line.trim().is_empty()) {
+        let values: Vec<f64> = line.split_whitespace().map(|v| v.parse().unwrap_or(f64::NAN)).collect();
+        if values.len() != 2 || values.iter().any(|v| !v.is_finite()) {
+            return Err(Error::in_file(path, format!("'{}' is not a VOUT and a current", line.trim())));
+        }
+        points.push((values[0], values[1]));
+    }
+    let crossings: Vec<f64> = points
+        .windows(2)
+        .filter(|pair| pair[0].1 == 0.0 || pair[0].1.signum() != pair[1].1.signum())
+        .map(|pair| pair[0].0 - pair[0].1 * (pair[1].0 - pair[0].0) / (pair[1].1 - pair[0].1))
+        .collect();
+    match crossings.as_slice() {
+        [vout] => Ok(*vout),
+        [] => Err(Error::in_file(
+            path,
+            "the held source's current never changes sign, so no VOUT in the band carries the load",
+        )),
+        _ => Err(Error::in_file(path, format!("the held source's current changes sign {} times", crossings.len()))),
+    }
+}
+
+/// The hold of the seeded run: a source at the free VOUT behind an inductor that is a short for the operating point
+/// and open for the loop's AC runs (6e12 ohm at 1 Hz). Its current at the operating point must stay near zero.
+pub fn free_hold_netlist(vout_v: f64) -> String {
+    format!("* HOLD AT THE FREE VOUT\nVfree free 0 {vout_v:.15e}\nLhold free vout 1e12\n")
+}
+
+pub const HOLD_FIGURE: &str = "let hold_a = i(Vfree)\nprint hold_a\n";
 
 // OPERATING POINT
 
 /// Devices that must stay saturated in regulation, with their kind.
 pub const SATURATED: [(&str, &str); 6] =
     [("mc", "nmos"), ("mp4", "pmos"), ("mn4", "nmos"), ("mn1", "nmos"), ("mb3", "nmos"), ("mo2", "pmos")];
-
-/// The first solve of the seed: the regulator with its load and VOUT held towards the target, the hold then
-/// released in 50 steps of a DC sweep of Vrelease, each step starting from the one before, and the node voltages
-/// of every step written out; the next run starts from the last, where the hold carries no current. A hard hold slams the OTA to a rail, and
-/// Newton from there did not reach the regulated point (tt, 27 C, 3.3 V, 5 mA: 4.7 minutes, then a transient op
-/// that landed at VOUT 0.71 V); the released hold reached it in 2.5 s.
-pub fn seed_control() -> String {
-    format!(
-        ".control\ndc Vrelease 1 0 -0.02\nset numdgt=15\nset wr_vecnames\nset wr_singlescale\n\
-         wrdata {SEED_FILE} all\nlet released_vout = v(vout)[length(v(vout)) - 1]\nprint released_vout\n.endc\n.end\n"
-    )
-}
 
 /// Figures of an operating point: VOUT, VCTRL, the pass gate, the currents from VIN and in OVD1's sink, and |VDS|
 /// and the saturation voltage, taken as 2/(gm/ID) as in the OTA's budget, of every device that must stay saturated.
@@ -384,11 +391,24 @@ mod tests {
         assert!(read_loop("1 x 1 -10\n", path).is_err());
         assert!(read_sweep("0.1 1e-3 0.1 0\n0.2 2e-3 0.2 0\n", path).is_ok());
         assert!(read_sweep("0.1 1e-3 0.1\n", path).is_err());
-        let seed = "v-sweep a n.xm1#DI release\n1 0.5 0.1 1\n0 0.75 0.2 0\n";
-        assert_eq!(nodeset_from_seed(seed, path).unwrap(), ".nodeset v(a) = 0.75\n");
-        assert!(nodeset_from_seed("v-sweep a\n", path).is_err());
-        assert!(nodeset_from_seed("v-sweep a\n0 0.75 0.1\n", path).is_err());
-        assert!(nodeset_from_seed("v-sweep a\n0 nan\n", path).is_err());
-        assert!(nodeset_from_seed("v-sweep a\n0 volts\n", path).is_err());
+    }
+
+    #[test]
+    fn the_free_vout_lies_where_the_held_current_changes_sign() {
+        let path = Path::new("t");
+        let falling = "1.800 2e-3\n1.801 1e-3\n1.802 -3e-3\n";
+        assert!((free_vout(falling, path).unwrap() - 1.80125).abs() < 1e-12);
+        let rising = "1.800 -1e-3\n1.801 3e-3\n1.802 5e-3\n";
+        assert!((free_vout(rising, path).unwrap() - 1.80025).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_held_current_without_one_change_of_sign_or_a_garbled_row_fails() {
+        let path = Path::new("t");
+        assert!(free_vout("1.800 1e-3\n1.801 2e-3\n", path).is_err());
+        assert!(free_vout("1.800 1e-3\n1.801 -1e-3\n1.802 1e-3\n", path).is_err());
+        assert!(free_vout("", path).is_err());
+        assert!(free_vout("1.800 1e-3\n1.801 nan\n", path).is_err());
+        assert!(free_vout("1.800 1e-3 4\n1.801 -1e-3 4\n", path).is_err());
     }
 }

@@ -395,6 +395,65 @@ fn area_items(
     totals::area(items, limit)
 }
 
+/// The core's array and divider, its mismatch and the OTA at its first mirrors.
+struct Front {
+    array: ArrayChoice,
+    voltage: OutputVoltage,
+    core_mismatch: CoreMismatch,
+    mc: McGates,
+    lead: LeadCompensation,
+}
+
+fn size_front(inputs: &Inputs, runner: &Runner) -> Result<Front> {
+    let array = array::size_array(inputs)?;
+    let voltage = output_voltage::solve(inputs, &array, runner)?;
+    let core_mismatch = mismatch::core_shares(inputs, &array, &voltage)?;
+    let mc = ota::mc_gates(inputs, runner)?;
+    let lead = ota::first_lead(inputs, &array, &voltage)?;
+    Ok(Front { array, voltage, core_mismatch, mc, lead })
+}
+
+/// Every budget that the design misses, each as the line that its check refused with.
+fn misses(startup: &startup::StartupDesign, loop_miss: Option<String>, budgets: &Budgets) -> Vec<String> {
+    [
+        startup::check_startup(startup).err().map(|e| e.message),
+        loop_miss,
+        totals::check_quiescent(&budgets.quiescent).err().map(|e| e.message),
+        refuse_least("saturation of the buffer and the dead zone", &budgets.buffer_saturation).err().map(|e| e.message),
+    ]
+    .into_iter()
+    .flatten()
+    .collect()
+}
+
+/// The whole regulator's budgets at the chosen Cc.
+struct Budgets {
+    checks: Vec<compensation::LoopPoint>,
+    quiescent: Vec<totals::Quiescent>,
+    buffer_saturation: Vec<Margin>,
+    leakage: leakage::LeakageBudget,
+    area: totals::AreaEstimate,
+}
+
+fn budgets(inputs: &Inputs, runner: &Runner, front: &Front, around: &Around, chosen: &Attempt) -> Result<Budgets> {
+    let cc = cc_values(inputs)[chosen.cc_index];
+    let regulator = around.regulator(inputs, &chosen.bias, cc);
+    Ok(Budgets {
+        checks: loop_checks(inputs, runner, &regulator)?,
+        quiescent: totals::quiescent(inputs, runner, &regulator)?,
+        buffer_saturation: totals::saturation_margins(&chosen.sweep, inputs.spec.ecm.saturation_margin_v)?,
+        leakage: leakage::no_load_floor(
+            inputs,
+            &front.voltage,
+            &chosen.ota_corners,
+            around.ecm,
+            &around.pass.devices,
+            runner,
+        )?,
+        area: area_items(inputs, (&front.array, &front.voltage, &chosen.bias), around, cc),
+    })
+}
+
 /// The stages in the order of the circuit: the core's array and divider, its mismatch, the OTA and its bias, the
 /// buffer, the pass device and the start-up, the loop swept over Cc with the mirrors stepped down, and the budgets
 /// over all of them. The pass device and the start-up are sized on the OTA's first mirrors; a step keeps the
@@ -402,41 +461,22 @@ fn area_items(
 pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let inputs = Inputs::read(request, kit)?;
     let runner = Runner { request, kit };
+    let front = size_front(&inputs, &runner)?;
+    let model = BiasModel::new(&inputs, &front.voltage, &front.mc)?;
+    let Front { array, voltage, core_mismatch, lead, .. } = &front;
+    let parts = (array, voltage, &model, lead);
+    let first = ota_at(&inputs, &runner, parts, ota::mirrors(&inputs, core_mismatch, &model)?)?;
 
-    let array = array::size_array(&inputs)?;
-    let voltage = output_voltage::solve(&inputs, &array, &runner)?;
-    let core_mismatch = mismatch::core_shares(&inputs, &array, &voltage)?;
-
-    let mc = ota::mc_gates(&inputs, &runner)?;
-    let model = BiasModel::new(&inputs, &voltage, &mc)?;
-    let first_mirrors = ota::mirrors(&inputs, &core_mismatch, &model)?;
-    let lead = ota::first_lead(&inputs, &array, &voltage)?;
-    let parts = (&array, &voltage, &model, &lead);
-    let first = ota_at(&inputs, &runner, parts, first_mirrors)?;
-
-    let first_domain = budgets::domain_current(&inputs, &array, &voltage, &first.ota_corners)?;
-    let ecm = ecm::size_ecm(&inputs, &voltage)?;
-    let pass = pass::size_pass(&inputs, &array, &voltage, &first.bias, &ecm, first_domain.greatest_a, &runner)?;
-    let startup = startup::sweep_startup(&inputs, &array, &voltage, &first.bias, &ecm, &pass.devices, &runner)?;
-    let around = Around { array: &array, voltage: &voltage, ecm: &ecm, pass: &pass, startup: &startup };
+    let first_domain = budgets::domain_current(&inputs, array, voltage, &first.ota_corners)?;
+    let ecm = ecm::size_ecm(&inputs, voltage)?;
+    let pass = pass::size_pass(&inputs, array, voltage, &first.bias, &ecm, first_domain.greatest_a, &runner)?;
+    let startup = startup::sweep_startup(&inputs, array, voltage, &first.bias, &ecm, &pass.devices, &runner)?;
+    let around = Around { array, voltage, ecm: &ecm, pass: &pass, startup: &startup };
     let (chosen, steps, loop_miss) = compensate(&inputs, &runner, parts, &around, first)?;
+    let budgets = budgets(&inputs, &runner, &front, &around, &chosen)?;
+    let misses = misses(&startup, loop_miss, &budgets);
 
     let cc = cc_values(&inputs)[chosen.cc_index];
-    let regulator = around.regulator(&inputs, &chosen.bias, cc);
-    let checks = loop_checks(&inputs, &runner, &regulator)?;
-    let quiescent = totals::quiescent(&inputs, &runner, &regulator)?;
-    let buffer_saturation = totals::saturation_margins(&chosen.sweep, inputs.spec.ecm.saturation_margin_v)?;
-    let misses: Vec<String> = [
-        startup::check_startup(&startup).err().map(|e| e.message),
-        loop_miss,
-        totals::check_quiescent(&quiescent).err().map(|e| e.message),
-        refuse_least("saturation of the buffer and the dead zone", &buffer_saturation).err().map(|e| e.message),
-    ]
-    .into_iter()
-    .flatten()
-    .collect();
-    let leakage = leakage::no_load_floor(&inputs, &voltage, &chosen.ota_corners, &ecm, &pass.devices, &runner)?;
-    let area = area_items(&inputs, (&array, &voltage, &chosen.bias), &around, cc);
     let looped = LoopDesign {
         cc_farad: cc,
         cc_values_farad: cc_values(&inputs),
@@ -444,41 +484,35 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         steps,
         worst_deg: chosen.worst_deg,
         worst_at: chosen.worst_at.clone(),
-        zero: ota::lead_at(&array, &voltage, cc)?,
+        zero: ota::lead_at(array, voltage, cc)?,
         sweep: chosen.sweep.clone(),
-        checks,
+        checks: budgets.checks,
     };
-
-    let mismatch = mismatch::total(&inputs, &voltage, core_mismatch, &chosen.mirrors)?;
+    let mismatch = mismatch::total(&inputs, voltage, front.core_mismatch.clone(), &chosen.mirrors)?;
     let Attempt { bias, ota_corners, .. } = chosen;
-    let output = output_branch::size(&inputs, &array, &voltage, &ota_corners, &mc)?;
-    let vce = budgets::vce(&inputs, &voltage, &bias)?;
-    let vbe = budgets::vbe(&inputs, &voltage);
-    let saturation = budgets::saturation(&inputs, &ota_corners, &mc)?;
-    let domain = budgets::domain_current(&inputs, &array, &voltage, &ota_corners)?;
-
+    let Front { array, voltage, mc, lead, .. } = front;
     Ok(Sizing {
         command: request.command.clone(),
         target_vout_v: inputs.spec.output.target_vout_v,
+        output: output_branch::size(&inputs, &array, &voltage, &ota_corners, &mc)?,
+        vce: budgets::vce(&inputs, &voltage, &bias)?,
+        vbe: budgets::vbe(&inputs, &voltage),
+        saturation: budgets::saturation(&inputs, &ota_corners, &mc)?,
+        domain: budgets::domain_current(&inputs, &array, &voltage, &ota_corners)?,
         array,
         voltage,
         mismatch,
         bias,
         lead,
         ota_corners,
-        output,
-        vce,
-        saturation,
-        vbe,
-        domain,
         ecm,
         pass,
         startup,
         misses,
         looped,
-        quiescent,
-        buffer_saturation,
-        leakage,
-        area,
+        quiescent: budgets.quiescent,
+        buffer_saturation: budgets.buffer_saturation,
+        leakage: budgets.leakage,
+        area: budgets.area,
     })
 }

@@ -3,11 +3,12 @@ use crate::error::{Error, Result};
 use crate::spec::Corner;
 use crate::spice::{Run, figure, figures};
 use crate::whole_loop::{
-    Output, Point, Regulator, SATURATED, SEED_FILE, hold_netlist, netlist, nodeset_from_seed, op_control, op_figures,
-    seed_control,
+    HOLD_FIGURE, Output, Point, Regulator, SATURATED, SEED_FILE, free_hold_netlist, free_vout, hold_netlist, netlist,
+    op_control, op_figures, seed_control,
 };
 use serde::Serialize;
 use std::fs;
+use std::path::Path;
 
 /// A point of the whole regulator at one corner and temperature.
 pub fn point(corner: &Corner, vin_v: f64, output: Output) -> Point {
@@ -38,11 +39,54 @@ pub struct Solved<T> {
     pub seeded: bool,
 }
 
-/// Every job with Newton seeded from a first solve in which a conductance holds VOUT at the target and is then
-/// released to nothing (`seed_control`). A plain operating point of the whole regulator at tt, 27 C, 3.6 V, 5 mA
-/// was still in ngspice's source stepping after two minutes, so no plain attempt is made. With OVD1's static hold
-/// the regulated point is meant to be the only DC solution, so the seed only helps the solver reach it. A seeded
-/// run that fails or lands outside the band fails the stage.
+/// The most current that the hold at the free VOUT may carry at the operating point: a hundredth of the load and
+/// 0.1 uA.
+pub fn hold_bound_a(output: Output) -> f64 {
+    match output {
+        Output::Load { current_a, .. } => 0.01 * current_a + 0.1e-6,
+        Output::Held { .. } => f64::INFINITY,
+    }
+}
+
+/// Refuses a hold that carries more than its bound, because then the operating point is not the free one.
+pub fn check_hold(hold_a: f64, bound_a: f64, folder: &Path) -> Result<()> {
+    if !(hold_a.abs() <= bound_a) {
+        return Err(Error::in_file(
+            folder,
+            format!("the hold at the free VOUT carries {hold_a:.3e} A, over the {bound_a:.3e} A allowed"),
+        ));
+    }
+    Ok(())
+}
+
+/// The seed of every job with a load: a sweep of VOUT held by a source, and from it the VOUT where the source
+/// carries nothing, inside the band. Jobs whose VOUT is held already need none.
+fn free_vouts(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[Job]) -> Result<Vec<Option<f64>>> {
+    let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
+    let loaded: Vec<&Job> = jobs.iter().filter(|job| matches!(job.point.output, Output::Load { .. })).collect();
+    let seeds: Vec<Run> = loaded
+        .iter()
+        .map(|job| {
+            let deck = netlist("First solve with VOUT held", regulator, &job.point, job.probe)
+                + &hold_netlist(inputs.spec.output.target_vout_v)
+                + &seed_control(band);
+            Run::new(runner.folder(&format!("{}_seed", job.name)), deck)
+        })
+        .collect();
+    let mut found = runner
+        .all(&seeds, |run, _| {
+            let path = run.folder.join(SEED_FILE);
+            let text = fs::read_to_string(&path).map_err(|e| Error::in_file(&path, e.to_string()))?;
+            free_vout(&text, &path)
+        })?
+        .into_iter();
+    Ok(jobs.iter().map(|job| matches!(job.point.output, Output::Load { .. }).then(|| found.next()).flatten()).collect())
+}
+
+/// Every job, those with a load held at their free VOUT by `free_hold_netlist`. A plain operating point of the whole
+/// regulator at tt, 27 C, 3.6 V, 5 mA was still in ngspice's source stepping after two minutes, so none is tried.
+/// With OVD1's static hold the regulated point is meant to be the only DC solution, so the hold only helps the
+/// solver reach it; its current at the operating point is held under `hold_bound_a`.
 pub fn solve_all<T: Send + Clone>(
     inputs: &Inputs,
     runner: &Runner,
@@ -50,40 +94,40 @@ pub fn solve_all<T: Send + Clone>(
     jobs: &[Job],
     read: impl Fn(&Run, String) -> Result<(T, f64)> + Sync,
 ) -> Result<Vec<Solved<T>>> {
-    let title = "Whole regulator";
-    let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
-    let inside = |vout: f64| vout >= band.0 && vout <= band.1;
-    let seeds: Vec<Run> = jobs
-        .iter()
-        .map(|job| {
-            let deck = netlist("First solve with VOUT held", regulator, &job.point, job.probe)
-                + &hold_netlist(inputs.spec.output.target_vout_v)
-                + &seed_control();
-            Run::new(runner.folder(&format!("{}_seed", job.name)), deck)
-        })
-        .collect();
-    runner.all(&seeds, |_, _| Ok(()))?;
-    let mut seeded_runs = Vec::new();
-    for (job, seed) in jobs.iter().zip(&seeds) {
-        let path = seed.folder.join(SEED_FILE);
-        let text = fs::read_to_string(&path).map_err(|e| Error::in_file(&path, e.to_string()))?;
-        let deck = netlist(title, regulator, &job.point, job.probe) + &nodeset_from_seed(&text, &path)? + &job.control;
-        seeded_runs.push(Run::new(runner.folder(&format!("{}_seeded", job.name)), deck));
+    let vouts = free_vouts(inputs, runner, regulator, jobs)?;
+    let mut runs = Vec::new();
+    for (job, vout) in jobs.iter().zip(&vouts) {
+        let mut deck = netlist("Whole regulator", regulator, &job.point, job.probe);
+        let mut control = job.control.clone();
+        if let Some(vout) = vout {
+            deck.push_str(&free_hold_netlist(*vout));
+            control = control
+                .strip_prefix(".control\nop\n")
+                .map(|rest| format!(".control\nop\n{HOLD_FIGURE}{rest}"))
+                .ok_or_else(|| Error::new(format!("the control of {} does not open with an op", job.name)))?;
+        }
+        runs.push(Run::new(runner.folder(&format!("{}_held", job.name)), deck + &control));
     }
-    let seeded = runner.all(&seeded_runs, |run, log| read(run, log))?;
+    let values = runner.all(&runs, |run, log| {
+        let (value, vout) = read(run, log.clone())?;
+        let found = figures(&log, &run.folder)?;
+        let hold = found.contains_key("hold_a").then(|| figure(&found, "hold_a", &run.folder)).transpose()?;
+        Ok((value, vout, hold))
+    })?;
 
+    let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
     let mut solved = Vec::new();
-    for ((value, vout), run) in seeded.into_iter().zip(&seeded_runs) {
-        if !inside(vout) {
+    for (((value, vout, hold), run), job) in values.into_iter().zip(&runs).zip(jobs) {
+        if !(band.0..=band.1).contains(&vout) {
             return Err(Error::in_file(
                 &run.folder,
-                format!(
-                    "the seeded operating point puts VOUT at {vout:.4} V, outside {:.3} to {:.3} V",
-                    band.0, band.1
-                ),
+                format!("the operating point puts VOUT at {vout:.4} V, outside {:.3} to {:.3} V", band.0, band.1),
             ));
         }
-        solved.push(Solved { value, run: runner.name(&run.folder), seeded: true });
+        if let Some(hold_a) = hold {
+            check_hold(hold_a, hold_bound_a(job.point.output), &run.folder)?;
+        }
+        solved.push(Solved { value, run: runner.name(&run.folder), seeded: hold.is_some() });
     }
     Ok(solved)
 }
