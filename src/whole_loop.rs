@@ -1,4 +1,4 @@
-use crate::core::{CoreArray, Divider, core_netlist};
+use crate::core::{CoreArray, Divider, NPN_UNIT, core_netlist};
 use crate::ecm::{EcmDevices, ecm_netlist};
 use crate::error::{Error, Result};
 use crate::ota::{OtaDevices, ota_netlist};
@@ -41,7 +41,9 @@ pub struct Point {
 pub const LOAD_FARAD: f64 = 2.2e-6;
 pub const SEED_FILE: &str = "held.txt";
 
-/// Title, corner sections, supplies, output and every block. With `probe`, MP2's gate is its own node (pg2), joined
+/// Title, corner sections, supplies, output and every block. The npn13G2 units run without the kit's self-heating
+/// network (selft=0): a unit dissipates about 2 uW, under 0.03 K at its thermal resistance, while the network's
+/// temperature went to NaN at Newton's start and sweeps of a held VOUT jumped between branches at tt, 27 and -40 C. With `probe`, MP2's gate is its own node (pg2), joined
 /// to the mirror's gate node through the probe's voltage source Vprobe and fed by its current source Iprobe.
 pub fn netlist(title: &str, regulator: &Regulator, point: &Point, probe: bool) -> String {
     let mut deck = format!(
@@ -64,7 +66,9 @@ pub fn netlist(title: &str, regulator: &Regulator, point: &Point, probe: bool) -
     }
     writeln!(deck, "Cc n1 vout {:e}", regulator.cc_farad).unwrap();
 
-    core_netlist(&mut deck, &regulator.array, regulator.divider, regulator.kind, ("da", "db"));
+    let mut core = String::new();
+    core_netlist(&mut core, &regulator.array, regulator.divider, regulator.kind, ("da", "db"));
+    deck.push_str(&core.replace(NPN_UNIT, &format!("{NPN_UNIT} selft=0")));
     ota_netlist(&mut deck, regulator.ota, regulator.kind);
     ecm_netlist(&mut deck, regulator.ecm, regulator.kind);
     let mp2_gate = if probe { "pg2" } else { "pg" };
