@@ -166,23 +166,34 @@ pub fn op_control(figures: &str) -> String {
 // LOOP GAIN
 
 /// The loop gain T on the wire to MP2's gate by the double injection of Tian: a voltage run (Vprobe at 1) and a
-/// current run (Iprobe at 1), in plots ac1, ac2 for the first Cc and so on. Tv = -v(pg)/v(pg2) and Ti = -i(Vprobe)/(1 + i(Vprobe)) combine as
-/// T = (Tv Ti - 1)/(Tv + Ti + 2). Each Cc value writes its T as magnitude in dB and phase in degrees.
-pub fn loop_control(figures: &str, cc_values_farad: &[f64], start_hz: f64, stop_hz: f64, per_decade: u32) -> String {
+/// current run (Iprobe at 1), in plots ac1, ac2 for the first ESR and Cc and so on, Cc running fastest. Tv =
+/// -v(pg)/v(pg2) and Ti = -i(Vprobe)/(1 + i(Vprobe)) combine as T = (Tv Ti - 1)/(Tv + Ti + 2). Each pair writes its
+/// T as magnitude in dB and phase in degrees. Neither the ESR nor Cc moves the operating point, so one run serves
+/// them all.
+pub fn loop_control(
+    figures: &str,
+    esr_values_ohm: &[f64],
+    cc_values_farad: &[f64],
+    (start_hz, stop_hz, per_decade): (f64, f64, u32),
+) -> String {
     let mut control = format!(".control\nop\n{figures}");
-    for (index, cc) in cc_values_farad.iter().enumerate() {
-        writeln!(
-            control,
-            "alter Cc = {cc:e}\nalter @Vprobe[acmag] = 1\nalter @Iprobe[acmag] = 0\n\
-             ac dec {per_decade} {start_hz:e} {stop_hz:e}\nlet tv = -(v(pg2) + 1)/v(pg2)\n\
-             alter @Vprobe[acmag] = 0\nalter @Iprobe[acmag] = 1\n\
-             ac dec {per_decade} {start_hz:e} {stop_hz:e}\nlet ti = -i(Vprobe)/(1 + i(Vprobe))\n\
-             let t = (ac{voltage_plot}.tv*ti - 1)/(ac{voltage_plot}.tv + ti + 2)\nlet tmag = db(t)\n\
-             let tphase = 180/pi*cph(t)\nwrdata {} tmag tphase",
-            loop_file(index),
-            voltage_plot = 2 * index + 1
-        )
-        .unwrap();
+    for (e, esr) in esr_values_ohm.iter().enumerate() {
+        writeln!(control, "alter Resr = {esr:e}").unwrap();
+        for (c, cc) in cc_values_farad.iter().enumerate() {
+            let index = e * cc_values_farad.len() + c;
+            writeln!(
+                control,
+                "alter Cc = {cc:e}\nalter @Vprobe[acmag] = 1\nalter @Iprobe[acmag] = 0\n\
+                 ac dec {per_decade} {start_hz:e} {stop_hz:e}\nlet tv = -(v(pg2) + 1)/v(pg2)\n\
+                 alter @Vprobe[acmag] = 0\nalter @Iprobe[acmag] = 1\n\
+                 ac dec {per_decade} {start_hz:e} {stop_hz:e}\nlet ti = -i(Vprobe)/(1 + i(Vprobe))\n\
+                 let t = (ac{voltage_plot}.tv*ti - 1)/(ac{voltage_plot}.tv + ti + 2)\nlet tmag = db(t)\n\
+                 let tphase = 180/pi*cph(t)\nwrdata {} tmag tphase",
+                loop_file(index),
+                voltage_plot = 2 * index + 1
+            )
+            .unwrap();
+        }
     }
     control.push_str(".endc\n.end\n");
     control

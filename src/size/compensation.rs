@@ -51,50 +51,50 @@ fn read_point(run: &Run, log: &str, count: usize) -> Result<(Found, f64)> {
     Ok(((found, operating), vout))
 }
 
-/// The loop gain by the probe on the wire to MP2's gate at every point, for every Cc value, one run a point.
+/// The loop gain by the probe on the wire to MP2's gate at every point, for every ESR and Cc value, one run a
+/// point. The points come back in the order of the ESR values, each over every point.
 pub fn sweep(
     inputs: &Inputs,
     runner: &Runner,
     regulator: &Regulator,
     label: &str,
     points: &[(Corner, f64)],
-    (load_a, esr_ohm): (f64, f64),
+    (load_a, esr_values_ohm): (f64, &[f64]),
     cc_values_farad: &[f64],
 ) -> Result<Vec<LoopPoint>> {
     let compensation = &inputs.spec.compensation;
-    let control = loop_control(
-        &operating_figures(inputs),
-        cc_values_farad,
-        compensation.sweep_start_hz,
-        compensation.sweep_stop_hz,
-        compensation.points_per_decade,
-    );
+    let frequencies = (compensation.sweep_start_hz, compensation.sweep_stop_hz, compensation.points_per_decade);
+    let control = loop_control(&operating_figures(inputs), esr_values_ohm, cc_values_farad, frequencies);
+    let first_esr = *esr_values_ohm.first().ok_or_else(|| Error::new("no ESR value to sweep"))?;
     let jobs: Vec<Job> = points
         .iter()
         .map(|(corner, vin)| Job {
             name: format!("{label}_{}_{}", run_label(corner), (vin * 10.0).round() as i32),
-            point: point(corner, *vin, Output::Load { current_a: load_a, esr_ohm }),
+            point: point(corner, *vin, Output::Load { current_a: load_a, esr_ohm: first_esr }),
             probe: true,
             control: control.clone(),
         })
         .collect();
     let count = cc_values_farad.len();
-    let solved = solve_all(inputs, runner, regulator, &jobs, |run, log| read_point(run, &log, count))?;
-    Ok(points
-        .iter()
-        .zip(solved)
-        .map(|((corner, vin), solved)| LoopPoint {
-            corner: corner.name.clone(),
-            temperature_c: corner.temperature_c as i32,
-            vin_v: *vin,
-            load_a,
-            esr_ohm,
-            operating: solved.value.1,
-            margins: solved.value.0,
-            run: solved.run,
-            seeded: solved.seeded,
-        })
-        .collect())
+    let solved =
+        solve_all(inputs, runner, regulator, &jobs, |run, log| read_point(run, &log, count * esr_values_ohm.len()))?;
+    let mut found = Vec::new();
+    for (e, esr) in esr_values_ohm.iter().enumerate() {
+        for ((corner, vin), solved) in points.iter().zip(&solved) {
+            found.push(LoopPoint {
+                corner: corner.name.clone(),
+                temperature_c: corner.temperature_c as i32,
+                vin_v: *vin,
+                load_a,
+                esr_ohm: *esr,
+                operating: solved.value.1.clone(),
+                margins: solved.value.0[e * count..(e + 1) * count].to_vec(),
+                run: solved.run.clone(),
+                seeded: solved.seeded,
+            });
+        }
+    }
+    Ok(found)
 }
 
 /// The Cc with the largest worst-case margin over the points, its worst margin and where that lies. Of two Cc

@@ -18,6 +18,7 @@ pub mod whole;
 pub use array::{ArrayChoice, MAX_UNITS, choose_units};
 pub use bias::{BiasDesign, BiasModel, BiasPoint, WINDOW_OPENING, Window};
 pub use budgets::{DomainCurrent, VbeRange, VbeRanges};
+use compensation::LoopPoint;
 pub use inputs::{Inputs, KitFigures};
 pub use mismatch::{CoreMismatch, Sensitivities, Share, SigmaReport, normal_cdf, sensitivities};
 pub use ota::{LeadCompensation, McGates, Mirrors, OtaCorner};
@@ -178,6 +179,7 @@ pub struct Attempt {
     pub bias: BiasDesign,
     pub ota_corners: Vec<OtaCorner>,
     pub sweep: Vec<compensation::LoopPoint>,
+    pub esr_sweep: Vec<compensation::LoopPoint>, // the full load at the largest ESR, for every Cc
     pub cc_index: usize,
     pub worst_deg: f64,
     pub worst_at: String,
@@ -236,7 +238,7 @@ fn cc_values(inputs: &Inputs) -> Vec<f64> {
     inputs.spec.compensation.cc_values_pf.iter().map(|c| c * 1e-12).collect()
 }
 
-/// The largest ESR of the pm row's points; the sweep itself runs at the least.
+/// The least and the largest ESR of the pm row's points. The Cc is chosen at the least.
 const ESR_OHM: [f64; 2] = [10e-3, 0.5];
 
 type Parts<'a> = (&'a ArrayChoice, &'a OutputVoltage, &'a BiasModel<'a>, &'a LeadCompensation);
@@ -251,20 +253,23 @@ fn ota_at(inputs: &Inputs, runner: &Runner, parts: Parts, mirrors: Mirrors) -> R
         bias,
         ota_corners,
         sweep: Vec::new(),
+        esr_sweep: Vec::new(),
         cc_index: 0,
         worst_deg: f64::NAN,
         worst_at: String::new(),
     })
 }
 
-/// The loop at the full load and the least ESR at every point, for every Cc value, and the Cc with the largest
-/// worst-case margin.
+/// The loop at the full load and both ESR values at every point, for every Cc value, and the Cc with the largest
+/// worst-case margin at the least ESR.
 fn sweep_loop(inputs: &Inputs, runner: &Runner, around: &Around, attempt: &mut Attempt) -> Result<()> {
     let regulator = around.regulator(inputs, &attempt.bias, 1e-12);
     let full_load = inputs.limits.load_range_a()?.1;
     let values = cc_values(inputs);
     let points = compensation::sweep_points(inputs)?;
-    attempt.sweep = compensation::sweep(inputs, runner, &regulator, "loop", &points, (full_load, ESR_OHM[0]), &values)?;
+    let mut swept = compensation::sweep(inputs, runner, &regulator, "loop", &points, (full_load, &ESR_OHM), &values)?;
+    attempt.esr_sweep = swept.split_off(points.len());
+    attempt.sweep = swept;
     (attempt.cc_index, attempt.worst_deg, attempt.worst_at) = compensation::choose(&attempt.sweep, values.len())?;
     Ok(())
 }
@@ -314,26 +319,21 @@ fn compensate(
     Ok((best, records, miss))
 }
 
-/// The least load and the largest ESR at the chosen Cc, at every point of the sweep.
-fn loop_checks(inputs: &Inputs, runner: &Runner, regulator: &Regulator) -> Result<Vec<compensation::LoopPoint>> {
-    let (least_load, full_load) = inputs.limits.load_range_a()?;
+/// The least load at both ESR values, and the full load at the largest, at the chosen Cc at every point.
+fn loop_checks(inputs: &Inputs, runner: &Runner, regulator: &Regulator, chosen: &Attempt) -> Result<Vec<LoopPoint>> {
+    let (least_load, _) = inputs.limits.load_range_a()?;
     let points = compensation::sweep_points(inputs)?;
-    let mut checks = Vec::new();
-    for (label, load, esr) in [
-        ("check_least", least_load, ESR_OHM[0]),
-        ("check_esr", full_load, ESR_OHM[1]),
-        ("check_least_esr", least_load, ESR_OHM[1]),
-    ] {
-        checks.extend(compensation::sweep(
-            inputs,
-            runner,
-            regulator,
-            label,
-            &points,
-            (load, esr),
-            &[regulator.cc_farad],
-        )?);
-    }
+    let mut checks = compensation::sweep(
+        inputs,
+        runner,
+        regulator,
+        "check",
+        &points,
+        (least_load, &ESR_OHM),
+        &[regulator.cc_farad],
+    )?;
+    checks
+        .extend(chosen.esr_sweep.iter().map(|p| LoopPoint { margins: vec![p.margins[chosen.cc_index]], ..p.clone() }));
     Ok(checks)
 }
 
@@ -439,7 +439,7 @@ fn budgets(inputs: &Inputs, runner: &Runner, front: &Front, around: &Around, cho
     let cc = cc_values(inputs)[chosen.cc_index];
     let regulator = around.regulator(inputs, &chosen.bias, cc);
     Ok(Budgets {
-        checks: loop_checks(inputs, runner, &regulator)?,
+        checks: loop_checks(inputs, runner, &regulator, chosen)?,
         quiescent: totals::quiescent(inputs, runner, &regulator)?,
         buffer_saturation: totals::saturation_margins(&chosen.sweep, inputs.spec.ecm.saturation_margin_v)?,
         leakage: leakage::no_load_floor(
