@@ -88,10 +88,10 @@ pub fn hold_netlist(target_v: f64) -> String {
 }
 
 pub const HOLD_WINDOW_V: f64 = 1e-3;
-pub const HOLD_STEP_V: f64 = 5e-6;
+pub const HOLD_STEP_V: f64 = 10e-6;
 
 /// The first solve: the regulator with its load and a source on VOUT, swept over the band in 1 mV steps, then in
-/// 5 uV steps over 1 mV either side of where the source's current changes sign, written out at full precision. At
+/// 10 uV steps over 1 mV either side of where the source's current changes sign, written out at full precision. At
 /// every step the source holds VOUT, so the OTA is either driven to a rail or in its narrow linear window, and Newton
 /// starts from the step before. A free operating point of the whole regulator, even from `.nodeset` lines of the
 /// regulated point itself, did not converge at ss_bcs, 85 C, 2.2 V.
@@ -104,8 +104,11 @@ pub fn seed_control(band: (f64, f64)) -> String {
     )
 }
 
-/// The VOUT at which the held source carries no current, by linear interpolation between the two steps of the fine
-/// sweep around the one change of sign. A sweep without a change of sign has no regulated point in its window.
+/// The VOUT at which the held source first carries no current, by linear interpolation between the two steps
+/// around the first change of sign from pushing (the regulator drives current into the source) to drawing. Past that
+/// point the sweeps at some corners flip between the pass device off and a branch that pushes 10 to 15 mA, a few
+/// microvolts apart; the first crossing is the one that a VOUT rising from below meets. A sweep that never falls
+/// through zero has no regulated point in its window.
 pub fn free_vout(text: &str, path: &Path) -> Result<f64> {
     let mut points = Vec::new();
     for line in text.lines().filter(|line| !line.trim().is_empty()) {
@@ -115,19 +118,16 @@ pub fn free_vout(text: &str, path: &Path) -> Result<f64> {
         }
         points.push((values[0], values[1]));
     }
-    let crossings: Vec<f64> = points
+    points
         .windows(2)
-        .filter(|pair| pair[0].1 == 0.0 || pair[0].1.signum() != pair[1].1.signum())
+        .find(|pair| pair[0].1 > 0.0 && pair[1].1 <= 0.0)
         .map(|pair| pair[0].0 - pair[0].1 * (pair[1].0 - pair[0].0) / (pair[1].1 - pair[0].1))
-        .collect();
-    match crossings.as_slice() {
-        [vout] => Ok(*vout),
-        [] => Err(Error::in_file(
-            path,
-            "the held source's current never changes sign, so no VOUT in the band carries the load",
-        )),
-        _ => Err(Error::in_file(path, format!("the held source's current changes sign {} times", crossings.len()))),
-    }
+        .ok_or_else(|| {
+            Error::in_file(
+                path,
+                "the held source's current never falls through zero, so no VOUT in the window carries the load",
+            )
+        })
 }
 
 /// The hold of the seeded run: a source at the free VOUT behind an inductor that is a short for the operating point
@@ -409,19 +409,21 @@ mod tests {
     }
 
     #[test]
-    fn the_free_vout_lies_where_the_held_current_changes_sign() {
+    fn the_free_vout_lies_where_the_pushed_current_first_falls_through_zero() {
         let path = Path::new("t");
         let falling = "1.800 2e-3\n1.801 1e-3\n1.802 -3e-3\n";
         assert!((free_vout(falling, path).unwrap() - 1.80125).abs() < 1e-12);
-        let rising = "1.800 -1e-3\n1.801 3e-3\n1.802 5e-3\n";
-        assert!((free_vout(rising, path).unwrap() - 1.80025).abs() < 1e-12);
+        let flipping = "1.800 1e-3\n1.801 -1e-3\n1.802 9e-3\n1.803 -5e-3\n";
+        assert!((free_vout(flipping, path).unwrap() - 1.8005).abs() < 1e-12);
+        let rising_first = "1.800 -1e-3\n1.801 3e-3\n1.802 -1e-3\n";
+        assert!((free_vout(rising_first, path).unwrap() - 1.80175).abs() < 1e-12);
     }
 
     #[test]
-    fn a_held_current_without_one_change_of_sign_or_a_garbled_row_fails() {
+    fn a_held_current_that_never_falls_through_zero_or_a_garbled_row_fails() {
         let path = Path::new("t");
         assert!(free_vout("1.800 1e-3\n1.801 2e-3\n", path).is_err());
-        assert!(free_vout("1.800 1e-3\n1.801 -1e-3\n1.802 1e-3\n", path).is_err());
+        assert!(free_vout("1.800 -1e-3\n1.801 2e-3\n", path).is_err());
         assert!(free_vout("", path).is_err());
         assert!(free_vout("1.800 1e-3\n1.801 nan\n", path).is_err());
         assert!(free_vout("1.800 1e-3 4\n1.801 -1e-3 4\n", path).is_err());
