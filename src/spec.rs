@@ -100,15 +100,21 @@ pub struct Pass {
     pub floor_margin_v: f64,
 }
 
-/// OVD2 (a resistor and a long NMOS diode from VOUT, and its mirror) and OVD1 (a resistor pull-up from VIN on the
-/// hold node and the sink on the pass gate).
+/// OVD2 (a long NMOS from VOUT with its resistor load, and an inverter) and OVD1 (a resistor pull-up from VIN on the
+/// hold node, the switch that pulls it down and the sink on the pass gate).
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Startup {
     pub detector_nmos_width_um: f64,
     pub detector_nmos_length_um: f64,
     pub detector_resistor_ohm: f64,
-    pub hold_mirror_ratio: u32,
+    pub detector_resistor_kind: String,
+    pub inverter_pmos_width_um: f64,
+    pub inverter_pmos_length_um: f64,
+    pub inverter_nmos_width_um: f64,
+    pub inverter_nmos_length_um: f64,
+    pub hold_switch_width_um: f64,
+    pub hold_switch_length_um: f64,
     pub pull_up_resistor_ohm: f64,
     pub sink_width_um: f64,
     pub sink_length_um: f64,
@@ -200,6 +206,12 @@ impl LdoSpec {
             ("startup.detector_nmos_width_um", self.startup.detector_nmos_width_um),
             ("startup.detector_nmos_length_um", self.startup.detector_nmos_length_um),
             ("startup.detector_resistor_ohm", self.startup.detector_resistor_ohm),
+            ("startup.inverter_pmos_width_um", self.startup.inverter_pmos_width_um),
+            ("startup.inverter_pmos_length_um", self.startup.inverter_pmos_length_um),
+            ("startup.inverter_nmos_width_um", self.startup.inverter_nmos_width_um),
+            ("startup.inverter_nmos_length_um", self.startup.inverter_nmos_length_um),
+            ("startup.hold_switch_width_um", self.startup.hold_switch_width_um),
+            ("startup.hold_switch_length_um", self.startup.hold_switch_length_um),
             ("startup.pull_up_resistor_ohm", self.startup.pull_up_resistor_ohm),
             ("startup.sink_width_um", self.startup.sink_width_um),
             ("startup.sink_length_um", self.startup.sink_length_um),
@@ -216,12 +228,15 @@ impl LdoSpec {
             ("ecm.pmos_ratio", ecm.pmos_ratio),
             ("ecm.nmos_ratio", ecm.nmos_ratio),
             ("pass.mirror_ratio", self.pass.mirror_ratio),
-            ("startup.hold_mirror_ratio", self.startup.hold_mirror_ratio),
             ("compensation.points_per_decade", self.compensation.points_per_decade),
         ] {
             if value < 1 {
                 return Err(Error::at_key(path, key, "must be 1 or more, not 0"));
             }
+        }
+        let kind = &self.startup.detector_resistor_kind;
+        if !["rhigh", "rppd"].contains(&kind.as_str()) {
+            return Err(Error::at_key(path, "startup.detector_resistor_kind", format!("{kind} is not rhigh or rppd")));
         }
         let values = &self.compensation.cc_values_pf;
         if values.is_empty() || values.iter().any(|c| !(c.is_finite() && *c > 0.0)) {

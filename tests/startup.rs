@@ -85,3 +85,38 @@ fn hold_inrush_and_sink_are_refused_just_past_their_bounds() {
     c.sink_in_band_a = f64::NAN;
     assert!(check_sink_off(std::slice::from_ref(&c), 4e-9).is_err());
 }
+
+// NETLIST
+
+#[test]
+fn the_detector_resistor_is_drawn_in_its_own_kind_and_the_inverter_drives_the_hold_switch() {
+    use grip_rail::core::Segments;
+    use grip_rail::ota::Mos;
+    use grip_rail::startup::{StartupDevices, startup_netlist};
+
+    let nmos = |w, l| Mos::new("sg13_hv_nmos", w, l);
+    let chain = |count, length_um| Segments { count, length_um, width_um: 0.5 };
+    let devices = StartupDevices {
+        detector_nmos: nmos(0.3, 35.5),
+        detector_resistor: chain(3, 40.0),
+        detector_resistor_kind: "rppd".into(),
+        inverter_pmos: Mos::new("sg13_hv_pmos", 0.5, 1.0),
+        inverter_nmos: nmos(0.3, 2.0),
+        hold_switch: nmos(0.3, 1.0),
+        pull_up_resistor: chain(2, 50.0),
+        sink: nmos(10.0, 1.0),
+        sink_resistor: chain(1, 1.2),
+    };
+    let mut deck = String::new();
+    startup_netlist(&mut deck, &devices, "rhigh");
+    let lines: Vec<&str> = deck.lines().collect();
+    let has = |start: &str| lines.iter().any(|l| l.starts_with(start));
+
+    assert!(has("xmsd sdet vout 0 0 sg13_hv_nmos"), "{deck}");
+    assert!(has("xmsip sinv sdet vout vout sg13_hv_pmos") && has("xmsin sinv sdet 0 0"), "{deck}");
+    assert!(has("xmsh hold sinv 0 0") && has("xmsk sk hold ssk 0"), "{deck}");
+    assert!(has("Vpull vin pu 0") && has("Vsink pg sk 0"), "{deck}");
+    assert_eq!(lines.iter().filter(|l| l.starts_with("xrsd_") && l.contains(" rppd ")).count(), 3, "{deck}");
+    assert!(lines.iter().filter(|l| l.starts_with("xrpu_") || l.starts_with("xrsk_")).all(|l| l.contains(" rhigh ")));
+    assert!(has("xrsd_0 vout ") && lines.iter().any(|l| l.starts_with("xrsd_2 ") && l.contains(" sdet ")), "{deck}");
+}

@@ -387,7 +387,7 @@ fn area_items(
         ),
         (
             "Start-up".to_string(),
-            mos(&[&u.detector_nmos, &u.hold_mirror, &u.sink])
+            mos(&[&u.detector_nmos, &u.inverter_pmos, &u.inverter_nmos, &u.hold_switch, &u.sink])
                 + totals::resistor_area_um2(&[u.detector_resistor, u.pull_up_resistor, u.sink_resistor]),
         ),
     ];

@@ -114,6 +114,25 @@ fn sink_resistor(inputs: &Inputs, runner: &Runner, fit: &ResistorFit, ohm: f64) 
     Ok((segments, wide_fit.ohm(&segments)))
 }
 
+/// OVD2's resistor in its own kind, from a fit at the unit width, within that kind's PCell limits. Its typical
+/// value at 27 C goes with it.
+fn detector_resistor(inputs: &Inputs, runner: &Runner, voltage: &OutputVoltage) -> Result<(Segments, f64)> {
+    let name = "OVD2 resistor";
+    let (startup, resistor) = (&inputs.spec.startup, &inputs.spec.resistor);
+    let kind = &startup.detector_resistor_kind;
+    let fit = if *kind == resistor.kind {
+        voltage.fit
+    } else {
+        let run = Run::new(runner.folder("startup_fit_detector"), resistor_fit_deck(kind, resistor.unit_width_um));
+        runner.all(std::slice::from_ref(&run), |run, log| read_resistor_fit(&log, &run.folder))?.remove(0)
+    };
+    let segments = fit
+        .segments(startup.detector_resistor_ohm, resistor.unit_width_um, resistor.segment_max_length_um)
+        .map_err(|e| Error::new(format!("{name}: {}", e.message)))?;
+    crate::kit::resistor_limits(runner.kit, kind)?.check(name, &segments)?;
+    Ok((segments, fit.ohm(&segments)))
+}
+
 fn devices(
     inputs: &Inputs,
     runner: &Runner,
@@ -122,8 +141,7 @@ fn devices(
 ) -> Result<(StartupDevices, StartupDesign)> {
     let spec = &inputs.spec;
     let startup = &spec.startup;
-    let nmos = &spec.ota.nmos;
-    let detector_nmos = Mos::new(nmos, startup.detector_nmos_width_um, startup.detector_nmos_length_um);
+    let (nmos, pmos) = (&spec.ota.nmos, &spec.ota.pmos);
     let sink = Mos::new(nmos, startup.sink_width_um, startup.sink_length_um);
 
     let mirror_ratio = f64::from(pass.mp2_fingers) / f64::from(pass.mp1_fingers);
@@ -132,13 +150,16 @@ fn devices(
     let vin_max = inputs.limits.vdd_range_v()?.1;
     let wanted = sink_resistor_ohm(vin_max, sink_vgs_v, mirror_ratio, startup.inrush_limit_a);
     let (sink_resistor, sink_resistor_ohm) = sink_resistor(inputs, runner, &voltage.fit, wanted)?;
-    let detector_resistor = inputs.segments("OVD2 chain", &voltage.fit, startup.detector_resistor_ohm)?;
+    let (detector_resistor, detector_resistor_ohm) = detector_resistor(inputs, runner, voltage)?;
     let pull_up_resistor = inputs.segments("OVD1 pull-up", &voltage.fit, startup.pull_up_resistor_ohm)?;
 
     let devices = StartupDevices {
-        hold_mirror: Mos::units(&detector_nmos, startup.hold_mirror_ratio),
-        detector_nmos,
+        detector_nmos: Mos::new(nmos, startup.detector_nmos_width_um, startup.detector_nmos_length_um),
         detector_resistor,
+        detector_resistor_kind: startup.detector_resistor_kind.clone(),
+        inverter_pmos: Mos::new(pmos, startup.inverter_pmos_width_um, startup.inverter_pmos_length_um),
+        inverter_nmos: Mos::new(nmos, startup.inverter_nmos_width_um, startup.inverter_nmos_length_um),
+        hold_switch: Mos::new(nmos, startup.hold_switch_width_um, startup.hold_switch_length_um),
         pull_up_resistor,
         sink,
         sink_resistor,
@@ -151,7 +172,7 @@ fn devices(
         sink_vgs_at_table_top,
         sink_resistor_wanted_ohm: wanted,
         sink_resistor_ohm,
-        detector_resistor_ohm: voltage.fit.ohm(&detector_resistor),
+        detector_resistor_ohm,
         full_load_a,
         release_threshold_a: full_load_a / mirror_ratio,
         release_margin_v: startup.release_margin_v,
