@@ -311,16 +311,16 @@ pub fn startup_section(t: &mut String, s: &Sizing) {
     t.push_str("## Start-up\n\n");
     writeln!(
         t,
-        "OVD2 is a resistor of {:.0} kohm and a long NMOS diode ({:.1} um by {:.0} um) in series from VOUT, and its NMOS \
-         is mirrored onto OVD1's hold node, which a resistor of {:.1} Mohm pulls up from VIN. The long diode flips in \
-         strong inversion, where its VGS rises with temperature as MC's full-load gate does, so the release follows the \
-         loop's own need. The hold node drives OVD1's sink on the pass gate, whose source resistor ({:.1} kohm) sets the \
-         inrush: with the hold node at VIN, MP2 carries about the mirror ratio times the sink current, so the resistor \
-         is sized for {:.1} mA into MP2 at the greatest VIN. Below its release level the hold carries the full load by \
-         itself, so the regulator has no low DC state.\n",
-        u.detector_resistor_ohm * 1e-3,
+        "OVD2 is a long NMOS ({:.1} um by {:.1} um) with its gate on VOUT, as MC's gate is when the loop runs out of \
+         drive, loaded from VOUT by {:.1} Mohm of rppd, and an inverter from VOUT on its drain. The inverter closes a \
+         switch that pulls OVD1's hold node down against {:.1} Mohm from VIN, once the NMOS pulls its drain about one \
+         PMOS VSG under VOUT. Nothing in that threshold follows VIN. The hold node drives OVD1's sink on the pass gate, \
+         whose source resistor ({:.1} kohm) sets the inrush: with the hold node at VIN, MP2 carries about the mirror \
+         ratio times the sink current, so the resistor is sized for {:.1} mA into MP2 at the greatest VIN. Below its \
+         release level the hold carries the full load by itself, so the regulator has no low DC state.\n",
         u.devices.detector_nmos.width_um,
         u.devices.detector_nmos.length_um,
+        u.detector_resistor_ohm * 1e-6,
         pull_up_ohm(s) * 1e-6,
         u.sink_resistor_ohm * 1e-3,
         u.inrush_limit_a * 1e3

@@ -20,7 +20,7 @@ pub struct Quiescent {
     pub r1_a: f64,        // R1's branch, from VOUT
     pub ota_a: f64,       // the OTA, Q3 and Q4 and its cascode biases, from VOUT
     pub mn1_bias_a: f64,  // RB and the two diodes, from VOUT
-    pub detector_a: f64,  // OVD2's chain, from VOUT
+    pub detector_a: f64,  // OVD2, its long NMOS and rppd load, from VOUT
     pub mp1_a: f64,       // the pass mirror's diode
     pub dead_zone_a: f64, // I_off and its reference
     pub buffer_a: f64,    // MC's current through MP3 and MP4 from VIN
@@ -55,7 +55,7 @@ fn quiescent_control(nmos: &str, pmos: &str) -> String {
         ("mo2", pmos),
         ("mp3", pmos),
         ("mp4", pmos),
-        ("msd2", nmos),
+        ("msd", nmos),
         ("mb2", nmos),
     ] {
         writeln!(control, "let id_{name} = abs(@n.x{name}.n{model}[ids])\nprint id_{name}").unwrap();
@@ -68,7 +68,7 @@ fn read_quiescent(run: &Run, log: &str) -> Result<([f64; 11], f64)> {
     let found = figures(log, &run.folder)?;
     let get = |name: &str| figure(&found, name, &run.folder);
     let names =
-        ["vin_a", "r1_a", "id_mp1", "id_mp2", "id_mo1", "id_mo2", "id_mp3", "id_mp4", "id_mpu", "id_msd2", "id_mb2"];
+        ["vin_a", "r1_a", "id_mp1", "id_mp2", "id_mo1", "id_mo2", "id_mp3", "id_mp4", "id_mpu", "id_msd", "id_mb2"];
     let mut values = [0.0; 11];
     for (value, name) in values.iter_mut().zip(names) {
         *value = get(name)?;
