@@ -12,7 +12,7 @@ GMID_LENGTHS := 0.45u,1u,2u,5u,10u
 
 all: layout
 
-$(GRIP): Cargo.toml Cargo.lock $(wildcard src/*.rs)
+$(GRIP): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 	cargo build --release --locked
 
 $(VENV)/bin/python:
@@ -50,21 +50,24 @@ check-gmid: build-gmid
 	$(GRIP) check gmid build/gmid
 
 # SIZING
-# The committed report is doc/sizing.md; sign-off sizes again into build/sizing and holds the two equal
+# The committed report is doc/sizing.md; sign-off sizes again into build/sizing and holds the two equal. The tests
+# read that same sizing and its run folders, so one sizer run serves both.
 sizing: $(GRIP)
 	rm -rf build/runs/size
 	$(GRIP) size ldo --spec spec/ldo.toml --doc doc/sizing.md
 
-build-sizing: $(GRIP)
+build/sizing/ldo.json: $(GRIP) spec/ldo.toml signoff/ldo.limits.toml $(wildcard tests/cases/gmid/*)
 	rm -rf build/sizing build/runs/size
 	$(GRIP) size ldo --spec spec/ldo.toml --doc build/sizing/sizing.md
+
+build-sizing: build/sizing/ldo.json
 
 # STUDIES
 letter-check: $(GRIP)
 	cargo run --release --locked --example letter_check
 
 # TESTS AND SIGN-OFF
-test: $(GRIP) $(VENV)/bin/python
+test: $(GRIP) $(VENV)/bin/python build/sizing/ldo.json
 	cargo test --release --locked
 	$(VENV)/bin/python -m pytest -q tests
 

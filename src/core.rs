@@ -39,7 +39,7 @@ pub fn temperature_label(temperature_c: i32) -> String {
 // RESISTORS
 
 /// One resistor of the divider as equal segments in series, all at the unit width.
-#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Segments {
     pub count: u32,
     pub length_um: f64,
@@ -53,7 +53,7 @@ impl Segments {
 }
 
 /// Resistance of one straight segment at 27 C, typical: a head term plus a slope in length.
-#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct ResistorFit {
     pub head_ohm: f64,
     pub ohm_per_um: f64,
@@ -121,7 +121,7 @@ pub fn read_resistor_fit(log: &str, folder: &Path) -> Result<ResistorFit> {
 // CORE DECK
 
 /// The three resistors of the divider.
-#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Divider {
     pub r1: Segments,
     pub r2: Segments,
@@ -262,7 +262,7 @@ fn collector_capacitance(device: &str, count: u32) -> String {
 const UNIT_DEVICES: [&str; 4] = ["q3", "q4", "q1", "q2"];
 
 /// One temperature of a core run.
-#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct CorePoint {
     pub temperature_c: i32,
     pub vout_v: f64,
@@ -350,7 +350,7 @@ pub struct SolvePoint {
 }
 
 /// R1/R3 and R1/R2 that put VOUT on the target at 27 C with the least spread over the points.
-#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Ratios {
     pub r1_over_r3: f64,
     pub r1_over_r2: f64,

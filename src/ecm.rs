@@ -5,7 +5,7 @@ use std::fmt::Write;
 /// The enhanced current mirror buffer. VCTRL drives MC, whose current a PMOS mirror from VIN (MP3:MP4) turns into
 /// the NMOS diode MN3, and MN4 repeats it at MN3's density into the cascode MN1, whose drain is the pass gate. MN1's
 /// gate sits on two equal NMOS diodes (MB1 on MB2) fed from VOUT through RB.
-#[derive(Debug, Clone, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct EcmDevices {
     pub mc: Mos,
     pub mp3: Mos,

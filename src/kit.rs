@@ -92,7 +92,7 @@ pub fn npn_area_sigma(kit: &Path) -> Result<f64> {
 }
 
 /// Pelgrom and edge terms of one thick-oxide MOS device.
-#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct MosMismatch {
     pub avt_v_um: f64, // sigma of VT times sqrt(W L / um2)
     pub abeta_um: f64, // relative sigma of the current factor times sqrt(W L / um2)
@@ -397,7 +397,7 @@ pub fn npn_emission_coefficient(kit: &Path, hbt: &str) -> Result<f64> {
 pub const TECH_FILE: &str = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json";
 
 /// Least and greatest segment that the kit's resistor PCell draws.
-#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct ResistorLimits {
     pub min_length_um: f64,
     pub min_width_um: f64,

@@ -102,7 +102,7 @@ pub fn interpolate(table: &Table, id_per_w: f64) -> Option<Interpolated> {
 }
 
 /// What a device does at its operating point, from the table.
-#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Point {
     pub current_a: f64,
     pub vgs_v: f64,
@@ -130,7 +130,7 @@ impl Point {
 
 // DEVICES
 
-#[derive(Debug, Clone, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Mos {
     pub model: String,
     pub width_um: f64,
@@ -179,7 +179,7 @@ fn round_um(value: f64) -> f64 {
 }
 
 /// A mirror width and the relative sigma of its pair.
-#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct WidthChoice {
     pub width_um: f64,
     pub sigma: f64,
@@ -218,7 +218,7 @@ pub fn narrowest_width(
 /// Sizes of the symmetrical OTA with wide-swing cascodes on both sides of every mirror. The PMOS cascode gate is
 /// biased by a divider from VOUT through a diode that replicates the cascode. The NMOS cascode gate sits on a tap
 /// across a replica stack of the cascode and the mirror device.
-#[derive(Debug, Clone, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct OtaDevices {
     pub pmos_mirror: Mos,
     pub nmos_mirror: Mos,
@@ -430,7 +430,7 @@ pub fn open_loop_deck(open: &OpenLoopDeck) -> String {
 
 /// What the open-loop run gives: the OTA's output current at the held VOUT, its transconductance from VOUT (signed,
 /// so that output_a / transconductance_s is the VOUT error that the current stands for) and its output resistance.
-#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct OpenLoop {
     pub output_a: f64,
     pub transconductance_s: f64,
@@ -479,7 +479,7 @@ pub fn read_mc(log: &str, folder: &Path) -> Result<[f64; 2]> {
 }
 
 /// Node capacitances and voltages of one OTA operating point.
-#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct OtaPoint {
     pub n1_farad: f64,
     pub da_farad: f64,

@@ -3,7 +3,7 @@ use std::fmt::Write;
 
 /// MP1 (a diode from VIN on the pass gate) and MP2 from one unit finger, and the dead zone: MB3 repeats MB2 of the
 /// buffer's bias and a PMOS mirror from VIN (MO1:MO2) pulls I_off into the pass gate.
-#[derive(Debug, Clone, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct PassDevices {
     pub finger: Mos,
     pub mp1_fingers: u32,

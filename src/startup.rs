@@ -6,7 +6,7 @@ use std::fmt::Write;
 /// poly resistor, and an inverter. OVD1, from VIN: a resistor pulling the hold node up, a switch that the inverter
 /// closes to pull it down, and an NMOS sink with a source resistor on the pass gate, driven by the hold node. The
 /// release is where the detector's current drops about one PMOS VSG across its resistor.
-#[derive(Debug, Clone, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct StartupDevices {
     pub detector_nmos: Mos,
     pub detector_resistor: Segments,

@@ -91,17 +91,32 @@ pub const HOLD_WINDOW_V: f64 = 1e-3;
 pub const HOLD_STEP_V: f64 = 10e-6;
 
 /// The first solve: the regulator with its load and a source on VOUT, swept over the band in 1 mV steps, then in
-/// 10 uV steps over 1 mV either side of where the source's current changes sign, written out at full precision. At
-/// every step the source holds VOUT, so the OTA is either driven to a rail or in its narrow linear window, and Newton
-/// starts from the step before. A free operating point of the whole regulator, even from `.nodeset` lines of the
-/// regulated point itself, did not converge at ss_bcs, 85 C, 2.2 V.
+/// 10 uV steps over 1 mV either side of where the source's current first falls through zero, written out at full
+/// precision. A last sweep climbs again to that point, and the node voltages there are written for the next run's
+/// `.nodeset` lines. At every step the source holds VOUT, so the OTA is either driven to a rail or in its narrow
+/// linear window, and Newton starts from the step before. A free operating point of the whole regulator, even from
+/// `.nodeset` lines of the regulated point itself, did not converge at ss_bcs, 85 C, 2.2 V, and a held one without
+/// them went through gmin stepping for about 15 s at every AC run.
 pub fn seed_control(band: (f64, f64)) -> String {
     format!(
-        ".control\ndc Vhold {} {} 1e-3\nmeas dc coarse when i(Vhold)=0\nlet low = coarse - {HOLD_WINDOW_V}\n\
+        ".control\ndc Vhold {} {} 1e-3\nmeas dc coarse when i(Vhold)=0 fall=1\nlet low = coarse - {HOLD_WINDOW_V}\n\
          let high = coarse + {HOLD_WINDOW_V}\ndc Vhold $&low $&high {HOLD_STEP_V}\nset numdgt=15\n\
-         let held_a = i(Vhold)\nwrdata {SEED_FILE} held_a\n.endc\n.end\n",
+         let held_a = i(Vhold)\nwrdata {SEED_FILE} held_a\nmeas dc fine when i(Vhold)=0 fall=1\n\
+         dc Vhold $&low $&fine {HOLD_STEP_V}\nwrnodev {NODESET_FILE}\n.endc\n.end\n",
         band.0, band.1
     )
+}
+
+pub const NODESET_FILE: &str = "seed.nodeset";
+
+/// The node voltages that `wrnodev` wrote as `.ic` lines, as `.nodeset` lines.
+pub fn nodeset_lines(text: &str, path: &Path) -> Result<String> {
+    let lines: Vec<String> =
+        text.lines().filter_map(|line| line.strip_prefix(".ic ")).map(|rest| format!(".nodeset {rest}")).collect();
+    if lines.is_empty() {
+        return Err(Error::in_file(path, "the first solve wrote no node voltages"));
+    }
+    Ok(lines.join("\n") + "\n")
 }
 
 /// The VOUT at which the held source first carries no current, by linear interpolation between the two steps
@@ -222,7 +237,7 @@ pub fn read_loop(text: &str, path: &Path) -> Result<Vec<(f64, f64, f64)>> {
 }
 
 /// Phase margin, gain margin and unity-gain frequency of a loop gain.
-#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Margins {
     pub phase_margin_deg: f64,
     pub unity_gain_hz: f64,
@@ -406,6 +421,13 @@ mod tests {
         assert!(read_loop("1 x 1 -10\n", path).is_err());
         assert!(read_sweep("0.1 1e-3 0.1 0\n0.2 2e-3 0.2 0\n", path).is_ok());
         assert!(read_sweep("0.1 1e-3 0.1\n", path).is_err());
+    }
+
+    #[test]
+    fn node_voltages_become_nodesets_and_none_is_refused() {
+        let path = Path::new("t");
+        assert_eq!(nodeset_lines("* header\n.ic v(a) = 1\n", path).unwrap(), ".nodeset v(a) = 1\n");
+        assert!(nodeset_lines("* nothing\n", path).is_err());
     }
 
     #[test]

@@ -14,8 +14,9 @@ use std::sync::OnceLock;
 
 struct Sized {
     sizing: Sizing,
+    runs: PathBuf, // the sizer's own run folders
+    work: PathBuf, // the tests' own runs
     _folder: tempfile::TempDir,
-    work: PathBuf,
 }
 
 fn request(folder: &Path, spec: &Path) -> Request {
@@ -36,14 +37,16 @@ fn size_and_write(request: &Request, folder: &Path) -> grip_rail::error::Result<
     Ok(sizing)
 }
 
+/// The sizing that `make build-sizing` wrote from the committed spec, with its run folders. A whole sizing takes
+/// minutes, so the tests read the one that sign-off holds equal to the committed report rather than size again.
 fn sized() -> &'static Sized {
     static SIZED: OnceLock<Sized> = OnceLock::new();
     SIZED.get_or_init(|| {
+        let json = Path::new("build/sizing/ldo.json");
+        let sizing = report::read(json).unwrap_or_else(|e| panic!("run make build-sizing first: {e}"));
         let folder = tempfile::tempdir().unwrap();
-        let request = request(folder.path(), Path::new("spec/ldo.toml"));
-        let sizing =
-            size_and_write(&request, folder.path()).unwrap_or_else(|e| panic!("the committed spec must size: {e}"));
-        Sized { sizing, work: request.work.clone(), _folder: folder }
+        let work = folder.path().join("runs");
+        Sized { sizing, runs: PathBuf::from("build/runs/size"), work, _folder: folder }
     })
 }
 
@@ -554,10 +557,10 @@ fn swept_phase_margin_against_a_loop_broken_at_the_same_wire() {
     // The same netlist with the probe replaced by a break: a large inductor keeps the DC path from the mirror's
     // gate node to MP2's gate, and a large capacitor drives MP2's gate. A copy of MP2 with its drain on a source at
     // the operating point's VOUT stays on the mirror's gate node, so that node keeps MP2's gate load.
-    let Sized { sizing, work, .. } = sized();
+    let Sized { sizing, runs, work, .. } = sized();
     let point = tt_loop_point(sizing);
     let swept = sizing.looped.cc_values_farad.iter().position(|c| *c == sizing.looped.cc_farad).unwrap();
-    let deck = fs::read_to_string(work.join(&point.run).join("deck.sp")).unwrap();
+    let deck = fs::read_to_string(runs.join(&point.run).join("deck.sp")).unwrap();
     let netlist = deck.split(".control").next().unwrap();
     let mp2 = netlist.lines().find(|l| l.starts_with("xmp2 ")).unwrap();
     let copy = mp2.replacen("xmp2 vout pg2", "xmp2copy vcopy pg", 1);

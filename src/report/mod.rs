@@ -131,6 +131,12 @@ pub fn write(sizing: &Sizing, json: &Path, doc: &Path) -> Result<()> {
     write_all_atomic(&[(json.to_path_buf(), text + "\n"), (doc.to_path_buf(), sizing_report(sizing))])
 }
 
+/// A sizing as `write` wrote it.
+pub fn read(json: &Path) -> Result<Sizing> {
+    let text = std::fs::read_to_string(json).map_err(|e| Error::in_file(json, e.to_string()))?;
+    serde_json::from_str(&text).map_err(|e| Error::in_file(json, format!("not a sizing: {e}")))
+}
+
 /// A few lines for the terminal.
 pub fn summary(s: &Sizing) -> String {
     format!(

@@ -2,11 +2,11 @@ use super::Inputs;
 use crate::core::CoreArray;
 use crate::error::{Error, Result};
 use crate::npn;
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
 pub const MAX_UNITS: u32 = 64;
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct ArrayChoice {
     pub ratio: u32,
     pub ota_factor: u32,

@@ -5,12 +5,12 @@ use crate::error::{Error, Result};
 use crate::ota::{self, Mos, OtaDevices, read_ota_point};
 use crate::spec::Corner;
 use crate::spice::Run;
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
 /// One side's cascode bias at one corner and VOUT: the current it draws from VOUT, and the mirror drains as a line
 /// in the share of its divider or tap.
-#[derive(Debug, Clone, Copy, PartialEq, Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct BiasPoint {
     pub current_a: f64,
     pub slope_v: f64,
@@ -29,7 +29,7 @@ impl BiasPoint {
 }
 
 /// Range of the drop resistor's share that keeps a mirror and its cascodes saturated, with the corners that bound it.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Window {
     pub low: f64,
     pub high: f64,
@@ -311,7 +311,7 @@ impl<'a> BiasModel<'a> {
 // BIAS DESIGN
 
 /// The OTA's devices and the cascode biases that were chosen with the model's measured error.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct BiasDesign {
     #[serde(rename = "ota")]
     pub devices: OtaDevices,

@@ -4,7 +4,7 @@ use super::{
     output_voltage::OutputVoltage, refuse_least,
 };
 use crate::error::Result;
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
 // VCE AND VBE
 
@@ -58,7 +58,7 @@ pub fn vce(inputs: &Inputs, voltage: &OutputVoltage, bias: &BiasDesign) -> Resul
     Ok(vce)
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct VbeRange {
     pub device: String,
     pub least_v: f64,
@@ -68,7 +68,7 @@ pub struct VbeRange {
 }
 
 /// Each device's VBE over the corners, against the model's stated valid range.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct VbeRanges {
     pub vbe: Vec<VbeRange>,
     pub vbe_valid_v: [f64; 2],
@@ -133,7 +133,7 @@ pub fn saturation(inputs: &Inputs, corners: &[OtaCorner], mc: &McGates) -> Resul
 // CURRENT FROM VOUT
 
 /// Current that VOUT itself supplies at tt, 27 C: the budget from the sizing's own values, and the two runs.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct DomainCurrent {
     pub r1_branch_a: f64,
     pub ota_a: f64,

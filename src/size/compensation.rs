@@ -4,11 +4,11 @@ use crate::error::{Error, Result};
 use crate::spec::Corner;
 use crate::spice::Run;
 use crate::whole_loop::{Margins, Output, Regulator, loop_control, loop_file, margins, read_loop};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::fs;
 
 /// The loop gain at one point for each Cc of the sweep. A Cc whose loop never crosses 0 dB has no margin.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct LoopPoint {
     pub corner: String,
     pub temperature_c: i32,

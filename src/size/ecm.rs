@@ -2,10 +2,10 @@ use super::{Inputs, output_voltage::OutputVoltage};
 use crate::ecm::EcmDevices;
 use crate::error::{Error, Result};
 use crate::ota::{MIN_WIDTH_UM, Mos, WIDTH_STEP_UM};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
 /// The buffer's devices and how MN1's gate bias was chosen.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct EcmDesign {
     pub devices: EcmDevices,
     pub full_load_a: f64,       // MN4 and MN1 at the full load, I_off included

@@ -5,7 +5,7 @@ use crate::error::{Error, Result};
 use crate::pass::PassDevices;
 use crate::spec::Corner;
 use crate::spice::{Run, figure, figures};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::fmt::Write;
 use std::path::Path;
 
@@ -14,7 +14,7 @@ pub const DEAD_ZONE_DRAIN_DROP_V: f64 = 1.0; // MO2's drain under VIN in the dec
 
 /// The no-load floor at ff_bcs, 85 C and the greatest VIN: what leaks into the pass gate from the buffer, each
 /// device's current times the mirror gain that follows it, against the dead-zone current I_off.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct LeakageBudget {
     pub corner: String,
     pub run: String,

@@ -4,9 +4,9 @@ use crate::equations::thermal_voltage;
 use crate::error::Result;
 use crate::kit::MosMismatch;
 use crate::ota::WidthChoice;
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Share {
     pub part: String,
     pub count: u32,
@@ -15,7 +15,7 @@ pub struct Share {
     pub sigma_v: f64,
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct SigmaReport {
     pub npn_unit_sigma: f64,
     pub mos: [MosMismatch; 2],

@@ -31,7 +31,7 @@ use crate::error::{Error, Result};
 use crate::spec::Corner;
 use crate::spice::{Run, execute_all};
 use crate::whole_loop::Regulator;
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
 pub const SATURATION_MARGIN_V: f64 = 0.1;
@@ -47,7 +47,7 @@ pub struct Request {
 }
 
 /// Everything the sizer decided and every figure behind it. The next steps read the JSON of this.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Sizing {
     pub command: String,
     pub target_vout_v: f64,
@@ -78,7 +78,7 @@ pub struct Sizing {
     pub area: totals::AreaEstimate,
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Margin {
     pub item: String,
     pub corner: String,
@@ -186,7 +186,7 @@ pub struct Attempt {
 }
 
 /// A mirror area that was tried, and what its sweep gave.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct StepRecord {
     pub pmos: crate::ota::Mos,
     pub nmos: crate::ota::Mos,
@@ -197,7 +197,7 @@ pub struct StepRecord {
 }
 
 /// The compensation that was chosen, the sweep behind it and the points checked at it.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct LoopDesign {
     pub cc_farad: f64,
     pub cc_values_farad: Vec<f64>,

@@ -10,7 +10,7 @@ use crate::kit::MosMismatch;
 use crate::ota::{self, Mos, OtaDeck, OtaDevices, OtaPoint, Point, WidthChoice, narrowest_width, read_ota_point};
 use crate::spec::Corner;
 use crate::spice::Run;
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::f64::consts::TAU;
 
@@ -143,7 +143,7 @@ pub const MIRROR_LENGTHS_UM: [f64; 3] = [5.0, 2.0, 1.0];
 // FIRST CC
 
 /// A first Cc from Eq. 10, with its zero as printed and in full.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct LeadCompensation {
     pub cc_farad: f64,
     pub zero_eq10_hz: f64,
@@ -195,7 +195,7 @@ pub fn ota_deck(
     )
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct OtaCorner {
     pub corner: String,
     pub temperature_c: i32,

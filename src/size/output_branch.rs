@@ -2,9 +2,9 @@ use super::small_signal::transconductance;
 use super::{Inputs, McGates, OtaCorner, array::ArrayChoice, output_voltage::OutputVoltage};
 use crate::error::{Error, Result};
 use crate::spec::Corner;
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct OutputBranch {
     pub swing_v: f64,
     pub vout_allowed_v: f64,

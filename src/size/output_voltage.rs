@@ -7,9 +7,9 @@ use crate::equations::{Divider as Ohms, mixed_mode_vout, our_wiring, ptat_multip
 use crate::error::{Error, Result};
 use crate::spec::Corner;
 use crate::spice::Run;
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct CornerRun {
     pub corner: String,
     pub run: String,
@@ -17,7 +17,7 @@ pub struct CornerRun {
 }
 
 /// The divider that puts VOUT on its target, and the core with it at every locked corner.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct OutputVoltage {
     pub resistor_kind: String,
     pub fit: ResistorFit,

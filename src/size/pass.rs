@@ -8,7 +8,7 @@ use crate::pass::PassDevices;
 use crate::spec::Corner;
 use crate::spice::{Run, figure, figures, number_rows};
 use crate::whole_loop::{Output, Regulator};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::fmt::Write;
 use std::fs;
 use std::path::Path;
@@ -25,7 +25,7 @@ const GATE_STEP_V: f64 = 0.002;
 pub const NEED_FILE: &str = "need.txt";
 
 /// The pass gate at one ss corner with VOUT held 2 % low, and the gate that the needed current asks for there.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct FloorPoint {
     pub corner: String,
     pub temperature_c: i32,
@@ -47,7 +47,7 @@ impl FloorPoint {
 
 /// One round of the finger count: the floor that MP1 gave, one finger's current at the hot floor and the count
 /// that follows.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct FingerRound {
     pub mp1_fingers: u32,
     pub hot_floor_v: f64,
@@ -58,7 +58,7 @@ pub struct FingerRound {
     pub finger_run: String,
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct PassDesign {
     pub devices: PassDevices,
     pub vin_v: f64,

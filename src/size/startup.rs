@@ -10,7 +10,7 @@ use crate::spec::Corner;
 use crate::spice::Run;
 use crate::startup::StartupDevices;
 use crate::whole_loop::{Output, Regulator, SWEEP_FILE, netlist, read_sweep, sweep_control};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::fs;
 
 /// VOUT, the current pushed into the held VOUT and OVD1's sink current, at one point of a sweep.
@@ -24,7 +24,7 @@ const SINK_TEMPERATURE_C: i32 = -40;
 pub const SINK_OFF_SHARE: f64 = 0.01;
 
 /// The start-up's devices and what the sweeps of VOUT found with and without it.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct StartupDesign {
     pub devices: StartupDevices,
     pub sink_current_a: f64,           // at the inrush limit, over the mirror ratio
@@ -43,7 +43,7 @@ pub struct StartupDesign {
 }
 
 /// One corner's sweeps of VOUT, without and with the start-up.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct StartupCorner {
     pub corner: String,
     pub vin_v: f64,

@@ -5,13 +5,13 @@ use crate::core::Segments;
 use crate::error::{Error, Result};
 use crate::spice::{Run, figure, figures};
 use crate::whole_loop::{Output, Regulator, SATURATED};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::fmt::Write;
 
 // QUIESCENT CURRENT
 
 /// The current from VIN at no load, by item, from one operating point.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Quiescent {
     pub at: String,
     pub vin_v: f64,
@@ -170,7 +170,7 @@ pub fn saturation_margins(sweep: &[LoopPoint], needed: f64) -> Result<Vec<Margin
 
 /// Drawn area by block, before placement: devices at their gate area times a factor for diffusion and contacts,
 /// resistors at their length times the unit width plus one spacing, Cc at the MIM density.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct AreaEstimate {
     pub items: Vec<(String, f64)>,
     pub total_um2: f64,

@@ -3,10 +3,10 @@ use crate::error::{Error, Result};
 use crate::spec::Corner;
 use crate::spice::{Run, figure, figures};
 use crate::whole_loop::{
-    HOLD_FIGURE, Output, Point, Regulator, SATURATED, SEED_FILE, free_hold_netlist, free_vout, hold_netlist, netlist,
-    op_control, op_figures, seed_control,
+    HOLD_FIGURE, NODESET_FILE, Output, Point, Regulator, SATURATED, SEED_FILE, free_hold_netlist, free_vout,
+    hold_netlist, netlist, nodeset_lines, op_control, op_figures, seed_control,
 };
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::fs;
 use std::path::Path;
 
@@ -32,7 +32,7 @@ pub struct Job {
 }
 
 /// What a run gave, and whether its operating point was seeded.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Solved<T> {
     pub value: T,
     pub run: String,
@@ -59,9 +59,12 @@ pub fn check_hold(hold_a: f64, bound_a: f64, folder: &Path) -> Result<()> {
     Ok(())
 }
 
+/// The free VOUT and the node voltages of the held regulator there.
+type Seed = (f64, String);
+
 /// The seed of every job with a load: a sweep of VOUT held by a source, and from it the VOUT where the source
 /// carries nothing, inside the band. Jobs whose VOUT is held already need none.
-fn free_vouts(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[Job]) -> Result<Vec<Option<f64>>> {
+fn free_vouts(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[Job]) -> Result<Vec<Option<Seed>>> {
     let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
     let loaded: Vec<&Job> = jobs.iter().filter(|job| matches!(job.point.output, Output::Load { .. })).collect();
     let seeds: Vec<Run> = loaded
@@ -75,9 +78,15 @@ fn free_vouts(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[J
         .collect();
     let mut found = runner
         .all(&seeds, |run, _| {
-            let path = run.folder.join(SEED_FILE);
-            let text = fs::read_to_string(&path).map_err(|e| Error::in_file(&path, e.to_string()))?;
-            free_vout(&text, &path)
+            let read = |name: &str| {
+                let path = run.folder.join(name);
+                fs::read_to_string(&path)
+                    .map(|text| (text, path.clone()))
+                    .map_err(|e| Error::in_file(&path, e.to_string()))
+            };
+            let (held, held_path) = read(SEED_FILE)?;
+            let (nodes, nodes_path) = read(NODESET_FILE)?;
+            Ok((free_vout(&held, &held_path)?, nodeset_lines(&nodes, &nodes_path)?))
         })?
         .into_iter();
     Ok(jobs.iter().map(|job| matches!(job.point.output, Output::Load { .. }).then(|| found.next()).flatten()).collect())
@@ -99,8 +108,9 @@ pub fn solve_all<T: Send + Clone>(
     for (job, vout) in jobs.iter().zip(&vouts) {
         let mut deck = netlist("Whole regulator", regulator, &job.point, job.probe);
         let mut control = job.control.clone();
-        if let Some(vout) = vout {
+        if let Some((vout, nodesets)) = vout {
             deck.push_str(&free_hold_netlist(*vout));
+            deck.push_str(nodesets);
             control = control
                 .strip_prefix(".control\nop\n")
                 .map(|rest| format!(".control\nop\n{HOLD_FIGURE}{rest}"))
@@ -133,7 +143,7 @@ pub fn solve_all<T: Send + Clone>(
 }
 
 /// An operating point of the whole regulator.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Operating {
     pub vout_v: f64,
     pub vctrl_v: f64,
