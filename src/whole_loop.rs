@@ -92,7 +92,8 @@ pub const HOLD_STEP_V: f64 = 10e-6;
 
 /// The first solve: the regulator with its load and a source on VOUT, swept over the band in 1 mV steps, then in
 /// 10 uV steps over 1 mV either side of where the source's current first falls through zero, written out at full
-/// precision. A last sweep climbs again to that point, and the node voltages there are written for the next run's
+/// precision. A last sweep climbs again to that point from 1 mV under it (a `let` names a vector of the plot in
+/// which it runs, so each sweep's bounds are named in its own plot), and the node voltages there are written for the next run's
 /// `.nodeset` lines. At every step the source holds VOUT, so the OTA is either driven to a rail or in its narrow
 /// linear window, and Newton starts from the step before. A free operating point of the whole regulator, even from
 /// `.nodeset` lines of the regulated point itself, did not converge at ss_bcs, 85 C, 2.2 V, and a held one without
@@ -102,7 +103,8 @@ pub fn seed_control(band: (f64, f64)) -> String {
         ".control\ndc Vhold {} {} 1e-3\nmeas dc coarse when i(Vhold)=0 fall=1\nlet low = coarse - {HOLD_WINDOW_V}\n\
          let high = coarse + {HOLD_WINDOW_V}\ndc Vhold $&low $&high {HOLD_STEP_V}\nset numdgt=15\n\
          let held_a = i(Vhold)\nwrdata {SEED_FILE} held_a\nmeas dc fine when i(Vhold)=0 fall=1\n\
-         dc Vhold $&low $&fine {HOLD_STEP_V}\nwrnodev {NODESET_FILE}\n.endc\n.end\n",
+         let start = fine - {HOLD_WINDOW_V}\ndc Vhold $&start $&fine {HOLD_STEP_V}\nwrnodev {NODESET_FILE}\n\
+         .endc\n.end\n",
         band.0, band.1
     )
 }

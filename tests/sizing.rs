@@ -592,12 +592,12 @@ fn quiescent_current_at_tt_against_a_hand_sum() {
     let sizing = &sized().sizing;
     let tt = sizing.quiescent.iter().find(|q| q.at.starts_with("tt")).unwrap();
     // By hand, from the design values: VOUT's own branches (R1 1.41 uA, the OTA 4 k i = 1.63 uA, the cascode biases
-    // 0.55 uA), MN1's bias 0.2 uA and OVD2's chain (1.8 V less the long diode's VGS, near 1.55 V in strong inversion,
-    // over 200 kohm: 1.25 uA) all pass MP2; MP1 adds 1/20 of them; I_off (0.4 uA) and its reference (0.4 uA); MC at no
-    // load (I_off over the buffer's gain of 50) through MP3 and MP4 (1 + 5 times): 0.05 uA; and OVD1's pull-up, VIN
-    // over 12 Mohm with the hold node near 0.7 V: 0.22 uA.
-    let from_vout = 1.41e-6 + 1.63e-6 + 0.55e-6 + 0.2e-6 + 1.25e-6;
-    let pull_up = 0.22e-6;
+    // 0.55 uA), MN1's bias 0.2 uA and OVD2 (1.8 V over its 3 Mohm load and the long NMOS in triode, 1/(200 uA/V^2
+    // 0.3/35.5 1.1 V) = 0.54 Mohm: 0.51 uA) all pass MP2; MP1 adds 1/20 of them; I_off (0.4 uA) and its reference
+    // (0.4 uA); MC at no load (I_off over the buffer's gain of 50) through MP3 and MP4 (1 + 5 times): 0.05 uA; and
+    // OVD1's pull-up, 3.3 V over 12 Mohm with the hold node pulled to ground: 0.275 uA.
+    let from_vout = 1.41e-6 + 1.63e-6 + 0.55e-6 + 0.2e-6 + 0.51e-6;
+    let pull_up = 0.275e-6;
     let hand = from_vout * (1.0 + 1.0 / 20.0) + 0.8e-6 + 0.05e-6 + pull_up;
     eprintln!("quiescent current at tt: hand {:.3} uA, run {:.3} uA", hand * 1e6, tt.total_a * 1e6);
     assert!(relative(hand, tt.total_a) < 0.05, "hand {:.2} uA against {:.2} uA", hand * 1e6, tt.total_a * 1e6);

@@ -78,11 +78,13 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 | Buffer | MC, the PMOS mirror from VIN and the NMOS mirror are the spec's. MN1's gate sits on two equal NMOS diodes fed from VOUT through RB, whose width puts the gate at MN1's VGS plus MN4's saturation voltage and twice the margin at tt, 27 C |
 | Pass device | the floor is the pass gate of the whole regulator with VOUT held 2 % low and VIN at 0.98 VOUT + 0.3 V, at ss_wcs and ss_bcs at -40, 27 and 85 C. One finger is simulated at ss, 85 C at the hot floor and |VDS| = 0.3 V, and MP2 takes the drive margin over it in whole multiples of 20 fingers. The gate that the current needs is read from a DC sweep of MP2 at each floor point, 100 mV above the floor at least |
 | No-load floor | the leakage of MC at the lowest VCTRL of the cascoded output, of MP4 and of MN4 off, each times the mirror gain after it, against the dead-zone current at ff_bcs, 85 C, 3.6 V, with a margin of 3 |
-| Start-up | DC sweeps of a held VOUT at every corner and temperature, without the start-up (the loop's full-load level) and with it (the release level, the least current pushed under the band, the sink in the band and the inrush at 0 V) |
-| Cc and mirrors | Tian's double injection on the wire to MP2's gate in the whole regulator, at every corner and temperature and both VIN of the vout row, at 5 mA and 10 mohm, for every Cc value in one run a point. The Cc with the largest worst-case margin is taken, and the OTA mirrors step down to the next tabulated length at the same W/L until that margin reaches 55 degrees. The least load and 0.5 ohm are checked at the chosen Cc |
+| Start-up | OVD2 is a long NMOS with its gate on VOUT, loaded from VOUT by rppd, and an inverter; OVD1's hold node is pulled up from VIN and pulled down by a switch from the inverter, so nothing in the release follows VIN. DC sweeps of a held VOUT at every corner and temperature and both VIN, without the start-up at the least VIN (the loop's full-load level) and with it (the release level, the least current pushed under the band, the sink in the band and the inrush at 0 V) |
+| Cc and mirrors | Tian's double injection on the wire to MP2's gate in the whole regulator, at every corner at -40, 27 and 85 C and both VIN of the vout row (30 points), at 5 mA, for every Cc value and both ESR values of the pm row in one run a point. The Cc with the largest worst-case margin at 10 mohm is taken, and the OTA mirrors step down to the next tabulated length at the same W/L until that margin reaches 55 degrees. The least load at both ESR values is checked at the chosen Cc in one more run a point |
 | Budgets | the quiescent current by item at tt, 27 C and ff_bcs, 85 C, 3.6 V; the saturation margin of MC, MP4, MN4, MN1, MB3 and MO2 over the loop sweep's operating points; an area estimate against the area row; gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin, VCTRL's reach to MC's full-load gate voltage included, at the five corners at -40, 27 and 85 C with VOUT at 1.746 V |
 
-Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. Every run is bound to 4 GiB of address space, and a runaway deck fails its run with an error that names the run folder (`tests/runs.rs` runs a deck that allocates past the bound). `make sizing` clears the old run folders and renews the committed `doc/sizing.md`, and `make signoff` sizes again into `build/sizing/`, where `signoff` holds the two reports equal. `report::write` writes the JSON and the report together from the finished sizing, and the stages never import it.
+Every point of the whole regulator with a load is solved in two runs. The first holds VOUT with a source and sweeps it over the band in 1 mV steps, then in 10 uV steps around the first point where the source's current falls through zero, and climbs again to that point to write its node voltages. The second holds VOUT at that free value through a 1e12 H inductor, which is a short for the operating point and open for the AC runs, starts Newton from those node voltages, and must find the hold carrying under 1 % of the load plus 0.1 uA (the KCL check of the point). A plain operating point of the whole regulator did not converge at tt, 27 C, 3.6 V, 5 mA, and Newton from the regulated point's own node voltages did not converge at ss_bcs, 85 C, 2.2 V, so no unheld point is tried. The whole-regulator decks draw npn13G2 without the kit's self-heating network (selft=0): a unit dissipates about 2 uW, under 0.03 K, while the network's temperature went to NaN at Newton's start and held sweeps jumped between branches.
+
+Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. Every run is bound to 4 GiB of address space, and a runaway deck fails its run with an error that names the run folder (`tests/runs.rs` runs a deck that allocates past the bound). `make sizing` clears the old run folders and renews the committed `doc/sizing.md`. `make test` and `make signoff` share one sizing in `build/sizing/`, made by `make build-sizing` whenever the binary, the spec, the limits or the tables are newer than it; `signoff` holds its report equal to the committed one, and `tests/sizing.rs` reads its JSON and run folders. `report::write` writes the JSON and the report together from the finished sizing, and the stages never import it.
 
 The sizer's own figures are held to second opinions in `tests/sizing.rs`:
 
