@@ -89,12 +89,14 @@ pub fn hold_netlist(target_v: f64) -> String {
 
 pub const HOLD_WINDOW_V: f64 = 1e-3;
 pub const HOLD_STEP_V: f64 = 10e-6;
+pub const CLIMB_STEP_V: f64 = 50e-6;
 
 /// The first solve: the regulator with its load and a source on VOUT, swept over the band in 1 mV steps, then in
 /// 10 uV steps over 1 mV either side of where the source's current first falls through zero, written out at full
-/// precision. A last sweep climbs again to that point from 1 mV under it (a `let` names a vector of the plot in
-/// which it runs, so each sweep's bounds are named in its own plot), and the node voltages there are written for the next run's
-/// `.nodeset` lines. At every step the source holds VOUT, so the OTA is either driven to a rail or in its narrow
+/// precision. A last sweep climbs again to that point from 1 mV under it in 50 uV steps (a `let` names a vector of
+/// the plot in which it runs, so each sweep's bounds are named in its own plot, and the stop lies a nanovolt past
+/// the point so that rounding keeps the last step), and its node voltages are written
+/// for the next run's `.nodeset` lines. At every step the source holds VOUT, so the OTA is either driven to a rail or in its narrow
 /// linear window, and Newton starts from the step before. A free operating point of the whole regulator, even from
 /// `.nodeset` lines of the regulated point itself, did not converge at ss_bcs, 85 C, 2.2 V, and a held one without
 /// them went through gmin stepping for about 15 s at every AC run.
@@ -103,20 +105,34 @@ pub fn seed_control(band: (f64, f64)) -> String {
         ".control\ndc Vhold {} {} 1e-3\nmeas dc coarse when i(Vhold)=0 fall=1\nlet low = coarse - {HOLD_WINDOW_V}\n\
          let high = coarse + {HOLD_WINDOW_V}\ndc Vhold $&low $&high {HOLD_STEP_V}\nset numdgt=15\n\
          let held_a = i(Vhold)\nwrdata {SEED_FILE} held_a\nmeas dc fine when i(Vhold)=0 fall=1\n\
-         let start = fine - {HOLD_WINDOW_V}\ndc Vhold $&start $&fine {HOLD_STEP_V}\nwrnodev {NODESET_FILE}\n\
-         .endc\n.end\n",
+         let start = fine - {HOLD_WINDOW_V}\nlet stop = fine + 1e-9\ndc Vhold $&start $&stop {CLIMB_STEP_V}\nset wr_vecnames\n\
+         set wr_singlescale\nwrdata {NODESET_FILE} all\n.endc\n.end\n",
         band.0, band.1
     )
 }
 
-pub const NODESET_FILE: &str = "seed.nodeset";
+pub const NODESET_FILE: &str = "nodes.txt";
 
-/// The node voltages that `wrnodev` wrote as `.ic` lines, as `.nodeset` lines.
+/// The node voltages at the last step of the climbing sweep, from `wrdata` with the vectors' names on its first
+/// line, as `.nodeset` lines at full precision. Device-internal nodes and branch currents (with a `#`) and the
+/// sweep's scale are left out. `wrnodev` writes six digits, and from those the held run at tt, 27 C, 2.2 V went
+/// through gmin and source stepping at every AC run.
 pub fn nodeset_lines(text: &str, path: &Path) -> Result<String> {
-    let lines: Vec<String> =
-        text.lines().filter_map(|line| line.strip_prefix(".ic ")).map(|rest| format!(".nodeset {rest}")).collect();
-    if lines.is_empty() {
-        return Err(Error::in_file(path, "the first solve wrote no node voltages"));
+    let mut rows = text.lines().filter(|line| !line.trim().is_empty());
+    let names: Vec<&str> = rows.next().map(|line| line.split_whitespace().collect()).unwrap_or_default();
+    let last: Vec<&str> = rows.last().map(|line| line.split_whitespace().collect()).unwrap_or_default();
+    if names.is_empty() || last.len() != names.len() {
+        return Err(Error::in_file(path, "the first solve wrote no row of node voltages under its names"));
+    }
+    let mut lines = Vec::new();
+    for (name, value) in names.iter().zip(&last) {
+        if name.contains('#') || *name == "v-sweep" {
+            continue;
+        }
+        match value.parse::<f64>() {
+            Ok(volts) if volts.is_finite() => lines.push(format!(".nodeset v({name}) = {value}")),
+            _ => return Err(Error::in_file(path, format!("{name} = {value} is no number"))),
+        }
     }
     Ok(lines.join("\n") + "\n")
 }
@@ -426,10 +442,14 @@ mod tests {
     }
 
     #[test]
-    fn node_voltages_become_nodesets_and_none_is_refused() {
+    fn the_last_row_becomes_nodesets_without_internal_nodes() {
         let path = Path::new("t");
-        assert_eq!(nodeset_lines("* header\n.ic v(a) = 1\n", path).unwrap(), ".nodeset v(a) = 1\n");
-        assert!(nodeset_lines("* nothing\n", path).is_err());
+        let seed = "v-sweep a n.xm1#DI vhold#branch\n1 0.5 0.1 1e-3\n2 0.75 0.2 0\n";
+        assert_eq!(nodeset_lines(seed, path).unwrap(), ".nodeset v(a) = 0.75\n");
+        assert!(nodeset_lines("v-sweep a\n", path).is_err());
+        assert!(nodeset_lines("v-sweep a\n0 0.75 0.1\n", path).is_err());
+        assert!(nodeset_lines("v-sweep a\n0 nan\n", path).is_err());
+        assert!(nodeset_lines("v-sweep a\n0 volts\n", path).is_err());
     }
 
     #[test]

@@ -147,7 +147,7 @@ fn point_rows(points: &[LoopPoint], index: usize) -> Vec<Vec<String>> {
                 format!("{:.4}", p.operating.vout_v),
                 found.map_or("no crossing".into(), |m| format!("{:.1}", m.phase_margin_deg)),
                 found.map_or("".into(), |m| khz(m.unity_gain_hz)),
-                if p.seeded { "seeded".into() } else { "plain".into() },
+                if p.seeded { "held at the free VOUT".into() } else { "plain".into() },
                 format!("`{}`", p.run),
             ]
         })
@@ -165,9 +165,10 @@ pub fn loop_section(t: &mut String, s: &Sizing) {
         "The loop gain is read by Tian's double injection on the wire from the mirror's gate node to MP2's gate, in the \
          sizer's own AC deck of the whole regulator with the start-up's static hold in it, C_L of 2.2 uF and an ESR of \
          10 mohm, at the full load. Cc is a plain capacitor in this deck so that one run steps it through {} values. \
-         A plain operating point comes first, and a point whose run fails or lands outside the band is run again with \
-         Newton seeded from a first solve with VOUT held at the target. Where the worst margin over the {} points is \
-         under {:.0} degrees, the OTA mirrors step down to the next tabulated length at the same W/L.\n",
+         Each point's operating point holds VOUT through a 1e12 H inductor at the free VOUT that a first run found by \
+         sweeping a source on VOUT, and Newton starts from that run's node voltages; the hold must carry under 1 % of \
+         the load. Where the worst margin over the {} points is under {:.0} degrees, the OTA mirrors step down to the \
+         next tabulated length at the same W/L.\n",
         l.cc_values_farad.len(),
         l.sweep.len(),
         l.floor_deg
