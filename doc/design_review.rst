@@ -736,8 +736,16 @@ and those of a later review of the sizer (D7 and D8) and of a fresh review of it
      - serious
      - A KCL check of every point and, for each seeded point, a slow DC
        sweep of VIN that must end within 1 mV (R23).
-     - The ``startup`` bench's DC sweep in part 3.
-     - Open.
+     - Every loaded point of the sizer is now solved with VOUT held at its
+       free value, the first fall of the held source's current through
+       zero in a sweep over the band, through a 1e12 H inductor that is
+       open for the AC runs. The hold's current at the operating point is
+       the KCL check: over 1 % of the load plus 0.1 uA fails the point
+       (``check_hold`` and ``free_vout`` with their tests). The held sweeps
+       showed a second branch at some corners, pushing 10 to 15 mA just
+       above the crossing; it is not studied yet. The ``startup`` bench's
+       DC sweep of VIN in part 3.
+     - Partly covered now. The slow sweep of VIN in part 3.
 
 The whole table stays open in ``signoff/pending``, under the key
 ``grip-rail:doc:design-review``, until every row is covered.

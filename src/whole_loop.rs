@@ -83,8 +83,10 @@ pub fn netlist(title: &str, regulator: &Regulator, point: &Point, probe: bool) -
 }
 
 /// The source of the first solve, on VOUT at the target; the sweep moves it.
+/// Vhold carries the offset from the target, so that the sweeps' bounds, which the control language passes on in six
+/// digits, resolve a nanovolt.
 pub fn hold_netlist(target_v: f64) -> String {
-    format!("* HOLD OF THE FIRST SOLVE\nVhold vout 0 {target_v}\n")
+    format!("* HOLD OF THE FIRST SOLVE\nVbase base 0 {target_v}\nVhold vout base 0\n")
 }
 
 pub const HOLD_WINDOW_V: f64 = 1e-3;
@@ -100,22 +102,24 @@ pub const CLIMB_STEP_V: f64 = 50e-6;
 /// linear window, and Newton starts from the step before. A free operating point of the whole regulator, even from
 /// `.nodeset` lines of the regulated point itself, did not converge at ss_bcs, 85 C, 2.2 V, and a held one without
 /// them went through gmin stepping for about 15 s at every AC run.
-pub fn seed_control(band: (f64, f64)) -> String {
+pub fn seed_control(band: (f64, f64), target_v: f64) -> String {
     format!(
         ".control\ndc Vhold {} {} 1e-3\nmeas dc coarse when i(Vhold)=0 fall=1\nlet low = coarse - {HOLD_WINDOW_V}\n\
          let high = coarse + {HOLD_WINDOW_V}\ndc Vhold $&low $&high {HOLD_STEP_V}\nset numdgt=15\n\
          let held_a = i(Vhold)\nwrdata {SEED_FILE} held_a\nmeas dc fine when i(Vhold)=0 fall=1\n\
          let start = fine - {HOLD_WINDOW_V}\nlet stop = fine + 1e-9\ndc Vhold $&start $&stop {CLIMB_STEP_V}\nset wr_vecnames\n\
          set wr_singlescale\nwrdata {NODESET_FILE} all\n.endc\n.end\n",
-        band.0, band.1
+        band.0 - target_v,
+        band.1 - target_v
     )
 }
 
 pub const NODESET_FILE: &str = "nodes.txt";
 
 /// The node voltages at the last step of the climbing sweep, from `wrdata` with the vectors' names on its first
-/// line, as `.nodeset` lines at full precision. Device-internal nodes and branch currents (with a `#`) and the
-/// sweep's scale are left out. `wrnodev` writes six digits, and from those the held run at tt, 27 C, 2.2 V went
+/// line, as `.nodeset` lines at full precision. Device-internal nodes and branch currents (with a `#`), the sweep's
+/// scale and the nodes that the held run's hold and load fix (VOUT, the ESR's node) are left out: a nodeset on VOUT
+/// against the hold gave a DC solution of NaN at tt, -40 C, 2.2 V. `wrnodev` writes six digits, and from those the held run at tt, 27 C, 2.2 V went
 /// through gmin and source stepping at every AC run.
 pub fn nodeset_lines(text: &str, path: &Path) -> Result<String> {
     let mut rows = text.lines().filter(|line| !line.trim().is_empty());
@@ -126,7 +130,7 @@ pub fn nodeset_lines(text: &str, path: &Path) -> Result<String> {
     }
     let mut lines = Vec::new();
     for (name, value) in names.iter().zip(&last) {
-        if name.contains('#') || *name == "v-sweep" {
+        if name.contains('#') || ["v-sweep", "base", "vout", "esr"].contains(name) {
             continue;
         }
         match value.parse::<f64>() {
@@ -142,7 +146,7 @@ pub fn nodeset_lines(text: &str, path: &Path) -> Result<String> {
 /// point the sweeps at some corners flip between the pass device off and a branch that pushes 10 to 15 mA, a few
 /// microvolts apart; the first crossing is the one that a VOUT rising from below meets. A sweep that never falls
 /// through zero has no regulated point in its window.
-pub fn free_vout(text: &str, path: &Path) -> Result<f64> {
+pub fn free_vout(text: &str, path: &Path, base_v: f64) -> Result<f64> {
     let mut points = Vec::new();
     for line in text.lines().filter(|line| !line.trim().is_empty()) {
         let values: Vec<f64> = line.split_whitespace().map(|v| v.parse().unwrap_or(f64::NAN)).collect();
@@ -154,7 +158,7 @@ pub fn free_vout(text: &str, path: &Path) -> Result<f64> {
     points
         .windows(2)
         .find(|pair| pair[0].1 > 0.0 && pair[1].1 <= 0.0)
-        .map(|pair| pair[0].0 - pair[0].1 * (pair[1].0 - pair[0].0) / (pair[1].1 - pair[0].1))
+        .map(|pair| base_v + pair[0].0 - pair[0].1 * (pair[1].0 - pair[0].0) / (pair[1].1 - pair[0].1))
         .ok_or_else(|| {
             Error::in_file(
                 path,
@@ -456,20 +460,21 @@ mod tests {
     fn the_free_vout_lies_where_the_pushed_current_first_falls_through_zero() {
         let path = Path::new("t");
         let falling = "1.800 2e-3\n1.801 1e-3\n1.802 -3e-3\n";
-        assert!((free_vout(falling, path).unwrap() - 1.80125).abs() < 1e-12);
+        assert!((free_vout("0 2e-3\n0.001 1e-3\n0.002 -3e-3\n", path, 1.8).unwrap() - 1.80125).abs() < 1e-12);
+        assert!((free_vout(falling, path, 0.0).unwrap() - 1.80125).abs() < 1e-12);
         let flipping = "1.800 1e-3\n1.801 -1e-3\n1.802 9e-3\n1.803 -5e-3\n";
-        assert!((free_vout(flipping, path).unwrap() - 1.8005).abs() < 1e-12);
+        assert!((free_vout(flipping, path, 0.0).unwrap() - 1.8005).abs() < 1e-12);
         let rising_first = "1.800 -1e-3\n1.801 3e-3\n1.802 -1e-3\n";
-        assert!((free_vout(rising_first, path).unwrap() - 1.80175).abs() < 1e-12);
+        assert!((free_vout(rising_first, path, 0.0).unwrap() - 1.80175).abs() < 1e-12);
     }
 
     #[test]
     fn a_held_current_that_never_falls_through_zero_or_a_garbled_row_fails() {
         let path = Path::new("t");
-        assert!(free_vout("1.800 1e-3\n1.801 2e-3\n", path).is_err());
-        assert!(free_vout("1.800 -1e-3\n1.801 2e-3\n", path).is_err());
-        assert!(free_vout("", path).is_err());
-        assert!(free_vout("1.800 1e-3\n1.801 nan\n", path).is_err());
-        assert!(free_vout("1.800 1e-3 4\n1.801 -1e-3 4\n", path).is_err());
+        assert!(free_vout("1.800 1e-3\n1.801 2e-3\n", path, 0.0).is_err());
+        assert!(free_vout("1.800 -1e-3\n1.801 2e-3\n", path, 0.0).is_err());
+        assert!(free_vout("", path, 0.0).is_err());
+        assert!(free_vout("1.800 1e-3\n1.801 nan\n", path, 0.0).is_err());
+        assert!(free_vout("1.800 1e-3 4\n1.801 -1e-3 4\n", path, 0.0).is_err());
     }
 }

@@ -72,7 +72,7 @@ fn free_vouts(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[J
         .map(|job| {
             let deck = netlist("First solve with VOUT held", regulator, &job.point, job.probe)
                 + &hold_netlist(inputs.spec.output.target_vout_v)
-                + &seed_control(band);
+                + &seed_control(band, inputs.spec.output.target_vout_v);
             Run::new(runner.folder(&format!("{}_seed", job.name)), deck)
         })
         .collect();
@@ -86,7 +86,7 @@ fn free_vouts(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[J
             };
             let (held, held_path) = read(SEED_FILE)?;
             let (nodes, nodes_path) = read(NODESET_FILE)?;
-            Ok((free_vout(&held, &held_path)?, nodeset_lines(&nodes, &nodes_path)?))
+            Ok((free_vout(&held, &held_path, inputs.spec.output.target_vout_v)?, nodeset_lines(&nodes, &nodes_path)?))
         })?
         .into_iter();
     Ok(jobs.iter().map(|job| matches!(job.point.output, Output::Load { .. }).then(|| found.next()).flatten()).collect())
