@@ -721,14 +721,19 @@ and those of a later review of the sizer (D7 and D8) and of a fresh review of it
        sweeps rises with temperature (1.06 V at ff, -40 C to 1.32 V at ss,
        85 C), while a chain of diodes falls with it.
      - serious
-     - OVD2 is now a resistor and a long NMOS diode that flips in strong
-       inversion, whose VGS rises with temperature, and OVD1's pull-up is a
-       resistor. Its release still moves with VIN, and the review proposes
-       clamping the hold node. The sizer prints the start-up's misses and
-       lists them rather than refusing.
-     - The start-up checks in ``tests/startup.rs``. The ``startup`` bench of
-       part 3 at both VIN.
-     - Open. The misses are printed in ``doc/sizing.md``.
+     - A second OVD2, a resistor and a long NMOS diode with a resistor
+       pull-up, never released at ss_bcs, 85 C, 3.6 V, and about 300
+       sizings of it met no window. The third OVD2 is a long NMOS (0.3 um by
+       35.5 um) with its gate on VOUT, as MC's gate is when the loop runs
+       out of drive, loaded from VOUT by 3 Mohm of rppd, and an inverter
+       from VOUT that closes a switch on OVD1's hold node; nothing in its
+       threshold follows VIN. A decks study on the sizer's sweep decks
+       released it between 1.269 and 1.616 V over the 30 points, 15 mV past
+       the 100 mV margin at the worst (ff_wcs, 85 C, 2.2 V), with the
+       release moving 7 to 9 mV from 2.2 to 3.6 V.
+     - The start-up checks in ``tests/startup.rs``. The sizer's own sweeps
+       of the third detector. The ``startup`` bench of part 3 at both VIN.
+     - Open. The margin is thin and was read on a 20 mV grid.
    * - D15. Seeded operating points are not shown to be the regulated
        solution. A plain operating point of the whole regulator did not
        converge within two minutes at tt, 5 mA, so the sizer seeds every
