@@ -118,10 +118,11 @@ pub fn solve_all<T: Send + Clone>(
         }
         runs.push(Run::new(runner.folder(&format!("{}_held", job.name)), deck + &control));
     }
+    let held: Vec<bool> = vouts.iter().map(Option::is_some).collect();
     let values = runner.all(&runs, |run, log| {
         let (value, vout) = read(run, log.clone())?;
-        let found = figures(&log, &run.folder)?;
-        let hold = found.contains_key("hold_a").then(|| figure(&found, "hold_a", &run.folder)).transpose()?;
+        let index = runs.iter().position(|r| r.folder == run.folder).expect("the run is one of the list");
+        let hold = if held[index] { Some(figure(&figures(&log, &run.folder)?, "hold_a", &run.folder)?) } else { None };
         Ok((value, vout, hold))
     })?;
 
