@@ -741,16 +741,28 @@ and those of a later review of the sizer (D7 and D8) and of a fresh review of it
      - serious
      - A KCL check of every point and, for each seeded point, a slow DC
        sweep of VIN that must end within 1 mV (R23).
-     - Every loaded point of the sizer is now solved with VOUT held at its
-       free value, the first fall of the held source's current through
-       zero in a sweep over the band, through a 1e12 H inductor that is
-       open for the AC runs. The hold's current at the operating point is
-       the KCL check: over 1 % of the load plus 0.1 uA fails the point
-       (``check_hold`` and ``free_vout`` with their tests). The held sweeps
-       showed a second branch at some corners, pushing 10 to 15 mA just
-       above the crossing; it is not studied yet. The ``startup`` bench's
-       DC sweep of VIN in part 3.
-     - Partly covered now. The slow sweep of VIN in part 3.
+     - Every loaded point is seeded by a sweep of VOUT held by a source
+       that climbs in 10 uV steps to one step under the first fall of the
+       source's current through zero; the node voltages of that step, VOUT
+       among them, are the nodesets of a free operating point, and that
+       point's VOUT must lie within 100 uV of the seed's (``read_seed``,
+       ``check_seed`` and ``check_agreement`` with their tests). Held
+       operating points were left: with the loop open, VOUT to the pushed
+       current is 77 to 120 A/V, and within ngspice's tolerances the held
+       circuit has solutions that are not the regulated one (at ss_wcs,
+       -40 C, 2.2 V a climb to the crossing ended with VCTRL at 1.70 V and
+       8.6 mA pushed). An earlier climb's stop rounded under the crossing,
+       so that every AC run of the held point restarted from nodes 50 uV
+       off; that was the cause of the margins that moved between runs
+       (ff_bcs, 27 C, 2.2 V: 38 dB of loop gain in one AC run, 91 dB in the
+       others). In a sizer run of the branch (first mirrors, 30 points,
+       not committed) the free points converged without stepping and
+       agreed at 26 points. At the four points with hbt_bcs at 85 C
+       Newton went to NaN, even from a converged solution, and stepping
+       ended in a low state; hbt_typ at the same point converged at once.
+       The ``startup`` bench's DC sweep of VIN in part 3.
+     - Partly covered now. The four hbt_bcs points at 85 C do not solve,
+       so the sizer stops there. The slow sweep of VIN in part 3.
 
 The whole table stays open in ``signoff/pending``, under the key
 ``grip-rail:doc:design-review``, until every row is covered.

@@ -39,7 +39,6 @@ pub struct Point {
 }
 
 pub const LOAD_FARAD: f64 = 2.2e-6;
-pub const SEED_FILE: &str = "held.txt";
 
 /// Title, corner sections, supplies, output and every block. The npn13G2 units run without the kit's self-heating
 /// network (selft=0): a unit dissipates about 2 uW, under 0.03 K at its thermal resistance, while the network's
@@ -91,37 +90,49 @@ pub fn hold_netlist(target_v: f64) -> String {
 
 pub const HOLD_WINDOW_V: f64 = 1e-3;
 pub const HOLD_STEP_V: f64 = 10e-6;
-pub const CLIMB_STEP_V: f64 = 50e-6;
 
 /// The first solve: the regulator with its load and a source on VOUT, swept over the band in 1 mV steps, then in
-/// 10 uV steps over 1 mV either side of where the source's current first falls through zero, written out at full
-/// precision. A last sweep climbs again to that point from 1 mV under it in 50 uV steps (a `let` names a vector of
-/// the plot in which it runs, so each sweep's bounds are named in its own plot, and the stop lies a nanovolt past
-/// the point so that rounding keeps the last step), and its node voltages are written
-/// for the next run's `.nodeset` lines. At every step the source holds VOUT, so the OTA is either driven to a rail or in its narrow
-/// linear window, and Newton starts from the step before. A free operating point of the whole regulator, even from
-/// `.nodeset` lines of the regulated point itself, did not converge at ss_bcs, 85 C, 2.2 V, and a held one without
-/// them went through gmin stepping for about 15 s at every AC run.
+/// 10 uV steps over 1 mV either side of where the source's current first falls through zero. A last sweep climbs
+/// again in the same steps from 1 mV under that crossing and stops one step under it, and writes every vector at
+/// full precision for the next run's `.nodeset` lines. A `let` names a vector of the plot in which it runs, so
+/// each sweep's bounds are named in its own plot; the control language passes the bounds on in six significant
+/// digits, so the stop lies half a step past the last step.
+///
+/// With VOUT held the loop is open, and from VOUT to the pushed current the gain is 77 to 120 A/V (ff_bcs, 27 C
+/// and ss_wcs, -40 C, both 2.2 V). Within ngspice's tolerances the held circuit then has solutions that are not
+/// the regulated one: a climb that stopped at the crossing itself ended at ss_wcs, -40 C, 2.2 V with VCTRL at
+/// 1.70 V and 8.6 mA pushed, where the sweep before had found 1.17 V and nothing, and the free operating point
+/// converged without stepping from the step under it. At every step the source holds VOUT, so the OTA is either
+/// driven to a rail or in its narrow linear window, and Newton starts from the step before.
 pub fn seed_control(band: (f64, f64), target_v: f64) -> String {
     format!(
         ".control\ndc Vhold {} {} 1e-3\nmeas dc coarse when i(Vhold)=0 fall=1\nlet low = coarse - {HOLD_WINDOW_V}\n\
-         let high = coarse + {HOLD_WINDOW_V}\ndc Vhold $&low $&high {HOLD_STEP_V}\nset numdgt=15\n\
-         let held_a = i(Vhold)\nwrdata {SEED_FILE} held_a\nmeas dc fine when i(Vhold)=0 fall=1\n\
-         let start = fine - {HOLD_WINDOW_V}\nlet stop = fine + 1e-9\ndc Vhold $&start $&stop {CLIMB_STEP_V}\nset wr_vecnames\n\
-         set wr_singlescale\nwrdata {NODESET_FILE} all\n.endc\n.end\n",
+         let high = coarse + {HOLD_WINDOW_V}\ndc Vhold $&low $&high {HOLD_STEP_V}\n\
+         meas dc fine when i(Vhold)=0 fall=1\nlet start = fine - {HOLD_WINDOW_V}\nlet stop = fine - {}\n\
+         dc Vhold $&start $&stop {HOLD_STEP_V}\nset numdgt=15\nset wr_vecnames\nset wr_singlescale\n\
+         wrdata {NODESET_FILE} all\n.endc\n.end\n",
         band.0 - target_v,
-        band.1 - target_v
+        band.1 - target_v,
+        HOLD_STEP_V / 2.0
     )
 }
 
 pub const NODESET_FILE: &str = "nodes.txt";
 
-/// The node voltages at the last step of the climbing sweep, from `wrdata` with the vectors' names on its first
-/// line, as `.nodeset` lines at full precision. Device-internal nodes and branch currents (with a `#`), the sweep's
-/// scale and the nodes that the held run's hold and load fix (VOUT, the ESR's node) are left out: a nodeset on VOUT
-/// against the hold gave a DC solution of NaN at tt, -40 C, 2.2 V. `wrnodev` writes six digits, and from those the held run at tt, 27 C, 2.2 V went
-/// through gmin and source stepping at every AC run.
-pub fn nodeset_lines(text: &str, path: &Path) -> Result<String> {
+/// The last step of the first solve: VOUT, the current that the source carries there and the node voltages as
+/// `.nodeset` lines.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Seed {
+    pub vout_v: f64,
+    pub held_a: f64,
+    pub nodesets: String,
+}
+
+/// The last row of `wrdata`'s vectors, with their names on its first line. Device-internal nodes and branch
+/// currents (with a `#`), the sweep's scale and the hold's base node are left out of the nodesets; VOUT stays in,
+/// since the next run leaves it free. `wrnodev` writes six digits, and from those the held run at tt, 27 C, 2.2 V
+/// went through gmin and source stepping at every AC run.
+pub fn read_seed(text: &str, path: &Path) -> Result<Seed> {
     let mut rows = text.lines().filter(|line| !line.trim().is_empty());
     let names: Vec<&str> = rows.next().map(|line| line.split_whitespace().collect()).unwrap_or_default();
     let last: Vec<&str> = rows.last().map(|line| line.split_whitespace().collect()).unwrap_or_default();
@@ -129,51 +140,25 @@ pub fn nodeset_lines(text: &str, path: &Path) -> Result<String> {
         return Err(Error::in_file(path, "the first solve wrote no row of node voltages under its names"));
     }
     let mut lines = Vec::new();
+    let (mut vout_v, mut held_a) = (None, None);
     for (name, value) in names.iter().zip(&last) {
-        if name.contains('#') || ["v-sweep", "base", "vout", "esr"].contains(name) {
-            continue;
+        let Some(number) = value.parse::<f64>().ok().filter(|v| v.is_finite()) else {
+            return Err(Error::in_file(path, format!("{name} = {value} is no number")));
+        };
+        match *name {
+            "vout" => vout_v = Some(number),
+            "vhold#branch" => held_a = Some(number),
+            _ => {}
         }
-        match value.parse::<f64>() {
-            Ok(volts) if volts.is_finite() => lines.push(format!(".nodeset v({name}) = {value}")),
-            _ => return Err(Error::in_file(path, format!("{name} = {value} is no number"))),
+        if !name.contains('#') && !["v-sweep", "base"].contains(name) {
+            lines.push(format!(".nodeset v({name}) = {value}"));
         }
     }
-    Ok(lines.join("\n") + "\n")
-}
-
-/// The VOUT at which the held source first carries no current, by linear interpolation between the two steps
-/// around the first change of sign from pushing (the regulator drives current into the source) to drawing. Past that
-/// point the sweeps at some corners flip between the pass device off and a branch that pushes 10 to 15 mA, a few
-/// microvolts apart; the first crossing is the one that a VOUT rising from below meets. A sweep that never falls
-/// through zero has no regulated point in its window.
-pub fn free_vout(text: &str, path: &Path, base_v: f64) -> Result<f64> {
-    let mut points = Vec::new();
-    for line in text.lines().filter(|line| !line.trim().is_empty()) {
-        let values: Vec<f64> = line.split_whitespace().map(|v| v.parse().unwrap_or(f64::NAN)).collect();
-        if values.len() != 2 || values.iter().any(|v| !v.is_finite()) {
-            return Err(Error::in_file(path, format!("'{}' is not a VOUT and a current", line.trim())));
-        }
-        points.push((values[0], values[1]));
+    match (vout_v, held_a) {
+        (Some(vout_v), Some(held_a)) => Ok(Seed { vout_v, held_a, nodesets: lines.join("\n") + "\n" }),
+        _ => Err(Error::in_file(path, "the first solve wrote no VOUT or no current of its hold")),
     }
-    points
-        .windows(2)
-        .find(|pair| pair[0].1 > 0.0 && pair[1].1 <= 0.0)
-        .map(|pair| base_v + pair[0].0 - pair[0].1 * (pair[1].0 - pair[0].0) / (pair[1].1 - pair[0].1))
-        .ok_or_else(|| {
-            Error::in_file(
-                path,
-                "the held source's current never falls through zero, so no VOUT in the window carries the load",
-            )
-        })
 }
-
-/// The hold of the seeded run: a source at the free VOUT behind an inductor that is a short for the operating point
-/// and open for the loop's AC runs (6e12 ohm at 1 Hz). Its current at the operating point must stay near zero.
-pub fn free_hold_netlist(vout_v: f64) -> String {
-    format!("* HOLD AT THE FREE VOUT\nVfree free 0 {vout_v:.15e}\nLhold free vout 1e12\n")
-}
-
-pub const HOLD_FIGURE: &str = "let hold_a = i(Vfree)\nprint hold_a\n";
 
 // OPERATING POINT
 
@@ -446,35 +431,17 @@ mod tests {
     }
 
     #[test]
-    fn the_last_row_becomes_nodesets_without_internal_nodes() {
+    fn the_last_row_gives_vout_the_hold_and_nodesets_without_internal_nodes() {
         let path = Path::new("t");
-        let seed = "v-sweep a n.xm1#DI vhold#branch\n1 0.5 0.1 1e-3\n2 0.75 0.2 0\n";
-        assert_eq!(nodeset_lines(seed, path).unwrap(), ".nodeset v(a) = 0.75\n");
-        assert!(nodeset_lines("v-sweep a\n", path).is_err());
-        assert!(nodeset_lines("v-sweep a\n0 0.75 0.1\n", path).is_err());
-        assert!(nodeset_lines("v-sweep a\n0 nan\n", path).is_err());
-        assert!(nodeset_lines("v-sweep a\n0 volts\n", path).is_err());
-    }
-
-    #[test]
-    fn the_free_vout_lies_where_the_pushed_current_first_falls_through_zero() {
-        let path = Path::new("t");
-        let falling = "1.800 2e-3\n1.801 1e-3\n1.802 -3e-3\n";
-        assert!((free_vout("0 2e-3\n0.001 1e-3\n0.002 -3e-3\n", path, 1.8).unwrap() - 1.80125).abs() < 1e-12);
-        assert!((free_vout(falling, path, 0.0).unwrap() - 1.80125).abs() < 1e-12);
-        let flipping = "1.800 1e-3\n1.801 -1e-3\n1.802 9e-3\n1.803 -5e-3\n";
-        assert!((free_vout(flipping, path, 0.0).unwrap() - 1.8005).abs() < 1e-12);
-        let rising_first = "1.800 -1e-3\n1.801 3e-3\n1.802 -1e-3\n";
-        assert!((free_vout(rising_first, path, 0.0).unwrap() - 1.80175).abs() < 1e-12);
-    }
-
-    #[test]
-    fn a_held_current_that_never_falls_through_zero_or_a_garbled_row_fails() {
-        let path = Path::new("t");
-        assert!(free_vout("1.800 1e-3\n1.801 2e-3\n", path, 0.0).is_err());
-        assert!(free_vout("1.800 -1e-3\n1.801 2e-3\n", path, 0.0).is_err());
-        assert!(free_vout("", path, 0.0).is_err());
-        assert!(free_vout("1.800 1e-3\n1.801 nan\n", path, 0.0).is_err());
-        assert!(free_vout("1.800 1e-3 4\n1.801 -1e-3 4\n", path, 0.0).is_err());
+        let seed = "v-sweep base vout n.xm1#DI vhold#branch\n1 1.8 1.801 0.1 1e-3\n2 1.8 1.802 0.2 -2e-9\n";
+        let found = read_seed(seed, path).unwrap();
+        assert_eq!(found.nodesets, ".nodeset v(vout) = 1.802\n");
+        assert_eq!((found.vout_v, found.held_a), (1.802, -2e-9));
+        assert!(read_seed("v-sweep vout vhold#branch\n", path).is_err());
+        assert!(read_seed("v-sweep vout vhold#branch\n0 1.8 0 0.1\n", path).is_err());
+        assert!(read_seed("v-sweep vout vhold#branch\n0 nan 0\n", path).is_err());
+        assert!(read_seed("v-sweep vout vhold#branch\n0 volts 0\n", path).is_err());
+        assert!(read_seed("v-sweep vout\n0 1.8\n", path).is_err());
+        assert!(read_seed("v-sweep vhold#branch\n0 0\n", path).is_err());
     }
 }

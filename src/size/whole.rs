@@ -3,8 +3,8 @@ use crate::error::{Error, Result};
 use crate::spec::Corner;
 use crate::spice::{Run, figure, figures};
 use crate::whole_loop::{
-    HOLD_FIGURE, NODESET_FILE, Output, Point, Regulator, SATURATED, SEED_FILE, free_hold_netlist, free_vout,
-    hold_netlist, netlist, nodeset_lines, op_control, op_figures, seed_control,
+    NODESET_FILE, Output, Point, Regulator, SATURATED, Seed, hold_netlist, netlist, op_control, op_figures, read_seed,
+    seed_control,
 };
 use serde::{Deserialize, Serialize};
 use std::fs;
@@ -39,35 +39,53 @@ pub struct Solved<T> {
     pub seeded: bool,
 }
 
-/// The most current that the hold at the free VOUT may carry at the operating point: a hundredth of the load and
-/// 0.1 uA.
-pub fn hold_bound_a(output: Output) -> f64 {
+/// The most that the first solve's hold may carry at its last step, one 10 uV step under the crossing: the load
+/// and 2 mA. At the steepest corner found (ss_wcs, -40 C, 2.2 V, 120 A/V) a step is worth 1.2 mA, and the
+/// held circuit's false solution there pushed 8.6 mA over the load.
+pub const SEED_SPARE_A: f64 = 2e-3;
+
+pub fn seed_bound_a(output: Output) -> f64 {
     match output {
-        Output::Load { current_a, .. } => 0.01 * current_a + 0.1e-6,
+        Output::Load { current_a, .. } => current_a + SEED_SPARE_A,
         Output::Held { .. } => f64::INFINITY,
     }
 }
 
-/// Refuses a hold that carries more than its bound, because then the operating point is not the free one.
-pub fn check_hold(hold_a: f64, bound_a: f64, folder: &Path) -> Result<()> {
-    if !(hold_a.abs() <= bound_a) {
+/// Refuses a seed whose hold does not push current into VOUT, or pushes more than its bound, because then its
+/// nodes are not those of the step under the crossing.
+pub fn check_seed(held_a: f64, bound_a: f64, folder: &Path) -> Result<()> {
+    if !(held_a > 0.0 && held_a <= bound_a) {
         return Err(Error::in_file(
             folder,
-            format!("the hold at the free VOUT carries {hold_a:.3e} A, over the {bound_a:.3e} A allowed"),
+            format!(
+                "the first solve's hold carries {held_a:.3e} A at its last step, not between 0 and {bound_a:.3e} A"
+            ),
         ));
     }
     Ok(())
 }
 
-/// The free VOUT and the node voltages of the held regulator there.
-type Seed = (f64, String);
+/// How far the free operating point's VOUT may lie from the seed's. From the seed's own nodes Newton lands within
+/// a few microvolts; a different DC state of the regulator lies tens of millivolts or more away.
+pub const SEED_AGREEMENT_V: f64 = 100e-6;
 
-/// The seed of every job with a load: a sweep of VOUT held by a source, and from it the VOUT where the source
-/// carries nothing, inside the band. Jobs whose VOUT is held already need none.
-fn free_vouts(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[Job]) -> Result<Vec<Option<Seed>>> {
+/// Refuses a free operating point that left the seed's VOUT.
+pub fn check_agreement(vout_v: f64, seed_v: f64, folder: &Path) -> Result<()> {
+    if !((vout_v - seed_v).abs() <= SEED_AGREEMENT_V) {
+        return Err(Error::in_file(
+            folder,
+            format!("the operating point has VOUT at {vout_v:.6} V, not at the first solve's {seed_v:.6} V"),
+        ));
+    }
+    Ok(())
+}
+
+/// The seed of every job with a load: a sweep of VOUT held by a source, ending one step under where the source's
+/// current first falls through zero, inside the band, with that current checked. Jobs whose VOUT is held already need none.
+fn seeds(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[Job]) -> Result<Vec<Option<Seed>>> {
     let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
     let loaded: Vec<&Job> = jobs.iter().filter(|job| matches!(job.point.output, Output::Load { .. })).collect();
-    let seeds: Vec<Run> = loaded
+    let runs: Vec<Run> = loaded
         .iter()
         .map(|job| {
             let deck = netlist("First solve with VOUT held", regulator, &job.point, job.probe)
@@ -76,26 +94,27 @@ fn free_vouts(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[J
             Run::new(runner.folder(&format!("{}_seed", job.name)), deck)
         })
         .collect();
-    let mut found = runner
-        .all(&seeds, |run, _| {
-            let read = |name: &str| {
-                let path = run.folder.join(name);
-                fs::read_to_string(&path)
-                    .map(|text| (text, path.clone()))
-                    .map_err(|e| Error::in_file(&path, e.to_string()))
-            };
-            let (held, held_path) = read(SEED_FILE)?;
-            let (nodes, nodes_path) = read(NODESET_FILE)?;
-            Ok((free_vout(&held, &held_path, inputs.spec.output.target_vout_v)?, nodeset_lines(&nodes, &nodes_path)?))
-        })?
-        .into_iter();
+    let found = runner.all(&runs, |run, _| {
+        let path = run.folder.join(NODESET_FILE);
+        let text = fs::read_to_string(&path).map_err(|e| Error::in_file(&path, e.to_string()))?;
+        read_seed(&text, &path)
+    })?;
+    for ((seed, run), job) in found.iter().zip(&runs).zip(&loaded) {
+        check_seed(seed.held_a, seed_bound_a(job.point.output), &run.folder)?;
+    }
+    let mut found = found.into_iter();
     Ok(jobs.iter().map(|job| matches!(job.point.output, Output::Load { .. }).then(|| found.next()).flatten()).collect())
 }
 
-/// Every job, those with a load held at their free VOUT by `free_hold_netlist`. A plain operating point of the whole
-/// regulator at tt, 27 C, 3.6 V, 5 mA was still in ngspice's source stepping after two minutes, so none is tried.
-/// With OVD1's static hold the regulated point is meant to be the only DC solution, so the hold only helps the
-/// solver reach it; its current at the operating point is held under `hold_bound_a`.
+/// Every job, those with a load from the nodes of their seed. A plain operating point of the whole regulator at
+/// tt, 27 C, 3.6 V, 5 mA was still in ngspice's source stepping after two minutes, so none is tried. A VOUT held
+/// through an inductor for the operating point was tried and left: at ff_bcs, 27 C, 2.2 V each AC run's operating
+/// point went through source stepping for 16 s, and the loop gain of one of them was 38 dB where the others had
+/// 91 dB. From the seed's nodes, the free point converged without stepping and gave the same 91 dB, and so it did
+/// at 26 of the loop sweep's 30 points. At the four points with hbt_bcs at 85 C it did not: Newton went to NaN even
+/// from the nodes of a converged solution, ngspice's stepping ended in a low state, and with hbt_typ at the same
+/// point it converged at once. Each AC run starts Newton from the same nodes, and the printed VOUT must stay within
+/// `SEED_AGREEMENT_V` of the seed's, so those points fail.
 pub fn solve_all<T: Send + Clone>(
     inputs: &Inputs,
     runner: &Runner,
@@ -103,42 +122,30 @@ pub fn solve_all<T: Send + Clone>(
     jobs: &[Job],
     read: impl Fn(&Run, String) -> Result<(T, f64)> + Sync,
 ) -> Result<Vec<Solved<T>>> {
-    let vouts = free_vouts(inputs, runner, regulator, jobs)?;
+    let seeds = seeds(inputs, runner, regulator, jobs)?;
     let mut runs = Vec::new();
-    for (job, vout) in jobs.iter().zip(&vouts) {
+    for (job, seed) in jobs.iter().zip(&seeds) {
         let mut deck = netlist("Whole regulator", regulator, &job.point, job.probe);
-        let mut control = job.control.clone();
-        if let Some((vout, nodesets)) = vout {
-            deck.push_str(&free_hold_netlist(*vout));
-            deck.push_str(nodesets);
-            control = control
-                .strip_prefix(".control\nop\n")
-                .map(|rest| format!(".control\nop\n{HOLD_FIGURE}{rest}"))
-                .ok_or_else(|| Error::new(format!("the control of {} does not open with an op", job.name)))?;
+        if let Some(seed) = seed {
+            deck.push_str(&seed.nodesets);
         }
-        runs.push(Run::new(runner.folder(&format!("{}_held", job.name)), deck + &control));
+        runs.push(Run::new(runner.folder(&job.name), deck + &job.control));
     }
-    let held: Vec<bool> = vouts.iter().map(Option::is_some).collect();
-    let values = runner.all(&runs, |run, log| {
-        let (value, vout) = read(run, log.clone())?;
-        let index = runs.iter().position(|r| r.folder == run.folder).expect("the run is one of the list");
-        let hold = if held[index] { Some(figure(&figures(&log, &run.folder)?, "hold_a", &run.folder)?) } else { None };
-        Ok((value, vout, hold))
-    })?;
+    let values = runner.all(&runs, |run, log| read(run, log))?;
 
     let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
     let mut solved = Vec::new();
-    for (((value, vout, hold), run), job) in values.into_iter().zip(&runs).zip(jobs) {
+    for (((value, vout), run), seed) in values.into_iter().zip(&runs).zip(&seeds) {
         if !(band.0..=band.1).contains(&vout) {
             return Err(Error::in_file(
                 &run.folder,
                 format!("the operating point puts VOUT at {vout:.4} V, outside {:.3} to {:.3} V", band.0, band.1),
             ));
         }
-        if let Some(hold_a) = hold {
-            check_hold(hold_a, hold_bound_a(job.point.output), &run.folder)?;
+        if let Some(seed) = seed {
+            check_agreement(vout, seed.vout_v, &run.folder)?;
         }
-        solved.push(Solved { value, run: runner.name(&run.folder), seeded: hold.is_some() });
+        solved.push(Solved { value, run: runner.name(&run.folder), seeded: seed.is_some() });
     }
     Ok(solved)
 }
@@ -180,4 +187,31 @@ pub fn operating_control(inputs: &Inputs) -> String {
 
 pub fn operating_figures(inputs: &Inputs) -> String {
     op_figures(&inputs.spec.ota.nmos, &inputs.spec.ota.pmos)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_seed_that_pushes_nothing_or_past_its_bound_fails() {
+        let folder = Path::new("t");
+        let bound = seed_bound_a(Output::Load { current_a: 5e-3, esr_ohm: 0.01 });
+        assert!((bound - 7e-3).abs() < 1e-15);
+        assert!(check_seed(6.99e-3, bound, folder).is_ok());
+        assert!(check_seed(7.01e-3, bound, folder).is_err());
+        assert!(check_seed(1e-9, bound, folder).is_ok());
+        assert!(check_seed(-1e-9, bound, folder).is_err());
+        assert!(check_seed(f64::NAN, bound, folder).is_err());
+    }
+
+    #[test]
+    fn an_operating_point_off_the_seed_fails_on_either_side() {
+        let folder = Path::new("t");
+        assert!(check_agreement(1.80109, 1.8, folder).is_err());
+        assert!(check_agreement(1.8, 1.80011, folder).is_err());
+        assert!(check_agreement(1.80009, 1.8, folder).is_ok());
+        assert!(check_agreement(1.8, 1.80009, folder).is_ok());
+        assert!(check_agreement(f64::NAN, 1.8, folder).is_err());
+    }
 }
