@@ -160,6 +160,14 @@ pub fn read_seed(text: &str, path: &Path) -> Result<Seed> {
     }
 }
 
+/// The hold of a point whose free operating point does not solve: a source at the crossing behind an inductor that
+/// is a short for the operating point and open for the loop's AC runs (6e12 ohm at 1 Hz).
+pub fn free_hold_netlist(vout_v: f64) -> String {
+    format!("* HOLD AT THE CROSSING\nVfree free 0 {vout_v:.15e}\nLhold free vout 1e12\n")
+}
+
+pub const HOLD_FIGURE: &str = "let hold_a = i(Vfree)\nprint hold_a\n";
+
 // OPERATING POINT
 
 /// Devices that must stay saturated in regulation, with their kind.

@@ -1,4 +1,4 @@
-use grip_rail::size::compensation::{LoopPoint, check_floor, choose};
+use grip_rail::size::compensation::{LoopPoint, check_floor, check_same_operating_point, choose};
 use grip_rail::size::totals::{Quiescent, check_quiescent, saturation_margins};
 use grip_rail::size::whole::Operating;
 use grip_rail::whole_loop::Margins;
@@ -121,4 +121,25 @@ fn a_point_without_a_device_figure_fails() {
     bare.operating.saturation.clear();
     assert!(saturation_margins(&[bare], 0.1).is_err());
     assert!(saturation_margins(&[], 0.1).is_err());
+}
+
+// ONE OPERATING POINT A RUN
+
+#[test]
+fn loop_gains_that_differ_at_1_hz_between_esr_values_fail_in_either_order() {
+    let folder = std::path::Path::new("t");
+    // Two ESR values over three Cc values, Cc running fastest
+    let same = [91.0, 90.8, 90.5, 91.05, 90.8, 90.5];
+    assert!(check_same_operating_point(&same, 3, folder).is_ok());
+    let mut apart = same;
+    apart[4] = 90.8 + 0.11;
+    assert!(check_same_operating_point(&apart, 3, folder).is_err());
+    let mut low_first = same;
+    low_first[1] = 38.0;
+    assert!(check_same_operating_point(&low_first, 3, folder).is_err());
+    assert!(check_same_operating_point(&same[..5], 3, folder).is_err());
+    assert!(check_same_operating_point(&same, 0, folder).is_err());
+    let mut garbled = same;
+    garbled[3] = f64::NAN;
+    assert!(check_same_operating_point(&garbled, 3, folder).is_err());
 }

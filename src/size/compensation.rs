@@ -6,6 +6,7 @@ use crate::spice::Run;
 use crate::whole_loop::{Margins, Output, Regulator, loop_control, loop_file, margins, read_loop};
 use serde::{Deserialize, Serialize};
 use std::fs;
+use std::path::Path;
 
 /// The loop gain at one point for each Cc of the sweep. A Cc whose loop never crosses 0 dB has no margin.
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -40,15 +41,46 @@ pub fn sweep_points(inputs: &Inputs) -> Result<Vec<(Corner, f64)>> {
 
 type Found = (Vec<Option<Margins>>, Operating);
 
-fn read_point(run: &Run, log: &str, count: usize) -> Result<(Found, f64)> {
+fn read_point(run: &Run, log: &str, count: usize, cc_count: usize) -> Result<(Found, f64)> {
     let (operating, vout) = read_operating(run, log)?;
     let mut found = Vec::new();
+    let mut first_gains = Vec::new();
     for index in 0..count {
         let path = run.folder.join(loop_file(index));
         let text = fs::read_to_string(&path).map_err(|e| Error::in_file(&path, e.to_string()))?;
-        found.push(margins(&read_loop(&text, &path)?).ok());
+        let points = read_loop(&text, &path)?;
+        first_gains.push(points[0].1);
+        found.push(margins(&points).ok());
     }
+    check_same_operating_point(&first_gains, cc_count, &run.folder)?;
     Ok(((found, operating), vout))
+}
+
+/// How far the loop gain at the sweep's first frequency may differ between the ESR values at one Cc.
+pub const SAME_GAIN_DB: f64 = 0.1;
+
+/// Every AC run solves its own operating point, and neither the ESR nor Cc moves it, so at one Cc the loop gain at
+/// the first frequency (1 Hz, far under the ESR zero) must be the same for every ESR. A run whose operating point
+/// landed elsewhere gave 38 dB where the others gave 91 dB. The gains come in the order of `loop_file`, Cc running
+/// fastest.
+pub fn check_same_operating_point(first_gains_db: &[f64], cc_count: usize, folder: &Path) -> Result<()> {
+    if cc_count == 0 || first_gains_db.len() % cc_count != 0 {
+        return Err(Error::in_file(folder, "the loop files do not cover every ESR at every Cc"));
+    }
+    for (index, gain) in first_gains_db.iter().enumerate() {
+        let first = first_gains_db[index % cc_count];
+        if !((gain - first).abs() <= SAME_GAIN_DB) {
+            return Err(Error::in_file(
+                folder,
+                format!(
+                    "{} starts at {gain:.2} dB and {} at {first:.2} dB: the AC runs did not share one operating point",
+                    loop_file(index),
+                    loop_file(index % cc_count)
+                ),
+            ));
+        }
+    }
+    Ok(())
 }
 
 /// The loop gain by the probe on the wire to MP2's gate at every point, for every ESR and Cc value, one run a
@@ -76,8 +108,9 @@ pub fn sweep(
         })
         .collect();
     let count = cc_values_farad.len();
-    let solved =
-        solve_all(inputs, runner, regulator, &jobs, |run, log| read_point(run, &log, count * esr_values_ohm.len()))?;
+    let solved = solve_all(inputs, runner, regulator, &jobs, |run, log| {
+        read_point(run, &log, count * esr_values_ohm.len(), count)
+    })?;
     let mut found = Vec::new();
     for (e, esr) in esr_values_ohm.iter().enumerate() {
         for ((corner, vin), solved) in points.iter().zip(&solved) {

@@ -3,8 +3,8 @@ use crate::error::{Error, Result};
 use crate::spec::Corner;
 use crate::spice::{Run, figure, figures};
 use crate::whole_loop::{
-    NODESET_FILE, Output, Point, Regulator, SATURATED, Seed, hold_netlist, netlist, op_control, op_figures, read_seed,
-    seed_control,
+    HOLD_FIGURE, NODESET_FILE, Output, Point, Regulator, SATURATED, Seed, free_hold_netlist, hold_netlist, netlist,
+    op_control, op_figures, read_seed, seed_control,
 };
 use serde::{Deserialize, Serialize};
 use std::fs;
@@ -80,41 +80,131 @@ pub fn check_agreement(vout_v: f64, seed_v: f64, folder: &Path) -> Result<()> {
     Ok(())
 }
 
+/// A seed and the VOUT at which its hold's current first falls through zero, from the fine sweep's `meas`.
+pub struct Seeded {
+    pub seed: Seed,
+    pub crossing_v: f64,
+}
+
 /// The seed of every job with a load: a sweep of VOUT held by a source, ending one step under where the source's
-/// current first falls through zero, inside the band, with that current checked. Jobs whose VOUT is held already need none.
-fn seeds(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[Job]) -> Result<Vec<Option<Seed>>> {
+/// current first falls through zero, inside the band, with that current checked. Jobs whose VOUT is held already
+/// need none.
+fn seeds(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[Job]) -> Result<Vec<Option<Seeded>>> {
     let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
+    let target = inputs.spec.output.target_vout_v;
     let loaded: Vec<&Job> = jobs.iter().filter(|job| matches!(job.point.output, Output::Load { .. })).collect();
     let runs: Vec<Run> = loaded
         .iter()
         .map(|job| {
             let deck = netlist("First solve with VOUT held", regulator, &job.point, job.probe)
-                + &hold_netlist(inputs.spec.output.target_vout_v)
-                + &seed_control(band, inputs.spec.output.target_vout_v);
+                + &hold_netlist(target)
+                + &seed_control(band, target);
             Run::new(runner.folder(&format!("{}_seed", job.name)), deck)
         })
         .collect();
-    let found = runner.all(&runs, |run, _| {
+    let found = runner.all(&runs, |run, log| {
         let path = run.folder.join(NODESET_FILE);
         let text = fs::read_to_string(&path).map_err(|e| Error::in_file(&path, e.to_string()))?;
-        read_seed(&text, &path)
+        let crossing_v = target + figure(&figures(&log, &run.folder)?, "fine", &run.folder)?;
+        Ok(Seeded { seed: read_seed(&text, &path)?, crossing_v })
     })?;
-    for ((seed, run), job) in found.iter().zip(&runs).zip(&loaded) {
-        check_seed(seed.held_a, seed_bound_a(job.point.output), &run.folder)?;
+    for ((seeded, run), job) in found.iter().zip(&runs).zip(&loaded) {
+        check_seed(seeded.seed.held_a, seed_bound_a(job.point.output), &run.folder)?;
     }
     let mut found = found.into_iter();
     Ok(jobs.iter().map(|job| matches!(job.point.output, Output::Load { .. }).then(|| found.next()).flatten()).collect())
 }
 
+/// Whether the free operating point from each seed's nodes lands at the seed's VOUT, from a run of the operating
+/// point alone (a second or two where it converges without stepping, about 45 s where it does not).
+fn free_points(
+    inputs: &Inputs,
+    runner: &Runner,
+    regulator: &Regulator,
+    jobs: &[Job],
+    seeds: &[Option<Seeded>],
+) -> Result<Vec<bool>> {
+    let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
+    let mut runs = Vec::new();
+    for (job, seeded) in jobs.iter().zip(seeds) {
+        if let Some(seeded) = seeded {
+            let deck = netlist("Free operating point", regulator, &job.point, job.probe)
+                + &seeded.seed.nodesets
+                + ".control\nop\nlet vout = v(vout)\nprint vout\n.endc\n.end\n";
+            runs.push((Run::new(runner.folder(&format!("{}_free", job.name)), deck), seeded.seed.vout_v));
+        }
+    }
+    let decks: Vec<Run> = runs.iter().map(|(run, _)| run.clone()).collect();
+    // A run that ngspice fails (its operating point did not converge) counts as not agreeing; the held run that
+    // replaces it fails on its own if ngspice cannot run at all.
+    let vouts = runner.each(&decks, |run, log| figure(&figures(&log, &run.folder)?, "vout", &run.folder));
+    let mut agreed = vouts.iter().zip(&runs).map(|(vout, (_, seed_v))| {
+        vout.as_ref().is_ok_and(|vout| (band.0..=band.1).contains(vout) && (vout - seed_v).abs() <= SEED_AGREEMENT_V)
+    });
+    Ok(seeds.iter().map(|seeded| seeded.is_some() && agreed.next().unwrap_or(false)).collect())
+}
+
+/// The most current that the hold at the crossing may carry at the operating point: a hundredth of the load and
+/// 0.1 uA.
+pub fn hold_bound_a(output: Output) -> f64 {
+    match output {
+        Output::Load { current_a, .. } => 0.01 * current_a + 0.1e-6,
+        Output::Held { .. } => f64::INFINITY,
+    }
+}
+
+/// Refuses a hold at the crossing that carries more than its bound, because then the operating point is not the
+/// free one.
+pub fn check_hold(hold_a: f64, bound_a: f64, folder: &Path) -> Result<()> {
+    if !(hold_a.abs() <= bound_a) {
+        return Err(Error::in_file(
+            folder,
+            format!("the hold at the crossing carries {hold_a:.3e} A, over the {bound_a:.3e} A allowed"),
+        ));
+    }
+    Ok(())
+}
+
+/// How each job's operating point is reached.
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Start {
+    Plain,
+    Free,
+    Held(f64),
+}
+
+fn deck_of(regulator: &Regulator, job: &Job, seeded: Option<&Seeded>, start: Start) -> Result<String> {
+    let mut deck = netlist("Whole regulator", regulator, &job.point, job.probe);
+    let Some(seeded) = seeded else { return Ok(deck + &job.control) };
+    match start {
+        Start::Held(crossing_v) => {
+            deck.push_str(&free_hold_netlist(crossing_v));
+            for line in seeded.seed.nodesets.lines().filter(|line| !line.starts_with(".nodeset v(vout) ")) {
+                deck.push_str(line);
+                deck.push('\n');
+            }
+            let rest = job
+                .control
+                .strip_prefix(".control\nop\n")
+                .ok_or_else(|| Error::new(format!("the control of {} does not open with an op", job.name)))?;
+            Ok(deck + ".control\nop\n" + HOLD_FIGURE + rest)
+        }
+        _ => Ok(deck + &seeded.seed.nodesets + &job.control),
+    }
+}
+
 /// Every job, those with a load from the nodes of their seed. A plain operating point of the whole regulator at
-/// tt, 27 C, 3.6 V, 5 mA was still in ngspice's source stepping after two minutes, so none is tried. A VOUT held
-/// through an inductor for the operating point was tried and left: at ff_bcs, 27 C, 2.2 V each AC run's operating
-/// point went through source stepping for 16 s, and the loop gain of one of them was 38 dB where the others had
-/// 91 dB. From the seed's nodes, the free point converged without stepping and gave the same 91 dB, and so it did
-/// at 26 of the loop sweep's 30 points. At the four points with hbt_bcs at 85 C it did not: Newton went to NaN even
-/// from the nodes of a converged solution, ngspice's stepping ended in a low state, and with hbt_typ at the same
-/// point it converged at once. Each AC run starts Newton from the same nodes, and the printed VOUT must stay within
-/// `SEED_AGREEMENT_V` of the seed's, so those points fail.
+/// tt, 27 C, 3.6 V, 5 mA was still in ngspice's source stepping after two minutes, so none is tried.
+///
+/// From the seed's nodes the free point converged without stepping at 26 of the loop sweep's 30 points and agreed
+/// with the seed. At the four points with hbt_bcs at 85 C it did not: Newton went to NaN even from the nodes of a
+/// converged solution and stepping ended in a low state, while with hbt_typ at the same point it converged at
+/// once. Those points are held at the crossing through a 1e12 H inductor, which is a short for the operating point
+/// and open for the AC runs; the held operating point went through gmin stepping (22 s at ff_bcs, 85 C, 2.2 V) and
+/// its hold carried 0.2 uA. Its current must stay under `hold_bound_a`. A held point is slower and, with the loop
+/// open, has solutions within ngspice's tolerances that are not the regulated one, so it is the second choice.
+/// Each AC run starts Newton from the same nodes, and every printed VOUT must lie within `SEED_AGREEMENT_V` of the
+/// seed's.
 pub fn solve_all<T: Send + Clone>(
     inputs: &Inputs,
     runner: &Runner,
@@ -123,29 +213,45 @@ pub fn solve_all<T: Send + Clone>(
     read: impl Fn(&Run, String) -> Result<(T, f64)> + Sync,
 ) -> Result<Vec<Solved<T>>> {
     let seeds = seeds(inputs, runner, regulator, jobs)?;
+    let free = free_points(inputs, runner, regulator, jobs, &seeds)?;
     let mut runs = Vec::new();
-    for (job, seed) in jobs.iter().zip(&seeds) {
-        let mut deck = netlist("Whole regulator", regulator, &job.point, job.probe);
-        if let Some(seed) = seed {
-            deck.push_str(&seed.nodesets);
-        }
-        runs.push(Run::new(runner.folder(&job.name), deck + &job.control));
+    let mut starts = Vec::new();
+    for ((job, seeded), free) in jobs.iter().zip(&seeds).zip(&free) {
+        let start = match seeded {
+            None => Start::Plain,
+            Some(_) if *free => Start::Free,
+            Some(seeded) => Start::Held(seeded.crossing_v),
+        };
+        let name = if matches!(start, Start::Held(_)) { format!("{}_held", job.name) } else { job.name.clone() };
+        runs.push(Run::new(runner.folder(&name), deck_of(regulator, job, seeded.as_ref(), start)?));
+        starts.push(start);
     }
-    let values = runner.all(&runs, |run, log| read(run, log))?;
+    let values = runner.all(&runs, |run, log| {
+        let index = runs.iter().position(|r| r.folder == run.folder).expect("the run is one of the list");
+        let hold = match starts[index] {
+            Start::Held(_) => Some(figure(&figures(&log, &run.folder)?, "hold_a", &run.folder)?),
+            _ => None,
+        };
+        let (value, vout) = read(run, log)?;
+        Ok((value, vout, hold))
+    })?;
 
     let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
     let mut solved = Vec::new();
-    for (((value, vout), run), seed) in values.into_iter().zip(&runs).zip(&seeds) {
+    for ((((value, vout, hold), run), seeded), job) in values.into_iter().zip(&runs).zip(&seeds).zip(jobs) {
         if !(band.0..=band.1).contains(&vout) {
             return Err(Error::in_file(
                 &run.folder,
                 format!("the operating point puts VOUT at {vout:.4} V, outside {:.3} to {:.3} V", band.0, band.1),
             ));
         }
-        if let Some(seed) = seed {
-            check_agreement(vout, seed.vout_v, &run.folder)?;
+        if let Some(seeded) = seeded {
+            check_agreement(vout, seeded.seed.vout_v, &run.folder)?;
         }
-        solved.push(Solved { value, run: runner.name(&run.folder), seeded: seed.is_some() });
+        if let Some(hold_a) = hold {
+            check_hold(hold_a, hold_bound_a(job.point.output), &run.folder)?;
+        }
+        solved.push(Solved { value, run: runner.name(&run.folder), seeded: seeded.is_some() });
     }
     Ok(solved)
 }
@@ -203,6 +309,18 @@ mod tests {
         assert!(check_seed(1e-9, bound, folder).is_ok());
         assert!(check_seed(-1e-9, bound, folder).is_err());
         assert!(check_seed(f64::NAN, bound, folder).is_err());
+    }
+
+    #[test]
+    fn a_hold_at_the_crossing_just_past_its_bound_fails_in_either_sign() {
+        let folder = Path::new("t");
+        let bound = hold_bound_a(Output::Load { current_a: 5e-3, esr_ohm: 0.01 });
+        assert!((bound - 50.1e-6).abs() < 1e-12);
+        for sign in [1.0, -1.0] {
+            assert!(check_hold(sign * 50.0e-6, bound, folder).is_ok());
+            assert!(check_hold(sign * 50.2e-6, bound, folder).is_err());
+        }
+        assert!(check_hold(f64::NAN, bound, folder).is_err());
     }
 
     #[test]
