@@ -163,11 +163,9 @@ fn a_garbled_or_missing_figure_fails_the_reader() {
     assert!(read_leakage("", folder).is_err());
 }
 
-#[test]
-fn the_deck_holds_mo2s_drain_a_volt_under_vin_at_the_corner() {
-    let ecm = ecm_devices();
-    let pass = pass_devices(&ecm);
-    let deck = leakage_deck(&LeakageDeck {
+/// The leakage deck at ff, 85 C with VCTRL at its lowest.
+fn ff_hot<'a>(ecm: &'a EcmDevices, pass: &'a PassDevices) -> LeakageDeck<'a> {
+    LeakageDeck {
         process: "ff",
         res: "bcs",
         temperature_c: 85,
@@ -177,7 +175,14 @@ fn the_deck_holds_mo2s_drain_a_volt_under_vin_at_the_corner() {
         ecm: &ecm,
         pass: &pass,
         kind: "rhigh",
-    });
+    }
+}
+
+#[test]
+fn the_deck_holds_mo2s_drain_a_volt_under_vin_at_the_corner() {
+    let ecm = ecm_devices();
+    let pass = pass_devices(&ecm);
+    let deck = leakage_deck(&ff_hot(&ecm, &pass));
     for line in [".lib cornerMOShv.lib mos_ff", ".temp 85", "Voff doff 0 2.6", "Vmn4 dn4 0 1.8", "Vctrl vctrl 0 0.3167"]
     {
         assert!(deck.lines().any(|l| l == line), "no line '{line}' in\n{deck}");
@@ -211,17 +216,7 @@ fn the_budgets_leakage_agrees_with_the_chained_buffer_within_a_factor_of_two() {
     let ecm = ecm_devices();
     let pass = pass_devices(&ecm);
 
-    let budget_deck = leakage_deck(&LeakageDeck {
-        process: "ff",
-        res: "bcs",
-        temperature_c: 85,
-        vin_v: VIN_V,
-        vctrl_v: VCTRL_LOW_V,
-        vout_v: VOUT_V,
-        ecm: &ecm,
-        pass: &pass,
-        kind: "rhigh",
-    });
+    let budget_deck = leakage_deck(&ff_hot(&ecm, &pass));
     let budget_run = Run::new(folder.path().join("budget"), budget_deck);
     let leakages = read_leakage(&budget_run.execute(&kit).unwrap(), &budget_run.folder).unwrap();
     let budget = leakages.into_pass_gate(5.0, 10.0);

@@ -454,38 +454,56 @@ pub fn check_release(corners: &[StartupCorner], band_bottom_v: f64, margin_v: f6
     )))
 }
 
+/// Refuses the corner with the least margin where that margin is under zero, naming the corner and what missed.
+fn refuse_worst(
+    corners: &[StartupCorner],
+    margin: impl Fn(&StartupCorner) -> f64,
+    missed: impl Fn(&StartupCorner) -> String,
+) -> Result<()> {
+    match worst(corners, margin) {
+        Some((miss, _)) => Err(Error::new(format!("{}: {}", miss.corner, missed(miss)))),
+        None => Ok(()),
+    }
+}
+
 /// Under the band the hold and the loop together must push at least the full load, so that no low state exists.
 pub fn check_hold(corners: &[StartupCorner], full_load_a: f64) -> Result<()> {
-    let Some((miss, _)) = worst(corners, |c| c.least_held_a - full_load_a) else { return Ok(()) };
-    Err(Error::new(format!(
-        "{}: with the start-up only {:.3} mA is pushed at VOUT {:.3} V, under the full load of {:.3} mA, so a low \
-         state is left",
-        miss.corner,
-        miss.least_held_a * 1e3,
-        miss.least_held_at_v,
-        full_load_a * 1e3
-    )))
+    refuse_worst(
+        corners,
+        |c| c.least_held_a - full_load_a,
+        |c| {
+            format!(
+                "with the start-up only {:.3} mA is pushed at VOUT {:.3} V, under the full load of {:.3} mA, so a \
+                 low state is left",
+                c.least_held_a * 1e3,
+                c.least_held_at_v,
+                full_load_a * 1e3
+            )
+        },
+    )
 }
 
 pub fn check_inrush(corners: &[StartupCorner], limit_a: f64) -> Result<()> {
-    let Some((miss, _)) = worst(corners, |c| limit_a - c.inrush_a) else { return Ok(()) };
-    Err(Error::new(format!(
-        "{}: the inrush at VOUT = 0 is {:.2} mA, over the limit of {:.2} mA",
-        miss.corner,
-        miss.inrush_a * 1e3,
-        limit_a * 1e3
-    )))
+    refuse_worst(
+        corners,
+        |c| limit_a - c.inrush_a,
+        |c| format!("the inrush at VOUT = 0 is {:.2} mA, over the limit of {:.2} mA", c.inrush_a * 1e3, limit_a * 1e3),
+    )
 }
 
 /// OVD1 must be off in regulation, at the band's bottom where its sink is greatest.
 pub fn check_sink_off(corners: &[StartupCorner], bound_a: f64) -> Result<()> {
-    let Some((miss, _)) = worst(corners, |c| bound_a - c.sink_in_band_a) else { return Ok(()) };
-    Err(Error::new(format!(
-        "{}: OVD1's sink still carries {:.2} nA at the band's bottom, over {:.2} nA",
-        miss.corner,
-        miss.sink_in_band_a * 1e9,
-        bound_a * 1e9
-    )))
+    refuse_worst(
+        corners,
+        |c| bound_a - c.sink_in_band_a,
+        |c| {
+            format!(
+                "OVD1's sink still carries {:.2} nA at the band's bottom, over {:.2} nA",
+                c.sink_in_band_a * 1e9,
+                bound_a * 1e9
+            )
+        },
+    )
 }
 
 #[cfg(test)]
