@@ -115,8 +115,13 @@ fn seeds(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[Job]) 
     Ok(jobs.iter().map(|job| matches!(job.point.output, Output::Load { .. }).then(|| found.next()).flatten()).collect())
 }
 
-/// Whether the free operating point from each seed's nodes lands at the seed's VOUT, from a run of the operating
-/// point alone (a second or two where it converges without stepping, about 45 s where it does not).
+/// ngspice's note when Newton alone did not converge and it steps gmin or the sources.
+pub const STEPPING: &str = "stepping";
+
+/// Whether the free operating point from each seed's nodes lands at the seed's VOUT by Newton alone, from a run of
+/// the operating point (a second or two where it converges without stepping, about 45 s where it does not). Every
+/// AC run solves its operating point again from the same nodes, and a point that needed stepping once took it at
+/// each of them, 21 times a point.
 fn free_points(
     inputs: &Inputs,
     runner: &Runner,
@@ -137,7 +142,12 @@ fn free_points(
     let decks: Vec<Run> = runs.iter().map(|(run, _)| run.clone()).collect();
     // A run that ngspice fails (its operating point did not converge) counts as not agreeing; the held run that
     // replaces it fails on its own if ngspice cannot run at all.
-    let vouts = runner.each(&decks, |run, log| figure(&figures(&log, &run.folder)?, "vout", &run.folder));
+    let vouts = runner.each(&decks, |run, log| {
+        if log.contains(STEPPING) {
+            return Err(Error::in_file(&run.folder, "the free operating point needed ngspice's stepping"));
+        }
+        figure(&figures(&log, &run.folder)?, "vout", &run.folder)
+    });
     let mut agreed = vouts.iter().zip(&runs).map(|(vout, (_, seed_v))| {
         vout.as_ref().is_ok_and(|vout| (band.0..=band.1).contains(vout) && (vout - seed_v).abs() <= SEED_AGREEMENT_V)
     });
