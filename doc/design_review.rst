@@ -760,9 +760,17 @@ and those of a later review of the sizer (D7 and D8) and of a fresh review of it
        agreed at 26 points. At the four points with hbt_bcs at 85 C
        Newton went to NaN, even from a converged solution, and stepping
        ended in a low state; hbt_typ at the same point converged at once.
-       The ``startup`` bench's DC sweep of VIN in part 3.
-     - Partly covered now. The four hbt_bcs points at 85 C do not solve,
-       so the sizer stops there. The slow sweep of VIN in part 3.
+       A run of the free operating point alone now decides each point: where
+       Newton alone converges to the seed's VOUT, the loop run is free;
+       elsewhere the point is held at the crossing through a 1e12 H
+       inductor, and the hold's current must stay under 1 % of the load
+       plus 0.1 uA (0.2 uA at ff_bcs, 85 C, 2.2 V, after 22 s of gmin
+       stepping). Every loop run's gain at 1 Hz must agree within 0.1 dB
+       between the ESR values at each Cc (``check_same_operating_point``),
+       so that AC runs on different operating points fail the point. The
+       ``startup`` bench's DC sweep of VIN in part 3.
+     - Partly covered now. The held points' cause (hbt_bcs at 85 C) is not
+       understood. The slow sweep of VIN in part 3.
 
 The whole table stays open in ``signoff/pending``, under the key
 ``grip-rail:doc:design-review``, until every row is covered.
