@@ -27,7 +27,7 @@ R12, R14 and R21), its row gives the latest state. R8 and R12 replace the Cc of
 1 to 2 pF that the plan took from R3's fix, and the first study measured a VCE
 of at most 0.79 V in regulation, well under the estimate in M2. Findings from
 our own probes of built parts, those of the fresh review of the sized OTA
-and those of a later review of the sizer (D7 and D8) and of a fresh review of its second half (D9 to D15) follow under D.
+and those of a later review of the sizer (D7 and D8), of a fresh review of its second half (D9 to D15) and of the sized second half (D16) follow under D.
 
 .. list-table::
    :header-rows: 1
@@ -414,11 +414,18 @@ and those of a later review of the sizer (D7 and D8) and of a fresh review of it
        sweep reaches 55 degrees. The cascode bias is part of the Iq budget.
      - The ``pm`` row at every corner, ss_wcs and ff_wcs at -40 C included.
        The sizer's refusal test.
-     - Partly covered now. The sizer sweeps Cc in its own deck of the whole
-       regulator at the five corner points with the mirrors stepped down,
-       against the 55 degree floor, and checks 10 uA and 0.5 ohm at the
-       chosen Cc. The 30 points and the refusal of the check points are
-       open (D13). ``pm`` in part 3.
+     - Partly covered now. The sizer sweeps Cc over the 30 points at 5 mA
+       with the mirrors stepped down against the 55 degree floor, checks
+       10 uA and 0.5 ohm at the chosen Cc, and runs 10 uA over the whole Cc
+       grid. In the sizing report the mirrors stepped to 5.6/2 and
+       12.9/2 um and 1.6 pF left 57.2 degrees over the 26 points at 5 mA
+       that solved, but 28.1 degrees at 10 uA (ss_wcs, -40 C, 2.2 V). At
+       10 uA the margin rises with Cc to 52.7 degrees at 4 pF, where 5 mA
+       has 37.1; the best worst case of both loads is 38.6 degrees at
+       2.5 pF, under the pm row's 45 degrees. A scratch run of the same
+       decks at 10 uA gave the same figures within 0.2 degrees. The third
+       study's 86 degrees at 10 uA is not found in the sized circuit.
+       Open, listed under ``ldo:spec:pm``.
    * - R22. Ramp benches would swell CI. About 250 transients of 1 to 30 ms
        on the extracted netlist would add 20 to 60 minutes on two cores.
      - serious
@@ -713,7 +720,12 @@ and those of a later review of the sizer (D7 and D8) and of a fresh review of it
      - A logarithmic grid that refuses a choice at its edge, gm/ID tables
        at about 7 and 3 um, and the cap_cmim bottom plate in the deck.
      - A test of ``choose`` at the grid's edge.
-     - Open.
+     - Open. In the sizing report the steps reached 2 um, and the OTA
+       mirrors' share of sigma(VOUT) is 70.7 mV by Pelgrom's law. The test
+       against 40 mismatch samples finds the NMOS pair at 12.9/2 um at
+       3.43 % against Pelgrom's 4.61 %, past its 25 % bound, and keeps it
+       as a listed miss; the PMOS pair at 5.6/2 um agrees (2.69 % against
+       2.74 %).
    * - D14. The start-up's release follows VIN. The first OVD1 had a
        grounded-gate PMOS pull-up whose current rose about four times from
        2.2 to 3.6 V, and the sizer's sweeps found it never released at
@@ -746,31 +758,54 @@ and those of a later review of the sizer (D7 and D8) and of a fresh review of it
        source's current through zero; the node voltages of that step, VOUT
        among them, are the nodesets of a free operating point, and that
        point's VOUT must lie within 100 uV of the seed's (``read_seed``,
-       ``check_seed`` and ``check_agreement`` with their tests). Held
-       operating points were left: with the loop open, VOUT to the pushed
-       current is 77 to 120 A/V, and within ngspice's tolerances the held
-       circuit has solutions that are not the regulated one (at ss_wcs,
-       -40 C, 2.2 V a climb to the crossing ended with VCTRL at 1.70 V and
-       8.6 mA pushed). An earlier climb's stop rounded under the crossing,
-       so that every AC run of the held point restarted from nodes 50 uV
-       off; that was the cause of the margins that moved between runs
-       (ff_bcs, 27 C, 2.2 V: 38 dB of loop gain in one AC run, 91 dB in the
-       others). In a sizer run of the branch (first mirrors, 30 points,
-       not committed) the free points converged without stepping and
-       agreed at 26 points. At the four points with hbt_bcs at 85 C
-       Newton went to NaN, even from a converged solution, and stepping
-       ended in a low state; hbt_typ at the same point converged at once.
-       A run of the free operating point alone now decides each point: where
-       Newton alone converges to the seed's VOUT, the loop run is free;
-       elsewhere the point is held at the crossing through a 1e12 H
-       inductor, and the hold's current must stay under 1 % of the load
-       plus 0.1 uA (0.2 uA at ff_bcs, 85 C, 2.2 V, after 22 s of gmin
-       stepping). Every loop run's gain at 1 Hz must agree within 0.1 dB
-       between the ESR values at each Cc (``check_same_operating_point``),
-       so that AC runs on different operating points fail the point. The
-       ``startup`` bench's DC sweep of VIN in part 3.
-     - Partly covered now. The held points' cause (hbt_bcs at 85 C) is not
-       understood. The slow sweep of VIN in part 3.
+       ``check_seed`` and ``check_agreement`` with their tests). The free
+       run asks ngspice for Newton alone, and a run that stepped gmin or
+       the sources or took the transient operating point counts as not
+       converged (``needed_help`` with its test). A loop point without a
+       free operating point, or whose seed is refused, gets no margin and
+       is listed as a miss with its reason, and a loop run in which any AC
+       run left Newton alone fails (its test). Only the jobs that read an
+       operating point alone (the floors and the quiescent current) keep
+       the fallback of a hold at the crossing through a 1e12 H inductor,
+       whose current must stay under 1 % of the load plus 0.1 uA. Every
+       loop run's gain at 1 Hz must agree within 0.1 dB between the ESR
+       values at each Cc (``check_same_operating_point``). The ``startup``
+       bench's DC sweep of VIN in part 3.
+     - Partly covered now. In the sizer run behind the sizing report, every
+       point at ff_bcs and ss_bcs, 85 C (12 of the 85 loop points at the
+       chosen Cc) had no free operating point, and at tt, -40 C, 2.2 V,
+       10 uA the seed was refused: its climb ran in a second state of the
+       held circuit, with the core low (VB at 0.34 V against 0.67 V), VCTRL
+       at 1.78 V and 16.4 mA pushed. Whether the closed loop has that state
+       is open for the ``startup`` bench. Held loop points were given up:
+       in an earlier run on the first mirrors each AC run of a held
+       hbt_bcs, 85 C point stepped gmin again, about 65 s for each Cc and
+       ESR, and the held point at ss_bcs, 85 C, 3.6 V failed its first
+       solve. Probes on the sizer's decks at ff_bcs, 85 C, 2.2 V, not
+       committed: the held sweep crosses zero as steeply as at 27 C (25
+       against 35 A/V over one 0.2 mV step), so the free point is no fold; gmin, rshunt, pivrel, pivtol, abstol,
+       vntol, itl1 and noopiter did not make Newton converge, and gmin
+       stepping named internal nodes of RB's rhigh segments as singular;
+       with a 0 V source added in MP2's drain, gmin stepping reached
+       1.8006 V; ngspice's default transient operating point (10 us) ended
+       at 0.47 V with the 2.2 uF still charging, which is no DC solution.
+       The cause of Newton's failure at hbt_bcs, 85 C is not understood.
+       The slow sweep of VIN in part 3.
+   * - D16. MN4 is 22 mV from triode at ss_wcs, 85 C, 2.2 V at the full
+       load (VDS 0.468 V against 0.447 V). MN1's gate sits on two diodes at
+       0.2 uA, in weak inversion, and by the tables at ss their gate falls
+       177 mV from -40 to 85 C while MN4's VDsat rises 88 mV and MN1's VGS
+       falls only 31 mV. The sizer sets the gate at tt, 27 C with twice the
+       margin, which leaves 94 mV at ss, 85 C by the tables and 22 mV in the
+       whole loop.
+     - serious
+     - A bias for MN1's gate that follows MN4's VDsat over temperature.
+       Raising the gate alone has a window of about 23 mV by the loop's
+       operating points: MN4 needs 78 mV more at ss_wcs, 85 C, and MN1 has
+       102 mV to spare at ss_bcs, -40 C.
+     - The sizer's saturation check of the buffer at every loop point.
+     - Open. A listed miss of the budgets test, under
+       ``grip-rail:command:size-ldo``.
 
 The whole table stays open in ``signoff/pending``, under the key
 ``grip-rail:doc:design-review``, until every row is covered.

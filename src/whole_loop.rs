@@ -104,6 +104,10 @@ pub const HOLD_STEP_V: f64 = 10e-6;
 /// 1.70 V and 8.6 mA pushed, where the sweep before had found 1.17 V and nothing, and the free operating point
 /// converged without stepping from the step under it. At every step the source holds VOUT, so the OTA is either
 /// driven to a rail or in its narrow linear window, and Newton starts from the step before.
+///
+/// The climb can still start in a second state of the held circuit. At tt, -40 C, 2.2 V and 10 uA it did, with
+/// the core low (VB at 0.34 V against 0.67 V), VCTRL at 1.78 V and 16.4 mA pushed all the way up, and
+/// `check_seed` refuses it.
 pub fn seed_control(band: (f64, f64), target_v: f64) -> String {
     format!(
         ".control\ndc Vhold {} {} 1e-3\nmeas dc coarse when i(Vhold)=0 fall=1\nlet low = coarse - {HOLD_WINDOW_V}\n\

@@ -1,7 +1,7 @@
 use super::{khz, margin_rows, mv, table};
 use crate::ota::Mos;
-use crate::size::Sizing;
 use crate::size::compensation::LoopPoint;
+use crate::size::{ESR_OHM, Sizing};
 use std::fmt::Write;
 
 fn device_row(name: &str, m: &Mos) -> Vec<String> {
@@ -147,7 +147,7 @@ fn point_rows(points: &[LoopPoint], index: usize) -> Vec<Vec<String>> {
                 format!("{:.4}", p.operating.vout_v),
                 found.map_or("no crossing".into(), |m| format!("{:.1}", m.phase_margin_deg)),
                 found.map_or("".into(), |m| khz(m.unity_gain_hz)),
-                if p.seeded { "held at the free VOUT".into() } else { "plain".into() },
+                if p.seeded { "from its seed".into() } else { "plain".into() },
                 format!("`{}`", p.run),
             ]
         })
@@ -165,12 +165,12 @@ pub fn loop_section(t: &mut String, s: &Sizing) {
         "The loop gain is read by Tian's double injection on the wire from the mirror's gate node to MP2's gate, in the \
          sizer's own AC deck of the whole regulator with the start-up's static hold in it, C_L of 2.2 uF and an ESR of \
          10 mohm, at the full load. Cc is a plain capacitor in this deck so that one run steps it through {} values. \
-         Each point's operating point holds VOUT through a 1e12 H inductor at the free VOUT that a first run found by \
-         sweeping a source on VOUT, and Newton starts from that run's node voltages; the hold must carry under 1 % of \
-         the load. Where the worst margin over the {} points is under {:.0} degrees, the OTA mirrors step down to the \
-         next tabulated length at the same W/L.\n",
+         A first run at each point sweeps a source on VOUT and stops one 10 uV step under the VOUT at which the \
+         source's current falls through zero; the loop's run starts Newton from that run's node voltages, and counts \
+         only where Newton alone converges, to a VOUT within 100 uV of the first run's. A point where it does not has \
+         no margin and is listed below as a miss. Where the worst margin over the points is under {:.0} degrees, the \
+         OTA mirrors step down to the next tabulated length at the same W/L.\n",
         l.cc_values_farad.len(),
-        l.sweep.len(),
         l.floor_deg
     )
     .unwrap();
@@ -185,12 +185,21 @@ pub fn loop_section(t: &mut String, s: &Sizing) {
                 format!("{:.2}", r.cc_farad * 1e12),
                 format!("{:.1}", r.worst_deg),
                 r.worst_at.clone(),
+                format!("{}", r.unsolved),
             ]
         })
         .collect();
     table(
         t,
-        &["PMOS mirror W/L (um)", "NMOS mirror W/L (um)", "Area", "Best Cc (pF)", "Worst margin (deg)", "At"],
+        &[
+            "PMOS mirror W/L (um)",
+            "NMOS mirror W/L (um)",
+            "Area",
+            "Best Cc (pF)",
+            "Worst margin (deg)",
+            "At",
+            "Points not solved",
+        ],
         &rows,
     );
     writeln!(
@@ -209,6 +218,14 @@ pub fn loop_section(t: &mut String, s: &Sizing) {
     let index = l.cc_values_farad.iter().position(|c| *c == l.cc_farad).unwrap_or(0);
     table(t, &POINT_HEADER, &point_rows(&l.sweep, index));
     check_text(t, s);
+    grid_text(t, s);
+    if !l.unsolved.is_empty() {
+        t.push_str("Points of the chosen step's sweep and of the checks without an operating point:\n\n");
+        for at in &l.unsolved {
+            writeln!(t, "- {at}").unwrap();
+        }
+        t.push('\n');
+    }
 }
 
 fn check_text(t: &mut String, s: &Sizing) {
@@ -223,7 +240,7 @@ fn check_text(t: &mut String, s: &Sizing) {
         let under = points.iter().filter(|p| p.margin_deg(0) < l.floor_deg).count();
         if let Some(w) = worst {
             rows.push(vec![
-                format!("{} uA", load * 1e6),
+                load_text(load),
                 format!("{} ohm", esr),
                 format!("{:.1}", w.margin_deg(0)),
                 w.label(),
@@ -233,6 +250,53 @@ fn check_text(t: &mut String, s: &Sizing) {
         }
     }
     table(t, &["Load", "ESR", "Worst margin (deg)", "At", "Points under the floor", "Run"], &rows);
+}
+
+fn load_text(load_a: f64) -> String {
+    if load_a >= 1e-3 { format!("{} mA", load_a * 1e3) } else { format!("{} uA", load_a * 1e6) }
+}
+
+/// The worst margin over the solved points at one Cc, or minus infinity where none solved.
+fn worst_at(points: &[LoopPoint], load_a: f64, esr_ohm: f64, index: usize) -> f64 {
+    points
+        .iter()
+        .filter(|p| (p.load_a - load_a).abs() < 1e-9 && (p.esr_ohm - esr_ohm).abs() < 1e-9)
+        .map(|p| p.margin_deg(index))
+        .fold(f64::INFINITY, f64::min)
+}
+
+fn grid_text(t: &mut String, s: &Sizing) {
+    let l = &s.looped;
+    t.push_str(
+        "The least load runs at every Cc of the grid with the chosen mirrors, so that the Cc that each load would \
+         take can be read side by side with the chosen step's sweep at the full load. Each column is the worst over \
+         the points that solved.\n\n",
+    );
+    let full_load = l.sweep.first().map_or(f64::NAN, |p| p.load_a);
+    let least_load = l.least_load.first().map_or(f64::NAN, |p| p.load_a);
+    let columns = [
+        (&l.sweep, full_load, ESR_OHM[0]),
+        (&l.least_load, least_load, ESR_OHM[0]),
+        (&l.least_load, least_load, ESR_OHM[1]),
+    ];
+    let rows: Vec<Vec<String>> = l
+        .cc_values_farad
+        .iter()
+        .enumerate()
+        .map(|(index, cc)| {
+            let worst: Vec<f64> =
+                columns.iter().map(|(points, load, esr)| worst_at(points, *load, *esr, index)).collect();
+            let mut row = vec![format!("{:.2}", cc * 1e12)];
+            row.extend(worst.iter().map(|w| format!("{w:.1}")));
+            row.push(format!("{:.1}", worst.iter().copied().fold(f64::INFINITY, f64::min)));
+            row
+        })
+        .collect();
+    let mut header = vec!["Cc (pF)".to_string()];
+    header.extend(columns.iter().map(|(_, load, esr)| format!("Worst at {}, {esr} ohm (deg)", load_text(*load))));
+    header.push("Worst of these (deg)".into());
+    let header: Vec<&str> = header.iter().map(String::as_str).collect();
+    table(t, &header, &rows);
 }
 
 pub fn budget_section(t: &mut String, s: &Sizing) {

@@ -1,4 +1,4 @@
-use super::whole::{Job, Operating, operating_figures, point, read_operating, solve_all};
+use super::whole::{Job, Operating, needed_help, operating_figures, point, read_operating, solve_free};
 use super::{Inputs, Runner, run_label};
 use crate::error::{Error, Result};
 use crate::spec::Corner;
@@ -41,7 +41,12 @@ pub fn sweep_points(inputs: &Inputs) -> Result<Vec<(Corner, f64)>> {
 
 type Found = (Vec<Option<Margins>>, Operating);
 
+/// Every AC run solves its operating point again from the seed's nodes, and on the same circuit Newton takes the
+/// same path each time; a run that needed stepping at any of them left that path and fails.
 fn read_point(run: &Run, log: &str, count: usize, cc_count: usize) -> Result<(Found, f64)> {
+    if needed_help(log) {
+        return Err(Error::in_file(&run.folder, "an operating point of the loop's run left Newton alone"));
+    }
     let (operating, vout) = read_operating(run, log)?;
     let mut found = Vec::new();
     let mut first_gains = Vec::new();
@@ -84,7 +89,8 @@ pub fn check_same_operating_point(first_gains_db: &[f64], cc_count: usize, folde
 }
 
 /// The loop gain by the probe on the wire to MP2's gate at every point, for every ESR and Cc value, one run a
-/// point. The points come back in the order of the ESR values, each over every point.
+/// point. The points come back in the order of the ESR values, each over every point. A point whose operating point
+/// does not solve from its seed by Newton alone has no run and comes back in the second list, named with the reason.
 pub fn sweep(
     inputs: &Inputs,
     runner: &Runner,
@@ -93,7 +99,7 @@ pub fn sweep(
     points: &[(Corner, f64)],
     (load_a, esr_values_ohm): (f64, &[f64]),
     cc_values_farad: &[f64],
-) -> Result<Vec<LoopPoint>> {
+) -> Result<(Vec<LoopPoint>, Vec<String>)> {
     let compensation = &inputs.spec.compensation;
     let frequencies = (compensation.sweep_start_hz, compensation.sweep_stop_hz, compensation.points_per_decade);
     let control = loop_control(&operating_figures(inputs), esr_values_ohm, cc_values_farad, frequencies);
@@ -108,12 +114,26 @@ pub fn sweep(
         })
         .collect();
     let count = cc_values_farad.len();
-    let solved = solve_all(inputs, runner, regulator, &jobs, |run, log| {
+    let solved = solve_free(inputs, runner, regulator, &jobs, |run, log| {
         read_point(run, &log, count * esr_values_ohm.len(), count)
     })?;
     let mut found = Vec::new();
+    let mut unsolved = Vec::new();
     for (e, esr) in esr_values_ohm.iter().enumerate() {
         for ((corner, vin), solved) in points.iter().zip(&solved) {
+            let solved = match solved {
+                Ok(solved) => solved,
+                Err(reason) => {
+                    let at = format!(
+                        "{}, {} C, {vin} V, {:.3} mA, {esr} ohm",
+                        corner.name,
+                        corner.temperature_c,
+                        load_a * 1e3
+                    );
+                    unsolved.push(format!("{at} ({reason})"));
+                    continue;
+                }
+            };
             found.push(LoopPoint {
                 corner: corner.name.clone(),
                 temperature_c: corner.temperature_c as i32,
@@ -127,7 +147,7 @@ pub fn sweep(
             });
         }
     }
-    Ok(found)
+    Ok((found, unsolved))
 }
 
 /// The Cc with the largest worst-case margin over the points, its worst margin and where that lies. Of two Cc
@@ -160,4 +180,85 @@ pub fn check_floor(worst_deg: f64, at: &str, floor_deg: f64) -> Result<()> {
         )));
     }
     Ok(())
+}
+
+/// The misses of the checks at the chosen Cc: for each load and ESR in the order found, the worst point and the
+/// count of points under the floor, where any is. A point without a crossing counts as under it.
+pub fn check_points(checks: &[LoopPoint], floor_deg: f64) -> Vec<String> {
+    let mut groups: Vec<(f64, f64)> = Vec::new();
+    for p in checks {
+        if !groups.contains(&(p.load_a, p.esr_ohm)) {
+            groups.push((p.load_a, p.esr_ohm));
+        }
+    }
+    let mut misses = Vec::new();
+    for (load, esr) in groups {
+        let points: Vec<&LoopPoint> = checks.iter().filter(|p| (p.load_a, p.esr_ohm) == (load, esr)).collect();
+        let under = points.iter().filter(|p| !(p.margin_deg(0) >= floor_deg)).count();
+        let worst =
+            points.iter().min_by(|a, b| a.margin_deg(0).total_cmp(&b.margin_deg(0))).expect("a group has a point");
+        if under > 0 {
+            misses.push(format!(
+                "phase margin: at {:.3} mA and {esr} ohm the chosen Cc leaves {:.1} degrees at {}, under the {floor_deg:.0} \
+                 degrees kept for extraction at {under} of {} points",
+                load * 1e3,
+                worst.margin_deg(0),
+                worst.label(),
+                points.len()
+            ));
+        }
+    }
+    misses
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn checked(corner: &str, load_a: f64, margin_deg: Option<f64>) -> LoopPoint {
+        let operating =
+            Operating { vout_v: 1.8, vctrl_v: 1.0, pass_gate_v: 1.0, vin_a: 5e-3, sink_a: 0.0, saturation: Vec::new() };
+        let margins =
+            margin_deg.map(|m| Margins { phase_margin_deg: m, unity_gain_hz: 1e5, gain_margin_db: None, crossings: 1 });
+        LoopPoint {
+            corner: corner.into(),
+            temperature_c: 27,
+            vin_v: 2.2,
+            load_a,
+            esr_ohm: 0.01,
+            operating,
+            margins: vec![margins],
+            run: String::new(),
+            seeded: true,
+        }
+    }
+
+    #[test]
+    fn a_check_just_under_the_floor_misses_and_one_at_it_does_not() {
+        assert!(check_points(&[checked("tt", 10e-6, Some(55.0))], 55.0).is_empty());
+        let misses = check_points(&[checked("tt", 10e-6, Some(54.9))], 55.0);
+        assert_eq!(misses.len(), 1);
+        assert!(misses[0].contains("54.9 degrees at tt, 27 C, 2.2 V") && misses[0].contains("1 of 1"), "{misses:?}");
+    }
+
+    #[test]
+    fn a_check_names_its_worst_point_in_either_order_and_counts_a_missing_crossing() {
+        let (low, high) = (checked("ss_wcs", 10e-6, Some(28.1)), checked("tt", 10e-6, Some(40.0)));
+        for points in [[low.clone(), high.clone()], [high, low]] {
+            let misses = check_points(&points, 55.0);
+            assert!(misses[0].contains("28.1 degrees at ss_wcs") && misses[0].contains("2 of 2"), "{misses:?}");
+        }
+        let misses = check_points(&[checked("tt", 5e-3, Some(60.0)), checked("ff_bcs", 5e-3, None)], 55.0);
+        assert!(misses[0].contains("at ff_bcs") && misses[0].contains("1 of 2"), "{misses:?}");
+    }
+
+    #[test]
+    fn a_loop_run_that_left_newton_alone_fails() {
+        let run = Run::new(std::path::PathBuf::from("t"), String::new());
+        for note in ["Note: Starting dynamic gmin stepping", "Note: Transient op started"] {
+            let log = format!("vout = 1.8\n{note}\n");
+            let refused = read_point(&run, &log, 5, 5).expect_err("the run is refused");
+            assert!(refused.to_string().contains("Newton alone"), "{refused}");
+        }
+    }
 }

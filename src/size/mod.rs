@@ -18,7 +18,6 @@ pub mod whole;
 pub use array::{ArrayChoice, MAX_UNITS, choose_units};
 pub use bias::{BiasDesign, BiasModel, BiasPoint, WINDOW_OPENING, Window};
 pub use budgets::{DomainCurrent, VbeRange, VbeRanges};
-use compensation::LoopPoint;
 pub use inputs::{Inputs, KitFigures};
 pub use mismatch::{CoreMismatch, Sensitivities, Share, SigmaReport, normal_cdf, sensitivities};
 pub use ota::{LeadCompensation, McGates, Mirrors, OtaCorner};
@@ -179,7 +178,7 @@ pub struct Attempt {
     pub bias: BiasDesign,
     pub ota_corners: Vec<OtaCorner>,
     pub sweep: Vec<compensation::LoopPoint>,
-    pub esr_sweep: Vec<compensation::LoopPoint>, // the full load at the largest ESR, for every Cc
+    pub unsolved: Vec<String>, // points of the sweep whose operating point did not solve
     pub cc_index: usize,
     pub worst_deg: f64,
     pub worst_at: String,
@@ -194,6 +193,7 @@ pub struct StepRecord {
     pub worst_deg: f64,
     pub cc_farad: f64,
     pub worst_at: String,
+    pub unsolved: usize, // points of the sweep without an operating point
 }
 
 /// The compensation that was chosen, the sweep behind it and the points checked at it.
@@ -208,6 +208,8 @@ pub struct LoopDesign {
     pub zero: LeadCompensation,
     pub sweep: Vec<compensation::LoopPoint>,
     pub checks: Vec<compensation::LoopPoint>, // 10 uA and the largest ESR, at the chosen Cc
+    pub least_load: Vec<compensation::LoopPoint>, // 10 uA at both ESR values, at every Cc
+    pub unsolved: Vec<String>,                // points of the sweep and the checks whose operating point did not solve
 }
 
 /// The blocks around the OTA, sized once with the OTA's first mirrors.
@@ -239,7 +241,7 @@ fn cc_values(inputs: &Inputs) -> Vec<f64> {
 }
 
 /// The least and the largest ESR of the pm row's points. The Cc is chosen at the least.
-const ESR_OHM: [f64; 2] = [10e-3, 0.5];
+pub const ESR_OHM: [f64; 2] = [10e-3, 0.5];
 
 type Parts<'a> = (&'a ArrayChoice, &'a OutputVoltage, &'a BiasModel<'a>, &'a LeadCompensation);
 
@@ -253,23 +255,22 @@ fn ota_at(inputs: &Inputs, runner: &Runner, parts: Parts, mirrors: Mirrors) -> R
         bias,
         ota_corners,
         sweep: Vec::new(),
-        esr_sweep: Vec::new(),
+        unsolved: Vec::new(),
         cc_index: 0,
         worst_deg: f64::NAN,
         worst_at: String::new(),
     })
 }
 
-/// The loop at the full load and both ESR values at every point, for every Cc value, and the Cc with the largest
-/// worst-case margin at the least ESR.
+/// The loop at the full load and the least ESR at every point, for every Cc value, and the Cc with the largest
+/// worst-case margin over the points that solved.
 fn sweep_loop(inputs: &Inputs, runner: &Runner, around: &Around, attempt: &mut Attempt) -> Result<()> {
     let regulator = around.regulator(inputs, &attempt.bias, 1e-12);
     let full_load = inputs.limits.load_range_a()?.1;
     let values = cc_values(inputs);
     let points = compensation::sweep_points(inputs)?;
-    let mut swept = compensation::sweep(inputs, runner, &regulator, "loop", &points, (full_load, &ESR_OHM), &values)?;
-    attempt.esr_sweep = swept.split_off(points.len());
-    attempt.sweep = swept;
+    (attempt.sweep, attempt.unsolved) =
+        compensation::sweep(inputs, runner, &regulator, "loop", &points, (full_load, &ESR_OHM[..1]), &values)?;
     (attempt.cc_index, attempt.worst_deg, attempt.worst_at) = compensation::choose(&attempt.sweep, values.len())?;
     Ok(())
 }
@@ -300,6 +301,7 @@ fn compensate(
             worst_deg: attempt.worst_deg,
             cc_farad: values[attempt.cc_index],
             worst_at: attempt.worst_at.clone(),
+            unsolved: attempt.unsolved.len(),
         });
         if compensation::check_floor(attempt.worst_deg, &attempt.worst_at, floor).is_ok() {
             return Ok((attempt, records, None));
@@ -319,22 +321,36 @@ fn compensate(
     Ok((best, records, miss))
 }
 
-/// The least load at both ESR values, and the full load at the largest, at the chosen Cc at every point.
-fn loop_checks(inputs: &Inputs, runner: &Runner, regulator: &Regulator, chosen: &Attempt) -> Result<Vec<LoopPoint>> {
-    let (least_load, _) = inputs.limits.load_range_a()?;
+/// The checks at the chosen Cc, the least load over every Cc value, and the points whose operating point did not
+/// solve.
+struct Checks {
+    checks: Vec<compensation::LoopPoint>, // the least load at both ESR values, the full load at the largest
+    least_load: Vec<compensation::LoopPoint>, // both ESR values, every Cc value
+    unsolved: Vec<String>,
+}
+
+/// The least load at both ESR values and every Cc value, and the full load at the largest ESR at the chosen Cc, at
+/// every point. The least load runs the whole grid because the two loads pull Cc opposite ways.
+fn loop_checks(inputs: &Inputs, runner: &Runner, regulator: &Regulator, chosen: usize) -> Result<Checks> {
+    let (least_load, full_load) = inputs.limits.load_range_a()?;
     let points = compensation::sweep_points(inputs)?;
-    let mut checks = compensation::sweep(
+    let values = cc_values(inputs);
+    let (least, mut unsolved) =
+        compensation::sweep(inputs, runner, regulator, "check", &points, (least_load, &ESR_OHM), &values)?;
+    let (esr, esr_unsolved) = compensation::sweep(
         inputs,
         runner,
         regulator,
-        "check",
+        "check_esr",
         &points,
-        (least_load, &ESR_OHM),
+        (full_load, &ESR_OHM[1..]),
         &[regulator.cc_farad],
     )?;
-    checks
-        .extend(chosen.esr_sweep.iter().map(|p| LoopPoint { margins: vec![p.margins[chosen.cc_index]], ..p.clone() }));
-    Ok(checks)
+    let mut checks: Vec<compensation::LoopPoint> =
+        least.iter().map(|p| compensation::LoopPoint { margins: vec![p.margins[chosen]], ..p.clone() }).collect();
+    checks.extend(esr);
+    unsolved.extend(esr_unsolved);
+    Ok(Checks { checks, least_load: least, unsolved })
 }
 
 /// The blocks' drawn areas, for the area estimate.
@@ -413,9 +429,16 @@ fn size_front(inputs: &Inputs, runner: &Runner) -> Result<Front> {
     Ok(Front { array, voltage, core_mismatch, mc, lead })
 }
 
-/// Every budget that the design misses, each as the line that its check refused with.
-fn misses(startup: &startup::StartupDesign, loop_miss: Option<String>, budgets: &Budgets) -> Vec<String> {
-    [
+/// Every budget that the design misses, each as the line that its check refused with, and every loop point that
+/// has no operating point, because its margin is then not known.
+fn misses(
+    startup: &startup::StartupDesign,
+    loop_miss: Option<String>,
+    unsolved: &[String],
+    budgets: &Budgets,
+    floor_deg: f64,
+) -> Vec<String> {
+    let mut misses: Vec<String> = [
         startup::check_startup(startup).err().map(|e| e.message),
         loop_miss,
         totals::check_quiescent(&budgets.quiescent).err().map(|e| e.message),
@@ -423,12 +446,17 @@ fn misses(startup: &startup::StartupDesign, loop_miss: Option<String>, budgets: 
     ]
     .into_iter()
     .flatten()
-    .collect()
+    .collect();
+    misses.extend(compensation::check_points(&budgets.checks, floor_deg));
+    misses.extend(unsolved.iter().map(|at| format!("phase margin: not known at {at}")));
+    misses
 }
 
 /// The whole regulator's budgets at the chosen Cc.
 struct Budgets {
     checks: Vec<compensation::LoopPoint>,
+    least_load: Vec<compensation::LoopPoint>,
+    unsolved: Vec<String>, // points of the checks without an operating point
     quiescent: Vec<totals::Quiescent>,
     buffer_saturation: Vec<Margin>,
     leakage: leakage::LeakageBudget,
@@ -438,8 +466,11 @@ struct Budgets {
 fn budgets(inputs: &Inputs, runner: &Runner, front: &Front, around: &Around, chosen: &Attempt) -> Result<Budgets> {
     let cc = cc_values(inputs)[chosen.cc_index];
     let regulator = around.regulator(inputs, &chosen.bias, cc);
+    let Checks { checks, least_load, unsolved } = loop_checks(inputs, runner, &regulator, chosen.cc_index)?;
     Ok(Budgets {
-        checks: loop_checks(inputs, runner, &regulator, chosen)?,
+        checks,
+        least_load,
+        unsolved,
         quiescent: totals::quiescent(inputs, runner, &regulator)?,
         buffer_saturation: totals::saturation_margins(&chosen.sweep, inputs.spec.ecm.saturation_margin_v)?,
         leakage: leakage::no_load_floor(
@@ -474,7 +505,8 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let around = Around { array, voltage, ecm: &ecm, pass: &pass, startup: &startup };
     let (chosen, steps, loop_miss) = compensate(&inputs, &runner, parts, &around, first)?;
     let budgets = budgets(&inputs, &runner, &front, &around, &chosen)?;
-    let misses = misses(&startup, loop_miss, &budgets);
+    let unsolved: Vec<String> = chosen.unsolved.iter().chain(&budgets.unsolved).cloned().collect();
+    let misses = misses(&startup, loop_miss, &unsolved, &budgets, inputs.spec.compensation.phase_margin_floor_deg);
 
     let cc = cc_values(&inputs)[chosen.cc_index];
     let looped = LoopDesign {
@@ -487,6 +519,8 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         zero: ota::lead_at(array, voltage, cc)?,
         sweep: chosen.sweep.clone(),
         checks: budgets.checks,
+        least_load: budgets.least_load,
+        unsolved,
     };
     let mismatch = mismatch::total(&inputs, voltage, front.core_mismatch.clone(), &chosen.mirrors)?;
     let Attempt { bias, ota_corners, .. } = chosen;

@@ -86,10 +86,26 @@ pub struct Seeded {
     pub crossing_v: f64,
 }
 
+/// What the first solve gave a job.
+enum Seeding {
+    Unneeded, // VOUT is held already
+    Found(Seeded),
+    Refused(Error),
+}
+
+impl Seeding {
+    fn found(&self) -> Option<&Seeded> {
+        match self {
+            Seeding::Found(seeded) => Some(seeded),
+            _ => None,
+        }
+    }
+}
+
 /// The seed of every job with a load: a sweep of VOUT held by a source, ending one step under where the source's
 /// current first falls through zero, inside the band, with that current checked. Jobs whose VOUT is held already
-/// need none.
-fn seeds(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[Job]) -> Result<Vec<Option<Seeded>>> {
+/// need none. A seed whose current misses its bound comes back refused, with the line that refused it.
+fn seeds(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[Job]) -> Result<Vec<Seeding>> {
     let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
     let target = inputs.spec.output.target_vout_v;
     let loaded: Vec<&Job> = jobs.iter().filter(|job| matches!(job.point.output, Output::Load { .. })).collect();
@@ -108,18 +124,35 @@ fn seeds(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[Job]) 
         let crossing_v = target + figure(&figures(&log, &run.folder)?, "fine", &run.folder)?;
         Ok(Seeded { seed: read_seed(&text, &path)?, crossing_v })
     })?;
-    for ((seeded, run), job) in found.iter().zip(&runs).zip(&loaded) {
-        check_seed(seeded.seed.held_a, seed_bound_a(job.point.output), &run.folder)?;
-    }
-    let mut found = found.into_iter();
-    Ok(jobs.iter().map(|job| matches!(job.point.output, Output::Load { .. }).then(|| found.next()).flatten()).collect())
+    let mut checked = found.into_iter().zip(&runs).zip(&loaded).map(|((seeded, run), job)| {
+        match check_seed(seeded.seed.held_a, seed_bound_a(job.point.output), &run.folder) {
+            Ok(()) => Seeding::Found(seeded),
+            Err(refused) => Seeding::Refused(refused),
+        }
+    });
+    Ok(jobs
+        .iter()
+        .map(|job| match job.point.output {
+            Output::Load { .. } => checked.next().expect("one seed a loaded job"),
+            Output::Held { .. } => Seeding::Unneeded,
+        })
+        .collect())
 }
 
-/// ngspice's note when Newton alone did not converge and it steps gmin or the sources.
-pub const STEPPING: &str = "stepping";
+/// Whether ngspice left Newton alone for an operating point: it notes each stepping, and its transient operating
+/// point, which keeps the state at the end of 10 us as the point (VOUT at 0.47 V at ff_bcs, 85 C, 2.2 V, with the
+/// 2.2 uF still charging) and so is no DC solution.
+pub fn needed_help(log: &str) -> bool {
+    log.contains("stepping") || log.contains("Transient op")
+}
+
+/// The free run asks for Newton alone, so that a point where it fails is given up within seconds and not after
+/// stepping that its loop runs could not use. `optran` turns both steppings off, and ngspice has no switch that
+/// leaves out its transient operating point, so that runs for 1 ns and its note refuses the run.
+const NEWTON_ALONE: &str = "optran 1 0 0 1n 1n 0\n";
 
 /// Whether the free operating point from each seed's nodes lands at the seed's VOUT by Newton alone, from a run of
-/// the operating point (a second or two where it converges without stepping, about 45 s where it does not). Every
+/// the operating point, each with the reason where it does not. Every
 /// AC run solves its operating point again from the same nodes, and a point that needed stepping once took it at
 /// each of them, 21 times a point.
 fn free_points(
@@ -127,31 +160,44 @@ fn free_points(
     runner: &Runner,
     regulator: &Regulator,
     jobs: &[Job],
-    seeds: &[Option<Seeded>],
-) -> Result<Vec<bool>> {
+    seeds: &[Seeding],
+) -> Result<Vec<std::result::Result<(), String>>> {
     let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
     let mut runs = Vec::new();
-    for (job, seeded) in jobs.iter().zip(seeds) {
-        if let Some(seeded) = seeded {
+    for (job, seeding) in jobs.iter().zip(seeds) {
+        if let Some(seeded) = seeding.found() {
             let deck = netlist("Free operating point", regulator, &job.point, job.probe)
                 + &seeded.seed.nodesets
-                + ".control\nop\nlet vout = v(vout)\nprint vout\n.endc\n.end\n";
+                + ".control\n"
+                + NEWTON_ALONE
+                + "op\nlet vout = v(vout)\nprint vout\n.endc\n.end\n";
             runs.push((Run::new(runner.folder(&format!("{}_free", job.name)), deck), seeded.seed.vout_v));
         }
     }
     let decks: Vec<Run> = runs.iter().map(|(run, _)| run.clone()).collect();
-    // A run that ngspice fails (its operating point did not converge) counts as not agreeing; the held run that
-    // replaces it fails on its own if ngspice cannot run at all.
+    // A run that ngspice fails counts as not agreeing; a held run that replaces it fails on its own if ngspice
+    // cannot run at all.
     let vouts = runner.each(&decks, |run, log| {
-        if log.contains(STEPPING) {
-            return Err(Error::in_file(&run.folder, "the free operating point needed ngspice's stepping"));
+        if needed_help(&log) {
+            return Err(Error::in_file(&run.folder, "Newton alone did not converge"));
         }
         figure(&figures(&log, &run.folder)?, "vout", &run.folder)
     });
-    let mut agreed = vouts.iter().zip(&runs).map(|(vout, (_, seed_v))| {
-        vout.as_ref().is_ok_and(|vout| (band.0..=band.1).contains(vout) && (vout - seed_v).abs() <= SEED_AGREEMENT_V)
+    let mut agreed = vouts.into_iter().zip(&runs).map(|(vout, (_, seed_v))| match vout {
+        Err(failed) => Err(failed.message),
+        Ok(vout) if !(band.0..=band.1).contains(&vout) || (vout - seed_v).abs() > SEED_AGREEMENT_V => {
+            Err(format!("the free operating point has VOUT at {vout:.6} V, not at the first solve's {seed_v:.6} V"))
+        }
+        Ok(_) => Ok(()),
     });
-    Ok(seeds.iter().map(|seeded| seeded.is_some() && agreed.next().unwrap_or(false)).collect())
+    Ok(seeds
+        .iter()
+        .map(|seeding| match seeding {
+            Seeding::Found(_) => agreed.next().expect("one free run a seed"),
+            Seeding::Refused(refused) => Err(refused.message.clone()),
+            Seeding::Unneeded => Ok(()),
+        })
+        .collect())
 }
 
 /// The most current that the hold at the crossing may carry at the operating point: a hundredth of the load and
@@ -210,11 +256,10 @@ fn deck_of(regulator: &Regulator, job: &Job, seeded: Option<&Seeded>, start: Sta
 /// with the seed. At the four points with hbt_bcs at 85 C it did not: Newton went to NaN even from the nodes of a
 /// converged solution and stepping ended in a low state, while with hbt_typ at the same point it converged at
 /// once. Those points are held at the crossing through a 1e12 H inductor, which is a short for the operating point
-/// and open for the AC runs; the held operating point went through gmin stepping (22 s at ff_bcs, 85 C, 2.2 V) and
+/// and open for any AC run; the held operating point went through gmin stepping (22 s at ff_bcs, 85 C, 2.2 V) and
 /// its hold carried 0.2 uA. Its current must stay under `hold_bound_a`. A held point is slower and, with the loop
 /// open, has solutions within ngspice's tolerances that are not the regulated one, so it is the second choice.
-/// Each AC run starts Newton from the same nodes, and every printed VOUT must lie within `SEED_AGREEMENT_V` of the
-/// seed's.
+/// Every printed VOUT must lie within `SEED_AGREEMENT_V` of the seed's.
 pub fn solve_all<T: Send + Clone>(
     inputs: &Inputs,
     runner: &Runner,
@@ -222,23 +267,59 @@ pub fn solve_all<T: Send + Clone>(
     jobs: &[Job],
     read: impl Fn(&Run, String) -> Result<(T, f64)> + Sync,
 ) -> Result<Vec<Solved<T>>> {
+    let solved = solve(inputs, runner, regulator, jobs, true, read)?;
+    Ok(solved.into_iter().map(|s| s.expect("a job without a free point is held")).collect())
+}
+
+/// A job's result, or why its operating point was not solved.
+pub type Outcome<T> = std::result::Result<Solved<T>, String>;
+
+/// Every job whose free operating point solves from its seed by Newton alone; the others come back with the
+/// reason, with no held run. This serves the loop's runs: each AC run solves its operating point again, and a held
+/// point that needs gmin stepping takes it at every one of them (about 30 s each, 11 minutes a point in run s15 of
+/// the design review's D15), and at ss_bcs, 85 C, 3.6 V its first held solve failed outright.
+pub fn solve_free<T: Send + Clone>(
+    inputs: &Inputs,
+    runner: &Runner,
+    regulator: &Regulator,
+    jobs: &[Job],
+    read: impl Fn(&Run, String) -> Result<(T, f64)> + Sync,
+) -> Result<Vec<Outcome<T>>> {
+    solve(inputs, runner, regulator, jobs, false, read)
+}
+
+fn solve<T: Send + Clone>(
+    inputs: &Inputs,
+    runner: &Runner,
+    regulator: &Regulator,
+    jobs: &[Job],
+    hold: bool,
+    read: impl Fn(&Run, String) -> Result<(T, f64)> + Sync,
+) -> Result<Vec<Outcome<T>>> {
     let seeds = seeds(inputs, runner, regulator, jobs)?;
+    if hold {
+        if let Some(Seeding::Refused(refused)) = seeds.iter().find(|s| matches!(s, Seeding::Refused(_))) {
+            return Err(refused.clone());
+        }
+    }
     let free = free_points(inputs, runner, regulator, jobs, &seeds)?;
+    let mut solved: Vec<Outcome<T>> = free.iter().map(|f| Err(f.clone().err().unwrap_or_default())).collect();
     let mut runs = Vec::new();
-    let mut starts = Vec::new();
-    for ((job, seeded), free) in jobs.iter().zip(&seeds).zip(&free) {
-        let start = match seeded {
-            None => Start::Plain,
-            Some(_) if *free => Start::Free,
-            Some(seeded) => Start::Held(seeded.crossing_v),
+    let mut chosen = Vec::new(); // index of the job, its start
+    for (index, (job, free)) in jobs.iter().zip(&free).enumerate() {
+        let start = match (&seeds[index], free) {
+            (Seeding::Unneeded, _) => Start::Plain,
+            (Seeding::Found(_), Ok(())) => Start::Free,
+            (Seeding::Found(seeded), Err(_)) if hold => Start::Held(seeded.crossing_v),
+            _ => continue,
         };
         let name = if matches!(start, Start::Held(_)) { format!("{}_held", job.name) } else { job.name.clone() };
-        runs.push(Run::new(runner.folder(&name), deck_of(regulator, job, seeded.as_ref(), start)?));
-        starts.push(start);
+        runs.push(Run::new(runner.folder(&name), deck_of(regulator, job, seeds[index].found(), start)?));
+        chosen.push((index, start));
     }
     let values = runner.all(&runs, |run, log| {
-        let index = runs.iter().position(|r| r.folder == run.folder).expect("the run is one of the list");
-        let hold = match starts[index] {
+        let at = runs.iter().position(|r| r.folder == run.folder).expect("the run is one of the list");
+        let hold = match chosen[at].1 {
             Start::Held(_) => Some(figure(&figures(&log, &run.folder)?, "hold_a", &run.folder)?),
             _ => None,
         };
@@ -247,21 +328,21 @@ pub fn solve_all<T: Send + Clone>(
     })?;
 
     let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
-    let mut solved = Vec::new();
-    for ((((value, vout, hold), run), seeded), job) in values.into_iter().zip(&runs).zip(&seeds).zip(jobs) {
+    for (((value, vout, hold), run), (index, _)) in values.into_iter().zip(&runs).zip(&chosen) {
         if !(band.0..=band.1).contains(&vout) {
             return Err(Error::in_file(
                 &run.folder,
                 format!("the operating point puts VOUT at {vout:.4} V, outside {:.3} to {:.3} V", band.0, band.1),
             ));
         }
+        let seeded = seeds[*index].found();
         if let Some(seeded) = seeded {
             check_agreement(vout, seeded.seed.vout_v, &run.folder)?;
         }
         if let Some(hold_a) = hold {
-            check_hold(hold_a, hold_bound_a(job.point.output), &run.folder)?;
+            check_hold(hold_a, hold_bound_a(jobs[*index].point.output), &run.folder)?;
         }
-        solved.push(Solved { value, run: runner.name(&run.folder), seeded: seeded.is_some() });
+        solved[*index] = Ok(Solved { value, run: runner.name(&run.folder), seeded: seeded.is_some() });
     }
     Ok(solved)
 }
@@ -308,6 +389,14 @@ pub fn operating_figures(inputs: &Inputs) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn stepping_or_a_transient_operating_point_is_help() {
+        assert!(needed_help("Note: Starting true gmin stepping\n"));
+        assert!(needed_help("Note: Starting source stepping\n"));
+        assert!(needed_help("Note: Transient op started\nNote: Transient op finished successfully\n"));
+        assert!(!needed_help("Doing analysis at TEMP = 85.000000\nvout = 1.800731e+00\n"));
+    }
 
     #[test]
     fn a_seed_that_pushes_nothing_or_past_its_bound_fails() {
