@@ -691,7 +691,12 @@ and those of a later review of the sizer (D7 and D8), of a fresh review of its s
      - serious
      - Run the floor, need and start-up decks again on the chosen mirrors.
      - A field naming the mirror length of each run set.
-     - Open. Listed under ``grip-rail:command:size-ldo``.
+     - Covered now. After the mirror steps the pass device and the start-up
+       are sized again on the chosen mirrors, and the loop is swept again
+       where either moved. Each design records the mirror lengths of its
+       runs (``the_pass_device_and_start_up_ran_on_the_chosen_mirrors``).
+       In the sizing report neither moved at the 2 um mirrors: MP1 and MP2
+       kept 3 and 60 fingers and the floors rose by at most 4 mV.
    * - D11. MP2's drive at dropout is capped by MC's ceiling current (20
        times 50 times MC's current less I_off), not by MP2's width, so the
        floor sits at 0.51 to 0.69 V at ss rather than the study's 0.21 V, and

@@ -606,6 +606,14 @@ fn quiescent_current_at_tt_against_a_hand_sum() {
     assert!(relative(hand, tt.total_a) < 0.05, "hand {:.2} uA against {:.2} uA", hand * 1e6, tt.total_a * 1e6);
 }
 
+#[test]
+fn the_pass_device_and_start_up_ran_on_the_chosen_mirrors() {
+    let sizing = &sized().sizing;
+    let chosen = [sizing.bias.devices.pmos_mirror.length_um, sizing.bias.devices.nmos_mirror.length_um];
+    assert_eq!(sizing.pass.mirror_lengths_um, chosen, "the pass device's floor runs");
+    assert_eq!(sizing.startup.mirror_lengths_um, chosen, "the start-up's sweeps");
+}
+
 /// Budgets that the sizing misses, named as below. Each is a listed miss: the test prints it and fails only on a
 /// budget that misses without being listed. The sizing report's list of misses gives the figures.
 const LISTED_MISSES: &[&str] = &["buffer saturation", "phase margin"];

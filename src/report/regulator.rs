@@ -61,14 +61,17 @@ pub fn pass_section(t: &mut String, s: &Sizing) {
          (0.98 VOUT + {:.1} V, where the dropout row reads) and the gate at the hot floor. The gm/ID tables hold |VDS| \
          at 0.9 V, while MP2 sits at {:.1} V there, in triode, so one finger is simulated at that bias and the table's \
          figure is printed beside it. The floor is the pass gate of the whole regulator with VOUT held 2 % low, where the \
-         loop drives VCTRL up. It depends on MP1, so the fingers are found again until they repeat.\n",
+         loop drives VCTRL up, with the OTA mirrors {} um (PMOS) and {} um (NMOS) long. It depends on MP1, so the \
+         fingers are found again until they repeat.\n",
         p.devices.finger.width_um,
         p.devices.finger.length_um,
         p.needed_a * 1e3,
         p.drive_margin,
         p.vin_v,
         p.dropout_v,
-        p.dropout_v
+        p.dropout_v,
+        p.mirror_lengths_um[0],
+        p.mirror_lengths_um[1]
     )
     .unwrap();
     let rows: Vec<Vec<String>> = p
@@ -382,13 +385,16 @@ pub fn startup_section(t: &mut String, s: &Sizing) {
          PMOS VSG under VOUT. Nothing in that threshold follows VIN. The hold node drives OVD1's sink on the pass gate, \
          whose source resistor ({:.1} kohm) sets the inrush: with the hold node at VIN, MP2 carries about the mirror \
          ratio times the sink current, so the resistor is sized for {:.1} mA into MP2 at the greatest VIN. Below its \
-         release level the hold carries the full load by itself, so the regulator has no low DC state.\n",
+         release level the hold carries the full load by itself, so the regulator has no low DC state. The sweeps \
+         run with the OTA mirrors {} um (PMOS) and {} um (NMOS) long.\n",
         u.devices.detector_nmos.width_um,
         u.devices.detector_nmos.length_um,
         u.detector_resistor_ohm * 1e-6,
         pull_up_ohm(s) * 1e-6,
         u.sink_resistor_ohm * 1e-3,
-        u.inrush_limit_a * 1e3
+        u.inrush_limit_a * 1e3,
+        u.mirror_lengths_um[0],
+        u.mirror_lengths_um[1]
     )
     .unwrap();
     writeln!(

@@ -321,6 +321,20 @@ fn compensate(
     Ok((best, records, miss))
 }
 
+/// The pass device and the start-up sized again on the chosen mirrors, which move VCTRL's ceiling and so MP2's
+/// current at the floor. Where either comes out different, the loop is swept again with them.
+fn resize_on_chosen(
+    inputs: &Inputs,
+    runner: &Runner,
+    (array, voltage, ecm): (&ArrayChoice, &OutputVoltage, &ecm::EcmDesign),
+    chosen: &Attempt,
+) -> Result<(pass::PassDesign, startup::StartupDesign)> {
+    let domain = budgets::domain_current(inputs, array, voltage, &chosen.ota_corners)?;
+    let pass = pass::size_pass(inputs, array, voltage, &chosen.bias, ecm, domain.greatest_a, runner)?;
+    let startup = startup::sweep_startup(inputs, array, voltage, &chosen.bias, ecm, &pass.devices, runner)?;
+    Ok((pass, startup))
+}
+
 /// The checks at the chosen Cc, the least load over every Cc value, and the points whose operating point did not
 /// solve.
 struct Checks {
@@ -502,8 +516,22 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let ecm = ecm::size_ecm(&inputs, voltage)?;
     let pass = pass::size_pass(&inputs, array, voltage, &first.bias, &ecm, first_domain.greatest_a, &runner)?;
     let startup = startup::sweep_startup(&inputs, array, voltage, &first.bias, &ecm, &pass.devices, &runner)?;
+    let first_mirrors = first.mirrors.clone();
     let around = Around { array, voltage, ecm: &ecm, pass: &pass, startup: &startup };
-    let (chosen, steps, loop_miss) = compensate(&inputs, &runner, parts, &around, first)?;
+    let (mut chosen, steps, mut loop_miss) = compensate(&inputs, &runner, parts, &around, first)?;
+    let (pass, startup) = if chosen.mirrors.pmos == first_mirrors.pmos && chosen.mirrors.nmos == first_mirrors.nmos {
+        (pass, startup)
+    } else {
+        let resized = resize_on_chosen(&inputs, &runner, (array, voltage, &ecm), &chosen)?;
+        if resized.0.devices != pass.devices || resized.1.devices != startup.devices {
+            let around = Around { array, voltage, ecm: &ecm, pass: &resized.0, startup: &resized.1 };
+            sweep_loop(&inputs, &runner, &around, &mut chosen)?;
+            let floor = inputs.spec.compensation.phase_margin_floor_deg;
+            loop_miss = compensation::check_floor(chosen.worst_deg, &chosen.worst_at, floor).err().map(|e| e.message);
+        }
+        resized
+    };
+    let around = Around { array, voltage, ecm: &ecm, pass: &pass, startup: &startup };
     let budgets = budgets(&inputs, &runner, &front, &around, &chosen)?;
     let unsolved: Vec<String> = chosen.unsolved.iter().chain(&budgets.unsolved).cloned().collect();
     let misses = misses(&startup, loop_miss, &unsolved, &budgets, inputs.spec.compensation.phase_margin_floor_deg);

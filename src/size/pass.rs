@@ -68,6 +68,7 @@ pub struct PassDesign {
     pub drive_margin: f64,
     pub rounds: Vec<FingerRound>,
     pub floors: Vec<FloorPoint>,
+    pub mirror_lengths_um: [f64; 2], // the OTA mirrors (PMOS, NMOS) of the floor runs
 }
 
 // PURE CHECKS
@@ -410,6 +411,7 @@ pub fn size_pass(
         drive_margin: pass.drive_margin,
         rounds,
         floors: points,
+        mirror_lengths_um: [bias.devices.pmos_mirror.length_um, bias.devices.nmos_mirror.length_um],
     })
 }
 

@@ -40,6 +40,7 @@ pub struct StartupDesign {
     pub inrush_limit_a: f64,
     pub sink_off_bound_a: f64,
     pub corners: Vec<StartupCorner>,
+    pub mirror_lengths_um: [f64; 2], // the OTA mirrors (PMOS, NMOS) of the sweeps
 }
 
 /// One corner's sweeps of VOUT, without and with the start-up.
@@ -137,7 +138,7 @@ fn devices(
     inputs: &Inputs,
     runner: &Runner,
     voltage: &OutputVoltage,
-    pass: &PassDevices,
+    (pass, bias): (&PassDevices, &BiasDesign),
 ) -> Result<(StartupDevices, StartupDesign)> {
     let spec = &inputs.spec;
     let startup = &spec.startup;
@@ -180,6 +181,7 @@ fn devices(
         inrush_limit_a: startup.inrush_limit_a,
         sink_off_bound_a: SINK_OFF_SHARE * spec.ecm.dead_zone_current_a,
         corners: Vec::new(),
+        mirror_lengths_um: [bias.devices.pmos_mirror.length_um, bias.devices.nmos_mirror.length_um],
     };
     Ok((devices, design))
 }
@@ -377,7 +379,7 @@ pub fn sweep_startup(
     pass: &PassDevices,
     runner: &Runner,
 ) -> Result<StartupDesign> {
-    let (devices, mut design) = devices(inputs, runner, voltage, pass)?;
+    let (devices, mut design) = devices(inputs, runner, voltage, (pass, bias))?;
     let regulator = Regulator {
         array: array.core_array(),
         divider: &voltage.divider,

@@ -152,9 +152,7 @@ pub fn needed_help(log: &str) -> bool {
 const NEWTON_ALONE: &str = "optran 1 0 0 1n 1n 0\n";
 
 /// Whether the free operating point from each seed's nodes lands at the seed's VOUT by Newton alone, from a run of
-/// the operating point, each with the reason where it does not. Every
-/// AC run solves its operating point again from the same nodes, and a point that needed stepping once took it at
-/// each of them, 21 times a point.
+/// the operating point, each with the reason where it does not.
 fn free_points(
     inputs: &Inputs,
     runner: &Runner,
@@ -226,6 +224,7 @@ pub fn check_hold(hold_a: f64, bound_a: f64, folder: &Path) -> Result<()> {
 enum Start {
     Plain,
     Free,
+    Alone, // free, with Newton alone asked for in the run itself
     Held(f64),
 }
 
@@ -245,21 +244,27 @@ fn deck_of(regulator: &Regulator, job: &Job, seeded: Option<&Seeded>, start: Sta
                 .ok_or_else(|| Error::new(format!("the control of {} does not open with an op", job.name)))?;
             Ok(deck + ".control\nop\n" + HOLD_FIGURE + rest)
         }
+        Start::Alone => {
+            let rest = job
+                .control
+                .strip_prefix(".control\n")
+                .ok_or_else(|| Error::new(format!("the control of {} does not open with .control", job.name)))?;
+            Ok(deck + &seeded.seed.nodesets + ".control\n" + NEWTON_ALONE + rest)
+        }
         _ => Ok(deck + &seeded.seed.nodesets + &job.control),
     }
 }
 
-/// Every job, those with a load from the nodes of their seed. A plain operating point of the whole regulator at
-/// tt, 27 C, 3.6 V, 5 mA was still in ngspice's source stepping after two minutes, so none is tried.
+/// Every job of an operating point alone, those with a load from the nodes of their seed. A plain operating point
+/// of the whole regulator at tt, 27 C, 3.6 V, 5 mA was still in ngspice's source stepping after two minutes, so
+/// none is tried.
 ///
-/// From the seed's nodes the free point converged without stepping at 26 of the loop sweep's 30 points and agreed
-/// with the seed. At the four points with hbt_bcs at 85 C it did not: Newton went to NaN even from the nodes of a
-/// converged solution and stepping ended in a low state, while with hbt_typ at the same point it converged at
-/// once. Those points are held at the crossing through a 1e12 H inductor, which is a short for the operating point
-/// and open for any AC run; the held operating point went through gmin stepping (22 s at ff_bcs, 85 C, 2.2 V) and
-/// its hold carried 0.2 uA. Its current must stay under `hold_bound_a`. A held point is slower and, with the loop
-/// open, has solutions within ngspice's tolerances that are not the regulated one, so it is the second choice.
-/// Every printed VOUT must lie within `SEED_AGREEMENT_V` of the seed's.
+/// Where Newton alone does not converge from the seed's nodes (every point at ff_bcs and ss_bcs, 85 C, the design
+/// review's D15), the point is held at the crossing through a 1e12 H inductor, which is a short for the operating
+/// point; the held operating point went through gmin stepping (22 s at ff_bcs, 85 C, 2.2 V) and its hold carried
+/// 0.2 uA. Its current must stay under `hold_bound_a`. A held point is slower and, with the loop open, has
+/// solutions within ngspice's tolerances that are not the regulated one, so it is the second choice. Every
+/// printed VOUT must lie within `SEED_AGREEMENT_V` of the seed's, and a refused seed fails the whole call.
 pub fn solve_all<T: Send + Clone>(
     inputs: &Inputs,
     runner: &Runner,
@@ -267,59 +272,24 @@ pub fn solve_all<T: Send + Clone>(
     jobs: &[Job],
     read: impl Fn(&Run, String) -> Result<(T, f64)> + Sync,
 ) -> Result<Vec<Solved<T>>> {
-    let solved = solve(inputs, runner, regulator, jobs, true, read)?;
-    Ok(solved.into_iter().map(|s| s.expect("a job without a free point is held")).collect())
-}
-
-/// A job's result, or why its operating point was not solved.
-pub type Outcome<T> = std::result::Result<Solved<T>, String>;
-
-/// Every job whose free operating point solves from its seed by Newton alone; the others come back with the
-/// reason, with no held run. This serves the loop's runs: each AC run solves its operating point again, and a held
-/// point that needs gmin stepping takes it at every one of them (about 30 s each, 11 minutes a point in run s15 of
-/// the design review's D15), and at ss_bcs, 85 C, 3.6 V its first held solve failed outright.
-pub fn solve_free<T: Send + Clone>(
-    inputs: &Inputs,
-    runner: &Runner,
-    regulator: &Regulator,
-    jobs: &[Job],
-    read: impl Fn(&Run, String) -> Result<(T, f64)> + Sync,
-) -> Result<Vec<Outcome<T>>> {
-    solve(inputs, runner, regulator, jobs, false, read)
-}
-
-fn solve<T: Send + Clone>(
-    inputs: &Inputs,
-    runner: &Runner,
-    regulator: &Regulator,
-    jobs: &[Job],
-    hold: bool,
-    read: impl Fn(&Run, String) -> Result<(T, f64)> + Sync,
-) -> Result<Vec<Outcome<T>>> {
     let seeds = seeds(inputs, runner, regulator, jobs)?;
-    if hold {
-        if let Some(Seeding::Refused(refused)) = seeds.iter().find(|s| matches!(s, Seeding::Refused(_))) {
-            return Err(refused.clone());
-        }
+    if let Some(Seeding::Refused(refused)) = seeds.iter().find(|s| matches!(s, Seeding::Refused(_))) {
+        return Err(refused.clone());
     }
     let free = free_points(inputs, runner, regulator, jobs, &seeds)?;
-    let mut solved: Vec<Outcome<T>> = free.iter().map(|f| Err(f.clone().err().unwrap_or_default())).collect();
-    let mut runs = Vec::new();
-    let mut chosen = Vec::new(); // index of the job, its start
-    for (index, (job, free)) in jobs.iter().zip(&free).enumerate() {
-        let start = match (&seeds[index], free) {
-            (Seeding::Unneeded, _) => Start::Plain,
+    let starts: Vec<Start> = seeds
+        .iter()
+        .zip(&free)
+        .map(|(seeding, free)| match (seeding, free) {
             (Seeding::Found(_), Ok(())) => Start::Free,
-            (Seeding::Found(seeded), Err(_)) if hold => Start::Held(seeded.crossing_v),
-            _ => continue,
-        };
-        let name = if matches!(start, Start::Held(_)) { format!("{}_held", job.name) } else { job.name.clone() };
-        runs.push(Run::new(runner.folder(&name), deck_of(regulator, job, seeds[index].found(), start)?));
-        chosen.push((index, start));
-    }
+            (Seeding::Found(seeded), Err(_)) => Start::Held(seeded.crossing_v),
+            _ => Start::Plain,
+        })
+        .collect();
+    let runs = job_runs(runner, regulator, jobs, &seeds, &starts)?;
     let values = runner.all(&runs, |run, log| {
         let at = runs.iter().position(|r| r.folder == run.folder).expect("the run is one of the list");
-        let hold = match chosen[at].1 {
+        let hold = match starts[at] {
             Start::Held(_) => Some(figure(&figures(&log, &run.folder)?, "hold_a", &run.folder)?),
             _ => None,
         };
@@ -327,24 +297,98 @@ fn solve<T: Send + Clone>(
         Ok((value, vout, hold))
     })?;
 
-    let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
-    for (((value, vout, hold), run), (index, _)) in values.into_iter().zip(&runs).zip(&chosen) {
-        if !(band.0..=band.1).contains(&vout) {
-            return Err(Error::in_file(
-                &run.folder,
-                format!("the operating point puts VOUT at {vout:.4} V, outside {:.3} to {:.3} V", band.0, band.1),
-            ));
-        }
-        let seeded = seeds[*index].found();
-        if let Some(seeded) = seeded {
-            check_agreement(vout, seeded.seed.vout_v, &run.folder)?;
-        }
+    let mut solved = Vec::new();
+    for (((value, vout, hold), run), (job, seeding)) in values.into_iter().zip(&runs).zip(jobs.iter().zip(&seeds)) {
+        check_point(inputs, vout, seeding.found(), &run.folder)?;
         if let Some(hold_a) = hold {
-            check_hold(hold_a, hold_bound_a(jobs[*index].point.output), &run.folder)?;
+            check_hold(hold_a, hold_bound_a(job.point.output), &run.folder)?;
         }
-        solved[*index] = Ok(Solved { value, run: runner.name(&run.folder), seeded: seeded.is_some() });
+        solved.push(Solved { value, run: runner.name(&run.folder), seeded: seeding.found().is_some() });
     }
     Ok(solved)
+}
+
+/// A job's result, or why its operating point was not solved.
+pub type Outcome<T> = std::result::Result<Solved<T>, String>;
+
+/// Every job from its seed's nodes with Newton alone asked for in the job's own run, and no held run; a job whose
+/// seed is refused, whose run left Newton alone or whose VOUT left the seed's comes back with the reason. This
+/// serves the loop's runs: each AC run solves its operating point again, and a held point that needs gmin stepping
+/// takes it at every one of them (about 30 s each, 11 minutes a point in an earlier run on the first mirrors), and
+/// at ss_bcs, 85 C, 3.6 V its first held solve failed outright. The job's run decides, so no separate free run is
+/// made.
+pub fn solve_free<T: Send + Clone>(
+    inputs: &Inputs,
+    runner: &Runner,
+    regulator: &Regulator,
+    jobs: &[Job],
+    read: impl Fn(&Run, String) -> Result<(T, f64)> + Sync,
+) -> Result<Vec<Outcome<T>>> {
+    let seeds = seeds(inputs, runner, regulator, jobs)?;
+    let solvable: Vec<usize> = (0..jobs.len()).filter(|&i| !matches!(seeds[i], Seeding::Refused(_))).collect();
+    let chosen: Vec<&Job> = solvable.iter().map(|&i| &jobs[i]).collect();
+    let chosen_seeds: Vec<&Seeding> = solvable.iter().map(|&i| &seeds[i]).collect();
+    let starts: Vec<Start> =
+        chosen_seeds.iter().map(|s| if s.found().is_some() { Start::Alone } else { Start::Plain }).collect();
+    let mut runs = Vec::new();
+    for ((job, seeding), start) in chosen.iter().zip(&chosen_seeds).zip(&starts) {
+        runs.push(Run::new(runner.folder(&job.name), deck_of(regulator, job, seeding.found(), *start)?));
+    }
+    let values = runner.all(&runs, |run, log| {
+        if needed_help(&log) {
+            return Ok(None);
+        }
+        read(run, log).map(Some)
+    })?;
+
+    let mut solved: Vec<Outcome<T>> = seeds
+        .iter()
+        .map(|s| match s {
+            Seeding::Refused(refused) => Err(refused.message.clone()),
+            _ => Err(String::new()),
+        })
+        .collect();
+    for (((value, run), index), seeding) in values.into_iter().zip(&runs).zip(&solvable).zip(&chosen_seeds) {
+        solved[*index] = match value {
+            None => Err("Newton alone did not converge".into()),
+            Some((value, vout)) => match check_point(inputs, vout, seeding.found(), &run.folder) {
+                Err(refused) => Err(refused.message),
+                Ok(()) => Ok(Solved { value, run: runner.name(&run.folder), seeded: seeding.found().is_some() }),
+            },
+        };
+    }
+    Ok(solved)
+}
+
+/// Every job's run from its start.
+fn job_runs(
+    runner: &Runner,
+    regulator: &Regulator,
+    jobs: &[Job],
+    seeds: &[Seeding],
+    starts: &[Start],
+) -> Result<Vec<Run>> {
+    let mut runs = Vec::new();
+    for ((job, seeding), start) in jobs.iter().zip(seeds).zip(starts) {
+        let name = if matches!(start, Start::Held(_)) { format!("{}_held", job.name) } else { job.name.clone() };
+        runs.push(Run::new(runner.folder(&name), deck_of(regulator, job, seeding.found(), *start)?));
+    }
+    Ok(runs)
+}
+
+/// Refuses an operating point whose VOUT is out of the band or, for a seeded one, away from the seed's.
+fn check_point(inputs: &Inputs, vout: f64, seeded: Option<&Seeded>, folder: &Path) -> Result<()> {
+    let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
+    if !(band.0..=band.1).contains(&vout) {
+        return Err(Error::in_file(
+            folder,
+            format!("the operating point puts VOUT at {vout:.4} V, outside {:.3} to {:.3} V", band.0, band.1),
+        ));
+    }
+    if let Some(seeded) = seeded {
+        check_agreement(vout, seeded.seed.vout_v, folder)?;
+    }
+    Ok(())
 }
 
 /// An operating point of the whole regulator.

@@ -198,23 +198,23 @@ At the full load MN4 and MN1 carry 250.4 uA. MN1's gate should sit at its VGS pl
 
 ## Pass device
 
-MP1 and MP2 are built from one finger of 10.0 um by 0.45 um. The fingers are sized at ss, 85 C for 5.006 mA (the full load and the greatest current that VOUT itself draws) with a drive margin of 1.3, with VIN at 2.064 V (0.98 VOUT + 0.3 V, where the dropout row reads) and the gate at the hot floor. The gm/ID tables hold |VDS| at 0.9 V, while MP2 sits at 0.3 V there, in triode, so one finger is simulated at that bias and the table's figure is printed beside it. The floor is the pass gate of the whole regulator with VOUT held 2 % low, where the loop drives VCTRL up. It depends on MP1, so the fingers are found again until they repeat.
+MP1 and MP2 are built from one finger of 10.0 um by 0.45 um. The fingers are sized at ss, 85 C for 5.006 mA (the full load and the greatest current that VOUT itself draws) with a drive margin of 1.3, with VIN at 2.064 V (0.98 VOUT + 0.3 V, where the dropout row reads) and the gate at the hot floor. The gm/ID tables hold |VDS| at 0.9 V, while MP2 sits at 0.3 V there, in triode, so one finger is simulated at that bias and the table's figure is printed beside it. The floor is the pass gate of the whole regulator with VOUT held 2 % low, where the loop drives VCTRL up, with the OTA mirrors 2 um (PMOS) and 2 um (NMOS) long. It depends on MP1, so the fingers are found again until they repeat.
 
 | MP1 fingers | Hot floor (V) | One finger at 0.3 V (uA) | Table at 0.9 V (uA) | MP2 fingers | Run |
 |---|---|---|---|---|---|
-| 2 | 0.520 | 159.6 | 236.4 | 60 | `pass_finger_0` |
-| 3 | 0.687 | 123.2 | 165.7 | 60 | `pass_finger_1` |
+| 2 | 0.524 | 158.9 | 234.8 | 60 | `pass_finger_0` |
+| 3 | 0.690 | 122.5 | 164.4 | 60 | `pass_finger_1` |
 
 MP2 has 60 fingers and MP1 3.
 
 | Point | Floor (V) | VCTRL (V) | Gate for the current (V) | Margin (mV) | Run |
 |---|---|---|---|---|---|
-| ss_wcs, -40 C | 0.506 | 1.691 | 0.845 | 338.6 | `pass_floor_1_ss_wcs_m40` |
-| ss_wcs, 27 C | 0.605 | 1.662 | 0.853 | 248.1 | `pass_floor_1_ss_wcs_27` |
-| ss_wcs, 85 C | 0.687 | 1.635 | 0.863 | 176.2 | `pass_floor_1_ss_wcs_85` |
-| ss_bcs, -40 C | 0.507 | 1.682 | 0.845 | 337.7 | `pass_floor_1_ss_bcs_m40` |
-| ss_bcs, 27 C | 0.606 | 1.648 | 0.853 | 247.4 | `pass_floor_1_ss_bcs_27` |
-| ss_bcs, 85 C | 0.686 | 1.615 | 0.863 | 176.3 | `pass_floor_1_ss_bcs_85` |
+| ss_wcs, -40 C | 0.507 | 1.689 | 0.845 | 337.6 | `pass_floor_1_ss_wcs_m40` |
+| ss_wcs, 27 C | 0.607 | 1.658 | 0.853 | 246.3 | `pass_floor_1_ss_wcs_27` |
+| ss_wcs, 85 C | 0.689 | 1.629 | 0.863 | 173.6 | `pass_floor_1_ss_wcs_85` |
+| ss_bcs, -40 C | 0.508 | 1.679 | 0.845 | 336.5 | `pass_floor_1_ss_bcs_m40` |
+| ss_bcs, 27 C | 0.608 | 1.643 | 0.853 | 245.0 | `pass_floor_1_ss_bcs_27` |
+| ss_bcs, 85 C | 0.690 | 1.607 | 0.863 | 172.8 | `pass_floor_1_ss_bcs_85` |
 
 ## No-load floor
 
@@ -222,42 +222,42 @@ At no load the dead-zone current I_off holds the pass gate up against the leakag
 
 ## Start-up
 
-OVD2 is a long NMOS (0.3 um by 35.5 um) with its gate on VOUT, as MC's gate is when the loop runs out of drive, loaded from VOUT by 3.0 Mohm of rppd, and an inverter from VOUT on its drain. The inverter closes a switch that pulls OVD1's hold node down against 12.0 Mohm from VIN, once the NMOS pulls its drain about one PMOS VSG under VOUT. Nothing in that threshold follows VIN. The hold node drives OVD1's sink on the pass gate, whose source resistor (0.7 kohm) sets the inrush: with the hold node at VIN, MP2 carries about the mirror ratio times the sink current, so the resistor is sized for 50.0 mA into MP2 at the greatest VIN. Below its release level the hold carries the full load by itself, so the regulator has no low DC state.
+OVD2 is a long NMOS (0.3 um by 35.5 um) with its gate on VOUT, as MC's gate is when the loop runs out of drive, loaded from VOUT by 3.0 Mohm of rppd, and an inverter from VOUT on its drain. The inverter closes a switch that pulls OVD1's hold node down against 12.0 Mohm from VIN, once the NMOS pulls its drain about one PMOS VSG under VOUT. Nothing in that threshold follows VIN. The hold node drives OVD1's sink on the pass gate, whose source resistor (0.7 kohm) sets the inrush: with the hold node at VIN, MP2 carries about the mirror ratio times the sink current, so the resistor is sized for 50.0 mA into MP2 at the greatest VIN. Below its release level the hold carries the full load by itself, so the regulator has no low DC state. The sweeps run with the OTA mirrors 2 um (PMOS) and 2 um (NMOS) long.
 
 Each corner's VOUT is held by a source and swept from 0 V to the band's top. Without the start-up, the loop's full-load level is the least VOUT from which the loop pushes the full 5 mA all the way up to the band. With it, the release level is where the sink falls under 250 uA, the current with which the hold alone no longer carries the full load. The release must lie 100.0 mV above the full-load level and 100.0 mV under the band's bottom (1.746 V).
 
 | Point | VIN (V) | Loop's full-load level (V) | Release (V) | Least pushed under the band (mA) | Sink in the band (nA) | Pushed at 0 V (mA) | Runs |
 |---|---|---|---|---|---|---|---|
-| tt, -40 C, VIN 2.2 V | 2.2 | 1.119 | 1.429 | 10.91 at 0.66 V | 0.000 | 11.1 | `startup_with_tt_m40_vin2p2`, `startup_without_tt_m40_vin2p2` |
-| tt, 27 C, VIN 2.2 V | 2.2 | 1.179 | 1.429 | 9.29 at 1.44 V | 0.000 | 10.9 | `startup_with_tt_27_vin2p2`, `startup_without_tt_27_vin2p2` |
-| tt, 85 C, VIN 2.2 V | 2.2 | 1.233 | 1.429 | 7.65 at 1.44 V | 0.005 | 10.6 | `startup_with_tt_85_vin2p2`, `startup_without_tt_85_vin2p2` |
-| ss_wcs, -40 C, VIN 2.2 V | 2.2 | 1.187 | 1.466 | 8.98 at 0.18 V | 0.000 | 9.2 | `startup_with_ss_wcs_m40_vin2p2`, `startup_without_ss_wcs_m40_vin2p2` |
-| ss_wcs, 27 C, VIN 2.2 V | 2.2 | 1.253 | 1.467 | 8.48 at 1.48 V | 0.000 | 9.1 | `startup_with_ss_wcs_27_vin2p2`, `startup_without_ss_wcs_27_vin2p2` |
-| ss_wcs, 85 C, VIN 2.2 V | 2.2 | 1.309 | 1.467 | 7.02 at 1.48 V | 0.002 | 8.9 | `startup_with_ss_wcs_85_vin2p2`, `startup_without_ss_wcs_85_vin2p2` |
-| ff_bcs, -40 C, VIN 2.2 V | 2.2 | 1.049 | 1.391 | 13.55 at 1.40 V | 0.000 | 13.8 | `startup_with_ff_bcs_m40_vin2p2`, `startup_without_ff_bcs_m40_vin2p2` |
-| ff_bcs, 27 C, VIN 2.2 V | 2.2 | 1.105 | 1.391 | 10.19 at 1.40 V | 0.000 | 13.3 | `startup_with_ff_bcs_27_vin2p2`, `startup_without_ff_bcs_27_vin2p2` |
-| ff_bcs, 85 C, VIN 2.2 V | 2.2 | 1.156 | 1.391 | 8.36 at 1.40 V | 0.014 | 12.7 | `startup_with_ff_bcs_85_vin2p2`, `startup_without_ff_bcs_85_vin2p2` |
-| ss_bcs, -40 C, VIN 2.2 V | 2.2 | 1.188 | 1.568 | 11.27 at 0.76 V | 0.001 | 11.5 | `startup_with_ss_bcs_m40_vin2p2`, `startup_without_ss_bcs_m40_vin2p2` |
-| ss_bcs, 27 C, VIN 2.2 V | 2.2 | 1.257 | 1.569 | 9.75 at 1.58 V | 0.000 | 11.0 | `startup_with_ss_bcs_27_vin2p2`, `startup_without_ss_bcs_27_vin2p2` |
-| ss_bcs, 85 C, VIN 2.2 V | 2.2 | 1.314 | 1.606 | 8.36 at 1.62 V | 0.002 | 10.5 | `startup_with_ss_bcs_85_vin2p2`, `startup_without_ss_bcs_85_vin2p2` |
+| tt, -40 C, VIN 2.2 V | 2.2 | 1.118 | 1.429 | 10.94 at 0.64 V | 0.000 | 11.1 | `startup_with_tt_m40_vin2p2`, `startup_without_tt_m40_vin2p2` |
+| tt, 27 C, VIN 2.2 V | 2.2 | 1.179 | 1.429 | 9.30 at 1.44 V | 0.000 | 10.9 | `startup_with_tt_27_vin2p2`, `startup_without_tt_27_vin2p2` |
+| tt, 85 C, VIN 2.2 V | 2.2 | 1.232 | 1.429 | 7.66 at 1.44 V | 0.005 | 10.6 | `startup_with_tt_85_vin2p2`, `startup_without_tt_85_vin2p2` |
+| ss_wcs, -40 C, VIN 2.2 V | 2.2 | 1.187 | 1.466 | 8.91 at 0.18 V | 0.000 | 9.2 | `startup_with_ss_wcs_m40_vin2p2`, `startup_without_ss_wcs_m40_vin2p2` |
+| ss_wcs, 27 C, VIN 2.2 V | 2.2 | 1.252 | 1.467 | 8.48 at 1.48 V | 0.000 | 9.1 | `startup_with_ss_wcs_27_vin2p2`, `startup_without_ss_wcs_27_vin2p2` |
+| ss_wcs, 85 C, VIN 2.2 V | 2.2 | 1.308 | 1.467 | 7.03 at 1.48 V | 0.002 | 8.9 | `startup_with_ss_wcs_85_vin2p2`, `startup_without_ss_wcs_85_vin2p2` |
+| ff_bcs, -40 C, VIN 2.2 V | 2.2 | 1.049 | 1.391 | 13.56 at 1.40 V | 0.000 | 13.8 | `startup_with_ff_bcs_m40_vin2p2`, `startup_without_ff_bcs_m40_vin2p2` |
+| ff_bcs, 27 C, VIN 2.2 V | 2.2 | 1.105 | 1.391 | 10.20 at 1.40 V | 0.000 | 13.3 | `startup_with_ff_bcs_27_vin2p2`, `startup_without_ff_bcs_27_vin2p2` |
+| ff_bcs, 85 C, VIN 2.2 V | 2.2 | 1.155 | 1.391 | 8.37 at 1.40 V | 0.014 | 12.7 | `startup_with_ff_bcs_85_vin2p2`, `startup_without_ff_bcs_85_vin2p2` |
+| ss_bcs, -40 C, VIN 2.2 V | 2.2 | 1.190 | 1.568 | 11.29 at 0.72 V | 0.001 | 11.5 | `startup_with_ss_bcs_m40_vin2p2`, `startup_without_ss_bcs_m40_vin2p2` |
+| ss_bcs, 27 C, VIN 2.2 V | 2.2 | 1.256 | 1.569 | 9.76 at 1.58 V | 0.000 | 11.0 | `startup_with_ss_bcs_27_vin2p2`, `startup_without_ss_bcs_27_vin2p2` |
+| ss_bcs, 85 C, VIN 2.2 V | 2.2 | 1.313 | 1.606 | 8.37 at 1.62 V | 0.002 | 10.5 | `startup_with_ss_bcs_85_vin2p2`, `startup_without_ss_bcs_85_vin2p2` |
 | ff_wcs, -40 C, VIN 2.2 V | 2.2 | 1.049 | 1.309 | 10.65 at 0.58 V | 0.000 | 10.8 | `startup_with_ff_wcs_m40_vin2p2`, `startup_without_ff_wcs_m40_vin2p2` |
 | ff_wcs, 27 C, VIN 2.2 V | 2.2 | 1.104 | 1.289 | 8.42 at 1.30 V | 0.000 | 10.8 | `startup_with_ff_wcs_27_vin2p2`, `startup_without_ff_wcs_27_vin2p2` |
-| ff_wcs, 85 C, VIN 2.2 V | 2.2 | 1.154 | 1.269 | 6.69 at 1.28 V | 0.013 | 10.7 | `startup_with_ff_wcs_85_vin2p2`, `startup_without_ff_wcs_85_vin2p2` |
+| ff_wcs, 85 C, VIN 2.2 V | 2.2 | 1.154 | 1.269 | 6.70 at 1.28 V | 0.013 | 10.7 | `startup_with_ff_wcs_85_vin2p2`, `startup_without_ff_wcs_85_vin2p2` |
 | tt, -40 C, VIN 3.6 V | 3.6 | never | 1.436 | 14.69 at 1.44 V | 0.000 | 28.5 | `startup_with_tt_m40_vin3p6` |
-| tt, 27 C, VIN 3.6 V | 3.6 | never | 1.436 | 10.94 at 1.44 V | 0.000 | 28.1 | `startup_with_tt_27_vin3p6` |
-| tt, 85 C, VIN 3.6 V | 3.6 | never | 1.436 | 8.94 at 1.44 V | 0.006 | 27.3 | `startup_with_tt_85_vin3p6` |
-| ss_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.475 | 13.41 at 1.48 V | 0.000 | 23.7 | `startup_with_ss_wcs_m40_vin3p6` |
-| ss_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.475 | 10.05 at 1.48 V | 0.000 | 23.7 | `startup_with_ss_wcs_27_vin3p6` |
-| ss_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.475 | 8.26 at 1.48 V | 0.003 | 23.3 | `startup_with_ss_wcs_85_vin3p6` |
+| tt, 27 C, VIN 3.6 V | 3.6 | never | 1.436 | 10.95 at 1.44 V | 0.000 | 28.1 | `startup_with_tt_27_vin3p6` |
+| tt, 85 C, VIN 3.6 V | 3.6 | never | 1.436 | 8.96 at 1.44 V | 0.006 | 27.3 | `startup_with_tt_85_vin3p6` |
+| ss_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.475 | 13.42 at 1.48 V | 0.000 | 23.7 | `startup_with_ss_wcs_m40_vin3p6` |
+| ss_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.475 | 10.06 at 1.48 V | 0.000 | 23.7 | `startup_with_ss_wcs_27_vin3p6` |
+| ss_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.475 | 8.27 at 1.48 V | 0.003 | 23.3 | `startup_with_ss_wcs_85_vin3p6` |
 | ff_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.397 | 15.99 at 1.40 V | 0.000 | 35.2 | `startup_with_ff_bcs_m40_vin3p6` |
-| ff_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.397 | 11.92 at 1.40 V | 0.000 | 34.1 | `startup_with_ff_bcs_27_vin3p6` |
-| ff_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.397 | 9.71 at 1.40 V | 0.018 | 32.8 | `startup_with_ff_bcs_85_vin3p6` |
-| ss_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.576 | 16.79 at 1.58 V | 0.000 | 30.9 | `startup_with_ss_bcs_m40_vin3p6` |
-| ss_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.576 | 11.93 at 1.58 V | 0.000 | 29.7 | `startup_with_ss_bcs_27_vin3p6` |
-| ss_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.616 | 10.30 at 1.62 V | 0.003 | 28.2 | `startup_with_ss_bcs_85_vin3p6` |
-| ff_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.316 | 13.49 at 1.32 V | 0.000 | 26.5 | `startup_with_ff_wcs_m40_vin3p6` |
-| ff_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.296 | 9.73 at 1.30 V | 0.000 | 26.8 | `startup_with_ff_wcs_27_vin3p6` |
-| ff_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.276 | 7.69 at 1.28 V | 0.017 | 26.5 | `startup_with_ff_wcs_85_vin3p6` |
+| ff_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.397 | 11.93 at 1.40 V | 0.000 | 34.1 | `startup_with_ff_bcs_27_vin3p6` |
+| ff_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.397 | 9.73 at 1.40 V | 0.018 | 32.8 | `startup_with_ff_bcs_85_vin3p6` |
+| ss_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.576 | 16.14 at 1.58 V | 0.000 | 30.9 | `startup_with_ss_bcs_m40_vin3p6` |
+| ss_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.576 | 11.94 at 1.58 V | 0.000 | 29.7 | `startup_with_ss_bcs_27_vin3p6` |
+| ss_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.616 | 10.31 at 1.62 V | 0.003 | 28.2 | `startup_with_ss_bcs_85_vin3p6` |
+| ff_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.316 | 13.50 at 1.32 V | 0.000 | 26.5 | `startup_with_ff_wcs_m40_vin3p6` |
+| ff_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.296 | 9.74 at 1.30 V | 0.000 | 26.8 | `startup_with_ff_wcs_27_vin3p6` |
+| ff_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.276 | 7.70 at 1.28 V | 0.017 | 26.5 | `startup_with_ff_wcs_85_vin3p6` |
 
 ## Cc and the OTA mirrors
 
