@@ -311,12 +311,13 @@ pub fn solve_all<T: Send + Clone>(
 /// A job's result, or why its operating point was not solved.
 pub type Outcome<T> = std::result::Result<Solved<T>, String>;
 
-/// Every job from its seed's nodes with Newton alone asked for in the job's own run, and no held run; a job whose
-/// seed is refused, whose run left Newton alone or whose VOUT left the seed's comes back with the reason. This
-/// serves the loop's runs: each AC run solves its operating point again, and a held point that needs gmin stepping
-/// takes it at every one of them (about 30 s each, 11 minutes a point in an earlier run on the first mirrors), and
-/// at ss_bcs, 85 C, 3.6 V its first held solve failed outright. The job's run decides, so no separate free run is
-/// made.
+/// Every job whose free operating point solves from its seed by Newton alone, run from the seed's nodes with
+/// Newton alone asked for again; a job whose seed is refused, whose free run or own run left Newton alone, or whose
+/// VOUT left the seed's comes back with the reason, and no held run is made. This serves the loop's runs: each AC
+/// run solves its operating point again, and a held point that needs gmin stepping takes it at every one of them
+/// (about 30 s each, 11 minutes a point in an earlier run on the first mirrors), and at ss_bcs, 85 C, 3.6 V its
+/// first held solve failed outright. The free run decides first because a loop run whose Newton fails takes about
+/// 5 s at each of its operating points.
 pub fn solve_free<T: Send + Clone>(
     inputs: &Inputs,
     runner: &Runner,
@@ -325,14 +326,14 @@ pub fn solve_free<T: Send + Clone>(
     read: impl Fn(&Run, String) -> Result<(T, f64)> + Sync,
 ) -> Result<Vec<Outcome<T>>> {
     let seeds = seeds(inputs, runner, regulator, jobs)?;
-    let solvable: Vec<usize> = (0..jobs.len()).filter(|&i| !matches!(seeds[i], Seeding::Refused(_))).collect();
-    let chosen: Vec<&Job> = solvable.iter().map(|&i| &jobs[i]).collect();
-    let chosen_seeds: Vec<&Seeding> = solvable.iter().map(|&i| &seeds[i]).collect();
-    let starts: Vec<Start> =
-        chosen_seeds.iter().map(|s| if s.found().is_some() { Start::Alone } else { Start::Plain }).collect();
+    let free = free_points(inputs, runner, regulator, jobs, &seeds)?;
+    let mut solved: Vec<Outcome<T>> = free.iter().map(|f| Err(f.clone().err().unwrap_or_default())).collect();
+    let solvable: Vec<usize> = (0..jobs.len()).filter(|&i| free[i].is_ok()).collect();
     let mut runs = Vec::new();
-    for ((job, seeding), start) in chosen.iter().zip(&chosen_seeds).zip(&starts) {
-        runs.push(Run::new(runner.folder(&job.name), deck_of(regulator, job, seeding.found(), *start)?));
+    for &index in &solvable {
+        let start = if seeds[index].found().is_some() { Start::Alone } else { Start::Plain };
+        let deck = deck_of(regulator, &jobs[index], seeds[index].found(), start)?;
+        runs.push(Run::new(runner.folder(&jobs[index].name), deck));
     }
     let values = runner.all(&runs, |run, log| {
         if needed_help(&log) {
@@ -341,19 +342,13 @@ pub fn solve_free<T: Send + Clone>(
         read(run, log).map(Some)
     })?;
 
-    let mut solved: Vec<Outcome<T>> = seeds
-        .iter()
-        .map(|s| match s {
-            Seeding::Refused(refused) => Err(refused.message.clone()),
-            _ => Err(String::new()),
-        })
-        .collect();
-    for (((value, run), index), seeding) in values.into_iter().zip(&runs).zip(&solvable).zip(&chosen_seeds) {
-        solved[*index] = match value {
-            None => Err("Newton alone did not converge".into()),
-            Some((value, vout)) => match check_point(inputs, vout, seeding.found(), &run.folder) {
+    for ((value, run), &index) in values.into_iter().zip(&runs).zip(&solvable) {
+        let seeded = seeds[index].found();
+        solved[index] = match value {
+            None => Err("Newton alone did not converge in the loop's own run".into()),
+            Some((value, vout)) => match check_point(inputs, vout, seeded, &run.folder) {
                 Err(refused) => Err(refused.message),
-                Ok(()) => Ok(Solved { value, run: runner.name(&run.folder), seeded: seeding.found().is_some() }),
+                Ok(()) => Ok(Solved { value, run: runner.name(&run.folder), seeded: seeded.is_some() }),
             },
         };
     }
