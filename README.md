@@ -82,7 +82,7 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 | Cc and mirrors | Tian's double injection on the wire to MP2's gate in the whole regulator, at every corner at -40, 27 and 85 C and both VIN of the vout row (30 points), at 5 mA and 10 mohm, for every Cc value in one run a point. The Cc with the largest worst-case margin is taken, and the OTA mirrors step down to the next tabulated length at the same W/L until that margin reaches 55 degrees. With the chosen mirrors, the least load runs at both ESR values and every Cc, and the full load at 0.5 ohm at the chosen Cc, one run a point each. A point without an operating point by Newton alone has no margin and is listed as a miss. The pass device and the start-up are then sized again on the chosen mirrors, and the loop is swept again if either moved |
 | Budgets | the quiescent current by item at tt, 27 C and ff_bcs, 85 C, 3.6 V; the saturation margin of MC, MP4, MN4, MN1, MB3 and MO2 over the loop sweep's operating points; an area estimate against the area row; gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin, VCTRL's reach to MC's full-load gate voltage included, at the five corners at -40, 27 and 85 C with VOUT at 1.746 V |
 
-Every point of the whole regulator with a load starts from a seed. A first run holds VOUT with a source and sweeps it over the band in 1 mV steps, then in 10 uV steps around the first point where the source's current falls through zero, and climbs again to one step under that point to write its node voltages; the source's current there must lie between zero and the load plus 2 mA. A second run takes those node voltages as nodesets with VOUT free and asks ngspice for Newton alone, and its VOUT must lie within 100 uV of the seed's. The loop runs start from the same nodesets, and a point whose seed is refused or whose free run needed gmin or source stepping or the transient operating point gets no margin and is listed as a miss with the reason. The runs that read an operating point alone (the floors and the quiescent current) hold such a point at the crossing through a 1e12 H inductor instead, which must carry under 1 % of the load plus 0.1 uA. A plain operating point of the whole regulator did not converge at tt, 27 C, 3.6 V, 5 mA, so none is tried. The whole-regulator decks draw npn13G2 without the kit's self-heating network (selft=0): a unit dissipates about 2 uW, under 0.03 K, while the network's temperature went to NaN at Newton's start and held sweeps jumped between branches.
+Every point of the whole regulator with a load starts from a seed. A first run holds VOUT with a source and sweeps it over the band in 1 mV steps, then in 10 uV steps around the first point where the source's current falls through zero, and climbs again to one step under that point to write its node voltages; the source's current there must lie between zero and the load plus 2 mA. A second run takes those node voltages as nodesets with VOUT free and asks ngspice for Newton alone, and its VOUT must lie within 100 uV of the seed's. The loop runs start from the same nodesets and ask for Newton alone at each of their operating points too, and a point whose seed is refused or whose free run needed gmin or source stepping or the transient operating point gets no margin and is listed as a miss with the reason. The runs that read an operating point alone (the floors and the quiescent current) hold such a point at the crossing through a 1e12 H inductor instead, which must carry under 1 % of the load plus 0.1 uA. A plain operating point of the whole regulator did not converge at tt, 27 C, 3.6 V, 5 mA, so none is tried. The whole-regulator decks draw npn13G2 without the kit's self-heating network (selft=0): a unit dissipates about 2 uW, under 0.03 K, while the network's temperature went to NaN at Newton's start and held sweeps jumped between branches.
 
 Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. Every run is bound to 4 GiB of address space, and a runaway deck fails its run with an error that names the run folder (`tests/runs.rs` runs a deck that allocates past the bound). `make sizing` clears the old run folders and renews the committed `doc/sizing.md`. `make test` and `make signoff` share one sizing in `build/sizing/`, made by `make build-sizing` whenever the binary, the spec, the limits or the tables are newer than it; `signoff` holds its report equal to the committed one, and `tests/sizing.rs` reads its JSON and run folders. `report::write` writes the JSON and the report together from the finished sizing, and the stages never import it.
 
@@ -120,16 +120,18 @@ A test whose case fails stays in as a listed miss: it prints the miss and fails 
 
 ## CI time
 
-The figures below are from one run of `.ci/run` on a clean clone of commit 605155d, with an empty HOME and a copy of the locked folder beside the clone as in CI, on this 8-core machine. The per-check times are those that `.ci/run` prints from `build/signoff/ldo/report.json`, and `signoff` runs some of its checks side by side, so they do not add up to the step. The gm/ID and sizing lines were timed separately in the same clone after the run. The machine is shared, so the same work can take half as long again from one run to the next.
+The figures below are from one run of `.ci/run` on a clean clone of commit b67c4c6, with an empty HOME and a copy of the locked folder beside the clone as in CI, on this 8-core machine. The per-check times are those that `.ci/run` prints from `build/signoff/ldo/report.json`, and `signoff` runs some of its checks side by side, so they do not add up to the step. The gm/ID and sizing lines were timed separately in the same clone after the run. The machine is shared, so the same work can take half as long again from one run to the next.
 
 | Step | Time |
 |---|---|
 | Debian packages | 2 s |
-| `make test` (crates fetched into an empty cargo home, release build, cargo test with its ngspice runs, venv and pytest) | 89 s |
-| `make signoff` (layout build, tiler's rule, gm/ID tables and their check, sizing, `signoff run`) | 68 s |
-| the gm/ID tables (110 ngspice runs on 8 cores), timed alone | 47 s |
-| the sizing (`make build-sizing`), timed alone | 34 s |
-| of which `signoff` drc | 5.7 s |
-| of which `signoff` lvs and pex | 1.4 s |
-| of which `signoff` faults (the two planted faults) | 10.9 s |
-| Whole `.ci/run` | 159 s |
+| `make test` (crates fetched into an empty cargo home, release build, the sizing, cargo test with its ngspice runs, venv and pytest) | 440 s |
+| `make signoff` (layout build, tiler's rule, gm/ID tables and their check, `signoff run`; the sizing is shared with `make test`) | 23 s |
+| the gm/ID tables (110 ngspice runs on 8 cores), timed alone | 1 s |
+| the sizing (`make build-sizing`, about 630 ngspice runs on 8 cores), timed alone | 437 s, with 2559 s of CPU |
+| of which `signoff` drc | 5.2 s |
+| of which `signoff` lvs and pex | 1.2 s |
+| of which `signoff` faults (the two planted faults) | 16.5 s |
+| Whole `.ci/run` | 465 s |
+
+The sizing is almost all of it. Its runs are one thread each, so on 2 cores it would take about half its CPU time, some 21 minutes. The plan's 2-core table (section "CI budget") has no row for the sizer and already spends its 60 minutes on the spec rows, the faults and a 10-minute margin, so with the sizer the 2-core budget does not hold once those rows are built. The three mirror steps (86 runs each, a seed, a free run and a loop run a point) and the checks at the chosen mirrors (170 runs, the least load over the whole Cc grid among them) take most of it. This stands in `signoff/pending` under `grip-rail:command:size-ldo`.
