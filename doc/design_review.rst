@@ -423,8 +423,13 @@ and those of a later review of the sizer (D7 and D8), of a fresh review of its s
        10 uA the margin rises with Cc to 52.7 degrees at 4 pF, where 5 mA
        has 37.1; the best worst case of both loads is 38.6 degrees at
        2.5 pF, under the pm row's 45 degrees. A scratch run of the same
-       decks at 10 uA gave the same figures within 0.2 degrees. The third
-       study's 86 degrees at 10 uA is not found in the sized circuit.
+       decks at 10 uA gave the same figures within 0.2 degrees. The loop
+       gain of the run ``check_ss_wcs_m40_22`` at 1.6 pF shows why: past the
+       output pole the phase falls as for a second pole near 2.1 kHz, under
+       the 11 kHz crossover, and the lead zero lifts it only above about
+       10 kHz, while at 5 mA the crossover lies near 100 kHz. Which node
+       holds that pole is not yet found. The third study's 86 degrees at
+       10 uA is not found in the sized circuit.
        Open, listed under ``ldo:spec:pm``.
    * - R22. Ramp benches would swell CI. About 250 transients of 1 to 30 ms
        on the extracted netlist would add 20 to 60 minutes on two cores.
@@ -791,8 +796,10 @@ and those of a later review of the sizer (D7 and D8), of a fresh review of its s
        against 35 A/V over one 0.2 mV step), so the free point is no fold; gmin, rshunt, pivrel, pivtol, abstol,
        vntol, itl1 and noopiter did not make Newton converge, and gmin
        stepping named internal nodes of RB's rhigh segments as singular;
-       with a 0 V source added in MP2's drain, gmin stepping reached
-       1.8006 V; ngspice's default transient operating point (10 us) ended
+       with a 0 V source added in MP2's drain, gmin stepping from no
+       nodesets reached 1.8006 V, but Newton alone from the seed still
+       failed; KLU stopped out of memory at the first operating point, at tt
+       too; ngspice's default transient operating point (10 us) ended
        at 0.47 V with the 2.2 uF still charging, which is no DC solution.
        The cause of Newton's failure at hbt_bcs, 85 C is not understood.
        The slow sweep of VIN in part 3.
