@@ -427,9 +427,14 @@ and those of a later review of the sizer (D7 and D8), of a fresh review of its s
        gain of the run ``check_ss_wcs_m40_22`` at 1.6 pF shows why: past the
        output pole the phase falls as for a second pole near 2.1 kHz, under
        the 11 kHz crossover, and the lead zero lifts it only above about
-       10 kHz, while at 5 mA the crossover lies near 100 kHz. Which node
-       holds that pole is not yet found. The third study's 86 degrees at
-       10 uA is not found in the sized circuit.
+       10 kHz, while at 5 mA the crossover lies near 100 kHz. The pole is
+       VCTRL's, the cascoded OTA output: 0.2 pF added there took the
+       crossover to 2.8 kHz with 7.4 degrees, while 0.2 pF at the pass
+       gate, N1, the buffer's nodes, the OTA's diode nodes or VB moved the
+       margin by 3 degrees at most (scratch runs on that deck, not
+       committed). A lower impedance at VCTRL at light load is the lead to
+       follow. The third study's 86 degrees at 10 uA is not found in the
+       sized circuit.
        Open, listed under ``ldo:spec:pm``.
    * - R22. Ramp benches would swell CI. About 250 transients of 1 to 30 ms
        on the extracted netlist would add 20 to 60 minutes on two cores.
