@@ -715,7 +715,12 @@ and those of a later review of the sizer (D7 and D8), of a fresh review of its s
      - Derive MC's width and length from its ceiling at ss and its leakage
        at ff, and print MC's ceiling current beside MP2's at each floor point.
      - A sizer refusal with a weaker MC. The ``dropout`` row at ss, 85 C.
-     - Open. Listed under ``grip-rail:command:size-ldo``.
+     - Open. Listed under ``grip-rail:command:size-ldo``. In the sizing
+       report MC is still the spec's 0.3 um by 1 um; the floor keeps 172.8 mV
+       over the need at ss_bcs, 85 C against 100 mV, and the leakage margin
+       is 17.5 against 3, so the budget would allow MC about five times
+       wider. A wider MC adds to VCTRL's capacitance, whose pole sets the
+       margin at 10 uA (R21), so the width is to be chosen with that loop.
    * - D12. I_off, a copy of MN1's bias current, spreads about 6 to 1 over
        the corners, which squeezes it between the leakage budget and the iq
        row. The budget runs at ff_bcs, 85 C only, while ff_wcs, 85 C has the
