@@ -28,9 +28,17 @@ pub fn ecm_netlist(deck: &mut String, ecm: &EcmDevices, kind: &str) {
         ecm.mn3.instance("mn3", "e3", "e3", "0", "0"),
         ecm.mn4.instance("mn4", "d4", "e3", "0", "0"),
         ecm.mn1.instance("mn1", "pg", "vbc", "d4", "0"),
-        ecm.bias_diode.instance("mb1", "vbc", "vbc", "bm", "0"),
-        ecm.bias_diode.instance("mb2", "bm", "bm", "0", "0"),
     ] {
+        writeln!(deck, "{line}").unwrap();
+    }
+    bias_netlist(deck, ecm, kind);
+}
+
+/// MN1's gate bias alone: the two diodes on vbc and bm, and RB from VOUT.
+pub fn bias_netlist(deck: &mut String, ecm: &EcmDevices, kind: &str) {
+    for line in
+        [ecm.bias_diode.instance("mb1", "vbc", "vbc", "bm", "0"), ecm.bias_diode.instance("mb2", "bm", "bm", "0", "0")]
+    {
         writeln!(deck, "{line}").unwrap();
     }
     segment_chain(deck, "rb", "vout", "vbc", kind, &ecm.bias_resistor);

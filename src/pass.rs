@@ -28,9 +28,18 @@ pub fn pass_netlist(deck: &mut String, pass: &PassDevices, mp2_gate: &str) {
     for line in [
         pass.mp1().instance("mp1", "pg", "pg", "vin", "vin"),
         pass.mp2().instance("mp2", "vout", mp2_gate, "vin", "vin"),
+    ] {
+        writeln!(deck, "{line}").unwrap();
+    }
+    dead_zone_netlist(deck, pass, "pg");
+}
+
+/// The dead-zone chain alone: MB3 on the buffer's bias node bm, and MO1:MO2 from VIN, with MO2's drain on `drain`.
+pub fn dead_zone_netlist(deck: &mut String, pass: &PassDevices, drain: &str) {
+    for line in [
         pass.dead_zone_sink.instance("mb3", "od", "bm", "0", "0"),
         pass.dead_zone_mirror.instance("mo1", "od", "od", "vin", "vin"),
-        pass.dead_zone_mirror.instance("mo2", "pg", "od", "vin", "vin"),
+        pass.dead_zone_mirror.instance("mo2", drain, "od", "vin", "vin"),
     ] {
         writeln!(deck, "{line}").unwrap();
     }

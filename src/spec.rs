@@ -441,10 +441,6 @@ impl Limits {
         self.dropout.max.expect("checked on reading") * 1e-3
     }
 
-    pub fn pm_min_deg(&self) -> f64 {
-        self.pm.min.expect("checked on reading")
-    }
-
     /// Least and greatest VIN of the vout row.
     pub fn vdd_range_v(&self) -> Result<(f64, f64)> {
         let least = self.vout_vdds.iter().cloned().fold(f64::MAX, f64::min);

@@ -42,8 +42,9 @@ pub const LOAD_FARAD: f64 = 2.2e-6;
 
 /// Title, corner sections, supplies, output and every block. The npn13G2 units run without the kit's self-heating
 /// network (selft=0): a unit dissipates about 2 uW, under 0.03 K at its thermal resistance, while the network's
-/// temperature went to NaN at Newton's start and sweeps of a held VOUT jumped between branches at tt, 27 and -40 C. With `probe`, MP2's gate is its own node (pg2), joined
-/// to the mirror's gate node through the probe's voltage source Vprobe and fed by its current source Iprobe.
+/// temperature went to NaN at Newton's start and sweeps of a held VOUT jumped between branches at tt, 27 and
+/// -40 C. With `probe`, MP2's gate is its own node (pg2), joined to the mirror's gate node through the probe's
+/// voltage source Vprobe and fed by its current source Iprobe.
 pub fn netlist(title: &str, regulator: &Regulator, point: &Point, probe: bool) -> String {
     let mut deck = format!(
         "{title}, {} at {} C, VIN {} V\n.lib cornerMOShv.lib mos_{}\n.lib cornerRES.lib res_{}\n\
@@ -193,10 +194,6 @@ pub fn op_figures(nmos: &str, pmos: &str) -> String {
     lines
 }
 
-pub fn op_control(figures: &str) -> String {
-    format!(".control\nop\n{figures}.endc\n.end\n")
-}
-
 // LOOP GAIN
 
 /// The loop gain T on the wire to MP2's gate by the double injection of Tian: a voltage run (Vprobe at 1) and a
@@ -239,18 +236,24 @@ pub fn loop_file(index: usize) -> String {
 
 /// The loop gain as frequency, magnitude (dB) and phase (degrees), from `wrdata` columns.
 pub fn read_loop(text: &str, path: &Path) -> Result<Vec<(f64, f64, f64)>> {
+    paired_rows(text, path, "frequencies", |a, b| (a - b).abs() > 1e-6 * a.abs())
+}
+
+/// Two vectors as `wrdata` writes them, each behind its own copy of the scale: the scale and both values of every
+/// row, refused where the two copies of the scale lie `apart` or fewer than two rows are found.
+fn paired_rows(text: &str, path: &Path, what: &str, apart: fn(f64, f64) -> bool) -> Result<Vec<(f64, f64, f64)>> {
     let mut points = Vec::new();
     for (number, values) in number_rows(text, 1, path)? {
-        let [frequency, magnitude, again, phase] = values.as_slice() else {
+        let [scale, first, again, second] = values.as_slice() else {
             return Err(Error::in_file(path, format!("line {number} has {} columns, not 4", values.len())));
         };
-        if (frequency - again).abs() > 1e-6 * frequency.abs() {
-            return Err(Error::in_file(path, format!("line {number} pairs two frequencies")));
+        if apart(*scale, *again) {
+            return Err(Error::in_file(path, format!("line {number} pairs two {what}")));
         }
-        points.push((*frequency, *magnitude, *phase));
+        points.push((*scale, *first, *second));
     }
     if points.len() < 2 {
-        return Err(Error::in_file(path, "fewer than two frequencies"));
+        return Err(Error::in_file(path, format!("fewer than two {what}")));
     }
     Ok(points)
 }
@@ -327,20 +330,7 @@ pub fn sweep_control(from_v: f64, to_v: f64, step_v: f64, with_startup: bool) ->
 
 /// VOUT, the current pushed into it and the sink's current at each point of the sweep.
 pub fn read_sweep(text: &str, path: &Path) -> Result<Vec<(f64, f64, f64)>> {
-    let mut points = Vec::new();
-    for (number, values) in number_rows(text, 1, path)? {
-        let [vout, pushed, again, sink] = values.as_slice() else {
-            return Err(Error::in_file(path, format!("line {number} has {} columns, not 4", values.len())));
-        };
-        if (vout - again).abs() > 1e-9 {
-            return Err(Error::in_file(path, format!("line {number} pairs two sweep points")));
-        }
-        points.push((*vout, *pushed, *sink));
-    }
-    if points.len() < 2 {
-        return Err(Error::in_file(path, "fewer than two sweep points"));
-    }
-    Ok(points)
+    paired_rows(text, path, "sweep points", |a, b| (a - b).abs() > 1e-9)
 }
 
 #[cfg(test)]

@@ -20,6 +20,18 @@ pub(crate) fn khz(hz: f64) -> String {
     format!("{:.0}", hz * 1e-3)
 }
 
+pub(crate) fn device_row(name: &str, m: &crate::ota::Mos) -> Vec<String> {
+    vec![
+        name.to_string(),
+        m.model.clone(),
+        format!("{:.2}", m.width_um),
+        format!("{:.2}", m.length_um),
+        m.fingers.to_string(),
+    ]
+}
+
+pub(crate) const DEVICE_HEADER: [&str; 5] = ["Device", "Model", "W (um)", "L (um)", "Fingers"];
+
 pub(crate) fn table(text: &mut String, header: &[&str], rows: &[Vec<String>]) {
     writeln!(text, "| {} |", header.join(" | ")).unwrap();
     writeln!(text, "|{}", "---|".repeat(header.len())).unwrap();
@@ -393,22 +405,8 @@ fn ota_section(t: &mut String, s: &Sizing) {
         ("NMOS replica stack, cascode (mnstackc)", &o.nmos_stack_cascode),
         ("NMOS replica stack, mirror device (mnstackm)", &o.nmos_stack_mirror),
     ];
-    table(
-        t,
-        &["Device", "Model", "W (um)", "L (um)", "Fingers"],
-        &devices
-            .iter()
-            .map(|(name, mos)| {
-                vec![
-                    name.to_string(),
-                    mos.model.clone(),
-                    format!("{:.2}", mos.width_um),
-                    format!("{:.2}", mos.length_um),
-                    mos.fingers.to_string(),
-                ]
-            })
-            .collect::<Vec<_>>(),
-    );
+    let rows: Vec<Vec<String>> = devices.iter().map(|(name, mos)| device_row(name, mos)).collect();
+    table(t, &DEVICE_HEADER, &rows);
     let segments = [
         ("PMOS drop (VOUT to mpbias)", o.pmos_drop),
         ("PMOS feed (cascode gate to ground)", o.pmos_feed),

@@ -1,20 +1,7 @@
-use super::{khz, margin_rows, mv, table};
-use crate::ota::Mos;
+use super::{DEVICE_HEADER, device_row, khz, margin_rows, mv, table};
 use crate::size::compensation::LoopPoint;
 use crate::size::{ESR_OHM, Sizing};
 use std::fmt::Write;
-
-fn device_row(name: &str, m: &Mos) -> Vec<String> {
-    vec![
-        name.to_string(),
-        m.model.clone(),
-        format!("{:.2}", m.width_um),
-        format!("{:.2}", m.length_um),
-        m.fingers.to_string(),
-    ]
-}
-
-const DEVICE_HEADER: [&str; 5] = ["Device", "Model", "W (um)", "L (um)", "Fingers"];
 
 pub fn buffer_section(t: &mut String, s: &Sizing) {
     let e = &s.ecm;

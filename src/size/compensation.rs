@@ -1,4 +1,4 @@
-use super::whole::{Job, Operating, needed_help, operating_figures, point, read_operating, solve_free};
+use super::whole::{Job, Operating, operating_figures, point, read_operating, solve_free};
 use super::{Inputs, Runner, run_label};
 use crate::error::{Error, Result};
 use crate::spec::Corner;
@@ -41,12 +41,9 @@ pub fn sweep_points(inputs: &Inputs) -> Result<Vec<(Corner, f64)>> {
 
 type Found = (Vec<Option<Margins>>, Operating);
 
-/// Every AC run solves its operating point again from the seed's nodes, and on the same circuit Newton takes the
-/// same path each time; a run that needed stepping at any of them left that path and fails.
+/// The operating point and the margins of every ESR and Cc of one loop run. `solve_free` has set aside a run in
+/// which any operating point left Newton alone.
 fn read_point(run: &Run, log: &str, count: usize, cc_count: usize) -> Result<(Found, f64)> {
-    if needed_help(log) {
-        return Err(Error::in_file(&run.folder, "an operating point of the loop's run left Newton alone"));
-    }
     let (operating, vout) = read_operating(run, log)?;
     let mut found = Vec::new();
     let mut first_gains = Vec::new();
@@ -250,15 +247,5 @@ mod tests {
         }
         let misses = check_points(&[checked("tt", 5e-3, Some(60.0)), checked("ff_bcs", 5e-3, None)], 55.0);
         assert!(misses[0].contains("at ff_bcs") && misses[0].contains("1 of 2"), "{misses:?}");
-    }
-
-    #[test]
-    fn a_loop_run_that_left_newton_alone_fails() {
-        let run = Run::new(std::path::PathBuf::from("t"), String::new());
-        for note in ["Note: Starting dynamic gmin stepping", "Note: Transient op started"] {
-            let log = format!("vout = 1.8\n{note}\n");
-            let refused = read_point(&run, &log, 5, 5).expect_err("the run is refused");
-            assert!(refused.to_string().contains("Newton alone"), "{refused}");
-        }
     }
 }

@@ -1,8 +1,7 @@
 use super::{Inputs, OtaCorner, Runner, check_label, ecm::EcmDesign, output_voltage::OutputVoltage, run_label};
-use crate::core::segment_chain;
-use crate::ecm::EcmDevices;
+use crate::ecm::{EcmDevices, bias_netlist};
 use crate::error::{Error, Result};
-use crate::pass::PassDevices;
+use crate::pass::{PassDevices, dead_zone_netlist};
 use crate::spec::Corner;
 use crate::spice::{Run, figure, figures};
 use serde::{Deserialize, Serialize};
@@ -127,16 +126,8 @@ pub fn leakage_deck(deck: &LeakageDeck) -> String {
     }
 
     writeln!(text, "\n* DEAD ZONE\nVoff doff 0 {}", deck.vin_v - DEAD_ZONE_DRAIN_DROP_V).unwrap();
-    segment_chain(&mut text, "rb", "vout", "vbc", deck.kind, &ecm.bias_resistor);
-    for line in [
-        ecm.bias_diode.instance("mb1", "vbc", "vbc", "bm", "0"),
-        ecm.bias_diode.instance("mb2", "bm", "bm", "0", "0"),
-        pass.dead_zone_sink.instance("mb3", "od", "bm", "0", "0"),
-        pass.dead_zone_mirror.instance("mo1", "od", "od", "vin", "vin"),
-        pass.dead_zone_mirror.instance("mo2", "doff", "od", "vin", "vin"),
-    ] {
-        writeln!(text, "{line}").unwrap();
-    }
+    bias_netlist(&mut text, ecm, deck.kind);
+    dead_zone_netlist(&mut text, pass, "doff");
 
     text.push_str(
         "\n.control\nop\nlet mc_a = -i(Vmc)\nlet mp4_a = i(Vmp4)\nlet mn4_a = -i(Vmn4)\nlet dead_zone_a = i(Voff)\n\

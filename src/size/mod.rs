@@ -322,17 +322,25 @@ fn compensate(
 }
 
 /// The pass device and the start-up sized again on the chosen mirrors, which move VCTRL's ceiling and so MP2's
-/// current at the floor. Where either comes out different, the loop is swept again with them.
+/// current at the floor. Where either comes out different, the loop is swept again with them and its miss found
+/// again.
 fn resize_on_chosen(
     inputs: &Inputs,
     runner: &Runner,
     (array, voltage, ecm): (&ArrayChoice, &OutputVoltage, &ecm::EcmDesign),
-    chosen: &Attempt,
+    (pass, startup): (pass::PassDesign, startup::StartupDesign),
+    (chosen, loop_miss): (&mut Attempt, &mut Option<String>),
 ) -> Result<(pass::PassDesign, startup::StartupDesign)> {
     let domain = budgets::domain_current(inputs, array, voltage, &chosen.ota_corners)?;
-    let pass = pass::size_pass(inputs, array, voltage, &chosen.bias, ecm, domain.greatest_a, runner)?;
-    let startup = startup::sweep_startup(inputs, array, voltage, &chosen.bias, ecm, &pass.devices, runner)?;
-    Ok((pass, startup))
+    let resized = pass::size_pass(inputs, array, voltage, &chosen.bias, ecm, domain.greatest_a, runner)?;
+    let restarted = startup::sweep_startup(inputs, array, voltage, &chosen.bias, ecm, &resized.devices, runner)?;
+    if resized.devices != pass.devices || restarted.devices != startup.devices {
+        let around = Around { array, voltage, ecm, pass: &resized, startup: &restarted };
+        sweep_loop(inputs, runner, &around, chosen)?;
+        let floor = inputs.spec.compensation.phase_margin_floor_deg;
+        *loop_miss = compensation::check_floor(chosen.worst_deg, &chosen.worst_at, floor).err().map(|e| e.message);
+    }
+    Ok((resized, restarted))
 }
 
 /// The checks at the chosen Cc, the least load over every Cc value, and the points whose operating point did not
@@ -443,6 +451,30 @@ fn size_front(inputs: &Inputs, runner: &Runner) -> Result<Front> {
     Ok(Front { array, voltage, core_mismatch, mc, lead })
 }
 
+/// The chosen Cc with its sweep, steps and checks, as the report shows them.
+fn loop_design(
+    inputs: &Inputs,
+    front: &Front,
+    chosen: &Attempt,
+    steps: Vec<StepRecord>,
+    (checks, least_load, unsolved): (Vec<compensation::LoopPoint>, Vec<compensation::LoopPoint>, Vec<String>),
+) -> Result<LoopDesign> {
+    let cc = cc_values(inputs)[chosen.cc_index];
+    Ok(LoopDesign {
+        cc_farad: cc,
+        cc_values_farad: cc_values(inputs),
+        floor_deg: inputs.spec.compensation.phase_margin_floor_deg,
+        steps,
+        worst_deg: chosen.worst_deg,
+        worst_at: chosen.worst_at.clone(),
+        zero: ota::lead_at(&front.array, &front.voltage, cc)?,
+        sweep: chosen.sweep.clone(),
+        checks,
+        least_load,
+        unsolved,
+    })
+}
+
 /// Every budget that the design misses, each as the line that its check refused with, and every loop point that
 /// has no operating point, because its margin is then not known.
 fn misses(
@@ -522,34 +554,14 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let (pass, startup) = if chosen.mirrors.pmos == first_mirrors.pmos && chosen.mirrors.nmos == first_mirrors.nmos {
         (pass, startup)
     } else {
-        let resized = resize_on_chosen(&inputs, &runner, (array, voltage, &ecm), &chosen)?;
-        if resized.0.devices != pass.devices || resized.1.devices != startup.devices {
-            let around = Around { array, voltage, ecm: &ecm, pass: &resized.0, startup: &resized.1 };
-            sweep_loop(&inputs, &runner, &around, &mut chosen)?;
-            let floor = inputs.spec.compensation.phase_margin_floor_deg;
-            loop_miss = compensation::check_floor(chosen.worst_deg, &chosen.worst_at, floor).err().map(|e| e.message);
-        }
-        resized
+        resize_on_chosen(&inputs, &runner, (array, voltage, &ecm), (pass, startup), (&mut chosen, &mut loop_miss))?
     };
     let around = Around { array, voltage, ecm: &ecm, pass: &pass, startup: &startup };
     let budgets = budgets(&inputs, &runner, &front, &around, &chosen)?;
     let unsolved: Vec<String> = chosen.unsolved.iter().chain(&budgets.unsolved).cloned().collect();
     let misses = misses(&startup, loop_miss, &unsolved, &budgets, inputs.spec.compensation.phase_margin_floor_deg);
 
-    let cc = cc_values(&inputs)[chosen.cc_index];
-    let looped = LoopDesign {
-        cc_farad: cc,
-        cc_values_farad: cc_values(&inputs),
-        floor_deg: inputs.spec.compensation.phase_margin_floor_deg,
-        steps,
-        worst_deg: chosen.worst_deg,
-        worst_at: chosen.worst_at.clone(),
-        zero: ota::lead_at(array, voltage, cc)?,
-        sweep: chosen.sweep.clone(),
-        checks: budgets.checks,
-        least_load: budgets.least_load,
-        unsolved,
-    };
+    let looped = loop_design(&inputs, &front, &chosen, steps, (budgets.checks, budgets.least_load, unsolved))?;
     let mismatch = mismatch::total(&inputs, voltage, front.core_mismatch.clone(), &chosen.mirrors)?;
     let Attempt { bias, ota_corners, .. } = chosen;
     let Front { array, voltage, mc, lead, .. } = front;

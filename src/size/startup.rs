@@ -394,22 +394,6 @@ pub fn sweep_startup(
     Ok(design)
 }
 
-/// OVD1 and OVD2 from the spec, R_s from the inrush limit, and the release level at every corner between the
-/// level at which the loop carries the full load and the band.
-pub fn size_startup(
-    inputs: &Inputs,
-    array: &ArrayChoice,
-    voltage: &OutputVoltage,
-    bias: &BiasDesign,
-    ecm: &EcmDesign,
-    pass: &PassDevices,
-    runner: &Runner,
-) -> Result<StartupDesign> {
-    let design = sweep_startup(inputs, array, voltage, bias, ecm, pass, runner)?;
-    check_startup(&design)?;
-    Ok(design)
-}
-
 // CHECKS
 
 /// Every check of the start-up, in the order of the hazard: the release, the hold under the band, the inrush and

@@ -1,6 +1,6 @@
 use super::compensation::LoopPoint;
 use super::whole::{Job, point, solve_all};
-use super::{Inputs, Margin, Runner, refuse_least, run_label};
+use super::{Inputs, Margin, Runner, run_label};
 use crate::core::Segments;
 use crate::error::{Error, Result};
 use crate::spice::{Run, figure, figures};
@@ -137,13 +137,6 @@ pub fn check_quiescent(found: &[Quiescent]) -> Result<()> {
 }
 
 // SATURATION OF THE BUFFER AND THE DEAD ZONE
-
-/// Each device's least |VDS| less its saturation voltage over the loop sweep's operating points at the full load.
-pub fn saturation(inputs: &Inputs, sweep: &[LoopPoint]) -> Result<Vec<Margin>> {
-    let margins = saturation_margins(sweep, inputs.spec.ecm.saturation_margin_v)?;
-    refuse_least("saturation of the buffer and the dead zone", &margins)?;
-    Ok(margins)
-}
 
 /// The least margin of each device over the points, and where it lies.
 pub fn saturation_margins(sweep: &[LoopPoint], needed: f64) -> Result<Vec<Margin>> {

@@ -4,7 +4,7 @@ use crate::spec::Corner;
 use crate::spice::{Run, figure, figures};
 use crate::whole_loop::{
     HOLD_FIGURE, NODESET_FILE, Output, Point, Regulator, SATURATED, Seed, free_hold_netlist, hold_netlist, netlist,
-    op_control, op_figures, read_seed, seed_control,
+    op_figures, read_seed, seed_control,
 };
 use serde::{Deserialize, Serialize};
 use std::fs;
@@ -414,11 +414,6 @@ pub fn read_operating(run: &Run, log: &str) -> Result<(Operating, f64)> {
     };
     let vout = op.vout_v;
     Ok((op, vout))
-}
-
-/// The control block of a plain operating point with the figures `read_operating` takes.
-pub fn operating_control(inputs: &Inputs) -> String {
-    op_control(&operating_figures(inputs))
 }
 
 pub fn operating_figures(inputs: &Inputs) -> String {
