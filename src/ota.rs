@@ -215,23 +215,19 @@ pub fn narrowest_width(
 
 // OTA DECK
 
-/// Sizes of the symmetrical OTA with wide-swing cascodes on both sides of every mirror. The PMOS cascode gate is
-/// biased by a divider from VOUT through a diode that replicates the cascode. The NMOS cascode gate sits on a tap
-/// across a replica stack of the cascode and the mirror device.
+/// Sizes of the symmetrical OTA. The PMOS mirrors have wide-swing cascodes, whose gate is biased by a divider from
+/// VOUT through a diode that replicates the cascode. The NMOS mirror has none: its output device's own output
+/// resistance, set by its length, bounds the OTA's gain from VOUT to VCTRL and with it the pole at VCTRL, which a
+/// cascode put under the crossover at the least load (D17 of the design review). Its diode and its output sit at
+/// about the same drain voltage at light load, because MC runs at about the mirror's current density.
 #[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct OtaDevices {
     pub pmos_mirror: Mos,
     pub nmos_mirror: Mos,
     pub pmos_cascode: Mos,
-    pub nmos_cascode: Mos,
     pub pmos_bias_diode: Mos,
-    pub nmos_stack_cascode: Mos,
-    pub nmos_stack_mirror: Mos,
-    pub pmos_drop: Segments,      // VOUT to the source of the PMOS bias diode
-    pub pmos_feed: Segments,      // PMOS cascode gate to ground
-    pub nmos_feed: Segments,      // VOUT to the top of the NMOS replica stack
-    pub nmos_tap_upper: Segments, // top of the stack to the NMOS cascode gate
-    pub nmos_tap_lower: Segments, // NMOS cascode gate to ground
+    pub pmos_drop: Segments, // VOUT to the source of the PMOS bias diode
+    pub pmos_feed: Segments, // PMOS cascode gate to ground
 }
 
 /// Every device of the OTA: name, drain, gate, source, bulk and which size it takes. The PMOS cascodes and their
@@ -241,8 +237,7 @@ pub fn ota_instances(devices: &OtaDevices) -> Vec<(String, String)> {
     let pm = &devices.pmos_mirror;
     let nm = &devices.nmos_mirror;
     let pc = &devices.pmos_cascode;
-    let nc = &devices.nmos_cascode;
-    let rows: [(&str, &str, &str, &str, &str, &Mos); 15] = [
+    let rows: [(&str, &str, &str, &str, &str, &Mos); 11] = [
         ("mpa1", "sa1", "da", "vout", "vout", pm),
         ("mpac1", "da", "vbp", "sa1", "sa1", pc),
         ("mpa2", "sa2", "da", "vout", "vout", pm),
@@ -251,18 +246,14 @@ pub fn ota_instances(devices: &OtaDevices) -> Vec<(String, String)> {
         ("mpbc1", "db", "vbp", "sb1", "sb1", pc),
         ("mpb2", "sb2", "db", "vout", "vout", pm),
         ("mpbc2", "vctrl", "vbp", "sb2", "sb2", pc),
-        ("mna1", "sn1", "n1", "0", "0", nm),
-        ("mnac1", "n1", "vbn", "sn1", "0", nc),
-        ("mna2", "sn2", "n1", "0", "0", nm),
-        ("mnac2", "vctrl", "vbn", "sn2", "0", nc),
+        ("mna1", "n1", "n1", "0", "0", nm),
+        ("mna2", "vctrl", "n1", "0", "0", nm),
         ("mpbias", "vbp", "vbp", "pbs", "pbs", &devices.pmos_bias_diode),
-        ("mnstackc", "nstack", "nstack", "nmid", "0", &devices.nmos_stack_cascode),
-        ("mnstackm", "nmid", "nmid", "0", "0", &devices.nmos_stack_mirror),
     ];
     rows.iter().map(|(name, d, g, s, b, mos)| (name.to_string(), mos.instance(name, d, g, s, b))).collect()
 }
 
-/// The OTA's devices and its two cascode biases.
+/// The OTA's devices and the PMOS cascode bias.
 pub fn ota_netlist(deck: &mut String, devices: &OtaDevices, kind: &str) {
     deck.push_str("* OTA\n");
     for (_, line) in ota_instances(devices) {
@@ -271,9 +262,6 @@ pub fn ota_netlist(deck: &mut String, devices: &OtaDevices, kind: &str) {
     deck.push_str("\n* CASCODE BIAS\n");
     segment_chain(deck, "rpdrop", "vout", "pbs", kind, &devices.pmos_drop);
     segment_chain(deck, "rpfeed", "vbp", "0", kind, &devices.pmos_feed);
-    segment_chain(deck, "rnfeed", "vout", "nstack", kind, &devices.nmos_feed);
-    segment_chain(deck, "rntapu", "nstack", "vbn", kind, &devices.nmos_tap_upper);
-    segment_chain(deck, "rntapl", "vbn", "0", kind, &devices.nmos_tap_lower);
 }
 
 /// Node capacitance as the sum of the kit's operating-point capacitances of the terminals on it.
@@ -336,7 +324,6 @@ pub fn ota_deck(ota: &OtaDeck, ac: bool) -> String {
         ("mpbc1", "pmos"),
         ("mna1", "nmos"),
         ("mna2", "nmos"),
-        ("mnac1", "nmos"),
     ]
     .into_iter()
     .map(|(name, kind)| {
@@ -346,32 +333,24 @@ pub fn ota_deck(ota: &OtaDeck, ac: bool) -> String {
     .collect();
 
     deck.push_str("\n.control\nop\n");
-    let n1 = node_capacitance(&["mna1", "mna2"], &["mnac1", "mpac2"], &model_of);
+    // mna1's drain is its gate, so its gate-drain charge is counted twice, which errs towards a lower N1 pole
+    let n1 = node_capacitance(&["mna1", "mna2"], &["mna1", "mpac2"], &model_of);
     let da = node_capacitance(&["mpa1", "mpa2"], &["mpac1"], &model_of);
     let db = node_capacitance(&["mpb1", "mpb2"], &["mpbc1"], &model_of);
     writeln!(deck, "let c_n1_farad = {n1}").unwrap();
     writeln!(deck, "let c_da_farad = {da}").unwrap();
     writeln!(deck, "let c_db_farad = {db}").unwrap();
-    for (name, node) in [
-        ("v_n1", "n1"),
-        ("v_da", "da"),
-        ("v_db", "db"),
-        ("v_vbp", "vbp"),
-        ("v_vbn", "vbn"),
-        ("v_sa1", "sa1"),
-        ("v_sn1", "sn1"),
-    ] {
+    for (name, node) in [("v_n1", "n1"), ("v_da", "da"), ("v_db", "db"), ("v_vbp", "vbp"), ("v_sa1", "sa1")] {
         writeln!(deck, "let {name} = v({node})").unwrap();
     }
     deck.push_str("let supply_a = -i(Vout)\n");
-    deck.push_str("print c_n1_farad c_da_farad c_db_farad v_n1 v_da v_db v_vbp v_vbn v_sa1 v_sn1 supply_a\n");
+    deck.push_str("print c_n1_farad c_da_farad c_db_farad v_n1 v_da v_db v_vbp v_sa1 supply_a\n");
     let pmos = &ota.devices.pmos_mirror.model;
     let nmos = &ota.devices.nmos_mirror.model;
     for (name, device, model, terms) in [
         ("mirror_up", "mpb2", pmos, &["gds"][..]),
         ("cascode_up", "mpbc2", pmos, &["gm", "gds"][..]),
         ("mirror_down", "mna2", nmos, &["gds"][..]),
-        ("cascode_down", "mnac2", nmos, &["gm", "gmb", "gds"][..]),
     ] {
         for term in terms {
             writeln!(deck, "let {name}_{term} = @n.x{device}.n{model}[{term}]").unwrap();
@@ -488,12 +467,10 @@ pub struct OtaPoint {
     pub da_v: f64,
     pub db_v: f64,
     pub vbp_v: f64,
-    pub vbn_v: f64,
     pub sa1_v: f64,
-    pub sn1_v: f64,
     pub supply_a: f64, // drawn from VOUT, Q3 and Q4 included
     pub up_ohm: f64,   // output resistance of the PMOS cascode branch at VCTRL
-    pub down_ohm: f64, // and of the NMOS one
+    pub down_ohm: f64, // and of the NMOS mirror's output device
 }
 
 impl OtaPoint {
@@ -519,16 +496,10 @@ pub fn read_ota_point(log: &str, folder: &Path) -> Result<OtaPoint> {
         da_v: get("v_da")?,
         db_v: get("v_db")?,
         vbp_v: get("v_vbp")?,
-        vbn_v: get("v_vbn")?,
         sa1_v: get("v_sa1")?,
-        sn1_v: get("v_sn1")?,
         supply_a: get("supply_a")?,
         up_ohm: cascoded_ohm(get("mirror_up_gds")?, get("cascode_up_gm")?, get("cascode_up_gds")?),
-        down_ohm: cascoded_ohm(
-            get("mirror_down_gds")?,
-            get("cascode_down_gm")? + get("cascode_down_gmb")?,
-            get("cascode_down_gds")?,
-        ),
+        down_ohm: 1.0 / get("mirror_down_gds")?,
     })
 }
 

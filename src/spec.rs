@@ -53,8 +53,6 @@ pub struct Ota {
     pub cascode_length_um: f64,
     pub cascode_width_um: f64,
     pub cascode_bias_current_a: f64,
-    pub nmos_stack_current_a: f64,
-    pub nmos_tap_current_a: f64,
     pub first_lead_zero_hz: f64,
 }
 
@@ -177,8 +175,6 @@ impl LdoSpec {
         positive("ota.cascode_length_um", self.ota.cascode_length_um)?;
         positive("ota.cascode_width_um", self.ota.cascode_width_um)?;
         positive("ota.cascode_bias_current_a", self.ota.cascode_bias_current_a)?;
-        positive("ota.nmos_stack_current_a", self.ota.nmos_stack_current_a)?;
-        positive("ota.nmos_tap_current_a", self.ota.nmos_tap_current_a)?;
         positive("ota.first_lead_zero_hz", self.ota.first_lead_zero_hz)?;
         fraction("mismatch.each_mirror_share_of_core_sigma", self.mismatch.each_mirror_share_of_core_sigma)?;
         fraction("mismatch.npn_array_share_of_area", self.mismatch.npn_array_share_of_area)?;

@@ -88,7 +88,7 @@ fn point(vdsat_v: f64) -> Point {
     }
 }
 
-fn ota_corner(corner: &str, temperature_c: i32, nmos_drain_v: f64, vdsat_v: f64) -> OtaCorner {
+fn ota_corner(corner: &str, temperature_c: i32, vdsat_v: f64) -> OtaCorner {
     let op = OtaPoint {
         n1_farad: 0.0,
         da_farad: 0.0,
@@ -97,9 +97,7 @@ fn ota_corner(corner: &str, temperature_c: i32, nmos_drain_v: f64, vdsat_v: f64)
         da_v: 0.0,
         db_v: 0.0,
         vbp_v: 0.0,
-        vbn_v: 0.0,
         sa1_v: 0.0,
-        sn1_v: nmos_drain_v,
         supply_a: 0.0,
         up_ohm: 1.0,
         down_ohm: 1.0,
@@ -111,15 +109,13 @@ fn ota_corner(corner: &str, temperature_c: i32, nmos_drain_v: f64, vdsat_v: f64)
         branch_a: 1e-6,
         op,
         pmos_mirror: point(0.1),
-        nmos_mirror: point(0.1),
+        nmos_mirror: point(vdsat_v),
         pmos_cascode: point(0.1),
-        nmos_cascode: point(vdsat_v),
         vout_v: 1.746,
         open: None,
         pmos_drain_v: 0.0,
-        nmos_drain_v,
-        predicted_drain_v: [0.0; 2],
-        bias_current_a: [0.0; 2],
+        predicted_drain_v: 0.0,
+        bias_current_a: 0.0,
         n1_pole_hz: 0.0,
         da_pole_hz: 0.0,
         db_pole_hz: 0.0,
@@ -130,20 +126,20 @@ fn ota_corner(corner: &str, temperature_c: i32, nmos_drain_v: f64, vdsat_v: f64)
 }
 
 #[test]
-fn the_lowest_vctrl_is_the_drain_of_its_own_corner_plus_the_cascode_vdsat() {
-    let corners = [ota_corner("ff_bcs", 27, 0.10, 0.05), ota_corner("ff_bcs", 85, 0.20, 0.08)];
-    assert!((lowest_vctrl(&corners, "ff_bcs", 85).unwrap() - 0.28).abs() < 1e-12);
+fn the_lowest_vctrl_is_the_nmos_mirror_vdsat_of_its_own_corner() {
+    let corners = [ota_corner("ff_bcs", 27, 0.05), ota_corner("ff_bcs", 85, 0.08)];
+    assert!((lowest_vctrl(&corners, "ff_bcs", 85).unwrap() - 0.08).abs() < 1e-12);
     let reversed = [corners[1].clone(), corners[0].clone()];
-    assert!((lowest_vctrl(&reversed, "ff_bcs", 85).unwrap() - 0.28).abs() < 1e-12);
-    assert!((lowest_vctrl(&reversed, "ff_bcs", 27).unwrap() - 0.15).abs() < 1e-12);
+    assert!((lowest_vctrl(&reversed, "ff_bcs", 85).unwrap() - 0.08).abs() < 1e-12);
+    assert!((lowest_vctrl(&reversed, "ff_bcs", 27).unwrap() - 0.05).abs() < 1e-12);
 }
 
 #[test]
 fn a_missing_or_broken_ota_corner_is_refused() {
-    let corners = [ota_corner("ff_bcs", 27, 0.10, 0.05)];
+    let corners = [ota_corner("ff_bcs", 27, 0.05)];
     assert!(lowest_vctrl(&corners, "ff_bcs", 85).is_err());
     assert!(lowest_vctrl(&[], "ff_bcs", 85).is_err());
-    assert!(lowest_vctrl(&[ota_corner("ff_bcs", 85, f64::NAN, 0.05)], "ff_bcs", 85).is_err());
+    assert!(lowest_vctrl(&[ota_corner("ff_bcs", 85, f64::NAN)], "ff_bcs", 85).is_err());
 }
 
 // THE DECK'S READER

@@ -341,10 +341,10 @@ fn refuses_a_saturation_margin_under_100_mv() {
 #[test]
 fn names_the_worst_miss_in_either_order() {
     let small = margin("mpa1", 0.19, 0.1, 0.1, false);
-    let large = margin("mnac2", 0.15, 0.1, 0.1, false);
+    let large = margin("mna2", 0.15, 0.1, 0.1, false);
     for pair in [[small.clone(), large.clone()], [large, small]] {
         let error = refuse_least("saturation", &pair).unwrap_err();
-        assert!(error.message.contains("mnac2"), "{error}");
+        assert!(error.message.contains("mna2"), "{error}");
     }
 }
 
@@ -436,52 +436,74 @@ fn refuses_a_missing_limits_file() {
     assert!(error.contains("nokit.limits.toml"), "{error}");
 }
 
+/// Relative sigma of a mirror pair's output current over 40 mismatch samples at tt, 27 C.
+fn sampled_pair_sigma(mirror: &grip_rail::ota::Mos, branch: f64, polarity: f64, folder: &Path) -> f64 {
+    let kit = spice::kit_root().unwrap();
+    // Diode and output at the same drain voltage, so only mismatch parts their currents
+    let runs: Vec<_> = (1..=40)
+        .map(|seed| {
+            let supply = if polarity < 0.0 { "vout" } else { "0" };
+            let deck = format!(
+                "Mirror pair with the kit's mismatch models\n.lib cornerMOShv.lib mos_tt_mismatch\n.options seed={seed}\n\
+                 Vout vout 0 1.8\nIin {from} {to} {branch:e}\n{diode}\n{output}\nBcopy copy 0 V = v(d)\nVo copy o 0\n\
+                 .control\nop\nlet ratio = abs(i(Vo)) / {branch:e}\nprint ratio\n.endc\n.end\n",
+                from = if polarity < 0.0 { "d" } else { "vout" },
+                to = if polarity < 0.0 { "0" } else { "d" },
+                diode = mirror.instance("m1", "d", "d", supply, supply),
+                output = mirror.instance("m2", "o", "d", supply, supply),
+            );
+            spice::Run::new(folder.join(format!("pair_{}_{seed}", mirror.model)), deck)
+        })
+        .collect();
+    let ratios: Vec<f64> = execute_all(&runs, spice::default_jobs(), &kit, |run, log| {
+        spice::figure(&spice::figures(&log, &run.folder)?, "ratio", &run.folder)
+    })
+    .into_iter()
+    .map(|r| r.unwrap())
+    .collect();
+    let mean = ratios.iter().sum::<f64>() / 40.0;
+    (ratios.iter().map(|r| (r - mean).powi(2)).sum::<f64>() / 39.0).sqrt() / mean
+}
+
+/// Pelgrom's estimate of a pair against the samples, within a quarter, unless the case is a listed miss.
+fn check_pair(name: &str, pelgrom: f64, sampled: f64, listed: bool) {
+    eprintln!("{name}: Pelgrom {:.3} %, 40 samples {:.3} %", pelgrom * 100.0, sampled * 100.0);
+    let met = relative(pelgrom, sampled) < 0.25;
+    match (met, listed) {
+        (false, true) => eprintln!("listed miss: {name}"),
+        (true, true) => eprintln!("listed miss now met: {name}"),
+        _ => assert!(met, "{name}: {:.3} % against {:.3} %", pelgrom * 100.0, sampled * 100.0),
+    }
+}
+
 #[test]
 fn mirror_pair_sigma_against_40_mismatch_samples() {
     let Sized { sizing, work, .. } = sized();
-    let kit = spice::kit_root().unwrap();
     let branch = ota_corner(sizing, "tt", 27).branch_a;
     for (mirror, choice, polarity) in [
         (&sizing.bias.devices.pmos_mirror, sizing.mismatch.mirror_choices[0], -1.0),
         (&sizing.bias.devices.nmos_mirror, sizing.mismatch.mirror_choices[1], 1.0),
     ] {
-        // Diode and output at the same drain voltage, so only mismatch parts their currents
-        let runs: Vec<_> = (1..=40)
-            .map(|seed| {
-                let supply = if polarity < 0.0 { "vout" } else { "0" };
-                let deck = format!(
-                    "Mirror pair with the kit's mismatch models\n.lib cornerMOShv.lib mos_tt_mismatch\n.options seed={seed}\n\
-                     Vout vout 0 1.8\nIin {from} {to} {branch:e}\n{diode}\n{output}\nBcopy copy 0 V = v(d)\nVo copy o 0\n\
-                     .control\nop\nlet ratio = abs(i(Vo)) / {branch:e}\nprint ratio\n.endc\n.end\n",
-                    from = if polarity < 0.0 { "d" } else { "vout" },
-                    to = if polarity < 0.0 { "0" } else { "d" },
-                    diode = mirror.instance("m1", "d", "d", supply, supply),
-                    output = mirror.instance("m2", "o", "d", supply, supply),
-                );
-                spice::Run::new(work.join(format!("pair_{}_{seed}", mirror.model)), deck)
-            })
-            .collect();
-        let ratios: Vec<f64> = execute_all(&runs, spice::default_jobs(), &kit, |run, log| {
-            spice::figure(&spice::figures(&log, &run.folder)?, "ratio", &run.folder)
-        })
-        .into_iter()
-        .map(|r| r.unwrap())
-        .collect();
-        let mean = ratios.iter().sum::<f64>() / 40.0;
-        let sigma = (ratios.iter().map(|r| (r - mean).powi(2)).sum::<f64>() / 39.0).sqrt() / mean;
-        eprintln!("{} pair: Pelgrom {:.3} %, 40 samples {:.3} %", mirror.model, choice.sigma * 100.0, sigma * 100.0);
-        let met = relative(choice.sigma, sigma) < 0.25;
-        match (met, LISTED_PAIR_MISSES.contains(&mirror.model.as_str())) {
-            (false, true) => eprintln!("listed miss: the {} pair", mirror.model),
-            (true, true) => eprintln!("listed miss now met: the {} pair", mirror.model),
-            _ => assert!(met, "{}: {:.3} % against {:.3} %", mirror.model, choice.sigma * 100.0, sigma * 100.0),
-        }
+        let sampled = sampled_pair_sigma(mirror, branch, polarity, &work.join("pairs"));
+        check_pair(&format!("the {} pair", mirror.model), choice.sigma, sampled, false);
     }
 }
 
-/// Mirror pairs whose Pelgrom estimate misses the 40 samples by more than the bound. At 12.9 um by 2 um the NMOS
-/// estimate is 4.61 % against 3.43 % from the samples.
-const LISTED_PAIR_MISSES: &[&str] = &["sg13_hv_nmos"];
+/// The NMOS pair of an earlier sizing, whose mirrors had stepped to 2 um: 12.9 um by 2 um at the tt branch current,
+/// where that sizing's Pelgrom estimate was 4.61 % and its samples gave 3.43 %. Kept as a listed miss, because
+/// Pelgrom's law with the kit's terms overestimates a short hv NMOS pair this far.
+#[test]
+fn short_nmos_pair_against_40_mismatch_samples() {
+    let Sized { sizing, work, .. } = sized();
+    let branch = ota_corner(sizing, "tt", 27).branch_a;
+    let pair = grip_rail::ota::Mos::new("sg13_hv_nmos", 12.9, 2.0);
+    let tables = grip_rail::ota::Tables::new(Path::new("tests/cases/gmid"));
+    let point = tables.point(&pair.model, pair.width_um, pair.length_um, "tt", 27, branch).unwrap();
+    let mismatch = grip_rail::kit::mos_mismatch(&spice::kit_root().unwrap(), &pair.model).unwrap();
+    let pelgrom = 2f64.sqrt() * mismatch.current_sigma(pair.width_um, pair.length_um, point.gm_per_id_per_v);
+    let sampled = sampled_pair_sigma(&pair, branch, 1.0, &work.join("short_pair"));
+    check_pair("the sg13_hv_nmos pair at 12.9 um by 2 um", pelgrom, sampled, true);
+}
 
 #[test]
 fn ota_gain_against_an_open_loop_run() {
@@ -527,24 +549,22 @@ fn mirror_drains_against_the_ota_operating_point() {
     let sizing = &sized().sizing;
     for corner in &sizing.ota_corners {
         let label = format!("{}, {} C", corner.corner, corner.temperature_c);
-        let [pmos, nmos] = corner.predicted_drain_v;
-        let correction = [0, 1].map(|side| sizing.bias.bias_corrections_v[side][&label]);
+        let pmos = corner.predicted_drain_v;
+        let correction = sizing.bias.bias_corrections_v[&label];
+        let n1 = corner.nmos_mirror.vgs_v;
         eprintln!(
-            "{label}: drains P {:.4} / N {:.4} V by the model, {:.4} / {:.4} V with its measured error, \
-             {:.4} / {:.4} V at the operating point",
-            pmos,
-            nmos,
-            pmos + correction[0],
-            nmos + correction[1],
+            "{label}: PMOS drains {pmos:.4} V by the model, {:.4} V with its measured error, {:.4} V at the operating \
+             point; N1 {n1:.4} V by the table, {:.4} V at the operating point",
+            pmos + correction,
             corner.pmos_drain_v,
-            corner.nmos_drain_v
+            corner.op.n1_v
         );
 
         // The hand model alone, and the model with the error that the first runs measured
         assert!((corner.pmos_drain_v - pmos).abs() < 0.03, "{label}: PMOS {pmos} against {}", corner.pmos_drain_v);
-        assert!((corner.nmos_drain_v - nmos).abs() < 0.03, "{label}: NMOS {nmos} against {}", corner.nmos_drain_v);
-        assert!((corner.pmos_drain_v - pmos - correction[0]).abs() < 0.003, "{label}: corrected PMOS drain");
-        assert!((corner.nmos_drain_v - nmos - correction[1]).abs() < 0.003, "{label}: corrected NMOS drain");
+        assert!((corner.pmos_drain_v - pmos - correction).abs() < 0.003, "{label}: corrected PMOS drain");
+        // The NMOS diode, which has no cascode, sits at the table's VGS for its current
+        assert!((corner.op.n1_v - n1).abs() < 0.03, "{label}: N1 {n1} against {}", corner.op.n1_v);
     }
 }
 
@@ -594,12 +614,12 @@ fn swept_phase_margin_against_a_loop_broken_at_the_same_wire() {
 fn quiescent_current_at_tt_against_a_hand_sum() {
     let sizing = &sized().sizing;
     let tt = sizing.quiescent.iter().find(|q| q.at.starts_with("tt")).unwrap();
-    // By hand, from the design values: VOUT's own branches (R1 1.41 uA, the OTA 4 k i = 1.63 uA, the cascode biases
-    // 0.55 uA), MN1's bias 0.2 uA and OVD2 (1.8 V over its 3 Mohm load and the long NMOS in triode, 1/(200 uA/V^2
+    // By hand, from the design values: VOUT's own branches (R1 1.41 uA, the OTA 4 k i = 1.63 uA, the PMOS cascode
+    // divider 0.30 uA), MN1's bias 0.2 uA and OVD2 (1.8 V over its 3 Mohm load and the long NMOS in triode, 1/(200 uA/V^2
     // 0.3/35.5 1.1 V) = 0.54 Mohm: 0.51 uA) all pass MP2; MP1 adds 1/20 of them; I_off (0.4 uA) and its reference
     // (0.4 uA); MC at no load (I_off over the buffer's gain of 50) through MP3 and MP4 (1 + 5 times): 0.05 uA; and
     // OVD1's pull-up, 3.3 V over 12 Mohm with the hold node pulled to ground: 0.275 uA.
-    let from_vout = 1.41e-6 + 1.63e-6 + 0.55e-6 + 0.2e-6 + 0.51e-6;
+    let from_vout = 1.41e-6 + 1.63e-6 + 0.30e-6 + 0.2e-6 + 0.51e-6;
     let pull_up = 0.275e-6;
     let hand = from_vout * (1.0 + 1.0 / 20.0) + 0.8e-6 + 0.05e-6 + pull_up;
     eprintln!("quiescent current at tt: hand {:.3} uA, run {:.3} uA", hand * 1e6, tt.total_a * 1e6);

@@ -387,33 +387,25 @@ fn ota_section(t: &mut String, s: &Sizing) {
     t.push_str("## OTA\n\n");
     t.push_str(
         "The OTA is symmetrical. Q3's current enters the PMOS mirror A and returns through the NMOS mirror, whose input \
-         node is N1, and pulls VCTRL down. Q4's current enters the PMOS mirror B and pushes VCTRL up. Every mirror has a \
-         wide-swing cascode on its input and its output, so both mirror devices of a pair sit at the same drain voltage \
-         over VCTRL's range. The PMOS cascode gate is biased by a divider from VOUT: a drop resistor, a diode of the \
+         node is N1, and pulls VCTRL down. Q4's current enters the PMOS mirror B and pushes VCTRL up. The PMOS mirrors \
+         have a wide-swing cascode on their input and output, so both devices of a pair sit at the same drain voltage \
+         over VCTRL's range. Their cascode gate is biased by a divider from VOUT: a drop resistor, a diode of the \
          cascode's own kind and a feed resistor to ground, and the drop resistor's share (alpha) sets the mirror drains. \
-         The PMOS cascodes and their diode sit in wells tied to their own sources. The NMOS cascode gate sits on a tap \
-         (share gamma of the tap to ground) across a replica stack, a cascode diode on a mirror diode fed from VOUT, so \
-         the NMOS mirror drains follow the mirror's own VGS over the process corners. Every check below is made at the \
-         five corners at -40, 27 and 85 C, with VOUT at the bottom of its band.\n\n",
+         The PMOS cascodes and their diode sit in wells tied to their own sources. The NMOS mirror has no cascode: the \
+         output resistance of its output device, set by its length, is what bounds the OTA's gain and keeps the pole at \
+         VCTRL above the crossover at the least load (D17 of the design review). MC runs at about the NMOS mirror's \
+         current density at light load, so the mirror's diode and output sit at about the same drain voltage there. \
+         Every check below is made at the five corners at -40, 27 and 85 C, with VOUT at the bottom of its band.\n\n",
     );
     let devices = [
         ("PMOS mirror devices (mpa1, mpa2, mpb1, mpb2)", &o.pmos_mirror),
         ("NMOS mirror devices (mna1, mna2)", &o.nmos_mirror),
         ("PMOS cascodes (mpac1, mpac2, mpbc1, mpbc2)", &o.pmos_cascode),
-        ("NMOS cascodes (mnac1, mnac2)", &o.nmos_cascode),
         ("PMOS bias diode (mpbias)", &o.pmos_bias_diode),
-        ("NMOS replica stack, cascode (mnstackc)", &o.nmos_stack_cascode),
-        ("NMOS replica stack, mirror device (mnstackm)", &o.nmos_stack_mirror),
     ];
     let rows: Vec<Vec<String>> = devices.iter().map(|(name, mos)| device_row(name, mos)).collect();
     table(t, &DEVICE_HEADER, &rows);
-    let segments = [
-        ("PMOS drop (VOUT to mpbias)", o.pmos_drop),
-        ("PMOS feed (cascode gate to ground)", o.pmos_feed),
-        ("NMOS feed (VOUT to the top of the stack)", o.nmos_feed),
-        ("NMOS tap, upper (top of the stack to the cascode gate)", o.nmos_tap_upper),
-        ("NMOS tap, lower (cascode gate to ground)", o.nmos_tap_lower),
-    ];
+    let segments = [("PMOS drop (VOUT to mpbias)", o.pmos_drop), ("PMOS feed (cascode gate to ground)", o.pmos_feed)];
     table(
         t,
         &["Bias resistor", "Segments", "Segment length (um)"],
@@ -434,31 +426,25 @@ fn bias_text(t: &mut String, s: &Sizing) {
     writeln!(
         t,
         "The tables hold no body effect, so a first operating point of the OTA at every corner (runs \
-         `ota_first_CORNER_TEMPERATURE`, such as `ota_first_ss_wcs_m40`) measures how far the mirror drains sit from the bias model: {} on the PMOS side and {} on \
-         the NMOS side, whose cascodes and diode sit on the substrate. The dividers were then chosen again with that \
-         error carried.\n",
-        spread(&s.bias.bias_corrections_v[0]),
-        spread(&s.bias.bias_corrections_v[1])
+         `ota_first_CORNER_TEMPERATURE`, such as `ota_first_ss_wcs_m40`) measures how far the PMOS mirror drains sit \
+         from the bias model: {}. The divider was then chosen again with that error carried.\n",
+        spread(&s.bias.bias_corrections_v)
     )
     .unwrap();
-    for (what, window, share) in [
-        ("PMOS divider: alpha is", &s.bias.bias_windows[0], s.bias.bias_ratio[0]),
-        ("NMOS tap: gamma is", &s.bias.bias_windows[1], s.bias.bias_ratio[1]),
-    ] {
-        writeln!(
-            t,
-            "- {what} {share:.4}, inside the window {:.4} (set at {}) to {:.4} (set at {}).",
-            window.low, window.low_at, window.high, window.high_at
-        )
-        .unwrap();
-    }
+    let (window, share) = (&s.bias.bias_window, s.bias.bias_ratio);
+    writeln!(
+        t,
+        "- PMOS divider: alpha is {share:.4}, inside the window {:.4} (set at {}) to {:.4} (set at {}).",
+        window.low, window.low_at, window.high, window.high_at
+    )
+    .unwrap();
     for (side, choice, needed) in
         [("PMOS", &m.mirror_choices[0], m.sigma_widths_um[0]), ("NMOS", &m.mirror_choices[1], m.sigma_widths_um[1])]
     {
         let reason = if !choice.within_target {
             "its share of sigma is over the target, because no wider pair leaves the headroom".to_string()
         } else if choice.width_um > needed + 1e-9 {
-            format!("the bias window sets it, where the share of sigma alone would need {needed:.2} um")
+            format!("the headroom sets it, where the share of sigma alone would need {needed:.2} um")
         } else {
             "the share of sigma sets it".to_string()
         };
@@ -473,7 +459,7 @@ fn ota_corner_table(t: &mut String, s: &Sizing) {
          the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER_TEMPERATURE`), with Q3's and Q4's collector \
          capacitance and Cc added. The mirror drains are read from the operating point. The offset is the VOUT shift that brings the \
          OTA's output current to zero in a run of the real core and OTA together with VOUT and VCTRL held (runs \
-         `open_CORNER_TEMPERATURE`, at each corner's own temperature), which is the systematic offset that the cascodes leave.\n\n",
+         `open_CORNER_TEMPERATURE`, at each corner's own temperature), which is the systematic offset that the mirrors leave.\n\n",
     );
     let rows: Vec<Vec<String>> = s
         .ota_corners
@@ -484,7 +470,7 @@ fn ota_corner_table(t: &mut String, s: &Sizing) {
                 format!("{:.1}", c.branch_a * 1e9),
                 format!("{:.3} / {:.1}", c.pmos_mirror.vgs_v, c.pmos_mirror.gm_per_id_per_v),
                 format!("{:.3} / {:.1}", c.nmos_mirror.vgs_v, c.nmos_mirror.gm_per_id_per_v),
-                format!("{:.3} / {:.3}", c.pmos_drain_v, c.nmos_drain_v),
+                format!("{:.3} / {:.3}", c.pmos_drain_v, c.op.n1_v),
                 format!("{:.2}", c.op.n1_farad * 1e12),
                 khz(c.n1_pole_hz),
                 khz(c.da_pole_hz),

@@ -8,8 +8,8 @@ use crate::spice::Run;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
-/// One side's cascode bias at one corner and VOUT: the current it draws from VOUT, and the mirror drains as a line
-/// in the share of its divider or tap.
+/// The PMOS cascode bias at one corner and VOUT: the current it draws from VOUT, and the mirror drains as a line in
+/// the share of its divider.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct BiasPoint {
     pub current_a: f64,
@@ -28,7 +28,8 @@ impl BiasPoint {
     }
 }
 
-/// Range of the drop resistor's share that keeps a mirror and its cascodes saturated, with the corners that bound it.
+/// Range of the drop resistor's share that keeps the PMOS mirror and its cascodes saturated, with the corners that
+/// bound it.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Window {
     pub low: f64,
@@ -48,11 +49,9 @@ impl Window {
 }
 
 // BIAS MODEL
-// PMOS: a divider from VOUT (drop resistor, a diode that replicates the cascode, feed resistor to ground) puts the
-// mirror drains at alpha (VOUT - VGS_diode) + VGS_diode - VGS_cascode, alpha being the drop resistor's share.
-// NMOS: a replica stack, a cascode diode on a mirror diode fed from VOUT, with a tap of share gamma across it, puts
-// the drains at gamma (VGS_cascode' + VGS_mirror') - VGS_cascode. They follow the mirror's own VGS over the process
-// corners, which a divider from VOUT cannot do.
+// A divider from VOUT (drop resistor, a diode that replicates the cascode, feed resistor to ground) puts the PMOS
+// mirror drains at alpha (VOUT - VGS_diode) + VGS_diode - VGS_cascode, alpha being the drop resistor's share. The
+// NMOS mirror has no cascode and needs no bias: its diode sits at its own VGS and its output at VCTRL.
 
 /// A replica of a device at a fraction of the OTA's branch current, at the same current density.
 fn scaled(branch_a: f64, model: &str, width_um: f64, length_um: f64, current_a: f64) -> Mos {
@@ -60,15 +59,13 @@ fn scaled(branch_a: f64, model: &str, width_um: f64, length_um: f64, current_a: 
     Mos::new(model, width.max(ota::MIN_WIDTH_UM), length_um)
 }
 
-/// The two cascode biases by hand, from the gm/ID tables and the core's runs.
+/// The PMOS cascode bias by hand, from the gm/ID tables and the core's runs.
 pub struct BiasModel<'a> {
     inputs: &'a Inputs,
     voltage: &'a OutputVoltage,
     mc: &'a McGates,
     branch_a: f64,
-    tt27: Corner,
     pub pmos_diode: Mos,
-    pub stack_cascode: Mos,
     pub pmos_divider_ohm: f64,
 }
 
@@ -79,8 +76,6 @@ impl<'a> BiasModel<'a> {
         let branch_a = voltage.nominal()?.q3_a;
         let pmos_diode =
             scaled(branch_a, &ota.pmos, ota.cascode_width_um, ota.cascode_length_um, ota.cascode_bias_current_a);
-        let stack_cascode =
-            scaled(branch_a, &ota.nmos, ota.cascode_width_um, ota.cascode_length_um, ota.nmos_stack_current_a);
         let diode = inputs.tables.point(
             &pmos_diode.model,
             pmos_diode.width_um,
@@ -90,7 +85,7 @@ impl<'a> BiasModel<'a> {
             ota.cascode_bias_current_a,
         )?;
         let pmos_divider_ohm = (inputs.spec.output.target_vout_v - diode.vgs_v) / ota.cascode_bias_current_a;
-        Ok(BiasModel { inputs, voltage, mc, branch_a, tt27, pmos_diode, stack_cascode, pmos_divider_ohm })
+        Ok(BiasModel { inputs, voltage, mc, branch_a, pmos_diode, pmos_divider_ohm })
     }
 
     /// Q3's current at tt, 27 C, which the OTA's branches carry.
@@ -102,29 +97,9 @@ impl<'a> BiasModel<'a> {
         Mos::new(model, self.inputs.spec.ota.cascode_width_um, self.inputs.spec.ota.cascode_length_um)
     }
 
-    pub fn stack_mirror(&self, mirror: &Mos) -> Mos {
-        let current = self.inputs.spec.ota.nmos_stack_current_a;
-        scaled(self.branch_a, &mirror.model, mirror.width_um, mirror.length_um, current)
-    }
-
     fn vgs_at(&self, m: &Mos, corner: &Corner, current: f64) -> Result<f64> {
         let temperature = corner.temperature_c as i32;
         Ok(self.inputs.tables.point(&m.model, m.width_um, m.length_um, &corner.process, temperature, current)?.vgs_v)
-    }
-
-    fn stack_v(&self, mirror: &Mos, corner: &Corner, current: f64) -> Result<f64> {
-        Ok(self.vgs_at(&self.stack_cascode, corner, current)?
-            + self.vgs_at(&self.stack_mirror(mirror), corner, current)?)
-    }
-
-    /// Feed and tap resistances of the NMOS stack at tt, 27 C.
-    pub fn stack_ohm(&self, mirror: &Mos) -> Result<(f64, f64)> {
-        let ota = &self.inputs.spec.ota;
-        let top = self.stack_v(mirror, &self.tt27, ota.nmos_stack_current_a)?;
-        Ok((
-            (self.inputs.spec.output.target_vout_v - top) / (ota.nmos_stack_current_a + ota.nmos_tap_current_a),
-            top / ota.nmos_tap_current_a,
-        ))
     }
 
     /// The divider's resistors follow the corner's sheet resistance, as R2 of that corner's core run shows it.
@@ -144,65 +119,28 @@ impl<'a> BiasModel<'a> {
         Ok(BiasPoint { current_a: current, slope_v: vout - vgs, offset_v: vgs - cascode_vgs })
     }
 
-    pub fn nmos(&self, mirror: &Mos, corner: &Corner, point: &CorePoint, vout: f64) -> Result<BiasPoint> {
-        let stack_current = self.inputs.spec.ota.nmos_stack_current_a;
-        let (feed, tap) = self.stack_ohm(mirror)?;
-        let (feed, tap) = (feed * self.scale(point), tap * self.scale(point));
-        let mut current = stack_current;
-        let mut top = 0.0;
-        for _ in 0..60 {
-            top = self.stack_v(mirror, corner, current)?;
-            let next = ((vout - top) / feed - top / tap).max(1e-3 * stack_current);
-            current = 0.5 * (current + next);
-        }
-        let cascode_vgs = self.vgs_at(&self.cascode(&self.inputs.spec.ota.nmos), corner, point.q3_a)?;
-        Ok(BiasPoint { current_a: current + top / tap, slope_v: top, offset_v: -cascode_vgs })
+    /// PMOS mirror drains by the model at the given share, with VOUT at the bottom of its band.
+    pub fn predicted(&self, corner: &Corner, point: &CorePoint, ratio: f64) -> Result<f64> {
+        Ok(self.pmos(corner, point, self.inputs.limits.vout_min())?.drain_v(ratio))
     }
 
-    /// Mirror drains by the model at the given shares, PMOS and NMOS, with VOUT at the bottom of its band.
-    pub fn predicted(
-        &self,
-        nmos_mirror: &Mos,
-        corner: &Corner,
-        point: &CorePoint,
-        ratio: [f64; 2],
-    ) -> Result<[f64; 2]> {
-        let vout_low = self.inputs.limits.vout_min();
-        Ok([
-            self.pmos(corner, point, vout_low)?.drain_v(ratio[0]),
-            self.nmos(nmos_mirror, corner, point, vout_low)?.drain_v(ratio[1]),
-        ])
-    }
-
-    /// The highest mirror drain that keeps the output cascodes saturated at one corner. The PMOS side (with the NMOS
-    /// mirror named) drives N1 and VCTRL up to MC's full-load gate, the NMOS side pulls VCTRL down to its least-load
-    /// gate.
-    fn drain_ceiling(&self, mirror: &Mos, nmos_mirror: Option<&Mos>, corner: &Corner, branch_a: f64) -> Result<f64> {
+    /// The highest PMOS mirror drain that keeps the cascodes saturated at one corner: the input cascodes under their
+    /// own diode, the cascode into N1 over the NMOS diode, and the output cascode up to MC's full-load gate.
+    fn drain_ceiling(&self, mirror: &Mos, nmos_mirror: &Mos, corner: &Corner, branch_a: f64) -> Result<f64> {
         let temperature = corner.temperature_c as i32;
         let tables = &self.inputs.tables;
         let at = |m: &Mos| tables.point(&m.model, m.width_um, m.length_um, &corner.process, temperature, branch_a);
         let (own, own_cascode) = (at(mirror)?, at(&self.cascode(&mirror.model))?);
         let vout = self.inputs.limits.vout_min();
-        let mut high = own.vgs_v - own_cascode.vdsat_v - SATURATION_MARGIN_V;
-        if let Some(n1) = nmos_mirror {
-            let full_load = self.mc.at(corner)?[1];
-            high = high.min(vout - at(n1)?.vgs_v - own_cascode.vdsat_v - SATURATION_MARGIN_V);
-            high = high.min(vout - full_load - own_cascode.vdsat_v - SATURATION_MARGIN_V);
-        } else {
-            let least_load = self.mc.at(corner)?[0];
-            high = high.min(least_load - own_cascode.vdsat_v - SATURATION_MARGIN_V);
-        }
-        Ok(high)
+        let full_load = self.mc.at(corner)?[1];
+        Ok((own.vgs_v - own_cascode.vdsat_v - SATURATION_MARGIN_V)
+            .min(vout - at(nmos_mirror)?.vgs_v - own_cascode.vdsat_v - SATURATION_MARGIN_V)
+            .min(vout - full_load - own_cascode.vdsat_v - SATURATION_MARGIN_V))
     }
 
-    /// The shares that keep a mirror and its cascodes saturated at every corner with VOUT at the bottom of its band.
-    /// A mirror width is taken only where this window is open.
-    pub fn window(
-        &self,
-        mirror: &Mos,
-        nmos_mirror: Option<&Mos>,
-        correction: &BTreeMap<String, f64>,
-    ) -> Result<Window> {
+    /// The shares that keep the PMOS mirror and its cascodes saturated at every corner with VOUT at the bottom of its
+    /// band. A mirror width is taken only where this window is open.
+    pub fn window(&self, mirror: &Mos, nmos_mirror: &Mos, correction: &BTreeMap<String, f64>) -> Result<Window> {
         let mut window = Window { low: 0.0, high: 1.0, low_at: "the divider".into(), high_at: "the divider".into() };
         for corner in &self.inputs.checks {
             let temperature = corner.temperature_c as i32;
@@ -215,11 +153,7 @@ impl<'a> BiasModel<'a> {
                 temperature,
                 point.q3_a,
             )?;
-            let vout = self.inputs.limits.vout_min();
-            let bias = match nmos_mirror {
-                Some(_) => self.pmos(corner, &point, vout)?,
-                None => self.nmos(mirror, corner, &point, vout)?,
-            };
+            let bias = self.pmos(corner, &point, self.inputs.limits.vout_min())?;
             let low = own.vdsat_v + SATURATION_MARGIN_V;
             let high = self.drain_ceiling(mirror, nmos_mirror, corner, point.q3_a)?;
             let error = correction.get(&check_label(corner)).copied().unwrap_or(0.0);
@@ -234,6 +168,23 @@ impl<'a> BiasModel<'a> {
             }
         }
         Ok(window)
+    }
+
+    /// Whether the NMOS mirror's output stays saturated with VCTRL at MC's least-load gate at every corner.
+    pub fn nmos_fits(&self, mirror: &Mos) -> Result<bool> {
+        for corner in &self.inputs.checks {
+            let temperature = corner.temperature_c as i32;
+            let current = self.voltage.point_at(&corner.name, temperature)?.q3_a;
+            let vdsat = self
+                .inputs
+                .tables
+                .point(&mirror.model, mirror.width_um, mirror.length_um, &corner.process, temperature, current)?
+                .vdsat_v;
+            if self.mc.at(corner)?[0] - vdsat < SATURATION_MARGIN_V {
+                return Ok(false);
+            }
+        }
+        Ok(true)
     }
 
     /// Whether a PMOS mirror's diode leaves Q3 and Q4 the model's least VCE with margin at every corner.
@@ -263,66 +214,45 @@ impl<'a> BiasModel<'a> {
         Ok((low, high, realised))
     }
 
-    /// The OTA's devices with each bias share in the middle of its window, given each side's measured error.
-    pub fn devices(
-        &self,
-        mirrors: &Mirrors,
-        corrections: [&BTreeMap<String, f64>; 2],
-    ) -> Result<(OtaDevices, [f64; 2], [Window; 2])> {
-        let mut shares = Vec::new();
-        for (side, window) in [
-            ("PMOS", self.window(&mirrors.pmos, Some(&mirrors.nmos), corrections[0])?),
-            ("NMOS", self.window(&mirrors.nmos, None, corrections[1])?),
-        ] {
-            if !window.open() {
-                return Err(Error::new(format!(
-                    "{side} cascode bias: no share keeps the mirror saturated (needs {:.3} at {}) and its cascodes \
-                     saturated (allows {:.3} at {}) with {SATURATION_MARGIN_V} V each",
-                    window.low, window.low_at, window.high, window.high_at
-                )));
-            }
-            shares.push((0.5 * (window.low + window.high), window));
+    /// The OTA's devices with the PMOS bias share in the middle of its window, given its measured error.
+    pub fn devices(&self, mirrors: &Mirrors, correction: &BTreeMap<String, f64>) -> Result<(OtaDevices, f64, Window)> {
+        let window = self.window(&mirrors.pmos, &mirrors.nmos, correction)?;
+        if !window.open() {
+            return Err(Error::new(format!(
+                "PMOS cascode bias: no share keeps the mirror saturated (needs {:.3} at {}) and its cascodes saturated \
+                 (allows {:.3} at {}) with {SATURATION_MARGIN_V} V each",
+                window.low, window.low_at, window.high, window.high_at
+            )));
         }
-
         let (pmos_drop, pmos_feed, alpha) =
-            self.split(["PMOS drop", "PMOS feed"], shares[0].0, self.pmos_divider_ohm)?;
-        let (feed, tap) = self.stack_ohm(&mirrors.nmos)?;
-        let (nmos_tap_lower, nmos_tap_upper, gamma) =
-            self.split(["NMOS tap, lower", "NMOS tap, upper"], shares[1].0, tap)?;
-        let spec = &self.inputs.spec;
+            self.split(["PMOS drop", "PMOS feed"], 0.5 * (window.low + window.high), self.pmos_divider_ohm)?;
         let devices = OtaDevices {
             pmos_mirror: mirrors.pmos.clone(),
             nmos_mirror: mirrors.nmos.clone(),
-            pmos_cascode: self.cascode(&spec.ota.pmos),
-            nmos_cascode: self.cascode(&spec.ota.nmos),
+            pmos_cascode: self.cascode(&self.inputs.spec.ota.pmos),
             pmos_bias_diode: self.pmos_diode.clone(),
-            nmos_stack_cascode: self.stack_cascode.clone(),
-            nmos_stack_mirror: self.stack_mirror(&mirrors.nmos),
             pmos_drop,
             pmos_feed,
-            nmos_feed: self.inputs.segments("NMOS feed", &self.voltage.fit, feed)?,
-            nmos_tap_upper,
-            nmos_tap_lower,
         };
-        Ok((devices, [alpha, gamma], [shares[0].1.clone(), shares[1].1.clone()]))
+        Ok((devices, alpha, window))
     }
 }
 
 // BIAS DESIGN
 
-/// The OTA's devices and the cascode biases that were chosen with the model's measured error.
+/// The OTA's devices and the PMOS cascode bias that was chosen with the model's measured error.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct BiasDesign {
     #[serde(rename = "ota")]
     pub devices: OtaDevices,
-    pub bias_ratio: [f64; 2],
-    pub bias_windows: [Window; 2],
-    pub bias_corrections_v: [BTreeMap<String, f64>; 2], // measured drain less the bias model's, PMOS and NMOS
+    pub bias_ratio: f64,
+    pub bias_window: Window,
+    pub bias_corrections_v: BTreeMap<String, f64>, // measured PMOS mirror drain less the bias model's
 }
 
-/// The tables leave out the NMOS cascodes' body effect, so a first operating point of the OTA at every corner
-/// measures how far the mirror drains sit from the model, and the dividers are chosen again with that error
-/// carried. The mirror widths stay as chosen.
+/// The tables leave out the body effect and the drains' own spread, so a first operating point of the OTA at every
+/// corner measures how far the PMOS mirror drains sit from the model, and the divider is chosen again with that
+/// error carried. The mirror widths stay as chosen.
 pub fn design(
     inputs: &Inputs,
     model: &BiasModel,
@@ -330,8 +260,7 @@ pub fn design(
     lead: &LeadCompensation,
     runner: &Runner,
 ) -> Result<BiasDesign> {
-    let empty = BTreeMap::new();
-    let (first_devices, first_ratio, _) = model.devices(mirrors, [&empty, &empty])?;
+    let (first_devices, first_ratio, _) = model.devices(mirrors, &BTreeMap::new())?;
     let mut runs = Vec::new();
     for corner in &inputs.checks {
         let point = model.voltage.point_at(&corner.name, corner.temperature_c as i32)?;
@@ -342,13 +271,12 @@ pub fn design(
     let points = runner.all(&runs, |run, log| read_ota_point(&log, &run.folder))?;
 
     let vout_low = inputs.limits.vout_min();
-    let mut corrections = [BTreeMap::new(), BTreeMap::new()];
+    let mut corrections = BTreeMap::new();
     for (corner, op) in inputs.checks.iter().zip(&points) {
         let point = model.voltage.point_at(&corner.name, corner.temperature_c as i32)?;
-        let [pmos, nmos] = model.predicted(&mirrors.nmos, corner, &point, first_ratio)?;
-        corrections[0].insert(check_label(corner), vout_low - op.sa1_v - pmos);
-        corrections[1].insert(check_label(corner), op.sn1_v - nmos);
+        let pmos = model.predicted(corner, &point, first_ratio)?;
+        corrections.insert(check_label(corner), vout_low - op.sa1_v - pmos);
     }
-    let (devices, bias_ratio, bias_windows) = model.devices(mirrors, [&corrections[0], &corrections[1]])?;
-    Ok(BiasDesign { devices, bias_ratio, bias_windows, bias_corrections_v: corrections })
+    let (devices, bias_ratio, bias_window) = model.devices(mirrors, &corrections)?;
+    Ok(BiasDesign { devices, bias_ratio, bias_window, bias_corrections_v: corrections })
 }

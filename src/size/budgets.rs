@@ -105,16 +105,14 @@ pub fn vbe(inputs: &Inputs, voltage: &OutputVoltage) -> VbeRanges {
 pub fn saturation(inputs: &Inputs, corners: &[OtaCorner], mc: &McGates) -> Result<Vec<Margin>> {
     let mut saturation = Vec::new();
     for c in corners {
-        let (pm, nm, pc, nc) = (&c.pmos_mirror, &c.nmos_mirror, &c.pmos_cascode, &c.nmos_cascode);
+        let (pm, nm, pc) = (&c.pmos_mirror, &c.nmos_mirror, &c.pmos_cascode);
         let [low_vctrl, high_vctrl] = mc.at(inputs.check(&c.corner, c.temperature_c)?)?;
         for (item, vds, vdsat) in [
             ("PMOS mirror devices (mpa1, mpa2, mpb1, mpb2)", c.pmos_drain_v, pm.vdsat_v),
             ("PMOS input cascodes (mpac1, mpbc1)", pm.vgs_v - c.pmos_drain_v, pc.vdsat_v),
             ("PMOS cascode into N1 (mpac2)", c.vout_v - c.pmos_drain_v - nm.vgs_v, pc.vdsat_v),
             ("PMOS output cascode at full-load VCTRL (mpbc2)", c.vout_v - c.pmos_drain_v - high_vctrl, pc.vdsat_v),
-            ("NMOS mirror devices (mna1, mna2)", c.nmos_drain_v, nm.vdsat_v),
-            ("NMOS input cascode (mnac1)", nm.vgs_v - c.nmos_drain_v, nc.vdsat_v),
-            ("NMOS output cascode at least-load VCTRL (mnac2)", low_vctrl - c.nmos_drain_v, nc.vdsat_v),
+            ("NMOS mirror output at least-load VCTRL (mna2)", low_vctrl, nm.vdsat_v),
         ] {
             saturation.push(Margin {
                 item: item.into(),
@@ -151,7 +149,7 @@ impl DomainCurrent {
     }
 }
 
-/// R1 carries VB/R3 and (N + 1) i, the OTA four branches of k i, and the PMOS divider and the NMOS stack and tap.
+/// R1 carries VB/R3 and (N + 1) i, the OTA four branches of k i, and the PMOS divider.
 pub fn domain_current(
     inputs: &Inputs,
     array: &ArrayChoice,
@@ -168,14 +166,13 @@ pub fn domain_current(
     }
     let nominal = voltage.nominal()?;
     let (n, k, i) = (f64::from(array.ratio), f64::from(array.ota_factor), inputs.spec.core.ptat_current_a);
-    let (bias_current, stack_current, tap_current) =
-        (ota.cascode_bias_current_a, ota.nmos_stack_current_a, ota.nmos_tap_current_a);
+    let bias_current = ota.cascode_bias_current_a;
     let r1_branch = nominal.vb_v / voltage.divider_ohm[2] + (n + 1.0) * i;
     Ok(DomainCurrent {
         r1_branch_a: r1_branch,
         ota_a: 4.0 * k * i,
-        bias_a: bias_current + stack_current + tap_current,
-        budget_a: r1_branch + 4.0 * k * i + bias_current + stack_current + tap_current,
+        bias_a: bias_current,
+        budget_a: r1_branch + 4.0 * k * i + bias_current,
         core_run_a: nominal.r1_a,
         ota_run_a: ota_at(corners, &inputs.corner("tt")?)?.op.supply_a,
         greatest_a: greatest.0,

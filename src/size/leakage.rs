@@ -69,14 +69,14 @@ pub fn check_leakage(leakage_a: f64, i_off_a: f64, margin: f64) -> Result<()> {
     Ok(())
 }
 
-/// The lowest VCTRL that the cascoded OTA output reaches at one check: where the NMOS output cascode leaves
-/// saturation above the mirror drain of the OTA's run.
+/// The lowest VCTRL that the OTA output reaches at one check while it still pulls as a mirror: where the NMOS
+/// mirror's output device leaves saturation. Under it the output runs in triode and its pull falls away.
 pub fn lowest_vctrl(ota_corners: &[OtaCorner], corner: &str, temperature_c: i32) -> Result<f64> {
     let found = ota_corners
         .iter()
         .find(|c| c.corner == corner && c.temperature_c == temperature_c)
         .ok_or_else(|| Error::new(format!("leakage budget: no OTA run at {corner}, {temperature_c} C")))?;
-    let vctrl = found.nmos_drain_v + found.nmos_cascode.vdsat_v;
+    let vctrl = found.nmos_mirror.vdsat_v;
     if !vctrl.is_finite() {
         return Err(Error::new(format!("leakage budget: the lowest VCTRL at {corner}, {temperature_c} C is {vctrl}")));
     }

@@ -388,7 +388,7 @@ fn area_items(
     let o = &bias.devices;
     let (e, p, u) = (&around.ecm.devices, &around.pass.devices, &around.startup.devices);
     let divider = [voltage.divider.r1, voltage.divider.r2, voltage.divider.r3];
-    let ota_resistors = [o.pmos_drop, o.pmos_feed, o.nmos_feed, o.nmos_tap_upper, o.nmos_tap_lower];
+    let ota_resistors = [o.pmos_drop, o.pmos_feed];
     let items = vec![
         ("npn array with ring".to_string(), array.area_um2),
         ("R1 to R3".to_string(), totals::resistor_area_um2(&divider)),
@@ -405,11 +405,7 @@ fn area_items(
                 &o.pmos_cascode,
                 &o.pmos_cascode,
                 &o.pmos_cascode,
-                &o.nmos_cascode,
-                &o.nmos_cascode,
                 &o.pmos_bias_diode,
-                &o.nmos_stack_cascode,
-                &o.nmos_stack_mirror,
             ]),
         ),
         ("OTA bias resistors".to_string(), totals::resistor_area_um2(&ota_resistors)),

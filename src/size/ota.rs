@@ -73,7 +73,8 @@ fn sigma_of_pair(
 }
 
 /// Each mirror pair is the narrowest width at its length that keeps its share of sigma within a fraction of the
-/// core's and leaves its bias window open. The NMOS pair comes first, because the PMOS window reaches into N1.
+/// core's and leaves its bias window open. The NMOS pair comes first, because the PMOS window reaches into N1. The
+/// NMOS pair has no cascode; its output must stay saturated down to MC's least-load gate.
 pub fn mirrors(inputs: &Inputs, core: &CoreMismatch, model: &BiasModel) -> Result<Mirrors> {
     let (spec, kit) = (&inputs.spec, &inputs.kit);
     let branch = model.branch_a();
@@ -84,7 +85,7 @@ pub fn mirrors(inputs: &Inputs, core: &CoreMismatch, model: &BiasModel) -> Resul
     let nmos_length = spec.ota.nmos_mirror_length_um;
     let nmos_choice = narrowest_width(
         |w| sigma_of_pair(inputs, &spec.ota.nmos, &kit.nmos_mismatch, nmos_length, branch, w),
-        |w| Ok(model.window(&Mos::new(&spec.ota.nmos, w, nmos_length), None, &empty)?.open()),
+        |w| model.nmos_fits(&Mos::new(&spec.ota.nmos, w, nmos_length)),
         pair_target,
     )
     .map_err(|e| Error::at_key(&inputs.spec_path, "ota.nmos_mirror_length_um", e.message))?;
@@ -95,7 +96,7 @@ pub fn mirrors(inputs: &Inputs, core: &CoreMismatch, model: &BiasModel) -> Resul
         |w| sigma_of_pair(inputs, &spec.ota.pmos, &kit.pmos_mismatch, pmos_length, branch, w),
         |w| {
             let mirror = Mos::new(&spec.ota.pmos, w, pmos_length);
-            Ok(model.diode_fits(&mirror)? && model.window(&mirror, Some(&nmos), &empty)?.open())
+            Ok(model.diode_fits(&mirror)? && model.window(&mirror, &nmos, &empty)?.open())
         },
         pair_target,
     )
@@ -205,13 +206,11 @@ pub struct OtaCorner {
     pub pmos_mirror: Point,
     pub nmos_mirror: Point,
     pub pmos_cascode: Point,
-    pub nmos_cascode: Point,
     pub vout_v: f64,                 // the core's own VOUT at this corner
     pub open: Option<ota::OpenLoop>, // core and OTA with VOUT and VCTRL held, at the corner's own temperature
     pub pmos_drain_v: f64,           // from the operating point
-    pub nmos_drain_v: f64,
-    pub predicted_drain_v: [f64; 2], // by the bias model that chose the dividers, PMOS and NMOS
-    pub bias_current_a: [f64; 2],    // PMOS and NMOS dividers with VOUT on its target
+    pub predicted_drain_v: f64,      // by the bias model that chose the divider
+    pub bias_current_a: f64,         // the PMOS divider with VOUT on its target
     pub n1_pole_hz: f64,
     pub da_pole_hz: f64,
     pub db_pole_hz: f64,
@@ -224,10 +223,10 @@ pub struct OtaCorner {
 struct CornerPlan {
     corner: Corner,
     point: CorePoint,
-    devices: [Point; 4], // PMOS and NMOS mirror, PMOS and NMOS cascode
-    predicted: [f64; 2],
-    bias_current: [f64; 2],
-    vctrl_v: f64, // midway between the cascodes' limits
+    devices: [Point; 3], // PMOS and NMOS mirror, PMOS cascode
+    predicted: f64,
+    bias_current: f64,
+    vctrl_v: f64, // midway between the output's limits
 }
 
 fn plan(
@@ -241,14 +240,12 @@ fn plan(
     let point = voltage.point_at(&corner.name, temperature)?;
     let d = &bias.devices;
     let at = |m: &Mos| inputs.tables.point(&m.model, m.width_um, m.length_um, &corner.process, temperature, point.q3_a);
-    let devices = [at(&d.pmos_mirror)?, at(&d.nmos_mirror)?, at(&d.pmos_cascode)?, at(&d.nmos_cascode)?];
-    let predicted = model.predicted(&d.nmos_mirror, corner, &point, bias.bias_ratio)?;
-    let target = inputs.spec.output.target_vout_v;
-    let bias_current =
-        [model.pmos(corner, &point, target)?.current_a, model.nmos(&d.nmos_mirror, corner, &point, target)?.current_a];
+    let devices = [at(&d.pmos_mirror)?, at(&d.nmos_mirror)?, at(&d.pmos_cascode)?];
+    let predicted = model.predicted(corner, &point, bias.bias_ratio)?;
+    let bias_current = model.pmos(corner, &point, inputs.spec.output.target_vout_v)?.current_a;
     let vout_low = inputs.limits.vout_min();
-    let vctrl_max = vout_low - predicted[0] - devices[2].vdsat_v - SATURATION_MARGIN_V;
-    let vctrl_min = predicted[1] + devices[3].vdsat_v + SATURATION_MARGIN_V;
+    let vctrl_max = vout_low - predicted - devices[2].vdsat_v - SATURATION_MARGIN_V;
+    let vctrl_min = devices[1].vdsat_v + SATURATION_MARGIN_V;
     Ok(CornerPlan {
         corner: corner.clone(),
         point,
@@ -285,8 +282,8 @@ fn open_loop_run(
     Run::new(runner.folder(&format!("open_{}", run_label(corner))), ota::open_loop_deck(&open))
 }
 
-/// Margins take the mirror drains from the kit's operating point, which carries the NMOS cascodes' body effect that
-/// the tables leave out.
+/// Margins take the PMOS mirror drains from the kit's operating point, which carries the body effect that the tables
+/// leave out.
 fn corner_result(
     inputs: &Inputs,
     array: &ArrayChoice,
@@ -295,10 +292,9 @@ fn corner_result(
     plan: CornerPlan,
     (op, run, open): (OtaPoint, String, Option<ota::OpenLoop>),
 ) -> Result<OtaCorner> {
-    let CornerPlan { corner, point, devices: [pm, nm, pc, nc], predicted, bias_current, .. } = plan;
+    let CornerPlan { corner, point, devices: [pm, nm, pc], predicted, bias_current, .. } = plan;
     let vout_low = inputs.limits.vout_min();
     let pmos_drain = vout_low - op.sa1_v;
-    let nmos_drain = op.sn1_v;
     let (vb, _) =
         small_signal(&point, array.ratio, array.ota_factor, voltage.corner_ohm(&point), corner.temperature_c)?;
     Ok(OtaCorner {
@@ -310,11 +306,9 @@ fn corner_result(
         pmos_mirror: pm,
         nmos_mirror: nm,
         pmos_cascode: pc,
-        nmos_cascode: nc,
         vout_v: vout_low,
         open,
         pmos_drain_v: pmos_drain,
-        nmos_drain_v: nmos_drain,
         predicted_drain_v: predicted,
         bias_current_a: bias_current,
         n1_pole_hz: nm.gm_s / (TAU * (op.n1_farad + lead.cc_farad)),
@@ -322,7 +316,7 @@ fn corner_result(
         db_pole_hz: pm.gm_s / (TAU * (op.db_farad + point.q4_collector_farad)),
         vb_pole_hz: vb / (TAU * point.vb_farad),
         vctrl_max_v: vout_low - pmos_drain - pc.vdsat_v - SATURATION_MARGIN_V,
-        vctrl_min_v: nmos_drain + nc.vdsat_v + SATURATION_MARGIN_V,
+        vctrl_min_v: nm.vdsat_v + SATURATION_MARGIN_V,
     })
 }
 

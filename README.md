@@ -71,13 +71,13 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 | Divider | R2 is set by hand for i. The core is simulated at tt, -40, 27 and 85 C with an ideal balance of Q3 and Q4, and R1/R3 and R1/R2 are solved for the target at 27 C with the least spread, carrying base currents and rhigh's own tempco. Every resistor segment must lie within the length and width limits of the kit's PCell (read from its tech file, 0.96 um and 0.5 um least for rhigh), and the sizer refuses one that does not, naming the resistor |
 | Corners | the core with the solved divider at the five locked corners and three temperatures, with the collector current and beta of one instance of each device. The general form of Eq. 7 is printed beside the deck's VOUT, with npn13G2's forward emission coefficient nf read from the kit's HBT model at each corner's section |
 | Mismatch | sigma(VOUT) from the npn13G2 area scatter and rhigh's sheet scatter (both read from the kit's mismatch models) and Pelgrom terms of the OTA mirrors (read from the kit's hv mismatch parameters), each through its sensitivity at tt |
-| OTA | each mirror pair is the narrowest width at its length that keeps its share of sigma at a third of the core's and leaves its bias window open at every corner and temperature with VOUT at 1.746 V. The PMOS cascode gate is biased by a divider from VOUT through a diode that replicates the cascode, and the NMOS cascode gate by a tap across a replica stack of cascode and mirror device. A first operating point of the OTA at every point measures the bias model's error (the NMOS body effect, which the tables leave out), the shares are chosen again with it, and every saturation margin is read from the final operating point |
+| OTA | each mirror pair is the narrowest width at its length that keeps its share of sigma at a third of the core's and leaves its headroom at every corner and temperature with VOUT at 1.746 V. The PMOS mirrors have cascodes, whose gate is biased by a divider from VOUT through a diode that replicates the cascode; the NMOS mirror has none, so the length of its output device sets the OTA's output resistance (D17 of the design review), and its output must stay saturated down to MC's least-load gate. A first operating point of the OTA at every point measures the bias model's error on the PMOS drains, the divider's share is chosen again with it, and every saturation margin is read from the final operating point |
 | MC | MC's size is the spec's. Its current with no load is the dead-zone current over the buffer's gain, and at the full load MP1's share of the load is added. Its gate voltages at both come from runs of MC alone |
 | Poles and Cc | the poles at N1, both PMOS diode nodes and VB from table gm and the kit's operating-point capacitances at every corner, and a first Cc from Eq. 10 with its zero as printed and in full |
 | Offset | the real core and OTA together with VOUT and VCTRL held, at each corner's own temperature: the VOUT shift that nulls the OTA's output current |
 | Buffer | MC, the PMOS mirror from VIN and the NMOS mirror are the spec's. MN1's gate sits on two equal NMOS diodes fed from VOUT through RB, whose width puts the gate at MN1's VGS plus MN4's saturation voltage and twice the margin at tt, 27 C |
 | Pass device | the floor is the pass gate of the whole regulator with VOUT held 2 % low and VIN at 0.98 VOUT + 0.3 V, at ss_wcs and ss_bcs at -40, 27 and 85 C. One finger is simulated at ss, 85 C at the hot floor and |VDS| = 0.3 V, and MP2 takes the drive margin over it in whole multiples of 20 fingers. The gate that the current needs is read from a DC sweep of MP2 at each floor point, 100 mV above the floor at least |
-| No-load floor | the leakage of MC at the lowest VCTRL of the cascoded output, of MP4 and of MN4 off, each times the mirror gain after it, against the dead-zone current at ff_bcs, 85 C, 3.6 V, with a margin of 3 |
+| No-load floor | the leakage of MC at the lowest VCTRL of the OTA's output (the NMOS mirror's saturation voltage), of MP4 and of MN4 off, each times the mirror gain after it, against the dead-zone current at ff_bcs, 85 C, 3.6 V, with a margin of 3 |
 | Start-up | OVD2 is a long NMOS with its gate on VOUT, loaded from VOUT by rppd, and an inverter; OVD1's hold node is pulled up from VIN and pulled down by a switch from the inverter, so nothing in the release follows VIN. DC sweeps of a held VOUT at every corner and temperature and both VIN, without the start-up at the least VIN (the loop's full-load level) and with it (the release level, the least current pushed under the band, the sink in the band and the inrush at 0 V) |
 | Cc and mirrors | Tian's double injection on the wire to MP2's gate in the whole regulator, at every corner at -40, 27 and 85 C and both VIN of the vout row (30 points), at 5 mA and 10 mohm, for every Cc value in one run a point. The Cc with the largest worst-case margin is taken, and the OTA mirrors step down to the next tabulated length at the same W/L until that margin reaches 55 degrees. With the chosen mirrors, the least load runs at both ESR values and every Cc, and the full load at 0.5 ohm at the chosen Cc, one run a point each. A point without an operating point by Newton alone has no margin and is listed as a miss. The pass device and the start-up are then sized again on the chosen mirrors, and the loop is swept again if either moved |
 | Budgets | the quiescent current by item at tt, 27 C and ff_bcs, 85 C, 3.6 V; the saturation margin of MC, MP4, MN4, MN1, MB3 and MO2 over the loop sweep's operating points; an area estimate against the area row; gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin, VCTRL's reach to MC's full-load gate voltage included, at the five corners at -40, 27 and 85 C with VOUT at 1.746 V |
@@ -92,11 +92,11 @@ The sizer's own figures are held to second opinions in `tests/sizing.rs`:
 |---|---|---|
 | R1/R3 and R1/R2 | hand solution on three fixed VB(T) points (`tests/cases/sizing/solve_points.csv`) | 0.1 % |
 | core sigma(VOUT) | 40 mismatch samples of the core deck, seeds 1 to 40 | 25 % |
-| mirror pair sigma | 40 mismatch samples of each mirror pair (the NMOS pair at 12.9 um by 2 um is a listed miss) | 25 % |
+| mirror pair sigma | 40 mismatch samples of each mirror pair, and of the NMOS pair at 12.9 um by 2 um of an earlier sizing (a listed miss) | 25 % |
 | N1 pole at tt | AC run of the sized OTA, read where the impedance at N1 falls 3 dB | 20 % |
 | OTA transconductance and output resistance at ff_bcs, 85 C | the core and the OTA together with VOUT and VCTRL held, stepped by 1 mV and 10 mV | 25 % each |
 | current from VOUT at tt | the R1 current of the core run and the supply current of the OTA run | 20 % |
-| mirror drains by the bias model, and by the model with its measured error | the OTA's operating point at the five corners at -40, 27 and 85 C | 30 mV and 3 mV |
+| PMOS mirror drains by the bias model, and by the model with its measured error; N1 by the NMOS table | the OTA's operating point at the five corners at -40, 27 and 85 C | 30 mV, 3 mV and 30 mV |
 | PTAT multiplier at k = 4 | hand derivation by KCL | exact |
 | general form of Eq. 7 with nf at tt, 27 C | the core deck's VOUT (the form with nf = 1 must miss it) | 3 mV |
 | npn13G2's nf as read from the kit | VBE step per decade of one unit swept from 1 nA to 10 uA at tt, 27 C, against nf VT ln 10 (`tests/kit.rs`) | 2 % |
@@ -109,7 +109,7 @@ The sizer's own figures are held to second opinions in `tests/sizing.rs`:
 | the floor | an operating point of the buffer, MN1, RB and MP1 alone at ss, 85 and -40 C (`tests/pass.rs`) | 20 mV |
 | leakage budget | a chained DC run of MC, the mirrors and MN4 at ff, 85 C (`tests/leakage.rs`) | a factor of 2 |
 
-A test whose case fails stays in as a listed miss: it prints the miss and fails CI only on a miss that is not listed. The listed misses are the budgets test's buffer saturation and phase margin (`LISTED_MISSES` in `tests/sizing.rs`) and the NMOS mirror pair's sigma (`LISTED_PAIR_MISSES`), and each stands in `signoff/pending`.
+A test whose case fails stays in as a listed miss: it prints the miss and fails CI only on a miss that is not listed. The listed misses are the budgets test's buffer saturation and phase margin (`LISTED_MISSES` in `tests/sizing.rs`) and Pelgrom's estimate of the NMOS pair at 12.9 um by 2 um, the mirrors of an earlier sizing (`short_nmos_pair_against_40_mismatch_samples`), and each stands in `signoff/pending`.
 
 ## Planted faults
 

@@ -66,11 +66,11 @@ The kit scatters each npn13G2 instance's area, and with it IS, by 10.0 % (one si
 | R1 | 6 | 0.453 | 1.237 | 5.6 |
 | R2 | 1 | 1.294 | -0.855 | 11.1 |
 | R3 | 7 | 0.394 | -0.428 | 1.7 |
-| PMOS mirror A | 2 | 2.736 | -1.174 | 32.1 |
-| PMOS mirror B | 2 | 2.736 | -1.174 | 32.1 |
-| NMOS mirror | 2 | 4.608 | -1.174 | 54.1 |
+| PMOS mirror A | 2 | 0.536 | -1.174 | 6.3 |
+| PMOS mirror B | 2 | 0.536 | -1.174 | 6.3 |
+| NMOS mirror | 2 | 0.889 | -1.174 | 10.4 |
 
-The core gives 31.4 mV and the three mirror pairs 70.7 mV, so sigma(VOUT) is 77.3 mV against the `vout_sigma` stretch row's 12.0 mV. The row is out of reach in this release and stays in `signoff/pending` with this figure: no M within the area row removes the core's share, and the trim of R1 in the next release is what closes it. With VOUT at 1.7999 V at tt, an untrimmed part lands inside the +/-3 % band with a probability of 51.5 %.
+The core gives 31.4 mV and the three mirror pairs 13.7 mV, so sigma(VOUT) is 34.2 mV against the `vout_sigma` stretch row's 12.0 mV. The row is out of reach in this release and stays in `signoff/pending` with this figure: no M within the area row removes the core's share, and the trim of R1 in the next release is what closes it. With VOUT at 1.7999 V at tt, an untrimmed part lands inside the +/-3 % band with a probability of 88.5 %.
 
 The core's sigma against M, with the same sensitivities:
 
@@ -87,71 +87,64 @@ The core's sigma against M, with the same sensitivities:
 
 ## OTA
 
-The OTA is symmetrical. Q3's current enters the PMOS mirror A and returns through the NMOS mirror, whose input node is N1, and pulls VCTRL down. Q4's current enters the PMOS mirror B and pushes VCTRL up. Every mirror has a wide-swing cascode on its input and its output, so both mirror devices of a pair sit at the same drain voltage over VCTRL's range. The PMOS cascode gate is biased by a divider from VOUT: a drop resistor, a diode of the cascode's own kind and a feed resistor to ground, and the drop resistor's share (alpha) sets the mirror drains. The PMOS cascodes and their diode sit in wells tied to their own sources. The NMOS cascode gate sits on a tap (share gamma of the tap to ground) across a replica stack, a cascode diode on a mirror diode fed from VOUT, so the NMOS mirror drains follow the mirror's own VGS over the process corners. Every check below is made at the five corners at -40, 27 and 85 C, with VOUT at the bottom of its band.
+The OTA is symmetrical. Q3's current enters the PMOS mirror A and returns through the NMOS mirror, whose input node is N1, and pulls VCTRL down. Q4's current enters the PMOS mirror B and pushes VCTRL up. The PMOS mirrors have a wide-swing cascode on their input and output, so both devices of a pair sit at the same drain voltage over VCTRL's range. Their cascode gate is biased by a divider from VOUT: a drop resistor, a diode of the cascode's own kind and a feed resistor to ground, and the drop resistor's share (alpha) sets the mirror drains. The PMOS cascodes and their diode sit in wells tied to their own sources. The NMOS mirror has no cascode: the output resistance of its output device, set by its length, is what bounds the OTA's gain and keeps the pole at VCTRL above the crossover at the least load (D17 of the design review). MC runs at about the NMOS mirror's current density at light load, so the mirror's diode and output sit at about the same drain voltage there. Every check below is made at the five corners at -40, 27 and 85 C, with VOUT at the bottom of its band.
 
 | Device | Model | W (um) | L (um) | Fingers |
 |---|---|---|---|---|
-| PMOS mirror devices (mpa1, mpa2, mpb1, mpb2) | sg13_hv_pmos | 5.60 | 2.00 | 1 |
-| NMOS mirror devices (mna1, mna2) | sg13_hv_nmos | 12.90 | 2.00 | 2 |
+| PMOS mirror devices (mpa1, mpa2, mpb1, mpb2) | sg13_hv_pmos | 28.10 | 10.00 | 3 |
+| NMOS mirror devices (mna1, mna2) | sg13_hv_nmos | 64.60 | 10.00 | 7 |
 | PMOS cascodes (mpac1, mpac2, mpbc1, mpbc2) | sg13_hv_pmos | 20.00 | 1.00 | 2 |
-| NMOS cascodes (mnac1, mnac2) | sg13_hv_nmos | 20.00 | 1.00 | 2 |
 | PMOS bias diode (mpbias) | sg13_hv_pmos | 14.40 | 1.00 | 2 |
-| NMOS replica stack, cascode (mnstackc) | sg13_hv_nmos | 7.20 | 1.00 | 1 |
-| NMOS replica stack, mirror device (mnstackm) | sg13_hv_nmos | 4.65 | 2.00 | 1 |
 
 | Bias resistor | Segments | Segment length (um) |
 |---|---|---|
-| PMOS drop (VOUT to mpbias) | 7 | 48.700 |
-| PMOS feed (cascode gate to ground) | 18 | 49.875 |
-| NMOS feed (VOUT to the top of the stack) | 18 | 48.295 |
-| NMOS tap, upper (top of the stack to the cascode gate) | 20 | 48.245 |
-| NMOS tap, lower (cascode gate to ground) | 49 | 49.170 |
+| PMOS drop (VOUT to mpbias) | 7 | 49.030 |
+| PMOS feed (cascode gate to ground) | 18 | 49.745 |
 
-The tables hold no body effect, so a first operating point of the OTA at every corner (runs `ota_first_CORNER_TEMPERATURE`, such as `ota_first_ss_wcs_m40`) measures how far the mirror drains sit from the bias model: -0.7 to -0.2 mV on the PMOS side and -9.2 to 7.4 mV on the NMOS side, whose cascodes and diode sit on the substrate. The dividers were then chosen again with that error carried.
+The tables hold no body effect, so a first operating point of the OTA at every corner (runs `ota_first_CORNER_TEMPERATURE`, such as `ota_first_ss_wcs_m40`) measures how far the PMOS mirror drains sit from the bias model: -0.7 to -0.2 mV. The divider was then chosen again with that error carried.
 
-- PMOS divider: alpha is 0.2752, inside the window 0.2683 (set at ss_bcs, 85 C) to 0.2822 (set at ss_wcs, 85 C).
-- NMOS tap: gamma is 0.7140, inside the window 0.6986 (set at ff_bcs, 85 C) to 0.7294 (set at ff_bcs, 85 C).
-- PMOS mirror width 5.60 um: its share of sigma is over the target, because no wider pair leaves the headroom.
-- NMOS mirror width 12.90 um: its share of sigma is over the target, because no wider pair leaves the headroom.
+- PMOS divider: alpha is 0.2771, inside the window 0.2720 (set at ss_bcs, 85 C) to 0.2822 (set at ss_wcs, 85 C).
+- PMOS mirror width 28.10 um: the headroom sets it, where the share of sigma alone would need 0.85 um.
+- NMOS mirror width 64.60 um: the share of sigma sets it.
 
-Operating points at every corner and temperature. Currents and gm come from the tables, node capacitances from the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER_TEMPERATURE`), with Q3's and Q4's collector capacitance and Cc added. The mirror drains are read from the operating point. The offset is the VOUT shift that brings the OTA's output current to zero in a run of the real core and OTA together with VOUT and VCTRL held (runs `open_CORNER_TEMPERATURE`, at each corner's own temperature), which is the systematic offset that the cascodes leave.
+Operating points at every corner and temperature. Currents and gm come from the tables, node capacitances from the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER_TEMPERATURE`), with Q3's and Q4's collector capacitance and Cc added. The mirror drains are read from the operating point. The offset is the VOUT shift that brings the OTA's output current to zero in a run of the real core and OTA together with VOUT and VCTRL held (runs `open_CORNER_TEMPERATURE`, at each corner's own temperature), which is the systematic offset that the mirrors leave.
 
 | Corner | k i (nA) | PMOS VSG (V) / gm/ID | NMOS VGS (V) / gm/ID | Mirror drains P / N (V) | C at N1 without Cc (pF) | N1 pole (kHz) | Diode A pole (kHz) | Diode B pole (kHz) | VB pole (kHz) | Offset (mV) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 275.4 | 0.761 / 19.5 | 0.606 / 31.0 | 0.301 / 0.255 | 0.12 | 3187 | 7513 | 1947 | 5070 |  | `ota_tt_m40` |
-| tt, 27 C | 416.8 | 0.716 / 14.3 | 0.556 / 23.6 | 0.315 / 0.242 | 0.12 | 3673 | 8184 | 2128 | 6012 | -0.6 | `ota_tt_27` |
-| tt, 85 C | 574.9 | 0.673 / 11.3 | 0.506 / 19.1 | 0.329 / 0.228 | 0.12 | 4081 | 8706 | 2273 | 6969 |  | `ota_tt_85` |
-| ss_wcs, -40 C | 220.2 | 0.802 / 20.4 | 0.644 / 31.7 | 0.287 / 0.250 | 0.11 | 2643 | 6162 | 1489 | 3510 | -0.2 | `ota_ss_wcs_m40` |
-| ss_wcs, 27 C | 333.1 | 0.753 / 15.0 | 0.590 / 24.1 | 0.303 / 0.244 | 0.11 | 3043 | 6724 | 1632 | 4161 |  | `ota_ss_wcs_27` |
-| ss_wcs, 85 C | 459.4 | 0.705 / 11.8 | 0.539 / 19.6 | 0.317 / 0.231 | 0.11 | 3384 | 7168 | 1747 | 4824 |  | `ota_ss_wcs_85` |
-| ff_bcs, -40 C | 366.9 | 0.724 / 18.2 | 0.568 / 29.9 | 0.314 / 0.254 | 0.13 | 4019 | 9465 | 2665 | 7994 |  | `ota_ff_bcs_m40` |
-| ff_bcs, 27 C | 555.6 | 0.684 / 13.3 | 0.521 / 22.8 | 0.327 / 0.239 | 0.13 | 4639 | 10292 | 2906 | 9475 |  | `ota_ff_bcs_27` |
-| ff_bcs, 85 C | 766.5 | 0.648 / 10.4 | 0.475 / 18.4 | 0.339 / 0.224 | 0.13 | 5144 | 10924 | 3095 | 10978 | -1.3 | `ota_ff_bcs_85` |
-| ss_bcs, -40 C | 366.9 | 0.829 / 17.5 | 0.660 / 29.1 | 0.282 / 0.246 | 0.12 | 3953 | 9375 | 2585 | 7994 |  | `ota_ss_bcs_m40` |
-| ss_bcs, 27 C | 555.6 | 0.789 / 12.8 | 0.612 / 22.2 | 0.295 / 0.243 | 0.12 | 4562 | 10196 | 2819 | 9475 |  | `ota_ss_bcs_27` |
-| ss_bcs, 85 C | 766.5 | 0.752 / 10.0 | 0.566 / 17.9 | 0.308 / 0.233 | 0.12 | 5060 | 10826 | 3001 | 10978 | -0.7 | `ota_ss_bcs_85` |
-| ff_wcs, -40 C | 220.2 | 0.698 / 21.2 | 0.552 / 32.4 | 0.318 / 0.252 | 0.12 | 2682 | 6238 | 1535 | 3510 | -0.4 | `ota_ff_wcs_m40` |
-| ff_wcs, 27 C | 333.1 | 0.649 / 15.6 | 0.500 / 24.7 | 0.334 / 0.235 | 0.12 | 3086 | 6806 | 1682 | 4161 |  | `ota_ff_wcs_27` |
-| ff_wcs, 85 C | 459.4 | 0.603 / 12.3 | 0.449 / 20.0 | 0.348 / 0.218 | 0.12 | 3431 | 7252 | 1801 | 4824 |  | `ota_ff_wcs_85` |
+| tt, -40 C | 275.4 | 0.772 / 19.2 | 0.584 / 29.7 | 0.303 / 0.584 | 2.33 | 492 | 549 | 453 | 5070 |  | `ota_tt_m40` |
+| tt, 27 C | 416.8 | 0.726 / 14.0 | 0.529 / 22.8 | 0.317 / 0.530 | 2.34 | 571 | 594 | 491 | 6012 | -3.5 | `ota_tt_27` |
+| tt, 85 C | 574.9 | 0.683 / 11.0 | 0.477 / 18.5 | 0.331 / 0.477 | 2.40 | 626 | 629 | 520 | 6969 |  | `ota_tt_85` |
+| ss_wcs, -40 C | 220.2 | 0.812 / 20.1 | 0.622 / 30.4 | 0.289 / 0.622 | 2.19 | 427 | 484 | 387 | 3510 | -1.7 | `ota_ss_wcs_m40` |
+| ss_wcs, 27 C | 333.1 | 0.762 / 14.8 | 0.564 / 23.3 | 0.305 / 0.565 | 2.19 | 494 | 524 | 420 | 4161 |  | `ota_ss_wcs_27` |
+| ss_wcs, 85 C | 459.4 | 0.714 / 11.6 | 0.509 / 19.0 | 0.319 / 0.510 | 2.25 | 542 | 555 | 446 | 4824 |  | `ota_ss_wcs_85` |
+| ff_bcs, -40 C | 366.9 | 0.735 / 17.9 | 0.546 / 28.5 | 0.316 / 0.546 | 2.53 | 586 | 642 | 546 | 7994 |  | `ota_ff_bcs_m40` |
+| ff_bcs, 27 C | 555.6 | 0.696 / 13.0 | 0.495 / 21.9 | 0.329 / 0.495 | 2.53 | 683 | 694 | 591 | 9475 |  | `ota_ff_bcs_27` |
+| ff_bcs, 85 C | 766.5 | 0.659 / 10.2 | 0.446 / 17.8 | 0.341 / 0.446 | 2.59 | 749 | 734 | 625 | 10978 | -6.0 | `ota_ff_bcs_85` |
+| ss_bcs, -40 C | 366.9 | 0.840 / 17.2 | 0.639 / 27.7 | 0.284 / 0.639 | 2.43 | 591 | 649 | 548 | 7994 |  | `ota_ss_bcs_m40` |
+| ss_bcs, 27 C | 555.6 | 0.799 / 12.5 | 0.587 / 21.3 | 0.297 / 0.588 | 2.43 | 688 | 703 | 593 | 9475 |  | `ota_ss_bcs_27` |
+| ss_bcs, 85 C | 766.5 | 0.762 / 9.8 | 0.538 / 17.3 | 0.310 / 0.538 | 2.49 | 756 | 743 | 628 | 10978 | -3.7 | `ota_ss_bcs_85` |
+| ff_wcs, -40 C | 220.2 | 0.709 / 20.8 | 0.529 / 31.1 | 0.320 / 0.529 | 2.27 | 424 | 480 | 387 | 3510 | -3.3 | `ota_ff_wcs_m40` |
+| ff_wcs, 27 C | 333.1 | 0.659 / 15.3 | 0.473 / 23.9 | 0.336 / 0.473 | 2.28 | 490 | 519 | 420 | 4161 |  | `ota_ff_wcs_27` |
+| ff_wcs, 85 C | 459.4 | 0.612 / 12.1 | 0.418 / 19.5 | 0.351 / 0.419 | 2.34 | 537 | 549 | 445 | 4824 |  | `ota_ff_wcs_85` |
 
 A first Cc of 0.308 pF puts Eq. 10's zero at 300 kHz with R1 and gQ3/gQ1 = 4/8. In full, with Q4's degeneration by R2 and the loading of VB by R3, Q1 and Q2, the zero lies at 185 kHz (0.62 of Eq. 10's). The poles above include this Cc at N1. The final Cc and the mirrors' final area come from the sweep of the whole loop below, and where the mirrors step down, the tables above are those of the final mirrors.
 
 ## Output branch
 
-MC's gate voltages come from runs of MC alone, diode-connected at its no-load current (the dead-zone current over the buffer's gain) and its full-load current (runs `mc_CORNER_TEMPERATURE`). Over the load range, MC's gate moves by 657.6 mV at ff_bcs, 85 C, and the `load_reg` row allows 20.0 mV of VOUT over the same range, so the gain from VOUT to VCTRL must be at least 32.9. The OTA's transconductance from VOUT is 0.548 uS there and its cascoded output 1.59 Gohm (output conductances from the kit's operating point in `ota_ff_bcs_85`), a gain of 871.
+MC's gate voltages come from runs of MC alone, diode-connected at its no-load current (the dead-zone current over the buffer's gain) and its full-load current (runs `mc_CORNER_TEMPERATURE`). Over the load range, MC's gate moves by 657.6 mV at ff_bcs, 85 C, and the `load_reg` row allows 20.0 mV of VOUT over the same range, so the gain from VOUT to VCTRL must be at least 32.9. The OTA's transconductance from VOUT is 0.548 uS there and its cascoded output 0.10 Gohm (output conductances from the kit's operating point in `ota_ff_bcs_85`), a gain of 57.
 
-At ss_wcs, -40 C with VOUT at the bottom of its band, the output cascode lets VCTRL rise to 1.291 V with its 100 mV margin, and MC needs 1.140 V for the full load: 151.1 mV to spare.
+At ss_wcs, -40 C with VOUT at the bottom of its band, the output cascode lets VCTRL rise to 1.289 V with its 100 mV margin, and MC needs 1.140 V for the full load: 149.1 mV to spare.
 
 ## VCE and VBE
 
 | Check | Corner | VCE (V) | Bound (V) | Margin (mV) | Needed (mV) |
 |---|---|---|---|---|---|
-| Q3 VCE at VOUT 1.854 V, under the npn_vce row | ff_bcs, 85 C | 1.206 | 1.500 | 293.9 | 100.0 |
-| Q4 VCE at VOUT 1.854 V, under the npn_vce row | ff_bcs, 85 C | 1.140 | 1.500 | 360.2 | 100.0 |
+| Q3 VCE at VOUT 1.854 V, under the npn_vce row | ff_bcs, 85 C | 1.195 | 1.500 | 304.6 | 100.0 |
+| Q4 VCE at VOUT 1.854 V, under the npn_vce row | ff_bcs, 85 C | 1.129 | 1.500 | 370.9 | 100.0 |
 | Q1 VCE at VOUT 1.854 V, under the npn_vce row | ff_bcs, 85 C | 0.470 | 1.500 | 1029.6 | 100.0 |
 | Q2 VCE at VOUT 1.854 V, under the npn_vce row | ff_bcs, 85 C | 0.404 | 1.500 | 1095.9 | 100.0 |
-| Q3 VCE at VOUT 1.746 V, above the model's least VCE | ss_bcs, -40 C | 0.917 | 0.400 | 516.6 | 0.0 |
-| Q4 VCE at VOUT 1.746 V, above the model's least VCE | ss_bcs, -40 C | 0.874 | 0.400 | 474.3 | 0.0 |
+| Q3 VCE at VOUT 1.746 V, above the model's least VCE | ss_bcs, -40 C | 0.906 | 0.400 | 506.2 | 0.0 |
+| Q4 VCE at VOUT 1.746 V, above the model's least VCE | ss_bcs, -40 C | 0.864 | 0.400 | 464.0 | 0.0 |
 
 The kit states npn13G2's model as valid for VBE from 0.65 to 0.96 V. Over the five corners and three temperatures every device runs below that range at some point, so the datasheet must name it as a caveat.
 
@@ -168,17 +161,15 @@ Each device's |VDS| against its saturation voltage, taken as 2/(gm/ID), at the c
 
 | Devices | Worst corner | VDS magnitude (V) | VDsat (V) | Margin (mV) |
 |---|---|---|---|---|
-| PMOS mirror devices (mpa1, mpa2, mpb1, mpb2) | ss_bcs, 85 C | 0.308 | 0.199 | 108.1 |
-| PMOS input cascodes (mpac1, mpbc1) | ff_wcs, 85 C | 0.255 | 0.108 | 146.9 |
-| PMOS cascode into N1 (mpac2) | ss_bcs, -40 C | 0.804 | 0.072 | 731.9 |
-| PMOS output cascode at full-load VCTRL (mpbc2) | ss_wcs, 85 C | 0.219 | 0.110 | 108.3 |
-| NMOS mirror devices (mna1, mna2) | ff_bcs, 85 C | 0.224 | 0.109 | 115.1 |
-| NMOS input cascode (mnac1) | ff_wcs, 85 C | 0.231 | 0.088 | 143.2 |
-| NMOS output cascode at least-load VCTRL (mnac2) | ff_bcs, 85 C | 0.205 | 0.091 | 113.7 |
+| PMOS mirror devices (mpa1, mpa2, mpb1, mpb2) | ss_bcs, 85 C | 0.310 | 0.204 | 105.9 |
+| PMOS input cascodes (mpac1, mpbc1) | ff_wcs, 85 C | 0.262 | 0.108 | 154.2 |
+| PMOS cascode into N1 (mpac2) | ss_bcs, -40 C | 0.823 | 0.072 | 751.2 |
+| PMOS output cascode at full-load VCTRL (mpbc2) | ss_wcs, 85 C | 0.217 | 0.110 | 106.1 |
+| NMOS mirror output at least-load VCTRL (mna2) | ff_bcs, 85 C | 0.428 | 0.112 | 316.1 |
 
 ## Current from VOUT
 
-At tt, 27 C the budget is 3.60 uA: 1.41 uA in R1 (VB/R3 and 9 i), 1.63 uA in the OTA's four branches and 0.55 uA in the PMOS divider and the NMOS stack and tap. The runs give 3.58 uA (R1 in `core_tt` and the OTA's supply in `ota_tt_27`, with VOUT at the bottom of its band). Over every corner and temperature the runs give at most 6.28 uA, at ff_bcs, 85 C. The rest of the regulator's quiescent current is budgeted with the buffer and the start-up.
+At tt, 27 C the budget is 3.35 uA: 1.41 uA in R1 (VB/R3 and 9 i), 1.63 uA in the OTA's four branches and 0.30 uA in the PMOS divider and the NMOS stack and tap. The runs give 3.39 uA (R1 in `core_tt` and the OTA's supply in `ota_tt_27`, with VOUT at the bottom of its band). Over every corner and temperature the runs give at most 5.90 uA, at ff_bcs, 85 C. The rest of the regulator's quiescent current is budgeted with the buffer and the start-up.
 
 ## Buffer and MN1's bias
 
@@ -198,125 +189,124 @@ At the full load MN4 and MN1 carry 250.4 uA. MN1's gate should sit at its VGS pl
 
 ## Pass device
 
-MP1 and MP2 are built from one finger of 10.0 um by 0.45 um. The fingers are sized at ss, 85 C for 5.006 mA (the full load and the greatest current that VOUT itself draws) with a drive margin of 1.3, with VIN at 2.064 V (0.98 VOUT + 0.3 V, where the dropout row reads) and the gate at the hot floor. The gm/ID tables hold |VDS| at 0.9 V, while MP2 sits at 0.3 V there, in triode, so one finger is simulated at that bias and the table's figure is printed beside it. The floor is the pass gate of the whole regulator with VOUT held 2 % low, where the loop drives VCTRL up, with the OTA mirrors 2 um (PMOS) and 2 um (NMOS) long. It depends on MP1, so the fingers are found again until they repeat.
+MP1 and MP2 are built from one finger of 10.0 um by 0.45 um. The fingers are sized at ss, 85 C for 5.006 mA (the full load and the greatest current that VOUT itself draws) with a drive margin of 1.3, with VIN at 2.064 V (0.98 VOUT + 0.3 V, where the dropout row reads) and the gate at the hot floor. The gm/ID tables hold |VDS| at 0.9 V, while MP2 sits at 0.3 V there, in triode, so one finger is simulated at that bias and the table's figure is printed beside it. The floor is the pass gate of the whole regulator with VOUT held 2 % low, where the loop drives VCTRL up, with the OTA mirrors 10 um (PMOS) and 10 um (NMOS) long. It depends on MP1, so the fingers are found again until they repeat.
 
 | MP1 fingers | Hot floor (V) | One finger at 0.3 V (uA) | Table at 0.9 V (uA) | MP2 fingers | Run |
 |---|---|---|---|---|---|
-| 2 | 0.524 | 158.9 | 234.8 | 60 | `pass_finger_0` |
-| 3 | 0.690 | 122.5 | 164.4 | 60 | `pass_finger_1` |
+| 2 | 0.525 | 158.5 | 234.0 | 60 | `pass_finger_0` |
+| 3 | 0.692 | 122.1 | 163.7 | 60 | `pass_finger_1` |
 
 MP2 has 60 fingers and MP1 3.
 
 | Point | Floor (V) | VCTRL (V) | Gate for the current (V) | Margin (mV) | Run |
 |---|---|---|---|---|---|
-| ss_wcs, -40 C | 0.507 | 1.689 | 0.845 | 337.6 | `pass_floor_1_ss_wcs_m40` |
-| ss_wcs, 27 C | 0.607 | 1.658 | 0.853 | 246.3 | `pass_floor_1_ss_wcs_27` |
-| ss_wcs, 85 C | 0.689 | 1.629 | 0.863 | 173.6 | `pass_floor_1_ss_wcs_85` |
-| ss_bcs, -40 C | 0.508 | 1.679 | 0.845 | 336.5 | `pass_floor_1_ss_bcs_m40` |
-| ss_bcs, 27 C | 0.608 | 1.643 | 0.853 | 245.0 | `pass_floor_1_ss_bcs_27` |
-| ss_bcs, 85 C | 0.690 | 1.607 | 0.863 | 172.8 | `pass_floor_1_ss_bcs_85` |
+| ss_wcs, -40 C | 0.508 | 1.685 | 0.845 | 336.3 | `pass_floor_1_ss_wcs_m40` |
+| ss_wcs, 27 C | 0.608 | 1.655 | 0.853 | 244.9 | `pass_floor_1_ss_wcs_27` |
+| ss_wcs, 85 C | 0.690 | 1.626 | 0.863 | 172.4 | `pass_floor_1_ss_wcs_85` |
+| ss_bcs, -40 C | 0.510 | 1.675 | 0.845 | 334.9 | `pass_floor_1_ss_bcs_m40` |
+| ss_bcs, 27 C | 0.610 | 1.639 | 0.853 | 243.3 | `pass_floor_1_ss_bcs_27` |
+| ss_bcs, 85 C | 0.692 | 1.604 | 0.863 | 171.1 | `pass_floor_1_ss_bcs_85` |
 
 ## No-load floor
 
-At no load the dead-zone current I_off holds the pass gate up against the leakage of the buffer. At ff_bcs, 85 C, VIN 3.6 V (run `leakage_ff_bcs_85`), MC with its gate at 0.315 V (the OTA's NMOS mirror drain and its output cascode's saturation voltage) leaks 0.938 nA, MP4 off leaks 0.133 nA and MN4 off 0.056 nA. With the mirror gains (50 after MC, 10 after MP4) that is 48.3 nA into the pass gate, against an I_off of 0.847 uA: a margin of 17.5, where 3 is needed. VOUT itself draws 6.28 uA there.
+At no load the dead-zone current I_off holds the pass gate up against the leakage of the buffer. At ff_bcs, 85 C, VIN 3.6 V (run `leakage_ff_bcs_85`), MC with its gate at 0.112 V (the OTA's NMOS mirror drain and its output cascode's saturation voltage) leaks 0.008 nA, MP4 off leaks 0.133 nA and MN4 off 0.056 nA. With the mirror gains (50 after MC, 10 after MP4) that is 1.8 nA into the pass gate, against an I_off of 0.847 uA: a margin of 473.0, where 3 is needed. VOUT itself draws 5.90 uA there.
 
 ## Start-up
 
-OVD2 is a long NMOS (0.3 um by 35.5 um) with its gate on VOUT, as MC's gate is when the loop runs out of drive, loaded from VOUT by 3.0 Mohm of rppd, and an inverter from VOUT on its drain. The inverter closes a switch that pulls OVD1's hold node down against 12.0 Mohm from VIN, once the NMOS pulls its drain about one PMOS VSG under VOUT. Nothing in that threshold follows VIN. The hold node drives OVD1's sink on the pass gate, whose source resistor (0.7 kohm) sets the inrush: with the hold node at VIN, MP2 carries about the mirror ratio times the sink current, so the resistor is sized for 50.0 mA into MP2 at the greatest VIN. Below its release level the hold carries the full load by itself, so the regulator has no low DC state. The sweeps run with the OTA mirrors 2 um (PMOS) and 2 um (NMOS) long.
+OVD2 is a long NMOS (0.3 um by 35.5 um) with its gate on VOUT, as MC's gate is when the loop runs out of drive, loaded from VOUT by 3.0 Mohm of rppd, and an inverter from VOUT on its drain. The inverter closes a switch that pulls OVD1's hold node down against 12.0 Mohm from VIN, once the NMOS pulls its drain about one PMOS VSG under VOUT. Nothing in that threshold follows VIN. The hold node drives OVD1's sink on the pass gate, whose source resistor (0.7 kohm) sets the inrush: with the hold node at VIN, MP2 carries about the mirror ratio times the sink current, so the resistor is sized for 50.0 mA into MP2 at the greatest VIN. Below its release level the hold carries the full load by itself, so the regulator has no low DC state. The sweeps run with the OTA mirrors 10 um (PMOS) and 10 um (NMOS) long.
 
 Each corner's VOUT is held by a source and swept from 0 V to the band's top. Without the start-up, the loop's full-load level is the least VOUT from which the loop pushes the full 5 mA all the way up to the band. With it, the release level is where the sink falls under 250 uA, the current with which the hold alone no longer carries the full load. The release must lie 100.0 mV above the full-load level and 100.0 mV under the band's bottom (1.746 V).
 
 | Point | VIN (V) | Loop's full-load level (V) | Release (V) | Least pushed under the band (mA) | Sink in the band (nA) | Pushed at 0 V (mA) | Runs |
 |---|---|---|---|---|---|---|---|
-| tt, -40 C, VIN 2.2 V | 2.2 | 1.118 | 1.429 | 10.94 at 0.64 V | 0.000 | 11.1 | `startup_with_tt_m40_vin2p2`, `startup_without_tt_m40_vin2p2` |
-| tt, 27 C, VIN 2.2 V | 2.2 | 1.179 | 1.429 | 9.30 at 1.44 V | 0.000 | 10.9 | `startup_with_tt_27_vin2p2`, `startup_without_tt_27_vin2p2` |
-| tt, 85 C, VIN 2.2 V | 2.2 | 1.232 | 1.429 | 7.66 at 1.44 V | 0.005 | 10.6 | `startup_with_tt_85_vin2p2`, `startup_without_tt_85_vin2p2` |
-| ss_wcs, -40 C, VIN 2.2 V | 2.2 | 1.187 | 1.466 | 8.91 at 0.18 V | 0.000 | 9.2 | `startup_with_ss_wcs_m40_vin2p2`, `startup_without_ss_wcs_m40_vin2p2` |
-| ss_wcs, 27 C, VIN 2.2 V | 2.2 | 1.252 | 1.467 | 8.48 at 1.48 V | 0.000 | 9.1 | `startup_with_ss_wcs_27_vin2p2`, `startup_without_ss_wcs_27_vin2p2` |
-| ss_wcs, 85 C, VIN 2.2 V | 2.2 | 1.308 | 1.467 | 7.03 at 1.48 V | 0.002 | 8.9 | `startup_with_ss_wcs_85_vin2p2`, `startup_without_ss_wcs_85_vin2p2` |
-| ff_bcs, -40 C, VIN 2.2 V | 2.2 | 1.049 | 1.391 | 13.56 at 1.40 V | 0.000 | 13.8 | `startup_with_ff_bcs_m40_vin2p2`, `startup_without_ff_bcs_m40_vin2p2` |
-| ff_bcs, 27 C, VIN 2.2 V | 2.2 | 1.105 | 1.391 | 10.20 at 1.40 V | 0.000 | 13.3 | `startup_with_ff_bcs_27_vin2p2`, `startup_without_ff_bcs_27_vin2p2` |
-| ff_bcs, 85 C, VIN 2.2 V | 2.2 | 1.155 | 1.391 | 8.37 at 1.40 V | 0.014 | 12.7 | `startup_with_ff_bcs_85_vin2p2`, `startup_without_ff_bcs_85_vin2p2` |
-| ss_bcs, -40 C, VIN 2.2 V | 2.2 | 1.190 | 1.568 | 11.29 at 0.72 V | 0.001 | 11.5 | `startup_with_ss_bcs_m40_vin2p2`, `startup_without_ss_bcs_m40_vin2p2` |
-| ss_bcs, 27 C, VIN 2.2 V | 2.2 | 1.256 | 1.569 | 9.76 at 1.58 V | 0.000 | 11.0 | `startup_with_ss_bcs_27_vin2p2`, `startup_without_ss_bcs_27_vin2p2` |
-| ss_bcs, 85 C, VIN 2.2 V | 2.2 | 1.313 | 1.606 | 8.37 at 1.62 V | 0.002 | 10.5 | `startup_with_ss_bcs_85_vin2p2`, `startup_without_ss_bcs_85_vin2p2` |
+| tt, -40 C, VIN 2.2 V | 2.2 | 1.118 | 1.429 | 10.90 at 0.68 V | 0.001 | 11.1 | `startup_with_tt_m40_vin2p2`, `startup_without_tt_m40_vin2p2` |
+| tt, 27 C, VIN 2.2 V | 2.2 | 1.179 | 1.429 | 9.28 at 1.44 V | 0.000 | 10.9 | `startup_with_tt_27_vin2p2`, `startup_without_tt_27_vin2p2` |
+| tt, 85 C, VIN 2.2 V | 2.2 | 1.233 | 1.429 | 7.63 at 1.44 V | 0.005 | 10.6 | `startup_with_tt_85_vin2p2`, `startup_without_tt_85_vin2p2` |
+| ss_wcs, -40 C, VIN 2.2 V | 2.2 | 1.187 | 1.466 | 8.97 at 0.74 V | 0.001 | 9.2 | `startup_with_ss_wcs_m40_vin2p2`, `startup_without_ss_wcs_m40_vin2p2` |
+| ss_wcs, 27 C, VIN 2.2 V | 2.2 | 1.253 | 1.467 | 8.47 at 1.48 V | 0.000 | 9.1 | `startup_with_ss_wcs_27_vin2p2`, `startup_without_ss_wcs_27_vin2p2` |
+| ss_wcs, 85 C, VIN 2.2 V | 2.2 | 1.309 | 1.467 | 7.01 at 1.48 V | 0.002 | 8.9 | `startup_with_ss_wcs_85_vin2p2`, `startup_without_ss_wcs_85_vin2p2` |
+| ff_bcs, -40 C, VIN 2.2 V | 2.2 | 1.049 | 1.391 | 13.54 at 1.40 V | 0.000 | 13.8 | `startup_with_ff_bcs_m40_vin2p2`, `startup_without_ff_bcs_m40_vin2p2` |
+| ff_bcs, 27 C, VIN 2.2 V | 2.2 | 1.105 | 1.391 | 10.18 at 1.40 V | 0.000 | 13.3 | `startup_with_ff_bcs_27_vin2p2`, `startup_without_ff_bcs_27_vin2p2` |
+| ff_bcs, 85 C, VIN 2.2 V | 2.2 | 1.156 | 1.391 | 8.34 at 1.40 V | 0.014 | 12.7 | `startup_with_ff_bcs_85_vin2p2`, `startup_without_ff_bcs_85_vin2p2` |
+| ss_bcs, -40 C, VIN 2.2 V | 2.2 | 1.190 | 1.568 | 11.29 at 0.68 V | 0.001 | 11.5 | `startup_with_ss_bcs_m40_vin2p2`, `startup_without_ss_bcs_m40_vin2p2` |
+| ss_bcs, 27 C, VIN 2.2 V | 2.2 | 1.257 | 1.569 | 9.73 at 1.58 V | 0.000 | 11.0 | `startup_with_ss_bcs_27_vin2p2`, `startup_without_ss_bcs_27_vin2p2` |
+| ss_bcs, 85 C, VIN 2.2 V | 2.2 | 1.315 | 1.606 | 8.33 at 1.62 V | 0.002 | 10.5 | `startup_with_ss_bcs_85_vin2p2`, `startup_without_ss_bcs_85_vin2p2` |
 | ff_wcs, -40 C, VIN 2.2 V | 2.2 | 1.049 | 1.309 | 10.65 at 0.58 V | 0.000 | 10.8 | `startup_with_ff_wcs_m40_vin2p2`, `startup_without_ff_wcs_m40_vin2p2` |
-| ff_wcs, 27 C, VIN 2.2 V | 2.2 | 1.104 | 1.289 | 8.42 at 1.30 V | 0.000 | 10.8 | `startup_with_ff_wcs_27_vin2p2`, `startup_without_ff_wcs_27_vin2p2` |
-| ff_wcs, 85 C, VIN 2.2 V | 2.2 | 1.154 | 1.269 | 6.70 at 1.28 V | 0.013 | 10.7 | `startup_with_ff_wcs_85_vin2p2`, `startup_without_ff_wcs_85_vin2p2` |
-| tt, -40 C, VIN 3.6 V | 3.6 | never | 1.436 | 14.69 at 1.44 V | 0.000 | 28.5 | `startup_with_tt_m40_vin3p6` |
-| tt, 27 C, VIN 3.6 V | 3.6 | never | 1.436 | 10.95 at 1.44 V | 0.000 | 28.1 | `startup_with_tt_27_vin3p6` |
-| tt, 85 C, VIN 3.6 V | 3.6 | never | 1.436 | 8.96 at 1.44 V | 0.006 | 27.3 | `startup_with_tt_85_vin3p6` |
-| ss_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.475 | 13.42 at 1.48 V | 0.000 | 23.7 | `startup_with_ss_wcs_m40_vin3p6` |
-| ss_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.475 | 10.06 at 1.48 V | 0.000 | 23.7 | `startup_with_ss_wcs_27_vin3p6` |
-| ss_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.475 | 8.27 at 1.48 V | 0.003 | 23.3 | `startup_with_ss_wcs_85_vin3p6` |
-| ff_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.397 | 15.99 at 1.40 V | 0.000 | 35.2 | `startup_with_ff_bcs_m40_vin3p6` |
-| ff_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.397 | 11.93 at 1.40 V | 0.000 | 34.1 | `startup_with_ff_bcs_27_vin3p6` |
-| ff_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.397 | 9.73 at 1.40 V | 0.018 | 32.8 | `startup_with_ff_bcs_85_vin3p6` |
-| ss_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.576 | 16.14 at 1.58 V | 0.000 | 30.9 | `startup_with_ss_bcs_m40_vin3p6` |
-| ss_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.576 | 11.94 at 1.58 V | 0.000 | 29.7 | `startup_with_ss_bcs_27_vin3p6` |
-| ss_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.616 | 10.31 at 1.62 V | 0.003 | 28.2 | `startup_with_ss_bcs_85_vin3p6` |
-| ff_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.316 | 13.50 at 1.32 V | 0.000 | 26.5 | `startup_with_ff_wcs_m40_vin3p6` |
-| ff_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.296 | 9.74 at 1.30 V | 0.000 | 26.8 | `startup_with_ff_wcs_27_vin3p6` |
-| ff_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.276 | 7.70 at 1.28 V | 0.017 | 26.5 | `startup_with_ff_wcs_85_vin3p6` |
+| ff_wcs, 27 C, VIN 2.2 V | 2.2 | 1.104 | 1.289 | 8.41 at 1.30 V | 0.000 | 10.8 | `startup_with_ff_wcs_27_vin2p2`, `startup_without_ff_wcs_27_vin2p2` |
+| ff_wcs, 85 C, VIN 2.2 V | 2.2 | 1.155 | 1.269 | 6.68 at 1.28 V | 0.013 | 10.7 | `startup_with_ff_wcs_85_vin2p2`, `startup_without_ff_wcs_85_vin2p2` |
+| tt, -40 C, VIN 3.6 V | 3.6 | never | 1.436 | 14.68 at 1.44 V | 0.002 | 28.5 | `startup_with_tt_m40_vin3p6` |
+| tt, 27 C, VIN 3.6 V | 3.6 | never | 1.436 | 10.92 at 1.44 V | 0.000 | 28.1 | `startup_with_tt_27_vin3p6` |
+| tt, 85 C, VIN 3.6 V | 3.6 | never | 1.436 | 8.93 at 1.44 V | 0.006 | 27.3 | `startup_with_tt_85_vin3p6` |
+| ss_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.475 | 13.40 at 1.48 V | 0.002 | 23.7 | `startup_with_ss_wcs_m40_vin3p6` |
+| ss_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.475 | 10.04 at 1.48 V | 0.000 | 23.7 | `startup_with_ss_wcs_27_vin3p6` |
+| ss_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.475 | 8.25 at 1.48 V | 0.003 | 23.3 | `startup_with_ss_wcs_85_vin3p6` |
+| ff_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.397 | 15.97 at 1.40 V | 0.000 | 35.2 | `startup_with_ff_bcs_m40_vin3p6` |
+| ff_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.397 | 11.91 at 1.40 V | 0.000 | 34.1 | `startup_with_ff_bcs_27_vin3p6` |
+| ff_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.397 | 9.70 at 1.40 V | 0.018 | 32.8 | `startup_with_ff_bcs_85_vin3p6` |
+| ss_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.576 | 16.11 at 1.58 V | 0.002 | 30.9 | `startup_with_ss_bcs_m40_vin3p6` |
+| ss_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.576 | 11.90 at 1.58 V | 0.000 | 29.7 | `startup_with_ss_bcs_27_vin3p6` |
+| ss_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.616 | 10.26 at 1.62 V | 0.003 | 28.2 | `startup_with_ss_bcs_85_vin3p6` |
+| ff_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.316 | 13.49 at 1.32 V | 0.000 | 26.5 | `startup_with_ff_wcs_m40_vin3p6` |
+| ff_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.296 | 9.73 at 1.30 V | 0.000 | 26.8 | `startup_with_ff_wcs_27_vin3p6` |
+| ff_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.276 | 7.68 at 1.28 V | 0.017 | 26.5 | `startup_with_ff_wcs_85_vin3p6` |
 
 ## Cc and the OTA mirrors
 
-The loop gain is read by Tian's double injection on the wire from the mirror's gate node to MP2's gate, in the sizer's own AC deck of the whole regulator with the start-up's static hold in it, C_L of 2.2 uF and an ESR of 10 mohm, at the full load. Cc is a plain capacitor in this deck so that one run steps it through 5 values. A first run at each point sweeps a source on VOUT and stops one 10 uV step under the VOUT at which the source's current falls through zero; the loop's run starts Newton from that run's node voltages, and counts only where Newton alone converges, to a VOUT within 100 uV of the first run's. A point where it does not has no margin and is listed below as a miss. Where the worst margin over the points is under 55 degrees, the OTA mirrors step down to the next tabulated length at the same W/L.
+The loop gain is read by Tian's double injection on the wire from the mirror's gate node to MP2's gate, in the sizer's own AC deck of the whole regulator with the start-up's static hold in it, C_L of 2.2 uF and an ESR of 10 mohm, at the full load. Cc is a plain capacitor in this deck so that one run steps it through 6 values. A first run at each point sweeps a source on VOUT and stops one 10 uV step under the VOUT at which the source's current falls through zero; the loop's run starts Newton from that run's node voltages, and counts only where Newton alone converges, to a VOUT within 100 uV of the first run's. A point where it does not has no margin and is listed below as a miss. Where the worst margin over the points is under 55 degrees, the OTA mirrors step down to the next tabulated length at the same W/L.
 
 | PMOS mirror W/L (um) | NMOS mirror W/L (um) | Area | Best Cc (pF) | Worst margin (deg) | At | Points not solved |
 |---|---|---|---|---|---|---|
-| 28.10/10.00 | 64.60/10.00 | 1.000 | 1.60 | 43.3 | tt, 85 C, 2.2 V | 4 |
-| 14.05/5.00 | 32.30/5.00 | 0.250 | 1.60 | 52.7 | tt, 85 C, 2.2 V | 4 |
-| 5.60/2.00 | 12.90/2.00 | 0.040 | 1.60 | 57.2 | tt, 85 C, 2.2 V | 4 |
+| 28.10/10.00 | 64.60/10.00 | 1.000 | 3.20 | 69.9 | ss_wcs, -40 C, 3.6 V | 4 |
 
-Cc is 1.60 pF, with a worst margin of 57.2 degrees at tt, 85 C, 2.2 V. Eq. 10 puts its zero at 58 kHz and the full form at 36 kHz. The OTA mirrors' share of sigma(VOUT) at this area is 70.7 mV, and the total is 77.3 mV.
+Cc is 3.20 pF, with a worst margin of 69.9 degrees at ss_wcs, -40 C, 3.6 V. Eq. 10 puts its zero at 29 kHz and the full form at 18 kHz. The OTA mirrors' share of sigma(VOUT) at this area is 13.7 mV, and the total is 34.2 mV.
 
 | Point | VIN (V) | VOUT (V) | Phase margin (deg) | UGF (kHz) | Operating point | Run |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 2.2 | 1.7999 | 62.8 | 125 | from its seed | `loop_tt_m40_22` |
-| tt, 27 C | 2.2 | 1.7991 | 60.5 | 104 | from its seed | `loop_tt_27_22` |
-| tt, 85 C | 2.2 | 1.7990 | 57.2 | 91 | from its seed | `loop_tt_85_22` |
-| ss_wcs, -40 C | 2.2 | 1.8034 | 62.6 | 115 | from its seed | `loop_ss_wcs_m40_22` |
-| ss_wcs, 27 C | 2.2 | 1.8040 | 61.2 | 95 | from its seed | `loop_ss_wcs_27_22` |
-| ss_wcs, 85 C | 2.2 | 1.8054 | 58.1 | 81 | from its seed | `loop_ss_wcs_85_22` |
-| ff_bcs, -40 C | 2.2 | 1.8013 | 62.1 | 136 | from its seed | `loop_ff_bcs_m40_22` |
-| ff_bcs, 27 C | 2.2 | 1.8008 | 58.6 | 115 | from its seed | `loop_ff_bcs_27_22` |
-| ss_bcs, -40 C | 2.2 | 1.8015 | 61.1 | 127 | from its seed | `loop_ss_bcs_m40_22` |
-| ss_bcs, 27 C | 2.2 | 1.8010 | 57.4 | 107 | from its seed | `loop_ss_bcs_27_22` |
-| ff_wcs, -40 C | 2.2 | 1.8033 | 63.0 | 124 | from its seed | `loop_ff_wcs_m40_22` |
-| ff_wcs, 27 C | 2.2 | 1.8037 | 62.1 | 103 | from its seed | `loop_ff_wcs_27_22` |
-| ff_wcs, 85 C | 2.2 | 1.8048 | 59.4 | 89 | from its seed | `loop_ff_wcs_85_22` |
-| tt, -40 C | 3.6 | 1.7999 | 63.0 | 142 | from its seed | `loop_tt_m40_36` |
-| tt, 27 C | 3.6 | 1.7992 | 61.8 | 122 | from its seed | `loop_tt_27_36` |
-| tt, 85 C | 3.6 | 1.7991 | 59.4 | 109 | from its seed | `loop_tt_85_36` |
-| ss_wcs, -40 C | 3.6 | 1.8034 | 62.7 | 133 | from its seed | `loop_ss_wcs_m40_36` |
-| ss_wcs, 27 C | 3.6 | 1.8040 | 62.2 | 113 | from its seed | `loop_ss_wcs_27_36` |
-| ss_wcs, 85 C | 3.6 | 1.8055 | 60.6 | 100 | from its seed | `loop_ss_wcs_85_36` |
-| ff_bcs, -40 C | 3.6 | 1.8014 | 62.6 | 153 | from its seed | `loop_ff_bcs_m40_36` |
-| ff_bcs, 27 C | 3.6 | 1.8008 | 60.4 | 132 | from its seed | `loop_ff_bcs_27_36` |
-| ss_bcs, -40 C | 3.6 | 1.8015 | 62.1 | 146 | from its seed | `loop_ss_bcs_m40_36` |
-| ss_bcs, 27 C | 3.6 | 1.8011 | 59.6 | 126 | from its seed | `loop_ss_bcs_27_36` |
-| ff_wcs, -40 C | 3.6 | 1.8033 | 62.8 | 140 | from its seed | `loop_ff_wcs_m40_36` |
-| ff_wcs, 27 C | 3.6 | 1.8038 | 62.6 | 119 | from its seed | `loop_ff_wcs_27_36` |
-| ff_wcs, 85 C | 3.6 | 1.8049 | 61.2 | 106 | from its seed | `loop_ff_wcs_85_36` |
+| tt, -40 C | 2.2 | 1.7924 | 73.4 | 73 | from its seed | `loop_tt_m40_22` |
+| tt, 27 C | 2.2 | 1.7902 | 75.2 | 60 | from its seed | `loop_tt_27_22` |
+| tt, 85 C | 2.2 | 1.7887 | 75.5 | 51 | from its seed | `loop_tt_85_22` |
+| ss_wcs, -40 C | 2.2 | 1.7960 | 71.4 | 69 | from its seed | `loop_ss_wcs_m40_22` |
+| ss_wcs, 27 C | 2.2 | 1.7952 | 74.1 | 56 | from its seed | `loop_ss_wcs_27_22` |
+| ss_wcs, 85 C | 2.2 | 1.7953 | 74.6 | 47 | from its seed | `loop_ss_wcs_85_22` |
+| ff_bcs, -40 C | 2.2 | 1.7936 | 75.4 | 77 | from its seed | `loop_ff_bcs_m40_22` |
+| ff_bcs, 27 C | 2.2 | 1.7915 | 76.5 | 63 | from its seed | `loop_ff_bcs_27_22` |
+| ss_bcs, -40 C | 2.2 | 1.7938 | 74.9 | 71 | from its seed | `loop_ss_bcs_m40_22` |
+| ss_bcs, 27 C | 2.2 | 1.7919 | 75.8 | 59 | from its seed | `loop_ss_bcs_27_22` |
+| ff_wcs, -40 C | 2.2 | 1.7959 | 71.5 | 74 | from its seed | `loop_ff_wcs_m40_22` |
+| ff_wcs, 27 C | 2.2 | 1.7950 | 74.2 | 61 | from its seed | `loop_ff_wcs_27_22` |
+| ff_wcs, 85 C | 2.2 | 1.7948 | 75.1 | 51 | from its seed | `loop_ff_wcs_85_22` |
+| tt, -40 C | 3.6 | 1.7931 | 72.2 | 83 | from its seed | `loop_tt_m40_36` |
+| tt, 27 C | 3.6 | 1.7910 | 74.6 | 70 | from its seed | `loop_tt_27_36` |
+| tt, 85 C | 3.6 | 1.7897 | 75.4 | 61 | from its seed | `loop_tt_85_36` |
+| ss_wcs, -40 C | 3.6 | 1.7967 | 69.9 | 79 | from its seed | `loop_ss_wcs_m40_36` |
+| ss_wcs, 27 C | 3.6 | 1.7960 | 72.9 | 67 | from its seed | `loop_ss_wcs_27_36` |
+| ss_wcs, 85 C | 3.6 | 1.7963 | 74.2 | 58 | from its seed | `loop_ss_wcs_85_36` |
+| ff_bcs, -40 C | 3.6 | 1.7943 | 74.7 | 86 | from its seed | `loop_ff_bcs_m40_36` |
+| ff_bcs, 27 C | 3.6 | 1.7923 | 76.4 | 73 | from its seed | `loop_ff_bcs_27_36` |
+| ss_bcs, -40 C | 3.6 | 1.7945 | 74.2 | 82 | from its seed | `loop_ss_bcs_m40_36` |
+| ss_bcs, 27 C | 3.6 | 1.7928 | 75.6 | 69 | from its seed | `loop_ss_bcs_27_36` |
+| ff_wcs, -40 C | 3.6 | 1.7966 | 70.0 | 83 | from its seed | `loop_ff_wcs_m40_36` |
+| ff_wcs, 27 C | 3.6 | 1.7957 | 73.3 | 70 | from its seed | `loop_ff_wcs_27_36` |
+| ff_wcs, 85 C | 3.6 | 1.7956 | 74.6 | 61 | from its seed | `loop_ff_wcs_85_36` |
 
 At the chosen Cc, the least load and the largest ESR of the pm row are checked at every point.
 
 | Load | ESR | Worst margin (deg) | At | Points under the floor | Run |
 |---|---|---|---|---|---|
-| 10 uA | 0.01 ohm | 28.1 | ss_wcs, -40 C, 2.2 V | 25 of 25 | `check_ss_wcs_m40_22` |
-| 5 mA | 0.5 ohm | 92.0 | ss_wcs, 85 C, 2.2 V | 0 of 26 | `check_esr_ss_wcs_85_22` |
-| 10 uA | 0.5 ohm | 32.4 | ss_wcs, -40 C, 2.2 V | 25 of 25 | `check_ss_wcs_m40_22` |
+| 10 uA | 0.01 ohm | 87.0 | ss_wcs, -40 C, 3.6 V | 0 of 26 | `check_ss_wcs_m40_36` |
+| 5 mA | 0.5 ohm | 93.0 | ss_wcs, 85 C, 2.2 V | 0 of 26 | `check_esr_ss_wcs_85_22` |
+| 10 uA | 0.5 ohm | 88.1 | ss_wcs, -40 C, 3.6 V | 0 of 26 | `check_ss_wcs_m40_36` |
 
 The least load runs at every Cc of the grid with the chosen mirrors, so that the Cc that each load would take can be read side by side with the chosen step's sweep at the full load. Each column is the worst over the points that solved.
 
 | Cc (pF) | Worst at 5 mA, 0.01 ohm (deg) | Worst at 10 uA, 0.01 ohm (deg) | Worst at 10 uA, 0.5 ohm (deg) | Worst of these (deg) |
 |---|---|---|---|---|
-| 0.40 | 5.2 | 9.1 | 14.1 | 5.2 |
-| 0.80 | 27.9 | 16.2 | 20.8 | 16.2 |
-| 1.60 | 57.2 | 28.1 | 32.4 | 28.1 |
-| 2.50 | 54.4 | 38.6 | 43.0 | 38.6 |
-| 4.00 | 37.1 | 52.7 | 58.1 | 37.1 |
+| 0.80 | 28.9 | 76.2 | 77.5 | 28.9 |
+| 1.60 | 51.9 | 79.9 | 81.3 | 51.9 |
+| 2.50 | 68.3 | 84.1 | 85.3 | 68.3 |
+| 3.20 | 69.9 | 87.0 | 88.1 | 69.9 |
+| 4.00 | 66.3 | 90.0 | 91.0 | 66.3 |
+| 5.00 | 60.1 | 92.3 | 93.2 | 60.1 |
 
 Points of the chosen step's sweep and of the checks without an operating point:
 
@@ -324,12 +314,10 @@ Points of the chosen step's sweep and of the checks without an operating point:
 - ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 3.6 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
-- tt, -40 C, 2.2 V, 0.010 mA, 0.01 ohm (the first solve's hold carries 1.641e-2 A at its last step, not between 0 and 2.010e-3 A)
 - ff_bcs, 85 C, 2.2 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 3.6 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
-- tt, -40 C, 2.2 V, 0.010 mA, 0.5 ohm (the first solve's hold carries 1.641e-2 A at its last step, not between 0 and 2.010e-3 A)
 - ff_bcs, 85 C, 2.2 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
@@ -345,19 +333,19 @@ Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operatin
 
 | Device | Point | VDS magnitude (V) | VDsat (V) | Margin (mV) | Needed (mV) |
 |---|---|---|---|---|---|
-| mc | ss_wcs, 85 C, 2.2 V | 1.082 | 0.720 | 361.9 | 100.0 |
-| mp4 | ss_wcs, 85 C, 2.2 V | 1.156 | 0.517 | 639.9 | 100.0 |
-| mn4 | ss_wcs, 85 C, 2.2 V | 0.468 | 0.447 | 21.6 | 100.0 |
-| mn1 | ss_bcs, -40 C, 2.2 V | 0.417 | 0.216 | 201.8 | 100.0 |
-| mb3 | ss_bcs, 27 C, 2.2 V | 1.361 | 0.108 | 1253.2 | 100.0 |
-| mo2 | ff_wcs, 85 C, 3.6 V | 0.984 | 0.260 | 724.4 | 100.0 |
+| mc | ss_wcs, 85 C, 2.2 V | 1.084 | 0.718 | 366.2 | 100.0 |
+| mp4 | ss_wcs, 85 C, 2.2 V | 1.158 | 0.515 | 642.9 | 100.0 |
+| mn4 | ss_wcs, 85 C, 2.2 V | 0.466 | 0.445 | 21.2 | 100.0 |
+| mn1 | ss_bcs, -40 C, 2.2 V | 0.420 | 0.215 | 204.7 | 100.0 |
+| mb3 | ss_bcs, 27 C, 2.2 V | 1.364 | 0.107 | 1256.5 | 100.0 |
+| mo2 | ff_wcs, 85 C, 3.6 V | 0.984 | 0.259 | 725.6 | 100.0 |
 
 ## Quiescent current
 
 | Point | R1 (uA) | OTA and its biases (uA) | MN1 bias (uA) | OVD2 chain (uA) | MP1 (uA) | I_off and its reference (uA) | MP3 and MP4 (uA) | OVD1 pull-up (uA) | Sum of items (uA) | From VIN (uA) | iq row (uA) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 3.3 V | 1.44 | 2.28 | 0.15 | 0.44 | 0.19 | 0.87 | 0.07 | 0.27 | 5.72 | 5.61 | 12.0 | `iq_tt_27` |
-| ff_bcs, 85 C, 3.6 V | 2.36 | 3.99 | 0.31 | 0.46 | 0.31 | 1.69 | 0.13 | 0.46 | 9.71 | 9.71 | 12.0 | `iq_ff_bcs_85_held` |
+| tt, 27 C, 3.3 V | 1.44 | 1.97 | 0.15 | 0.44 | 0.18 | 0.87 | 0.07 | 0.27 | 5.40 | 5.39 | 12.0 | `iq_tt_27` |
+| ff_bcs, 85 C, 3.6 V | 2.36 | 3.64 | 0.31 | 0.46 | 0.29 | 1.69 | 0.13 | 0.46 | 9.33 | 9.33 | 12.0 | `iq_ff_bcs_85_held` |
 
 ## Area estimate
 
@@ -365,32 +353,28 @@ Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operatin
 |---|---|
 | npn array with ring | 17746 |
 | R1 to R3 | 971 |
-| OTA devices | 742 |
-| OTA bias resistors | 8223 |
-| Cc | 1067 |
+| OTA devices | 7531 |
+| OTA bias resistors | 1858 |
+| Cc | 2133 |
 | ECM and MN1 with its bias | 1204 |
 | MP1, MP2 and the dead zone | 949 |
 | Start-up | 14431 |
 
-MOS devices are counted at 3 times their gate area, resistors at their length times the unit width plus 1 um, and Cc at 1.5 fF/um2. The blocks add up to 45332 um2, and with a placement factor of 1.5 the estimate is 67998 um2 against the area row's 80000 um2.
+MOS devices are counted at 3 times their gate area, resistors at their length times the unit width plus 1 um, and Cc at 1.5 fF/um2. The blocks add up to 46823 um2, and with a placement factor of 1.5 the estimate is 70234 um2 against the area row's 80000 um2.
 
 ## Budgets that the design misses
 
 The sizer finishes and prints these misses rather than refusing, so that the rest of the sizing stays visible. Each one stays in `signoff/pending` until the design meets it.
 
-- saturation of the buffer and the dead zone: mn4 at ss_wcs, 85 C, 2.2 V: 0.468 V against 0.447 V leaves 22 mV, under the 100 mV needed
-- phase margin: at 0.010 mA and 0.01 ohm the chosen Cc leaves 28.1 degrees at ss_wcs, -40 C, 2.2 V, under the 55 degrees kept for extraction at 25 of 25 points
-- phase margin: at 0.010 mA and 0.5 ohm the chosen Cc leaves 32.4 degrees at ss_wcs, -40 C, 2.2 V, under the 55 degrees kept for extraction at 25 of 25 points
+- saturation of the buffer and the dead zone: mn4 at ss_wcs, 85 C, 2.2 V: 0.466 V against 0.445 V leaves 21 mV, under the 100 mV needed
 - phase margin: not known at ff_bcs, 85 C, 2.2 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 3.6 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
-- phase margin: not known at tt, -40 C, 2.2 V, 0.010 mA, 0.01 ohm (the first solve's hold carries 1.641e-2 A at its last step, not between 0 and 2.010e-3 A)
 - phase margin: not known at ff_bcs, 85 C, 2.2 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 3.6 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
-- phase margin: not known at tt, -40 C, 2.2 V, 0.010 mA, 0.5 ohm (the first solve's hold carries 1.641e-2 A at its last step, not between 0 and 2.010e-3 A)
 - phase margin: not known at ff_bcs, 85 C, 2.2 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
