@@ -28,6 +28,9 @@ R12, R14 and R21), its row gives the latest state. R8 and R12 replace the Cc of
 of at most 0.79 V in regulation, well under the estimate in M2. Findings from
 our own probes of built parts, those of the fresh review of the sized OTA
 and those of a later review of the sizer (D7 and D8), of a fresh review of its second half (D9 to D15) and of the sized second half (D16) follow under D.
+D17 is the plain NMOS mirror of the OTA and D18 to D25 come from its fresh
+review. D26 to D28 are MN1's gate diode, a tried width of MC and the first
+solve's lost crossing, and D29 onward come from their fresh review.
 
 .. list-table::
    :header-rows: 1
@@ -414,28 +417,15 @@ and those of a later review of the sizer (D7 and D8), of a fresh review of its s
        sweep reaches 55 degrees. The cascode bias is part of the Iq budget.
      - The ``pm`` row at every corner, ss_wcs and ff_wcs at -40 C included.
        The sizer's refusal test.
-     - Partly covered now. The sizer sweeps Cc over the 30 points at 5 mA
-       with the mirrors stepped down against the 55 degree floor, checks
-       10 uA and 0.5 ohm at the chosen Cc, and runs 10 uA over the whole Cc
-       grid. In the sizing report the mirrors stepped to 5.6/2 and
-       12.9/2 um and 1.6 pF left 57.2 degrees over the 26 points at 5 mA
-       that solved, but 28.1 degrees at 10 uA (ss_wcs, -40 C, 2.2 V). At
-       10 uA the margin rises with Cc to 52.7 degrees at 4 pF, where 5 mA
-       has 37.1; the best worst case of both loads is 38.6 degrees at
-       2.5 pF, under the pm row's 45 degrees. A scratch run of the same
-       decks at 10 uA gave the same figures within 0.2 degrees. The loop
-       gain of the run ``check_ss_wcs_m40_22`` at 1.6 pF shows why: past the
-       output pole the phase falls as for a second pole near 2.1 kHz, under
-       the 11 kHz crossover, and the lead zero lifts it only above about
-       10 kHz, while at 5 mA the crossover lies near 100 kHz. The pole is
-       VCTRL's, the cascoded OTA output: 0.2 pF added there took the
-       crossover to 2.8 kHz with 7.4 degrees, while 0.2 pF at the pass
-       gate, N1, the buffer's nodes, the OTA's diode nodes or VB moved the
-       margin by 3 degrees at most (scratch runs on that deck, not
-       committed). A lower impedance at VCTRL at light load is the lead to
-       follow. The third study's 86 degrees at 10 uA is not found in the
-       sized circuit.
-       Open, listed under ``ldo:spec:pm``.
+     - Covered in the sizer's own decks by D17. With the cascoded OTA the
+       mirrors stepped to 2 um and Cc 1.6 pF left 57.2 degrees at 5 mA but
+       28.1 degrees at 10 uA, because VCTRL's pole (about 1.6 kHz) lay under
+       the 11 kHz crossover. With the plain NMOS mirror no step was taken, and
+       at Cc 3.2 pF the sizing report gives at worst 69.9 degrees at 5 mA and
+       86.6 at 10 uA, both at 10 mohm, over the points that solved. The points
+       at ff_bcs and ss_bcs, 85 C have no operating point (D15), so the row
+       stays listed under ``ldo:spec:pm`` until the ``loop`` bench of part 3
+       measures it.
    * - R22. Ramp benches would swell CI. About 250 transients of 1 to 30 ms
        on the extracted netlist would add 20 to 60 minutes on two cores.
      - serious
@@ -705,8 +695,10 @@ and those of a later review of the sizer (D7 and D8), of a fresh review of its s
        are sized again on the chosen mirrors, and the loop is swept again
        where either moved. Each design records the mirror lengths of its
        runs (``the_pass_device_and_start_up_ran_on_the_chosen_mirrors``).
-       In the sizing report neither moved at the 2 um mirrors: MP1 and MP2
-       kept 3 and 60 fingers and the floors rose by at most 4 mV.
+       In the sizing before D17 neither moved at the 2 um mirrors: MP1 and
+       MP2 kept 3 and 60 fingers and the floors rose by at most 4 mV. In the
+       present sizing report no step is taken, and the pass device and the
+       start-up are sized again once more after MN1's gate is centred (D26).
    * - D11. MP2's drive at dropout is capped by MC's ceiling current (20
        times 50 times MC's current less I_off), not by MP2's width, so the
        floor sits at 0.51 to 0.69 V at ss rather than the study's 0.21 V, and
@@ -715,12 +707,11 @@ and those of a later review of the sizer (D7 and D8), of a fresh review of its s
      - Derive MC's width and length from its ceiling at ss and its leakage
        at ff, and print MC's ceiling current beside MP2's at each floor point.
      - A sizer refusal with a weaker MC. The ``dropout`` row at ss, 85 C.
-     - Open. Listed under ``grip-rail:command:size-ldo``. In the sizing
-       report MC is still the spec's 0.3 um by 1 um; the floor keeps 172.8 mV
-       over the need at ss_bcs, 85 C against 100 mV, and the leakage margin
-       is 17.5 against 3, so the budget would allow MC about five times
-       wider. A wider MC adds to VCTRL's capacitance, whose pole sets the
-       margin at 10 uA (R21), so the width is to be chosen with that loop.
+     - Open. Listed under ``grip-rail:command:size-ldo``. MC is still the
+       spec's 0.3 um by 1 um. With the plain NMOS mirror the leakage budget
+       does not bound MC (a margin of 271 against 3), and a width chosen
+       against the OTA output's window (0.6 um) cost MN4 and MN1 their margins
+       in the loop (D27).
    * - D12. I_off, a copy of MN1's bias current, spreads about 6 to 1 over
        the corners, which squeezes it between the leakage budget and the iq
        row. The budget runs at ff_bcs, 85 C only, while ff_wcs, 85 C has the
@@ -740,12 +731,12 @@ and those of a later review of the sizer (D7 and D8), of a fresh review of its s
      - A logarithmic grid that refuses a choice at its edge, gm/ID tables
        at about 7 and 3 um, and the cap_cmim bottom plate in the deck.
      - A test of ``choose`` at the grid's edge.
-     - Open. In the sizing report the steps reached 2 um, and the OTA
-       mirrors' share of sigma(VOUT) is 70.7 mV by Pelgrom's law. The test
-       against 40 mismatch samples finds the NMOS pair at 12.9/2 um at
-       3.43 % against Pelgrom's 4.61 %, past its 25 % bound, and keeps it
-       as a listed miss; the PMOS pair at 5.6/2 um agrees (2.69 % against
-       2.74 %).
+     - Open. With the plain NMOS mirror (D17) no step was taken, the
+       mirrors stay at 10 um and their share of sigma(VOUT) is 13.7 mV. The
+       test against 40 mismatch samples agrees for both pairs at 10 um. It
+       keeps the NMOS pair of the earlier sizing at 12.9 um by 2 um as a fixed
+       case, where Pelgrom's estimate is 4.61 % against 3.43 % from the samples,
+       as a listed miss. The grid's edge refusal is still missing.
    * - D14. The start-up's release follows VIN. The first OVD1 had a
        grounded-gate PMOS pull-up whose current rose about four times from
        2.2 to 3.6 V, and the sizer's sweeps found it never released at
@@ -812,7 +803,15 @@ and those of a later review of the sizer (D7 and D8), of a fresh review of its s
        too; ngspice's default transient operating point (10 us) ended
        at 0.47 V with the 2.2 uF still charging, which is no DC solution.
        The cause of Newton's failure at hbt_bcs, 85 C is not understood.
-       The slow sweep of VIN in part 3.
+       Later scratch runs on the free deck at ff_bcs, 85 C, 2.2 V, 5 mA with
+       the plain NMOS mirror narrowed it down. The same deck converged by
+       Newton alone with hbt_typ, and with hbt_typ's parameters and only one
+       of hbt_bcs's factors at a time, except the emitter resistance factor
+       (0.73): Newton failed with it at 0.8 of typical and below and
+       converged at 0.9 and above. It failed at 60 C too, and with mos_tt,
+       res_typ, a resistive load or the self-heating node grounded through
+       the kit's five-terminal npn13G2. Nothing in the circuit has been found
+       that avoids it. The slow sweep of VIN in part 3.
    * - D16. MN4 is 22 mV from triode at ss_wcs, 85 C, 2.2 V at the full
        load (VDS 0.468 V against 0.447 V). MN1's gate sits on two diodes at
        0.2 uA, in weak inversion, and by the tables at ss their gate falls
@@ -826,7 +825,255 @@ and those of a later review of the sizer (D7 and D8), of a fresh review of its s
        operating points: MN4 needs 78 mV more at ss_wcs, 85 C, and MN1 has
        102 mV to spare at ss_bcs, -40 C.
      - The sizer's saturation check of the buffer at every loop point.
-     - Open. A listed miss of the budgets test, under
+     - Covered by D26: MN4 keeps 113.8 mV at ss_wcs, 85 C, 2.2 V in the sizing
+       report.
+   * - D17. The loop's margin at 10 uA (R21) was lost to VCTRL's pole. With
+       cascodes on both sides the OTA's output resistance at VCTRL was about
+       6 Gohm, a gain of about 1400 from VOUT, which put VCTRL's pole near
+       1.6 kHz and the 10 uA crossover at 11 kHz, with 28 degrees (scratch runs
+       on the sizer's loop deck at ss_wcs, -40 C, 2.2 V). The load row needs a
+       gain of only about 33.
+     - serious
+     - The NMOS cascodes and their replica bias are removed. The NMOS mirror
+       is plain and its length (10 um, the first mirror length) sets the
+       output resistance. At light load MC runs at about the mirror's current
+       density, so the mirror's diode and output sit at about the same drain
+       voltage. The PMOS mirrors keep their cascodes, which hold the
+       systematic offset down. Scratch runs that only dropped the cascodes at
+       2 um gave a gain of 11 and 7.9 mV/mA, and rhigh degeneration of the
+       NMOS mirror lowered N1's pole and the 5 mA margin (19 degrees with
+       200 um of rhigh). The Cc grid runs to 5 pF.
+     - The sizer's loop sweep and checks, the gain check against the
+       ``load_reg`` row and the load-regulation budget (D19). The fresh review
+       of this change is D18 to D25.
+     - Covered in the sizer's own decks. In the sizing report no mirror step
+       was taken, Cc is 3.2 pF, and the worst margins are 69.9 degrees at 5 mA
+       and 10 mohm (ss_wcs, -40 C, 3.6 V), 86.6 at 10 uA and 10 mohm, 93.5 at
+       5 mA and 0.5 ohm and 87.9 at 10 uA and 0.5 ohm. The OTA's gain at
+       ff_bcs, 85 C is 57 against the 32.9 needed. sigma(VOUT) falls from 77.3
+       to 34.2 mV, and the quiescent current at ff_bcs, 85 C, 3.6 V is
+       8.50 uA. The points at ff_bcs and ss_bcs, 85 C still have no operating
+       point (D15). The ``pm`` row on the schematic in part 3.
+   * - D18. The systematic offset now follows the load. mna2's drain sits at
+       VCTRL and mna1's at N1, and VCTRL climbs 0.66 V from no load to the
+       full load at ff_bcs, 85 C. In our open-loop run at that corner the VOUT
+       that nulls the OTA sits 0.4 mV under the core's own VOUT with VCTRL at
+       MC's least-load gate (0.428 V) and 11.8 mV under it at the full-load
+       gate (1.086 V). The report's offset column (-1.7 to -6.0 mV) is read
+       with VCTRL held at 0.70 V. That level lies midway in the output's
+       window and belongs to no particular load. The sizer's loop points
+       agree, with VOUT at 5 mA 7 to 12 mV under the core's VOUT where the
+       cascoded design sat within about 2 mV. The plan's section "Systematic
+       offset" still says the cascodes hold the drains equal and that the op
+       bench at tt must meet the sizer's VOUT within 5 mV, which now fails at
+       5 mA by design (1.7902 V in the loop at tt, 27 C, 2.2 V against 1.7999
+       V).
+     - moderate
+     - Run the open-loop deck at MC's least-load and full-load gates at every
+       corner and print both offsets. Hold the op bench to the sizer's VOUT at
+       10 uA, or to the loaded VOUT of the loop sweep. Work the untrimmed band
+       yield at the full-load mean as well (about 87 % by our estimate,
+       against 88.5 % at tt). Rewrite the plan's section with D17.
+     - Our open-loop run at ff_bcs, 85 C. The report's offset columns at both
+       gates, once added. The ``vout`` row at 5 mA in part 3.
+     - Open. The sizer's loop points now print VOUT at both loads (D19), which
+       shows the load-following part; the two-gate offset columns and the op bench
+       against the loaded VOUT are not built. The plan's section "Systematic offset"
+       is the shared plan's and is not edited here; D17 records the change.
+   * - D19. The load regulation row rests on one small-signal figure. The
+       sizer's check reads a gain of 57 against the 32.9 needed at ff_bcs, 85
+       C (1.7 times, where the cascode gave 871), from the operating point's
+       conductances with VCTRL held at 0.70 V. That corner has the lowest
+       output resistance (0.105 Gohm, with 0.106 at ss_bcs, 85 C and 0.12 to
+       0.26 Gohm elsewhere, read from the OTA runs), and its loop points have
+       no operating point (D15), so no closed-loop figure covers it. Our
+       large-signal run there gives 11.3 mV over MC's gate range, which is
+       2.27 mV/mA and an effective gain of 58, so the check holds. Over the 26
+       point pairs that solved, the sizer's own runs give 1.24 to 2.06 mV/mA
+       (worst at tt, 85 C, 2.2 V). In the loop VCTRL also swings further than
+       MC alone does at 2.2 V (0.716 V against 0.685 V at ss_wcs, 85 C), which
+       the check's swing leaves out.
+     - moderate
+     - Compute the load regulation from the VOUT of each loop point at 10 uA
+       and 5 mA, which the sizer already has, and refuse a point over the row.
+       Read the gain check as the VOUT shift between MC's two gates in the
+       open-loop deck rather than as a step at midwindow.
+     - A refusal test with the ``load_reg`` row set to 2 mV/mA. The ``load``
+       row at ff_bcs, 85 C in part 3.
+     - Covered in the sizer. A load-regulation budget reads VOUT at 10 uA and 5 mA
+       at every point where both solved and refuses a point over the row
+       (``load_regulation`` with tests just past the row, in both orders and without
+       a partner). In the sizing report it is 2.06 mV/mA at worst (tt, 85 C, 2.2 V)
+       over 25 points, against 4 mV/mA. The hot bcs points wait on D15; the ``load``
+       row at ff_bcs, 85 C in part 3.
+   * - D20. The mirror step-down now trades the load row away unseen.
+       ``stepped_mirrors`` shortens the NMOS pair with the PMOS pair at the
+       same W/L whenever the worst margin is under 55 degrees. The NMOS length
+       now sets the output resistance, so by the usual scaling the next length
+       (5 um) roughly halves the gain to near 29, under the 32.9 needed, and
+       the scratch notes found a gain of 11 and 7.9 mV/mA at 2 um. Shorter
+       mirrors also raise the pole at VCTRL, so a short margin makes a step
+       likely. The gain is checked only after the loop is chosen
+       (``output_branch::size``), which then refuses the whole sizing after
+       every sweep has run. The spec's comment says this length sets the
+       output resistance, yet the sizer may change it. This sizing took no
+       step.
+     - moderate
+     - Step only the PMOS pair, or check each step's gain before its sweep and
+       keep the NMOS length at the shortest that meets the row.
+     - A test that no step takes the NMOS pair under the length that the gain
+       needs.
+     - Covered. ``stepped_mirrors`` now shortens only the PMOS pair, and the NMOS
+       mirror keeps the length that sets the gain. No step was taken in the
+       sizing report.
+   * - D21. The loop gain at 10 kHz at the full load fell by about 12 dB, and
+       the PSRR with it. At ss_wcs, -40 C, 2.2 V, 5 mA the loop files read
+       19.0 dB at 3.2 pF, against 31.2 dB for the committed design at 1.6 pF,
+       whose OTA gain was 1400 with a pole near 1.6 kHz, where the plain
+       mirror gives about 60. Our AC runs from VIN to VOUT give 53.3 dB
+       against 64.8 dB at that point, 48.3 dB at ss_wcs, 85 C and 50.0 dB at
+       ff_wcs, 85 C (both 2.2 V, 5 mA). At 10 uA the loop crosses near or
+       under 10 kHz in either design, and the new one gave 86.3 dB at ss_wcs,
+       -40 C against 77.3 dB for the old. The stretch row asks for 40 dB, so
+       about 8 dB are left before extraction, and the hot bcs points are not
+       known.
+     - moderate
+     - No change to the sizing is needed yet. Print the loop gain at 10 kHz
+       beside each margin of the sweep, and run the PSRR bench first at ss, 85
+       C, 2.2 V, 5 mA.
+     - Our AC runs. The ``psrr`` row in part 5.
+     - Open. The ``psrr`` row in part 5.
+   * - D22. The PMOS output cascode is checked at the wrong VCTRL. Its
+       saturation row takes MC's full-load gate from a run of MC alone (1.210
+       V at ss_wcs, 85 C) and reports 106 mV. In the sizer's own loop point at
+       ss_wcs, 85 C, 2.2 V, 5 mA, VCTRL sits at 1.271 V. MP2 has only 0.4 V
+       across it there and carries less than 20 times MP1's current (5.32 mA
+       is drawn from VIN), so MC must carry more. Our operating point of that
+       deck puts mpbc2 at 0.190 V against a saturation voltage of 0.111 V,
+       which is 80 mV. With VOUT at the band's bottom it would be about 45 mV
+       by our estimate. The fault is older than D17, which costs about 7 mV of
+       it by lowering VOUT 10 mV at the full load.
+     - moderate
+     - Read the OTA's output rows (mpbc2 and mna2) at each loop point's own
+       VCTRL and VOUT, as the buffer's rows already are, or take MC's
+       full-load current from the loop at the least VIN.
+     - Our operating point of the loop deck. The sizer's saturation table over
+       the loop points with its 100 mV refusal.
+     - Partly covered. mpbc2 and mna2 are now read at every loop point's own
+       operating point, next to the buffer's devices. In the sizing report mpbc2
+       keeps 85.7 mV at ss_wcs, 85 C, 2.2 V, 5 mA, under the 100 mV needed, and it is
+       listed as a miss of the budgets test. The PMOS bias window is only 0.272 to
+       0.282 of the divider wide there, so the PMOS side has no room to give. A rule
+       that widened MC to 0.6 um against the OTA output's window was tried (a full
+       sizer run): after the PMOS window was centred again it left mpbc2 at 81 mV,
+       and MN4 and MN1 at 47 and 83 mV, so it was removed (D27).
+   * - D23. The no-load floor now assumes that VCTRL reaches 0.112 V.
+       ``lowest_vctrl`` takes the NMOS mirror's saturation voltage from the
+       tables at ff_bcs, 85 C. That errs on the safe side, since a plain
+       output still pulls in triode and can go lower, but it cuts MC's term
+       117 times (0.938 to 0.008 nA) and lifts the margin from 17.5 to 473,
+       which MP4 and MN4 now set. Reaching that VCTRL also costs more VOUT
+       than before. In our open-loop run VCTRL at 0.20 V needs VOUT 8 mV above
+       its least-load value (1.8099 V against 1.8018 V), and about 12 mV at
+       0.112 V by extrapolation. The report still names the figure the NMOS
+       mirror drain plus the output cascode's saturation voltage, and D11's
+       status still quotes the margin of 17.5 to argue for a wider MC.
+     - minor
+     - Keep the definition and print the VOUT rise it implies. Take MC's width
+       from its least-load gate and the mna2 saturation row (316 mV now)
+       rather than from this margin. Correct the report's text and the budget
+       field's comment.
+     - The leakage tests as changed. ``vout_noload`` at ff_bcs, 85 C in part
+       3.
+     - Partly covered. The report's text and the field's comment name the NMOS
+       mirror output's saturation voltage now. The VOUT rise that reaching it takes
+       is not printed. Open.
+   * - D24. The chosen Cc is inside its grid and on a flat top (68.3, 69.9 and
+       66.3 degrees at 2.5, 3.2 and 4.0 pF at 5 mA), so it does not sit at an
+       edge. The grid was reshaped around the scratch answer, its steps run
+       from 2 to 1.25 times, and D13's refusal of an edge choice is still
+       missing. N1 now carries 2.2 to 2.6 pF of its own (0.11 to 0.13 pF
+       before) and 3.2 pF of Cc, so by the report's gm its pole sits near 200
+       kHz at ss_wcs and ff_wcs, -40 C, 2.5 to 3 times the full-load crossover
+       there (69 to 83 kHz). That pole is why the margin falls past 3.2 pF.
+       The report's N1 pole column still uses the first Cc of 0.308 pF and
+       shows 424 to 756 kHz. The deck's Cc is ideal, so the spread of cap_cmim
+       is not swept, which the flat top makes harmless.
+     - minor
+     - A logarithmic grid (for example 0.8, 1.1, 1.6, 2.2, 3.2, 4.5 and 6.4
+       pF) with D13's refusal at the edge. The N1 pole column at the chosen
+       Cc.
+     - D13's test of ``choose`` at the grid's edge.
+       ``n1_pole_against_an_ac_run_of_the_ota`` at the chosen Cc.
+     - Partly covered. The OTA table now gives the N1 pole at the first and at the
+       chosen Cc. The refusal of a choice at the grid's edge is D13's and still
+       open.
+   * - D25. Parts of the change are stale or missing. The committed sizing
+       report was not regenerated and differs from the build's, so sign-off,
+       which holds the two equal, will fail. The report still says "its
+       cascoded output 0.10 Gohm" for the output branch and "the PMOS divider
+       and the NMOS stack and tap" for the current from VOUT. The OTA table's
+       column "Mirror drains P / N" now shows N1, which is mna1's drain and
+       not mna2's. The plan still draws a cascoded output in its sections
+       "Small-signal picture", "No-load floor" and "Systematic offset" and in
+       the budget item for the OTA cascode's bias, and its load paragraph
+       assumes 0.2 V of VCTRL swing and a gain of 10 to 13, where the sizer
+       finds 0.66 V and 32.9. The status of R21, D10, D11 and D13 quotes the 2
+       um mirrors, a sigma of 70.7 mV or a leakage margin of 17.5.
+     - minor
+     - Regenerate the committed report with ``make sizing``, correct the three
+       strings and the column's name, and update the plan and the four rows
+       together with D17.
+     - Sign-off's comparison of the two reports.
+     - Covered for the project's own files: the committed report is regenerated,
+       the strings and the column are corrected, and R21, D10, D11 and D13 are
+       brought up to date. The plan is the shared one and is not edited here.
+   * - D26. MN4's margin (D16) follows MN1's gate, which two short diodes in
+       weak inversion let fall about 150 mV from -40 to 85 C, while MN4's need
+       rises. The tables also leave out MN1's body effect and MP1's larger
+       share of the load where MP2 runs in triode at the least VIN, so a gate
+       set from the tables at ss, 85 C left MN4 6 mV in the loop.
+     - serious
+     - MN1's gate sits on one long NMOS diode, 0.3 um wide, near the density
+       where its VGS holds over temperature. Runs of candidate diodes 1 to
+       200 um long at RB's current give the length for a target at ss, 85 C
+       (MN1's VGS, MN4's VDsat and twice the margin). The loop's own operating
+       points then give MN4's and MN1's least margins, the target moves by half
+       their difference, and the pass device, the start-up and the loop are
+       sized again on it (``centre_gate``). MB3 mirrors the same diode.
+     - The sizer's saturation rows over the loop points and the budgets test.
+       The fresh review of this change is D29 onward.
+     - Covered in the sizer. In the sizing report the target moved by 134.7 mV
+       to 1.622 V and the diode is 60 um long (1.674, 1.564 and 1.618 V at
+       ss, -40 C, tt, 27 C and ss, 85 C). MN4 keeps 113.8 mV (ss_wcs, 85 C,
+       2.2 V) and MN1 188.9 mV (ss_bcs, 27 C, 2.2 V). I_off at ff_bcs, 85 C is
+       0.486 uA against 0.847 uA before, and the leakage margin 271.
+   * - D27. MC's width (D11) was tried as a choice against the OTA output's
+       window: the width from one to ten times 0.3 um that keeps MC's
+       least-load gate furthest above mna2's saturation voltage and its
+       full-load gate furthest under the PMOS output cascode's limit.
+     - moderate
+     - The rule chose 0.6 um. In the whole loop the PMOS window was centred
+       again on the lower full-load gate and gave mpbc2 81 mV, and with more
+       MC current at the least VIN the pass gate sat lower, which left MN4 and
+       MN1 at 47 and 83 mV after the centring of D26. The rule was removed, and
+       MC stays the spec's 0.3 um by 1 um. The leakage budget does not bound
+       MC in this design (its term is 0.4 of 1.8 nA into the pass gate).
+     - The full sizer run with the rule (not committed) and the sizing report.
+     - Open, with D11 and D22.
+   * - D28. A first solve could fail the whole sizing. At ff_wcs, -40 C,
+       3.6 V, 10 uA the fine sweep of the held VOUT jumped one step past the
+       crossing to a state pushing 29 mA, so ``meas`` found no crossing,
+       ngspice reported an error and the sizer wrote nothing.
+     - moderate
+     - The first solve asks ``meas`` only when its sweep starts above zero and
+       ends under it, and otherwise prints a crossing of 9 V and writes no
+       node voltages. The sizer then refuses that seed, and the point is
+       listed as a miss with the reason (``read_crossing``, with a test just
+       inside and at that value and of a missing figure).
+     - The sizing report's list of points without an operating point.
+     - Covered. In the sizing report the least-load point at ff_wcs, -40 C,
+       3.6 V has no seed for this reason and is listed as a miss under
        ``grip-rail:command:size-ldo``.
 
 The whole table stays open in ``signoff/pending``, under the key

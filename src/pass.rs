@@ -22,7 +22,7 @@ impl PassDevices {
     }
 }
 
-/// Ports: vin, vout, the mirror's gate node pg, MP2's own gate pg2 and the buffer's bias node bm.
+/// Ports: vin, vout, the mirror's gate node pg, MP2's own gate pg2 and the buffer's bias node vbc.
 pub fn pass_netlist(deck: &mut String, pass: &PassDevices, mp2_gate: &str) {
     deck.push_str("\n* PASS\n");
     for line in [
@@ -34,10 +34,10 @@ pub fn pass_netlist(deck: &mut String, pass: &PassDevices, mp2_gate: &str) {
     dead_zone_netlist(deck, pass, "pg");
 }
 
-/// The dead-zone chain alone: MB3 on the buffer's bias node bm, and MO1:MO2 from VIN, with MO2's drain on `drain`.
+/// The dead-zone chain alone: MB3 on the buffer's bias node vbc, and MO1:MO2 from VIN, with MO2's drain on `drain`.
 pub fn dead_zone_netlist(deck: &mut String, pass: &PassDevices, drain: &str) {
     for line in [
-        pass.dead_zone_sink.instance("mb3", "od", "bm", "0", "0"),
+        pass.dead_zone_sink.instance("mb3", "od", "vbc", "0", "0"),
         pass.dead_zone_mirror.instance("mo1", "od", "od", "vin", "vin"),
         pass.dead_zone_mirror.instance("mo2", drain, "od", "vin", "vin"),
     ] {

@@ -3,7 +3,7 @@ use crate::ecm::{EcmDevices, ecm_netlist};
 use crate::error::{Error, Result};
 use crate::ota::{OtaDevices, ota_netlist};
 use crate::pass::{PassDevices, pass_netlist};
-use crate::spice::number_rows;
+use crate::spice::{figure, figures, number_rows};
 use crate::startup::{StartupDevices, startup_netlist};
 use std::fmt::Write;
 use std::path::Path;
@@ -108,18 +108,34 @@ pub const HOLD_STEP_V: f64 = 10e-6;
 ///
 /// The climb can still start in a second state of the held circuit. At tt, -40 C, 2.2 V and 10 uA it did, with
 /// the core low (VB at 0.34 V against 0.67 V), VCTRL at 1.78 V and 16.4 mA pushed all the way up, and
-/// `check_seed` refuses it.
+/// `check_seed` refuses it. A sweep can also jump to such a state near the crossing and lose it, as the fine sweep
+/// at ff_wcs, -40 C, 3.6 V and 10 uA did, one step past the crossing to 29 mA pushed. Where either sweep finds no
+/// crossing the first solve prints `NO_CROSSING_V`, writes no node voltages, and its seed is refused.
 pub fn seed_control(band: (f64, f64), target_v: f64) -> String {
+    // A sweep that starts above zero and ends under it falls through zero, so `meas` is asked only then
+    let falls = "if i(Vhold)[0] > 0\nif vecmin(i(Vhold)) < 0\n";
     format!(
-        ".control\ndc Vhold {} {} 1e-3\nmeas dc coarse when i(Vhold)=0 fall=1\nlet low = coarse - {HOLD_WINDOW_V}\n\
-         let high = coarse + {HOLD_WINDOW_V}\ndc Vhold $&low $&high {HOLD_STEP_V}\n\
-         meas dc fine when i(Vhold)=0 fall=1\nlet start = fine - {HOLD_WINDOW_V}\nlet stop = fine - {}\n\
+        ".control\ndc Vhold {} {} 1e-3\nlet found = {NO_CROSSING_V}\n{falls}meas dc coarse when i(Vhold)=0 fall=1\n\
+         let low = coarse - {HOLD_WINDOW_V}\nlet high = coarse + {HOLD_WINDOW_V}\ndc Vhold $&low $&high {HOLD_STEP_V}\n\
+         let found = {NO_CROSSING_V}\n{falls}meas dc fine when i(Vhold)=0 fall=1\nlet found = fine\nend\nend\nend\n\
+         end\nprint found\nif found < {NO_CROSSING_V}\nlet start = found - {HOLD_WINDOW_V}\nlet stop = found - {}\n\
          dc Vhold $&start $&stop {HOLD_STEP_V}\nset numdgt=15\nset wr_vecnames\nset wr_singlescale\n\
-         wrdata {NODESET_FILE} all\n.endc\n.end\n",
+         wrdata {NODESET_FILE} all\nend\n.endc\n.end\n",
         band.0 - target_v,
         band.1 - target_v,
         HOLD_STEP_V / 2.0
     )
+}
+
+/// What the first solve prints for its crossing when either sweep finds no fall of the source's current through
+/// zero. A held sweep that jumps to another state of the circuit near the crossing loses it this way.
+pub const NO_CROSSING_V: f64 = 9.0;
+
+/// The crossing that the first solve found, as an offset from the target, or none where it printed that it found
+/// none. A log without the figure fails.
+pub fn read_crossing(log: &str, folder: &Path) -> Result<Option<f64>> {
+    let offset = figure(&figures(log, folder)?, "found", folder)?;
+    Ok((offset.abs() < NO_CROSSING_V).then_some(offset))
 }
 
 pub const NODESET_FILE: &str = "nodes.txt";
@@ -175,9 +191,18 @@ pub const HOLD_FIGURE: &str = "let hold_a = i(Vfree)\nprint hold_a\n";
 
 // OPERATING POINT
 
-/// Devices that must stay saturated in regulation, with their kind.
-pub const SATURATED: [(&str, &str); 6] =
-    [("mc", "nmos"), ("mp4", "pmos"), ("mn4", "nmos"), ("mn1", "nmos"), ("mb3", "nmos"), ("mo2", "pmos")];
+/// Devices that must stay saturated in regulation, with their kind. The OTA's output devices are read here too,
+/// at the loop's own VCTRL, which at the least VIN climbs past MC's full-load gate alone.
+pub const SATURATED: [(&str, &str); 8] = [
+    ("mc", "nmos"),
+    ("mp4", "pmos"),
+    ("mn4", "nmos"),
+    ("mn1", "nmos"),
+    ("mb3", "nmos"),
+    ("mo2", "pmos"),
+    ("mpbc2", "pmos"),
+    ("mna2", "nmos"),
+];
 
 /// Figures of an operating point: VOUT, VCTRL, the pass gate, the currents from VIN and in OVD1's sink, and |VDS|
 /// and the saturation voltage, taken as 2/(gm/ID) as in the OTA's budget, of every device that must stay saturated.
@@ -336,6 +361,19 @@ pub fn read_sweep(text: &str, path: &Path) -> Result<Vec<(f64, f64, f64)>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn the_first_solve_crossing_is_read_or_refused() {
+        let folder = Path::new("seed_run");
+        let found = read_crossing("coarse = -1.157e-03\nfine = -1.273e-03\nfound = -1.27303e-03\n", folder).unwrap();
+        assert_eq!(found, Some(-1.27303e-3));
+        // Just inside and at the value printed for no crossing
+        assert_eq!(read_crossing("found = 8.99\n", folder).unwrap(), Some(8.99));
+        assert_eq!(read_crossing("found = 9.000000e+00\n", folder).unwrap(), None);
+        assert_eq!(read_crossing("found = -9.0\n", folder).unwrap(), None);
+        assert!(read_crossing("coarse = 2.9e-03\n", folder).is_err());
+        assert!(read_crossing("found = x\n", folder).is_err());
+    }
 
     /// A loop of DC gain `gain` with poles at the given frequencies, sampled 20 points a decade.
     fn poles(gain: f64, poles_hz: &[f64]) -> Vec<(f64, f64, f64)> {

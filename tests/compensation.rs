@@ -1,5 +1,5 @@
 use grip_rail::size::compensation::{LoopPoint, check_floor, check_same_operating_point, choose};
-use grip_rail::size::totals::{Quiescent, check_quiescent, saturation_margins};
+use grip_rail::size::totals::{Quiescent, check_load_regulation, check_quiescent, load_regulation, saturation_margins};
 use grip_rail::size::whole::Operating;
 use grip_rail::whole_loop::Margins;
 
@@ -7,8 +7,8 @@ fn margins(degrees: f64) -> Option<Margins> {
     Some(Margins { phase_margin_deg: degrees, unity_gain_hz: 1e5, gain_margin_db: None, crossings: 1 })
 }
 
-fn operating(vds: [f64; 6]) -> Operating {
-    let names = ["mc", "mp4", "mn4", "mn1", "mb3", "mo2"];
+fn operating(vds: [f64; 8]) -> Operating {
+    let names = ["mc", "mp4", "mn4", "mn1", "mb3", "mo2", "mpbc2", "mna2"];
     Operating {
         vout_v: 1.8,
         vctrl_v: 1.0,
@@ -26,7 +26,7 @@ fn point(corner: &str, by_cc: &[Option<f64>]) -> LoopPoint {
         vin_v: 2.2,
         load_a: 5e-3,
         esr_ohm: 10e-3,
-        operating: operating([0.5; 6]),
+        operating: operating([0.5; 8]),
         margins: by_cc.iter().map(|m| m.and_then(margins)).collect(),
         run: format!("loop_{corner}"),
         seeded: false,
@@ -103,7 +103,7 @@ fn a_quiescent_current_just_over_the_row_is_refused_by_its_corner() {
 #[test]
 fn the_least_saturation_margin_is_taken_and_refused_under_the_need() {
     let mut low = point("low", &[Some(60.0)]);
-    low.operating = operating([0.5, 0.5, 0.299, 0.5, 0.5, 0.5]);
+    low.operating = operating([0.5, 0.5, 0.299, 0.5, 0.5, 0.5, 0.5, 0.5]);
     let high = point("high", &[Some(60.0)]);
     for points in [vec![low.clone(), high.clone()], vec![high.clone(), low.clone()]] {
         let margins = saturation_margins(&points, 0.1).unwrap();
@@ -111,7 +111,7 @@ fn the_least_saturation_margin_is_taken_and_refused_under_the_need() {
         assert!(mn4.corner.starts_with("low") && (mn4.margin_v - 0.099).abs() < 1e-9, "{mn4:?}");
     }
     assert!(grip_rail::size::refuse_least("saturation", &saturation_margins(&[low.clone()], 0.1).unwrap()).is_err());
-    low.operating = operating([0.5, 0.5, 0.301, 0.5, 0.5, 0.5]);
+    low.operating = operating([0.5, 0.5, 0.301, 0.5, 0.5, 0.5, 0.5, 0.5]);
     assert!(grip_rail::size::refuse_least("saturation", &saturation_margins(&[low], 0.1).unwrap()).is_ok());
 }
 
@@ -142,4 +142,48 @@ fn loop_gains_that_differ_at_1_hz_between_esr_values_fail_in_either_order() {
     let mut garbled = same;
     garbled[3] = f64::NAN;
     assert!(check_same_operating_point(&garbled, 3, folder).is_err());
+}
+
+// LOAD REGULATION
+
+/// A point at one load with its VOUT.
+fn loaded(corner: &str, load_a: f64, vout_v: f64) -> LoopPoint {
+    let mut p = point(corner, &[Some(60.0)]);
+    p.load_a = load_a;
+    p.operating.vout_v = vout_v;
+    p
+}
+
+#[test]
+fn load_regulation_takes_the_worst_pair_in_either_order() {
+    // 10 mV over 4.99 mA at a, 20 mV at b: 2.004 and 4.008 mV/mA
+    let full = [loaded("a", 5e-3, 1.790), loaded("b", 5e-3, 1.780)];
+    let least = [loaded("b", 10e-6, 1.800), loaded("a", 10e-6, 1.800)];
+    let found = load_regulation(&full, &least, 4.1).unwrap();
+    assert!((found.worst_v_per_a - 0.020 / 4.99e-3).abs() < 1e-9, "{found:?}");
+    assert!(found.worst_at.starts_with("b,"), "{}", found.worst_at);
+    let reversed = [full[1].clone(), full[0].clone()];
+    assert!(load_regulation(&reversed, &least, 4.1).unwrap().worst_at.starts_with("b,"));
+    assert!(check_load_regulation(&found).is_ok());
+}
+
+#[test]
+fn load_regulation_just_past_the_row_is_a_miss() {
+    // 4.01 mV/mA against 4 and 3.99 against 4
+    let least = [loaded("a", 10e-6, 1.800)];
+    let over = load_regulation(&[loaded("a", 5e-3, 1.800 - 4.01 * 4.99e-3 * 1e-3 * 1e3)], &least, 4.0).unwrap();
+    assert!(check_load_regulation(&over).is_err(), "{over:?}");
+    let under = load_regulation(&[loaded("a", 5e-3, 1.800 - 3.99 * 4.99e-3)], &least, 4.0).unwrap();
+    assert!(check_load_regulation(&under).is_ok(), "{under:?}");
+}
+
+#[test]
+fn load_regulation_without_a_pair_or_a_number_fails() {
+    let full = [loaded("a", 5e-3, 1.790)];
+    assert!(load_regulation(&full, &[loaded("b", 10e-6, 1.8)], 4.0).is_err());
+    assert!(load_regulation(&full, &[], 4.0).is_err());
+    assert!(load_regulation(&full, &[loaded("a", 10e-6, f64::NAN)], 4.0).is_err());
+    assert!(load_regulation(&full, &[loaded("a", 5e-3, 1.8)], 4.0).is_err());
+    let found = load_regulation(&full, &[loaded("a", 10e-6, 1.8), loaded("b", 5e-3, 1.8)], 4.0);
+    assert!(found.is_ok());
 }

@@ -457,7 +457,7 @@ fn ota_corner_table(t: &mut String, s: &Sizing) {
     t.push_str(
         "Operating points at every corner and temperature. Currents and gm come from the tables, node capacitances from \
          the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER_TEMPERATURE`), with Q3's and Q4's collector \
-         capacitance and Cc added. The mirror drains are read from the operating point. The offset is the VOUT shift that brings the \
+         capacitance and Cc added, the first Cc or the chosen one. The PMOS mirror drains and N1 are read from the operating point. The offset is the VOUT shift that brings the \
          OTA's output current to zero in a run of the real core and OTA together with VOUT and VCTRL held (runs \
          `open_CORNER_TEMPERATURE`, at each corner's own temperature), which is the systematic offset that the mirrors leave.\n\n",
     );
@@ -473,6 +473,7 @@ fn ota_corner_table(t: &mut String, s: &Sizing) {
                 format!("{:.3} / {:.3}", c.pmos_drain_v, c.op.n1_v),
                 format!("{:.2}", c.op.n1_farad * 1e12),
                 khz(c.n1_pole_hz),
+                khz(c.nmos_mirror.gm_s / (std::f64::consts::TAU * (c.op.n1_farad + s.looped.cc_farad))),
                 khz(c.da_pole_hz),
                 khz(c.db_pole_hz),
                 khz(c.vb_pole_hz),
@@ -488,9 +489,10 @@ fn ota_corner_table(t: &mut String, s: &Sizing) {
             "k i (nA)",
             "PMOS VSG (V) / gm/ID",
             "NMOS VGS (V) / gm/ID",
-            "Mirror drains P / N (V)",
+            "PMOS mirror drains / N1 (V)",
             "C at N1 without Cc (pF)",
-            "N1 pole (kHz)",
+            "N1 pole, first Cc (kHz)",
+            "N1 pole, chosen Cc (kHz)",
             "Diode A pole (kHz)",
             "Diode B pole (kHz)",
             "VB pole (kHz)",
@@ -528,7 +530,7 @@ fn output_section(t: &mut String, s: &Sizing) {
          current over the buffer's gain) and its full-load current (runs `mc_CORNER_TEMPERATURE`). Over the load range, \
          MC's gate moves by {} mV at ff_bcs, 85 C, and the `load_reg` row allows {} mV of VOUT over \
          the same range, so the gain from VOUT to VCTRL must be at least {:.1}. The OTA's transconductance from VOUT is \
-         {:.3} uS there and its cascoded output {:.2} Gohm (output conductances from the kit's operating point in \
+         {:.3} uS there and its output resistance {:.2} Gohm, the PMOS cascode's against the NMOS mirror's (output conductances from the kit's operating point in \
          `ota_ff_bcs_85`), a gain of {:.0}.\n",
         mv(b.swing_v),
         mv(b.vout_allowed_v),
@@ -599,7 +601,7 @@ fn current_section(t: &mut String, s: &Sizing) {
     writeln!(
         t,
         "At tt, 27 C the budget is {:.2} uA: {:.2} uA in R1 (VB/R3 and {} i), {:.2} uA in the OTA's four branches and \
-         {:.2} uA in the PMOS divider and the NMOS stack and tap. The runs give {:.2} uA (R1 in `core_tt` and the OTA's \
+         {:.2} uA in the PMOS cascode's divider. The runs give {:.2} uA (R1 in `core_tt` and the OTA's \
          supply in `ota_tt_27`, with VOUT at the bottom of its band). Over every corner and temperature the runs give \
          at most {:.2} uA, at {}. The rest of the regulator's quiescent current is budgeted with the buffer and the \
          start-up.\n",

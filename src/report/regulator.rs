@@ -11,7 +11,9 @@ pub fn buffer_section(t: &mut String, s: &Sizing) {
         "VCTRL drives MC. A PMOS mirror from VIN (MP3 to MP4) carries MC's current into the diode MN3, and MN4 repeats \
          it at MN3's density into the cascode MN1, whose drain is the pass gate. The mirror hangs from VIN so that MC's \
          current does not load VOUT, which with the OTA's gain would close a local positive loop around VOUT. MN1's gate \
-         sits on two equal NMOS diodes (MB1 on MB2) fed from VOUT through RB.\n\n",
+         sits on one long NMOS diode (MB1) fed from VOUT through RB. The diode runs near the density where its VGS \
+         does not move with temperature, so the gate holds its level from -40 to 85 C, and its length is what sets \
+         the level.\n\n",
     );
     let rows = vec![
         device_row("MC", &d.mc),
@@ -20,17 +22,27 @@ pub fn buffer_section(t: &mut String, s: &Sizing) {
         device_row("MN3", &d.mn3),
         device_row("MN4", &d.mn4),
         device_row("MN1", &d.mn1),
-        device_row("MB1, MB2", &d.bias_diode),
+        device_row("MB1", &d.bias_diode),
     ];
     table(t, &DEVICE_HEADER, &rows);
     writeln!(
         t,
-        "At the full load MN4 and MN1 carry {:.1} uA. MN1's gate should sit at its VGS plus MN4's saturation voltage and \
-         twice the margin, {:.3} V at tt, 27 C from the tables, and the diodes' width puts it at {:.3} V. RB is {} \
-         segments of {:.3} um ({:.2} Mohm at tt, 27 C).\n",
+        "At the full load MN4 and MN1 carry {:.1} uA. MN4's need is greatest at ss, 85 C, where MN1's gate should sit at \
+         MN1's VGS plus MN4's saturation voltage and twice the margin, {:.3} V from the tables; the second margin \
+         stands for MN1's body effect, which the tables leave out. The loop's own operating points then showed how far \
+         the gate sits from the middle of MN4's and MN1's margins, and the target was moved by {} mV to {:.3} V. Runs \
+         of diodes from 1 to 200 um long at RB's current (`{}`, `{}` and `{}`) give the chosen length {:.3} V there, \
+         {:.3} V at tt, 27 C and {:.3} V at ss, -40 C. RB is {} segments of {:.3} um ({:.2} Mohm at tt, 27 C).\n",
         e.full_load_a * 1e6,
         e.gate_target_v,
+        mv(e.gate_shift_v),
+        e.gate_target_v + e.gate_shift_v,
+        e.runs[0],
+        e.runs[1],
+        e.runs[2],
+        e.gate_hot_v,
         e.gate_v,
+        e.gate_cold_v,
         d.bias_resistor.count,
         d.bias_resistor.length_um,
         e.bias_resistor_ohm * 1e-6
@@ -104,8 +116,8 @@ pub fn leakage_section(t: &mut String, s: &Sizing) {
     writeln!(
         t,
         "At no load the dead-zone current I_off holds the pass gate up against the leakage of the buffer. At {}, VIN \
-         {} V (run `{}`), MC with its gate at {:.3} V (the OTA's NMOS mirror drain and its output cascode's saturation \
-         voltage) leaks {:.3} nA, MP4 off leaks {:.3} nA and MN4 off {:.3} nA. With the mirror gains ({:.0} after MC, \
+         {} V (run `{}`), MC with its gate at {:.3} V (the saturation voltage of the OTA's NMOS mirror output, under \
+         which its pull falls away) leaks {:.3} nA, MP4 off leaks {:.3} nA and MN4 off {:.3} nA. With the mirror gains ({:.0} after MC, \
          {:.0} after MP4) that is {:.1} nA into the pass gate, against an I_off of {:.3} uA: a margin of {:.1}, where {} \
          is needed. VOUT itself draws {:.2} uA there.\n",
         l.corner,
@@ -159,7 +171,8 @@ pub fn loop_section(t: &mut String, s: &Sizing) {
          source's current falls through zero; the loop's run starts Newton from that run's node voltages, and counts \
          only where Newton alone converges, to a VOUT within 100 uV of the first run's. A point where it does not has \
          no margin and is listed below as a miss. Where the worst margin over the points is under {:.0} degrees, the \
-         OTA mirrors step down to the next tabulated length at the same W/L.\n",
+         PMOS mirrors step down to the next tabulated length at the same W/L, while the NMOS mirror keeps the length \
+         that sets the OTA's gain.\n",
         l.cc_values_farad.len(),
         l.floor_deg
     )
@@ -290,7 +303,7 @@ fn grid_text(t: &mut String, s: &Sizing) {
 }
 
 pub fn budget_section(t: &mut String, s: &Sizing) {
-    t.push_str("## Saturation of the buffer and the dead zone\n\n");
+    t.push_str("## Saturation over the loop's operating points\n\n");
     t.push_str(
         "Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operating points of the loop sweep at \
          the full load, at the point where the margin is least.\n\n",
@@ -300,6 +313,22 @@ pub fn budget_section(t: &mut String, s: &Sizing) {
         &["Device", "Point", "VDS magnitude (V)", "VDsat (V)", "Margin (mV)", "Needed (mV)"],
         &margin_rows(&s.buffer_saturation, true),
     );
+
+    let r = &s.load_regulation;
+    t.push_str("## Load regulation\n\n");
+    writeln!(
+        t,
+        "VOUT's change from the least to the full load at the same point, with 10 mohm, from the operating points of \
+         the loop sweep and of the least-load checks: at worst {:.2} mV/mA at {}, against the `load_reg` row's {:.2} \
+         mV/mA, over {} points ({} without a least-load partner). Two loads give only the ends of the row's sweep, so a \
+         bump between them is left to the `load` bench.\n",
+        r.worst_v_per_a,
+        r.worst_at,
+        r.limit_v_per_a,
+        r.points.len(),
+        r.unpaired
+    )
+    .unwrap();
 
     t.push_str("## Quiescent current\n\n");
     let mut rows = Vec::new();

@@ -1,7 +1,8 @@
-use super::{Inputs, output_voltage::OutputVoltage};
-use crate::ecm::EcmDevices;
+use super::{Inputs, Margin, Runner, output_voltage::OutputVoltage};
+use crate::ecm::{self, EcmDevices};
 use crate::error::{Error, Result};
-use crate::ota::{MIN_WIDTH_UM, Mos, WIDTH_STEP_UM};
+use crate::ota::Mos;
+use crate::spice::Run;
 use serde::{Deserialize, Serialize};
 
 /// The buffer's devices and how MN1's gate bias was chosen.
@@ -9,15 +10,66 @@ use serde::{Deserialize, Serialize};
 pub struct EcmDesign {
     pub devices: EcmDevices,
     pub full_load_a: f64,       // MN4 and MN1 at the full load, I_off included
-    pub gate_target_v: f64,     // MN1's gate at tt, 27 C: its VGS at the full load, MN4's VDsat and the margin
-    pub gate_v: f64,            // what the two bias diodes give at tt, 27 C
+    pub gate_target_v: f64,     // MN1's gate at ss, 85 C: its VGS at the full load, MN4's VDsat and twice the margin
+    pub gate_shift_v: f64,      // added to the target to centre the gate between MN4's and MN1's margins in the loop
+    pub gate_hot_v: f64,        // what the bias diode gives at ss, 85 C with RB's current there
+    pub gate_v: f64,            // and at tt, 27 C
+    pub gate_cold_v: f64,       // and at ss, -40 C
     pub bias_resistor_ohm: f64, // RB at tt, 27 C
+    pub runs: [String; 3],      // the diode runs at ss, 85 C, tt, 27 C and ss, -40 C
 }
 
-/// MC, the two mirrors and MN1 are the spec's. The two bias diodes take the width that puts MN1's gate nearest to
-/// MN1's VGS plus MN4's saturation voltage and twice the margin at the full load, at tt, 27 C, so that MN4 keeps its
-/// margin over the corners. RB drops the rest of the target VOUT at the bias current.
-pub fn size_ecm(inputs: &Inputs, voltage: &OutputVoltage) -> Result<EcmDesign> {
+/// Lengths of the candidate bias diodes, from the kit's least width upwards.
+const DIODE_LENGTHS_UM: (f64, f64, f64) = (1.0, 200.0, 1.0);
+
+/// MN1's gate sits on one long diode near its zero-temperature-coefficient density, so that the gate holds its level
+/// from -40 to 85 C where two short diodes in weak inversion fell about 150 mV (D16 of the design review). MN4's
+/// need is greatest at ss, 85 C, so the diode's length puts the gate there at MN1's VGS, MN4's saturation voltage
+/// and twice the margin at the full load, the second margin standing for MN1's body effect, which the tables leave
+/// out. The diode runs with RB's current at that corner.
+fn bias_diode(
+    inputs: &Inputs,
+    voltage: &OutputVoltage,
+    runner: &Runner,
+    target_v: f64,
+) -> Result<(Mos, [f64; 3], [String; 3])> {
+    let ecm = &inputs.spec.ecm;
+    let (first, last, step) = DIODE_LENGTHS_UM;
+    let count = ((last - first) / step).round() as usize + 1;
+    let candidates: Vec<Mos> = (0..count)
+        .map(|index| Mos::new(&inputs.spec.ota.nmos, ecm.bias_diode_width_um, first + index as f64 * step))
+        .collect();
+    let nominal = voltage.nominal()?.r2_ohm();
+    let mut runs = Vec::new();
+    for (corner, process, temperature) in [("ss_wcs", "ss", 85), ("tt", "tt", 27), ("ss_bcs", "ss", -40)] {
+        // RB follows the sheet resistance of the corner
+        let current = ecm.bias_current_a * nominal / voltage.point_at(corner, temperature)?.r2_ohm();
+        let label = format!("{process}_{}", crate::core::temperature_label(temperature));
+        let deck = ecm::diode_deck(&candidates, process, temperature, current);
+        runs.push(Run::new(runner.folder(&format!("bias_diode_{label}")), deck));
+    }
+    let gates = runner.all(&runs, |run, log| ecm::read_diode(&log, &run.folder, count))?;
+    let chosen = (0..count)
+        .min_by(|a, b| (gates[0][*a] - target_v).abs().total_cmp(&(gates[0][*b] - target_v).abs()))
+        .expect("at least one candidate");
+    if chosen == 0 || chosen == count - 1 {
+        return Err(Error::at_key(
+            &inputs.spec_path,
+            "ecm.bias_diode_width_um",
+            format!("no diode length from {first} to {last} um puts MN1's gate at {target_v:.3} V at ss, 85 C"),
+        ));
+    }
+    let names = runs.iter().map(|run| runner.name(&run.folder)).collect::<Vec<_>>();
+    Ok((
+        candidates[chosen].clone(),
+        [gates[0][chosen], gates[1][chosen], gates[2][chosen]],
+        [names[0].clone(), names[1].clone(), names[2].clone()],
+    ))
+}
+
+/// MC, the two mirrors and MN1 are the spec's, MN1's gate diode is found by its runs for the target moved by
+/// `shift_v`, and RB drops the rest of the target VOUT at the bias current at tt, 27 C.
+pub fn size_ecm(inputs: &Inputs, voltage: &OutputVoltage, runner: &Runner, shift_v: f64) -> Result<EcmDesign> {
     let (spec, tables) = (&inputs.spec, &inputs.tables);
     let ecm = &spec.ecm;
     let (nmos, pmos) = (&spec.ota.nmos, &spec.ota.pmos);
@@ -28,23 +80,10 @@ pub fn size_ecm(inputs: &Inputs, voltage: &OutputVoltage) -> Result<EcmDesign> {
 
     let [_, mc_full] = inputs.mc_currents_a()?;
     let full = mc_full * f64::from(ecm.pmos_ratio * ecm.nmos_ratio);
-    let at = |m: &Mos, current: f64| tables.point(&m.model, m.width_um, m.length_um, "tt", 27, current);
-    let target = at(&mn1, full)?.vgs_v + at(&mn4, full)?.vdsat_v + 2.0 * ecm.saturation_margin_v;
+    let hot = |m: &Mos, current: f64| tables.point(&m.model, m.width_um, m.length_um, "ss", 85, current);
+    let target = hot(&mn1, full)?.vgs_v + hot(&mn4, full)?.vdsat_v + 2.0 * ecm.saturation_margin_v;
+    let (bias_diode, [gate_hot, gate, gate_cold], runs) = bias_diode(inputs, voltage, runner, target + shift_v)?;
 
-    let mut best: Option<(Mos, f64)> = None;
-    let steps = ((40.0 - MIN_WIDTH_UM) / WIDTH_STEP_UM).round() as usize;
-    for step in 0..=steps {
-        let width = ((MIN_WIDTH_UM + step as f64 * WIDTH_STEP_UM) * 100.0).round() / 100.0;
-        let diode = Mos::new(nmos, width, ecm.bias_diode_length_um);
-        let Ok(point) = at(&diode, ecm.bias_current_a) else { continue };
-        let gate = 2.0 * point.vgs_v;
-        if best.as_ref().is_none_or(|(_, g)| (gate - target).abs() < (g - target).abs()) {
-            best = Some((diode, gate));
-        }
-    }
-    let (bias_diode, gate) = best.ok_or_else(|| {
-        Error::at_key(&inputs.spec_path, "ecm.bias_diode_length_um", "no diode width lies inside the gm/ID table")
-    })?;
     let headroom = spec.output.target_vout_v - gate;
     if headroom <= 0.0 {
         return Err(Error::at_key(
@@ -66,5 +105,29 @@ pub fn size_ecm(inputs: &Inputs, voltage: &OutputVoltage) -> Result<EcmDesign> {
         bias_diode,
         bias_resistor,
     };
-    Ok(EcmDesign { devices, full_load_a: full, gate_target_v: target, gate_v: gate, bias_resistor_ohm })
+    Ok(EcmDesign {
+        devices,
+        full_load_a: full,
+        gate_target_v: target,
+        gate_shift_v: shift_v,
+        gate_hot_v: gate_hot,
+        gate_v: gate,
+        gate_cold_v: gate_cold,
+        bias_resistor_ohm,
+        runs,
+    })
+}
+
+/// How far MN1's gate should move so that MN4's and MN1's least margins over the loop's operating points come out
+/// equal: the gate lifts MN4's drain and lowers MN1's by about as much as it moves.
+pub fn centring_shift(saturation: &[Margin]) -> Result<f64> {
+    let least = |name: &str| {
+        saturation
+            .iter()
+            .find(|m| m.item == name)
+            .map(|m| m.margin_v)
+            .filter(|m| m.is_finite())
+            .ok_or_else(|| Error::new(format!("no saturation margin of {name} to centre MN1's gate on")))
+    };
+    Ok(0.5 * (least("mn1")? - least("mn4")?))
 }

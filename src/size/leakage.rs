@@ -250,7 +250,7 @@ mod tests {
         let lead = ota::first_lead(&inputs, &array, &voltage).unwrap();
         let bias = bias::design(&inputs, &model, &mirrors, &lead, &runner).unwrap();
         let ota_corners = ota::corners(&inputs, &array, &voltage, &model, &bias, &lead, &runner).unwrap();
-        let ecm = ecm::size_ecm(&inputs, &voltage).unwrap();
+        let ecm = ecm::size_ecm(&inputs, &voltage, &runner, 0.0).unwrap();
 
         let pass = PassDevices {
             finger: Mos::new("sg13_hv_pmos", 10.0, 0.45),

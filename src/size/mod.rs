@@ -73,6 +73,7 @@ pub struct Sizing {
     pub looped: LoopDesign,
     pub quiescent: Vec<totals::Quiescent>,
     pub buffer_saturation: Vec<Margin>,
+    pub load_regulation: totals::LoadRegulation,
     pub leakage: leakage::LeakageBudget,
     pub area: totals::AreaEstimate,
 }
@@ -275,7 +276,7 @@ fn sweep_loop(inputs: &Inputs, runner: &Runner, around: &Around, attempt: &mut A
     Ok(())
 }
 
-/// Steps the OTA mirrors' area down, with the same W/L, until the Cc sweep's worst margin reaches the floor. Where no
+/// Steps the PMOS mirrors' area down, with the same W/L, until the Cc sweep's worst margin reaches the floor. Where no
 /// step reaches it, the step with the largest worst margin is kept and the miss is returned with it.
 fn compensate(
     inputs: &Inputs,
@@ -341,6 +342,38 @@ fn resize_on_chosen(
         *loop_miss = compensation::check_floor(chosen.worst_deg, &chosen.worst_at, floor).err().map(|e| e.message);
     }
     Ok((resized, restarted))
+}
+
+/// Least move of MN1's gate that is worth a second sizing of the blocks after it.
+const GATE_SHIFT_STEP_V: f64 = 0.01;
+
+/// MN1's gate sized again so that MN4's and MN1's least margins over the loop's operating points come out equal,
+/// because the tables leave out MN1's body effect and MP1's share of the load at the least VIN. The pass device and
+/// the start-up are then sized again on it, and the loop swept again.
+fn centre_gate(
+    inputs: &Inputs,
+    runner: &Runner,
+    (array, voltage): (&ArrayChoice, &OutputVoltage),
+    (ecm, pass, startup): (ecm::EcmDesign, pass::PassDesign, startup::StartupDesign),
+    (chosen, loop_miss): (&mut Attempt, &mut Option<String>),
+) -> Result<(ecm::EcmDesign, pass::PassDesign, startup::StartupDesign)> {
+    let margins = totals::saturation_margins(&chosen.sweep, inputs.spec.ecm.saturation_margin_v)?;
+    let shift = ecm::centring_shift(&margins)?;
+    if shift.abs() < GATE_SHIFT_STEP_V {
+        return Ok((ecm, pass, startup));
+    }
+    let centred = ecm::size_ecm(inputs, voltage, runner, ecm.gate_shift_v + shift)?;
+    if centred.devices == ecm.devices {
+        return Ok((ecm, pass, startup));
+    }
+    let domain = budgets::domain_current(inputs, array, voltage, &chosen.ota_corners)?;
+    let pass = pass::size_pass(inputs, array, voltage, &chosen.bias, &centred, domain.greatest_a, runner)?;
+    let startup = startup::sweep_startup(inputs, array, voltage, &chosen.bias, &centred, &pass.devices, runner)?;
+    let around = Around { array, voltage, ecm: &centred, pass: &pass, startup: &startup };
+    sweep_loop(inputs, runner, &around, chosen)?;
+    let floor = inputs.spec.compensation.phase_margin_floor_deg;
+    *loop_miss = compensation::check_floor(chosen.worst_deg, &chosen.worst_at, floor).err().map(|e| e.message);
+    Ok((centred, pass, startup))
 }
 
 /// The checks at the chosen Cc, the least load over every Cc value, and the points whose operating point did not
@@ -484,7 +517,10 @@ fn misses(
         startup::check_startup(startup).err().map(|e| e.message),
         loop_miss,
         totals::check_quiescent(&budgets.quiescent).err().map(|e| e.message),
-        refuse_least("saturation of the buffer and the dead zone", &budgets.buffer_saturation).err().map(|e| e.message),
+        refuse_least("saturation of the buffer, the dead zone and the OTA's output", &budgets.buffer_saturation)
+            .err()
+            .map(|e| e.message),
+        totals::check_load_regulation(&budgets.load_regulation).err().map(|e| e.message),
     ]
     .into_iter()
     .flatten()
@@ -501,6 +537,7 @@ struct Budgets {
     unsolved: Vec<String>, // points of the checks without an operating point
     quiescent: Vec<totals::Quiescent>,
     buffer_saturation: Vec<Margin>,
+    load_regulation: totals::LoadRegulation,
     leakage: leakage::LeakageBudget,
     area: totals::AreaEstimate,
 }
@@ -509,8 +546,10 @@ fn budgets(inputs: &Inputs, runner: &Runner, front: &Front, around: &Around, cho
     let cc = cc_values(inputs)[chosen.cc_index];
     let regulator = around.regulator(inputs, &chosen.bias, cc);
     let Checks { checks, least_load, unsolved } = loop_checks(inputs, runner, &regulator, chosen.cc_index)?;
+    let load_limit = inputs.limits.load_reg.max.ok_or_else(|| Error::new("the load_reg row has no max"))?;
     Ok(Budgets {
         checks,
+        load_regulation: totals::load_regulation(&chosen.sweep, &least_load, load_limit)?,
         least_load,
         unsolved,
         quiescent: totals::quiescent(inputs, runner, &regulator)?,
@@ -541,7 +580,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let first = ota_at(&inputs, &runner, parts, ota::mirrors(&inputs, core_mismatch, &model)?)?;
 
     let first_domain = budgets::domain_current(&inputs, array, voltage, &first.ota_corners)?;
-    let ecm = ecm::size_ecm(&inputs, voltage)?;
+    let ecm = ecm::size_ecm(&inputs, voltage, &runner, 0.0)?;
     let pass = pass::size_pass(&inputs, array, voltage, &first.bias, &ecm, first_domain.greatest_a, &runner)?;
     let startup = startup::sweep_startup(&inputs, array, voltage, &first.bias, &ecm, &pass.devices, &runner)?;
     let first_mirrors = first.mirrors.clone();
@@ -552,6 +591,8 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     } else {
         resize_on_chosen(&inputs, &runner, (array, voltage, &ecm), (pass, startup), (&mut chosen, &mut loop_miss))?
     };
+    let (ecm, pass, startup) =
+        centre_gate(&inputs, &runner, (array, voltage), (ecm, pass, startup), (&mut chosen, &mut loop_miss))?;
     let around = Around { array, voltage, ecm: &ecm, pass: &pass, startup: &startup };
     let budgets = budgets(&inputs, &runner, &front, &around, &chosen)?;
     let unsolved: Vec<String> = chosen.unsolved.iter().chain(&budgets.unsolved).cloned().collect();
@@ -582,6 +623,7 @@ pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
         looped,
         quiescent: budgets.quiescent,
         buffer_saturation: budgets.buffer_saturation,
+        load_regulation: budgets.load_regulation,
         leakage: budgets.leakage,
         area: budgets.area,
     })

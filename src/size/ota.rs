@@ -114,14 +114,14 @@ pub fn mirrors(inputs: &Inputs, core: &CoreMismatch, model: &BiasModel) -> Resul
     Ok(Mirrors { pmos, nmos, choices: [pmos_choice, nmos_choice], sigma_widths_um, pair_target })
 }
 
-/// The mirrors at a shorter tabulated length with the same W/L, so that their area falls by the square of the length
-/// ratio. None where no tabulated length is left.
+/// The PMOS mirrors at a shorter tabulated length with the same W/L, so that their area falls by the square of the
+/// length ratio. The NMOS mirror keeps its length, which sets the OTA's gain against the load row. None where no
+/// tabulated length is left.
 pub fn stepped_mirrors(inputs: &Inputs, first: &Mirrors, model: &BiasModel, step: usize) -> Result<Option<Mirrors>> {
     if step == 0 {
         return Ok(Some(first.clone()));
     }
-    let lengths: Vec<f64> =
-        MIRROR_LENGTHS_UM.iter().cloned().filter(|l| *l < first.pmos.length_um.min(first.nmos.length_um)).collect();
+    let lengths: Vec<f64> = MIRROR_LENGTHS_UM.iter().cloned().filter(|l| *l < first.pmos.length_um).collect();
     let Some(&length) = lengths.get(step - 1) else { return Ok(None) };
     let kit = &inputs.kit;
     let branch = model.branch_a();
@@ -129,7 +129,7 @@ pub fn stepped_mirrors(inputs: &Inputs, first: &Mirrors, model: &BiasModel, step
         let width = (m.width_um * length / m.length_um / ota::WIDTH_STEP_UM).round() * ota::WIDTH_STEP_UM;
         Mos::new(&m.model, width.max(ota::MIN_WIDTH_UM), length)
     };
-    let (pmos, nmos) = (shorter(&first.pmos), shorter(&first.nmos));
+    let (pmos, nmos) = (shorter(&first.pmos), first.nmos.clone());
     let choice = |device: &Mos, mismatch: &MosMismatch| -> Result<WidthChoice> {
         let sigma = sigma_of_pair(inputs, &device.model, mismatch, length, branch, device.width_um)?;
         Ok(WidthChoice { width_um: device.width_um, sigma, within_target: sigma <= first.pair_target })

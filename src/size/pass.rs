@@ -335,7 +335,7 @@ impl Floors<'_> {
     }
 }
 
-/// MB3 at MB2's density for I_off, and the PMOS mirror that carries it.
+/// MB3 at MB1's density for I_off, and the PMOS mirror that carries it.
 fn dead_zone(inputs: &Inputs, ecm: &EcmDesign) -> (Mos, Mos) {
     let spec = &inputs.spec.ecm;
     let units = (spec.dead_zone_current_a / spec.bias_current_a).round().max(1.0) as u32;
@@ -441,8 +441,8 @@ mod tests {
         let kit = kit_root().unwrap();
         let sizing = size_ldo(&request, &kit).unwrap_or_else(|e| panic!("{e}"));
         let inputs = Inputs::read(&request, &kit).unwrap();
-        let ecm = size_ecm(&inputs, &sizing.voltage).unwrap_or_else(|e| panic!("{e}"));
         let runner = Runner { request: &request, kit: &kit };
+        let ecm = size_ecm(&inputs, &sizing.voltage, &runner, 0.0).unwrap_or_else(|e| panic!("{e}"));
         let domain_a = sizing.domain.greatest_a;
         let design = size_pass(&inputs, &sizing.array, &sizing.voltage, &sizing.bias, &ecm, domain_a, &runner);
         fs::write(work.join("ecm.json"), serde_json::to_string_pretty(&ecm).unwrap()).unwrap();

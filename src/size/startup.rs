@@ -526,7 +526,7 @@ mod tests {
         let mirrors = ota::mirrors(&inputs, &core_mismatch, &model).unwrap();
         let lead = ota::first_lead(&inputs, &array, &voltage).unwrap();
         let bias = bias::design(&inputs, &model, &mirrors, &lead, &runner).unwrap();
-        let ecm = ecm::size_ecm(&inputs, &voltage).unwrap();
+        let ecm = ecm::size_ecm(&inputs, &voltage, &runner, 0.0).unwrap();
 
         let finger = Mos::new("sg13_hv_pmos", 10.0, 0.45);
         let pass = PassDevices {

@@ -56,7 +56,7 @@ fn quiescent_control(nmos: &str, pmos: &str) -> String {
         ("mp3", pmos),
         ("mp4", pmos),
         ("msd", nmos),
-        ("mb2", nmos),
+        ("mb1", nmos),
     ] {
         writeln!(control, "let id_{name} = abs(@n.x{name}.n{model}[ids])\nprint id_{name}").unwrap();
     }
@@ -68,7 +68,7 @@ fn read_quiescent(run: &Run, log: &str) -> Result<([f64; 11], f64)> {
     let found = figures(log, &run.folder)?;
     let get = |name: &str| figure(&found, name, &run.folder);
     let names =
-        ["vin_a", "r1_a", "id_mp1", "id_mp2", "id_mo1", "id_mo2", "id_mp3", "id_mp4", "id_mpu", "id_msd", "id_mb2"];
+        ["vin_a", "r1_a", "id_mp1", "id_mp2", "id_mo1", "id_mo2", "id_mp3", "id_mp4", "id_mpu", "id_msd", "id_mb1"];
     let mut values = [0.0; 11];
     for (value, name) in values.iter_mut().zip(names) {
         *value = get(name)?;
@@ -157,6 +157,56 @@ pub fn saturation_margins(sweep: &[LoopPoint], needed: f64) -> Result<Vec<Margin
         });
     }
     Ok(margins)
+}
+
+// LOAD REGULATION
+
+/// VOUT's fall from the least to the full load at every point where both loads solved, with the ESR of the sweep.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct LoadRegulation {
+    pub points: Vec<(String, f64)>, // point and its regulation in V/A, which is mV/mA
+    pub worst_v_per_a: f64,
+    pub worst_at: String,
+    pub limit_v_per_a: f64,
+    pub unpaired: usize, // points of the full-load sweep without a least-load partner
+}
+
+/// Pairs each full-load point with the least-load point of the same corner, temperature, VIN and ESR. Two loads
+/// give only the ends of the load row's sweep, so a bump between them is left to the `load` bench.
+pub fn load_regulation(full: &[LoopPoint], least: &[LoopPoint], limit_v_per_a: f64) -> Result<LoadRegulation> {
+    let mut points = Vec::new();
+    let mut unpaired = 0;
+    for f in full {
+        let partner = least.iter().find(|l| {
+            l.corner == f.corner && l.temperature_c == f.temperature_c && l.vin_v == f.vin_v && l.esr_ohm == f.esr_ohm
+        });
+        let Some(l) = partner else {
+            unpaired += 1;
+            continue;
+        };
+        let span = f.load_a - l.load_a;
+        let regulation = (l.operating.vout_v - f.operating.vout_v).abs() / span;
+        if !(span > 0.0 && regulation.is_finite()) {
+            return Err(Error::new(format!("load regulation at {}: no number from the two loads", f.label())));
+        }
+        points.push((f.label(), regulation));
+    }
+    let (worst_at, worst) = points
+        .iter()
+        .max_by(|a, b| a.1.total_cmp(&b.1))
+        .cloned()
+        .ok_or_else(|| Error::new("load regulation: no point solved at both loads"))?;
+    Ok(LoadRegulation { points, worst_v_per_a: worst, worst_at, limit_v_per_a, unpaired })
+}
+
+pub fn check_load_regulation(regulation: &LoadRegulation) -> Result<()> {
+    if regulation.worst_v_per_a > regulation.limit_v_per_a {
+        return Err(Error::new(format!(
+            "load regulation: {:.2} mV/mA at {} from the loop's operating points at both loads, over the row's {:.2}",
+            regulation.worst_v_per_a, regulation.worst_at, regulation.limit_v_per_a
+        )));
+    }
+    Ok(())
 }
 
 // AREA

@@ -4,7 +4,7 @@ use crate::spec::Corner;
 use crate::spice::{Run, figure, figures};
 use crate::whole_loop::{
     HOLD_FIGURE, NODESET_FILE, Output, Point, Regulator, SATURATED, Seed, free_hold_netlist, hold_netlist, netlist,
-    op_figures, read_seed, seed_control,
+    op_figures, read_crossing, read_seed, seed_control,
 };
 use serde::{Deserialize, Serialize};
 use std::fs;
@@ -119,12 +119,18 @@ fn seeds(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[Job]) 
         })
         .collect();
     let found = runner.all(&runs, |run, log| {
+        let Some(offset) = read_crossing(&log, &run.folder)? else { return Ok(None) };
         let path = run.folder.join(NODESET_FILE);
         let text = fs::read_to_string(&path).map_err(|e| Error::in_file(&path, e.to_string()))?;
-        let crossing_v = target + figure(&figures(&log, &run.folder)?, "fine", &run.folder)?;
-        Ok(Seeded { seed: read_seed(&text, &path)?, crossing_v })
+        Ok(Some(Seeded { seed: read_seed(&text, &path)?, crossing_v: target + offset }))
     })?;
     let mut checked = found.into_iter().zip(&runs).zip(&loaded).map(|((seeded, run), job)| {
+        let Some(seeded) = seeded else {
+            return Seeding::Refused(Error::in_file(
+                &run.folder,
+                "the held sweep found no fall of the source's current through zero in the band",
+            ));
+        };
         match check_seed(seeded.seed.held_a, seed_bound_a(job.point.output), &run.folder) {
             Ok(()) => Seeding::Found(seeded),
             Err(refused) => Seeding::Refused(refused),

@@ -107,31 +107,31 @@ The tables hold no body effect, so a first operating point of the OTA at every c
 - PMOS mirror width 28.10 um: the headroom sets it, where the share of sigma alone would need 0.85 um.
 - NMOS mirror width 64.60 um: the share of sigma sets it.
 
-Operating points at every corner and temperature. Currents and gm come from the tables, node capacitances from the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER_TEMPERATURE`), with Q3's and Q4's collector capacitance and Cc added. The mirror drains are read from the operating point. The offset is the VOUT shift that brings the OTA's output current to zero in a run of the real core and OTA together with VOUT and VCTRL held (runs `open_CORNER_TEMPERATURE`, at each corner's own temperature), which is the systematic offset that the mirrors leave.
+Operating points at every corner and temperature. Currents and gm come from the tables, node capacitances from the kit's operating-point capacitances in the OTA deck (runs `ota_CORNER_TEMPERATURE`), with Q3's and Q4's collector capacitance and Cc added, the first Cc or the chosen one. The PMOS mirror drains and N1 are read from the operating point. The offset is the VOUT shift that brings the OTA's output current to zero in a run of the real core and OTA together with VOUT and VCTRL held (runs `open_CORNER_TEMPERATURE`, at each corner's own temperature), which is the systematic offset that the mirrors leave.
 
-| Corner | k i (nA) | PMOS VSG (V) / gm/ID | NMOS VGS (V) / gm/ID | Mirror drains P / N (V) | C at N1 without Cc (pF) | N1 pole (kHz) | Diode A pole (kHz) | Diode B pole (kHz) | VB pole (kHz) | Offset (mV) | Run |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 275.4 | 0.772 / 19.2 | 0.584 / 29.7 | 0.303 / 0.584 | 2.33 | 492 | 549 | 453 | 5070 |  | `ota_tt_m40` |
-| tt, 27 C | 416.8 | 0.726 / 14.0 | 0.529 / 22.8 | 0.317 / 0.530 | 2.34 | 571 | 594 | 491 | 6012 | -3.5 | `ota_tt_27` |
-| tt, 85 C | 574.9 | 0.683 / 11.0 | 0.477 / 18.5 | 0.331 / 0.477 | 2.40 | 626 | 629 | 520 | 6969 |  | `ota_tt_85` |
-| ss_wcs, -40 C | 220.2 | 0.812 / 20.1 | 0.622 / 30.4 | 0.289 / 0.622 | 2.19 | 427 | 484 | 387 | 3510 | -1.7 | `ota_ss_wcs_m40` |
-| ss_wcs, 27 C | 333.1 | 0.762 / 14.8 | 0.564 / 23.3 | 0.305 / 0.565 | 2.19 | 494 | 524 | 420 | 4161 |  | `ota_ss_wcs_27` |
-| ss_wcs, 85 C | 459.4 | 0.714 / 11.6 | 0.509 / 19.0 | 0.319 / 0.510 | 2.25 | 542 | 555 | 446 | 4824 |  | `ota_ss_wcs_85` |
-| ff_bcs, -40 C | 366.9 | 0.735 / 17.9 | 0.546 / 28.5 | 0.316 / 0.546 | 2.53 | 586 | 642 | 546 | 7994 |  | `ota_ff_bcs_m40` |
-| ff_bcs, 27 C | 555.6 | 0.696 / 13.0 | 0.495 / 21.9 | 0.329 / 0.495 | 2.53 | 683 | 694 | 591 | 9475 |  | `ota_ff_bcs_27` |
-| ff_bcs, 85 C | 766.5 | 0.659 / 10.2 | 0.446 / 17.8 | 0.341 / 0.446 | 2.59 | 749 | 734 | 625 | 10978 | -6.0 | `ota_ff_bcs_85` |
-| ss_bcs, -40 C | 366.9 | 0.840 / 17.2 | 0.639 / 27.7 | 0.284 / 0.639 | 2.43 | 591 | 649 | 548 | 7994 |  | `ota_ss_bcs_m40` |
-| ss_bcs, 27 C | 555.6 | 0.799 / 12.5 | 0.587 / 21.3 | 0.297 / 0.588 | 2.43 | 688 | 703 | 593 | 9475 |  | `ota_ss_bcs_27` |
-| ss_bcs, 85 C | 766.5 | 0.762 / 9.8 | 0.538 / 17.3 | 0.310 / 0.538 | 2.49 | 756 | 743 | 628 | 10978 | -3.7 | `ota_ss_bcs_85` |
-| ff_wcs, -40 C | 220.2 | 0.709 / 20.8 | 0.529 / 31.1 | 0.320 / 0.529 | 2.27 | 424 | 480 | 387 | 3510 | -3.3 | `ota_ff_wcs_m40` |
-| ff_wcs, 27 C | 333.1 | 0.659 / 15.3 | 0.473 / 23.9 | 0.336 / 0.473 | 2.28 | 490 | 519 | 420 | 4161 |  | `ota_ff_wcs_27` |
-| ff_wcs, 85 C | 459.4 | 0.612 / 12.1 | 0.418 / 19.5 | 0.351 / 0.419 | 2.34 | 537 | 549 | 445 | 4824 |  | `ota_ff_wcs_85` |
+| Corner | k i (nA) | PMOS VSG (V) / gm/ID | NMOS VGS (V) / gm/ID | PMOS mirror drains / N1 (V) | C at N1 without Cc (pF) | N1 pole, first Cc (kHz) | N1 pole, chosen Cc (kHz) | Diode A pole (kHz) | Diode B pole (kHz) | VB pole (kHz) | Offset (mV) | Run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 275.4 | 0.772 / 19.2 | 0.584 / 29.7 | 0.303 / 0.584 | 2.33 | 492 | 235 | 549 | 453 | 5070 |  | `ota_tt_m40` |
+| tt, 27 C | 416.8 | 0.726 / 14.0 | 0.529 / 22.8 | 0.317 / 0.530 | 2.34 | 571 | 273 | 594 | 491 | 6012 | -3.5 | `ota_tt_27` |
+| tt, 85 C | 574.9 | 0.683 / 11.0 | 0.477 / 18.5 | 0.331 / 0.477 | 2.40 | 626 | 303 | 629 | 520 | 6969 |  | `ota_tt_85` |
+| ss_wcs, -40 C | 220.2 | 0.812 / 20.1 | 0.622 / 30.4 | 0.289 / 0.622 | 2.19 | 427 | 198 | 484 | 387 | 3510 | -1.7 | `ota_ss_wcs_m40` |
+| ss_wcs, 27 C | 333.1 | 0.762 / 14.8 | 0.564 / 23.3 | 0.305 / 0.565 | 2.19 | 494 | 229 | 524 | 420 | 4161 |  | `ota_ss_wcs_27` |
+| ss_wcs, 85 C | 459.4 | 0.714 / 11.6 | 0.509 / 19.0 | 0.319 / 0.510 | 2.25 | 542 | 255 | 555 | 446 | 4824 |  | `ota_ss_wcs_85` |
+| ff_bcs, -40 C | 366.9 | 0.735 / 17.9 | 0.546 / 28.5 | 0.316 / 0.546 | 2.53 | 586 | 290 | 642 | 546 | 7994 |  | `ota_ff_bcs_m40` |
+| ff_bcs, 27 C | 555.6 | 0.696 / 13.0 | 0.495 / 21.9 | 0.329 / 0.495 | 2.53 | 683 | 338 | 694 | 591 | 9475 |  | `ota_ff_bcs_27` |
+| ff_bcs, 85 C | 766.5 | 0.659 / 10.2 | 0.446 / 17.8 | 0.341 / 0.446 | 2.59 | 749 | 375 | 734 | 625 | 10978 | -6.0 | `ota_ff_bcs_85` |
+| ss_bcs, -40 C | 366.9 | 0.840 / 17.2 | 0.639 / 27.7 | 0.284 / 0.639 | 2.43 | 591 | 288 | 649 | 548 | 7994 |  | `ota_ss_bcs_m40` |
+| ss_bcs, 27 C | 555.6 | 0.799 / 12.5 | 0.587 / 21.3 | 0.297 / 0.588 | 2.43 | 688 | 335 | 703 | 593 | 9475 |  | `ota_ss_bcs_27` |
+| ss_bcs, 85 C | 766.5 | 0.762 / 9.8 | 0.538 / 17.3 | 0.310 / 0.538 | 2.49 | 756 | 372 | 743 | 628 | 10978 | -3.7 | `ota_ss_bcs_85` |
+| ff_wcs, -40 C | 220.2 | 0.709 / 20.8 | 0.529 / 31.1 | 0.320 / 0.529 | 2.27 | 424 | 200 | 480 | 387 | 3510 | -3.3 | `ota_ff_wcs_m40` |
+| ff_wcs, 27 C | 333.1 | 0.659 / 15.3 | 0.473 / 23.9 | 0.336 / 0.473 | 2.28 | 490 | 231 | 519 | 420 | 4161 |  | `ota_ff_wcs_27` |
+| ff_wcs, 85 C | 459.4 | 0.612 / 12.1 | 0.418 / 19.5 | 0.351 / 0.419 | 2.34 | 537 | 257 | 549 | 445 | 4824 |  | `ota_ff_wcs_85` |
 
 A first Cc of 0.308 pF puts Eq. 10's zero at 300 kHz with R1 and gQ3/gQ1 = 4/8. In full, with Q4's degeneration by R2 and the loading of VB by R3, Q1 and Q2, the zero lies at 185 kHz (0.62 of Eq. 10's). The poles above include this Cc at N1. The final Cc and the mirrors' final area come from the sweep of the whole loop below, and where the mirrors step down, the tables above are those of the final mirrors.
 
 ## Output branch
 
-MC's gate voltages come from runs of MC alone, diode-connected at its no-load current (the dead-zone current over the buffer's gain) and its full-load current (runs `mc_CORNER_TEMPERATURE`). Over the load range, MC's gate moves by 657.6 mV at ff_bcs, 85 C, and the `load_reg` row allows 20.0 mV of VOUT over the same range, so the gain from VOUT to VCTRL must be at least 32.9. The OTA's transconductance from VOUT is 0.548 uS there and its cascoded output 0.10 Gohm (output conductances from the kit's operating point in `ota_ff_bcs_85`), a gain of 57.
+MC's gate voltages come from runs of MC alone, diode-connected at its no-load current (the dead-zone current over the buffer's gain) and its full-load current (runs `mc_CORNER_TEMPERATURE`). Over the load range, MC's gate moves by 657.6 mV at ff_bcs, 85 C, and the `load_reg` row allows 20.0 mV of VOUT over the same range, so the gain from VOUT to VCTRL must be at least 32.9. The OTA's transconductance from VOUT is 0.548 uS there and its output resistance 0.10 Gohm, the PMOS cascode's against the NMOS mirror's (output conductances from the kit's operating point in `ota_ff_bcs_85`), a gain of 57.
 
 At ss_wcs, -40 C with VOUT at the bottom of its band, the output cascode lets VCTRL rise to 1.289 V with its 100 mV margin, and MC needs 1.140 V for the full load: 149.1 mV to spare.
 
@@ -169,11 +169,11 @@ Each device's |VDS| against its saturation voltage, taken as 2/(gm/ID), at the c
 
 ## Current from VOUT
 
-At tt, 27 C the budget is 3.35 uA: 1.41 uA in R1 (VB/R3 and 9 i), 1.63 uA in the OTA's four branches and 0.30 uA in the PMOS divider and the NMOS stack and tap. The runs give 3.39 uA (R1 in `core_tt` and the OTA's supply in `ota_tt_27`, with VOUT at the bottom of its band). Over every corner and temperature the runs give at most 5.90 uA, at ff_bcs, 85 C. The rest of the regulator's quiescent current is budgeted with the buffer and the start-up.
+At tt, 27 C the budget is 3.35 uA: 1.41 uA in R1 (VB/R3 and 9 i), 1.63 uA in the OTA's four branches and 0.30 uA in the PMOS cascode's divider. The runs give 3.39 uA (R1 in `core_tt` and the OTA's supply in `ota_tt_27`, with VOUT at the bottom of its band). Over every corner and temperature the runs give at most 5.90 uA, at ff_bcs, 85 C. The rest of the regulator's quiescent current is budgeted with the buffer and the start-up.
 
 ## Buffer and MN1's bias
 
-VCTRL drives MC. A PMOS mirror from VIN (MP3 to MP4) carries MC's current into the diode MN3, and MN4 repeats it at MN3's density into the cascode MN1, whose drain is the pass gate. The mirror hangs from VIN so that MC's current does not load VOUT, which with the OTA's gain would close a local positive loop around VOUT. MN1's gate sits on two equal NMOS diodes (MB1 on MB2) fed from VOUT through RB.
+VCTRL drives MC. A PMOS mirror from VIN (MP3 to MP4) carries MC's current into the diode MN3, and MN4 repeats it at MN3's density into the cascode MN1, whose drain is the pass gate. The mirror hangs from VIN so that MC's current does not load VOUT, which with the OTA's gain would close a local positive loop around VOUT. MN1's gate sits on one long NMOS diode (MB1) fed from VOUT through RB. The diode runs near the density where its VGS does not move with temperature, so the gate holds its level from -40 to 85 C, and its length is what sets the level.
 
 | Device | Model | W (um) | L (um) | Fingers |
 |---|---|---|---|---|
@@ -183,9 +183,9 @@ VCTRL drives MC. A PMOS mirror from VIN (MP3 to MP4) carries MC's current into t
 | MN3 | sg13_hv_nmos | 4.00 | 1.00 | 1 |
 | MN4 | sg13_hv_nmos | 40.00 | 1.00 | 10 |
 | MN1 | sg13_hv_nmos | 40.00 | 0.45 | 4 |
-| MB1, MB2 | sg13_hv_nmos | 0.40 | 1.00 | 1 |
+| MB1 | sg13_hv_nmos | 0.30 | 60.00 | 1 |
 
-At the full load MN4 and MN1 carry 250.4 uA. MN1's gate should sit at its VGS plus MN4's saturation voltage and twice the margin, 1.374 V at tt, 27 C from the tables, and the diodes' width puts it at 1.377 V. RB is 14 segments of 46.600 um (2.12 Mohm at tt, 27 C).
+At the full load MN4 and MN1 carry 250.4 uA. MN4's need is greatest at ss, 85 C, where MN1's gate should sit at MN1's VGS plus MN4's saturation voltage and twice the margin, 1.487 V from the tables; the second margin stands for MN1's body effect, which the tables leave out. The loop's own operating points then showed how far the gate sits from the middle of MN4's and MN1's margins, and the target was moved by 134.7 mV to 1.622 V. Runs of diodes from 1 to 200 um long at RB's current (`bias_diode_ss_85`, `bias_diode_tt_27` and `bias_diode_ss_m40`) give the chosen length 1.618 V there, 1.564 V at tt, 27 C and 1.674 V at ss, -40 C. RB is 8 segments of 45.485 um (1.18 Mohm at tt, 27 C).
 
 ## Pass device
 
@@ -193,23 +193,23 @@ MP1 and MP2 are built from one finger of 10.0 um by 0.45 um. The fingers are siz
 
 | MP1 fingers | Hot floor (V) | One finger at 0.3 V (uA) | Table at 0.9 V (uA) | MP2 fingers | Run |
 |---|---|---|---|---|---|
-| 2 | 0.525 | 158.5 | 234.0 | 60 | `pass_finger_0` |
-| 3 | 0.692 | 122.1 | 163.7 | 60 | `pass_finger_1` |
+| 2 | 0.514 | 161.0 | 239.3 | 60 | `pass_finger_0` |
+| 3 | 0.678 | 125.0 | 169.0 | 60 | `pass_finger_1` |
 
 MP2 has 60 fingers and MP1 3.
 
 | Point | Floor (V) | VCTRL (V) | Gate for the current (V) | Margin (mV) | Run |
 |---|---|---|---|---|---|
-| ss_wcs, -40 C | 0.508 | 1.685 | 0.845 | 336.3 | `pass_floor_1_ss_wcs_m40` |
-| ss_wcs, 27 C | 0.608 | 1.655 | 0.853 | 244.9 | `pass_floor_1_ss_wcs_27` |
-| ss_wcs, 85 C | 0.690 | 1.626 | 0.863 | 172.4 | `pass_floor_1_ss_wcs_85` |
-| ss_bcs, -40 C | 0.510 | 1.675 | 0.845 | 334.9 | `pass_floor_1_ss_bcs_m40` |
-| ss_bcs, 27 C | 0.610 | 1.639 | 0.853 | 243.3 | `pass_floor_1_ss_bcs_27` |
-| ss_bcs, 85 C | 0.692 | 1.604 | 0.863 | 171.1 | `pass_floor_1_ss_bcs_85` |
+| ss_wcs, -40 C | 0.522 | 1.685 | 0.845 | 323.1 | `pass_floor_1_ss_wcs_m40` |
+| ss_wcs, 27 C | 0.607 | 1.655 | 0.853 | 245.7 | `pass_floor_1_ss_wcs_27` |
+| ss_wcs, 85 C | 0.675 | 1.626 | 0.863 | 188.1 | `pass_floor_1_ss_wcs_85` |
+| ss_bcs, -40 C | 0.514 | 1.675 | 0.845 | 330.6 | `pass_floor_1_ss_bcs_m40` |
+| ss_bcs, 27 C | 0.605 | 1.639 | 0.853 | 247.5 | `pass_floor_1_ss_bcs_27` |
+| ss_bcs, 85 C | 0.678 | 1.604 | 0.863 | 184.3 | `pass_floor_1_ss_bcs_85` |
 
 ## No-load floor
 
-At no load the dead-zone current I_off holds the pass gate up against the leakage of the buffer. At ff_bcs, 85 C, VIN 3.6 V (run `leakage_ff_bcs_85`), MC with its gate at 0.112 V (the OTA's NMOS mirror drain and its output cascode's saturation voltage) leaks 0.008 nA, MP4 off leaks 0.133 nA and MN4 off 0.056 nA. With the mirror gains (50 after MC, 10 after MP4) that is 1.8 nA into the pass gate, against an I_off of 0.847 uA: a margin of 473.0, where 3 is needed. VOUT itself draws 5.90 uA there.
+At no load the dead-zone current I_off holds the pass gate up against the leakage of the buffer. At ff_bcs, 85 C, VIN 3.6 V (run `leakage_ff_bcs_85`), MC with its gate at 0.112 V (the saturation voltage of the OTA's NMOS mirror output, under which its pull falls away) leaks 0.008 nA, MP4 off leaks 0.133 nA and MN4 off 0.056 nA. With the mirror gains (50 after MC, 10 after MP4) that is 1.8 nA into the pass gate, against an I_off of 0.486 uA: a margin of 271.3, where 3 is needed. VOUT itself draws 5.90 uA there.
 
 ## Start-up
 
@@ -219,94 +219,94 @@ Each corner's VOUT is held by a source and swept from 0 V to the band's top. Wit
 
 | Point | VIN (V) | Loop's full-load level (V) | Release (V) | Least pushed under the band (mA) | Sink in the band (nA) | Pushed at 0 V (mA) | Runs |
 |---|---|---|---|---|---|---|---|
-| tt, -40 C, VIN 2.2 V | 2.2 | 1.118 | 1.429 | 10.90 at 0.68 V | 0.001 | 11.1 | `startup_with_tt_m40_vin2p2`, `startup_without_tt_m40_vin2p2` |
-| tt, 27 C, VIN 2.2 V | 2.2 | 1.179 | 1.429 | 9.28 at 1.44 V | 0.000 | 10.9 | `startup_with_tt_27_vin2p2`, `startup_without_tt_27_vin2p2` |
-| tt, 85 C, VIN 2.2 V | 2.2 | 1.233 | 1.429 | 7.63 at 1.44 V | 0.005 | 10.6 | `startup_with_tt_85_vin2p2`, `startup_without_tt_85_vin2p2` |
-| ss_wcs, -40 C, VIN 2.2 V | 2.2 | 1.187 | 1.466 | 8.97 at 0.74 V | 0.001 | 9.2 | `startup_with_ss_wcs_m40_vin2p2`, `startup_without_ss_wcs_m40_vin2p2` |
-| ss_wcs, 27 C, VIN 2.2 V | 2.2 | 1.253 | 1.467 | 8.47 at 1.48 V | 0.000 | 9.1 | `startup_with_ss_wcs_27_vin2p2`, `startup_without_ss_wcs_27_vin2p2` |
-| ss_wcs, 85 C, VIN 2.2 V | 2.2 | 1.309 | 1.467 | 7.01 at 1.48 V | 0.002 | 8.9 | `startup_with_ss_wcs_85_vin2p2`, `startup_without_ss_wcs_85_vin2p2` |
-| ff_bcs, -40 C, VIN 2.2 V | 2.2 | 1.049 | 1.391 | 13.54 at 1.40 V | 0.000 | 13.8 | `startup_with_ff_bcs_m40_vin2p2`, `startup_without_ff_bcs_m40_vin2p2` |
-| ff_bcs, 27 C, VIN 2.2 V | 2.2 | 1.105 | 1.391 | 10.18 at 1.40 V | 0.000 | 13.3 | `startup_with_ff_bcs_27_vin2p2`, `startup_without_ff_bcs_27_vin2p2` |
-| ff_bcs, 85 C, VIN 2.2 V | 2.2 | 1.156 | 1.391 | 8.34 at 1.40 V | 0.014 | 12.7 | `startup_with_ff_bcs_85_vin2p2`, `startup_without_ff_bcs_85_vin2p2` |
-| ss_bcs, -40 C, VIN 2.2 V | 2.2 | 1.190 | 1.568 | 11.29 at 0.68 V | 0.001 | 11.5 | `startup_with_ss_bcs_m40_vin2p2`, `startup_without_ss_bcs_m40_vin2p2` |
-| ss_bcs, 27 C, VIN 2.2 V | 2.2 | 1.257 | 1.569 | 9.73 at 1.58 V | 0.000 | 11.0 | `startup_with_ss_bcs_27_vin2p2`, `startup_without_ss_bcs_27_vin2p2` |
-| ss_bcs, 85 C, VIN 2.2 V | 2.2 | 1.315 | 1.606 | 8.33 at 1.62 V | 0.002 | 10.5 | `startup_with_ss_bcs_85_vin2p2`, `startup_without_ss_bcs_85_vin2p2` |
-| ff_wcs, -40 C, VIN 2.2 V | 2.2 | 1.049 | 1.309 | 10.65 at 0.58 V | 0.000 | 10.8 | `startup_with_ff_wcs_m40_vin2p2`, `startup_without_ff_wcs_m40_vin2p2` |
-| ff_wcs, 27 C, VIN 2.2 V | 2.2 | 1.104 | 1.289 | 8.41 at 1.30 V | 0.000 | 10.8 | `startup_with_ff_wcs_27_vin2p2`, `startup_without_ff_wcs_27_vin2p2` |
-| ff_wcs, 85 C, VIN 2.2 V | 2.2 | 1.155 | 1.269 | 6.68 at 1.28 V | 0.013 | 10.7 | `startup_with_ff_wcs_85_vin2p2`, `startup_without_ff_wcs_85_vin2p2` |
-| tt, -40 C, VIN 3.6 V | 3.6 | never | 1.436 | 14.68 at 1.44 V | 0.002 | 28.5 | `startup_with_tt_m40_vin3p6` |
-| tt, 27 C, VIN 3.6 V | 3.6 | never | 1.436 | 10.92 at 1.44 V | 0.000 | 28.1 | `startup_with_tt_27_vin3p6` |
-| tt, 85 C, VIN 3.6 V | 3.6 | never | 1.436 | 8.93 at 1.44 V | 0.006 | 27.3 | `startup_with_tt_85_vin3p6` |
-| ss_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.475 | 13.40 at 1.48 V | 0.002 | 23.7 | `startup_with_ss_wcs_m40_vin3p6` |
-| ss_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.475 | 10.04 at 1.48 V | 0.000 | 23.7 | `startup_with_ss_wcs_27_vin3p6` |
-| ss_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.475 | 8.25 at 1.48 V | 0.003 | 23.3 | `startup_with_ss_wcs_85_vin3p6` |
-| ff_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.397 | 15.97 at 1.40 V | 0.000 | 35.2 | `startup_with_ff_bcs_m40_vin3p6` |
-| ff_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.397 | 11.91 at 1.40 V | 0.000 | 34.1 | `startup_with_ff_bcs_27_vin3p6` |
-| ff_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.397 | 9.70 at 1.40 V | 0.018 | 32.8 | `startup_with_ff_bcs_85_vin3p6` |
-| ss_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.576 | 16.11 at 1.58 V | 0.002 | 30.9 | `startup_with_ss_bcs_m40_vin3p6` |
-| ss_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.576 | 11.90 at 1.58 V | 0.000 | 29.7 | `startup_with_ss_bcs_27_vin3p6` |
-| ss_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.616 | 10.26 at 1.62 V | 0.003 | 28.2 | `startup_with_ss_bcs_85_vin3p6` |
-| ff_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.316 | 13.49 at 1.32 V | 0.000 | 26.5 | `startup_with_ff_wcs_m40_vin3p6` |
-| ff_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.296 | 9.73 at 1.30 V | 0.000 | 26.8 | `startup_with_ff_wcs_27_vin3p6` |
-| ff_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.276 | 7.68 at 1.28 V | 0.017 | 26.5 | `startup_with_ff_wcs_85_vin3p6` |
+| tt, -40 C, VIN 2.2 V | 2.2 | 1.131 | 1.429 | 10.90 at 0.68 V | 0.001 | 11.1 | `startup_with_tt_m40_vin2p2`, `startup_without_tt_m40_vin2p2` |
+| tt, 27 C, VIN 2.2 V | 2.2 | 1.191 | 1.429 | 9.13 at 1.44 V | 0.000 | 10.9 | `startup_with_tt_27_vin2p2`, `startup_without_tt_27_vin2p2` |
+| tt, 85 C, VIN 2.2 V | 2.2 | 1.237 | 1.429 | 7.77 at 1.44 V | 0.005 | 10.6 | `startup_with_tt_85_vin2p2`, `startup_without_tt_85_vin2p2` |
+| ss_wcs, -40 C, VIN 2.2 V | 2.2 | 1.209 | 1.467 | 9.01 at 0.68 V | 0.000 | 9.2 | `startup_with_ss_wcs_m40_vin2p2`, `startup_without_ss_wcs_m40_vin2p2` |
+| ss_wcs, 27 C, VIN 2.2 V | 2.2 | 1.271 | 1.467 | 8.14 at 1.48 V | 0.000 | 9.1 | `startup_with_ss_wcs_27_vin2p2`, `startup_without_ss_wcs_27_vin2p2` |
+| ss_wcs, 85 C, VIN 2.2 V | 2.2 | 1.319 | 1.467 | 6.99 at 1.48 V | 0.002 | 8.9 | `startup_with_ss_wcs_85_vin2p2`, `startup_without_ss_wcs_85_vin2p2` |
+| ff_bcs, -40 C, VIN 2.2 V | 2.2 | 1.056 | 1.391 | 13.20 at 1.40 V | 0.000 | 13.8 | `startup_with_ff_bcs_m40_vin2p2`, `startup_without_ff_bcs_m40_vin2p2` |
+| ff_bcs, 27 C, VIN 2.2 V | 2.2 | 1.112 | 1.391 | 10.23 at 1.40 V | 0.000 | 13.3 | `startup_with_ff_bcs_27_vin2p2`, `startup_without_ff_bcs_27_vin2p2` |
+| ff_bcs, 85 C, VIN 2.2 V | 2.2 | 1.156 | 1.391 | 8.63 at 1.40 V | 0.014 | 12.7 | `startup_with_ff_bcs_85_vin2p2`, `startup_without_ff_bcs_85_vin2p2` |
+| ss_bcs, -40 C, VIN 2.2 V | 2.2 | 1.202 | 1.569 | 11.31 at 0.70 V | 0.000 | 11.5 | `startup_with_ss_bcs_m40_vin2p2`, `startup_without_ss_bcs_m40_vin2p2` |
+| ss_bcs, 27 C, VIN 2.2 V | 2.2 | 1.268 | 1.569 | 9.64 at 1.58 V | 0.000 | 11.0 | `startup_with_ss_bcs_27_vin2p2`, `startup_without_ss_bcs_27_vin2p2` |
+| ss_bcs, 85 C, VIN 2.2 V | 2.2 | 1.320 | 1.606 | 8.50 at 1.62 V | 0.002 | 10.5 | `startup_with_ss_bcs_85_vin2p2`, `startup_without_ss_bcs_85_vin2p2` |
+| ff_wcs, -40 C, VIN 2.2 V | 2.2 | 1.060 | 1.309 | 10.65 at 0.58 V | 0.000 | 10.8 | `startup_with_ff_wcs_m40_vin2p2`, `startup_without_ff_wcs_m40_vin2p2` |
+| ff_wcs, 27 C, VIN 2.2 V | 2.2 | 1.115 | 1.289 | 8.24 at 1.30 V | 0.000 | 10.8 | `startup_with_ff_wcs_27_vin2p2`, `startup_without_ff_wcs_27_vin2p2` |
+| ff_wcs, 85 C, VIN 2.2 V | 2.2 | 1.156 | 1.269 | 6.79 at 1.28 V | 0.013 | 10.7 | `startup_with_ff_wcs_85_vin2p2`, `startup_without_ff_wcs_85_vin2p2` |
+| tt, -40 C, VIN 3.6 V | 3.6 | never | 1.436 | 13.84 at 1.44 V | 0.000 | 28.5 | `startup_with_tt_m40_vin3p6` |
+| tt, 27 C, VIN 3.6 V | 3.6 | never | 1.436 | 10.75 at 1.44 V | 0.000 | 28.1 | `startup_with_tt_27_vin3p6` |
+| tt, 85 C, VIN 3.6 V | 3.6 | never | 1.436 | 9.09 at 1.44 V | 0.006 | 27.3 | `startup_with_tt_85_vin3p6` |
+| ss_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.475 | 12.27 at 1.48 V | 0.000 | 23.7 | `startup_with_ss_wcs_m40_vin3p6` |
+| ss_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.475 | 9.65 at 1.48 V | 0.000 | 23.7 | `startup_with_ss_wcs_27_vin3p6` |
+| ss_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.475 | 8.23 at 1.48 V | 0.003 | 23.3 | `startup_with_ss_wcs_85_vin3p6` |
+| ff_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.397 | 15.57 at 1.40 V | 0.000 | 35.2 | `startup_with_ff_bcs_m40_vin3p6` |
+| ff_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.397 | 11.96 at 1.40 V | 0.000 | 34.1 | `startup_with_ff_bcs_27_vin3p6` |
+| ff_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.397 | 10.03 at 1.40 V | 0.018 | 32.8 | `startup_with_ff_bcs_85_vin3p6` |
+| ss_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.576 | 15.30 at 1.58 V | 0.000 | 30.9 | `startup_with_ss_bcs_m40_vin3p6` |
+| ss_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.576 | 11.78 at 1.58 V | 0.000 | 29.7 | `startup_with_ss_bcs_27_vin3p6` |
+| ss_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.616 | 10.49 at 1.62 V | 0.003 | 28.2 | `startup_with_ss_bcs_85_vin3p6` |
+| ff_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.316 | 12.76 at 1.32 V | 0.000 | 26.5 | `startup_with_ff_wcs_m40_vin3p6` |
+| ff_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.296 | 9.53 at 1.30 V | 0.000 | 26.8 | `startup_with_ff_wcs_27_vin3p6` |
+| ff_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.276 | 7.80 at 1.28 V | 0.016 | 26.5 | `startup_with_ff_wcs_85_vin3p6` |
 
 ## Cc and the OTA mirrors
 
-The loop gain is read by Tian's double injection on the wire from the mirror's gate node to MP2's gate, in the sizer's own AC deck of the whole regulator with the start-up's static hold in it, C_L of 2.2 uF and an ESR of 10 mohm, at the full load. Cc is a plain capacitor in this deck so that one run steps it through 6 values. A first run at each point sweeps a source on VOUT and stops one 10 uV step under the VOUT at which the source's current falls through zero; the loop's run starts Newton from that run's node voltages, and counts only where Newton alone converges, to a VOUT within 100 uV of the first run's. A point where it does not has no margin and is listed below as a miss. Where the worst margin over the points is under 55 degrees, the OTA mirrors step down to the next tabulated length at the same W/L.
+The loop gain is read by Tian's double injection on the wire from the mirror's gate node to MP2's gate, in the sizer's own AC deck of the whole regulator with the start-up's static hold in it, C_L of 2.2 uF and an ESR of 10 mohm, at the full load. Cc is a plain capacitor in this deck so that one run steps it through 6 values. A first run at each point sweeps a source on VOUT and stops one 10 uV step under the VOUT at which the source's current falls through zero; the loop's run starts Newton from that run's node voltages, and counts only where Newton alone converges, to a VOUT within 100 uV of the first run's. A point where it does not has no margin and is listed below as a miss. Where the worst margin over the points is under 55 degrees, the PMOS mirrors step down to the next tabulated length at the same W/L, while the NMOS mirror keeps the length that sets the OTA's gain.
 
 | PMOS mirror W/L (um) | NMOS mirror W/L (um) | Area | Best Cc (pF) | Worst margin (deg) | At | Points not solved |
 |---|---|---|---|---|---|---|
-| 28.10/10.00 | 64.60/10.00 | 1.000 | 3.20 | 69.9 | ss_wcs, -40 C, 3.6 V | 4 |
+| 28.10/10.00 | 64.60/10.00 | 1.000 | 3.20 | 70.1 | ff_wcs, -40 C, 3.6 V | 4 |
 
 Cc is 3.20 pF, with a worst margin of 69.9 degrees at ss_wcs, -40 C, 3.6 V. Eq. 10 puts its zero at 29 kHz and the full form at 18 kHz. The OTA mirrors' share of sigma(VOUT) at this area is 13.7 mV, and the total is 34.2 mV.
 
 | Point | VIN (V) | VOUT (V) | Phase margin (deg) | UGF (kHz) | Operating point | Run |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 2.2 | 1.7924 | 73.4 | 73 | from its seed | `loop_tt_m40_22` |
+| tt, -40 C | 2.2 | 1.7924 | 73.3 | 73 | from its seed | `loop_tt_m40_22` |
 | tt, 27 C | 2.2 | 1.7902 | 75.2 | 60 | from its seed | `loop_tt_27_22` |
-| tt, 85 C | 2.2 | 1.7887 | 75.5 | 51 | from its seed | `loop_tt_85_22` |
-| ss_wcs, -40 C | 2.2 | 1.7960 | 71.4 | 69 | from its seed | `loop_ss_wcs_m40_22` |
+| tt, 85 C | 2.2 | 1.7888 | 75.5 | 52 | from its seed | `loop_tt_85_22` |
+| ss_wcs, -40 C | 2.2 | 1.7960 | 71.5 | 68 | from its seed | `loop_ss_wcs_m40_22` |
 | ss_wcs, 27 C | 2.2 | 1.7952 | 74.1 | 56 | from its seed | `loop_ss_wcs_27_22` |
-| ss_wcs, 85 C | 2.2 | 1.7953 | 74.6 | 47 | from its seed | `loop_ss_wcs_85_22` |
+| ss_wcs, 85 C | 2.2 | 1.7954 | 74.6 | 48 | from its seed | `loop_ss_wcs_85_22` |
 | ff_bcs, -40 C | 2.2 | 1.7936 | 75.4 | 77 | from its seed | `loop_ff_bcs_m40_22` |
-| ff_bcs, 27 C | 2.2 | 1.7915 | 76.5 | 63 | from its seed | `loop_ff_bcs_27_22` |
+| ff_bcs, 27 C | 2.2 | 1.7916 | 76.5 | 64 | from its seed | `loop_ff_bcs_27_22` |
 | ss_bcs, -40 C | 2.2 | 1.7938 | 74.9 | 71 | from its seed | `loop_ss_bcs_m40_22` |
 | ss_bcs, 27 C | 2.2 | 1.7919 | 75.8 | 59 | from its seed | `loop_ss_bcs_27_22` |
-| ff_wcs, -40 C | 2.2 | 1.7959 | 71.5 | 74 | from its seed | `loop_ff_wcs_m40_22` |
-| ff_wcs, 27 C | 2.2 | 1.7950 | 74.2 | 61 | from its seed | `loop_ff_wcs_27_22` |
-| ff_wcs, 85 C | 2.2 | 1.7948 | 75.1 | 51 | from its seed | `loop_ff_wcs_85_22` |
+| ff_wcs, -40 C | 2.2 | 1.7959 | 71.4 | 74 | from its seed | `loop_ff_wcs_m40_22` |
+| ff_wcs, 27 C | 2.2 | 1.7950 | 74.1 | 62 | from its seed | `loop_ff_wcs_27_22` |
+| ff_wcs, 85 C | 2.2 | 1.7949 | 75.1 | 53 | from its seed | `loop_ff_wcs_85_22` |
 | tt, -40 C | 3.6 | 1.7931 | 72.2 | 83 | from its seed | `loop_tt_m40_36` |
 | tt, 27 C | 3.6 | 1.7910 | 74.6 | 70 | from its seed | `loop_tt_27_36` |
-| tt, 85 C | 3.6 | 1.7897 | 75.4 | 61 | from its seed | `loop_tt_85_36` |
+| tt, 85 C | 3.6 | 1.7897 | 75.3 | 62 | from its seed | `loop_tt_85_36` |
 | ss_wcs, -40 C | 3.6 | 1.7967 | 69.9 | 79 | from its seed | `loop_ss_wcs_m40_36` |
 | ss_wcs, 27 C | 3.6 | 1.7960 | 72.9 | 67 | from its seed | `loop_ss_wcs_27_36` |
-| ss_wcs, 85 C | 3.6 | 1.7963 | 74.2 | 58 | from its seed | `loop_ss_wcs_85_36` |
+| ss_wcs, 85 C | 3.6 | 1.7963 | 74.1 | 59 | from its seed | `loop_ss_wcs_85_36` |
 | ff_bcs, -40 C | 3.6 | 1.7943 | 74.7 | 86 | from its seed | `loop_ff_bcs_m40_36` |
-| ff_bcs, 27 C | 3.6 | 1.7923 | 76.4 | 73 | from its seed | `loop_ff_bcs_27_36` |
+| ff_bcs, 27 C | 3.6 | 1.7924 | 76.4 | 73 | from its seed | `loop_ff_bcs_27_36` |
 | ss_bcs, -40 C | 3.6 | 1.7945 | 74.2 | 82 | from its seed | `loop_ss_bcs_m40_36` |
-| ss_bcs, 27 C | 3.6 | 1.7928 | 75.6 | 69 | from its seed | `loop_ss_bcs_27_36` |
+| ss_bcs, 27 C | 3.6 | 1.7928 | 75.6 | 70 | from its seed | `loop_ss_bcs_27_36` |
 | ff_wcs, -40 C | 3.6 | 1.7966 | 70.0 | 83 | from its seed | `loop_ff_wcs_m40_36` |
-| ff_wcs, 27 C | 3.6 | 1.7957 | 73.3 | 70 | from its seed | `loop_ff_wcs_27_36` |
-| ff_wcs, 85 C | 3.6 | 1.7956 | 74.6 | 61 | from its seed | `loop_ff_wcs_85_36` |
+| ff_wcs, 27 C | 3.6 | 1.7957 | 73.2 | 71 | from its seed | `loop_ff_wcs_27_36` |
+| ff_wcs, 85 C | 3.6 | 1.7957 | 74.5 | 63 | from its seed | `loop_ff_wcs_85_36` |
 
 At the chosen Cc, the least load and the largest ESR of the pm row are checked at every point.
 
 | Load | ESR | Worst margin (deg) | At | Points under the floor | Run |
 |---|---|---|---|---|---|
-| 10 uA | 0.01 ohm | 87.0 | ss_wcs, -40 C, 3.6 V | 0 of 26 | `check_ss_wcs_m40_36` |
-| 5 mA | 0.5 ohm | 93.0 | ss_wcs, 85 C, 2.2 V | 0 of 26 | `check_esr_ss_wcs_85_22` |
-| 10 uA | 0.5 ohm | 88.1 | ss_wcs, -40 C, 3.6 V | 0 of 26 | `check_ss_wcs_m40_36` |
+| 10 uA | 0.01 ohm | 86.6 | ss_wcs, -40 C, 3.6 V | 0 of 25 | `check_ss_wcs_m40_36` |
+| 5 mA | 0.5 ohm | 93.5 | ss_wcs, 85 C, 2.2 V | 0 of 26 | `check_esr_ss_wcs_85_22` |
+| 10 uA | 0.5 ohm | 87.9 | ss_wcs, -40 C, 2.2 V | 0 of 25 | `check_ss_wcs_m40_22` |
 
 The least load runs at every Cc of the grid with the chosen mirrors, so that the Cc that each load would take can be read side by side with the chosen step's sweep at the full load. Each column is the worst over the points that solved.
 
 | Cc (pF) | Worst at 5 mA, 0.01 ohm (deg) | Worst at 10 uA, 0.01 ohm (deg) | Worst at 10 uA, 0.5 ohm (deg) | Worst of these (deg) |
 |---|---|---|---|---|
-| 0.80 | 28.9 | 76.2 | 77.5 | 28.9 |
-| 1.60 | 51.9 | 79.9 | 81.3 | 51.9 |
-| 2.50 | 68.3 | 84.1 | 85.3 | 68.3 |
-| 3.20 | 69.9 | 87.0 | 88.1 | 69.9 |
-| 4.00 | 66.3 | 90.0 | 91.0 | 66.3 |
-| 5.00 | 60.1 | 92.3 | 93.2 | 60.1 |
+| 0.80 | 28.9 | 76.0 | 77.3 | 28.9 |
+| 1.60 | 52.0 | 79.6 | 80.8 | 52.0 |
+| 2.50 | 68.4 | 83.5 | 84.8 | 68.4 |
+| 3.20 | 69.9 | 86.6 | 87.9 | 69.9 |
+| 4.00 | 66.3 | 89.9 | 91.1 | 66.3 |
+| 5.00 | 60.1 | 92.4 | 93.2 | 60.1 |
 
 Points of the chosen step's sweep and of the checks without an operating point:
 
@@ -318,34 +318,42 @@ Points of the chosen step's sweep and of the checks without an operating point:
 - ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 3.6 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
+- ff_wcs, -40 C, 3.6 V, 0.010 mA, 0.01 ohm (the held sweep found no fall of the source's current through zero in the band)
 - ff_bcs, 85 C, 2.2 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 3.6 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
+- ff_wcs, -40 C, 3.6 V, 0.010 mA, 0.5 ohm (the held sweep found no fall of the source's current through zero in the band)
 - ff_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
 - ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 3.6 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
 
-## Saturation of the buffer and the dead zone
+## Saturation over the loop's operating points
 
 Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operating points of the loop sweep at the full load, at the point where the margin is least.
 
 | Device | Point | VDS magnitude (V) | VDsat (V) | Margin (mV) | Needed (mV) |
 |---|---|---|---|---|---|
-| mc | ss_wcs, 85 C, 2.2 V | 1.084 | 0.718 | 366.2 | 100.0 |
-| mp4 | ss_wcs, 85 C, 2.2 V | 1.158 | 0.515 | 642.9 | 100.0 |
-| mn4 | ss_wcs, 85 C, 2.2 V | 0.466 | 0.445 | 21.2 | 100.0 |
-| mn1 | ss_bcs, -40 C, 2.2 V | 0.420 | 0.215 | 204.7 | 100.0 |
-| mb3 | ss_bcs, 27 C, 2.2 V | 1.364 | 0.107 | 1256.5 | 100.0 |
-| mo2 | ff_wcs, 85 C, 3.6 V | 0.984 | 0.259 | 725.6 | 100.0 |
+| mc | ss_wcs, 85 C, 2.2 V | 1.088 | 0.711 | 377.1 | 100.0 |
+| mp4 | ss_wcs, 85 C, 2.2 V | 1.161 | 0.511 | 650.2 | 100.0 |
+| mn4 | ss_wcs, 85 C, 2.2 V | 0.551 | 0.437 | 113.8 | 100.0 |
+| mn1 | ss_bcs, 27 C, 2.2 V | 0.433 | 0.244 | 188.9 | 100.0 |
+| mb3 | ss_bcs, 27 C, 2.2 V | 1.345 | 0.904 | 441.0 | 100.0 |
+| mo2 | ff_wcs, 85 C, 3.6 V | 0.984 | 0.224 | 759.6 | 100.0 |
+| mpbc2 | ss_wcs, 85 C, 2.2 V | 0.196 | 0.111 | 85.7 | 100.0 |
+| mna2 | ff_bcs, -40 C, 3.6 V | 0.988 | 0.070 | 918.1 | 100.0 |
+
+## Load regulation
+
+VOUT's change from the least to the full load at the same point, with 10 mohm, from the operating points of the loop sweep and of the least-load checks: at worst 2.06 mV/mA at tt, 85 C, 2.2 V, against the `load_reg` row's 4.00 mV/mA, over 25 points (1 without a least-load partner). Two loads give only the ends of the row's sweep, so a bump between them is left to the `load` bench.
 
 ## Quiescent current
 
 | Point | R1 (uA) | OTA and its biases (uA) | MN1 bias (uA) | OVD2 chain (uA) | MP1 (uA) | I_off and its reference (uA) | MP3 and MP4 (uA) | OVD1 pull-up (uA) | Sum of items (uA) | From VIN (uA) | iq row (uA) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 3.3 V | 1.44 | 1.97 | 0.15 | 0.44 | 0.18 | 0.87 | 0.07 | 0.27 | 5.40 | 5.39 | 12.0 | `iq_tt_27` |
-| ff_bcs, 85 C, 3.6 V | 2.36 | 3.64 | 0.31 | 0.46 | 0.29 | 1.69 | 0.13 | 0.46 | 9.33 | 9.33 | 12.0 | `iq_ff_bcs_85_held` |
+| tt, 27 C, 3.3 V | 1.44 | 1.97 | 0.20 | 0.44 | 0.18 | 0.80 | 0.06 | 0.27 | 5.37 | 5.36 | 12.0 | `iq_tt_27` |
+| ff_bcs, 85 C, 3.6 V | 2.36 | 3.64 | 0.24 | 0.46 | 0.29 | 0.97 | 0.08 | 0.46 | 8.50 | 8.50 | 12.0 | `iq_ff_bcs_85_held` |
 
 ## Area estimate
 
@@ -356,17 +364,17 @@ Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operatin
 | OTA devices | 7531 |
 | OTA bias resistors | 1858 |
 | Cc | 2133 |
-| ECM and MN1 with its bias | 1204 |
-| MP1, MP2 and the dead zone | 949 |
+| ECM and MN1 with its bias | 877 |
+| MP1, MP2 and the dead zone | 1054 |
 | Start-up | 14431 |
 
-MOS devices are counted at 3 times their gate area, resistors at their length times the unit width plus 1 um, and Cc at 1.5 fF/um2. The blocks add up to 46823 um2, and with a placement factor of 1.5 the estimate is 70234 um2 against the area row's 80000 um2.
+MOS devices are counted at 3 times their gate area, resistors at their length times the unit width plus 1 um, and Cc at 1.5 fF/um2. The blocks add up to 46601 um2, and with a placement factor of 1.5 the estimate is 69902 um2 against the area row's 80000 um2.
 
 ## Budgets that the design misses
 
 The sizer finishes and prints these misses rather than refusing, so that the rest of the sizing stays visible. Each one stays in `signoff/pending` until the design meets it.
 
-- saturation of the buffer and the dead zone: mn4 at ss_wcs, 85 C, 2.2 V: 0.466 V against 0.445 V leaves 21 mV, under the 100 mV needed
+- saturation of the buffer, the dead zone and the OTA's output: mpbc2 at ss_wcs, 85 C, 2.2 V: 0.196 V against 0.111 V leaves 86 mV, under the 100 mV needed
 - phase margin: not known at ff_bcs, 85 C, 2.2 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
@@ -375,10 +383,12 @@ The sizer finishes and prints these misses rather than refusing, so that the res
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 3.6 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
+- phase margin: not known at ff_wcs, -40 C, 3.6 V, 0.010 mA, 0.01 ohm (the held sweep found no fall of the source's current through zero in the band)
 - phase margin: not known at ff_bcs, 85 C, 2.2 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 3.6 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
+- phase margin: not known at ff_wcs, -40 C, 3.6 V, 0.010 mA, 0.5 ohm (the held sweep found no fall of the source's current through zero in the band)
 - phase margin: not known at ff_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
