@@ -1034,8 +1034,9 @@ solve's lost crossing, and D29 onward come from their fresh review.
        share of the load where MP2 runs in triode at the least VIN, so a gate
        set from the tables at ss, 85 C left MN4 6 mV in the loop.
      - serious
-     - MN1's gate sits on one long NMOS diode, 0.3 um wide, near the density
-       where its VGS holds over temperature. Runs of candidate diodes 1 to
+     - MN1's gate sits on one long NMOS diode, 0.3 um wide, in strong
+       inversion a little above the density where its VGS holds over
+       temperature, so that the gate rises slowly with temperature (D29). Runs of candidate diodes 1 to
        200 um long at RB's current give the length for a target at ss, 85 C
        (MN1's VGS, MN4's VDsat and twice the margin). The loop's own operating
        points then give MN4's and MN1's least margins, the target moves by half
@@ -1062,8 +1063,8 @@ solve's lost crossing, and D29 onward come from their fresh review.
      - The full sizer run with the rule (not committed) and the sizing report.
      - Open, with D11 and D22.
    * - D28. A first solve could fail the whole sizing. At ff_wcs, -40 C,
-       3.6 V, 10 uA the fine sweep of the held VOUT jumped one step past the
-       crossing to a state pushing 29 mA, so ``meas`` found no crossing,
+       3.6 V, 10 uA the fine sweep of the held VOUT jumped at the crossing to
+       a state pushing 29 mA, so ``meas`` found no crossing,
        ngspice reported an error and the sizer wrote nothing.
      - moderate
      - The first solve asks ``meas`` only when its sweep starts above zero and
@@ -1075,6 +1076,203 @@ solve's lost crossing, and D29 onward come from their fresh review.
      - Covered. In the sizing report the least-load point at ff_wcs, -40 C,
        3.6 V has no seed for this reason and is listed as a miss under
        ``grip-rail:command:size-ldo``.
+   * - D29. The diode does not sit at its zero-temperature-coefficient
+       density, and its gate rises with temperature. At a fixed 0.2 uA the
+       candidate runs put that density near 40 um, where the gate sits at
+       1.40 V at tt (1.46 V at ss, 1.33 V at ff). The level that MN1 needs
+       lies above it, so the chosen 60 um diode rises 40, 44 and 37 mV from
+       -40 to 85 C at tt, ss and ff. Fed from VOUT at 1.795 V through RB, it
+       rises 46 to 65 mV at every corner (1.532 to 1.589 V at tt). The
+       sizer's three runs show a 56 mV fall at ss only because the cold run
+       takes RB's current at ss_bcs (0.229 uA) and the hot run at ss_wcs
+       (0.183 uA). The chain itself gives 1.599 V at ss_bcs, -40 C and
+       1.578 V at ss_wcs, 85 C, where the report prints 1.674 and 1.618 V.
+       Over the 15 corner points the gate spans 1.465 V (ff_wcs, -40 C) to
+       1.645 V (ss_bcs, 85 C). That is 181 mV, against 318 mV for the two
+       short diodes.
+     - moderate
+     - No change to the circuit is needed for this. The rising gate follows
+       MN4's saturation voltage, which is what D16 asked for, but it costs
+       MN1 when hot (D31). The description should say that the diode runs
+       above its zero-TC density with a gate that rises about 0.4 mV/K. The
+       candidate runs should take RB's current at one resistor corner per
+       temperature, or run RB and the diode together from the target VOUT,
+       and the report should print the gate at all five corners.
+     - Our candidate runs at 0.2 uA and our bias-chain runs. A sizer check
+       that its printed gates agree with a run of the chain within 5 mV at
+       ss_wcs, 85 C and ss_bcs, -40 C.
+     - Partly covered. The report and the code now say that the diode runs a
+       little above its zero-TC density and that its gate rises with temperature.
+       The candidate runs still take RB's current at ss_wcs for 85 C and ss_bcs
+       for -40 C, and the report prints three gates, not all five corners. Open.
+   * - D30. MB1 and MB3 are longer than the kit's PCell can draw. The kit's
+       tech file, the one the sizer reads for rhigh's limits (D8), limits
+       sg13_hv_nmos to a 10 um gate. MB1 and MB3 are 60 um, and the
+       candidates run to 200 um. So the layout must draw each one as a stack
+       of at least six devices, and the model is being used past the
+       longest gate that the PCell draws. The stack is not the same device.
+       At 0.2 uA, six 10 um devices in series sit 85, 59 and 45 mV under one
+       60 um device at -40, 27 and 85 C at tt (similar at ss and ff), so the
+       stack's gate rises 81 mV over temperature instead of 40 mV. In the
+       loop deck with both MB1 and MB3 as stacks, MN4 keeps 100.6 mV at
+       ss_wcs, 85 C, 2.2 V instead of 113.0 mV. OVD2 (0.3 um by 35.5 um) is
+       past the same limit from an earlier change.
+     - moderate
+     - Build the candidate diodes as stacks of series devices of at most
+       10 um, netlisted as they will be drawn, so that the sizer's runs, the
+       centring and LVS all see the stack. Hold every MOS device to the
+       PCell's least and greatest width and length, as D8 does for the
+       resistors, OVD2 included.
+     - Our stack runs, alone and in the loop deck. A refusal test for a gate
+       5 nm past 10 um, like D8's.
+     - Covered. Every MOS gate longer than the PCell's 10 um is drawn as a stack
+       of equal segments in series with one gate, the drain's segment keeping the
+       device's name (``Mos::instance``, with a test at and just past 10 um). The
+       candidate diodes, MB1, MB3 and OVD2 run as stacks, so the sizer's runs,
+       the centring and LVS see the same device. A refusal of a width or length
+       under the PCell's least is still missing.
+   * - D31. The least MN1 and MB3 margins, and the worst load regulation, lie
+       at the hot bcs points that the loop cannot solve (D15), and the
+       budgets and the centring leave those points out without saying so. In
+       our held operating point at ss_bcs, 85 C, 2.2 V, MN1 keeps 149.9 mV
+       against the report's least of 188.9 mV, and MB3 keeps 389.6 mV
+       against 441.0 mV (MN4 168.6 mV, mpbc2 86.5 mV). The seeds' VOUT at
+       10 uA and 5 mA give 2.18 mV/mA at ff_bcs, 85 C, 2.2 V and 2.14 mV/mA
+       at ss_bcs, 85 C, 2.2 V, over the report's worst of 2.06 mV/mA. The
+       same reading gives 2.06 mV/mA at tt, 85 C, 2.2 V, as the report does.
+       The report's load line counts 25 points and one without a partner,
+       and says nothing of the four full-load points that never entered.
+       With MN1 at 149.9 mV, the centring's true imbalance is about 37 mV
+       rather than 75 mV.
+     - moderate
+     - Until D15 is solved, read the saturation rows and the load regulation
+       at a point without a free operating point from its seed's last step,
+       marked as held, and let the centring use those rows too. Print in the
+       load-regulation line how many points were left out and why.
+     - Our held operating points. A test that a held point enters
+       ``saturation_margins`` and ``load_regulation`` with its mark.
+     - Open, with D15.
+   * - D32. The centring takes one step and never reads the result. Our
+       first-pass runs (45 um diode) give MN4 5.5 mV at ss_wcs, 85 C and MN1
+       274.8 mV at ss_bcs, 27 C, which is the sizer's shift of 134.7 mV. The
+       gate then moved only 120.5 mV at ss_wcs, 85 C, partly because the
+       hot candidate run assumes 0.183 uA where the loop gives 0.169 uA. MN4
+       gained 107.6 mV and MN1 lost 86.6 mV, which leaves the 75 mV residual
+       that the report shows (113.8 against 188.9 mV). Each step removes
+       about 0.72 of the difference, so repeated steps would converge
+       without overshoot. They would oscillate only if the least points
+       jumped between corners with a combined sensitivity over 2, which we
+       did not see. No miss is hidden, since the budgets read the final
+       sweep. But this one step carries the whole correction, because the
+       tables' target left MN4 at 6 mV (D26). It also moves what the rule
+       does not weigh: RB's headroom at tt falls from 0.36 to 0.24 V, the
+       diode moves from its zero-TC length to 60 um (D29), and MB3's
+       saturation voltage rises from 0.84 to 0.95 V at ss_wcs, 85 C.
+     - moderate
+     - Repeat the step until the shift is under 10 mV (two or three steps),
+       with the held hot points of D31 included. Print the margins before
+       and after each step. Refuse a sizing whose window (MN4's and MN1's
+       margins added) is under twice the need. Add RB's headroom and MB3 to
+       the rows that the step reports.
+     - Our first-pass and final held points. A unit test of
+       ``centring_shift``, which has none, and a test of the repeated step on
+       a linear stand-in with gains of 0.8 and 0.64, which must settle within
+       10 mV in three steps.
+     - Covered in part. The centring repeats, at most three times, until the move
+       is under 10 mV, and the report prints each step's shift and margins
+       (``centre_gate``, and tests of ``centring_shift`` in both orders and with a
+       margin missing or not a number). The refusal of a window under twice the
+       need and the rows for RB's headroom and MB3 are not added.
+   * - D33. MN1's gate now follows VOUT at 0.66 V/V, where the two short
+       diodes followed at 0.27 V/V (tt, 27 C, 1.746 to 1.854 V, in our chain
+       runs). For a square-law diode fed through RB this ratio is
+       Vov/(Vov + 2 x headroom), with Vov about 0.9 V and the headroom about
+       0.24 V. It does not depend on the current, so resizing cannot cut it.
+       The saturation rows are read only at the loop's own VOUT (1.789 to
+       1.797 V), while sigma(VOUT) is 34.2 mV. With R1 moved so that the
+       loop regulates at 1.750 V at ss_wcs, 85 C, 2.2 V, MN4 keeps 93.8 mV
+       (113.0 mV at 1.795 V) and mpbc2 61.1 mV. At 1.849 V at ss_bcs, 85 C,
+       MN1 keeps 97.6 mV (149.9 mV), and at ss_bcs, 27 C it keeps 146.4 mV.
+       The plan's section "Headroom at the worst corner" asks for the check
+       at VOUT's lower bound.
+     - moderate
+     - Read MN4 and mpbc2 with the loop regulating at 1.746 V and MN1 at
+       1.854 V (R1 moved in the loop deck, as we did), and centre on those.
+       If the window does not hold, feed the diode a current that does not
+       come from VOUT.
+     - Our runs with R1 scaled. The sizer's saturation table at both band
+       edges, once added.
+     - Open. The saturation rows at both band edges are not built.
+   * - D34. The seed refusal turns a numerical jump into a lost point and
+       cannot tell it from a second state. The sizer's first solve at
+       ff_wcs, -40 C, 3.6 V, 10 uA reproduces here. Its fine sweep starts
+       through the transient operating point, follows the regulated branch
+       down to 3.5 uA at +2.78 mV, and one step later jumps to 29.8 mA pushed
+       with VCTRL at 1.77 V (VB unchanged at 0.671 V). It never comes back
+       under zero. The same deck with the sweep's start moved by 10 nV
+       crosses zero near +2.79 mV with VCTRL at 0.58 V. So the point solves,
+       and the report before the change had margins there. The reason
+       printed ("no fall of the source's current through zero in the band")
+       is wrong, because the coarse sweep found one at +2.9 mV. A real
+       second state of the closed loop, which D15 leaves open, would now
+       show as one more "not known" line among 18.
+     - moderate
+     - When the coarse sweep crosses and the fine sweep loses the crossing,
+       run the fine sweep again once from a start moved by a fraction of a
+       step, or with the coarse sweep's last node voltages as nodesets. If
+       that also fails, keep the coarse crossing and print the jump (the
+       source's current and VCTRL after it) in the reason as a possible
+       second state. List refused seeds apart from Newton's failures.
+     - Our two first-solve runs. A test of the control text's retry, and of
+       a reason that names the jump.
+     - Partly covered. The refusal now says whether the coarse sweep found no
+       crossing or the fine sweep lost the one it found, with the coarse
+       crossing. A retry of the fine sweep from a start moved by 10 nV, 1 uV,
+       3.3 uV, 5 uV, 0.1 mV and 4 to 21 mV lower was tried on the sizer's deck at
+       ff_wcs, -40 C, 3.6 V, 10 uA: its first point needed the transient operating
+       point every time and none crossed, so the retry was not kept. Open.
+   * - D35. The OTA's output rows are read at the full load only. mna2's
+       least margin falls where VCTRL is lowest, at the least load. The
+       report gives 918 mV at ff_bcs, -40 C, 3.6 V, while the sizer's own
+       10 uA checks give 338 mV at ff_wcs, 85 C, 3.6 V (VCTRL 0.441 V), and
+       the OTA budget 316 mV at ff_bcs, 85 C. MC is read the same way. mpbc2
+       is read correctly, at the full load and the loop's own VCTRL, and
+       agrees with our runs (85.7 against 84.8 mV). The load regulation from
+       two loads is enough for a budget. It gives only the ends of the row's
+       sweep, and the report rightly leaves a bump between them to the
+       ``load`` bench. We did not run any load between the two.
+     - minor
+     - Add the least-load checks' operating points, which the sizer already
+       holds, to ``saturation_margins``, and print the load beside each row.
+     - A case with a least-load point in
+       ``the_least_saturation_margin_is_taken_and_refused_under_the_need``.
+     - Open.
+   * - D36. Parts of the change are stale:
+
+       - The report, the README's buffer row, the comments on
+         ``bias_diode`` and the fix column of D26 all say that the diode runs
+         near its zero-TC density (D29).
+       - The area estimate's row "ECM and MN1 with its bias" still counts
+         the bias diode twice, for MB1 and MB2.
+       - The report's mirror-step table gives 70.1 degrees at ff_wcs, -40 C,
+         3.6 V from the sweep before the centring, and the line under it
+         gives 69.9 degrees at ss_wcs, -40 C, 3.6 V from the sweep after.
+         The earlier sweep's run folders have been overwritten.
+       - The leakage tests' fixture still holds the two-diode design (a
+         0.4 um by 1 um diode and 14 RB segments, noted as what
+         ``size_ecm`` chose). The pass, start-up and leakage fixtures take
+         five MB3 units where the sizer takes two.
+       - Nothing tests ``centring_shift``, or the diode choice's refusal at
+         either end of the range.
+     - minor
+     - Correct the text and the area row, label which sweep the step table
+       shows, bring the fixtures to one 0.3 um by 60 um diode (or the stack
+       of D30) and two MB3 units, and add the two tests.
+     - The leakage tests and sign-off's comparison of the reports.
+     - Covered in part. The text, the area row, the step table's label, the
+       leakage test's fixture (one 0.3 um by 60 um diode, RB of 8 segments and two
+       MB3 units) and the tests of ``centring_shift`` are done. A test of the diode
+       choice's refusal at either end of the range is still missing.
 
 The whole table stays open in ``signoff/pending``, under the key
 ``grip-rail:doc:design-review``, until every row is covered.

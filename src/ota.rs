@@ -163,15 +163,42 @@ impl Mos {
         self.width_um * self.length_um
     }
 
-    pub fn instance(&self, name: &str, d: &str, g: &str, s: &str, b: &str) -> String {
-        format!(
-            "x{name} {d} {g} {s} {b} {} w={}u l={}u ng={}",
-            self.model,
-            round_um(self.width_um),
-            round_um(self.length_um),
-            self.fingers
-        )
+    /// Segments in series that draw the device: the kit's PCell draws a gate of at most `MAX_LENGTH_UM`.
+    pub fn segments(&self) -> u32 {
+        (nanometres(self.length_um) as f64 / nanometres(MAX_LENGTH_UM) as f64).ceil().max(1.0) as u32
     }
+
+    /// The device as it is drawn. A gate longer than the PCell's is a stack of equal segments in series with one
+    /// gate, the drain's segment keeping the device's name so that its operating point can be read by it.
+    pub fn instance(&self, name: &str, d: &str, g: &str, s: &str, b: &str) -> String {
+        let count = self.segments();
+        let length = round_um(self.length_um / f64::from(count));
+        let line = |segment: &str, drain: &str, source: &str| {
+            format!(
+                "x{segment} {drain} {g} {source} {b} {} w={}u l={length}u ng={}",
+                self.model,
+                round_um(self.width_um),
+                self.fingers
+            )
+        };
+        let node = |k: u32| format!("{name}_n{k}");
+        (1..=count)
+            .map(|k| {
+                let segment = if k == 1 { name.to_string() } else { format!("{name}_{k}") };
+                let drain = if k == 1 { d.to_string() } else { node(k - 1) };
+                let source = if k == count { s.to_string() } else { node(k) };
+                line(&segment, &drain, &source)
+            })
+            .collect::<Vec<_>>()
+            .join("\n")
+    }
+}
+
+/// The longest gate that the kit's hv PCells draw (nmosHV_maxL and pmosHV_maxL in its tech file).
+pub const MAX_LENGTH_UM: f64 = 10.0;
+
+fn nanometres(um: f64) -> i64 {
+    (um * 1000.0).round() as i64
 }
 
 fn round_um(value: f64) -> f64 {
@@ -580,6 +607,25 @@ mod tests {
         assert!(pole_from_impedance("1e3 1\n1e4 0.9\n", Path::new("t")).is_err());
         assert!(pole_from_impedance("1e3 x\n", Path::new("t")).is_err());
         assert!(pole_from_impedance("", Path::new("t")).is_err());
+    }
+
+    #[test]
+    fn a_gate_past_the_pcell_is_drawn_as_a_stack() {
+        let at_limit = Mos::new("sg13_hv_nmos", 0.3, 10.0);
+        assert_eq!(at_limit.instance("m", "d", "g", "s", "b"), "xm d g s b sg13_hv_nmos w=0.3u l=10u ng=1");
+        let just_past = Mos::new("sg13_hv_nmos", 0.3, 10.005);
+        let lines: Vec<String> = just_past.instance("m", "d", "g", "s", "b").lines().map(String::from).collect();
+        assert_eq!(
+            lines,
+            ["xm d g m_n1 b sg13_hv_nmos w=0.3u l=5.003u ng=1", "xm_2 m_n1 g s b sg13_hv_nmos w=0.3u l=5.003u ng=1"]
+        );
+        let long = Mos::new("sg13_hv_nmos", 0.3, 60.0).instance("mb1", "vbc", "vbc", "0", "0");
+        assert_eq!(long.lines().count(), 6);
+        assert!(long.lines().all(|l| l.contains(" l=10u ")), "{long}");
+        assert!(
+            long.starts_with("xmb1 vbc vbc mb1_n1 0 ")
+                && long.ends_with("xmb1_6 mb1_n5 vbc 0 0 sg13_hv_nmos w=0.3u l=10u ng=1")
+        );
     }
 
     #[test]

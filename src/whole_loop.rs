@@ -108,17 +108,22 @@ pub const HOLD_STEP_V: f64 = 10e-6;
 ///
 /// The climb can still start in a second state of the held circuit. At tt, -40 C, 2.2 V and 10 uA it did, with
 /// the core low (VB at 0.34 V against 0.67 V), VCTRL at 1.78 V and 16.4 mA pushed all the way up, and
-/// `check_seed` refuses it. A sweep can also jump to such a state near the crossing and lose it, as the fine sweep
-/// at ff_wcs, -40 C, 3.6 V and 10 uA did, one step past the crossing to 29 mA pushed. Where either sweep finds no
-/// crossing the first solve prints `NO_CROSSING_V`, writes no node voltages, and its seed is refused.
+/// `check_seed` refuses it. A sweep can also jump to such a state at the crossing and lose it, as the fine sweep at
+/// ff_wcs, -40 C, 3.6 V and 10 uA did, to 29 mA pushed with VCTRL at 1.77 V. Its first point needed gmin and
+/// source stepping and the transient operating point, and fine sweeps started 10 nV to 21 mV lower lost it too.
+/// Where the coarse sweep finds no crossing, or the fine sweep loses it, the first solve prints `NO_CROSSING_V`,
+/// writes no node voltages, and its seed is refused with the reason.
 pub fn seed_control(band: (f64, f64), target_v: f64) -> String {
     // A sweep that starts above zero and ends under it falls through zero, so `meas` is asked only then
     let falls = "if i(Vhold)[0] > 0\nif vecmin(i(Vhold)) < 0\n";
+    let fine = format!(
+        "let found = {NO_CROSSING_V}\n{falls}meas dc fine when i(Vhold)=0 fall=1\nlet found = fine\nend\nend\n"
+    );
     format!(
         ".control\ndc Vhold {} {} 1e-3\nlet found = {NO_CROSSING_V}\n{falls}meas dc coarse when i(Vhold)=0 fall=1\n\
-         let low = coarse - {HOLD_WINDOW_V}\nlet high = coarse + {HOLD_WINDOW_V}\ndc Vhold $&low $&high {HOLD_STEP_V}\n\
-         let found = {NO_CROSSING_V}\n{falls}meas dc fine when i(Vhold)=0 fall=1\nlet found = fine\nend\nend\nend\n\
-         end\nprint found\nif found < {NO_CROSSING_V}\nlet start = found - {HOLD_WINDOW_V}\nlet stop = found - {}\n\
+         let low = coarse - {HOLD_WINDOW_V}\nlet high = coarse + {HOLD_WINDOW_V}\n\
+         dc Vhold $&low $&high {HOLD_STEP_V}\n{fine}end\nend\nprint found\n\
+         if found < {NO_CROSSING_V}\nlet start = found - {HOLD_WINDOW_V}\nlet stop = found - {}\n\
          dc Vhold $&start $&stop {HOLD_STEP_V}\nset numdgt=15\nset wr_vecnames\nset wr_singlescale\n\
          wrdata {NODESET_FILE} all\nend\n.endc\n.end\n",
         band.0 - target_v,
@@ -131,11 +136,22 @@ pub fn seed_control(band: (f64, f64), target_v: f64) -> String {
 /// zero. A held sweep that jumps to another state of the circuit near the crossing loses it this way.
 pub const NO_CROSSING_V: f64 = 9.0;
 
-/// The crossing that the first solve found, as an offset from the target, or none where it printed that it found
-/// none. A log without the figure fails.
-pub fn read_crossing(log: &str, folder: &Path) -> Result<Option<f64>> {
-    let offset = figure(&figures(log, folder)?, "found", folder)?;
-    Ok((offset.abs() < NO_CROSSING_V).then_some(offset))
+/// The crossing that the first solve found, as an offset from the target, or else why it found none. A log without
+/// the figure fails.
+pub fn read_crossing(log: &str, folder: &Path) -> Result<std::result::Result<f64, String>> {
+    let found = figures(log, folder)?;
+    let offset = figure(&found, "found", folder)?;
+    if offset.abs() < NO_CROSSING_V {
+        return Ok(Ok(offset));
+    }
+    Ok(Err(match figure(&found, "coarse", folder) {
+        Ok(coarse) => format!(
+            "the fine sweep of the held VOUT lost the crossing that the coarse one found {:.1} mV from the target, \
+             which a jump to another state of the held circuit does",
+            coarse * 1e3
+        ),
+        Err(_) => "the held sweep found no fall of the source's current through zero in the band".into(),
+    }))
 }
 
 pub const NODESET_FILE: &str = "nodes.txt";
@@ -366,11 +382,13 @@ mod tests {
     fn the_first_solve_crossing_is_read_or_refused() {
         let folder = Path::new("seed_run");
         let found = read_crossing("coarse = -1.157e-03\nfine = -1.273e-03\nfound = -1.27303e-03\n", folder).unwrap();
-        assert_eq!(found, Some(-1.27303e-3));
+        assert_eq!(found, Ok(-1.27303e-3));
         // Just inside and at the value printed for no crossing
-        assert_eq!(read_crossing("found = 8.99\n", folder).unwrap(), Some(8.99));
-        assert_eq!(read_crossing("found = 9.000000e+00\n", folder).unwrap(), None);
-        assert_eq!(read_crossing("found = -9.0\n", folder).unwrap(), None);
+        assert_eq!(read_crossing("found = 8.99\n", folder).unwrap(), Ok(8.99));
+        let lost = read_crossing("coarse = 2.9e-03\nfound = 9.000000e+00\n", folder).unwrap().unwrap_err();
+        assert!(lost.contains("lost the crossing") && lost.contains("2.9 mV"), "{lost}");
+        let none = read_crossing("found = -9.0\n", folder).unwrap().unwrap_err();
+        assert!(none.contains("no fall"), "{none}");
         assert!(read_crossing("coarse = 2.9e-03\n", folder).is_err());
         assert!(read_crossing("found = x\n", folder).is_err());
     }

@@ -7,11 +7,11 @@ use grip_rail::size::leakage::{LeakageDeck, Leakages, check_leakage, leakage_dec
 use grip_rail::spice::{self, Run};
 use std::path::Path;
 
-// Figures of the ignored stage run `budget_from_the_sized_stages` (run folder leakage_ff_bcs_85): the lowest VCTRL
-// at ff_bcs, 85 C, and the bias diode and RB that size_ecm chose.
-const VCTRL_LOW_V: f64 = 0.3167;
-const BIAS_DIODE_WIDTH_UM: f64 = 0.4;
-const RB_SEGMENTS: Segments = Segments { count: 14, length_um: 46.6, width_um: 0.5 };
+// Figures of the sizing report (its run leakage_ff_bcs_85): the lowest VCTRL at ff_bcs, 85 C, and MN1's bias diode
+// and RB
+const VCTRL_LOW_V: f64 = 0.112;
+const BIAS_DIODE_LENGTH_UM: f64 = 60.0;
+const RB_SEGMENTS: Segments = Segments { count: 8, length_um: 45.485, width_um: 0.5 };
 const VIN_V: f64 = 3.6;
 const VOUT_V: f64 = 1.8;
 
@@ -26,7 +26,7 @@ fn ecm_devices() -> EcmDevices {
         mp3,
         mn3,
         mn1: Mos::new(nmos, 40.0, 0.45),
-        bias_diode: Mos::new(nmos, BIAS_DIODE_WIDTH_UM, 1.0),
+        bias_diode: Mos::new(nmos, 0.3, BIAS_DIODE_LENGTH_UM),
         bias_resistor: RB_SEGMENTS,
     }
 }
@@ -36,7 +36,7 @@ fn pass_devices(ecm: &EcmDevices) -> PassDevices {
         finger: Mos::new("sg13_hv_pmos", 10.0, 0.45),
         mp1_fingers: 2,
         mp2_fingers: 40,
-        dead_zone_sink: Mos::units(&ecm.bias_diode, 5),
+        dead_zone_sink: Mos::units(&ecm.bias_diode, 2),
         dead_zone_mirror: Mos::new("sg13_hv_pmos", 4.0, 4.0),
     }
 }

@@ -616,10 +616,10 @@ fn quiescent_current_at_tt_against_a_hand_sum() {
     let tt = sizing.quiescent.iter().find(|q| q.at.starts_with("tt")).unwrap();
     // By hand, from the design values: VOUT's own branches (R1 1.41 uA, the OTA 4 k i = 1.63 uA, the PMOS cascode
     // divider 0.30 uA), MN1's bias 0.2 uA and OVD2 (1.8 V over its 3 Mohm load and the long NMOS in triode, 1/(200 uA/V^2
-    // 0.3/35.5 1.1 V) = 0.54 Mohm: 0.51 uA) all pass MP2; MP1 adds 1/20 of them; I_off (0.4 uA) and its reference
+    // 0.3/39 1.1 V) = 0.59 Mohm: 0.50 uA) all pass MP2; MP1 adds 1/20 of them; I_off (0.4 uA) and its reference
     // (0.4 uA); MC at no load (I_off over the buffer's gain of 50) through MP3 and MP4 (1 + 5 times): 0.05 uA; and
     // OVD1's pull-up, 3.3 V over 12 Mohm with the hold node pulled to ground: 0.275 uA.
-    let from_vout = 1.41e-6 + 1.63e-6 + 0.30e-6 + 0.2e-6 + 0.51e-6;
+    let from_vout = 1.41e-6 + 1.63e-6 + 0.30e-6 + 0.2e-6 + 0.50e-6;
     let pull_up = 0.275e-6;
     let hand = from_vout * (1.0 + 1.0 / 20.0) + 0.8e-6 + 0.05e-6 + pull_up;
     eprintln!("quiescent current at tt: hand {:.3} uA, run {:.3} uA", hand * 1e6, tt.total_a * 1e6);

@@ -11,9 +11,10 @@ pub fn buffer_section(t: &mut String, s: &Sizing) {
         "VCTRL drives MC. A PMOS mirror from VIN (MP3 to MP4) carries MC's current into the diode MN3, and MN4 repeats \
          it at MN3's density into the cascode MN1, whose drain is the pass gate. The mirror hangs from VIN so that MC's \
          current does not load VOUT, which with the OTA's gain would close a local positive loop around VOUT. MN1's gate \
-         sits on one long NMOS diode (MB1) fed from VOUT through RB. The diode runs near the density where its VGS \
-         does not move with temperature, so the gate holds its level from -40 to 85 C, and its length is what sets \
-         the level.\n\n",
+         sits on one long NMOS diode (MB1) fed from VOUT through RB, drawn as a stack of segments no longer than the \
+         kit's PCell draws. Its length sets the gate's level. It runs in strong inversion, somewhat above the \
+         density where its VGS holds over temperature, so its gate rises slowly with temperature, as MN4's need \
+         does, where two short diodes in weak inversion fell about 150 mV from -40 to 85 C.\n\n",
     );
     let rows = vec![
         device_row("MC", &d.mc),
@@ -48,6 +49,10 @@ pub fn buffer_section(t: &mut String, s: &Sizing) {
         e.bias_resistor_ohm * 1e-6
     )
     .unwrap();
+    let rows: Vec<Vec<String>> =
+        e.centring.iter().map(|c| vec![mv(c.shift_v), mv(c.mn4_margin_v), mv(c.mn1_margin_v)]).collect();
+    t.push_str("The centring, one row a loop sweep, with the least margins over that sweep's operating points:\n\n");
+    table(t, &["Target moved by (mV)", "MN4's least margin (mV)", "MN1's least margin (mV)"], &rows);
 }
 
 pub fn pass_section(t: &mut String, s: &Sizing) {
@@ -207,8 +212,9 @@ pub fn loop_section(t: &mut String, s: &Sizing) {
     );
     writeln!(
         t,
-        "Cc is {:.2} pF, with a worst margin of {:.1} degrees at {}. Eq. 10 puts its zero at {} kHz and the full form at \
-         {} kHz. The OTA mirrors' share of sigma(VOUT) at this area is {} mV, and the total is {} mV.\n",
+        "The table gives each mirror step's sweep as the step took it. The sweep was run again after MN1's gate was \
+         centred (see the buffer), and that last sweep sets Cc. Cc is {:.2} pF, with a worst margin of {:.1} degrees \
+         at {}. Eq. 10 puts its zero at {} kHz and the full form at {} kHz. The OTA mirrors' share of sigma(VOUT) at this area is {} mV, and the total is {} mV.\n",
         l.cc_farad * 1e12,
         l.worst_deg,
         l.worst_at,

@@ -17,13 +17,15 @@ pub struct EcmDesign {
     pub gate_cold_v: f64,       // and at ss, -40 C
     pub bias_resistor_ohm: f64, // RB at tt, 27 C
     pub runs: [String; 3],      // the diode runs at ss, 85 C, tt, 27 C and ss, -40 C
+    pub centring: Vec<CentringStep>,
 }
 
 /// Lengths of the candidate bias diodes, from the kit's least width upwards.
 const DIODE_LENGTHS_UM: (f64, f64, f64) = (1.0, 200.0, 1.0);
 
-/// MN1's gate sits on one long diode near its zero-temperature-coefficient density, so that the gate holds its level
-/// from -40 to 85 C where two short diodes in weak inversion fell about 150 mV (D16 of the design review). MN4's
+/// MN1's gate sits on one long diode in strong inversion, a little above its zero-temperature-coefficient density,
+/// so that the gate rises slowly with temperature where two short diodes in weak inversion fell about 150 mV (D16
+/// of the design review). MN4's
 /// need is greatest at ss, 85 C, so the diode's length puts the gate there at MN1's VGS, MN4's saturation voltage
 /// and twice the margin at the full load, the second margin standing for MN1's body effect, which the tables leave
 /// out. The diode runs with RB's current at that corner.
@@ -115,12 +117,22 @@ pub fn size_ecm(inputs: &Inputs, voltage: &OutputVoltage, runner: &Runner, shift
         gate_cold_v: gate_cold,
         bias_resistor_ohm,
         runs,
+        centring: Vec::new(),
     })
 }
 
+/// One step of the centring of MN1's gate: the target's shift that the loop ran with, and MN4's and MN1's least
+/// margins over its operating points.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct CentringStep {
+    pub shift_v: f64,
+    pub mn4_margin_v: f64,
+    pub mn1_margin_v: f64,
+}
+
 /// How far MN1's gate should move so that MN4's and MN1's least margins over the loop's operating points come out
-/// equal: the gate lifts MN4's drain and lowers MN1's by about as much as it moves.
-pub fn centring_shift(saturation: &[Margin]) -> Result<f64> {
+/// equal, with those two margins: the gate lifts MN4's drain and lowers MN1's by about as much as it moves.
+pub fn centring_shift(saturation: &[Margin]) -> Result<(f64, [f64; 2])> {
     let least = |name: &str| {
         saturation
             .iter()
@@ -129,5 +141,39 @@ pub fn centring_shift(saturation: &[Margin]) -> Result<f64> {
             .filter(|m| m.is_finite())
             .ok_or_else(|| Error::new(format!("no saturation margin of {name} to centre MN1's gate on")))
     };
-    Ok(0.5 * (least("mn1")? - least("mn4")?))
+    let (mn4, mn1) = (least("mn4")?, least("mn1")?);
+    Ok((0.5 * (mn1 - mn4), [mn4, mn1]))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn margin(item: &str, margin_v: f64) -> Margin {
+        Margin {
+            item: item.into(),
+            corner: "ss_wcs, 85 C, 2.2 V".into(),
+            value_v: 0.5,
+            bound_v: 0.4,
+            margin_v,
+            needed_v: 0.1,
+        }
+    }
+
+    #[test]
+    fn the_gate_moves_half_the_gap_towards_the_smaller_margin() {
+        let (shift, least) = centring_shift(&[margin("mc", 0.3), margin("mn4", 0.006), margin("mn1", 0.275)]).unwrap();
+        assert!((shift - 0.1345).abs() < 1e-12 && least == [0.006, 0.275], "{shift} {least:?}");
+        // The other way round the gate comes down
+        let (shift, _) = centring_shift(&[margin("mn1", 0.006), margin("mn4", 0.275)]).unwrap();
+        assert!((shift + 0.1345).abs() < 1e-12, "{shift}");
+    }
+
+    #[test]
+    fn a_missing_or_broken_margin_gives_no_shift() {
+        assert!(centring_shift(&[margin("mn4", 0.1)]).is_err());
+        assert!(centring_shift(&[margin("mn1", 0.1)]).is_err());
+        assert!(centring_shift(&[margin("mn4", f64::NAN), margin("mn1", 0.1)]).is_err());
+        assert!(centring_shift(&[]).is_err());
+    }
 }

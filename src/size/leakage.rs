@@ -256,7 +256,7 @@ mod tests {
             finger: Mos::new("sg13_hv_pmos", 10.0, 0.45),
             mp1_fingers: 2,
             mp2_fingers: 40,
-            dead_zone_sink: Mos::units(&ecm.devices.bias_diode, 5),
+            dead_zone_sink: Mos::units(&ecm.devices.bias_diode, 2),
             dead_zone_mirror: Mos::new("sg13_hv_pmos", 4.0, 4.0),
         };
         println!("{:#?}", ecm.devices);

@@ -344,36 +344,44 @@ fn resize_on_chosen(
     Ok((resized, restarted))
 }
 
-/// Least move of MN1's gate that is worth a second sizing of the blocks after it.
+/// Least move of MN1's gate that is worth sizing the blocks after it again, and the most steps that the centring
+/// takes. A step removes about 0.7 of the gap between MN4's and MN1's margins (D32 of the design review).
 const GATE_SHIFT_STEP_V: f64 = 0.01;
+const CENTRING_STEPS: usize = 3;
 
-/// MN1's gate sized again so that MN4's and MN1's least margins over the loop's operating points come out equal,
-/// because the tables leave out MN1's body effect and MP1's share of the load at the least VIN. The pass device and
-/// the start-up are then sized again on it, and the loop swept again.
+/// MN1's gate sized again until MN4's and MN1's least margins over the loop's operating points come out equal within
+/// a step, because the tables leave out MN1's body effect and MP1's share of the load at the least VIN. Each step
+/// sizes the pass device and the start-up again on the new gate and sweeps the loop again.
 fn centre_gate(
     inputs: &Inputs,
     runner: &Runner,
     (array, voltage): (&ArrayChoice, &OutputVoltage),
-    (ecm, pass, startup): (ecm::EcmDesign, pass::PassDesign, startup::StartupDesign),
+    (mut ecm, mut pass, mut startup): (ecm::EcmDesign, pass::PassDesign, startup::StartupDesign),
     (chosen, loop_miss): (&mut Attempt, &mut Option<String>),
 ) -> Result<(ecm::EcmDesign, pass::PassDesign, startup::StartupDesign)> {
-    let margins = totals::saturation_margins(&chosen.sweep, inputs.spec.ecm.saturation_margin_v)?;
-    let shift = ecm::centring_shift(&margins)?;
-    if shift.abs() < GATE_SHIFT_STEP_V {
-        return Ok((ecm, pass, startup));
+    let mut steps = Vec::new();
+    for _ in 0..=CENTRING_STEPS {
+        let margins = totals::saturation_margins(&chosen.sweep, inputs.spec.ecm.saturation_margin_v)?;
+        let (shift, least) = ecm::centring_shift(&margins)?;
+        steps.push(ecm::CentringStep { shift_v: ecm.gate_shift_v, mn4_margin_v: least[0], mn1_margin_v: least[1] });
+        if shift.abs() < GATE_SHIFT_STEP_V || steps.len() > CENTRING_STEPS {
+            break;
+        }
+        let centred = ecm::size_ecm(inputs, voltage, runner, ecm.gate_shift_v + shift)?;
+        if centred.devices == ecm.devices {
+            break;
+        }
+        let domain = budgets::domain_current(inputs, array, voltage, &chosen.ota_corners)?;
+        pass = pass::size_pass(inputs, array, voltage, &chosen.bias, &centred, domain.greatest_a, runner)?;
+        startup = startup::sweep_startup(inputs, array, voltage, &chosen.bias, &centred, &pass.devices, runner)?;
+        let around = Around { array, voltage, ecm: &centred, pass: &pass, startup: &startup };
+        sweep_loop(inputs, runner, &around, chosen)?;
+        let floor = inputs.spec.compensation.phase_margin_floor_deg;
+        *loop_miss = compensation::check_floor(chosen.worst_deg, &chosen.worst_at, floor).err().map(|e| e.message);
+        ecm = centred;
     }
-    let centred = ecm::size_ecm(inputs, voltage, runner, ecm.gate_shift_v + shift)?;
-    if centred.devices == ecm.devices {
-        return Ok((ecm, pass, startup));
-    }
-    let domain = budgets::domain_current(inputs, array, voltage, &chosen.ota_corners)?;
-    let pass = pass::size_pass(inputs, array, voltage, &chosen.bias, &centred, domain.greatest_a, runner)?;
-    let startup = startup::sweep_startup(inputs, array, voltage, &chosen.bias, &centred, &pass.devices, runner)?;
-    let around = Around { array, voltage, ecm: &centred, pass: &pass, startup: &startup };
-    sweep_loop(inputs, runner, &around, chosen)?;
-    let floor = inputs.spec.compensation.phase_margin_floor_deg;
-    *loop_miss = compensation::check_floor(chosen.worst_deg, &chosen.worst_at, floor).err().map(|e| e.message);
-    Ok((centred, pass, startup))
+    ecm.centring = steps;
+    Ok((ecm, pass, startup))
 }
 
 /// The checks at the chosen Cc, the least load over every Cc value, and the points whose operating point did not
@@ -445,7 +453,7 @@ fn area_items(
         ("Cc".to_string(), cc / totals::MIM_FARAD_PER_UM2),
         (
             "ECM and MN1 with its bias".to_string(),
-            mos(&[&e.mc, &e.mp3, &e.mp4, &e.mn3, &e.mn4, &e.mn1, &e.bias_diode, &e.bias_diode])
+            mos(&[&e.mc, &e.mp3, &e.mp4, &e.mn3, &e.mn4, &e.mn1, &e.bias_diode])
                 + totals::resistor_area_um2(&[e.bias_resistor]),
         ),
         (

@@ -533,7 +533,7 @@ mod tests {
             finger,
             mp1_fingers: 2,
             mp2_fingers: 40,
-            dead_zone_sink: Mos::units(&ecm.devices.bias_diode, 5),
+            dead_zone_sink: Mos::units(&ecm.devices.bias_diode, 2),
             dead_zone_mirror: Mos::new("sg13_hv_pmos", 4.0, 4.0),
         };
         let design = sweep_startup(&inputs, &array, &voltage, &bias, &ecm, &pass, &runner).unwrap();

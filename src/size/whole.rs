@@ -119,17 +119,18 @@ fn seeds(inputs: &Inputs, runner: &Runner, regulator: &Regulator, jobs: &[Job]) 
         })
         .collect();
     let found = runner.all(&runs, |run, log| {
-        let Some(offset) = read_crossing(&log, &run.folder)? else { return Ok(None) };
+        let offset = match read_crossing(&log, &run.folder)? {
+            Ok(offset) => offset,
+            Err(reason) => return Ok(Err(reason)),
+        };
         let path = run.folder.join(NODESET_FILE);
         let text = fs::read_to_string(&path).map_err(|e| Error::in_file(&path, e.to_string()))?;
-        Ok(Some(Seeded { seed: read_seed(&text, &path)?, crossing_v: target + offset }))
+        Ok(Ok(Seeded { seed: read_seed(&text, &path)?, crossing_v: target + offset }))
     })?;
     let mut checked = found.into_iter().zip(&runs).zip(&loaded).map(|((seeded, run), job)| {
-        let Some(seeded) = seeded else {
-            return Seeding::Refused(Error::in_file(
-                &run.folder,
-                "the held sweep found no fall of the source's current through zero in the band",
-            ));
+        let seeded = match seeded {
+            Ok(seeded) => seeded,
+            Err(reason) => return Seeding::Refused(Error::in_file(&run.folder, reason)),
         };
         match check_seed(seeded.seed.held_a, seed_bound_a(job.point.output), &run.folder) {
             Ok(()) => Seeding::Found(seeded),

@@ -75,14 +75,14 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 | MC | MC's size is the spec's. Its current with no load is the dead-zone current over the buffer's gain, and at the full load MP1's share of the load is added. Its gate voltages at both come from runs of MC alone |
 | Poles and Cc | the poles at N1, both PMOS diode nodes and VB from table gm and the kit's operating-point capacitances at every corner, and a first Cc from Eq. 10 with its zero as printed and in full |
 | Offset | the real core and OTA together with VOUT and VCTRL held, at each corner's own temperature: the VOUT shift that nulls the OTA's output current |
-| Buffer | MC, the PMOS mirror from VIN and the NMOS mirror are the spec's. MN1's gate sits on two equal NMOS diodes fed from VOUT through RB, whose width puts the gate at MN1's VGS plus MN4's saturation voltage and twice the margin at tt, 27 C |
+| Buffer | MC, the PMOS mirror from VIN and the NMOS mirror are the spec's. MN1's gate sits on one long NMOS diode fed from VOUT through RB, in strong inversion a little above the density where its VGS holds over temperature, drawn as a stack of segments no longer than the kit's PCell (10 um). Runs of diodes 1 to 200 um long give the length that puts the gate at MN1's VGS plus MN4's saturation voltage and twice the margin at ss, 85 C. After the loop sweep the target moves by half the difference of MN4's and MN1's least margins over the loop's operating points, and the pass device, the start-up and the loop are sized again on it |
 | Pass device | the floor is the pass gate of the whole regulator with VOUT held 2 % low and VIN at 0.98 VOUT + 0.3 V, at ss_wcs and ss_bcs at -40, 27 and 85 C. One finger is simulated at ss, 85 C at the hot floor and |VDS| = 0.3 V, and MP2 takes the drive margin over it in whole multiples of 20 fingers. The gate that the current needs is read from a DC sweep of MP2 at each floor point, 100 mV above the floor at least |
 | No-load floor | the leakage of MC at the lowest VCTRL of the OTA's output (the NMOS mirror's saturation voltage), of MP4 and of MN4 off, each times the mirror gain after it, against the dead-zone current at ff_bcs, 85 C, 3.6 V, with a margin of 3 |
 | Start-up | OVD2 is a long NMOS with its gate on VOUT, loaded from VOUT by rppd, and an inverter; OVD1's hold node is pulled up from VIN and pulled down by a switch from the inverter, so nothing in the release follows VIN. DC sweeps of a held VOUT at every corner and temperature and both VIN, without the start-up at the least VIN (the loop's full-load level) and with it (the release level, the least current pushed under the band, the sink in the band and the inrush at 0 V) |
 | Cc and mirrors | Tian's double injection on the wire to MP2's gate in the whole regulator, at every corner at -40, 27 and 85 C and both VIN of the vout row (30 points), at 5 mA and 10 mohm, for every Cc value in one run a point. The Cc with the largest worst-case margin is taken, and the PMOS mirrors step down to the next tabulated length at the same W/L until that margin reaches 55 degrees; the NMOS mirror keeps the length that sets the OTA's gain. With the chosen mirrors, the least load runs at both ESR values and every Cc, and the full load at 0.5 ohm at the chosen Cc, one run a point each. A point without an operating point by Newton alone has no margin and is listed as a miss. The pass device and the start-up are then sized again on the chosen mirrors, and the loop is swept again if either moved |
-| Budgets | the quiescent current by item at tt, 27 C and ff_bcs, 85 C, 3.6 V; the saturation margin of MC, MP4, MN4, MN1, MB3 and MO2 over the loop sweep's operating points; an area estimate against the area row; gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin, VCTRL's reach to MC's full-load gate voltage included, at the five corners at -40, 27 and 85 C with VOUT at 1.746 V |
+| Budgets | the quiescent current by item at tt, 27 C and ff_bcs, 85 C, 3.6 V; the saturation margin of MC, MP4, MN4, MN1, MB3, MO2 and the OTA's output devices (mpbc2, mna2) over the loop sweep's operating points; VOUT's change from 10 uA to 5 mA at every point where both solved, against the `load_reg` row; an area estimate against the area row; gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin, VCTRL's reach to MC's full-load gate voltage included, at the five corners at -40, 27 and 85 C with VOUT at 1.746 V |
 
-Every point of the whole regulator with a load starts from a seed. A first run holds VOUT with a source and sweeps it over the band in 1 mV steps, then in 10 uV steps around the first point where the source's current falls through zero, and climbs again to one step under that point to write its node voltages; the source's current there must lie between zero and the load plus 2 mA. A second run takes those node voltages as nodesets with VOUT free and asks ngspice for Newton alone, and its VOUT must lie within 100 uV of the seed's. The loop runs start from the same nodesets and ask for Newton alone at each of their operating points too, and a point whose seed is refused or whose free run needed gmin or source stepping or the transient operating point gets no margin and is listed as a miss with the reason. The runs that read an operating point alone (the floors and the quiescent current) hold such a point at the crossing through a 1e12 H inductor instead, which must carry under 1 % of the load plus 0.1 uA. A plain operating point of the whole regulator did not converge at tt, 27 C, 3.6 V, 5 mA, so none is tried. The whole-regulator decks draw npn13G2 without the kit's self-heating network (selft=0): a unit dissipates about 2 uW, under 0.03 K, while the network's temperature went to NaN at Newton's start and held sweeps jumped between branches.
+Every point of the whole regulator with a load starts from a seed. A first run holds VOUT with a source and sweeps it over the band in 1 mV steps, then in 10 uV steps around the first point where the source's current falls through zero, and climbs again to one step under that point to write its node voltages; the source's current there must lie between zero and the load plus 2 mA. A sweep that does not start above zero and end under it finds no crossing, and that seed is refused. A second run takes those node voltages as nodesets with VOUT free and asks ngspice for Newton alone, and its VOUT must lie within 100 uV of the seed's. The loop runs start from the same nodesets and ask for Newton alone at each of their operating points too, and a point whose seed is refused or whose free run needed gmin or source stepping or the transient operating point gets no margin and is listed as a miss with the reason. The runs that read an operating point alone (the floors and the quiescent current) hold such a point at the crossing through a 1e12 H inductor instead, which must carry under 1 % of the load plus 0.1 uA. A plain operating point of the whole regulator did not converge at tt, 27 C, 3.6 V, 5 mA, so none is tried. The whole-regulator decks draw npn13G2 without the kit's self-heating network (selft=0): a unit dissipates about 2 uW, under 0.03 K, while the network's temperature went to NaN at Newton's start and held sweeps jumped between branches.
 
 Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. Every run is bound to 4 GiB of address space, and a runaway deck fails its run with an error that names the run folder (`tests/runs.rs` runs a deck that allocates past the bound). `make sizing` clears the old run folders and renews the committed `doc/sizing.md`. `make test` and `make signoff` share one sizing in `build/sizing/`, made by `make build-sizing` whenever the binary, the spec, the limits or the tables are newer than it; `signoff` holds its report equal to the committed one, and `tests/sizing.rs` reads its JSON and run folders. `report::write` writes the JSON and the report together from the finished sizing, and the stages never import it.
 
