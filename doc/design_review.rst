@@ -756,7 +756,15 @@ solve's lost crossing, and D29 onward come from their fresh review.
        release moving 7 to 9 mV from 2.2 to 3.6 V.
      - The start-up checks in ``tests/startup.rs``. The sizer's own sweeps
        of the third detector. The ``startup`` bench of part 3 at both VIN.
-     - Open. The margin is thin and was read on a 20 mV grid.
+     - Open. The margin is thin and was read on a 20 mV grid. Drawn as a
+       stack of 10 um segments (D30) the 35.5 um detector released 39 mV
+       lower and missed the full-load level at ff_wcs, 85 C, 2.2 V by 23 mV.
+       Scratch sweeps of the stack at 35.5, 40, 44 and 48 um (ff_wcs, 85 C,
+       2.2 V, ss_wcs, 85 C, 2.2 V and ss_bcs, 85 C, 3.6 V) moved the release
+       by about 16 to 21 mV per um, so the detector is now 39 um, four
+       segments of 9.75 um. In the sizing report it releases between 1.249
+       and 1.616 V, 16 mV past the margin at ff_wcs, 85 C, 2.2 V and 30 mV
+       under the band's bottom less the margin at ss_bcs, 85 C, 3.6 V.
    * - D15. Seeded operating points are not shown to be the regulated
        solution. A plain operating point of the whole regulator did not
        converge within two minutes at tt, 5 mA, so the sizer seeds every

@@ -179,7 +179,7 @@ fn the_deck_holds_mo2s_drain_a_volt_under_vin_at_the_corner() {
     let ecm = ecm_devices();
     let pass = pass_devices(&ecm);
     let deck = leakage_deck(&ff_hot(&ecm, &pass));
-    for line in [".lib cornerMOShv.lib mos_ff", ".temp 85", "Voff doff 0 2.6", "Vmn4 dn4 0 1.8", "Vctrl vctrl 0 0.3167"]
+    for line in [".lib cornerMOShv.lib mos_ff", ".temp 85", "Voff doff 0 2.6", "Vmn4 dn4 0 1.8", "Vctrl vctrl 0 0.112"]
     {
         assert!(deck.lines().any(|l| l == line), "no line '{line}' in\n{deck}");
     }

@@ -97,7 +97,7 @@ fn the_detector_resistor_is_drawn_in_its_own_kind_and_the_inverter_drives_the_ho
     let nmos = |w, l| Mos::new("sg13_hv_nmos", w, l);
     let chain = |count, length_um| Segments { count, length_um, width_um: 0.5 };
     let devices = StartupDevices {
-        detector_nmos: nmos(0.3, 35.5),
+        detector_nmos: nmos(0.3, 39.0),
         detector_resistor: chain(3, 40.0),
         detector_resistor_kind: "rppd".into(),
         inverter_pmos: Mos::new("sg13_hv_pmos", 0.5, 1.0),
@@ -112,7 +112,9 @@ fn the_detector_resistor_is_drawn_in_its_own_kind_and_the_inverter_drives_the_ho
     let lines: Vec<&str> = deck.lines().collect();
     let has = |start: &str| lines.iter().any(|l| l.starts_with(start));
 
-    assert!(has("xmsd sdet vout 0 0 sg13_hv_nmos"), "{deck}");
+    // The 39 um detector is past the PCell's 10 um, so it is a stack of four segments from sdet to ground
+    assert!(has("xmsd sdet vout msd_n1 0 sg13_hv_nmos w=0.3u l=9.75u"), "{deck}");
+    assert!(has("xmsd_4 msd_n3 vout 0 0 sg13_hv_nmos w=0.3u l=9.75u"), "{deck}");
     assert!(has("xmsip sinv sdet vout vout sg13_hv_pmos") && has("xmsin sinv sdet 0 0"), "{deck}");
     assert!(has("xmsh hold sinv 0 0") && has("xmsk sk hold ssk 0"), "{deck}");
     assert!(has("Vpull vin pu 0") && has("Vsink pg sk 0"), "{deck}");

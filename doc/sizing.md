@@ -173,7 +173,7 @@ At tt, 27 C the budget is 3.35 uA: 1.41 uA in R1 (VB/R3 and 9 i), 1.63 uA in the
 
 ## Buffer and MN1's bias
 
-VCTRL drives MC. A PMOS mirror from VIN (MP3 to MP4) carries MC's current into the diode MN3, and MN4 repeats it at MN3's density into the cascode MN1, whose drain is the pass gate. The mirror hangs from VIN so that MC's current does not load VOUT, which with the OTA's gain would close a local positive loop around VOUT. MN1's gate sits on one long NMOS diode (MB1) fed from VOUT through RB. The diode runs near the density where its VGS does not move with temperature, so the gate holds its level from -40 to 85 C, and its length is what sets the level.
+VCTRL drives MC. A PMOS mirror from VIN (MP3 to MP4) carries MC's current into the diode MN3, and MN4 repeats it at MN3's density into the cascode MN1, whose drain is the pass gate. The mirror hangs from VIN so that MC's current does not load VOUT, which with the OTA's gain would close a local positive loop around VOUT. MN1's gate sits on one long NMOS diode (MB1) fed from VOUT through RB, drawn as a stack of segments no longer than the kit's PCell draws. Its length sets the gate's level. It runs in strong inversion, somewhat above the density where its VGS holds over temperature, so its gate rises slowly with temperature, as MN4's need does, where two short diodes in weak inversion fell about 150 mV from -40 to 85 C.
 
 | Device | Model | W (um) | L (um) | Fingers |
 |---|---|---|---|---|
@@ -183,9 +183,18 @@ VCTRL drives MC. A PMOS mirror from VIN (MP3 to MP4) carries MC's current into t
 | MN3 | sg13_hv_nmos | 4.00 | 1.00 | 1 |
 | MN4 | sg13_hv_nmos | 40.00 | 1.00 | 10 |
 | MN1 | sg13_hv_nmos | 40.00 | 0.45 | 4 |
-| MB1 | sg13_hv_nmos | 0.30 | 60.00 | 1 |
+| MB1 | sg13_hv_nmos | 0.30 | 75.00 | 1 |
 
-At the full load MN4 and MN1 carry 250.4 uA. MN4's need is greatest at ss, 85 C, where MN1's gate should sit at MN1's VGS plus MN4's saturation voltage and twice the margin, 1.487 V from the tables; the second margin stands for MN1's body effect, which the tables leave out. The loop's own operating points then showed how far the gate sits from the middle of MN4's and MN1's margins, and the target was moved by 134.7 mV to 1.622 V. Runs of diodes from 1 to 200 um long at RB's current (`bias_diode_ss_85`, `bias_diode_tt_27` and `bias_diode_ss_m40`) give the chosen length 1.618 V there, 1.564 V at tt, 27 C and 1.674 V at ss, -40 C. RB is 8 segments of 45.485 um (1.18 Mohm at tt, 27 C).
+At the full load MN4 and MN1 carry 250.4 uA. MN4's need is greatest at ss, 85 C, where MN1's gate should sit at MN1's VGS plus MN4's saturation voltage and twice the margin, 1.487 V from the tables; the second margin stands for MN1's body effect, which the tables leave out. The loop's own operating points then showed how far the gate sits from the middle of MN4's and MN1's margins, and the target was moved by 197.7 mV to 1.685 V. Runs of diodes from 1 to 200 um long at RB's current (`bias_diode_ss_85`, `bias_diode_tt_27` and `bias_diode_ss_m40`) give the chosen length 1.684 V there, 1.602 V at tt, 27 C and 1.672 V at ss, -40 C. RB is 7 segments of 43.635 um (0.99 Mohm at tt, 27 C).
+
+The centring, one row a loop sweep, with the least margins over that sweep's operating points:
+
+| Target moved by (mV) | MN4's least margin (mV) | MN1's least margin (mV) |
+|---|---|---|
+| 0.0 | 2.6 | 284.1 |
+| 140.7 | 108.3 | 198.1 |
+| 185.7 | 144.2 | 168.3 |
+| 197.7 | 149.9 | 163.5 |
 
 ## Pass device
 
@@ -193,62 +202,62 @@ MP1 and MP2 are built from one finger of 10.0 um by 0.45 um. The fingers are siz
 
 | MP1 fingers | Hot floor (V) | One finger at 0.3 V (uA) | Table at 0.9 V (uA) | MP2 fingers | Run |
 |---|---|---|---|---|---|
-| 2 | 0.514 | 161.0 | 239.3 | 60 | `pass_finger_0` |
-| 3 | 0.678 | 125.0 | 169.0 | 60 | `pass_finger_1` |
+| 2 | 0.511 | 161.4 | 240.3 | 60 | `pass_finger_0` |
+| 3 | 0.676 | 125.6 | 170.0 | 60 | `pass_finger_1` |
 
 MP2 has 60 fingers and MP1 3.
 
 | Point | Floor (V) | VCTRL (V) | Gate for the current (V) | Margin (mV) | Run |
 |---|---|---|---|---|---|
-| ss_wcs, -40 C | 0.522 | 1.685 | 0.845 | 323.1 | `pass_floor_1_ss_wcs_m40` |
-| ss_wcs, 27 C | 0.607 | 1.655 | 0.853 | 245.7 | `pass_floor_1_ss_wcs_27` |
-| ss_wcs, 85 C | 0.675 | 1.626 | 0.863 | 188.1 | `pass_floor_1_ss_wcs_85` |
-| ss_bcs, -40 C | 0.514 | 1.675 | 0.845 | 330.6 | `pass_floor_1_ss_bcs_m40` |
-| ss_bcs, 27 C | 0.605 | 1.639 | 0.853 | 247.5 | `pass_floor_1_ss_bcs_27` |
-| ss_bcs, 85 C | 0.678 | 1.604 | 0.863 | 184.3 | `pass_floor_1_ss_bcs_85` |
+| ss_wcs, -40 C | 0.517 | 1.685 | 0.845 | 327.3 | `pass_floor_1_ss_wcs_m40` |
+| ss_wcs, 27 C | 0.602 | 1.655 | 0.853 | 250.9 | `pass_floor_1_ss_wcs_27` |
+| ss_wcs, 85 C | 0.670 | 1.626 | 0.863 | 192.9 | `pass_floor_1_ss_wcs_85` |
+| ss_bcs, -40 C | 0.512 | 1.675 | 0.845 | 332.8 | `pass_floor_1_ss_bcs_m40` |
+| ss_bcs, 27 C | 0.603 | 1.639 | 0.853 | 250.2 | `pass_floor_1_ss_bcs_27` |
+| ss_bcs, 85 C | 0.676 | 1.604 | 0.863 | 186.8 | `pass_floor_1_ss_bcs_85` |
 
 ## No-load floor
 
-At no load the dead-zone current I_off holds the pass gate up against the leakage of the buffer. At ff_bcs, 85 C, VIN 3.6 V (run `leakage_ff_bcs_85`), MC with its gate at 0.112 V (the saturation voltage of the OTA's NMOS mirror output, under which its pull falls away) leaks 0.008 nA, MP4 off leaks 0.133 nA and MN4 off 0.056 nA. With the mirror gains (50 after MC, 10 after MP4) that is 1.8 nA into the pass gate, against an I_off of 0.486 uA: a margin of 271.3, where 3 is needed. VOUT itself draws 5.90 uA there.
+At no load the dead-zone current I_off holds the pass gate up against the leakage of the buffer. At ff_bcs, 85 C, VIN 3.6 V (run `leakage_ff_bcs_85`), MC with its gate at 0.112 V (the saturation voltage of the OTA's NMOS mirror output, under which its pull falls away) leaks 0.008 nA, MP4 off leaks 0.133 nA and MN4 off 0.056 nA. With the mirror gains (50 after MC, 10 after MP4) that is 1.8 nA into the pass gate, against an I_off of 0.457 uA: a margin of 255.2, where 3 is needed. VOUT itself draws 5.90 uA there.
 
 ## Start-up
 
-OVD2 is a long NMOS (0.3 um by 35.5 um) with its gate on VOUT, as MC's gate is when the loop runs out of drive, loaded from VOUT by 3.0 Mohm of rppd, and an inverter from VOUT on its drain. The inverter closes a switch that pulls OVD1's hold node down against 12.0 Mohm from VIN, once the NMOS pulls its drain about one PMOS VSG under VOUT. Nothing in that threshold follows VIN. The hold node drives OVD1's sink on the pass gate, whose source resistor (0.7 kohm) sets the inrush: with the hold node at VIN, MP2 carries about the mirror ratio times the sink current, so the resistor is sized for 50.0 mA into MP2 at the greatest VIN. Below its release level the hold carries the full load by itself, so the regulator has no low DC state. The sweeps run with the OTA mirrors 10 um (PMOS) and 10 um (NMOS) long.
+OVD2 is a long NMOS (0.3 um by 39.0 um) with its gate on VOUT, as MC's gate is when the loop runs out of drive, loaded from VOUT by 3.0 Mohm of rppd, and an inverter from VOUT on its drain. The inverter closes a switch that pulls OVD1's hold node down against 12.0 Mohm from VIN, once the NMOS pulls its drain about one PMOS VSG under VOUT. Nothing in that threshold follows VIN. The hold node drives OVD1's sink on the pass gate, whose source resistor (0.7 kohm) sets the inrush: with the hold node at VIN, MP2 carries about the mirror ratio times the sink current, so the resistor is sized for 50.0 mA into MP2 at the greatest VIN. Below its release level the hold carries the full load by itself, so the regulator has no low DC state. The sweeps run with the OTA mirrors 10 um (PMOS) and 10 um (NMOS) long.
 
 Each corner's VOUT is held by a source and swept from 0 V to the band's top. Without the start-up, the loop's full-load level is the least VOUT from which the loop pushes the full 5 mA all the way up to the band. With it, the release level is where the sink falls under 250 uA, the current with which the hold alone no longer carries the full load. The release must lie 100.0 mV above the full-load level and 100.0 mV under the band's bottom (1.746 V).
 
 | Point | VIN (V) | Loop's full-load level (V) | Release (V) | Least pushed under the band (mA) | Sink in the band (nA) | Pushed at 0 V (mA) | Runs |
 |---|---|---|---|---|---|---|---|
-| tt, -40 C, VIN 2.2 V | 2.2 | 1.131 | 1.429 | 10.90 at 0.68 V | 0.001 | 11.1 | `startup_with_tt_m40_vin2p2`, `startup_without_tt_m40_vin2p2` |
-| tt, 27 C, VIN 2.2 V | 2.2 | 1.191 | 1.429 | 9.13 at 1.44 V | 0.000 | 10.9 | `startup_with_tt_27_vin2p2`, `startup_without_tt_27_vin2p2` |
-| tt, 85 C, VIN 2.2 V | 2.2 | 1.237 | 1.429 | 7.77 at 1.44 V | 0.005 | 10.6 | `startup_with_tt_85_vin2p2`, `startup_without_tt_85_vin2p2` |
-| ss_wcs, -40 C, VIN 2.2 V | 2.2 | 1.209 | 1.467 | 9.01 at 0.68 V | 0.000 | 9.2 | `startup_with_ss_wcs_m40_vin2p2`, `startup_without_ss_wcs_m40_vin2p2` |
-| ss_wcs, 27 C, VIN 2.2 V | 2.2 | 1.271 | 1.467 | 8.14 at 1.48 V | 0.000 | 9.1 | `startup_with_ss_wcs_27_vin2p2`, `startup_without_ss_wcs_27_vin2p2` |
-| ss_wcs, 85 C, VIN 2.2 V | 2.2 | 1.319 | 1.467 | 6.99 at 1.48 V | 0.002 | 8.9 | `startup_with_ss_wcs_85_vin2p2`, `startup_without_ss_wcs_85_vin2p2` |
-| ff_bcs, -40 C, VIN 2.2 V | 2.2 | 1.056 | 1.391 | 13.20 at 1.40 V | 0.000 | 13.8 | `startup_with_ff_bcs_m40_vin2p2`, `startup_without_ff_bcs_m40_vin2p2` |
-| ff_bcs, 27 C, VIN 2.2 V | 2.2 | 1.112 | 1.391 | 10.23 at 1.40 V | 0.000 | 13.3 | `startup_with_ff_bcs_27_vin2p2`, `startup_without_ff_bcs_27_vin2p2` |
-| ff_bcs, 85 C, VIN 2.2 V | 2.2 | 1.156 | 1.391 | 8.63 at 1.40 V | 0.014 | 12.7 | `startup_with_ff_bcs_85_vin2p2`, `startup_without_ff_bcs_85_vin2p2` |
-| ss_bcs, -40 C, VIN 2.2 V | 2.2 | 1.202 | 1.569 | 11.31 at 0.70 V | 0.000 | 11.5 | `startup_with_ss_bcs_m40_vin2p2`, `startup_without_ss_bcs_m40_vin2p2` |
-| ss_bcs, 27 C, VIN 2.2 V | 2.2 | 1.268 | 1.569 | 9.64 at 1.58 V | 0.000 | 11.0 | `startup_with_ss_bcs_27_vin2p2`, `startup_without_ss_bcs_27_vin2p2` |
-| ss_bcs, 85 C, VIN 2.2 V | 2.2 | 1.320 | 1.606 | 8.50 at 1.62 V | 0.002 | 10.5 | `startup_with_ss_bcs_85_vin2p2`, `startup_without_ss_bcs_85_vin2p2` |
-| ff_wcs, -40 C, VIN 2.2 V | 2.2 | 1.060 | 1.309 | 10.65 at 0.58 V | 0.000 | 10.8 | `startup_with_ff_wcs_m40_vin2p2`, `startup_without_ff_wcs_m40_vin2p2` |
-| ff_wcs, 27 C, VIN 2.2 V | 2.2 | 1.115 | 1.289 | 8.24 at 1.30 V | 0.000 | 10.8 | `startup_with_ff_wcs_27_vin2p2`, `startup_without_ff_wcs_27_vin2p2` |
-| ff_wcs, 85 C, VIN 2.2 V | 2.2 | 1.156 | 1.269 | 6.79 at 1.28 V | 0.013 | 10.7 | `startup_with_ff_wcs_85_vin2p2`, `startup_without_ff_wcs_85_vin2p2` |
-| tt, -40 C, VIN 3.6 V | 3.6 | never | 1.436 | 13.84 at 1.44 V | 0.000 | 28.5 | `startup_with_tt_m40_vin3p6` |
-| tt, 27 C, VIN 3.6 V | 3.6 | never | 1.436 | 10.75 at 1.44 V | 0.000 | 28.1 | `startup_with_tt_27_vin3p6` |
-| tt, 85 C, VIN 3.6 V | 3.6 | never | 1.436 | 9.09 at 1.44 V | 0.006 | 27.3 | `startup_with_tt_85_vin3p6` |
-| ss_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.475 | 12.27 at 1.48 V | 0.000 | 23.7 | `startup_with_ss_wcs_m40_vin3p6` |
-| ss_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.475 | 9.65 at 1.48 V | 0.000 | 23.7 | `startup_with_ss_wcs_27_vin3p6` |
-| ss_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.475 | 8.23 at 1.48 V | 0.003 | 23.3 | `startup_with_ss_wcs_85_vin3p6` |
-| ff_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.397 | 15.57 at 1.40 V | 0.000 | 35.2 | `startup_with_ff_bcs_m40_vin3p6` |
-| ff_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.397 | 11.96 at 1.40 V | 0.000 | 34.1 | `startup_with_ff_bcs_27_vin3p6` |
-| ff_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.397 | 10.03 at 1.40 V | 0.018 | 32.8 | `startup_with_ff_bcs_85_vin3p6` |
-| ss_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.576 | 15.30 at 1.58 V | 0.000 | 30.9 | `startup_with_ss_bcs_m40_vin3p6` |
-| ss_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.576 | 11.78 at 1.58 V | 0.000 | 29.7 | `startup_with_ss_bcs_27_vin3p6` |
-| ss_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.616 | 10.49 at 1.62 V | 0.003 | 28.2 | `startup_with_ss_bcs_85_vin3p6` |
-| ff_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.316 | 12.76 at 1.32 V | 0.000 | 26.5 | `startup_with_ff_wcs_m40_vin3p6` |
-| ff_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.296 | 9.53 at 1.30 V | 0.000 | 26.8 | `startup_with_ff_wcs_27_vin3p6` |
-| ff_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.276 | 7.80 at 1.28 V | 0.016 | 26.5 | `startup_with_ff_wcs_85_vin3p6` |
+| tt, -40 C, VIN 2.2 V | 2.2 | 1.130 | 1.369 | 10.44 at 1.38 V | 0.001 | 11.1 | `startup_with_tt_m40_vin2p2`, `startup_without_tt_m40_vin2p2` |
+| tt, 27 C, VIN 2.2 V | 2.2 | 1.188 | 1.409 | 8.88 at 1.42 V | 0.000 | 10.9 | `startup_with_tt_27_vin2p2`, `startup_without_tt_27_vin2p2` |
+| tt, 85 C, VIN 2.2 V | 2.2 | 1.234 | 1.429 | 7.85 at 1.44 V | 0.005 | 10.6 | `startup_with_tt_85_vin2p2`, `startup_without_tt_85_vin2p2` |
+| ss_wcs, -40 C, VIN 2.2 V | 2.2 | 1.207 | 1.427 | 9.01 at 0.68 V | 0.000 | 9.2 | `startup_with_ss_wcs_m40_vin2p2`, `startup_without_ss_wcs_m40_vin2p2` |
+| ss_wcs, 27 C, VIN 2.2 V | 2.2 | 1.267 | 1.447 | 7.95 at 1.46 V | 0.000 | 9.1 | `startup_with_ss_wcs_27_vin2p2`, `startup_without_ss_wcs_27_vin2p2` |
+| ss_wcs, 85 C, VIN 2.2 V | 2.2 | 1.315 | 1.467 | 7.08 at 1.48 V | 0.002 | 8.9 | `startup_with_ss_wcs_85_vin2p2`, `startup_without_ss_wcs_85_vin2p2` |
+| ff_bcs, -40 C, VIN 2.2 V | 2.2 | 1.052 | 1.331 | 12.08 at 1.34 V | 0.001 | 13.8 | `startup_with_ff_bcs_m40_vin2p2`, `startup_without_ff_bcs_m40_vin2p2` |
+| ff_bcs, 27 C, VIN 2.2 V | 2.2 | 1.110 | 1.371 | 9.93 at 1.38 V | 0.000 | 13.3 | `startup_with_ff_bcs_27_vin2p2`, `startup_without_ff_bcs_27_vin2p2` |
+| ff_bcs, 85 C, VIN 2.2 V | 2.2 | 1.154 | 1.391 | 8.70 at 1.40 V | 0.014 | 12.7 | `startup_with_ff_bcs_85_vin2p2`, `startup_without_ff_bcs_85_vin2p2` |
+| ss_bcs, -40 C, VIN 2.2 V | 2.2 | 1.201 | 1.509 | 11.31 at 0.70 V | 0.000 | 11.5 | `startup_with_ss_bcs_m40_vin2p2`, `startup_without_ss_bcs_m40_vin2p2` |
+| ss_bcs, 27 C, VIN 2.2 V | 2.2 | 1.265 | 1.568 | 9.71 at 1.58 V | 0.000 | 11.0 | `startup_with_ss_bcs_27_vin2p2`, `startup_without_ss_bcs_27_vin2p2` |
+| ss_bcs, 85 C, VIN 2.2 V | 2.2 | 1.317 | 1.608 | 8.56 at 1.62 V | 0.002 | 10.5 | `startup_with_ss_bcs_85_vin2p2`, `startup_without_ss_bcs_85_vin2p2` |
+| ff_wcs, -40 C, VIN 2.2 V | 2.2 | 1.058 | 1.249 | 9.61 at 1.26 V | 0.001 | 10.8 | `startup_with_ff_wcs_m40_vin2p2`, `startup_without_ff_wcs_m40_vin2p2` |
+| ff_wcs, 27 C, VIN 2.2 V | 2.2 | 1.112 | 1.269 | 7.96 at 1.28 V | 0.000 | 10.8 | `startup_with_ff_wcs_27_vin2p2`, `startup_without_ff_wcs_27_vin2p2` |
+| ff_wcs, 85 C, VIN 2.2 V | 2.2 | 1.153 | 1.269 | 6.87 at 1.28 V | 0.013 | 10.7 | `startup_with_ff_wcs_85_vin2p2`, `startup_without_ff_wcs_85_vin2p2` |
+| tt, -40 C, VIN 3.6 V | 3.6 | never | 1.376 | 12.22 at 1.38 V | 0.000 | 28.5 | `startup_with_tt_m40_vin3p6` |
+| tt, 27 C, VIN 3.6 V | 3.6 | never | 1.416 | 10.42 at 1.42 V | 0.000 | 28.1 | `startup_with_tt_27_vin3p6` |
+| tt, 85 C, VIN 3.6 V | 3.6 | never | 1.436 | 9.18 at 1.44 V | 0.006 | 27.3 | `startup_with_tt_85_vin3p6` |
+| ss_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.435 | 11.36 at 1.44 V | 0.000 | 23.7 | `startup_with_ss_wcs_m40_vin3p6` |
+| ss_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.455 | 9.38 at 1.46 V | 0.000 | 23.7 | `startup_with_ss_wcs_27_vin3p6` |
+| ss_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.475 | 8.34 at 1.48 V | 0.003 | 23.3 | `startup_with_ss_wcs_85_vin3p6` |
+| ff_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.337 | 13.75 at 1.34 V | 0.000 | 35.2 | `startup_with_ff_bcs_m40_vin3p6` |
+| ff_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.377 | 11.57 at 1.38 V | 0.000 | 34.1 | `startup_with_ff_bcs_27_vin3p6` |
+| ff_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.397 | 10.11 at 1.40 V | 0.018 | 32.8 | `startup_with_ff_bcs_85_vin3p6` |
+| ss_bcs, -40 C, VIN 3.6 V | 3.6 | never | 1.516 | 13.76 at 1.52 V | 0.000 | 30.9 | `startup_with_ss_bcs_m40_vin3p6` |
+| ss_bcs, 27 C, VIN 3.6 V | 3.6 | never | 1.576 | 11.88 at 1.58 V | 0.000 | 29.7 | `startup_with_ss_bcs_27_vin3p6` |
+| ss_bcs, 85 C, VIN 3.6 V | 3.6 | never | 1.616 | 10.57 at 1.62 V | 0.003 | 28.2 | `startup_with_ss_bcs_85_vin3p6` |
+| ff_wcs, -40 C, VIN 3.6 V | 3.6 | never | 1.256 | 11.10 at 1.26 V | 0.000 | 26.5 | `startup_with_ff_wcs_m40_vin3p6` |
+| ff_wcs, 27 C, VIN 3.6 V | 3.6 | never | 1.276 | 9.20 at 1.28 V | 0.000 | 26.8 | `startup_with_ff_wcs_27_vin3p6` |
+| ff_wcs, 85 C, VIN 3.6 V | 3.6 | never | 1.276 | 7.89 at 1.28 V | 0.016 | 26.5 | `startup_with_ff_wcs_85_vin3p6` |
 
 ## Cc and the OTA mirrors
 
@@ -258,14 +267,14 @@ The loop gain is read by Tian's double injection on the wire from the mirror's g
 |---|---|---|---|---|---|---|
 | 28.10/10.00 | 64.60/10.00 | 1.000 | 3.20 | 70.1 | ff_wcs, -40 C, 3.6 V | 4 |
 
-Cc is 3.20 pF, with a worst margin of 69.9 degrees at ss_wcs, -40 C, 3.6 V. Eq. 10 puts its zero at 29 kHz and the full form at 18 kHz. The OTA mirrors' share of sigma(VOUT) at this area is 13.7 mV, and the total is 34.2 mV.
+The table gives each mirror step's sweep as the step took it. The sweep was run again after MN1's gate was centred (see the buffer), and that last sweep sets Cc. Cc is 3.20 pF, with a worst margin of 69.9 degrees at ss_wcs, -40 C, 3.6 V. Eq. 10 puts its zero at 29 kHz and the full form at 18 kHz. The OTA mirrors' share of sigma(VOUT) at this area is 13.7 mV, and the total is 34.2 mV.
 
 | Point | VIN (V) | VOUT (V) | Phase margin (deg) | UGF (kHz) | Operating point | Run |
 |---|---|---|---|---|---|---|
 | tt, -40 C | 2.2 | 1.7924 | 73.3 | 73 | from its seed | `loop_tt_m40_22` |
-| tt, 27 C | 2.2 | 1.7902 | 75.2 | 60 | from its seed | `loop_tt_27_22` |
-| tt, 85 C | 2.2 | 1.7888 | 75.5 | 52 | from its seed | `loop_tt_85_22` |
-| ss_wcs, -40 C | 2.2 | 1.7960 | 71.5 | 68 | from its seed | `loop_ss_wcs_m40_22` |
+| tt, 27 C | 2.2 | 1.7902 | 75.2 | 61 | from its seed | `loop_tt_27_22` |
+| tt, 85 C | 2.2 | 1.7889 | 75.5 | 53 | from its seed | `loop_tt_85_22` |
+| ss_wcs, -40 C | 2.2 | 1.7960 | 71.5 | 69 | from its seed | `loop_ss_wcs_m40_22` |
 | ss_wcs, 27 C | 2.2 | 1.7952 | 74.1 | 56 | from its seed | `loop_ss_wcs_27_22` |
 | ss_wcs, 85 C | 2.2 | 1.7954 | 74.6 | 48 | from its seed | `loop_ss_wcs_85_22` |
 | ff_bcs, -40 C | 2.2 | 1.7936 | 75.4 | 77 | from its seed | `loop_ff_bcs_m40_22` |
@@ -274,39 +283,39 @@ Cc is 3.20 pF, with a worst margin of 69.9 degrees at ss_wcs, -40 C, 3.6 V. Eq. 
 | ss_bcs, 27 C | 2.2 | 1.7919 | 75.8 | 59 | from its seed | `loop_ss_bcs_27_22` |
 | ff_wcs, -40 C | 2.2 | 1.7959 | 71.4 | 74 | from its seed | `loop_ff_wcs_m40_22` |
 | ff_wcs, 27 C | 2.2 | 1.7950 | 74.1 | 62 | from its seed | `loop_ff_wcs_27_22` |
-| ff_wcs, 85 C | 2.2 | 1.7949 | 75.1 | 53 | from its seed | `loop_ff_wcs_85_22` |
+| ff_wcs, 85 C | 2.2 | 1.7949 | 75.1 | 54 | from its seed | `loop_ff_wcs_85_22` |
 | tt, -40 C | 3.6 | 1.7931 | 72.2 | 83 | from its seed | `loop_tt_m40_36` |
 | tt, 27 C | 3.6 | 1.7910 | 74.6 | 70 | from its seed | `loop_tt_27_36` |
-| tt, 85 C | 3.6 | 1.7897 | 75.3 | 62 | from its seed | `loop_tt_85_36` |
+| tt, 85 C | 3.6 | 1.7898 | 75.3 | 62 | from its seed | `loop_tt_85_36` |
 | ss_wcs, -40 C | 3.6 | 1.7967 | 69.9 | 79 | from its seed | `loop_ss_wcs_m40_36` |
 | ss_wcs, 27 C | 3.6 | 1.7960 | 72.9 | 67 | from its seed | `loop_ss_wcs_27_36` |
-| ss_wcs, 85 C | 3.6 | 1.7963 | 74.1 | 59 | from its seed | `loop_ss_wcs_85_36` |
+| ss_wcs, 85 C | 3.6 | 1.7963 | 74.1 | 60 | from its seed | `loop_ss_wcs_85_36` |
 | ff_bcs, -40 C | 3.6 | 1.7943 | 74.7 | 86 | from its seed | `loop_ff_bcs_m40_36` |
 | ff_bcs, 27 C | 3.6 | 1.7924 | 76.4 | 73 | from its seed | `loop_ff_bcs_27_36` |
 | ss_bcs, -40 C | 3.6 | 1.7945 | 74.2 | 82 | from its seed | `loop_ss_bcs_m40_36` |
 | ss_bcs, 27 C | 3.6 | 1.7928 | 75.6 | 70 | from its seed | `loop_ss_bcs_27_36` |
-| ff_wcs, -40 C | 3.6 | 1.7966 | 70.0 | 83 | from its seed | `loop_ff_wcs_m40_36` |
-| ff_wcs, 27 C | 3.6 | 1.7957 | 73.2 | 71 | from its seed | `loop_ff_wcs_27_36` |
+| ff_wcs, -40 C | 3.6 | 1.7966 | 69.9 | 83 | from its seed | `loop_ff_wcs_m40_36` |
+| ff_wcs, 27 C | 3.6 | 1.7958 | 73.2 | 71 | from its seed | `loop_ff_wcs_27_36` |
 | ff_wcs, 85 C | 3.6 | 1.7957 | 74.5 | 63 | from its seed | `loop_ff_wcs_85_36` |
 
 At the chosen Cc, the least load and the largest ESR of the pm row are checked at every point.
 
 | Load | ESR | Worst margin (deg) | At | Points under the floor | Run |
 |---|---|---|---|---|---|
-| 10 uA | 0.01 ohm | 86.6 | ss_wcs, -40 C, 3.6 V | 0 of 25 | `check_ss_wcs_m40_36` |
-| 5 mA | 0.5 ohm | 93.5 | ss_wcs, 85 C, 2.2 V | 0 of 26 | `check_esr_ss_wcs_85_22` |
-| 10 uA | 0.5 ohm | 87.9 | ss_wcs, -40 C, 2.2 V | 0 of 25 | `check_ss_wcs_m40_22` |
+| 10 uA | 0.01 ohm | 86.5 | ss_wcs, -40 C, 3.6 V | 0 of 26 | `check_ss_wcs_m40_36` |
+| 5 mA | 0.5 ohm | 93.6 | ss_wcs, 85 C, 2.2 V | 0 of 26 | `check_esr_ss_wcs_85_22` |
+| 10 uA | 0.5 ohm | 87.8 | ss_wcs, -40 C, 3.6 V | 0 of 26 | `check_ss_wcs_m40_36` |
 
 The least load runs at every Cc of the grid with the chosen mirrors, so that the Cc that each load would take can be read side by side with the chosen step's sweep at the full load. Each column is the worst over the points that solved.
 
 | Cc (pF) | Worst at 5 mA, 0.01 ohm (deg) | Worst at 10 uA, 0.01 ohm (deg) | Worst at 10 uA, 0.5 ohm (deg) | Worst of these (deg) |
 |---|---|---|---|---|
-| 0.80 | 28.9 | 76.0 | 77.3 | 28.9 |
-| 1.60 | 52.0 | 79.6 | 80.8 | 52.0 |
-| 2.50 | 68.4 | 83.5 | 84.8 | 68.4 |
-| 3.20 | 69.9 | 86.6 | 87.9 | 69.9 |
+| 0.80 | 28.9 | 75.5 | 76.8 | 28.9 |
+| 1.60 | 52.1 | 79.2 | 80.5 | 52.1 |
+| 2.50 | 68.5 | 83.3 | 84.7 | 68.5 |
+| 3.20 | 69.9 | 86.5 | 87.8 | 69.9 |
 | 4.00 | 66.3 | 89.9 | 91.1 | 66.3 |
-| 5.00 | 60.1 | 92.4 | 93.2 | 60.1 |
+| 5.00 | 60.1 | 92.4 | 93.1 | 60.1 |
 
 Points of the chosen step's sweep and of the checks without an operating point:
 
@@ -318,12 +327,10 @@ Points of the chosen step's sweep and of the checks without an operating point:
 - ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 3.6 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
-- ff_wcs, -40 C, 3.6 V, 0.010 mA, 0.01 ohm (the held sweep found no fall of the source's current through zero in the band)
 - ff_bcs, 85 C, 2.2 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 3.6 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
-- ff_wcs, -40 C, 3.6 V, 0.010 mA, 0.5 ohm (the held sweep found no fall of the source's current through zero in the band)
 - ff_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
 - ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
@@ -335,25 +342,25 @@ Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operatin
 
 | Device | Point | VDS magnitude (V) | VDsat (V) | Margin (mV) | Needed (mV) |
 |---|---|---|---|---|---|
-| mc | ss_wcs, 85 C, 2.2 V | 1.088 | 0.711 | 377.1 | 100.0 |
-| mp4 | ss_wcs, 85 C, 2.2 V | 1.161 | 0.511 | 650.2 | 100.0 |
-| mn4 | ss_wcs, 85 C, 2.2 V | 0.551 | 0.437 | 113.8 | 100.0 |
-| mn1 | ss_bcs, 27 C, 2.2 V | 0.433 | 0.244 | 188.9 | 100.0 |
-| mb3 | ss_bcs, 27 C, 2.2 V | 1.345 | 0.904 | 441.0 | 100.0 |
-| mo2 | ff_wcs, 85 C, 3.6 V | 0.984 | 0.224 | 759.6 | 100.0 |
-| mpbc2 | ss_wcs, 85 C, 2.2 V | 0.196 | 0.111 | 85.7 | 100.0 |
-| mna2 | ff_bcs, -40 C, 3.6 V | 0.988 | 0.070 | 918.1 | 100.0 |
+| mc | ss_wcs, 85 C, 2.2 V | 1.089 | 0.709 | 380.4 | 100.0 |
+| mp4 | ss_wcs, 85 C, 2.2 V | 1.162 | 0.510 | 652.5 | 100.0 |
+| mn4 | ss_wcs, 85 C, 2.2 V | 0.585 | 0.436 | 149.9 | 100.0 |
+| mn1 | ss_bcs, 27 C, 2.2 V | 0.409 | 0.245 | 163.5 | 100.0 |
+| mb3 | ss_bcs, 27 C, 2.2 V | 0.846 | 0.381 | 465.0 | 100.0 |
+| mo2 | ff_wcs, 85 C, 3.6 V | 0.984 | 0.222 | 762.2 | 100.0 |
+| mpbc2 | ss_wcs, 85 C, 2.2 V | 0.198 | 0.111 | 87.5 | 100.0 |
+| mna2 | ff_bcs, -40 C, 3.6 V | 0.988 | 0.070 | 917.7 | 100.0 |
 
 ## Load regulation
 
-VOUT's change from the least to the full load at the same point, with 10 mohm, from the operating points of the loop sweep and of the least-load checks: at worst 2.06 mV/mA at tt, 85 C, 2.2 V, against the `load_reg` row's 4.00 mV/mA, over 25 points (1 without a least-load partner). Two loads give only the ends of the row's sweep, so a bump between them is left to the `load` bench.
+VOUT's change from the least to the full load at the same point, with 10 mohm, from the operating points of the loop sweep and of the least-load checks: at worst 2.06 mV/mA at tt, 85 C, 2.2 V, against the `load_reg` row's 4.00 mV/mA, over 26 points (0 without a least-load partner). Two loads give only the ends of the row's sweep, so a bump between them is left to the `load` bench.
 
 ## Quiescent current
 
 | Point | R1 (uA) | OTA and its biases (uA) | MN1 bias (uA) | OVD2 chain (uA) | MP1 (uA) | I_off and its reference (uA) | MP3 and MP4 (uA) | OVD1 pull-up (uA) | Sum of items (uA) | From VIN (uA) | iq row (uA) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 3.3 V | 1.44 | 1.97 | 0.20 | 0.44 | 0.18 | 0.80 | 0.06 | 0.27 | 5.37 | 5.36 | 12.0 | `iq_tt_27` |
-| ff_bcs, 85 C, 3.6 V | 2.36 | 3.64 | 0.24 | 0.46 | 0.29 | 0.97 | 0.08 | 0.46 | 8.50 | 8.50 | 12.0 | `iq_ff_bcs_85_held` |
+| tt, 27 C, 3.3 V | 1.44 | 1.97 | 0.20 | 0.44 | 0.18 | 0.80 | 0.06 | 0.27 | 5.36 | 5.36 | 12.0 | `iq_tt_27` |
+| ff_bcs, 85 C, 3.6 V | 2.36 | 3.67 | 0.23 | 0.45 | 0.29 | 0.91 | 0.08 | 0.46 | 8.45 | 8.45 | 12.0 | `iq_ff_bcs_85_held` |
 
 ## Area estimate
 
@@ -364,17 +371,17 @@ VOUT's change from the least to the full load at the same point, with 10 mohm, f
 | OTA devices | 7531 |
 | OTA bias resistors | 1858 |
 | Cc | 2133 |
-| ECM and MN1 with its bias | 877 |
-| MP1, MP2 and the dead zone | 1054 |
-| Start-up | 14431 |
+| ECM and MN1 with its bias | 749 |
+| MP1, MP2 and the dead zone | 1082 |
+| Start-up | 14434 |
 
-MOS devices are counted at 3 times their gate area, resistors at their length times the unit width plus 1 um, and Cc at 1.5 fF/um2. The blocks add up to 46601 um2, and with a placement factor of 1.5 the estimate is 69902 um2 against the area row's 80000 um2.
+MOS devices are counted at 3 times their gate area, resistors at their length times the unit width plus 1 um, and Cc at 1.5 fF/um2. The blocks add up to 46503 um2, and with a placement factor of 1.5 the estimate is 69755 um2 against the area row's 80000 um2.
 
 ## Budgets that the design misses
 
 The sizer finishes and prints these misses rather than refusing, so that the rest of the sizing stays visible. Each one stays in `signoff/pending` until the design meets it.
 
-- saturation of the buffer, the dead zone and the OTA's output: mpbc2 at ss_wcs, 85 C, 2.2 V: 0.196 V against 0.111 V leaves 86 mV, under the 100 mV needed
+- saturation of the buffer, the dead zone and the OTA's output: mpbc2 at ss_wcs, 85 C, 2.2 V: 0.198 V against 0.111 V leaves 87 mV, under the 100 mV needed
 - phase margin: not known at ff_bcs, 85 C, 2.2 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
@@ -383,12 +390,10 @@ The sizer finishes and prints these misses rather than refusing, so that the res
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 3.6 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
-- phase margin: not known at ff_wcs, -40 C, 3.6 V, 0.010 mA, 0.01 ohm (the held sweep found no fall of the source's current through zero in the band)
 - phase margin: not known at ff_bcs, 85 C, 2.2 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 3.6 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
-- phase margin: not known at ff_wcs, -40 C, 3.6 V, 0.010 mA, 0.5 ohm (the held sweep found no fall of the source's current through zero in the band)
 - phase margin: not known at ff_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
