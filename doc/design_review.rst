@@ -422,7 +422,7 @@ solve's lost crossing, and D29 onward come from their fresh review.
        28.1 degrees at 10 uA, because VCTRL's pole (about 1.6 kHz) lay under
        the 11 kHz crossover. With the plain NMOS mirror no step was taken, and
        at Cc 3.2 pF the sizing report gives at worst 69.9 degrees at 5 mA and
-       86.6 at 10 uA, both at 10 mohm, over the points that solved. The points
+       86.5 at 10 uA, both at 10 mohm, over the points that solved. The points
        at ff_bcs and ss_bcs, 85 C have no operating point (D15), so the row
        stays listed under ``ldo:spec:pm`` until the ``loop`` bench of part 3
        measures it.
@@ -709,7 +709,7 @@ solve's lost crossing, and D29 onward come from their fresh review.
      - A sizer refusal with a weaker MC. The ``dropout`` row at ss, 85 C.
      - Open. Listed under ``grip-rail:command:size-ldo``. MC is still the
        spec's 0.3 um by 1 um. With the plain NMOS mirror the leakage budget
-       does not bound MC (a margin of 271 against 3), and a width chosen
+       does not bound MC (a margin of 255 against 3), and a width chosen
        against the OTA output's window (0.6 um) cost MN4 and MN1 their margins
        in the loop (D27).
    * - D12. I_off, a copy of MN1's bias current, spreads about 6 to 1 over
@@ -856,11 +856,11 @@ solve's lost crossing, and D29 onward come from their fresh review.
        of this change is D18 to D25.
      - Covered in the sizer's own decks. In the sizing report no mirror step
        was taken, Cc is 3.2 pF, and the worst margins are 69.9 degrees at 5 mA
-       and 10 mohm (ss_wcs, -40 C, 3.6 V), 86.6 at 10 uA and 10 mohm, 93.5 at
-       5 mA and 0.5 ohm and 87.9 at 10 uA and 0.5 ohm. The OTA's gain at
+       and 10 mohm (ss_wcs, -40 C, 3.6 V), 86.5 at 10 uA and 10 mohm, 93.6 at
+       5 mA and 0.5 ohm and 87.8 at 10 uA and 0.5 ohm. The OTA's gain at
        ff_bcs, 85 C is 57 against the 32.9 needed. sigma(VOUT) falls from 77.3
        to 34.2 mV, and the quiescent current at ff_bcs, 85 C, 3.6 V is
-       8.50 uA. The points at ff_bcs and ss_bcs, 85 C still have no operating
+       8.45 uA. The points at ff_bcs and ss_bcs, 85 C still have no operating
        point (D15). The ``pm`` row on the schematic in part 3.
    * - D18. The systematic offset now follows the load. mna2's drain sits at
        VCTRL and mna1's at N1, and VCTRL climbs 0.66 V from no load to the
@@ -912,7 +912,7 @@ solve's lost crossing, and D29 onward come from their fresh review.
        at every point where both solved and refuses a point over the row
        (``load_regulation`` with tests just past the row, in both orders and without
        a partner). In the sizing report it is 2.06 mV/mA at worst (tt, 85 C, 2.2 V)
-       over 25 points, against 4 mV/mA. The hot bcs points wait on D15; the ``load``
+       over 26 points, against 4 mV/mA. The hot bcs points wait on D15; the ``load``
        row at ff_bcs, 85 C in part 3.
    * - D20. The mirror step-down now trades the load row away unseen.
        ``stepped_mirrors`` shortens the NMOS pair with the PMOS pair at the
@@ -969,7 +969,7 @@ solve's lost crossing, and D29 onward come from their fresh review.
        the loop points with its 100 mV refusal.
      - Partly covered. mpbc2 and mna2 are now read at every loop point's own
        operating point, next to the buffer's devices. In the sizing report mpbc2
-       keeps 85.7 mV at ss_wcs, 85 C, 2.2 V, 5 mA, under the 100 mV needed, and it is
+       keeps 87.5 mV at ss_wcs, 85 C, 2.2 V, 5 mA, under the 100 mV needed, and it is
        listed as a miss of the budgets test. The PMOS bias window is only 0.272 to
        0.282 of the divider wide there, so the PMOS side has no room to give. A rule
        that widened MC to 0.6 um against the OTA output's window was tried (a full
@@ -1052,11 +1052,14 @@ solve's lost crossing, and D29 onward come from their fresh review.
        sized again on it (``centre_gate``). MB3 mirrors the same diode.
      - The sizer's saturation rows over the loop points and the budgets test.
        The fresh review of this change is D29 onward.
-     - Covered in the sizer. In the sizing report the target moved by 134.7 mV
-       to 1.622 V and the diode is 60 um long (1.674, 1.564 and 1.618 V at
-       ss, -40 C, tt, 27 C and ss, 85 C). MN4 keeps 113.8 mV (ss_wcs, 85 C,
-       2.2 V) and MN1 188.9 mV (ss_bcs, 27 C, 2.2 V). I_off at ff_bcs, 85 C is
-       0.486 uA against 0.847 uA before, and the leakage margin 271.
+     - Covered in the sizer. In the sizing report three centring steps moved
+       the target by 197.7 mV to 1.685 V, and the diode is 75 um long, drawn
+       as 8 segments (1.672, 1.602 and 1.684 V at ss, -40 C, tt, 27 C and
+       ss, 85 C in the candidate runs). MN4 keeps 149.9 mV (ss_wcs, 85 C,
+       2.2 V) and MN1 163.5 mV (ss_bcs, 27 C, 2.2 V). I_off at ff_bcs, 85 C is
+       0.457 uA against 0.847 uA before, and the leakage margin 255. A first
+       pass with one step and an unstacked 60 um diode gave 113.8 and
+       188.9 mV.
    * - D27. MC's width (D11) was tried as a choice against the OTA output's
        window: the width from one to ten times 0.3 um that keeps MC's
        least-load gate furthest above mna2's saturation voltage and its
@@ -1081,9 +1084,10 @@ solve's lost crossing, and D29 onward come from their fresh review.
        listed as a miss with the reason (``read_crossing``, with a test just
        inside and at that value and of a missing figure).
      - The sizing report's list of points without an operating point.
-     - Covered. In the sizing report the least-load point at ff_wcs, -40 C,
-       3.6 V has no seed for this reason and is listed as a miss under
-       ``grip-rail:command:size-ldo``.
+     - Covered. In the sizer run of commit 52ef99c the least-load point at
+       ff_wcs, -40 C, 3.6 V had no seed for this reason and was listed as a
+       miss. In the present sizing report (stacked devices, a 75 um diode)
+       every first solve found its crossing.
    * - D29. The diode does not sit at its zero-temperature-coefficient
        density, and its gate rises with temperature. At a fixed 0.2 uA the
        candidate runs put that density near 40 um, where the gate sits at

@@ -120,18 +120,18 @@ A test whose case fails stays in as a listed miss: it prints the miss and fails 
 
 ## CI time
 
-The figures below are from one run of `.ci/run` on a clean clone of commit b67c4c6, with an empty HOME and a copy of the locked folder beside the clone as in CI, on this 8-core machine. The per-check times are those that `.ci/run` prints from `build/signoff/ldo/report.json`, and `signoff` runs some of its checks side by side, so they do not add up to the step. The gm/ID and sizing lines were timed separately in the same clone after the run. The machine is shared, so the same work can take half as long again from one run to the next.
+The figures below are from one run of `.ci/run` on a clean clone of commit bcd87e5, with an empty HOME and a copy of the locked folder beside the clone as in CI, on this 8-core machine. The per-check times are those that `.ci/run` prints from `build/signoff/ldo/report.json`, and `signoff` runs some of its checks side by side, so they do not add up to the step. The gm/ID and sizing lines were timed separately in the same clone after the run. The machine is shared, so the same work can take half as long again from one run to the next.
 
 | Step | Time |
 |---|---|
-| Debian packages | 2 s |
-| `make test` (crates fetched into an empty cargo home, release build, the sizing, cargo test with its ngspice runs, venv and pytest) | 440 s |
-| `make signoff` (layout build, tiler's rule, gm/ID tables and their check, `signoff run`; the sizing is shared with `make test`) | 23 s |
-| the gm/ID tables (110 ngspice runs on 8 cores), timed alone | 1 s |
-| the sizing (`make build-sizing`, about 630 ngspice runs on 8 cores), timed alone | 437 s, with 2559 s of CPU |
-| of which `signoff` drc | 5.2 s |
-| of which `signoff` lvs and pex | 1.2 s |
-| of which `signoff` faults (the two planted faults) | 16.5 s |
-| Whole `.ci/run` | 465 s |
+| Debian packages | 3 s |
+| `make test` (crates fetched into an empty cargo home, release build, the sizing, cargo test with its ngspice runs, venv and pytest) | 419 s |
+| `make signoff` (layout build, tiler's rule, gm/ID tables and their check, `signoff run`; the sizing is shared with `make test`) | 27 s |
+| the gm/ID tables (110 ngspice runs on 8 cores), timed alone | 2 s |
+| the sizing (`make build-sizing`, 400 run folders on 8 cores), timed alone | 472 s, with 2574 s of CPU |
+| of which `signoff` drc | 4.1 s |
+| of which `signoff` lvs and pex | 1.0 s |
+| of which `signoff` faults (the two planted faults) | 20.9 s |
+| Whole `.ci/run` | 449 s |
 
-The sizing is almost all of it. Its runs are one thread each, so on 2 cores it would take about half its CPU time, some 21 minutes. The plan's 2-core table (section "CI budget") has no row for the sizer and already spends its 60 minutes on the spec rows, the faults and a 10-minute margin, so with the sizer the 2-core budget does not hold once those rows are built. The three mirror steps (86 runs each, a seed, a free run and a loop run a point) and the checks at the chosen mirrors (170 runs, the least load over the whole Cc grid among them) take most of it. This stands in `signoff/pending` under `grip-rail:command:size-ldo`.
+The sizing is almost all of it. Its runs are one thread each, so on 2 cores it would take about half its CPU time, some 21 minutes. The plan's 2-core table (section "CI budget") has no row for the sizer and already spends its 60 minutes on the spec rows, the faults and a 10-minute margin, so with the sizer the 2-core budget does not hold once those rows are built. No mirror step is taken now, but the centring of MN1's gate sizes the pass device and the start-up again and sweeps the loop again up to three times (the same run folders each time), and the checks at the chosen Cc (170 runs, the least load over the whole Cc grid among them) take most of the rest. This stands in `signoff/pending` under `grip-rail:command:size-ldo`.
