@@ -1258,7 +1258,10 @@ solve's lost crossing, and D29 onward come from their fresh review.
        holds, to ``saturation_margins``, and print the load beside each row.
      - A case with a least-load point in
        ``the_least_saturation_margin_is_taken_and_refused_under_the_need``.
-     - Open.
+     - Covered. The saturation rows now take the least-load checks' operating
+       points with the full-load sweep's, and each row names its load. In the
+       sizing report mna2's least margin is 337.1 mV (ff_wcs, 85 C, 3.6 V,
+       10 uA) and MO2's 152.3 mV at the same point.
    * - D36. Parts of the change are stale:
 
        - The report, the README's buffer row, the comments on

@@ -312,7 +312,7 @@ pub fn budget_section(t: &mut String, s: &Sizing) {
     t.push_str("## Saturation over the loop's operating points\n\n");
     t.push_str(
         "Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operating points of the loop sweep at \
-         the full load, at the point where the margin is least.\n\n",
+         the full load and of the least-load checks, at the point where the margin is least.\n\n",
     );
     table(
         t,

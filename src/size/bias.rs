@@ -170,17 +170,18 @@ impl<'a> BiasModel<'a> {
         Ok(window)
     }
 
+    /// A mirror device at one corner, carrying the corner's branch current.
+    fn at_branch(&self, mirror: &Mos, corner: &Corner) -> Result<ota::Point> {
+        let temperature = corner.temperature_c as i32;
+        let current = self.voltage.point_at(&corner.name, temperature)?.q3_a;
+        let (model, width, length) = (&mirror.model, mirror.width_um, mirror.length_um);
+        self.inputs.tables.point(model, width, length, &corner.process, temperature, current)
+    }
+
     /// Whether the NMOS mirror's output stays saturated with VCTRL at MC's least-load gate at every corner.
     pub fn nmos_fits(&self, mirror: &Mos) -> Result<bool> {
         for corner in &self.inputs.checks {
-            let temperature = corner.temperature_c as i32;
-            let current = self.voltage.point_at(&corner.name, temperature)?.q3_a;
-            let vdsat = self
-                .inputs
-                .tables
-                .point(&mirror.model, mirror.width_um, mirror.length_um, &corner.process, temperature, current)?
-                .vdsat_v;
-            if self.mc.at(corner)?[0] - vdsat < SATURATION_MARGIN_V {
+            if self.mc.at(corner)?[0] - self.at_branch(mirror, corner)?.vdsat_v < SATURATION_MARGIN_V {
                 return Ok(false);
             }
         }
@@ -191,14 +192,7 @@ impl<'a> BiasModel<'a> {
     pub fn diode_fits(&self, mirror: &Mos) -> Result<bool> {
         let diode_limit = self.inputs.limits.vout_min() - self.inputs.kit.valid.vce_min_v - SATURATION_MARGIN_V;
         for corner in &self.inputs.checks {
-            let temperature = corner.temperature_c as i32;
-            let current = self.voltage.point_at(&corner.name, temperature)?.q3_a;
-            let vgs = self
-                .inputs
-                .tables
-                .point(&mirror.model, mirror.width_um, mirror.length_um, &corner.process, temperature, current)?
-                .vgs_v;
-            if vgs > diode_limit {
+            if self.at_branch(mirror, corner)?.vgs_v > diode_limit {
                 return Ok(false);
             }
         }

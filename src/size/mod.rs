@@ -555,13 +555,15 @@ fn budgets(inputs: &Inputs, runner: &Runner, front: &Front, around: &Around, cho
     let regulator = around.regulator(inputs, &chosen.bias, cc);
     let Checks { checks, least_load, unsolved } = loop_checks(inputs, runner, &regulator, chosen.cc_index)?;
     let load_limit = inputs.limits.load_reg.max.ok_or_else(|| Error::new("the load_reg row has no max"))?;
+    // The OTA's output sits lowest at the least load, so those points count too
+    let both_loads: Vec<_> = chosen.sweep.iter().chain(&least_load).cloned().collect();
     Ok(Budgets {
         checks,
         load_regulation: totals::load_regulation(&chosen.sweep, &least_load, load_limit)?,
+        buffer_saturation: totals::saturation_margins(&both_loads, inputs.spec.ecm.saturation_margin_v)?,
         least_load,
         unsolved,
         quiescent: totals::quiescent(inputs, runner, &regulator)?,
-        buffer_saturation: totals::saturation_margins(&chosen.sweep, inputs.spec.ecm.saturation_margin_v)?,
         leakage: leakage::no_load_floor(
             inputs,
             &front.voltage,

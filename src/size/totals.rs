@@ -149,7 +149,7 @@ pub fn saturation_margins(sweep: &[LoopPoint], needed: f64) -> Result<Vec<Margin
             .ok_or_else(|| Error::new(format!("no operating point gives {name}'s VDS")))?;
         margins.push(Margin {
             item: name.to_string(),
-            corner: least.0.label(),
+            corner: format!("{}, {:.3} mA", least.0.label(), least.0.load_a * 1e3),
             value_v: least.1,
             bound_v: least.2,
             margin_v: least.1 - least.2,

@@ -338,18 +338,18 @@ Points of the chosen step's sweep and of the checks without an operating point:
 
 ## Saturation over the loop's operating points
 
-Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operating points of the loop sweep at the full load, at the point where the margin is least.
+Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operating points of the loop sweep at the full load and of the least-load checks, at the point where the margin is least.
 
 | Device | Point | VDS magnitude (V) | VDsat (V) | Margin (mV) | Needed (mV) |
 |---|---|---|---|---|---|
-| mc | ss_wcs, 85 C, 2.2 V | 1.089 | 0.709 | 380.4 | 100.0 |
-| mp4 | ss_wcs, 85 C, 2.2 V | 1.162 | 0.510 | 652.5 | 100.0 |
-| mn4 | ss_wcs, 85 C, 2.2 V | 0.585 | 0.436 | 149.9 | 100.0 |
-| mn1 | ss_bcs, 27 C, 2.2 V | 0.409 | 0.245 | 163.5 | 100.0 |
-| mb3 | ss_bcs, 27 C, 2.2 V | 0.846 | 0.381 | 465.0 | 100.0 |
-| mo2 | ff_wcs, 85 C, 3.6 V | 0.984 | 0.222 | 762.2 | 100.0 |
-| mpbc2 | ss_wcs, 85 C, 2.2 V | 0.198 | 0.111 | 87.5 | 100.0 |
-| mna2 | ff_bcs, -40 C, 3.6 V | 0.988 | 0.070 | 917.7 | 100.0 |
+| mc | ss_wcs, 85 C, 2.2 V, 5.000 mA | 1.089 | 0.709 | 380.4 | 100.0 |
+| mp4 | ss_wcs, 85 C, 2.2 V, 5.000 mA | 1.162 | 0.510 | 652.5 | 100.0 |
+| mn4 | ss_wcs, 85 C, 2.2 V, 5.000 mA | 0.585 | 0.436 | 149.9 | 100.0 |
+| mn1 | ss_bcs, 27 C, 2.2 V, 5.000 mA | 0.409 | 0.245 | 163.5 | 100.0 |
+| mb3 | ss_bcs, 27 C, 2.2 V, 0.010 mA | 0.841 | 0.383 | 458.0 | 100.0 |
+| mo2 | ff_wcs, 85 C, 3.6 V, 0.010 mA | 0.375 | 0.223 | 152.3 | 100.0 |
+| mpbc2 | ss_wcs, 85 C, 2.2 V, 5.000 mA | 0.198 | 0.111 | 87.5 | 100.0 |
+| mna2 | ff_wcs, 85 C, 3.6 V, 0.010 mA | 0.440 | 0.103 | 337.1 | 100.0 |
 
 ## Load regulation
 
@@ -381,7 +381,7 @@ MOS devices are counted at 3 times their gate area, resistors at their length ti
 
 The sizer finishes and prints these misses rather than refusing, so that the rest of the sizing stays visible. Each one stays in `signoff/pending` until the design meets it.
 
-- saturation of the buffer, the dead zone and the OTA's output: mpbc2 at ss_wcs, 85 C, 2.2 V: 0.198 V against 0.111 V leaves 87 mV, under the 100 mV needed
+- saturation of the buffer, the dead zone and the OTA's output: mpbc2 at ss_wcs, 85 C, 2.2 V, 5.000 mA: 0.198 V against 0.111 V leaves 87 mV, under the 100 mV needed
 - phase margin: not known at ff_bcs, 85 C, 2.2 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
