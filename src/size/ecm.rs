@@ -20,15 +20,14 @@ pub struct EcmDesign {
     pub centring: Vec<CentringStep>,
 }
 
-/// Lengths of the candidate bias diodes, from the kit's least width upwards.
+/// Lengths of the candidate bias diodes: first, last and step. Past 10 um each is drawn as a stack.
 const DIODE_LENGTHS_UM: (f64, f64, f64) = (1.0, 200.0, 1.0);
 
 /// MN1's gate sits on one long diode in strong inversion, a little above its zero-temperature-coefficient density,
 /// so that the gate rises slowly with temperature where two short diodes in weak inversion fell about 150 mV (D16
-/// of the design review). MN4's
-/// need is greatest at ss, 85 C, so the diode's length puts the gate there at MN1's VGS, MN4's saturation voltage
-/// and twice the margin at the full load, the second margin standing for MN1's body effect, which the tables leave
-/// out. The diode runs with RB's current at that corner.
+/// of the design review). MN4's need is greatest at ss, 85 C, so the diode's length puts the gate there at MN1's
+/// VGS, MN4's saturation voltage and twice the margin at the full load, the second margin standing for MN1's body
+/// effect, which the tables leave out. The diode runs with RB's current at that corner.
 fn bias_diode(
     inputs: &Inputs,
     voltage: &OutputVoltage,
