@@ -1072,7 +1072,16 @@ solve's lost crossing, and D29 onward come from their fresh review.
        MC stays the spec's 0.3 um by 1 um. The leakage budget does not bound
        MC in this design (its term is 0.4 of 1.8 nA into the pass gate).
      - The full sizer run with the rule (not committed) and the sizing report.
-     - Open, with D11 and D22.
+     - Open, with D11 and D22. A second attempt set MC to 0.45 um in the
+       spec (a full sizer run, not committed). In scratch runs of the loop
+       decks with every other device kept, 0.45 um lowered VCTRL at the full
+       load by about 0.1 V and lifted mpbc2 from 87 to 198 mV at ss_wcs,
+       85 C, 2.2 V without moving MN4 or MN1. In the sizer the higher MC
+       ceiling lowered the hot floor, so MP2 came out with 40 fingers instead
+       of 60, its gate had to sit lower at the least VIN, and MN4, MN1 and
+       mpbc2 kept only 62, 71 and 73 mV there after the centring. MP2's
+       width must be sized against the buffer's headroom at the least VIN as
+       well as for dropout before MC can be widened.
    * - D28. A first solve could fail the whole sizing. At ff_wcs, -40 C,
        3.6 V, 10 uA the fine sweep of the held VOUT jumped at the crossing to
        a state pushing 29 mA, so ``meas`` found no crossing,
