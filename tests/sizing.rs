@@ -652,6 +652,7 @@ fn the_whole_regulator_meets_its_budgets() {
                 && looped.checks.iter().all(|p| p.margin_deg(0) >= looped.floor_deg),
         ),
         ("leakage", sizing.leakage.margin >= sizing.leakage.needed_margin),
+        ("load regulation", sizing.load_regulation.worst_v_per_a <= sizing.load_regulation.limit_v_per_a),
         ("gate floor", sizing.pass.floors.iter().all(|f| f.margin_v >= 0.1)),
     ];
     for (name, met) in budgets {
