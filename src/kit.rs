@@ -451,7 +451,7 @@ pub fn resistor_limits(kit: &Path, kind: &str) -> Result<ResistorLimits> {
 }
 
 /// Whole nanometres, so that a length computed as 0.96e-6 * 1e6 meets a limit of 0.96 um.
-fn nanometres(um: f64) -> i64 {
+pub(crate) fn nanometres(um: f64) -> i64 {
     (um * 1000.0).round() as i64
 }
 

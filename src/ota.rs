@@ -165,6 +165,7 @@ impl Mos {
 
     /// Segments in series that draw the device: the kit's PCell draws a gate of at most `MAX_LENGTH_UM`.
     pub fn segments(&self) -> u32 {
+        let nanometres = crate::kit::nanometres;
         (nanometres(self.length_um) as f64 / nanometres(MAX_LENGTH_UM) as f64).ceil().max(1.0) as u32
     }
 
@@ -196,10 +197,6 @@ impl Mos {
 
 /// The longest gate that the kit's hv PCells draw (nmosHV_maxL and pmosHV_maxL in its tech file).
 pub const MAX_LENGTH_UM: f64 = 10.0;
-
-fn nanometres(um: f64) -> i64 {
-    (um * 1000.0).round() as i64
-}
 
 fn round_um(value: f64) -> f64 {
     (value * 1000.0).round() / 1000.0

@@ -299,3 +299,15 @@ fn greatest_width_under_the_least_is_refused() {
     let copy = tech_file(&|text| edit_once(&text, "\"rhigh_maxW\": \"1m\",", "\"rhigh_maxW\": \"0.5u\","));
     assert_eq!(resistor_limits(copy.path(), "rhigh").unwrap().max_width_um, 0.5);
 }
+
+// MOS GATE LENGTH
+
+/// The stack length that `Mos::instance` draws is the longest gate of the kit's hv PCells, read from its tech file
+/// with the same reader as the resistors' limits.
+#[test]
+fn the_stacked_gate_is_the_hv_pcells_longest() {
+    for pcell in ["nmosHV", "pmosHV"] {
+        let limits = resistor_limits(&kit(), pcell).unwrap();
+        assert_eq!(limits.max_length_um, grip_rail::ota::MAX_LENGTH_UM, "{pcell}");
+    }
+}
