@@ -8,7 +8,7 @@ TILED := npn_ptat
 GMID_DEVICES := sg13_hv_nmos sg13_hv_pmos
 GMID_LENGTHS := 0.45u,1u,2u,5u,10u
 
-.PHONY: all layout test signoff views check-tile gmid build-gmid check-gmid sizing build-sizing letter-check clean
+.PHONY: all layout test signoff views check-tile gmid build-gmid check-gmid search sizing build-sizing letter-check clean
 
 all: layout
 
@@ -49,14 +49,24 @@ build-gmid: $(GRIP)
 check-gmid: build-gmid
 	$(GRIP) check gmid build/gmid
 
+# SEARCH
+# Cc, the OTA mirrors' step and MN1's gate target need hundreds of runs of the whole loop, so CI never runs the
+# search. Its record and report are committed, and the sizing refuses both once they no longer match its inputs.
+search: $(GRIP)
+	rm -rf build/runs/search
+	$(GRIP) size ldo --spec spec/ldo.toml --search
+
 # SIZING
 # The committed report is doc/sizing.md; sign-off sizes again into build/sizing and holds the two equal. The tests
 # read that same sizing and its run folders, so one sizer run serves both.
+# The search's files are taken by wildcard, so that the sizer itself refuses them when they are missing
+SIZING_INPUTS := spec/ldo.toml signoff/ldo.limits.toml $(wildcard spec/ldo_search.toml doc/search.md tests/cases/gmid/*/*.csv)
+
 sizing: $(GRIP)
 	rm -rf build/runs/size
 	$(GRIP) size ldo --spec spec/ldo.toml --doc doc/sizing.md
 
-build/sizing/ldo.json: $(GRIP) spec/ldo.toml signoff/ldo.limits.toml $(wildcard tests/cases/gmid/*)
+build/sizing/ldo.json: $(GRIP) $(SIZING_INPUTS)
 	rm -rf build/sizing build/runs/size
 	$(GRIP) size ldo --spec spec/ldo.toml --doc build/sizing/sizing.md
 

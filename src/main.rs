@@ -109,9 +109,18 @@ enum SizeKind {
         json: PathBuf,
         #[arg(long, default_value = "doc/sizing.md")]
         doc: PathBuf,
-        /// Parent of the run folders, one a deck
-        #[arg(long, default_value = "build/runs/size")]
-        work: PathBuf,
+        /// Choose Cc, the OTA mirrors' step and MN1's gate target over the whole loop, and write them with their report
+        #[arg(long)]
+        search: bool,
+        /// The search's choices, which the sizing reads
+        #[arg(long, default_value = "spec/ldo_search.toml")]
+        search_file: PathBuf,
+        /// The search's report
+        #[arg(long, default_value = "doc/search.md")]
+        search_doc: PathBuf,
+        /// Parent of the run folders, one a deck (default build/runs/size, or build/runs/search with --search)
+        #[arg(long)]
+        work: Option<PathBuf>,
         /// Parallel ngspice runs (default: the cores)
         #[arg(long)]
         jobs: Option<usize>,
@@ -201,18 +210,37 @@ fn run(command: Command) -> Result<ExitCode> {
             }
             Ok(ExitCode::SUCCESS)
         }
-        Command::Size { kind: SizeKind::Ldo { spec, limits, tables, json, doc, work, jobs } } => {
+        Command::Size {
+            kind: SizeKind::Ldo { spec, limits, tables, json, doc, search, search_file, search_doc, work, jobs },
+        } => {
             let jobs = jobs.unwrap_or_else(spice::default_jobs);
             if jobs == 0 {
                 return Err(Error::option("--jobs", "must be 1 or more"));
             }
             let kit = spice::kit_root()?;
-            let command = format!("grip-rail size ldo --spec {}", spec.display());
-            let request = size::Request { spec_path: spec, limits_path: limits, tables, work, jobs, command };
-            let sizing = size::size_ldo(&request, &kit)?;
-            report::write(&sizing, &json, &doc)?;
-            println!("wrote {} and {}", json.display(), doc.display());
-            println!("{}", report::summary(&sizing));
+            let work =
+                work.unwrap_or_else(|| PathBuf::from(if search { "build/runs/search" } else { "build/runs/size" }));
+            let request = size::Request {
+                command: format!("grip-rail size ldo --spec {}", spec.display()),
+                spec_path: spec,
+                limits_path: limits,
+                tables,
+                work,
+                jobs,
+                search_path: search_file,
+                search_doc,
+            };
+            if search {
+                let found = size::search::search_ldo(&request, &kit)?;
+                report::search::write(&found, &request.search_path, &request.search_doc)?;
+                println!("wrote {} and {}", request.search_path.display(), request.search_doc.display());
+                println!("{}", report::search::summary(&found));
+            } else {
+                let sizing = size::size_ldo(&request, &kit)?;
+                report::write(&sizing, &json, &doc)?;
+                println!("wrote {} and {}", json.display(), doc.display());
+                println!("{}", report::summary(&sizing));
+            }
             Ok(ExitCode::SUCCESS)
         }
         Command::Check { kind: CheckKind::Gmid { tables, work } } => {

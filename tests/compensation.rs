@@ -126,19 +126,27 @@ fn a_point_without_a_device_figure_fails() {
 // ONE OPERATING POINT A RUN
 
 #[test]
-fn loop_gains_that_differ_at_1_hz_between_esr_values_fail_in_either_order() {
+fn loop_gains_that_differ_at_1_hz_between_any_two_runs_fail_in_either_order() {
     let folder = std::path::Path::new("t");
     // Two ESR values over three Cc values, Cc running fastest
-    let same = [91.0, 90.8, 90.5, 91.05, 90.8, 90.5];
+    let same = [91.0, 91.02, 90.95, 91.05, 91.0, 90.98];
     assert!(check_same_operating_point(&same, 3, folder).is_ok());
-    let mut apart = same;
-    apart[4] = 90.8 + 0.11;
-    assert!(check_same_operating_point(&apart, 3, folder).is_err());
+    for (index, off) in [(4, 0.11), (2, -0.11), (0, 0.11)] {
+        let mut apart = same;
+        apart[index] = 91.0 + off;
+        assert!(check_same_operating_point(&apart, 3, folder).is_err(), "{apart:?}");
+    }
     let mut low_first = same;
-    low_first[1] = 38.0;
+    low_first[0] = 38.0;
     assert!(check_same_operating_point(&low_first, 3, folder).is_err());
+    let mut low_last = same;
+    low_last[5] = 38.0;
+    assert!(check_same_operating_point(&low_last, 3, folder).is_err());
+    // One ESR over the Cc grid, as the search sweeps it
+    assert!(check_same_operating_point(&[91.0, 91.0, 38.0], 3, folder).is_err());
     assert!(check_same_operating_point(&same[..5], 3, folder).is_err());
     assert!(check_same_operating_point(&same, 0, folder).is_err());
+    assert!(check_same_operating_point(&[], 3, folder).is_err());
     let mut garbled = same;
     garbled[3] = f64::NAN;
     assert!(check_same_operating_point(&garbled, 3, folder).is_err());

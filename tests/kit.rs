@@ -4,6 +4,7 @@ use grip_rail::error::{Error, Result};
 use grip_rail::kit::{
     HBT_CORNER_FILE, HBT_MODEL_FILE, ResistorLimits, TECH_FILE, npn_emission_coefficient, resistor_limits,
 };
+use grip_rail::size::digest;
 use grip_rail::spice::{Run, kit_root, model_folder, number_rows};
 use std::fmt::Debug;
 use std::path::{Path, PathBuf};
@@ -310,4 +311,53 @@ fn the_stacked_gate_is_the_hv_pcells_longest() {
         let limits = resistor_limits(&kit(), pcell).unwrap();
         assert_eq!(limits.max_length_um, grip_rail::ota::MAX_LENGTH_UM, "{pcell}");
     }
+}
+
+// FILES OF THE SEARCH'S DIGEST
+
+#[test]
+fn the_digest_reads_the_init_file_its_modules_and_every_included_model() {
+    let kit = kit();
+    let files = digest::kit_files(&kit).unwrap();
+    for name in [
+        "libs.tech/ngspice/.spiceinit",
+        "libs.tech/ngspice/osdi/psp103.osdi",
+        "libs.tech/ngspice/models/cornerMOShv.lib",
+        "libs.tech/ngspice/models/sg13g2_moshv_mod.lib",
+        "libs.tech/ngspice/models/sg13g2_moshv_parm.lib",
+        "libs.tech/ngspice/models/cornerRES.lib",
+        "libs.tech/ngspice/models/resistors_mod.lib",
+        "libs.tech/ngspice/models/cornerHBT.lib",
+        "libs.tech/ngspice/models/sg13g2_hbt_mod.lib",
+        TECH_FILE,
+    ] {
+        assert!(files.contains(&kit.join(name)), "{name} is not among {files:?}");
+    }
+    assert!(!files.contains(&kit.join("libs.tech/ngspice/models/cornerMOSlv.lib")), "a library no deck names");
+    let mut parts = digest::Parts::new();
+    digest::kit(&mut parts, &kit).unwrap();
+    assert_eq!(parts.digest().len(), 64);
+}
+
+#[test]
+fn a_kit_without_a_file_that_a_corner_library_includes_is_refused() {
+    let mut names: Vec<String> = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
+        .iter()
+        .map(|m| format!("libs.tech/ngspice/osdi/{m}.osdi"))
+        .collect();
+    names.push("libs.tech/ngspice/.spiceinit".into());
+    names.extend(digest::CORNER_FILES.iter().map(|f| format!("libs.tech/ngspice/models/{f}")));
+    names.push(TECH_FILE.into());
+    let same: &dyn Fn(String) -> String = &|text| text;
+    let files: Vec<(&str, &dyn Fn(String) -> String)> = names.iter().map(|n| (n.as_str(), same)).collect();
+    let partial = copied_kit(&files);
+    let mut parts = digest::Parts::new();
+    let error = digest::kit(&mut parts, partial.path()).unwrap_err();
+    assert!(error.to_string().contains("_mod.lib"), "{error}");
+}
+
+#[test]
+fn the_digest_names_ngspices_release() {
+    let line = digest::ngspice_version().unwrap();
+    assert!(line.starts_with("ngspice-") && !line.contains('*'), "{line}");
 }

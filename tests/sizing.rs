@@ -2,7 +2,7 @@ use grip_rail::core::{CoreDeck, Ratios, SolvePoint, core_run, read_core_points, 
 use grip_rail::equations::{our_wiring, ptat_multiplier};
 use grip_rail::ota::{AC_FILE, OtaDeck, ota_run, pole_from_impedance};
 use grip_rail::report;
-use grip_rail::size::{self, Margin, OutputBranch, Request, Sizing, check_output_branch, refuse_least};
+use grip_rail::size::{self, Margin, OutputBranch, Request, Sizing, check_output_branch, refuse_least, search};
 use grip_rail::spec::Limits;
 use grip_rail::spice::{self, execute_all};
 use grip_rail::whole_loop;
@@ -22,11 +22,7 @@ struct Sized {
 fn request(folder: &Path, spec: &Path) -> Request {
     Request {
         spec_path: spec.to_path_buf(),
-        limits_path: PathBuf::from("signoff/ldo.limits.toml"),
-        tables: PathBuf::from("tests/cases/gmid"),
-        work: folder.join("runs"),
-        jobs: spice::default_jobs(),
-        command: "grip-rail size ldo --spec spec/ldo.toml".into(),
+        ..Request::committed(Path::new(""), folder.join("runs"), "grip-rail size ldo --spec spec/ldo.toml")
     }
 }
 
@@ -570,9 +566,9 @@ fn mirror_drains_against_the_ota_operating_point() {
 
 // THE WHOLE LOOP
 
-/// The sweep's point at tt, 27 C.
+/// The loop run's point at tt, 27 C, at the full load and 10 mohm.
 fn tt_loop_point(sizing: &Sizing) -> &size::compensation::LoopPoint {
-    sizing.looped.sweep.iter().find(|p| p.corner == "tt" && p.temperature_c == 27).unwrap()
+    sizing.looped.at(true, size::ESR_OHM[0]).into_iter().find(|p| p.corner == "tt" && p.temperature_c == 27).unwrap()
 }
 
 #[test]
@@ -582,7 +578,6 @@ fn swept_phase_margin_against_a_loop_broken_at_the_same_wire() {
     // the operating point's VOUT stays on the mirror's gate node, so that node keeps MP2's gate load.
     let Sized { sizing, runs, work, .. } = sized();
     let point = tt_loop_point(sizing);
-    let swept = sizing.looped.cc_values_farad.iter().position(|c| *c == sizing.looped.cc_farad).unwrap();
     let deck = fs::read_to_string(runs.join(&point.run).join("deck.sp")).unwrap();
     let netlist = deck.split(".control").next().unwrap();
     let mp2 = netlist.lines().find(|l| l.starts_with("xmp2 ")).unwrap();
@@ -605,9 +600,29 @@ fn swept_phase_margin_against_a_loop_broken_at_the_same_wire() {
     let path = run.folder.join("broken.txt");
     let found =
         whole_loop::margins(&whole_loop::read_loop(&fs::read_to_string(&path).unwrap(), &path).unwrap()).unwrap();
-    let probe = point.margin_deg(swept);
+    let probe = point.margin_deg(0);
     eprintln!("phase margin at tt: probe {probe:.2} degrees, broken loop {:.2} degrees", found.phase_margin_deg);
     assert!((found.phase_margin_deg - probe).abs() < 3.0, "probe {probe:.1} against {:.1}", found.phase_margin_deg);
+}
+
+#[test]
+fn the_committed_search_ran_on_this_circuit_and_a_changed_device_is_refused() {
+    let sizing = &sized().sizing;
+    let folder = tempfile::tempdir().unwrap();
+    let request = request(folder.path(), Path::new("spec/ldo.toml"));
+    let kit = spice::kit_root().unwrap();
+    let inputs = size::Inputs::read(&request, &kit).unwrap();
+    let record = search::read_record(&request.search_path).unwrap();
+    let regulator = sizing.regulator(&inputs.spec.resistor.kind);
+    let digest = search::digest_of(&request, &inputs, &kit, &regulator).unwrap();
+    assert!(search::check_digest(&digest, &record, &request.search_path).is_ok());
+
+    let mut pass = sizing.pass.devices.clone();
+    pass.mp2_fingers += 1;
+    let changed = whole_loop::Regulator { pass: &pass, ..sizing.regulator(&inputs.spec.resistor.kind) };
+    let digest = search::digest_of(&request, &inputs, &kit, &changed).unwrap();
+    let error = search::check_digest(&digest, &record, &request.search_path).unwrap_err();
+    assert!(error.message.contains("make search"), "{error}");
 }
 
 #[test]
@@ -647,9 +662,8 @@ fn the_whole_regulator_meets_its_budgets() {
         ("quiescent current", sizing.quiescent.iter().all(|q| q.total_a <= q.limit_a)),
         (
             "phase margin",
-            looped.worst_deg >= looped.floor_deg
-                && looped.unsolved.is_empty()
-                && looped.checks.iter().all(|p| p.margin_deg(0) >= looped.floor_deg),
+            looped.unsolved.is_empty()
+                && looped.full_load.iter().chain(&looped.least_load).all(|p| p.margin_deg(0) >= looped.floor_deg),
         ),
         ("leakage", sizing.leakage.margin >= sizing.leakage.needed_margin),
         ("load regulation", sizing.load_regulation.worst_v_per_a <= sizing.load_regulation.limit_v_per_a),

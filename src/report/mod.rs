@@ -7,6 +7,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 mod regulator;
+pub mod search;
 
 pub(crate) fn mv(volts: f64) -> String {
     format!("{:.1}", volts * 1e3)

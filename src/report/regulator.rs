@@ -49,10 +49,10 @@ pub fn buffer_section(t: &mut String, s: &Sizing) {
         e.bias_resistor_ohm * 1e-6
     )
     .unwrap();
-    let rows: Vec<Vec<String>> =
-        e.centring.iter().map(|c| vec![mv(c.shift_v), mv(c.mn4_margin_v), mv(c.mn1_margin_v)]).collect();
-    t.push_str("The centring, one row a loop sweep, with the least margins over that sweep's operating points:\n\n");
-    table(t, &["Target moved by (mV)", "MN4's least margin (mV)", "MN1's least margin (mV)"], &rows);
+    t.push_str(
+        "The move of the target comes from the committed search, whose report gives the centring step by step. This \
+         sizing did not centre the gate again.\n\n",
+    );
 }
 
 pub fn pass_section(t: &mut String, s: &Sizing) {
@@ -143,7 +143,7 @@ pub fn leakage_section(t: &mut String, s: &Sizing) {
     .unwrap();
 }
 
-fn point_rows(points: &[LoopPoint], index: usize) -> Vec<Vec<String>> {
+pub(crate) fn point_rows(points: &[LoopPoint], index: usize) -> Vec<Vec<String>> {
     points
         .iter()
         .map(|p| {
@@ -161,75 +161,56 @@ fn point_rows(points: &[LoopPoint], index: usize) -> Vec<Vec<String>> {
         .collect()
 }
 
-const POINT_HEADER: [&str; 7] =
+pub(crate) const POINT_HEADER: [&str; 7] =
     ["Point", "VIN (V)", "VOUT (V)", "Phase margin (deg)", "UGF (kHz)", "Operating point", "Run"];
 
 pub fn loop_section(t: &mut String, s: &Sizing) {
     let l = &s.looped;
+    let r = &l.search;
+    let o = &s.bias.devices;
     t.push_str("## Cc and the OTA mirrors\n\n");
     writeln!(
         t,
-        "The loop gain is read by Tian's double injection on the wire from the mirror's gate node to MP2's gate, in the \
-         sizer's own AC deck of the whole regulator with the start-up's static hold in it, C_L of 2.2 uF and an ESR of \
-         10 mohm, at the full load. Cc is a plain capacitor in this deck so that one run steps it through {} values. \
-         A first run at each point sweeps a source on VOUT and stops one 10 uV step under the VOUT at which the \
-         source's current falls through zero; the loop's run starts Newton from that run's node voltages, and counts \
-         only where Newton alone converges, to a VOUT within 100 uV of the first run's. A point where it does not has \
-         no margin and is listed below as a miss. Where the worst margin over the points is under {:.0} degrees, the \
-         PMOS mirrors step down to the next tabulated length at the same W/L, while the NMOS mirror keeps the length \
-         that sets the OTA's gain.\n",
-        l.cc_values_farad.len(),
-        l.floor_deg
-    )
-    .unwrap();
-    let rows: Vec<Vec<String>> = l
-        .steps
-        .iter()
-        .map(|r| {
-            vec![
-                format!("{:.2}/{:.2}", r.pmos.width_um, r.pmos.length_um),
-                format!("{:.2}/{:.2}", r.nmos.width_um, r.nmos.length_um),
-                format!("{:.3}", r.area_ratio),
-                format!("{:.2}", r.cc_farad * 1e12),
-                format!("{:.1}", r.worst_deg),
-                r.worst_at.clone(),
-                format!("{}", r.unsolved),
-            ]
-        })
-        .collect();
-    table(
-        t,
-        &[
-            "PMOS mirror W/L (um)",
-            "NMOS mirror W/L (um)",
-            "Area",
-            "Best Cc (pF)",
-            "Worst margin (deg)",
-            "At",
-            "Points not solved",
-        ],
-        &rows,
-    );
-    writeln!(
-        t,
-        "The table gives each mirror step's sweep as the step took it. The sweep was run again after MN1's gate was \
-         centred (see the buffer), and that last sweep sets Cc. Cc is {:.2} pF, with a worst margin of {:.1} degrees \
-         at {}. Eq. 10 puts its zero at {} kHz and the full form at {} kHz. The OTA mirrors' share of sigma(VOUT) at this area is {} mV, and the total is {} mV.\n",
+        "Cc, the step of the PMOS mirrors and the move of MN1's gate come from the committed search \
+         (`spec/ldo_search.toml`, with its sweeps in `doc/search.md`), and none of the search's sweeps was run for this \
+         sizing. The search took Cc = {:.2} pF and the PMOS mirrors at step {} ({:.2}/{:.2} um, the NMOS mirror \
+         {:.2}/{:.2} um), and its worst margin at the full load and 10 mohm was {:.1} degrees at {}. Its record's \
+         digest matches this sizing's spec, limits, tables, kit files, ngspice release and netlist. Eq. 10 puts the \
+         zero of this Cc at {} kHz and the full form at {} kHz. The OTA mirrors' share of sigma(VOUT) is {} mV, and the \
+         total is {} mV.\n",
         l.cc_farad * 1e12,
-        l.worst_deg,
-        l.worst_at,
+        r.pmos_mirror_step,
+        o.pmos_mirror.width_um,
+        o.pmos_mirror.length_um,
+        o.nmos_mirror.width_um,
+        o.nmos_mirror.length_um,
+        r.worst.margin_deg,
+        r.worst.label(),
         khz(l.zero.zero_eq10_hz),
         khz(l.zero.zero_full_hz),
         mv(s.mismatch.mirror_sigma_v),
         mv(s.mismatch.total_sigma_v)
     )
     .unwrap();
-    let index = l.cc_values_farad.iter().position(|c| *c == l.cc_farad).unwrap_or(0);
-    table(t, &POINT_HEADER, &point_rows(&l.sweep, index));
+    writeln!(
+        t,
+        "The sizing runs the loop at that Cc only, at every point, at the full and the least load, each run with both \
+         ESR values. The loop gain is read by Tian's double injection on the wire from the mirror's gate node to MP2's \
+         gate, in the sizer's own AC deck of the whole regulator with the start-up's static hold in it and C_L of \
+         2.2 uF. A first run at each point sweeps a source on VOUT and stops one 10 uV step under the VOUT at which \
+         the source's current falls through zero; the loop's run starts Newton from that run's node voltages, and \
+         counts only where Newton alone converges, to a VOUT within 100 uV of the first run's. A point where it does \
+         not has no margin and is listed below as a miss. The search's worst point gives {:.2} degrees here, within \
+         {} degree of the record. At the full load and 10 mohm:\n",
+        l.rerun_deg,
+        crate::size::search::RERUN_TOLERANCE_DEG
+    )
+    .unwrap();
+    let full: Vec<LoopPoint> = l.at(true, ESR_OHM[0]).into_iter().cloned().collect();
+    table(t, &POINT_HEADER, &point_rows(&full, 0));
     check_text(t, s);
-    grid_text(t, s);
     if !l.unsolved.is_empty() {
-        t.push_str("Points of the chosen step's sweep and of the checks without an operating point:\n\n");
+        t.push_str("Points without an operating point:\n\n");
         for at in &l.unsolved {
             writeln!(t, "- {at}").unwrap();
         }
@@ -239,21 +220,19 @@ pub fn loop_section(t: &mut String, s: &Sizing) {
 
 fn check_text(t: &mut String, s: &Sizing) {
     let l = &s.looped;
-    writeln!(t, "At the chosen Cc, the least load and the largest ESR of the pm row are checked at every point.\n")
-        .unwrap();
+    t.push_str("Each load and ESR of the pm row over every point at the chosen Cc:\n\n");
     let mut rows = Vec::new();
-    for (load, esr) in [(10e-6, 10e-3), (5e-3, 0.5), (10e-6, 0.5)] {
-        let points: Vec<&LoopPoint> =
-            l.checks.iter().filter(|p| (p.load_a - load).abs() < 1e-9 && (p.esr_ohm - esr).abs() < 1e-9).collect();
+    for (full, esr) in [(true, ESR_OHM[0]), (true, ESR_OHM[1]), (false, ESR_OHM[0]), (false, ESR_OHM[1])] {
+        let points = l.at(full, esr);
         let worst = points.iter().min_by(|a, b| a.margin_deg(0).total_cmp(&b.margin_deg(0)));
-        let under = points.iter().filter(|p| p.margin_deg(0) < l.floor_deg).count();
+        let under = points.iter().filter(|p| !(p.margin_deg(0) >= l.floor_deg)).count();
         if let Some(w) = worst {
             rows.push(vec![
-                load_text(load),
-                format!("{} ohm", esr),
+                load_text(w.load_a),
+                format!("{esr} ohm"),
                 format!("{:.1}", w.margin_deg(0)),
                 w.label(),
-                format!("{} of {}", under, points.len()),
+                format!("{under} of {}", points.len()),
                 format!("`{}`", w.run),
             ]);
         }
@@ -261,58 +240,15 @@ fn check_text(t: &mut String, s: &Sizing) {
     table(t, &["Load", "ESR", "Worst margin (deg)", "At", "Points under the floor", "Run"], &rows);
 }
 
-fn load_text(load_a: f64) -> String {
+pub(crate) fn load_text(load_a: f64) -> String {
     if load_a >= 1e-3 { format!("{} mA", load_a * 1e3) } else { format!("{} uA", load_a * 1e6) }
-}
-
-/// The worst margin over the solved points at one Cc, or minus infinity where none solved.
-fn worst_at(points: &[LoopPoint], load_a: f64, esr_ohm: f64, index: usize) -> f64 {
-    points
-        .iter()
-        .filter(|p| (p.load_a - load_a).abs() < 1e-9 && (p.esr_ohm - esr_ohm).abs() < 1e-9)
-        .map(|p| p.margin_deg(index))
-        .fold(f64::INFINITY, f64::min)
-}
-
-fn grid_text(t: &mut String, s: &Sizing) {
-    let l = &s.looped;
-    t.push_str(
-        "The least load runs at every Cc of the grid with the chosen mirrors, so that the Cc that each load would \
-         take can be read side by side with the chosen step's sweep at the full load. Each column is the worst over \
-         the points that solved.\n\n",
-    );
-    let full_load = l.sweep.first().map_or(f64::NAN, |p| p.load_a);
-    let least_load = l.least_load.first().map_or(f64::NAN, |p| p.load_a);
-    let columns = [
-        (&l.sweep, full_load, ESR_OHM[0]),
-        (&l.least_load, least_load, ESR_OHM[0]),
-        (&l.least_load, least_load, ESR_OHM[1]),
-    ];
-    let rows: Vec<Vec<String>> = l
-        .cc_values_farad
-        .iter()
-        .enumerate()
-        .map(|(index, cc)| {
-            let worst: Vec<f64> =
-                columns.iter().map(|(points, load, esr)| worst_at(points, *load, *esr, index)).collect();
-            let mut row = vec![format!("{:.2}", cc * 1e12)];
-            row.extend(worst.iter().map(|w| format!("{w:.1}")));
-            row.push(format!("{:.1}", worst.iter().copied().fold(f64::INFINITY, f64::min)));
-            row
-        })
-        .collect();
-    let mut header = vec!["Cc (pF)".to_string()];
-    header.extend(columns.iter().map(|(_, load, esr)| format!("Worst at {}, {esr} ohm (deg)", load_text(*load))));
-    header.push("Worst of these (deg)".into());
-    let header: Vec<&str> = header.iter().map(String::as_str).collect();
-    table(t, &header, &rows);
 }
 
 pub fn budget_section(t: &mut String, s: &Sizing) {
     t.push_str("## Saturation over the loop's operating points\n\n");
     t.push_str(
-        "Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operating points of the loop sweep at \
-         the full load and of the least-load checks, at the point where the margin is least.\n\n",
+        "Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operating points of the loop runs at \
+         both loads, at the point where the margin is least.\n\n",
     );
     table(
         t,
@@ -325,7 +261,7 @@ pub fn budget_section(t: &mut String, s: &Sizing) {
     writeln!(
         t,
         "VOUT's change from the least to the full load at the same point, with 10 mohm, from the operating points of \
-         the loop sweep and of the least-load checks: at worst {:.2} mV/mA at {}, against the `load_reg` row's {:.2} \
+         the loop runs at both loads: at worst {:.2} mV/mA at {}, against the `load_reg` row's {:.2} \
          mV/mA, over {} points ({} without a least-load partner). Two loads give only the ends of the row's sweep, so a \
          bump between them is left to the `load` bench.\n",
         r.worst_v_per_a,

@@ -58,26 +58,27 @@ fn read_point(run: &Run, log: &str, count: usize, cc_count: usize) -> Result<(Fo
     Ok(((found, operating), vout))
 }
 
-/// How far the loop gain at the sweep's first frequency may differ between the ESR values at one Cc.
+/// How far the loop gain at the sweep's first frequency may differ between the AC runs of one point.
 pub const SAME_GAIN_DB: f64 = 0.1;
 
-/// Every AC run solves its own operating point, and neither the ESR nor Cc moves it, so at one Cc the loop gain at
-/// the first frequency (1 Hz, far under the ESR zero) must be the same for every ESR. A run whose operating point
-/// landed elsewhere gave 38 dB where the others gave 91 dB. The gains come in the order of `loop_file`, Cc running
-/// fastest.
+/// Every AC run solves its own operating point, and neither the ESR nor Cc moves it, so the loop gain at the first
+/// frequency (1 Hz, far under the ESR zero and Cc's lead) must be the same in every AC run of a point. A run whose
+/// operating point landed elsewhere gave 38 dB where the others gave 91 dB, while the six Cc values of one run at
+/// tt, 27 C agreed within 1e-6 dB. This is what holds a held run's later operating points to its first, whose hold
+/// current alone is printed. The gains come in the order of `loop_file`, Cc running fastest.
 pub fn check_same_operating_point(first_gains_db: &[f64], cc_count: usize, folder: &Path) -> Result<()> {
-    if cc_count == 0 || first_gains_db.len() % cc_count != 0 {
+    if cc_count == 0 || first_gains_db.is_empty() || first_gains_db.len() % cc_count != 0 {
         return Err(Error::in_file(folder, "the loop files do not cover every ESR at every Cc"));
     }
+    let first = first_gains_db[0];
     for (index, gain) in first_gains_db.iter().enumerate() {
-        let first = first_gains_db[index % cc_count];
         if !((gain - first).abs() <= SAME_GAIN_DB) {
             return Err(Error::in_file(
                 folder,
                 format!(
                     "{} starts at {gain:.2} dB and {} at {first:.2} dB: the AC runs did not share one operating point",
                     loop_file(index),
-                    loop_file(index % cc_count)
+                    loop_file(0)
                 ),
             ));
         }

@@ -229,14 +229,7 @@ mod tests {
     #[test]
     #[ignore = "runs the sizer's stages up to the ECM, several minutes"]
     fn budget_from_the_sized_stages() {
-        let request = Request {
-            spec_path: PathBuf::from("spec/ldo.toml"),
-            limits_path: PathBuf::from("signoff/ldo.limits.toml"),
-            tables: PathBuf::from("tests/cases/gmid"),
-            work: PathBuf::from("target/leakage_study"),
-            jobs: spice::default_jobs(),
-            command: "leakage study".into(),
-        };
+        let request = Request::committed(Path::new(""), PathBuf::from("target/leakage_study"), "leakage study");
         let kit = spice::kit_root().unwrap();
         let inputs = Inputs::read(&request, &kit).unwrap();
         let runner = Runner { request: &request, kit: &kit };

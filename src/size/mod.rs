@@ -2,6 +2,7 @@ mod array;
 mod bias;
 mod budgets;
 pub mod compensation;
+pub mod digest;
 pub mod ecm;
 mod inputs;
 pub mod leakage;
@@ -10,6 +11,7 @@ mod ota;
 mod output_branch;
 mod output_voltage;
 pub mod pass;
+pub mod search;
 mod small_signal;
 pub mod startup;
 pub mod totals;
@@ -43,6 +45,24 @@ pub struct Request {
     pub work: PathBuf,
     pub jobs: usize,
     pub command: String,
+    pub search_path: PathBuf, // the search's choices, spec/ldo_search.toml
+    pub search_doc: PathBuf,  // its report, doc/search.md
+}
+
+impl Request {
+    /// The committed spec, limits, tables and search under `root`, with runs on every core.
+    pub fn committed(root: &Path, work: PathBuf, command: &str) -> Request {
+        Request {
+            spec_path: root.join("spec/ldo.toml"),
+            limits_path: root.join("signoff/ldo.limits.toml"),
+            tables: root.join("tests/cases/gmid"),
+            work,
+            jobs: crate::spice::default_jobs(),
+            command: command.to_string(),
+            search_path: root.join("spec/ldo_search.toml"),
+            search_doc: root.join("doc/search.md"),
+        }
+    }
 }
 
 /// Everything the sizer decided and every figure behind it. The next steps read the JSON of this.
@@ -76,6 +96,22 @@ pub struct Sizing {
     pub load_regulation: totals::LoadRegulation,
     pub leakage: leakage::LeakageBudget,
     pub area: totals::AreaEstimate,
+}
+
+impl Sizing {
+    /// The whole regulator as sized, at the search's Cc.
+    pub fn regulator<'a>(&'a self, kind: &'a str) -> Regulator<'a> {
+        Regulator {
+            array: self.array.core_array(),
+            divider: &self.voltage.divider,
+            ota: &self.bias.devices,
+            ecm: &self.ecm.devices,
+            pass: &self.pass.devices,
+            startup: Some(&self.startup.devices),
+            kind,
+            cc_farad: self.looped.cc_farad,
+        }
+    }
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -175,6 +211,7 @@ impl Runner<'_> {
 
 /// The OTA at one area of its mirrors, with the loop swept over Cc.
 pub struct Attempt {
+    pub step: usize, // of the PMOS mirrors down from the first length
     pub mirrors: Mirrors,
     pub bias: BiasDesign,
     pub ota_corners: Vec<OtaCorner>,
@@ -185,32 +222,25 @@ pub struct Attempt {
     pub worst_at: String,
 }
 
-/// A mirror area that was tried, and what its sweep gave.
-#[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct StepRecord {
-    pub pmos: crate::ota::Mos,
-    pub nmos: crate::ota::Mos,
-    pub area_ratio: f64, // gate area against the first mirrors
-    pub worst_deg: f64,
-    pub cc_farad: f64,
-    pub worst_at: String,
-    pub unsolved: usize, // points of the sweep without an operating point
-}
-
-/// The compensation that was chosen, the sweep behind it and the points checked at it.
+/// The compensation that the search chose, and the sizing's own loop runs at it.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct LoopDesign {
     pub cc_farad: f64,
-    pub cc_values_farad: Vec<f64>,
     pub floor_deg: f64,
-    pub steps: Vec<StepRecord>,
-    pub worst_deg: f64,
-    pub worst_at: String,
+    pub search: search::Record,
+    pub rerun_deg: f64, // the margin at the search's worst point in this sizing's run
     pub zero: LeadCompensation,
-    pub sweep: Vec<compensation::LoopPoint>,
-    pub checks: Vec<compensation::LoopPoint>, // 10 uA and the largest ESR, at the chosen Cc
-    pub least_load: Vec<compensation::LoopPoint>, // 10 uA at both ESR values, at every Cc
-    pub unsolved: Vec<String>,                // points of the sweep and the checks whose operating point did not solve
+    pub full_load: Vec<compensation::LoopPoint>,  // both ESR values
+    pub least_load: Vec<compensation::LoopPoint>, // both ESR values
+    pub unsolved: Vec<String>,                    // points of both loads whose operating point did not solve
+}
+
+impl LoopDesign {
+    /// The points at one load and ESR.
+    pub fn at(&self, full: bool, esr_ohm: f64) -> Vec<&compensation::LoopPoint> {
+        let points = if full { &self.full_load } else { &self.least_load };
+        points.iter().filter(|p| p.esr_ohm == esr_ohm).collect()
+    }
 }
 
 /// The blocks around the OTA, sized once with the OTA's first mirrors.
@@ -244,14 +274,15 @@ fn cc_values(inputs: &Inputs) -> Vec<f64> {
 /// The least and the largest ESR of the pm row's points. The Cc is chosen at the least.
 pub const ESR_OHM: [f64; 2] = [10e-3, 0.5];
 
-type Parts<'a> = (&'a ArrayChoice, &'a OutputVoltage, &'a BiasModel<'a>, &'a LeadCompensation);
+pub type OtaParts<'a> = (&'a ArrayChoice, &'a OutputVoltage, &'a BiasModel<'a>, &'a LeadCompensation);
 
 /// The OTA's bias and its operating points at every corner for one set of mirrors.
-fn ota_at(inputs: &Inputs, runner: &Runner, parts: Parts, mirrors: Mirrors) -> Result<Attempt> {
+fn ota_at(inputs: &Inputs, runner: &Runner, parts: OtaParts, mirrors: Mirrors, step: usize) -> Result<Attempt> {
     let (array, voltage, model, lead) = parts;
     let bias = bias::design(inputs, model, &mirrors, lead, runner)?;
     let ota_corners = ota::corners(inputs, array, voltage, model, &bias, lead, runner)?;
     Ok(Attempt {
+        step,
         mirrors,
         bias,
         ota_corners,
@@ -263,157 +294,22 @@ fn ota_at(inputs: &Inputs, runner: &Runner, parts: Parts, mirrors: Mirrors) -> R
     })
 }
 
-/// The loop at the full load and the least ESR at every point, for every Cc value, and the Cc with the largest
-/// worst-case margin over the points that solved.
-fn sweep_loop(inputs: &Inputs, runner: &Runner, around: &Around, attempt: &mut Attempt) -> Result<()> {
-    let regulator = around.regulator(inputs, &attempt.bias, 1e-12);
-    let full_load = inputs.limits.load_range_a()?.1;
-    let values = cc_values(inputs);
+/// The loop at the chosen Cc at every point, at the full and the least load and both ESR values, one run a point and
+/// load, and the points whose operating point did not solve.
+fn loop_runs(
+    inputs: &Inputs,
+    runner: &Runner,
+    regulator: &Regulator,
+) -> Result<(Vec<compensation::LoopPoint>, Vec<compensation::LoopPoint>, Vec<String>)> {
+    let (least, full) = inputs.limits.load_range_a()?;
     let points = compensation::sweep_points(inputs)?;
-    (attempt.sweep, attempt.unsolved) =
-        compensation::sweep(inputs, runner, &regulator, "loop", &points, (full_load, &ESR_OHM[..1]), &values)?;
-    (attempt.cc_index, attempt.worst_deg, attempt.worst_at) = compensation::choose(&attempt.sweep, values.len())?;
-    Ok(())
-}
-
-/// Steps the PMOS mirrors' area down, with the same W/L, until the Cc sweep's worst margin reaches the floor. Where no
-/// step reaches it, the step with the largest worst margin is kept and the miss is returned with it.
-fn compensate(
-    inputs: &Inputs,
-    runner: &Runner,
-    parts: Parts,
-    around: &Around,
-    first: Attempt,
-) -> Result<(Attempt, Vec<StepRecord>, Option<String>)> {
-    let floor = inputs.spec.compensation.phase_margin_floor_deg;
-    let values = cc_values(inputs);
-    let first_area = first.mirrors.pmos.area_um2() + first.mirrors.nmos.area_um2();
-    let first_mirrors = first.mirrors.clone();
-    let mut records = Vec::new();
-    let mut best: Option<Attempt> = None;
-    let mut next = Some(first);
-    let mut step = 0;
-    while let Some(mut attempt) = next.take() {
-        sweep_loop(inputs, runner, around, &mut attempt)?;
-        records.push(StepRecord {
-            pmos: attempt.mirrors.pmos.clone(),
-            nmos: attempt.mirrors.nmos.clone(),
-            area_ratio: (attempt.mirrors.pmos.area_um2() + attempt.mirrors.nmos.area_um2()) / first_area,
-            worst_deg: attempt.worst_deg,
-            cc_farad: values[attempt.cc_index],
-            worst_at: attempt.worst_at.clone(),
-            unsolved: attempt.unsolved.len(),
-        });
-        if compensation::check_floor(attempt.worst_deg, &attempt.worst_at, floor).is_ok() {
-            return Ok((attempt, records, None));
-        }
-        if best.as_ref().is_none_or(|b| attempt.worst_deg > b.worst_deg) {
-            best = Some(attempt);
-        }
-        step += 1;
-        if let Some(mirrors) = ota::stepped_mirrors(inputs, &first_mirrors, parts.2, step)? {
-            next = Some(ota_at(inputs, runner, parts, mirrors)?);
-        }
-    }
-    let best = best.expect("one step was swept");
-    let miss = compensation::check_floor(best.worst_deg, &best.worst_at, floor)
-        .err()
-        .map(|e| format!("{}, at every mirror length down to the shortest table", e.message));
-    Ok((best, records, miss))
-}
-
-/// The pass device and the start-up sized again on the chosen mirrors, which move VCTRL's ceiling and so MP2's
-/// current at the floor. Where either comes out different, the loop is swept again with them and its miss found
-/// again.
-fn resize_on_chosen(
-    inputs: &Inputs,
-    runner: &Runner,
-    (array, voltage, ecm): (&ArrayChoice, &OutputVoltage, &ecm::EcmDesign),
-    (pass, startup): (pass::PassDesign, startup::StartupDesign),
-    (chosen, loop_miss): (&mut Attempt, &mut Option<String>),
-) -> Result<(pass::PassDesign, startup::StartupDesign)> {
-    let domain = budgets::domain_current(inputs, array, voltage, &chosen.ota_corners)?;
-    let resized = pass::size_pass(inputs, array, voltage, &chosen.bias, ecm, domain.greatest_a, runner)?;
-    let restarted = startup::sweep_startup(inputs, array, voltage, &chosen.bias, ecm, &resized.devices, runner)?;
-    if resized.devices != pass.devices || restarted.devices != startup.devices {
-        let around = Around { array, voltage, ecm, pass: &resized, startup: &restarted };
-        sweep_loop(inputs, runner, &around, chosen)?;
-        let floor = inputs.spec.compensation.phase_margin_floor_deg;
-        *loop_miss = compensation::check_floor(chosen.worst_deg, &chosen.worst_at, floor).err().map(|e| e.message);
-    }
-    Ok((resized, restarted))
-}
-
-/// Least move of MN1's gate that is worth sizing the blocks after it again, and the most steps that the centring
-/// takes. A step removes about 0.7 of the gap between MN4's and MN1's margins (D32 of the design review).
-const GATE_SHIFT_STEP_V: f64 = 0.01;
-const CENTRING_STEPS: usize = 3;
-
-/// MN1's gate sized again until MN4's and MN1's least margins over the loop's operating points come out equal within
-/// a step, because the tables leave out MN1's body effect and MP1's share of the load at the least VIN. Each step
-/// sizes the pass device and the start-up again on the new gate and sweeps the loop again.
-fn centre_gate(
-    inputs: &Inputs,
-    runner: &Runner,
-    (array, voltage): (&ArrayChoice, &OutputVoltage),
-    (mut ecm, mut pass, mut startup): (ecm::EcmDesign, pass::PassDesign, startup::StartupDesign),
-    (chosen, loop_miss): (&mut Attempt, &mut Option<String>),
-) -> Result<(ecm::EcmDesign, pass::PassDesign, startup::StartupDesign)> {
-    let mut steps = Vec::new();
-    for _ in 0..=CENTRING_STEPS {
-        let margins = totals::saturation_margins(&chosen.sweep, inputs.spec.ecm.saturation_margin_v)?;
-        let (shift, least) = ecm::centring_shift(&margins)?;
-        steps.push(ecm::CentringStep { shift_v: ecm.gate_shift_v, mn4_margin_v: least[0], mn1_margin_v: least[1] });
-        if shift.abs() < GATE_SHIFT_STEP_V || steps.len() > CENTRING_STEPS {
-            break;
-        }
-        let centred = ecm::size_ecm(inputs, voltage, runner, ecm.gate_shift_v + shift)?;
-        if centred.devices == ecm.devices {
-            break;
-        }
-        let domain = budgets::domain_current(inputs, array, voltage, &chosen.ota_corners)?;
-        pass = pass::size_pass(inputs, array, voltage, &chosen.bias, &centred, domain.greatest_a, runner)?;
-        startup = startup::sweep_startup(inputs, array, voltage, &chosen.bias, &centred, &pass.devices, runner)?;
-        let around = Around { array, voltage, ecm: &centred, pass: &pass, startup: &startup };
-        sweep_loop(inputs, runner, &around, chosen)?;
-        let floor = inputs.spec.compensation.phase_margin_floor_deg;
-        *loop_miss = compensation::check_floor(chosen.worst_deg, &chosen.worst_at, floor).err().map(|e| e.message);
-        ecm = centred;
-    }
-    ecm.centring = steps;
-    Ok((ecm, pass, startup))
-}
-
-/// The checks at the chosen Cc, the least load over every Cc value, and the points whose operating point did not
-/// solve.
-struct Checks {
-    checks: Vec<compensation::LoopPoint>, // the least load at both ESR values, the full load at the largest
-    least_load: Vec<compensation::LoopPoint>, // both ESR values, every Cc value
-    unsolved: Vec<String>,
-}
-
-/// The least load at both ESR values and every Cc value, and the full load at the largest ESR at the chosen Cc, at
-/// every point. The least load runs the whole grid because the two loads pull Cc opposite ways.
-fn loop_checks(inputs: &Inputs, runner: &Runner, regulator: &Regulator, chosen: usize) -> Result<Checks> {
-    let (least_load, full_load) = inputs.limits.load_range_a()?;
-    let points = compensation::sweep_points(inputs)?;
-    let values = cc_values(inputs);
-    let (least, mut unsolved) =
-        compensation::sweep(inputs, runner, regulator, "check", &points, (least_load, &ESR_OHM), &values)?;
-    let (esr, esr_unsolved) = compensation::sweep(
-        inputs,
-        runner,
-        regulator,
-        "check_esr",
-        &points,
-        (full_load, &ESR_OHM[1..]),
-        &[regulator.cc_farad],
-    )?;
-    let mut checks: Vec<compensation::LoopPoint> =
-        least.iter().map(|p| compensation::LoopPoint { margins: vec![p.margins[chosen]], ..p.clone() }).collect();
-    checks.extend(esr);
-    unsolved.extend(esr_unsolved);
-    Ok(Checks { checks, least_load: least, unsolved })
+    let cc = [regulator.cc_farad];
+    let (full_load, mut unsolved) =
+        compensation::sweep(inputs, runner, regulator, "loop", &points, (full, &ESR_OHM), &cc)?;
+    let (least_load, least_unsolved) =
+        compensation::sweep(inputs, runner, regulator, "check", &points, (least, &ESR_OHM), &cc)?;
+    unsolved.extend(least_unsolved);
+    Ok((full_load, least_load, unsolved))
 }
 
 /// The blocks' drawn areas, for the area estimate.
@@ -488,42 +384,11 @@ fn size_front(inputs: &Inputs, runner: &Runner) -> Result<Front> {
     Ok(Front { array, voltage, core_mismatch, mc, lead })
 }
 
-/// The chosen Cc with its sweep, steps and checks, as the report shows them.
-fn loop_design(
-    inputs: &Inputs,
-    front: &Front,
-    chosen: &Attempt,
-    steps: Vec<StepRecord>,
-    (checks, least_load, unsolved): (Vec<compensation::LoopPoint>, Vec<compensation::LoopPoint>, Vec<String>),
-) -> Result<LoopDesign> {
-    let cc = cc_values(inputs)[chosen.cc_index];
-    Ok(LoopDesign {
-        cc_farad: cc,
-        cc_values_farad: cc_values(inputs),
-        floor_deg: inputs.spec.compensation.phase_margin_floor_deg,
-        steps,
-        worst_deg: chosen.worst_deg,
-        worst_at: chosen.worst_at.clone(),
-        zero: ota::lead_at(&front.array, &front.voltage, cc)?,
-        sweep: chosen.sweep.clone(),
-        checks,
-        least_load,
-        unsolved,
-    })
-}
-
 /// Every budget that the design misses, each as the line that its check refused with, and every loop point that
 /// has no operating point, because its margin is then not known.
-fn misses(
-    startup: &startup::StartupDesign,
-    loop_miss: Option<String>,
-    unsolved: &[String],
-    budgets: &Budgets,
-    floor_deg: f64,
-) -> Vec<String> {
+fn misses(startup: &startup::StartupDesign, looped: &LoopDesign, budgets: &Budgets) -> Vec<String> {
     let mut misses: Vec<String> = [
         startup::check_startup(startup).err().map(|e| e.message),
-        loop_miss,
         totals::check_quiescent(&budgets.quiescent).err().map(|e| e.message),
         refuse_least("saturation of the buffer, the dead zone and the OTA's output", &budgets.buffer_saturation)
             .err()
@@ -533,16 +398,14 @@ fn misses(
     .into_iter()
     .flatten()
     .collect();
-    misses.extend(compensation::check_points(&budgets.checks, floor_deg));
-    misses.extend(unsolved.iter().map(|at| format!("phase margin: not known at {at}")));
+    let points: Vec<_> = looped.full_load.iter().chain(&looped.least_load).cloned().collect();
+    misses.extend(compensation::check_points(&points, looped.floor_deg));
+    misses.extend(looped.unsolved.iter().map(|at| format!("phase margin: not known at {at}")));
     misses
 }
 
 /// The whole regulator's budgets at the chosen Cc.
 struct Budgets {
-    checks: Vec<compensation::LoopPoint>,
-    least_load: Vec<compensation::LoopPoint>,
-    unsolved: Vec<String>, // points of the checks without an operating point
     quiescent: Vec<totals::Quiescent>,
     buffer_saturation: Vec<Margin>,
     load_regulation: totals::LoadRegulation,
@@ -550,20 +413,22 @@ struct Budgets {
     area: totals::AreaEstimate,
 }
 
-fn budgets(inputs: &Inputs, runner: &Runner, front: &Front, around: &Around, chosen: &Attempt) -> Result<Budgets> {
-    let cc = cc_values(inputs)[chosen.cc_index];
-    let regulator = around.regulator(inputs, &chosen.bias, cc);
-    let Checks { checks, least_load, unsolved } = loop_checks(inputs, runner, &regulator, chosen.cc_index)?;
+fn budgets(
+    inputs: &Inputs,
+    runner: &Runner,
+    (front, around, chosen): (&Front, &Around, &Attempt),
+    (regulator, looped): (&Regulator, &LoopDesign),
+) -> Result<Budgets> {
     let load_limit = inputs.limits.load_reg.max.ok_or_else(|| Error::new("the load_reg row has no max"))?;
-    // The OTA's output sits lowest at the least load, so those points count too
-    let both_loads: Vec<_> = chosen.sweep.iter().chain(&least_load).cloned().collect();
+    // Neither ESR moves the operating point, so the least ESR's points stand for both. The OTA's output sits lowest
+    // at the least load, so those points count too.
+    let full: Vec<_> = looped.at(true, ESR_OHM[0]).into_iter().cloned().collect();
+    let least: Vec<_> = looped.at(false, ESR_OHM[0]).into_iter().cloned().collect();
+    let both_loads: Vec<_> = full.iter().chain(&least).cloned().collect();
     Ok(Budgets {
-        checks,
-        load_regulation: totals::load_regulation(&chosen.sweep, &least_load, load_limit)?,
+        load_regulation: totals::load_regulation(&full, &least, load_limit)?,
         buffer_saturation: totals::saturation_margins(&both_loads, inputs.spec.ecm.saturation_margin_v)?,
-        least_load,
-        unsolved,
-        quiescent: totals::quiescent(inputs, runner, &regulator)?,
+        quiescent: totals::quiescent(inputs, runner, regulator)?,
         leakage: leakage::no_load_floor(
             inputs,
             &front.voltage,
@@ -572,44 +437,65 @@ fn budgets(inputs: &Inputs, runner: &Runner, front: &Front, around: &Around, cho
             &around.pass.devices,
             runner,
         )?,
-        area: area_items(inputs, (&front.array, &front.voltage, &chosen.bias), around, cc),
+        area: area_items(inputs, (&front.array, &front.voltage, &chosen.bias), around, regulator.cc_farad),
     })
 }
 
-/// The stages in the order of the circuit: the core's array and divider, its mismatch, the OTA and its bias, the
-/// buffer, the pass device and the start-up, the loop swept over Cc with the mirrors stepped down, and the budgets
-/// over all of them. The pass device and the start-up are sized on the OTA's first mirrors; a step keeps the
-/// mirrors' W/L and moves only their area.
+/// The OTA at the search's mirror step, and the buffer, the pass device and the start-up on it with MN1's gate where
+/// the search centred it.
+fn size_chosen(
+    inputs: &Inputs,
+    runner: &Runner,
+    front: &Front,
+    record: &search::Record,
+    search_path: &Path,
+) -> Result<(Attempt, ecm::EcmDesign, pass::PassDesign, startup::StartupDesign)> {
+    let Front { array, voltage, core_mismatch, lead, .. } = front;
+    let model = BiasModel::new(inputs, voltage, &front.mc)?;
+    let parts = (array, voltage, &model, lead);
+    let first = ota::mirrors(inputs, core_mismatch, &model)?;
+    let step = record.pmos_mirror_step;
+    let mirrors = ota::stepped_mirrors(inputs, &first, &model, step)?.ok_or_else(|| {
+        Error::at_key(search_path, "pmos_mirror_step", format!("{step} is past the shortest table; run `make search`"))
+    })?;
+    let chosen = ota_at(inputs, runner, parts, mirrors, step)?;
+    let domain = budgets::domain_current(inputs, array, voltage, &chosen.ota_corners)?;
+    let ecm = ecm::size_ecm(inputs, voltage, runner, record.gate_shift_v)?;
+    let pass = pass::size_pass(inputs, array, voltage, &chosen.bias, &ecm, domain.greatest_a, runner)?;
+    let startup = startup::sweep_startup(inputs, array, voltage, &chosen.bias, &ecm, &pass.devices, runner)?;
+    Ok((chosen, ecm, pass, startup))
+}
+
+/// The stages in the order of the circuit: the core's array and divider, its mismatch, the OTA and its bias at the
+/// search's mirror step, the buffer with MN1's gate where the search centred it, the pass device and the start-up,
+/// the loop at the search's Cc, and the budgets over all of them. The search's record is refused before any loop run
+/// when its digest is not this circuit's, and after them when its worst point's margin is not found again.
 pub fn size_ldo(request: &Request, kit: &Path) -> Result<Sizing> {
     let inputs = Inputs::read(request, kit)?;
+    let record = search::read_record(&request.search_path)?;
+    search::check_report(&request.search_doc, &record)?;
     let runner = Runner { request, kit };
     let front = size_front(&inputs, &runner)?;
-    let model = BiasModel::new(&inputs, &front.voltage, &front.mc)?;
-    let Front { array, voltage, core_mismatch, lead, .. } = &front;
-    let parts = (array, voltage, &model, lead);
-    let first = ota_at(&inputs, &runner, parts, ota::mirrors(&inputs, core_mismatch, &model)?)?;
+    let (chosen, ecm, pass, startup) = size_chosen(&inputs, &runner, &front, &record, &request.search_path)?;
+    let around = Around { array: &front.array, voltage: &front.voltage, ecm: &ecm, pass: &pass, startup: &startup };
+    let regulator = around.regulator(&inputs, &chosen.bias, record.cc_farad());
+    search::check_digest(&search::digest_of(request, &inputs, kit, &regulator)?, &record, &request.search_path)?;
 
-    let first_domain = budgets::domain_current(&inputs, array, voltage, &first.ota_corners)?;
-    let ecm = ecm::size_ecm(&inputs, voltage, &runner, 0.0)?;
-    let pass = pass::size_pass(&inputs, array, voltage, &first.bias, &ecm, first_domain.greatest_a, &runner)?;
-    let startup = startup::sweep_startup(&inputs, array, voltage, &first.bias, &ecm, &pass.devices, &runner)?;
-    let first_mirrors = first.mirrors.clone();
-    let around = Around { array, voltage, ecm: &ecm, pass: &pass, startup: &startup };
-    let (mut chosen, steps, mut loop_miss) = compensate(&inputs, &runner, parts, &around, first)?;
-    let (pass, startup) = if chosen.mirrors.pmos == first_mirrors.pmos && chosen.mirrors.nmos == first_mirrors.nmos {
-        (pass, startup)
-    } else {
-        resize_on_chosen(&inputs, &runner, (array, voltage, &ecm), (pass, startup), (&mut chosen, &mut loop_miss))?
+    let (full_load, least_load, unsolved) = loop_runs(&inputs, &runner, &regulator)?;
+    let rerun_deg = search::check_rerun(&record.worst, &full_load, &request.search_path)?;
+    let looped = LoopDesign {
+        cc_farad: record.cc_farad(),
+        floor_deg: inputs.spec.compensation.phase_margin_floor_deg,
+        zero: ota::lead_at(&front.array, &front.voltage, record.cc_farad())?,
+        search: record,
+        rerun_deg,
+        full_load,
+        least_load,
+        unsolved,
     };
-    let (ecm, pass, startup) =
-        centre_gate(&inputs, &runner, (array, voltage), (ecm, pass, startup), (&mut chosen, &mut loop_miss))?;
-    let around = Around { array, voltage, ecm: &ecm, pass: &pass, startup: &startup };
-    let budgets = budgets(&inputs, &runner, &front, &around, &chosen)?;
-    let unsolved: Vec<String> = chosen.unsolved.iter().chain(&budgets.unsolved).cloned().collect();
-    let misses = misses(&startup, loop_miss, &unsolved, &budgets, inputs.spec.compensation.phase_margin_floor_deg);
-
-    let looped = loop_design(&inputs, &front, &chosen, steps, (budgets.checks, budgets.least_load, unsolved))?;
-    let mismatch = mismatch::total(&inputs, voltage, front.core_mismatch.clone(), &chosen.mirrors)?;
+    let budgets = budgets(&inputs, &runner, (&front, &around, &chosen), (&regulator, &looped))?;
+    let misses = misses(&startup, &looped, &budgets);
+    let mismatch = mismatch::total(&inputs, &front.voltage, front.core_mismatch.clone(), &chosen.mirrors)?;
     let Attempt { bias, ota_corners, .. } = chosen;
     let Front { array, voltage, mc, lead, .. } = front;
     Ok(Sizing {

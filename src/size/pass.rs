@@ -419,7 +419,7 @@ pub fn size_pass(
 mod tests {
     use super::super::{Request, Runner, ecm::size_ecm, size_ldo};
     use super::*;
-    use crate::spice::{default_jobs, kit_root};
+    use crate::spice::kit_root;
     use std::path::PathBuf;
 
     /// The stages up to the ECM, then this one, on the committed spec. It takes several minutes, so it runs on
@@ -430,14 +430,7 @@ mod tests {
     fn pass_stage_on_the_committed_spec() {
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let work = root.join("target/pass_stage");
-        let request = Request {
-            spec_path: root.join("spec/ldo.toml"),
-            limits_path: root.join("signoff/ldo.limits.toml"),
-            tables: root.join("tests/cases/gmid"),
-            work: work.join("runs"),
-            jobs: default_jobs(),
-            command: "size pass stage".into(),
-        };
+        let request = Request::committed(&root, work.join("runs"), "size pass stage");
         let kit = kit_root().unwrap();
         let sizing = size_ldo(&request, &kit).unwrap_or_else(|e| panic!("{e}"));
         let inputs = Inputs::read(&request, &kit).unwrap();

@@ -497,16 +497,12 @@ mod tests {
     use super::super::{Request, bias, ecm, mismatch, ota, output_voltage};
     use super::*;
     use crate::spice;
-    use std::path::{Path, PathBuf};
+    use std::path::Path;
 
     fn request(spec: &Path, work: &Path) -> Request {
         Request {
             spec_path: spec.to_path_buf(),
-            limits_path: PathBuf::from("signoff/ldo.limits.toml"),
-            tables: PathBuf::from("tests/cases/gmid"),
-            work: work.to_path_buf(),
-            jobs: spice::default_jobs(),
-            command: "startup study".into(),
+            ..Request::committed(Path::new(""), work.to_path_buf(), "startup study")
         }
     }
 

@@ -158,6 +158,24 @@ pub fn needed_help(log: &str) -> bool {
 /// leaves out its transient operating point, so that runs for 1 ns and its note refuses the run.
 const NEWTON_ALONE: &str = "optran 1 0 0 1n 1n 0\n";
 
+/// What the free operating point from a seed's nodes gave: VOUT at the seed's, no solution by Newton alone (or a run
+/// that ngspice failed), or a solution away from the seed, which is another DC state and never held.
+#[derive(Debug, Clone, PartialEq)]
+enum Free {
+    Agreed,
+    Trapped(String),
+    Elsewhere(String),
+}
+
+impl Free {
+    fn reason(&self) -> String {
+        match self {
+            Free::Agreed => String::new(),
+            Free::Trapped(reason) | Free::Elsewhere(reason) => reason.clone(),
+        }
+    }
+}
+
 /// Whether the free operating point from each seed's nodes lands at the seed's VOUT by Newton alone, from a run of
 /// the operating point, each with the reason where it does not.
 fn free_points(
@@ -166,7 +184,7 @@ fn free_points(
     regulator: &Regulator,
     jobs: &[Job],
     seeds: &[Seeding],
-) -> Result<Vec<std::result::Result<(), String>>> {
+) -> Result<Vec<Free>> {
     let band = (inputs.limits.vout_min(), inputs.limits.vout_max());
     let mut runs = Vec::new();
     for (job, seeding) in jobs.iter().zip(seeds) {
@@ -189,18 +207,18 @@ fn free_points(
         figure(&figures(&log, &run.folder)?, "vout", &run.folder)
     });
     let mut agreed = vouts.into_iter().zip(&runs).map(|(vout, (_, seed_v))| match vout {
-        Err(failed) => Err(failed.message),
-        Ok(vout) if !(band.0..=band.1).contains(&vout) || (vout - seed_v).abs() > SEED_AGREEMENT_V => {
-            Err(format!("the free operating point has VOUT at {vout:.6} V, not at the first solve's {seed_v:.6} V"))
-        }
-        Ok(_) => Ok(()),
+        Err(failed) => Free::Trapped(failed.message),
+        Ok(vout) if !(band.0..=band.1).contains(&vout) || (vout - seed_v).abs() > SEED_AGREEMENT_V => Free::Elsewhere(
+            format!("the free operating point has VOUT at {vout:.6} V, not at the first solve's {seed_v:.6} V"),
+        ),
+        Ok(_) => Free::Agreed,
     });
     Ok(seeds
         .iter()
         .map(|seeding| match seeding {
             Seeding::Found(_) => agreed.next().expect("one free run a seed"),
-            Seeding::Refused(refused) => Err(refused.message.clone()),
-            Seeding::Unneeded => Ok(()),
+            Seeding::Refused(refused) => Free::Trapped(refused.message.clone()),
+            Seeding::Unneeded => Free::Agreed,
         })
         .collect())
 }
@@ -284,15 +302,15 @@ pub fn solve_all<T: Send + Clone>(
         return Err(refused.clone());
     }
     let free = free_points(inputs, runner, regulator, jobs, &seeds)?;
-    let starts: Vec<Start> = seeds
-        .iter()
-        .zip(&free)
-        .map(|(seeding, free)| match (seeding, free) {
-            (Seeding::Found(_), Ok(())) => Start::Free,
-            (Seeding::Found(seeded), Err(_)) => Start::Held(seeded.crossing_v),
+    let mut starts = Vec::new();
+    for ((seeding, free), job) in seeds.iter().zip(&free).zip(jobs) {
+        starts.push(match (seeding, free) {
+            (Seeding::Found(_), Free::Agreed) => Start::Free,
+            (Seeding::Found(seeded), Free::Trapped(_)) => Start::Held(seeded.crossing_v),
+            (_, Free::Elsewhere(reason)) => return Err(Error::in_file(&runner.folder(&job.name), reason.clone())),
             _ => Start::Plain,
-        })
-        .collect();
+        });
+    }
     let runs = job_runs(runner, regulator, jobs, &seeds, &starts)?;
     let values = runner.all(&runs, |run, log| {
         let at = runs.iter().position(|r| r.folder == run.folder).expect("the run is one of the list");
@@ -321,9 +339,9 @@ pub type Outcome<T> = std::result::Result<Solved<T>, String>;
 /// Every job whose free operating point solves from its seed by Newton alone, run from the seed's nodes with
 /// Newton alone asked for again; a job whose seed is refused, whose free run or own run left Newton alone, or whose
 /// VOUT left the seed's comes back with the reason, and no held run is made. This serves the loop's runs: each AC
-/// run solves its operating point again, and a held point that needs gmin stepping takes it at every one of them
-/// (about 30 s each, 11 minutes a point in an earlier run on the first mirrors), and at ss_bcs, 85 C, 3.6 V its
-/// first held solve failed outright. The free run decides first because a loop run whose Newton fails takes about
+/// run solves its operating point again, and at ff_bcs, 85 C, 2.2 V, 5 mA a held run's first operating point
+/// converged while every AC run after it failed gmin and source stepping and the transient operating point, for 16
+/// minutes (the design review's S2). The free run decides first because a loop run whose Newton fails takes about
 /// 5 s at each of its operating points.
 pub fn solve_free<T: Send + Clone>(
     inputs: &Inputs,
@@ -334,8 +352,8 @@ pub fn solve_free<T: Send + Clone>(
 ) -> Result<Vec<Outcome<T>>> {
     let seeds = seeds(inputs, runner, regulator, jobs)?;
     let free = free_points(inputs, runner, regulator, jobs, &seeds)?;
-    let mut solved: Vec<Outcome<T>> = free.iter().map(|f| Err(f.clone().err().unwrap_or_default())).collect();
-    let solvable: Vec<usize> = (0..jobs.len()).filter(|&i| free[i].is_ok()).collect();
+    let mut solved: Vec<Outcome<T>> = free.iter().map(|f| Err(f.reason())).collect();
+    let solvable: Vec<usize> = (0..jobs.len()).filter(|&i| free[i] == Free::Agreed).collect();
     let mut runs = Vec::new();
     for &index in &solvable {
         let start = if seeds[index].found().is_some() { Start::Alone } else { Start::Plain };

@@ -187,14 +187,7 @@ VCTRL drives MC. A PMOS mirror from VIN (MP3 to MP4) carries MC's current into t
 
 At the full load MN4 and MN1 carry 250.4 uA. MN4's need is greatest at ss, 85 C, where MN1's gate should sit at MN1's VGS plus MN4's saturation voltage and twice the margin, 1.487 V from the tables; the second margin stands for MN1's body effect, which the tables leave out. The loop's own operating points then showed how far the gate sits from the middle of MN4's and MN1's margins, and the target was moved by 197.7 mV to 1.685 V. Runs of diodes from 1 to 200 um long at RB's current (`bias_diode_ss_85`, `bias_diode_tt_27` and `bias_diode_ss_m40`) give the chosen length 1.684 V there, 1.602 V at tt, 27 C and 1.672 V at ss, -40 C. RB is 7 segments of 43.635 um (0.99 Mohm at tt, 27 C).
 
-The centring, one row a loop sweep, with the least margins over that sweep's operating points:
-
-| Target moved by (mV) | MN4's least margin (mV) | MN1's least margin (mV) |
-|---|---|---|
-| 0.0 | 2.6 | 284.1 |
-| 140.7 | 108.3 | 198.1 |
-| 185.7 | 144.2 | 168.3 |
-| 197.7 | 149.9 | 163.5 |
+The move of the target comes from the committed search, whose report gives the centring step by step. This sizing did not centre the gate again.
 
 ## Pass device
 
@@ -261,13 +254,9 @@ Each corner's VOUT is held by a source and swept from 0 V to the band's top. Wit
 
 ## Cc and the OTA mirrors
 
-The loop gain is read by Tian's double injection on the wire from the mirror's gate node to MP2's gate, in the sizer's own AC deck of the whole regulator with the start-up's static hold in it, C_L of 2.2 uF and an ESR of 10 mohm, at the full load. Cc is a plain capacitor in this deck so that one run steps it through 6 values. A first run at each point sweeps a source on VOUT and stops one 10 uV step under the VOUT at which the source's current falls through zero; the loop's run starts Newton from that run's node voltages, and counts only where Newton alone converges, to a VOUT within 100 uV of the first run's. A point where it does not has no margin and is listed below as a miss. Where the worst margin over the points is under 55 degrees, the PMOS mirrors step down to the next tabulated length at the same W/L, while the NMOS mirror keeps the length that sets the OTA's gain.
+Cc, the step of the PMOS mirrors and the move of MN1's gate come from the committed search (`spec/ldo_search.toml`, with its sweeps in `doc/search.md`), and none of the search's sweeps was run for this sizing. The search took Cc = 3.20 pF and the PMOS mirrors at step 0 (28.10/10.00 um, the NMOS mirror 64.60/10.00 um), and its worst margin at the full load and 10 mohm was 69.9 degrees at ss_wcs, -40 C, 3.6 V. Its record's digest matches this sizing's spec, limits, tables, kit files, ngspice release and netlist. Eq. 10 puts the zero of this Cc at 29 kHz and the full form at 18 kHz. The OTA mirrors' share of sigma(VOUT) is 13.7 mV, and the total is 34.2 mV.
 
-| PMOS mirror W/L (um) | NMOS mirror W/L (um) | Area | Best Cc (pF) | Worst margin (deg) | At | Points not solved |
-|---|---|---|---|---|---|---|
-| 28.10/10.00 | 64.60/10.00 | 1.000 | 3.20 | 70.1 | ff_wcs, -40 C, 3.6 V | 4 |
-
-The table gives each mirror step's sweep as the step took it. The sweep was run again after MN1's gate was centred (see the buffer), and that last sweep sets Cc. Cc is 3.20 pF, with a worst margin of 69.9 degrees at ss_wcs, -40 C, 3.6 V. Eq. 10 puts its zero at 29 kHz and the full form at 18 kHz. The OTA mirrors' share of sigma(VOUT) at this area is 13.7 mV, and the total is 34.2 mV.
+The sizing runs the loop at that Cc only, at every point, at the full and the least load, each run with both ESR values. The loop gain is read by Tian's double injection on the wire from the mirror's gate node to MP2's gate, in the sizer's own AC deck of the whole regulator with the start-up's static hold in it and C_L of 2.2 uF. A first run at each point sweeps a source on VOUT and stops one 10 uV step under the VOUT at which the source's current falls through zero; the loop's run starts Newton from that run's node voltages, and counts only where Newton alone converges, to a VOUT within 100 uV of the first run's. A point where it does not has no margin and is listed below as a miss. The search's worst point gives 69.90 degrees here, within 1 degree of the record. At the full load and 10 mohm:
 
 | Point | VIN (V) | VOUT (V) | Phase margin (deg) | UGF (kHz) | Operating point | Run |
 |---|---|---|---|---|---|---|
@@ -298,31 +287,25 @@ The table gives each mirror step's sweep as the step took it. The sweep was run 
 | ff_wcs, 27 C | 3.6 | 1.7958 | 73.2 | 71 | from its seed | `loop_ff_wcs_27_36` |
 | ff_wcs, 85 C | 3.6 | 1.7957 | 74.5 | 63 | from its seed | `loop_ff_wcs_85_36` |
 
-At the chosen Cc, the least load and the largest ESR of the pm row are checked at every point.
+Each load and ESR of the pm row over every point at the chosen Cc:
 
 | Load | ESR | Worst margin (deg) | At | Points under the floor | Run |
 |---|---|---|---|---|---|
+| 5 mA | 0.01 ohm | 69.9 | ss_wcs, -40 C, 3.6 V | 0 of 26 | `loop_ss_wcs_m40_36` |
+| 5 mA | 0.5 ohm | 93.6 | ss_wcs, 85 C, 2.2 V | 0 of 26 | `loop_ss_wcs_85_22` |
 | 10 uA | 0.01 ohm | 86.5 | ss_wcs, -40 C, 3.6 V | 0 of 26 | `check_ss_wcs_m40_36` |
-| 5 mA | 0.5 ohm | 93.6 | ss_wcs, 85 C, 2.2 V | 0 of 26 | `check_esr_ss_wcs_85_22` |
 | 10 uA | 0.5 ohm | 87.8 | ss_wcs, -40 C, 3.6 V | 0 of 26 | `check_ss_wcs_m40_36` |
 
-The least load runs at every Cc of the grid with the chosen mirrors, so that the Cc that each load would take can be read side by side with the chosen step's sweep at the full load. Each column is the worst over the points that solved.
-
-| Cc (pF) | Worst at 5 mA, 0.01 ohm (deg) | Worst at 10 uA, 0.01 ohm (deg) | Worst at 10 uA, 0.5 ohm (deg) | Worst of these (deg) |
-|---|---|---|---|---|
-| 0.80 | 28.9 | 75.5 | 76.8 | 28.9 |
-| 1.60 | 52.1 | 79.2 | 80.5 | 52.1 |
-| 2.50 | 68.5 | 83.3 | 84.7 | 68.5 |
-| 3.20 | 69.9 | 86.5 | 87.8 | 69.9 |
-| 4.00 | 66.3 | 89.9 | 91.1 | 66.3 |
-| 5.00 | 60.1 | 92.4 | 93.1 | 60.1 |
-
-Points of the chosen step's sweep and of the checks without an operating point:
+Points without an operating point:
 
 - ff_bcs, 85 C, 2.2 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 3.6 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
+- ff_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
+- ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
+- ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
+- ss_bcs, 85 C, 3.6 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
 - ff_bcs, 85 C, 2.2 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
@@ -331,14 +314,10 @@ Points of the chosen step's sweep and of the checks without an operating point:
 - ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - ss_bcs, 85 C, 3.6 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
-- ff_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
-- ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
-- ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
-- ss_bcs, 85 C, 3.6 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
 
 ## Saturation over the loop's operating points
 
-Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operating points of the loop sweep at the full load and of the least-load checks, at the point where the margin is least.
+Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operating points of the loop runs at both loads, at the point where the margin is least.
 
 | Device | Point | VDS magnitude (V) | VDsat (V) | Margin (mV) | Needed (mV) |
 |---|---|---|---|---|---|
@@ -353,7 +332,7 @@ Each device's |VDS| against its saturation voltage, 2/(gm/ID), from the operatin
 
 ## Load regulation
 
-VOUT's change from the least to the full load at the same point, with 10 mohm, from the operating points of the loop sweep and of the least-load checks: at worst 2.06 mV/mA at tt, 85 C, 2.2 V, against the `load_reg` row's 4.00 mV/mA, over 26 points (0 without a least-load partner). Two loads give only the ends of the row's sweep, so a bump between them is left to the `load` bench.
+VOUT's change from the least to the full load at the same point, with 10 mohm, from the operating points of the loop runs at both loads: at worst 2.06 mV/mA at tt, 85 C, 2.2 V, against the `load_reg` row's 4.00 mV/mA, over 26 points (0 without a least-load partner). Two loads give only the ends of the row's sweep, so a bump between them is left to the `load` bench.
 
 ## Quiescent current
 
@@ -386,6 +365,10 @@ The sizer finishes and prints these misses rather than refusing, so that the res
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 3.6 V, 5.000 mA, 0.01 ohm (Newton alone did not converge)
+- phase margin: not known at ff_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
+- phase margin: not known at ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
+- phase margin: not known at ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
+- phase margin: not known at ss_bcs, 85 C, 3.6 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 2.2 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.01 ohm (Newton alone did not converge)
@@ -394,8 +377,4 @@ The sizer finishes and prints these misses rather than refusing, so that the res
 - phase margin: not known at ss_bcs, 85 C, 2.2 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ff_bcs, 85 C, 3.6 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
 - phase margin: not known at ss_bcs, 85 C, 3.6 V, 0.010 mA, 0.5 ohm (Newton alone did not converge)
-- phase margin: not known at ff_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
-- phase margin: not known at ss_bcs, 85 C, 2.2 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
-- phase margin: not known at ff_bcs, 85 C, 3.6 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
-- phase margin: not known at ss_bcs, 85 C, 3.6 V, 5.000 mA, 0.5 ohm (Newton alone did not converge)
 
