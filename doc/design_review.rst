@@ -31,6 +31,8 @@ and those of a later review of the sizer (D7 and D8), of a fresh review of its s
 D17 is the plain NMOS mirror of the OTA and D18 to D25 come from its fresh
 review. D26 to D28 are MN1's gate diode, a tried width of MC and the first
 solve's lost crossing, and D29 onward come from their fresh review.
+S1 to S6 come from the review of the sizer's search and the DC-solution rule
+(section "Review of the sizer's search and the DC-solution rule").
 
 .. list-table::
    :header-rows: 1
@@ -1297,6 +1299,105 @@ solve's lost crossing, and D29 onward come from their fresh review.
        leakage test's fixture (one 0.3 um by 60 um diode, RB of 8 segments and two
        MB3 units) and the tests of ``centring_shift`` are done. A test of the diode
        choice's refusal at either end of the range is still missing.
+
+   * - S1. A digest of the spec, limits and tables misses changes of code
+       that change what the decks simulate, so CI would size a new circuit
+       on a Cc chosen for the old one.
+     - serious
+     - The digest covers what the search simulated, the whole regulator's
+       netlist with its choices applied among it, never the binary or the
+       commit. The sizing runs the search's worst loop point again and
+       refuses a margin more than 1 degree from the recorded one.
+     - A test that changes one device of the netlist and is refused, and the
+       rerun of the worst point in every sizing.
+     - Covered. ``grip-rail size ldo --search`` (``make search``) writes
+       ``spec/ldo_search.toml`` and ``doc/search.md``, and the digest is a
+       SHA-256 over the spec, the limits, every gm/ID table, the kit's init
+       file with its OSDI modules, the three corner libraries with every
+       file that they include, the tech file, ngspice's release line and
+       the netlist at tt, 27 C (``digest_of``). The sizing sizes on the
+       record and refuses a record whose digest its own inputs and netlist
+       do not give, naming ``make search``;
+       ``the_committed_search_ran_on_this_circuit_and_a_changed_device_is_refused``
+       gives MP2 one more finger and is refused. The rerun is
+       ``check_rerun``, with cases just past 1 degree on either side, a
+       point without a margin and a point without a run. In the sizing
+       behind the report the worst point (ss_wcs, -40 C, 3.6 V) gives 69.90
+       degrees, as recorded.
+   * - S2. The hot bcs corners have no route for AC or a VIN sweep, so the
+       ``pm`` and ``dropout`` rows print nothing there, and a row that fails
+       without a fault catches no fault.
+     - serious
+     - A point held at its seed's crossing through a 1e12 H inductor, with
+       its current under 1 % of the load plus 0.1 uA, is a DC solution and
+       carries AC and DC sweeps there. A ``tool:`` row stays only for a point
+       that none of the methods reaches.
+     - The 16 loop points at hbt_bcs, 85 C with margins in the sizing, and
+       the held point's VOUT against a temperature sweep within 0.5 mV.
+     - Open. Three tries on the sizer's held loop deck at ff_bcs, 85 C,
+       2.2 V, 5 mA, none committed. With every AC run in the held run, each
+       AC run solves its operating point again: on the sizing before the
+       search split, the first operating point and all four AC runs at
+       3.2 pF and both ESR values converged by gmin stepping (hold 22 nA,
+       VOUT 1.790148 V, where a DC sweep of temperature by Newton alone
+       from the 27 C seed gives 1.790050 V) and gave 76.6 degrees at 10 mohm
+       and 98.8 degrees at 0.5 ohm, but in the search's sweep
+       after MN1's gate was centred the first operating point converged and
+       every later one failed gmin and source stepping and the transient
+       operating point, for 16 minutes over 12 AC runs. With ngspice's
+       transient operating point cut to 1 ns (``optran 1 1 1 1n 1n 0``) the
+       first operating point converged by source stepping in 24 s and all
+       four AC runs failed (6.5 minutes). One AC run alone in a fresh ngspice
+       process converged by source stepping in 24 s. A held point therefore
+       needs one AC run a process, five processes of about 24 s for each
+       point and load, some 16 minutes of CPU for the sizing's eight held
+       jobs, which its CI budget has no room for. The held loop run is not
+       kept, the 16 points stay listed as without a margin, and the route of
+       one AC run a process goes with the ``loop`` bench of part 3.
+   * - S3. The CI budget did not close on 2 cores: the table assumed about
+       3.6 s of CPU a run against the sizer's measured 6.4 s.
+     - serious
+     - The table gives the CPU a run that each step may take, a nominal
+       total under 40 minutes on 2 cores, measured CPU per run for every
+       bench, and one shared seed per point where benches can share it.
+     - The README's CI table from a measured run, with CPU per run for each
+       bench.
+     - Partly covered. The search is out of CI. The sizing that CI runs made
+       314 run folders with 740 s of CPU (2.4 s a folder) in a run of ``make
+       build-sizing`` on 8 cores, against the 200 runs and 3 s a run of the
+       plan's table, so it stays in ``signoff/pending``. The search alone took
+       2906 s of CPU. No bench exists yet, so no bench has its CPU a run.
+   * - S4. A DC sweep of this regulator has jumped branch in one step (D34),
+       so an in-band end of a temperature sweep proves nothing by itself.
+     - moderate
+     - A temperature sweep counts only from a 27 C point that passed the
+       seed check, with no step moving VOUT by more than 1 mV, ending within
+       100 uV of the held seed.
+     - The sweep's check in the run reader, with a case that jumps.
+     - Open. No temperature sweep is read yet; the ``tempco`` bench of part
+       5 brings the reader.
+   * - S5. With Cc in the search file, a fault build that goes through make
+       would rebuild the binary and start a new sizing.
+     - moderate
+     - A fault's build calls ``grip-rail netlist`` and ``gds`` directly on
+       the built sizing.
+     - The fault's build log shows no sizing run.
+     - Covered in part, for the two faults that exist. Their build is ``make
+       layout``, whose rule tiles, draws and merges and has no prerequisite
+       that reaches the sizing. The faults of part 3 that change the
+       sizing's cells follow the fix.
+   * - S6. ``doc/search.md`` is compared with nothing, while ``doc/sizing.md``
+       shows one loop run.
+     - minor
+     - Both carry the digest, the sizing refuses a pair that differ, and
+       ``doc/sizing.md`` says which figures come from the committed search
+       and were not run.
+     - The sizing's refusal of a search report with another digest.
+     - Covered. ``check_report`` refuses a report with another digest, with
+       none or with two (its test), and the loop section of
+       ``doc/sizing.md`` names Cc, the mirror step and the gate's move as
+       the search's, with its worst margin, and says that none of its sweeps
+       was run.
 
 The whole table stays open in ``signoff/pending``, under the key
 ``grip-rail:doc:design-review``, until every row is covered.

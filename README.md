@@ -2,7 +2,7 @@
 
 grip-rail sizes, tiles and signs off a microwatt regulator on IHP SG13G2: a self-referenced LDO with a 2.2 to 3.6 V input, a 1.8 V output, 12 uA of quiescent current and 5 mA of load. It is one Rust binary that writes the placement records, the SPICE views and the GDS cells of the regulator, while the kit's PCells draw every device and the kit's tools judge the result. The specification is `signoff/ldo.limits.toml`, a locked copy that is never edited here.
 
-The first cell is built. `npn_ptat` is the PTAT pair of the self-referenced OTA, Q3:Q4 = 1:8 npn13G2 in a common-centroid 3 x 3 array with one ring of dummies and a p+ guard ring. Every unit is its own instance, because the kit gives each npn13G2 instance its own IS scatter. The sizer sizes every device of the regulator: the self-referenced core (`npn_core`) and its OTA (`sref_ota`), the buffer (`ecm`), the pass device with its dead zone (`pass`) and the start-up (`startup`), with Cc chosen from a sweep of the whole loop, and `doc/sizing.md` is its hand analysis. Everything else of the regulator is listed in `signoff/pending`.
+The first cell is built. `npn_ptat` is the PTAT pair of the self-referenced OTA, Q3:Q4 = 1:8 npn13G2 in a common-centroid 3 x 3 array with one ring of dummies and a p+ guard ring. Every unit is its own instance, because the kit gives each npn13G2 instance its own IS scatter. The sizer sizes every device of the regulator: the self-referenced core (`npn_core`) and its OTA (`sref_ota`), the buffer (`ecm`), the pass device with its dead zone (`pass`) and the start-up (`startup`), with Cc, the OTA mirrors' step and MN1's gate target chosen by a search over the whole loop, and `doc/sizing.md` is its hand analysis. Everything else of the regulator is listed in `signoff/pending`.
 
 ## Commands
 
@@ -26,6 +26,7 @@ The build needs PDK_ROOT (the kit is `$PDK_ROOT/ihp-sg13g2`), PYTHON_EXE (a Pyth
 | gm/ID tables | `grip-rail gmid --dev sg13_hv_nmos --l 0.45u,1u,2u,5u,10u` (and the same for `sg13_hv_pmos`) writes one table a length and corner |
 | Table check | `grip-rail check gmid build/gmid` reads every table and compares one point of each device with a separate ngspice run |
 | Letter check | `make letter-check` prints the figures of `doc/letter_check.md` |
+| Search | `grip-rail size ldo --spec spec/ldo.toml --search` (`make search`) writes `spec/ldo_search.toml` and `doc/search.md`, the choices that need the whole loop and the sweeps behind them. CI never runs it |
 | Sizing | `grip-rail size ldo --spec spec/ldo.toml` writes `build/sizing/ldo.json` and `doc/sizing.md`, which ends with every budget of the whole regulator that the design misses. A stage that cannot size its block, a bad input or a failed run is refused with the line that failed, and nothing is written |
 
 The committed `cells/npn_ptat.spice` is the schematic that LVS reads, and `signoff` holds it equal to the built one. After a change of tiling, `make views` renews it.
@@ -75,16 +76,18 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 | MC | MC's size is the spec's. Its current with no load is the dead-zone current over the buffer's gain, and at the full load MP1's share of the load is added. Its gate voltages at both come from runs of MC alone |
 | Poles and Cc | the poles at N1, both PMOS diode nodes and VB from table gm and the kit's operating-point capacitances at every corner, and a first Cc from Eq. 10 with its zero as printed and in full |
 | Offset | the real core and OTA together with VOUT and VCTRL held, at each corner's own temperature: the VOUT shift that nulls the OTA's output current |
-| Buffer | MC, the PMOS mirror from VIN and the NMOS mirror are the spec's. MN1's gate sits on one long NMOS diode fed from VOUT through RB, in strong inversion a little above the density where its VGS holds over temperature, drawn as a stack of segments no longer than the kit's PCell (10 um). Runs of diodes 1 to 200 um long give the length that puts the gate at MN1's VGS plus MN4's saturation voltage and twice the margin at ss, 85 C. After the loop sweep the target moves by half the difference of MN4's and MN1's least margins over the loop's operating points, and the pass device, the start-up and the loop are sized again on it |
+| Buffer | MC, the PMOS mirror from VIN and the NMOS mirror are the spec's. MN1's gate sits on one long NMOS diode fed from VOUT through RB, in strong inversion a little above the density where its VGS holds over temperature, drawn as a stack of segments no longer than the kit's PCell (10 um). Runs of diodes 1 to 200 um long give the length that puts the gate at MN1's VGS plus MN4's saturation voltage and twice the margin at ss, 85 C. The target then moves by the search's gate shift |
 | Pass device | the floor is the pass gate of the whole regulator with VOUT held 2 % low and VIN at 0.98 VOUT + 0.3 V, at ss_wcs and ss_bcs at -40, 27 and 85 C. One finger is simulated at ss, 85 C at the hot floor and |VDS| = 0.3 V, and MP2 takes the drive margin over it in whole multiples of 20 fingers. The gate that the current needs is read from a DC sweep of MP2 at each floor point, 100 mV above the floor at least |
 | No-load floor | the leakage of MC at the lowest VCTRL of the OTA's output (the NMOS mirror's saturation voltage), of MP4 and of MN4 off, each times the mirror gain after it, against the dead-zone current at ff_bcs, 85 C, 3.6 V, with a margin of 3 |
 | Start-up | OVD2 is a long NMOS with its gate on VOUT, loaded from VOUT by rppd, and an inverter; OVD1's hold node is pulled up from VIN and pulled down by a switch from the inverter, so nothing in the release follows VIN. DC sweeps of a held VOUT at every corner and temperature and both VIN, without the start-up at the least VIN (the loop's full-load level) and with it (the release level, the least current pushed under the band, the sink in the band and the inrush at 0 V) |
-| Cc and mirrors | Tian's double injection on the wire to MP2's gate in the whole regulator, at every corner at -40, 27 and 85 C and both VIN of the vout row (30 points), at 5 mA and 10 mohm, for every Cc value in one run a point. The Cc with the largest worst-case margin is taken, and the PMOS mirrors step down to the next tabulated length at the same W/L until that margin reaches 55 degrees; the NMOS mirror keeps the length that sets the OTA's gain. With the chosen mirrors, the least load runs at both ESR values and every Cc, and the full load at 0.5 ohm at the chosen Cc, one run a point each. A point without an operating point by Newton alone has no margin and is listed as a miss. The pass device and the start-up are then sized again on the chosen mirrors, and the loop is swept again if either moved |
+| Loop | Tian's double injection on the wire to MP2's gate in the whole regulator at the search's Cc, at every corner at -40, 27 and 85 C and both VIN of the vout row (30 points), at 10 uA and 5 mA, each run with both ESR values, one run a point and load. The margin at the search's worst point must lie within 1 degree of the recorded one |
 | Budgets | the quiescent current by item at tt, 27 C and ff_bcs, 85 C, 3.6 V; the saturation margin of MC, MP4, MN4, MN1, MB3, MO2 and the OTA's output devices (mpbc2, mna2) over the loop sweep's operating points; VOUT's change from 10 uA to 5 mA at every point where both solved, against the `load_reg` row; an area estimate against the area row; gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin, VCTRL's reach to MC's full-load gate voltage included, at the five corners at -40, 27 and 85 C with VOUT at 1.746 V |
 
-Every point of the whole regulator with a load starts from a seed. A first run holds VOUT with a source and sweeps it over the band in 1 mV steps, then in 10 uV steps around the first point where the source's current falls through zero, and climbs again to one step under that point to write its node voltages; the source's current there must lie between zero and the load plus 2 mA. A sweep that does not start above zero and end under it finds no crossing, and that seed is refused. A second run takes those node voltages as nodesets with VOUT free and asks ngspice for Newton alone, and its VOUT must lie within 100 uV of the seed's. The loop runs start from the same nodesets and ask for Newton alone at each of their operating points too, and a point whose seed is refused or whose free run needed gmin or source stepping or the transient operating point gets no margin and is listed as a miss with the reason. The runs that read an operating point alone (the floors and the quiescent current) hold such a point at the crossing through a 1e12 H inductor instead, which must carry under 1 % of the load plus 0.1 uA. A plain operating point of the whole regulator did not converge at tt, 27 C, 3.6 V, 5 mA, so none is tried. The whole-regulator decks draw npn13G2 without the kit's self-heating network (selft=0): a unit dissipates about 2 uW, under 0.03 K, while the network's temperature went to NaN at Newton's start and held sweeps jumped between branches.
+Three choices need the loop of the whole regulator at every point, hundreds of runs, so they are made by the search and not by the sizing: Cc, the step of the PMOS mirrors and the move of MN1's gate target. The search runs the stages above on the first mirrors, sweeps the loop at 5 mA and 10 mohm at the 30 points for every Cc of the spec's grid in one run a point, takes the Cc with the largest worst margin, and steps the PMOS mirrors down to the next tabulated length at the same W/L until that margin reaches 55 degrees (the NMOS mirror keeps the length that sets the OTA's gain). It sizes the pass device and the start-up again on the chosen mirrors, then moves MN1's gate by half the difference of MN4's and MN1's least margins over the loop's operating points, sizing the buffer, the pass device and the start-up and sweeping the loop again each time, at most three times. Last it runs the least load at both ESR values and every Cc. `spec/ldo_search.toml` (generated, committed with `doc/search.md`) holds the choices, the worst point of the last sweep with its margin, and a SHA-256 digest of what the search simulated: the spec, the limits, the gm/ID tables, the kit's init file, its OSDI modules, the three corner libraries with every file they include and the tech file, ngspice's release line, and the whole regulator's netlist with the choices applied at tt, 27 C. The sizing sizes every device on the recorded choices and refuses a record that is missing or garbled, a `doc/search.md` with another digest, or a digest that its own inputs and netlist do not give, each naming `make search`, so a change of code that changes the circuit calls for a new search too. It then runs the search's worst point again among its own loop runs and refuses a margin more than 1 degree from the record. `tests/sizing.rs` holds the committed record's digest equal to that of the sized regulator and refuses the same regulator with one more finger of MP2. `doc/sizing.md` names the figures that come from the search and were not run.
 
-Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. Every run is bound to 4 GiB of address space, and a runaway deck fails its run with an error that names the run folder (`tests/runs.rs` runs a deck that allocates past the bound). `make sizing` clears the old run folders and renews the committed `doc/sizing.md`. `make test` and `make signoff` share one sizing in `build/sizing/`, made by `make build-sizing` whenever the binary, the spec, the limits or the tables are newer than it; `signoff` holds its report equal to the committed one, and `tests/sizing.rs` reads its JSON and run folders. `report::write` writes the JSON and the report together from the finished sizing, and the stages never import it.
+Every point of the whole regulator with a load starts from a seed. A first run holds VOUT with a source and sweeps it over the band in 1 mV steps, then in 10 uV steps around the first point where the source's current falls through zero, and climbs again to one step under that point to write its node voltages; the source's current there must lie between zero and the load plus 2 mA. A sweep that does not start above zero and end under it finds no crossing, and that seed is refused. A second run takes those node voltages as nodesets with VOUT free and asks ngspice for Newton alone, and its VOUT must lie within 100 uV of the seed's. The loop runs start from the same nodesets and ask for Newton alone at each of their operating points too, and a point whose seed is refused, whose free run needed gmin or source stepping or the transient operating point, or whose free VOUT left the seed's gets no margin and is listed as a miss with the reason. This leaves every loop point at ff_bcs and ss_bcs, 85 C without a margin, because ngspice's VBIC limiting traps Newton there (the study "Newton at hbt_bcs above 60 C"), and a held loop run was tried and does not serve (S2 of the design review). The runs that read an operating point alone (the floors and the quiescent current) hold such a point at the crossing through a 1e12 H inductor instead, which must carry under 1 % of the load plus 0.1 uA, and a free VOUT off the seed's refuses them. A plain operating point of the whole regulator did not converge at tt, 27 C, 3.6 V, 5 mA, so none is tried. The whole-regulator decks draw npn13G2 without the kit's self-heating network (selft=0): a unit dissipates about 2 uW, under 0.03 K, while the network's temperature went to NaN at Newton's start and held sweeps jumped between branches.
+
+Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. Every run is bound to 4 GiB of address space, and a runaway deck fails its run with an error that names the run folder (`tests/runs.rs` runs a deck that allocates past the bound). `make sizing` clears the old run folders and renews the committed `doc/sizing.md`. `make test` and `make signoff` share one sizing in `build/sizing/`, made by `make build-sizing` whenever the binary, the spec, the search's record or report, the limits or the tables are newer than it; `signoff` holds its report equal to the committed one, and `tests/sizing.rs` reads its JSON and run folders. `report::write` writes the JSON and the report together from the finished sizing, and the stages never import it.
 
 The sizer's own figures are held to second opinions in `tests/sizing.rs`:
 
