@@ -64,8 +64,7 @@ pub const SAME_GAIN_DB: f64 = 0.1;
 /// Every AC run solves its own operating point, and neither the ESR nor Cc moves it, so the loop gain at the first
 /// frequency (1 Hz, far under the ESR zero and Cc's lead) must be the same in every AC run of a point. A run whose
 /// operating point landed elsewhere gave 38 dB where the others gave 91 dB, while the six Cc values of one run at
-/// tt, 27 C agreed within 1e-6 dB. This is what holds a held run's later operating points to its first, whose hold
-/// current alone is printed. The gains come in the order of `loop_file`, Cc running fastest.
+/// tt, 27 C agreed within 1e-6 dB. The gains come in the order of `loop_file`, Cc running fastest.
 pub fn check_same_operating_point(first_gains_db: &[f64], cc_count: usize, folder: &Path) -> Result<()> {
     if cc_count == 0 || first_gains_db.is_empty() || first_gains_db.len() % cc_count != 0 {
         return Err(Error::in_file(folder, "the loop files do not cover every ESR at every Cc"));
