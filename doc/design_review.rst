@@ -1362,11 +1362,12 @@ S1 to S6 come from the review of the sizer's search and the DC-solution rule
        bench, and one shared seed per point where benches can share it.
      - The README's CI table from a measured run, with CPU per run for each
        bench.
-     - Partly covered. The search is out of CI. The sizing that CI runs made
-       314 run folders with 740 s of CPU (2.4 s a folder) in a run of ``make
-       build-sizing`` on 8 cores, against the 200 runs and 3 s a run of the
-       plan's table, so it stays in ``signoff/pending``. The search alone took
-       2906 s of CPU. No bench exists yet, so no bench has its CPU a run.
+     - Partly covered. The search is out of CI, and the README's CI table
+       is from a clean clone of 81f86dd. The sizing that CI runs made 314 run
+       folders with 766 s of CPU there (2.4 s a folder), against the 200 runs
+       and 3 s a run of the plan's table, so it stays in
+       ``signoff/pending``. The search took 2981 s of CPU. No bench exists
+       yet, so no bench has its CPU a run.
    * - S4. A DC sweep of this regulator has jumped branch in one step (D34),
        so an in-band end of a temperature sweep proves nothing by itself.
      - moderate

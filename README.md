@@ -81,13 +81,13 @@ The sizer stands on two things. `src/equations.rs` holds the letter's equations 
 | No-load floor | the leakage of MC at the lowest VCTRL of the OTA's output (the NMOS mirror's saturation voltage), of MP4 and of MN4 off, each times the mirror gain after it, against the dead-zone current at ff_bcs, 85 C, 3.6 V, with a margin of 3 |
 | Start-up | OVD2 is a long NMOS with its gate on VOUT, loaded from VOUT by rppd, and an inverter; OVD1's hold node is pulled up from VIN and pulled down by a switch from the inverter, so nothing in the release follows VIN. DC sweeps of a held VOUT at every corner and temperature and both VIN, without the start-up at the least VIN (the loop's full-load level) and with it (the release level, the least current pushed under the band, the sink in the band and the inrush at 0 V) |
 | Loop | Tian's double injection on the wire to MP2's gate in the whole regulator at the search's Cc, at every corner at -40, 27 and 85 C and both VIN of the vout row (30 points), at 10 uA and 5 mA, each run with both ESR values, one run a point and load. The margin at the search's worst point must lie within 1 degree of the recorded one |
-| Budgets | the quiescent current by item at tt, 27 C and ff_bcs, 85 C, 3.6 V; the saturation margin of MC, MP4, MN4, MN1, MB3, MO2 and the OTA's output devices (mpbc2, mna2) over the loop sweep's operating points; VOUT's change from 10 uA to 5 mA at every point where both solved, against the `load_reg` row; an area estimate against the area row; gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin, VCTRL's reach to MC's full-load gate voltage included, at the five corners at -40, 27 and 85 C with VOUT at 1.746 V |
+| Budgets | the quiescent current by item at tt, 27 C and ff_bcs, 85 C, 3.6 V; the saturation margin of MC, MP4, MN4, MN1, MB3, MO2 and the OTA's output devices (mpbc2, mna2) over the operating points of the loop runs at both loads; VOUT's change from 10 uA to 5 mA at every point where both solved, against the `load_reg` row; an area estimate against the area row; gain from VOUT to VCTRL against the `load_reg` row at ff_bcs, 85 C; every npn13G2 VCE at 1.854 V, ff_bcs, 85 C; Q3's and Q4's VCE above the model's least; every OTA device's saturation margin, VCTRL's reach to MC's full-load gate voltage included, at the five corners at -40, 27 and 85 C with VOUT at 1.746 V |
 
 Three choices need the loop of the whole regulator at every point, hundreds of runs, so they are made by the search and not by the sizing: Cc, the step of the PMOS mirrors and the move of MN1's gate target. The search runs the stages above on the first mirrors, sweeps the loop at 5 mA and 10 mohm at the 30 points for every Cc of the spec's grid in one run a point, takes the Cc with the largest worst margin, and steps the PMOS mirrors down to the next tabulated length at the same W/L until that margin reaches 55 degrees (the NMOS mirror keeps the length that sets the OTA's gain). It sizes the pass device and the start-up again on the chosen mirrors, then moves MN1's gate by half the difference of MN4's and MN1's least margins over the loop's operating points, sizing the buffer, the pass device and the start-up and sweeping the loop again each time, at most three times. Last it runs the least load at both ESR values and every Cc. `spec/ldo_search.toml` (generated, committed with `doc/search.md`) holds the choices, the worst point of the last sweep with its margin, and a SHA-256 digest of what the search simulated: the spec, the limits, the gm/ID tables, the kit's init file, its OSDI modules, the three corner libraries with every file they include and the tech file, ngspice's release line, and the whole regulator's netlist with the choices applied at tt, 27 C. The sizing sizes every device on the recorded choices and refuses a record that is missing or garbled, a `doc/search.md` with another digest, or a digest that its own inputs and netlist do not give, each naming `make search`, so a change of code that changes the circuit calls for a new search too. It then runs the search's worst point again among its own loop runs and refuses a margin more than 1 degree from the record. `tests/sizing.rs` holds the committed record's digest equal to that of the sized regulator and refuses the same regulator with one more finger of MP2. `doc/sizing.md` names the figures that come from the search and were not run.
 
 Every point of the whole regulator with a load starts from a seed. A first run holds VOUT with a source and sweeps it over the band in 1 mV steps, then in 10 uV steps around the first point where the source's current falls through zero, and climbs again to one step under that point to write its node voltages; the source's current there must lie between zero and the load plus 2 mA. A sweep that does not start above zero and end under it finds no crossing, and that seed is refused. A second run takes those node voltages as nodesets with VOUT free and asks ngspice for Newton alone, and its VOUT must lie within 100 uV of the seed's. The loop runs start from the same nodesets and ask for Newton alone at each of their operating points too, and a point whose seed is refused, whose free run needed gmin or source stepping or the transient operating point, or whose free VOUT left the seed's gets no margin and is listed as a miss with the reason. This leaves every loop point at ff_bcs and ss_bcs, 85 C without a margin, because ngspice's VBIC limiting traps Newton there (the study "Newton at hbt_bcs above 60 C"), and a held loop run was tried and does not serve (S2 of the design review). The runs that read an operating point alone (the floors and the quiescent current) hold such a point at the crossing through a 1e12 H inductor instead, which must carry under 1 % of the load plus 0.1 uA, and a free VOUT off the seed's refuses them. A plain operating point of the whole regulator did not converge at tt, 27 C, 3.6 V, 5 mA, so none is tried. The whole-regulator decks draw npn13G2 without the kit's self-heating network (selft=0): a unit dissipates about 2 uW, under 0.03 K, while the network's temperature went to NaN at Newton's start and held sweeps jumped between branches.
 
-Each ngspice run has its own folder under `build/runs/size/` and one thread, and the runs go in parallel up to the cores. Every run is bound to 4 GiB of address space, and a runaway deck fails its run with an error that names the run folder (`tests/runs.rs` runs a deck that allocates past the bound). `make sizing` clears the old run folders and renews the committed `doc/sizing.md`. `make test` and `make signoff` share one sizing in `build/sizing/`, made by `make build-sizing` whenever the binary, the spec, the search's record or report, the limits or the tables are newer than it; `signoff` holds its report equal to the committed one, and `tests/sizing.rs` reads its JSON and run folders. `report::write` writes the JSON and the report together from the finished sizing, and the stages never import it.
+Each ngspice run has its own folder under `build/runs/size/` (`build/runs/search/` for the search) and one thread, and the runs go in parallel up to the cores. Every run is bound to 4 GiB of address space, and a runaway deck fails its run with an error that names the run folder (`tests/runs.rs` runs a deck that allocates past the bound). `make sizing` clears the old run folders and renews the committed `doc/sizing.md`. `make test` and `make signoff` share one sizing in `build/sizing/`, made by `make build-sizing` whenever the binary, the spec, the search's record or report, the limits or the tables are newer than it; `signoff` holds its report equal to the committed one, and `tests/sizing.rs` reads its JSON and run folders. `report::write` writes the JSON and the report together from the finished sizing, and the stages never import it.
 
 The sizer's own figures are held to second opinions in `tests/sizing.rs`:
 
@@ -105,7 +105,7 @@ The sizer's own figures are held to second opinions in `tests/sizing.rs`:
 | npn13G2's nf as read from the kit | VBE step per decade of one unit swept from 1 nA to 10 uA at tt, 27 C, against nf VT ln 10 (`tests/kit.rs`) | 2 % |
 | collector current of one instance of Q3 and Q4 | the deck's ammeters over the instance counts, at every corner and temperature | 1 % |
 | base current of one instance of each device | R1's current less R3's and the collectors of Q1 and Q2, over the instance counts | 5 % |
-| phase margin at tt, 27 C, 3.6 V at the chosen Cc | the same netlist broken at the same wire by an inductor and a capacitor, with a copy of MP2 keeping the gate load | 3 degrees |
+| phase margin at tt, 27 C, 2.2 V at the chosen Cc | the same netlist broken at the same wire by an inductor and a capacitor, with a copy of MP2 keeping the gate load | 3 degrees |
 | quiescent current at tt | hand sum of the design values | 5 % |
 | loop margin of the probe's arithmetic | a two-pole stand-in with the regulator's probe names (`tests/loop_gain.rs`) | 1 degree |
 | MP2 at the hot floor | own DC run of MP2 at ss, 85 C (`tests/pass.rs`) | 5 mA at 300 mV or less |
@@ -123,18 +123,18 @@ A test whose case fails stays in as a listed miss: it prints the miss and fails 
 
 ## CI time
 
-The figures below are from one run of `.ci/run` on a clean clone of commit bcd87e5, with an empty HOME and a copy of the locked folder beside the clone as in CI, on this 8-core machine. The per-check times are those that `.ci/run` prints from `build/signoff/ldo/report.json`, and `signoff` runs some of its checks side by side, so they do not add up to the step. The gm/ID and sizing lines were timed separately in the same clone after the run. The machine is shared, so the same work can take half as long again from one run to the next.
+The figures below are from one run of `.ci/run` on a clean clone of commit 81f86dd, with an empty HOME and a copy of the locked folder beside the clone as in CI, on this 8-core machine. The per-check times are those that `.ci/run` prints from `build/signoff/ldo/report.json`, and `signoff` runs some of its checks side by side, so they do not add up to the step. The gm/ID and sizing lines were timed separately in the same clone after the run. The machine is shared, so the same work can take half as long again from one run to the next.
 
 | Step | Time |
 |---|---|
-| Debian packages | 3 s |
-| `make test` (crates fetched into an empty cargo home, release build, the sizing, cargo test with its ngspice runs, venv and pytest) | 419 s |
-| `make signoff` (layout build, tiler's rule, gm/ID tables and their check, `signoff run`; the sizing is shared with `make test`) | 27 s |
-| the gm/ID tables (110 ngspice runs on 8 cores), timed alone | 2 s |
-| the sizing (`make build-sizing`, 400 run folders on 8 cores), timed alone | 472 s, with 2574 s of CPU |
-| of which `signoff` drc | 4.1 s |
-| of which `signoff` lvs and pex | 1.0 s |
-| of which `signoff` faults (the two planted faults) | 20.9 s |
-| Whole `.ci/run` | 449 s |
+| Debian packages | 4 s |
+| `make test` (crates fetched into an empty cargo home, release build, the sizing, cargo test with its ngspice runs, venv and pytest) | 175 s |
+| `make signoff` (layout build, tiler's rule, gm/ID tables and their check, `signoff run`; the sizing is shared with `make test`) | 26 s |
+| the gm/ID tables (110 ngspice runs on 8 cores), timed alone | 1 s |
+| the sizing (`make build-sizing`, 314 run folders on 8 cores), timed alone | 146 s, with 766 s of CPU |
+| of which `signoff` drc | 5.6 s |
+| of which `signoff` lvs and pex | 1.2 s |
+| of which `signoff` faults (the two planted faults) | 17.2 s |
+| Whole `.ci/run` | 205 s |
 
-The sizing is almost all of it. Its runs are one thread each, so on 2 cores it would take about half its CPU time, some 21 minutes. The plan's 2-core table (section "CI budget") has no row for the sizer and already spends its 60 minutes on the spec rows, the faults and a 10-minute margin, so with the sizer the 2-core budget does not hold once those rows are built. No mirror step is taken now, but the centring of MN1's gate sizes the pass device and the start-up again and sweeps the loop again up to three times (the same run folders each time), and the checks at the chosen Cc (170 runs, the least load over the whole Cc grid among them) take most of the rest. This stands in `signoff/pending` under `grip-rail:command:size-ldo`.
+The search does not run in CI. It took 472 s on 8 cores with 2981 s of CPU in the run behind the committed `doc/search.md`. The sizing is still most of CI. Its runs are one thread each, so on 2 cores it would take about half its CPU time, some 6.4 minutes, against the 5 minutes and 200 runs of 3 s that the plan's 2-core table (section "CI budget") gives it. Of its 314 run folders, 172 are the loop at the chosen Cc (a seed and a free operating point at each of 30 points and both loads, and a loop run at the 26 points of each load that solve), which stay in the sizing until the `loop` bench judges the `pm` row at every corner. This stands in `signoff/pending` under `grip-rail:command:size-ldo`.
