@@ -1,6 +1,7 @@
 use crate::core::{CoreArray, Divider, Segments, core_netlist, segment_chain, temperature_label};
 use crate::error::{Error, Result};
 use crate::gmid::{self, Table};
+use crate::kit::nanometres;
 use crate::spice::{Run, figure, figures, number_rows};
 use std::collections::BTreeMap;
 use std::f64::consts::TAU;
@@ -165,7 +166,6 @@ impl Mos {
 
     /// Segments in series that draw the device: the kit's PCell draws a gate of at most `MAX_LENGTH_UM`.
     pub fn segments(&self) -> u32 {
-        let nanometres = crate::kit::nanometres;
         (nanometres(self.length_um) as f64 / nanometres(MAX_LENGTH_UM) as f64).ceil().max(1.0) as u32
     }
 

@@ -613,13 +613,20 @@ fn the_committed_search_ran_on_this_circuit_and_a_changed_device_is_refused() {
     let kit = spice::kit_root().unwrap();
     let inputs = size::Inputs::read(&request, &kit).unwrap();
     let record = search::read_record(&request.search_path).unwrap();
-    let regulator = sizing.regulator(&inputs.spec.resistor.kind);
-    let digest = search::digest_of(&request, &inputs, &kit, &regulator).unwrap();
+    let around = size::Around {
+        array: &sizing.array,
+        voltage: &sizing.voltage,
+        ecm: &sizing.ecm,
+        pass: &sizing.pass,
+        startup: &sizing.startup,
+    };
+    let cc = sizing.looped.cc_farad;
+    let digest = search::digest_of(&request, &inputs, &kit, &around.regulator(&inputs, &sizing.bias, cc)).unwrap();
     assert!(search::check_digest(&digest, &record, &request.search_path).is_ok());
 
     let mut pass = sizing.pass.devices.clone();
     pass.mp2_fingers += 1;
-    let changed = whole_loop::Regulator { pass: &pass, ..sizing.regulator(&inputs.spec.resistor.kind) };
+    let changed = whole_loop::Regulator { pass: &pass, ..around.regulator(&inputs, &sizing.bias, cc) };
     let digest = search::digest_of(&request, &inputs, &kit, &changed).unwrap();
     let error = search::check_digest(&digest, &record, &request.search_path).unwrap_err();
     assert!(error.message.contains("make search"), "{error}");

@@ -71,9 +71,9 @@ fn steps_section(t: &mut String, s: &Search) {
          10 mohm, at the full load. Cc is a plain capacitor in this deck so that one run steps it through {} values. \
          Each point starts from a seed, a sweep of VOUT held by a source, and its loop run counts only where Newton \
          alone converges from the seed's nodes to a VOUT within 100 uV of the seed's. A point where it does not has \
-         no margin. The Cc with the largest worst margin over the points that solved is taken, and where that margin is under {:.0} degrees the PMOS mirrors \
-         step down to the next tabulated length at the same W/L, while the NMOS mirror keeps the length that sets the \
-         OTA's gain. One row a mirror step, as the step took its sweep:\n",
+         no margin. The Cc with the largest worst margin over the points that solved is taken, and where that \
+         margin is under {:.0} degrees the PMOS mirrors step down to the next tabulated length at the same W/L, while \
+         the NMOS mirror keeps the length that sets the OTA's gain. One row a mirror step, as the step took its sweep:\n",
         s.cc_values_farad.len(),
         s.floor_deg
     )
@@ -110,8 +110,8 @@ fn centring_section(t: &mut String, s: &Search) {
     t.push_str(
         "The tables leave out MN1's body effect and MP1's share of the load at the least VIN, so MN1's gate target is \
          moved by half the difference of MN4's and MN1's least saturation margins over the loop's operating points, \
-         until the move is under 10 mV, at most three times. Each move sizes the buffer, the pass device and the start-up again and sweeps the \
-         loop again. One row a sweep:\n\n",
+         until the move is under 10 mV, at most three times. Each move sizes the buffer, the pass device and the \
+         start-up again and sweeps the loop again. One row a sweep:\n\n",
     );
     let rows: Vec<Vec<String>> =
         s.centring.iter().map(|c| vec![mv(c.shift_v), mv(c.mn4_margin_v), mv(c.mn1_margin_v)]).collect();

@@ -98,22 +98,6 @@ pub struct Sizing {
     pub area: totals::AreaEstimate,
 }
 
-impl Sizing {
-    /// The whole regulator as sized, at the search's Cc.
-    pub fn regulator<'a>(&'a self, kind: &'a str) -> Regulator<'a> {
-        Regulator {
-            array: self.array.core_array(),
-            divider: &self.voltage.divider,
-            ota: &self.bias.devices,
-            ecm: &self.ecm.devices,
-            pass: &self.pass.devices,
-            startup: Some(&self.startup.devices),
-            kind,
-            cc_farad: self.looped.cc_farad,
-        }
-    }
-}
-
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Margin {
     pub item: String,
@@ -294,6 +278,21 @@ fn ota_at(inputs: &Inputs, runner: &Runner, parts: OtaParts, mirrors: Mirrors, s
     })
 }
 
+/// The pass device and the start-up on one OTA and buffer, as both the search and the sizing size them, so that the
+/// sizing draws exactly the devices that the search ended with.
+fn pass_and_startup(
+    inputs: &Inputs,
+    runner: &Runner,
+    (array, voltage): (&ArrayChoice, &OutputVoltage),
+    ota: &Attempt,
+    ecm: &ecm::EcmDesign,
+) -> Result<(pass::PassDesign, startup::StartupDesign)> {
+    let domain = budgets::domain_current(inputs, array, voltage, &ota.ota_corners)?;
+    let pass = pass::size_pass(inputs, array, voltage, &ota.bias, ecm, domain.greatest_a, runner)?;
+    let startup = startup::sweep_startup(inputs, array, voltage, &ota.bias, ecm, &pass.devices, runner)?;
+    Ok((pass, startup))
+}
+
 /// The loop at the chosen Cc at every point, at the full and the least load and both ESR values, one run a point and
 /// load, and the points whose operating point did not solve.
 fn loop_runs(
@@ -459,10 +458,8 @@ fn size_chosen(
         Error::at_key(search_path, "pmos_mirror_step", format!("{step} is past the shortest table; run `make search`"))
     })?;
     let chosen = ota_at(inputs, runner, parts, mirrors, step)?;
-    let domain = budgets::domain_current(inputs, array, voltage, &chosen.ota_corners)?;
     let ecm = ecm::size_ecm(inputs, voltage, runner, record.gate_shift_v)?;
-    let pass = pass::size_pass(inputs, array, voltage, &chosen.bias, &ecm, domain.greatest_a, runner)?;
-    let startup = startup::sweep_startup(inputs, array, voltage, &chosen.bias, &ecm, &pass.devices, runner)?;
+    let (pass, startup) = pass_and_startup(inputs, runner, (array, voltage), &chosen, &ecm)?;
     Ok((chosen, ecm, pass, startup))
 }
 

@@ -3,8 +3,8 @@ use super::digest::{self, Parts};
 use super::ecm::{self, CentringStep};
 use super::whole::point;
 use super::{
-    Around, Attempt, BiasModel, ESR_OHM, Inputs, OtaParts, Request, Runner, budgets, cc_values, ota, ota_at, pass,
-    size_front, startup, totals,
+    Around, Attempt, BiasModel, ESR_OHM, Inputs, OtaParts, Request, Runner, cc_values, ota, ota_at, pass,
+    pass_and_startup, size_front, startup, totals,
 };
 use crate::error::{Error, Result};
 use crate::files::read_text;
@@ -241,9 +241,7 @@ fn resize_on_chosen(
     (pass, startup): (pass::PassDesign, startup::StartupDesign),
     (chosen, loop_miss): (&mut Attempt, &mut Option<String>),
 ) -> Result<(pass::PassDesign, startup::StartupDesign)> {
-    let domain = budgets::domain_current(inputs, array, voltage, &chosen.ota_corners)?;
-    let resized = pass::size_pass(inputs, array, voltage, &chosen.bias, ecm, domain.greatest_a, runner)?;
-    let restarted = startup::sweep_startup(inputs, array, voltage, &chosen.bias, ecm, &resized.devices, runner)?;
+    let (resized, restarted) = pass_and_startup(inputs, runner, (array, voltage), chosen, ecm)?;
     if resized.devices != pass.devices || restarted.devices != startup.devices {
         let around = Around { array, voltage, ecm, pass: &resized, startup: &restarted };
         sweep_loop(inputs, runner, &around, chosen)?;
@@ -279,9 +277,7 @@ fn centre_gate(
         if centred.devices == ecm.devices {
             break;
         }
-        let domain = budgets::domain_current(inputs, array, voltage, &chosen.ota_corners)?;
-        pass = pass::size_pass(inputs, array, voltage, &chosen.bias, &centred, domain.greatest_a, runner)?;
-        startup = startup::sweep_startup(inputs, array, voltage, &chosen.bias, &centred, &pass.devices, runner)?;
+        (pass, startup) = pass_and_startup(inputs, runner, (array, voltage), chosen, &centred)?;
         let around = Around { array, voltage, ecm: &centred, pass: &pass, startup: &startup };
         sweep_loop(inputs, runner, &around, chosen)?;
         *loop_miss = floor_miss(inputs, chosen);
@@ -324,10 +320,8 @@ pub fn search_ldo(request: &Request, kit: &Path) -> Result<Search> {
     let parts = (array, voltage, &model, &front.lead);
     let first = ota_at(&inputs, &runner, parts, ota::mirrors(&inputs, &front.core_mismatch, &model)?, 0)?;
 
-    let first_domain = budgets::domain_current(&inputs, array, voltage, &first.ota_corners)?;
     let ecm = ecm::size_ecm(&inputs, voltage, &runner, 0.0)?;
-    let pass = pass::size_pass(&inputs, array, voltage, &first.bias, &ecm, first_domain.greatest_a, &runner)?;
-    let startup = startup::sweep_startup(&inputs, array, voltage, &first.bias, &ecm, &pass.devices, &runner)?;
+    let (pass, startup) = pass_and_startup(&inputs, &runner, (array, voltage), &first, &ecm)?;
     let around = Around { array, voltage, ecm: &ecm, pass: &pass, startup: &startup };
     let (mut chosen, steps, mut loop_miss) = compensate(&inputs, &runner, parts, &around, first)?;
     let (pass, startup) = if chosen.step == 0 {
